@@ -1,0 +1,32 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/gista.toml
+CORNER ?= tt
+
+-include rtl.mk
+
+.PHONY: all test unit loop loop-behavioural bench plots clean
+
+all: test
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+loop:
+	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+
+loop-behavioural:
+	bash scripts/loop_behavioural.sh
+
+bench:
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+plots:
+	$(PYTHON) scripts/plot_tuning.py
+	$(PYTHON) scripts/plot_lock.py
+
+test: unit rtl-test rtl-synth
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,162 @@
+"""Waveform and loop figures for the GISTA benches."""
+
+import csv
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def read_columns(path, names):
+    """Read an ngspice wrdata file into arrays named by `names`.
+
+    wrdata writes a time column before every vector, so a file of k vectors has 2k columns.
+    """
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != 2 * len(names):
+        raise MeasureError(f"{path}: expected {2 * len(names)} columns for {names}, found shape {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: holds values that are not finite")
+    columns = {"time": data[:, 0]}
+    for index, name in enumerate(names):
+        columns[name] = data[:, 2 * index + 1]
+    if np.any(np.diff(columns["time"]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return columns
+
+
+def crossings(time, value, level, edge="rise"):
+    """Times at which `value` crosses `level`, linearly interpolated."""
+    time = np.asarray(time, float)
+    value = np.asarray(value, float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal arrays of two points or more")
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"unknown edge {edge!r}")
+    above = value >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def duty_pct(time, value, level, start=0.0):
+    """High time over period, in percent, over the whole cycles after `start`."""
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    rises = rises[rises >= start]
+    if rises.size < 2:
+        raise MeasureError("fewer than two rising edges to measure duty")
+    highs = []
+    for first, second in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > first) & (falls < second)]
+        if inside.size != 1:
+            raise MeasureError(f"expected one falling edge between rises at {first:.4g} and {second:.4g} s")
+        highs.append(inside[0] - first)
+    return 100.0 * float(np.sum(highs)) / float(rises[-1] - rises[0])
+
+
+def frequency(edges):
+    """Mean frequency from a run of rising-edge times."""
+    edges = np.asarray(edges, float)
+    if edges.size < 2:
+        raise MeasureError("fewer than two edges to measure frequency")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def spur_dbc(edges, f_ref):
+    """Level of the sideband at f_ref, from the timing of the output's rising edges.
+
+    The edge times less their straight-line fit give the phase error of each cycle. The
+    component of that phase at f_ref, of amplitude beta, puts two sidebands of beta / 2 beside
+    the carrier (narrow-band phase modulation). The edges must span a whole number of
+    reference periods.
+    """
+    edges = np.asarray(edges, float)
+    if edges.size < 8:
+        raise MeasureError("too few edges for a spur")
+    index = np.arange(edges.size)
+    slope, offset = np.polyfit(index, edges, 1)
+    if slope <= 0:
+        raise MeasureError("edge times do not increase")
+    phase = 2 * math.pi * (edges - (slope * index + offset)) / slope
+    cycles = (edges[-1] - edges[0]) * f_ref
+    if abs(cycles - round(cycles)) > 0.05 or round(cycles) < 1:
+        raise MeasureError(f"the edges span {cycles:.3f} reference periods, not a whole number")
+    # drop the last edge so that the samples cover whole periods exactly once
+    samples = phase[:-1]
+    times = edges[:-1]
+    tone = np.exp(-2j * math.pi * f_ref * times)
+    beta = 2 * abs(np.sum(samples * tone)) / samples.size
+    if beta == 0:
+        return -400.0
+    return 20 * math.log10(beta / 2)
+
+
+def power_mw(time, current, vdd, start, stop):
+    """Mean power drawn from a supply over [start, stop], with `current` positive when delivered."""
+    time = np.asarray(time, float)
+    current = np.asarray(current, float)
+    if stop <= start or start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:.4g}..{stop:.4g} s lies outside the waveform")
+    grid = np.linspace(start, stop, 4001)
+    mean = np.mean(np.interp(grid, time, current))
+    if mean < 0:
+        raise MeasureError("the supply takes in power on average; check the sign of the current")
+    return 1e3 * vdd * mean
+
+
+GEARS = {"coarse": 0, "acceleration": 1, "fine": 2}
+
+
+def read_controller_log(path):
+    """Rows of the controller's per-edge log, as dictionaries of integers."""
+    fields = ["edge", "time_ps", "reading", "bb", "gear", "fine_locked", "integral", "band", "fine", "prop", "n"]
+    try:
+        with open(path, newline="") as stream:
+            rows = list(csv.DictReader(stream))
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if not rows:
+        raise MeasureError(f"{path} holds no decisions")
+    missing = [name for name in fields if name not in rows[0]]
+    if missing:
+        raise MeasureError(f"{path} lacks the columns {missing}")
+    try:
+        parsed = [{name: (float(row[name]) if name == "time_ps" else int(row[name])) for name in fields} for row in rows]
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{path}: a row is garbled ({error})") from None
+    for first, second in zip(parsed, parsed[1:]):
+        if second["edge"] != first["edge"] + 1:
+            raise MeasureError(f"{path}: edge {second['edge']} follows edge {first['edge']}")
+    return parsed
+
+
+def loop_figures(rows, cycles, n_nominal):
+    """Lock figures of a closed-loop run from the controller's decisions.
+
+    fine_gear_cycle is the first edge from which every decision to the end of the run is
+    fine gear; a run that never holds it reports `cycles`. accel_cycles counts the reference
+    periods run at N - 1 or N + 1.
+    """
+    if len(rows) < cycles:
+        raise MeasureError(f"the run made {len(rows)} decisions, fewer than {cycles}")
+    rows = rows[:cycles]
+    fine = GEARS["fine"]
+    held = cycles
+    for row in reversed(rows):
+        if row["gear"] != fine:
+            break
+        held = row["edge"] - rows[0]["edge"]
+    locked = int(held < cycles and rows[-1]["fine_locked"] == 1)
+    accel = sum(1 for row in rows if row["n"] != n_nominal)
+    return {"locked": locked, "fine_gear_cycle": held, "accel_cycles": accel}

@@ -1,0 +1,135 @@
+import math
+
+import numpy as np
+import pytest
+
+from gista import measure
+
+
+def square(period, duty, cycles, points=400, delay=0.0):
+    time = np.linspace(0, cycles * period, cycles * points + 1)
+    phase = ((time - delay) / period) % 1.0
+    return time, np.where(phase < duty, 0.7, 0.0)
+
+
+def test_crossings_of_a_sine():
+    time = np.linspace(0, 0.9e-9, 9001)
+    value = np.sin(2 * math.pi * 2e9 * time)
+    rises = measure.crossings(time, value, 0.0, "rise")
+    falls = measure.crossings(time, value, 0.0, "fall")
+    assert rises == pytest.approx([0.5e-9], abs=1e-13)
+    assert falls == pytest.approx([0.25e-9, 0.75e-9], abs=1e-13)
+
+
+def test_crossings_reject_bad_input():
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0, 1], [0, 1, 2], 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0, 1], [0, 1], 0.5, "both")
+
+
+def test_duty_tells_high_from_low():
+    time, value = square(200e-12, 0.3, 20, delay=10e-12)
+    assert measure.duty_pct(time, value, 0.35) == pytest.approx(30.0, abs=0.2)
+    assert measure.duty_pct(time, 0.7 - value, 0.35) == pytest.approx(70.0, abs=0.2)
+
+
+def test_duty_needs_edges():
+    time = np.linspace(0, 1e-9, 100)
+    with pytest.raises(measure.MeasureError):
+        measure.duty_pct(time, np.zeros_like(time), 0.35)
+
+
+def test_frequency_of_5ghz_edges():
+    edges = np.arange(41) * 200e-12 + 3e-12
+    assert measure.frequency(edges) == pytest.approx(5e9, rel=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency([1e-9])
+
+
+@pytest.mark.parametrize("delta", [0.2e-12, 2e-12])
+def test_spur_of_known_modulation(delta):
+    period, f_ref = 200e-12, 250e6
+    index = np.arange(16 * 20 + 1)
+    edges = index * period + delta * np.sin(2 * math.pi * f_ref * index * period + 0.4)
+    beta = 2 * math.pi * delta / period
+    assert measure.spur_dbc(edges, f_ref) == pytest.approx(20 * math.log10(beta / 2), abs=0.1)
+
+
+def test_spur_ignores_other_tones_and_needs_whole_periods():
+    period, f_ref = 200e-12, 250e6
+    index = np.arange(16 * 20 + 1)
+    edges = index * period + 2e-12 * np.sin(2 * math.pi * 2 * f_ref * index * period)
+    assert measure.spur_dbc(edges, f_ref) < -70
+    with pytest.raises(measure.MeasureError):
+        measure.spur_dbc(edges[:-10], f_ref)
+
+
+def test_power_of_a_constant_current():
+    time = np.linspace(0, 10e-9, 101)
+    current = np.full_like(time, 10e-3)
+    assert measure.power_mw(time, current, 0.7, 1e-9, 9e-9) == pytest.approx(7.0, rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.power_mw(time, -current, 0.7, 1e-9, 9e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.power_mw(time, current, 0.7, 1e-9, 11e-9)
+
+
+def test_read_columns(tmp_path):
+    path = tmp_path / "wave.txt"
+    time = np.linspace(0, 1e-9, 11)
+    np.savetxt(path, np.column_stack([time, time * 2, time, time * 3]))
+    columns = measure.read_columns(path, ["a", "b"])
+    assert columns["b"] == pytest.approx(time * 3)
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(path, ["a"])
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(tmp_path / "missing.txt", ["a"])
+    path.write_text("0 1 2\nx y z\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(path, ["a"])
+
+
+HEADER = "edge,time_ps,reading,bb,gear,fine_locked,integral,band,fine,prop,n\n"
+
+
+def write_log(path, gears, shifts=(), locked_from=None):
+    lines = [HEADER]
+    for edge, gear in enumerate(gears):
+        n = 19 if edge in shifts else 20
+        locked = int(locked_from is not None and edge >= locked_from)
+        lines.append(f"{edge},{4000 * edge},3,0,{gear},{locked},131072,15,128,16,{n}\n")
+    path.write_text("".join(lines))
+
+
+def test_loop_figures(tmp_path):
+    path = tmp_path / "ctrl_log.csv"
+    gears = [1, 1, 1, 2, 1, 2, 2, 2] + [2] * 32
+    write_log(path, gears, shifts=(0, 4), locked_from=9)
+    rows = measure.read_controller_log(path)
+    figures = measure.loop_figures(rows, 40, 20)
+    assert figures == {"locked": 1, "fine_gear_cycle": 5, "accel_cycles": 2}
+
+
+def test_loop_figures_of_a_run_that_drops_out(tmp_path):
+    path = tmp_path / "ctrl_log.csv"
+    write_log(path, [2] * 39 + [1], locked_from=4)
+    figures = measure.loop_figures(measure.read_controller_log(path), 40, 20)
+    assert figures["locked"] == 0 and figures["fine_gear_cycle"] == 40
+    with pytest.raises(measure.MeasureError):
+        measure.loop_figures(measure.read_controller_log(path), 41, 20)
+
+
+def test_controller_log_must_be_whole(tmp_path):
+    path = tmp_path / "ctrl_log.csv"
+    path.write_text(HEADER.replace(",n\n", "\n") + "0,0,3,0,2,1,0,15,128,16\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_controller_log(path)
+    path.write_text(HEADER + "0,0,3,0,two,1,0,15,128,16,20\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_controller_log(path)
+    path.write_text(HEADER + "0,0,3,0,2,1,0,15,128,16,20\n2,8000,3,0,2,1,0,15,128,16,20\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_controller_log(path)
+    with pytest.raises(measure.MeasureError):
+        measure.read_controller_log(tmp_path / "none.csv")
