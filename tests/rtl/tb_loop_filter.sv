@@ -1,0 +1,574 @@
+`timescale 1ns / 1ps
+
+module tb_loop_filter;
+
+  localparam logic [1:0] COARSE       = 2'd0;
+  localparam logic [1:0] ACCELERATION = 2'd1;
+  localparam logic [1:0] FINE         = 2'd2;
+  localparam int TOP = 262143;
+  localparam int LSB = 1024;
+
+  logic        clk = 1'b0;
+  logic        rst_n;
+  logic [5:0]  window = '0;
+  logic        bb = 1'b0;
+  logic [4:0]  band_preset = 5'd16;
+  logic [7:0]  code_preset = 8'd128;
+  logic [3:0]  kp = 4'd8;
+  logic [3:0]  ki_shift = 4'd8;
+  logic [4:0]  n_nominal = 5'd20;
+  logic [7:0]  band_code = 8'd176;
+  logic [4:0]  band;
+  logic [7:0]  fine;
+  logic [4:0]  prop;
+  logic [4:0]  n;
+  logic [1:0]  gear;
+  logic        fine_locked;
+  logic [2:0]  reading;
+  logic [17:0] integral;
+
+  gista_loop_filter dut (.*);
+
+  // 250 MHz reference
+  always #2 clk = ~clk;
+
+  int passed = 0;
+  int failed = 0;
+
+  task automatic check(input bit ok, input string what);
+    if (ok) begin
+      passed++;
+    end else begin
+      failed++;
+      $display("FAIL at %0d ns: %s", $time, what);
+    end
+  endtask
+
+  function automatic logic [5:0] slice(input int s);
+    return 6'((1 << s) - 1);
+  endfunction
+
+  function automatic int run_length(input logic [5:0] w);
+    int s = 0;
+    while (s < 6 && w[s]) s++;
+    return s;
+  endfunction
+
+  // window and bb go out at ref fall and are decided on at the next ref rise
+  int integral_before;
+
+  task automatic decide(input logic [5:0] w, input logic b = 1'b0);
+    @(negedge clk);
+    window = w;
+    bb = b;
+    integral_before = integral;
+    @(posedge clk);
+    #0.5;
+  endtask
+
+  function automatic int change();
+    return int'(integral) - integral_before;
+  endfunction
+
+  task automatic start(input logic [4:0] band_value = 5'd16, input logic [7:0] code_value = 8'd128);
+    rst_n = 1'b0;
+    band_preset = band_value;
+    code_preset = code_value;
+    @(posedge clk);
+    #0.5;
+    rst_n = 1'b1;
+  endtask
+
+  task automatic lock_in(input int count = 4);
+    for (int k = 0; k < count; k++) decide(slice(3), 1'b0);
+  endtask
+
+  // Icarus misreads $isunknown of a wide concatenation, so every output is tested alone
+  function automatic bit outputs_known();
+    return !($isunknown(band) || $isunknown(fine) || $isunknown(prop) || $isunknown(n)
+             || $isunknown(gear) || $isunknown(fine_locked) || $isunknown(reading)
+             || $isunknown(integral));
+  endfunction
+
+  task automatic divider_case(input logic [4:0] nominal, input int s, input int rest,
+                              input int shifted);
+    n_nominal = nominal;
+    start();
+    #0.1;
+    check(n == rest, $sformatf("n_nominal %0d rests at n %0d", nominal, n));
+    decide(slice(s));
+    check(n == shifted, $sformatf("n_nominal %0d shifts to n %0d", nominal, n));
+  endtask
+
+  // range monitor
+  int monitor_errors = 0;
+  int monitor_cycles = 0;
+
+  always @(posedge clk) begin
+    if (rst_n) begin
+      monitor_cycles++;
+      if (!outputs_known()) begin
+        monitor_errors++;
+        $display("FAIL at %0d ns: unknown output", $time);
+      end
+      if (prop < 1 || prop > 31 || n < 15 || n > 25 || gear == 2'd3) begin
+        monitor_errors++;
+        $display("FAIL at %0d ns: prop %0d, n %0d, gear %0d", $time, prop, n, gear);
+      end
+    end
+  end
+
+  // phase model of the loop around the filter
+  localparam real FINE_GAIN = 0.005;    // DCO cycles per reference period per fine LSB
+  localparam real PROP_GAIN = 0.0004;   // DCO cycles per reference period per prop unit
+  localparam real RATIO = 20.0;
+
+  int   trace_reading [$];
+  int   trace_shift [$];
+  int   trace_locked [$];
+  int   sigma_delta_errors;
+  real  phase;
+
+  function automatic logic [5:0] boundaries(input real d);
+    logic [5:0] w;
+    for (int k = 0; k < 6; k++) w[k] = (d > k);
+    return w;
+  endfunction
+
+  // phase is the time from the fb edge to the ref edge in DCO cycles, so w_k is high when
+  // phase > k and fbc (tap 2.5) is high when phase > 2.5
+  task automatic run_loop(input real phase_start, input int readings);
+    int   n_loaded;
+    real  error;
+    trace_reading.delete();
+    trace_shift.delete();
+    trace_locked.delete();
+    sigma_delta_errors = 0;
+    error = 0.0;
+    start(5'd16, 8'd128);
+    phase = phase_start;
+    n_loaded = n;
+    for (int k = 0; k < readings; k++) begin
+      @(negedge clk);
+      window = boundaries(phase);
+      bb = (phase > 2.5);
+      @(posedge clk);
+      phase += RATIO + FINE_GAIN * (real'(fine) - 128.0) + PROP_GAIN * (real'(prop) - 16.0)
+              - real'(n_loaded);
+      n_loaded = n;
+      #0.5;
+      trace_reading.push_back(reading);
+      trace_shift.push_back(n != n_nominal);
+      trace_locked.push_back(fine_locked);
+      error += real'(fine) - real'(integral) / LSB;
+      if (integral < 255 * LSB && (error <= -1.0 || error > 0.0 || fine < integral / LSB
+          || fine > integral / LSB + 1)) begin
+        sigma_delta_errors++;
+        $display("FAIL at %0d ns: delta-sigma error %f, fine %0d, integral %0d", $time, error,
+                 fine, integral);
+      end
+    end
+  endtask
+
+  function automatic int shifts_in(input int first, input int last);
+    int count = 0;
+    for (int k = first; k <= last; k++) count += trace_shift[k];
+    return count;
+  endfunction
+
+  function automatic int first_lock();
+    foreach (trace_locked[k]) if (trace_locked[k]) return k;
+    return -1;
+  endfunction
+
+  function automatic bit shifts_spaced();
+    for (int k = 1; k < trace_shift.size(); k++)
+      if (trace_shift[k] && (trace_shift[k - 1] || (k > 1 && trace_shift[k - 2]))) return 1'b0;
+    return 1'b1;
+  endfunction
+
+  function automatic bit holds_lock(input int from);
+    for (int k = from; k < trace_locked.size(); k++)
+      if (!trace_locked[k] || trace_reading[k] < 2 || trace_reading[k] > 4) return 1'b0;
+    return 1'b1;
+  endfunction
+
+  // coarse readings and steps in LSB
+  int coarse_sides [10] = '{0, 0, 6, 6, 0, 6, 0, 6, 0, 6};
+  int coarse_steps [10] = '{16, 16, -8, -8, 4, -2, 1, -1, 1, -1};
+
+  // acceleration readings, divider offsets and steps in 2^-10 LSB
+  int acceleration_slices [11] = '{1, 1, 2, 4, 5, 5, 5, 4, 4, 2, 1};
+  int acceleration_shifts [11] = '{-1, 0, 0, 1, 0, 0, 1, 0, 0, -1, 0};
+  int acceleration_steps [11]  = '{1024, 0, 0, -512, 0, 0, -512, 0, 0, 512, 0};
+
+  int expected;
+  int held;
+  int last_step;
+  bit ok;
+
+  initial begin
+
+    // reset before any clock edge
+    #0.1;
+    rst_n = 1'b0;
+    #0.4;
+    check(outputs_known(), "unknown output in reset");
+    check(band == 16 && fine == 128 && integral == 128 * LSB && prop == 16 && n == 20
+          && gear == COARSE && !fine_locked && reading == 0, "reset values");
+
+    // asynchronous reset in mid-period
+    start();
+    decide(slice(0));
+    decide(slice(5));
+    #0.7;
+    rst_n = 1'b0;
+    #0.1;
+    check(outputs_known()
+          && integral == 128 * LSB && fine == 128 && prop == 16 && n == 20 && gear == COARSE,
+          "asynchronous reset");
+
+    // reading decode (DR-3)
+    start();
+    for (int w = 0; w < 64; w++) begin
+      decide(6'(w));
+      check(reading == run_length(6'(w)), $sformatf("decode of %06b reads %0d", w, reading));
+    end
+
+    start();
+    decide(6'b111110);
+    check(reading == 0 && gear == COARSE && change() == 16 * LSB,
+          "w0 low with later taps high reads 0 and raises the codes");
+    decide(6'b001011);
+    check(reading == 2, "110100 reads 2");
+    decide(6'b111111);
+    check(reading == 6, "111111 reads 6");
+    decide(6'b111000);
+    check(reading == 0, "ref 12.5 DCO cycles after the fb rise reads 0");
+
+    // KP sweep (DR-7)
+    start();
+    for (int k = 0; k < 16; k++) begin
+      kp = 4'(k);
+      for (int b = 0; b < 2; b++) begin
+        decide(slice(3), 1'(b));
+        expected = b ? 16 - (k == 0 ? 1 : k) : 16 + (k == 0 ? 1 : k);
+        check(prop == expected && prop >= 1 && prop <= 31 && gear == FINE,
+              $sformatf("kp %0d bb %0d gives prop %0d", k, b, prop));
+        check(b ? change() < 0 : change() > 0, $sformatf("kp %0d bb %0d integral sign", k, b));
+      end
+    end
+    kp = 4'd8;
+    decide(slice(0));
+    check(prop == 16, "prop rests at 16 outside PI");
+
+    // KC halves at each change of side
+    start();
+    foreach (coarse_sides[k]) begin
+      decide(slice(coarse_sides[k]));
+      check(gear == COARSE && change() == coarse_steps[k] * LSB,
+            $sformatf("coarse reading %0d step %0d, expected %0d LSB", k, change(), coarse_steps[k]));
+    end
+
+    // KA halves at each reversal, shifts last one period, two readings blanked
+    start();
+    foreach (acceleration_slices[k]) begin
+      decide(slice(acceleration_slices[k]));
+      check(gear == ACCELERATION && n == 20 + acceleration_shifts[k]
+            && change() == acceleration_steps[k],
+            $sformatf("acceleration reading %0d: n %0d, step %0d", k, n, change()));
+    end
+
+    // divider range
+    divider_case(5'd16, 2, 16, 15);
+    divider_case(5'd24, 4, 24, 25);
+    divider_case(5'd10, 1, 16, 15);
+    divider_case(5'd30, 5, 24, 25);
+    n_nominal = 5'd20;
+
+    // a blanked slice-3 reading still runs PI
+    start();
+    decide(slice(2));
+    decide(slice(3), 1'b1);
+    check(n == 20 && prop == 8 && change() == -64, "blanked slice-3 reading runs PI");
+    decide(slice(3), 1'b0);
+    check(n == 20 && prop == 24 && change() == 64, "second blanked slice-3 reading runs PI");
+    decide(slice(2));
+    check(n == 19, "shift after two blanked readings");
+
+    // I restored on window entry
+    start(5'd16, 8'd100);
+    decide(slice(0));
+    decide(slice(0));
+    check(integral == 132 * LSB, "coarse gear builds up I");
+    decide(slice(2));
+    check(integral == 101 * LSB && n == 19, "I restored on entry into slice 2, then KA");
+    decide(slice(6));
+    decide(slice(3), 1'b1);
+    check(integral == 100 * LSB - 64, "I restored on entry into slice 3, then KI");
+
+    start(5'd16, 8'd100);
+    lock_in();
+    check(fine_locked, "locked before window entry case");
+    decide(slice(6));
+    check(fine_locked && gear == FINE && change() == 0 && prop == 16,
+          "one reading of 6 while locked holds");
+    decide(slice(3), 1'b0);
+    check(fine_locked && integral == 100 * LSB + 5 * 64, "no restore while fine-locked");
+
+    // hysteresis
+    start();
+    lock_in(3);
+    decide(slice(2));
+    check(!fine_locked, "three slice-3 readings do not lock");
+    lock_in(3);
+    check(!fine_locked, "hysteresis cleared by a slice-2 reading");
+    lock_in(1);
+    check(fine_locked && gear == FINE, "four slice-3 readings in a row lock");
+    decide(slice(1), 1'b0);
+    check(gear == FINE && n == 20 && prop == 24, "slice 1 runs PI once locked");
+    decide(slice(5), 1'b1);
+    check(gear == FINE && n == 20 && prop == 8, "slice 5 runs PI once locked");
+
+    // KI schedule in fine gear
+    ki_shift = 4'd7;
+    start();
+    lock_in();
+    ok = 1'b1;
+    for (int k = 0; k < 20; k++) begin
+      decide(slice(3), 1'b0);
+      ok &= (change() == 64);
+    end
+    check(ok, "KI holds 1/16 LSB until bb changes sign twice");
+    decide(slice(3), 1'b1);
+    decide(slice(3), 1'b0);
+    ok = 1'b1;
+    for (int k = 0; k < 48; k++) begin
+      decide(slice(3), 1'(k % 2));
+      expected = 64 >> ((k / 8 > 3) ? 3 : k / 8);
+      ok &= (change() == (k % 2 ? -expected : expected));
+    end
+    check(ok, "KI halves every 8 readings down to 2^-7 LSB");
+
+    ki_shift = 4'd0;
+    start();
+    lock_in();
+    decide(slice(3), 1'b1);
+    decide(slice(3), 1'b0);
+    ok = 1'b1;
+    for (int k = 0; k < 40; k++) begin
+      decide(slice(3), 1'(k % 2));
+      ok &= (change() == (k % 2 ? -64 : 64));
+    end
+    check(ok, "ki_shift below 4 clamps to 1/16 LSB");
+
+    ki_shift = 4'd15;
+    start();
+    lock_in();
+    decide(slice(3), 1'b1);
+    decide(slice(3), 1'b0);
+    for (int k = 0; k < 64; k++) decide(slice(3), 1'(k % 2));
+    decide(slice(3), 1'b0);
+    check(change() == 1, "ki_shift above 10 clamps to 2^-10 LSB");
+    ki_shift = 4'd8;
+
+    // band rescue at the top
+    start(5'd10, 8'd255);
+    lock_in();
+    for (int k = 0; k < 16 && integral != TOP; k++) decide(slice(3), 1'b0);
+    ok = fine_locked && integral == TOP;
+    for (int k = 0; k < 7; k++) begin
+      decide(slice(3), 1'b0);
+      ok &= (band == 10 && integral == TOP && fine_locked);
+    end
+    check(ok, "I rests at the top for 8 cycles before a band step");
+    decide(slice(3), 1'b0);
+    check(band == 11 && fine_locked && integral == TOP - 176 * LSB,
+          "band steps up and I moves down by band_code");
+
+    // band rescue at the bottom
+    band_code = 8'd150;
+    start(5'd10, 8'd0);
+    for (int k = 0; k < 4; k++) decide(slice(3), 1'b1);
+    ok = fine_locked && integral == 0;
+    for (int k = 0; k < 7; k++) begin
+      decide(slice(3), 1'b1);
+      ok &= (band == 10 && integral == 0 && fine_locked);
+    end
+    check(ok, "I rests at the bottom for 8 cycles");
+    decide(slice(3), 1'b1);
+    check(band == 9 && fine_locked && integral == 150 * LSB,
+          "band steps down and I moves up by band_code");
+    band_code = 8'd176;
+
+    // band limits
+    start(5'd31, 8'd255);
+    lock_in();
+    for (int k = 0; k < 40; k++) decide(slice(3), 1'b0);
+    check(band == 31 && fine_locked && integral == TOP, "band never passes 31");
+    start(5'd0, 8'd0);
+    for (int k = 0; k < 24; k++) decide(slice(3), 1'b1);
+    check(band == 0 && fine_locked && integral == 0, "band never passes 0");
+
+    // no band step while acquiring
+    start(5'd10, 8'd250);
+    ok = 1'b1;
+    for (int k = 0; k < 21; k++) begin
+      decide(slice(0));
+      ok &= (band == 10 && gear == COARSE && !fine_locked);
+    end
+    check(ok && integral == TOP, "coarse gear holds I at the top for 20 cycles, band stays");
+
+    start(5'd10, 8'd0);
+    ok = 1'b1;
+    for (int k = 0; k < 20; k++) begin
+      decide(slice(4));
+      ok &= (band == 10 && gear == ACCELERATION && !fine_locked && integral == 0);
+    end
+    check(ok, "acceleration holds I at the bottom for 20 cycles, band stays");
+    for (int k = 0; k < 4; k++) decide(slice(3), 1'b1);
+    ok = fine_locked && integral == 0;
+    for (int k = 0; k < 7; k++) begin
+      decide(slice(3), 1'b1);
+      ok &= (band == 10);
+    end
+    check(ok, "rail count starts again at fine lock");
+    decide(slice(3), 1'b1);
+    check(band == 9 && integral == 176 * LSB, "band step after 8 fine-locked cycles at the bottom");
+
+    start(5'd10, 8'd255);
+    lock_in();
+    for (int k = 0; k < 16 && integral != TOP; k++) decide(slice(3), 1'b0);
+    for (int k = 0; k < 6; k++) decide(slice(3), 1'b0);
+    decide(slice(0));
+    check(band == 10 && fine_locked && integral == TOP, "I at the top for 7 cycles in fine lock");
+    decide(slice(0));
+    check(band == 10 && !fine_locked && gear == COARSE && integral == TOP,
+          "no band step on the edge that loses lock");
+
+    // restore target after a band step
+    start(5'd10, 8'd255);
+    lock_in();
+    for (int k = 0; k < 40 && band == 10; k++) decide(slice(3), 1'b0);
+    check(band == 11 && integral == TOP - 176 * LSB, "band step up moves I down by band_code");
+    decide(slice(6));
+    held = integral;
+    decide(slice(6));
+    check(!fine_locked && gear == COARSE, "loss of lock after a band step");
+    decide(slice(3), 1'b0);
+    check(integral == held + 64 && integral != 255 * LSB + 64,
+          "entry after a band step and a loss of lock restores the I held at the loss");
+
+    band_code = 8'd250;
+    start(5'd10, 8'd10);
+    for (int k = 0; k < 200 && band == 10; k++) decide(slice(3), 1'b1);
+    check(band == 9 && integral == 250 * LSB, "band step down moves I up by band_code");
+
+    band_code = 8'd176;
+    start(5'd10, 8'd100);
+    for (int k = 0; k < 2600 && band == 10; k++) decide(slice(3), 1'b0);
+    check(band == 11 && integral == TOP - 176 * LSB, "band step up from a low preset");
+
+    // restore target after a loss of lock
+    start(5'd16, 8'd100);
+    lock_in();
+    for (int k = 0; k < 40; k++) decide(slice(3), 1'b0);
+    decide(slice(0));
+    held = integral;
+    check(fine_locked && held == 100 * LSB + 44 * 64, "I moved away from the preset in fine gear");
+    decide(slice(0));
+    check(!fine_locked && gear == COARSE && change() == 16 * LSB, "loss of lock from fine gear");
+    decide(slice(0));
+    decide(slice(4));
+    check(integral == held - LSB && n == 21,
+          "entry after a loss of lock restores the I held at the loss, then KA");
+    decide(slice(6));
+    decide(slice(2));
+    check(integral == held && n == 20, "second entry restores the same I");
+
+    // KI restarts after a rescue
+    ki_shift = 4'd6;
+    start(5'd10, 8'd255);
+    lock_in();
+    decide(slice(3), 1'b1);
+    decide(slice(3), 1'b0);
+    last_step = 64;
+    while (band == 10) begin
+      decide(slice(3), 1'b0);
+      if (band == 10 && integral != TOP) last_step = change();
+    end
+    check(last_step < 64, "KI had decayed before the rescue");
+    check(band == 11 && fine_locked && integral == TOP - 176 * LSB, "rescue while fine-locked");
+    decide(slice(3), 1'b0);
+    check(change() == 64, "KI restarts at 1/16 LSB after a rescue");
+    ki_shift = 4'd8;
+
+    // loss of lock
+    start();
+    decide(slice(0));
+    decide(slice(6));
+    check(change() == -8 * LSB, "KC halved before lock");
+    decide(slice(1));
+    check(integral == 129 * LSB && n == 19, "entry with KA of 1 LSB");
+    decide(slice(3));
+    decide(slice(3));
+    decide(slice(5));
+    check(change() == -512 && n == 21, "KA halved before lock");
+    lock_in();
+    check(fine_locked, "locked");
+    decide(slice(0));
+    decide(slice(3), 1'b1);
+    decide(slice(6));
+    check(fine_locked, "readings of 0 and 6 apart keep lock");
+    held = integral;
+    decide(slice(6));
+    check(!fine_locked && gear == COARSE && change() == -16 * LSB,
+          "two readings of 6 in a row lose lock, KC back to 16 LSB");
+    decide(slice(0));
+    check(change() == 8 * LSB, "KC halves again from 16 LSB");
+    decide(slice(2));
+    check(integral == held + LSB && n == 19, "KA back to 1 LSB after loss of lock");
+
+    // DR-1, 1.48 DCO cycles early and late
+    run_loop(2.5 - 1.48, 200);
+    check(trace_reading[0] == 2 && trace_shift[0] && shifts_in(1, 8) == 0,
+          "early start makes one shift");
+    check(trace_reading[1] == 2 && trace_reading[2] == 2 && trace_reading[3] == 3,
+          "early start, shift shows three readings later");
+    check(first_lock() >= 0 && first_lock() <= 8, $sformatf("early start locks at reading %0d",
+          first_lock()));
+    check(holds_lock(first_lock()), "early start holds lock in slices 2 to 4");
+    check(sigma_delta_errors == 0, "delta-sigma mean follows I, early start");
+
+    run_loop(2.5 + 1.48, 200);
+    check(trace_reading[0] == 4 && trace_shift[0] && shifts_in(1, 8) == 0,
+          "late start makes one shift");
+    check(trace_reading[1] == 4 && trace_reading[2] == 4 && trace_reading[3] == 3,
+          "late start, shift shows three readings later");
+    check(first_lock() >= 0 && first_lock() <= 8, $sformatf("late start locks at reading %0d",
+          first_lock()));
+    check(holds_lock(first_lock()), "late start holds lock in slices 2 to 4");
+    check(sigma_delta_errors == 0, "delta-sigma mean follows I, late start");
+
+    // just past the slice boundaries more than one shift is needed
+    run_loop(2.5 - 1.52, 200);
+    check(trace_reading[0] == 1 && trace_shift[0] && shifts_spaced(),
+          "early start past the boundary shifts at most every third reading");
+    check(first_lock() >= 0 && first_lock() <= 16 && holds_lock(first_lock()),
+          $sformatf("early start past the boundary locks at reading %0d", first_lock()));
+
+    run_loop(2.5 + 1.52, 200);
+    check(trace_reading[0] == 5 && trace_shift[0] && shifts_spaced(),
+          "late start past the boundary shifts at most every third reading");
+    check(first_lock() >= 0 && first_lock() <= 16 && holds_lock(first_lock()),
+          $sformatf("late start past the boundary locks at reading %0d", first_lock()));
+
+    check(monitor_errors == 0 && monitor_cycles > 0,
+          $sformatf("range monitor over %0d cycles", monitor_cycles));
+
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0) $fatal(1);
+    $finish;
+  end
+
+endmodule
