@@ -1,9 +1,49 @@
-refrx bench
+refrx testbench
 vdd vdd 0 {vdd}
-vp refp 0 pulse(0 {vdd} 0.1n 30p 30p 1.97n 4n)
-vn refn 0 0.35
+vload vload 0 {vdd}
+
+* source of 50 ohm, 0.35 V common mode, 150 mV a side
+vp srcp 0 pulse(0.2 0.5 1n 30p 30p 1.97n 4n)
+vn srcn 0 pulse(0.5 0.2 1n 30p 30p 1.97n 4n)
+rp srcp refp 50
+rn srcn refn 50
+
 x1 refp refn ref vdd 0 refrx
-c1 ref 0 {1f*cscale}
-.tran 1p 10n
-.meas tran tr when v(ref)='vdd/2' fall=1
+
+* clock load of bbpd, window and ctrl
+Nnl refload ref 0 0 nmos_rvt l=20n nfin=7
+Npl refload ref vload vload pmos_rvt l=20n nfin=7
+cw_ref ref 0 {3*cwire*cscale}
+cw_load refload 0 {cwire*cscale}
+
+.control
+tran 1p 10n
+let stop = time[length(time)-1]
+let half = v(vdd)[0]/2
+
+* a failed measure keeps its old value, so each is preset to a negative one
+let tin_rise = -1
+let tin_fall = -1
+let tout_rise = -1
+let tout_fall = -1
+let tout_next = -1
+let supply = 1
+meas tran tin_rise when v(refp)=v(refn) rise=2 > /dev/null
+meas tran tin_fall when v(refp)=v(refn) fall=2 > /dev/null
+meas tran tout_rise when v(ref)=$&half rise=1 td=4.9n > /dev/null
+meas tran tout_fall when v(ref)=$&half fall=1 td=6.9n > /dev/null
+meas tran tout_next when v(ref)=$&half rise=1 td=8.9n > /dev/null
+meas tran supply avg i(vdd) from=5n to=9n > /dev/null
+if stop lt 9.99e-9 or tin_rise lt 0 or tin_fall lt 0 or tout_rise lt 0 or tout_fall lt 0 or tout_next lt 0 or supply gt 0
+  echo "error: the run stopped early or a measure failed"
+  quit 1
+end
+
+let delay_ps = 0.5e12*(tout_rise-tin_rise+tout_fall-tin_fall)
+let duty_pct = 100*(tout_fall-tout_rise)/(tout_next-tout_rise)
+let power_uw = -1e6*v(vdd)[0]*supply
+echo "delay_ps = $&delay_ps"
+echo "duty_pct = $&duty_pct"
+echo "power_uw = $&power_uw"
+.endc
 .end

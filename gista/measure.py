@@ -13,22 +13,40 @@ class MeasureError(ValueError):
 def read_columns(path, names):
     """Read an ngspice wrdata file into arrays named by `names`.
 
-    wrdata writes a time column before every vector, so a file of k vectors has 2k columns.
+    wrdata writes a time column before every vector, or one time column alone under
+    wr_singlescale, and a line of names first under wr_vecnames. Both layouts are read.
     """
     try:
-        data = np.loadtxt(path, ndmin=2)
+        with open(path) as stream:
+            first = stream.readline().split()
+        named = bool(first) and not all(_is_number(word) for word in first)
+        data = np.loadtxt(path, ndmin=2, skiprows=int(named))
     except (OSError, ValueError) as error:
         raise MeasureError(f"cannot read {path}: {error}") from None
-    if data.shape[0] < 2 or data.shape[1] != 2 * len(names):
-        raise MeasureError(f"{path}: expected {2 * len(names)} columns for {names}, found shape {data.shape}")
+    if data.shape[0] < 2:
+        raise MeasureError(f"{path}: fewer than two samples")
+    if data.shape[1] == 2 * len(names):
+        values = [data[:, 2 * index + 1] for index in range(len(names))]
+    elif data.shape[1] == 1 + len(names):
+        values = [data[:, index + 1] for index in range(len(names))]
+    else:
+        raise MeasureError(f"{path}: {data.shape[1]} columns do not fit the vectors {names}")
+    if named and len(first) != data.shape[1]:
+        raise MeasureError(f"{path}: {len(first)} names for {data.shape[1]} columns")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: holds values that are not finite")
-    columns = {"time": data[:, 0]}
-    for index, name in enumerate(names):
-        columns[name] = data[:, 2 * index + 1]
+    columns = {"time": data[:, 0], **dict(zip(names, values))}
     if np.any(np.diff(columns["time"]) <= 0):
         raise MeasureError(f"{path}: time does not increase")
     return columns
+
+
+def _is_number(word):
+    try:
+        float(word)
+    except ValueError:
+        return False
+    return True
 
 
 def crossings(time, value, level, edge="rise"):

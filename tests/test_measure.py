@@ -90,6 +90,19 @@ def test_read_columns(tmp_path):
         measure.read_columns(path, ["a"])
 
 
+def test_read_columns_of_one_time_scale_with_names(tmp_path):
+    path = tmp_path / "wave.txt"
+    time = np.linspace(0, 1e-9, 11)
+    lines = ["time v(a) v(b)"] + [f"{t:.6e} {2 * t:.6e} {3 * t:.6e}" for t in time]
+    path.write_text("\n".join(lines) + "\n")
+    columns = measure.read_columns(path, ["a", "b"])
+    assert columns["a"] == pytest.approx(2 * time)
+    assert columns["b"] == pytest.approx(3 * time)
+    path.write_text("\n".join(["time v(a)"] + lines[1:]) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(path, ["a", "b"])
+
+
 HEADER = "edge,time_ps,reading,bb,gear,fine_locked,integral,band,fine,prop,n\n"
 
 

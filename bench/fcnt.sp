@@ -1,0 +1,69 @@
+fcnt bench
+vdd vdd 0 {vdd}
+vbuf vbuf 0 {vdd}
+
+* 3.15 GHz clock through a buffer sized like the prescaler output
+.param tck={1/3.15e9}
+vsk srck 0 pulse(0 {vdd} 0 20p 20p {0.5*tck-20p} {tck})
+Nbp1 bk srck vbuf vbuf pmos_rvt l=20n nfin=2
+Nbn1 bk srck 0 0 nmos_rvt l=20n nfin=2
+Nbp2 ck bk vbuf vbuf pmos_rvt l=20n nfin=3
+Nbn2 ck bk 0 0 nmos_rvt l=20n nfin=2
+cw_bk bk 0 {cwire*cscale}
+cw_ck ck 0 {2*cwire*cscale}
+
+* two gate windows of exactly 80 clock periods, the second shifted by 0.37 period
+.param topen1=2n topen2={40n+0.37*tck} twin={80*tck}
+vgate gate 0 pwl(0 0 {topen1} 0 {topen1+30p} {vdd} {topen1+twin} {vdd} {topen1+twin+30p} 0
++ {topen2} 0 {topen2+30p} {vdd} {topen2+twin} {vdd} {topen2+twin+30p} 0)
+vrst rst 0 pwl(0 {vdd} 1n {vdd} 1.03n 0 38n 0 38.03n {vdd} 39n {vdd} 39.03n 0)
+
+x1 ck gate rst c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 vdd 0 fcnt
+cw_c0 c0 0 {cwire*cscale}
+cw_c1 c1 0 {cwire*cscale}
+cw_c2 c2 0 {cwire*cscale}
+cw_c3 c3 0 {cwire*cscale}
+cw_c4 c4 0 {cwire*cscale}
+cw_c5 c5 0 {cwire*cscale}
+cw_c6 c6 0 {cwire*cscale}
+cw_c7 c7 0 {cwire*cscale}
+cw_c8 c8 0 {cwire*cscale}
+cw_c9 c9 0 {cwire*cscale}
+cw_c10 c10 0 {cwire*cscale}
+
+.control
+tran 1p 71n uic
+let half = v(vdd)[0]/2
+let stop = time[length(time)-1]
+if stop lt 70.99e-9
+  echo "error: the run stopped early"
+  quit 1
+end
+let supply = 1
+meas tran supply avg i(vdd) from=3n to=27n > /dev/null
+
+* the first count is read 10 ns after its gate closes, to show that it holds
+let count = 0
+let count_shift = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5 6 7 8 9 10
+  let va = -1
+  let vb = -1
+  meas tran va find v(c$bit) at=37.5n > /dev/null
+  meas tran vb find v(c$bit) at=70.5n > /dev/null
+  if va lt -0.5 or vb lt -0.5
+    echo "error: a count bit could not be read"
+    quit 1
+  end
+  let count = count + weight*(va gt half)
+  let count_shift = count_shift + weight*(vb gt half)
+  let weight = 2*weight
+end
+let count_expected = 80
+let power_uw = -1e6*v(vdd)[0]*supply
+echo "count = $&count"
+echo "count_shift = $&count_shift"
+echo "count_expected = $&count_expected"
+echo "power_uw = $&power_uw"
+.endc
+.end

@@ -1,0 +1,105 @@
+presc23 bench
+vdd vdd 0 {vdd}
+vbuf vbuf 0 {vdd}
+vload vload 0 {vdd}
+
+* clock sources and buffers sized like the oscillator outputs
+vsp srcp 0 pulse(0 {vdd} 0 20p 20p {0.5/fck-20p} {1/fck})
+vsn srcn 0 pulse({vdd} 0 0 20p 20p {0.5/fck-20p} {1/fck})
+Nbp1 bp srcp vbuf vbuf pmos_rvt l=20n nfin=2
+Nbn1 bp srcp 0 0 nmos_rvt l=20n nfin=2
+Nbp2 ck bp vbuf vbuf pmos_rvt l=20n nfin=6
+Nbn2 ck bp 0 0 nmos_rvt l=20n nfin=4
+Nbp3 bn srcn vbuf vbuf pmos_rvt l=20n nfin=2
+Nbn3 bn srcn 0 0 nmos_rvt l=20n nfin=2
+Nbp4 ckb bn vbuf vbuf pmos_rvt l=20n nfin=6
+Nbn4 ckb bn 0 0 nmos_rvt l=20n nfin=4
+cw_bp bp 0 {cwire*cscale}
+cw_bn bn 0 {cwire*cscale}
+cw_ck ck 0 {cwire*cscale}
+cw_ckb ckb 0 {cwire*cscale}
+
+* modulus control, low then high
+vmc srcm 0 pwl(0 0 {tmc} 0 {tmc+20p} {vdd})
+Nmp1 mb srcm vbuf vbuf pmos_rvt l=20n nfin=1
+Nmn1 mb srcm 0 0 nmos_rvt l=20n nfin=1
+Nmp2 mc mb vbuf vbuf pmos_rvt l=20n nfin=1
+Nmn2 mc mb 0 0 nmos_rvt l=20n nfin=1
+cw_mb mb 0 {cwire*cscale}
+cw_mc mc 0 {cwire*cscale}
+
+x1 ck ckb mc q vdd 0 presc23
+
+* load: the clock inputs of mmd and fcnt, about 20 fins of gate
+Nlp1 l1 q vload vload pmos_rvt l=20n nfin=6
+Nln1 l1 q 0 0 nmos_rvt l=20n nfin=6
+Nlp2 l2 q vload vload pmos_rvt l=20n nfin=4
+Nln2 l2 q 0 0 nmos_rvt l=20n nfin=4
+cw_q q 0 {3*cwire*cscale}
+cw_l1 l1 0 {cwire*cscale}
+cw_l2 l2 0 {cwire*cscale}
+
+.param fck=7.5e9 tmc=3n
+.control
+let failed = 0
+
+* division at 7.5 GHz, first at the corner temperature and then at 0 C and 110 C
+* the runs start from zero node voltages because the operating point does not converge at 0 C
+foreach temp_c -1 0 110
+  if $temp_c ge 0
+    option temp=$temp_c
+  end
+  tran 1p 7n uic
+  let half = v(vdd)[0]/2
+  let stop = time[length(time)-1]
+  let t0a = -1
+  let t0b = -1
+  let t1a = -1
+  let t1b = -1
+  meas tran t0a when v(q)=$&half rise=1 td=0.6n > /dev/null
+  meas tran t0b when v(q)=$&half rise=7 td=0.6n > /dev/null
+  meas tran t1a when v(q)=$&half rise=1 td=3.8n > /dev/null
+  meas tran t1b when v(q)=$&half rise=7 td=3.8n > /dev/null
+  if stop lt 6.99e-9 or t0a lt 0 or t0b lt 0 or t1a lt 0 or t1b lt 0
+    echo "error: a 7.5 GHz run stopped early or q stopped toggling"
+    let failed = 1
+  else
+    let ratio0 = (t0b-t0a)*7.5e9/6
+    let ratio1 = (t1b-t1a)*7.5e9/6
+    if $temp_c lt 0
+      echo "ratio_mc0 = $&ratio0"
+      echo "ratio_mc1 = $&ratio1"
+    else
+      echo "ratio_mc0_t$temp_c = $&ratio0"
+      echo "ratio_mc1_t$temp_c = $&ratio1"
+    end
+  end
+end
+
+* delay and power at 5 GHz, divide by 2, at the corner temperature
+alterparam fck=5e9
+alterparam tmc=10n
+reset
+tran 1p 4n uic
+let half = v(vdd)[0]/2
+let stop = time[length(time)-1]
+let tq = -1
+let tck = -1
+let supply = 1
+meas tran tq when v(q)=$&half rise=1 td=2n > /dev/null
+let tstart = tq-200p
+meas tran tck when v(ck)=$&half rise=1 td=$&tstart > /dev/null
+meas tran supply avg i(vdd) from=2n to=4n > /dev/null
+if stop lt 3.99e-9 or tq lt 0 or tck lt 0 or supply gt 0
+  echo "error: the 5 GHz run stopped early or a measure failed"
+  quit 1
+end
+if failed eq 1
+  quit 1
+end
+let ckq_delay_ps = 1e12*(tq-tck)
+let power_uw = -1e6*v(vdd)[0]*supply
+echo "ckq_delay_ps = $&ckq_delay_ps"
+echo "power_uw = $&power_uw"
+.endc
+.end

@@ -1,0 +1,213 @@
+#!/usr/bin/env python3
+"""Closed loop on transistors at one corner, from a 300 ps phase error, with the loop filter co-simulated."""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from gista import measure, sim  # noqa: E402
+from gista.measure import MeasureError  # noqa: E402
+
+TARGET_HZ = 5.0e9
+F_REF = 250e6
+N_NOMINAL = 20
+PHASE_STEP = 300e-12
+CYCLES = 40
+LAST = 16
+KP = 12
+KI_SHIFT = 6
+BAND_CODE = 176
+PROP_REST = 16
+
+# the loop deck starts every block from rest with these release times
+EN_RISE = 120e-12
+TUNE_STOP = 2.2e-9
+TUNE_SETTLE = 1.0e-9
+START_GUESS = 10.5e-9
+EARLIEST_CAPTURE = 3e-9
+
+
+def bits(name, value, width, vdd):
+    return [f"v{name}{bit} {name}{bit} 0 {vdd if value >> bit & 1 else 0}" for bit in range(width)]
+
+
+def ports(name, width):
+    return " ".join(f"{name}{bit}" for bit in range(width))
+
+
+def codes(band, fine, n, vdd):
+    return bits("band", band, 5, vdd) + bits("fine", fine, 8, vdd) + bits("prop", PROP_REST, 5, vdd) + bits("n", n, 5, vdd)
+
+
+def tune_deck(header, netlist, band, fine, vdd):
+    """The DCO with its three loads at fixed codes, for the period of ck."""
+    return "\n".join([
+        f"dco tuning at band {band} fine {fine}",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        "vdd vdd 0 {vdd}",
+        "ven en 0 pwl(0 0 100p 0 120p {vdd})",
+        *codes(band, fine, N_NOMINAL, vdd),
+        f"xdco en {ports('band', 5)} {ports('fine', 8)} {ports('prop', 5)} ck ckb vdd 0 dco",
+        "xpresc23 ck ckb 0 q vdd 0 presc23",
+        "xwindow ck ckb 0 0 vdd fbc s0 s1 s2 s3 s4 s5 vdd 0 window",
+        "xdrv ck ckb out vdd 0 drv",
+        "cout out 0 {20f*cscale}",
+        *[f"cw_{net} {net} 0 {{cwire*cscale}}" for net in ("ck", "ckb", "q", "fbc")],
+        ".save v(ck)",
+        ".control",
+        f"tran 1p {TUNE_STOP:.4g} 0 1p uic",
+        "wrdata tune.txt v(ck)",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def loop_deck(header, netlist, t_ref0, cycles):
+    body = (ROOT / "bench" / "loop.sp").read_text()
+    body = body.replace(".include controller.sp", f'.include "{ROOT}/bench/controller.sp"')
+    return "\n".join([
+        "gista closed loop",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{ROOT}/spice/gista.sp"',
+        f".param t_ref0={t_ref0:.6e} ncycles={cycles}",
+        body,
+        ".end",
+        "",
+    ])
+
+
+def printed(log, name):
+    found = re.findall(rf"^{name} = (\S+)", log, re.M)
+    try:
+        return float(found[-1])
+    except (IndexError, ValueError):
+        raise MeasureError(f"the run printed no {name}") from None
+
+
+def compile_controller(folder, band, fine):
+    presets = {"BAND": band, "CODE": fine, "KP": KP, "KI_SHIFT": KI_SHIFT, "N_NOMINAL": N_NOMINAL, "BAND_CODE": BAND_CODE}
+    command = ["iverilog", "-g2012", "-o", str(folder / "gista_cosim.vvp"), "-s", "gista_cosim"]
+    for name, value in presets.items():
+        command += ["-P", f"gista_cosim.{name}={value}"]
+    command += [str(ROOT / "rtl" / "gista_cosim.sv"), str(ROOT / "rtl" / "gista_loop_filter.sv")]
+    subprocess.run(command, check=True)
+
+
+def tune(folder, header, netlist, vdd):
+    """Band and fine code nearest the target, from the preset band's ends and its neighbours'."""
+    found = {}
+
+    def frequency(band, fine):
+        if (band, fine) not in found:
+            run = folder / f"tune_b{band:02d}_f{fine:03d}"
+            sim.run_ngspice(tune_deck(header, netlist, band, fine, vdd), run)
+            wave = sim.read_wrdata(run / "tune.txt", ["ck"], stop=TUNE_STOP)
+            found[band, fine] = sim.clock(wave["time"], wave["ck"], vdd / 2, TUNE_SETTLE)[1]
+        return found[band, fine]
+
+    # binary search on the band at mid fine, then a step to a neighbour if the band misses
+    bottom, top = 0, 31
+    while bottom < top:
+        middle = (bottom + top) // 2
+        if frequency(middle, 128) < TARGET_HZ:
+            bottom = middle + 1
+        else:
+            top = middle
+    band = bottom
+    if band > 0 and TARGET_HZ - frequency(band - 1, 128) < frequency(band, 128) - TARGET_HZ:
+        band -= 1
+    for _ in range(2):
+        low, high = frequency(band, 0), frequency(band, 255)
+        if TARGET_HZ < low and band > 0:
+            band -= 1
+        elif TARGET_HZ > high and band < 31:
+            band += 1
+        else:
+            break
+    low, high = frequency(band, 0), frequency(band, 255)
+    if not low <= TARGET_HZ <= high:
+        raise MeasureError(f"no band reaches {TARGET_HZ / 1e9} GHz: band {band} spans {low / 1e9:.4f} to {high / 1e9:.4f} GHz")
+    fine = round(255 * (TARGET_HZ - low) / (high - low))
+    return band, fine, low, high
+
+
+def place_reference(folder, header, netlist, band, fine):
+    """Reference timing that puts the first compared edge PHASE_STEP ahead of fbc.
+
+    The divider's first edge after the uic start depends on the netlist's numerics, so the
+    phase is measured on the very deck that the loop runs, stopped after the first capture,
+    and only t_ref0 moves between the two runs.
+    """
+    run = folder / "start"
+    run.mkdir(parents=True, exist_ok=True)
+    compile_controller(run, band, fine)
+    guess = START_GUESS
+    log = sim.run_ngspice(loop_deck(header, netlist, guess, -0.7), run)
+    phase = printed(log, "phase0_ps") * 1e-12
+    t_ref0 = guess + phase - PHASE_STEP
+    # the first capture must come after every reset is released
+    while t_ref0 - 1 / F_REF < EARLIEST_CAPTURE:
+        t_ref0 += 1 / F_REF
+    return t_ref0
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    band, fine, low, high = tune(folder, header, netlist, vdd)
+    print(f"preset_band = {band}")
+    print(f"preset_fine = {fine}")
+    print(f"band_low_ghz = {low / 1e9:.5f}")
+    print(f"band_high_ghz = {high / 1e9:.5f}")
+
+    t_ref0 = place_reference(folder, header, netlist, band, fine)
+    run = folder / "loop"
+    run.mkdir(parents=True, exist_ok=True)
+    compile_controller(run, band, fine)
+    log = sim.run_ngspice(loop_deck(header, netlist, t_ref0, CYCLES), run, minutes=40)
+    if printed(log, "loop_complete") != 1:
+        raise MeasureError("the loop run stopped before its stop time")
+    print(f"start_phase_ps = {printed(log, 'phase0_ps'):.2f}")
+    stop = t_ref0 + CYCLES / F_REF
+
+    rows = measure.read_controller_log(run / "ctrl_log.csv")
+    figures = measure.loop_figures(rows, CYCLES, N_NOMINAL)
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    for row in rows[:6]:
+        print(f"reading_e{row['edge']} = {row['reading']}")
+    print(f"final_integral_lsb = {rows[CYCLES - 1]['integral'] / 1024:.3f}")
+
+    wave = sim.read_wrdata(run / "loop_clock.txt", ["ck", "out", "supply"], stop=stop)
+    start = stop - LAST / F_REF
+    edges = measure.crossings(wave["time"], wave["out"], vdd / 2, "rise")
+    edges = edges[edges >= start][: LAST * N_NOMINAL + 1]
+    ck_edges = measure.crossings(wave["time"], wave["ck"], vdd / 2, "rise")
+    ck_edges = ck_edges[ck_edges >= start]
+    error_ppm = 1e6 * (measure.frequency(ck_edges) / TARGET_HZ - 1)
+    print(f"freq_error_ppm = {error_ppm:.1f}")
+    print(f"power_mw = {measure.power_mw(wave['time'], -wave['supply'], vdd, start, stop):.3f}")
+    print(f"spur_dbc = {measure.spur_dbc(edges, F_REF):.2f}")
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice cpu seconds: {used.ru_utime + used.ru_stime:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimulationError, MeasureError, subprocess.CalledProcessError, KeyError, OSError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
