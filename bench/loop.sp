@@ -1,6 +1,6 @@
 * closed-loop body for the behavioural and transistor runs
 * the caller includes the leaves, spice/gista.sp and the models, and sets vdd, cscale, cwire,
-* t_ref0 (refp and refn cross for the first decision edge) and ncycles
+* t_ref0 (refp and refn cross for the first decision edge), ncycles and the largest time step tmax
 
 .include controller.sp
 
@@ -47,7 +47,7 @@ vtstop tstop 0 {t_ref0 + ncycles*4n}
 
 * start from zero with every reset asserted, because the operating point of the tspc divider
 * with the dco stopped did not converge
-.tran 10p {t_ref0 + ncycles*4n} 0 1p uic
+.tran 10p {t_ref0 + ncycles*4n} 0 {tmax} uic
 
 .save v(vdd) i(vdd) v(tcapture) v(tstop) v(ref) v(xgista.ck) v(xgista.fb) v(xgista.fbc) v(out) v(bb)
 + v(s0) v(s1) v(s2) v(s3) v(s4) v(s5)

@@ -81,3 +81,74 @@ by band code, the restore of I on window entry and the held KI).
      - The model will carry each boundary's measured offset from fbc.
      - The loop bench prints the readings of edges 0 to 5. The model run is listed in
        signoff/pending.
+   * - R2-1
+     - Nothing aligned the divider to ref at start, so coarse gear could drive I to an end, step the
+       band and let the codes drift upwards, while one lucky start phase passed.
+     - Breaks lock (cold start)
+     - While acquiring, a reading that enters the window after 0 or 6 restores I to its target
+       (the preset, or the last fine-gear I after a loss of lock). Releasing the divider reset on a
+       ref edge and the lock-time run from 16 phases wait for the sequencer and the model.
+     - Loop filter testbench (restore on entry). Rows startup_phase and mmd_first_edge in
+       signoff/pending.
+   * - R2-2
+     - Four slice-3 readings set fine-locked with up to 4 ps a cycle of frequency error left, so
+       lock was declared and lost about 100 cycles later.
+     - Breaks lock
+     - KI holds 1/16 LSB until bb has changed sign twice in fine gear. The lock detector's count
+       waits for the same condition.
+     - Loop filter testbench (KI schedule). Row lock_criterion in signoff/pending.
+   * - R2-3
+     - fcnt counts prescaler periods, and at odd N mmd makes the prescaler divide by 3 once a
+       frame, so calibration counts were about 5 % wrong at N = 21.
+     - Breaks calibration at odd N
+     - mmd holds mc low in reset, and the controller must hold mmd in reset while the gate is open
+       and expect N/2 periods a reference cycle.
+     - mmd bench (reset). Row count_divide_by_2 in signoff/pending.
+   * - R2-4
+     - A 10-bit counter wraps in the 128-cycle trim at 4.0 GHz (1024 counts) and above.
+     - Breaks calibration at 4.0 GHz
+     - fcnt has 11 bits (c0..c10), and the controller's counts and targets must too.
+     - fcnt bench. Row count_width in signoff/pending.
+   * - R2-5
+     - A band step while tracking recentred I, which left a 0.275 band error (about 50 ps a
+       reference cycle) that fine gear could not hold.
+     - Breaks lock (temperature drift)
+     - A band step moves I by band_code, measured in the trim, and restarts KI at 1/16 LSB. Band
+       steps happen only while fine-locked.
+     - Loop filter testbench (band step up and down). Rows temperature_drift and band_code_trim in
+       signoff/pending.
+   * - C-1
+     - At 4.0 GHz and ff the preset can be 13 LSB off. Holding KI at 1/16 LSB until two sign
+       changes takes about 360 readings, past the lock-time limit, and the phase swings past the
+       window for KP below about 13. Restoring the stale preset repeats the path.
+     - Blocks lock_time, breaks lock at low KP
+     - After a loss of lock the restore target is the last fine-gear I. The starting KI set by the
+       trim as a share of the frequency waits for the trim.
+     - Loop filter testbench (restore after loss of lock). Row starting_ki in signoff/pending.
+   * - C-2
+     - band_code from a short count can be 60 % off or exceed 255, and a band step while acquiring
+       made the restore target stale, so the loop cycled between coarse gear and the window.
+     - Breaks lock
+     - Band steps happen only while fine-locked. band_code must come from a 128-cycle count.
+     - Loop filter testbench (no band step while acquiring). Row band_code_trim in
+       signoff/pending.
+   * - C-3
+     - A plain binary search can leave the preset up to one band above mid, at 271 to 304, outside
+       the code range.
+     - Breaks lock for about 28 % of targets
+     - The search must pick the nearer of two bands and move the band when the preset falls
+       outside 32 to 223.
+     - Row preset_range in signoff/pending.
+   * - C-4
+     - If the transistor figure were the lock detector's flag, lock could come no earlier than
+       reading 40 of the 40-cycle run.
+     - Blocks the lock rows
+     - locked means fine gear held to the end of the run with fine-locked set, and the lock
+       detector is judged in the model.
+     - Loop bench.
+   * - C-5
+     - mmd counts a whole N after reset and presc23 has no reset, so the first fb comes 0 to 2 DCO
+       cycles late and every start needs coarse gear (9 to 13 readings).
+     - Minor
+     - Budgeted in the start-up sequence. A preset counter waits for the sequencer.
+     - Row mmd_first_edge in signoff/pending.

@@ -10,3 +10,115 @@ Each entry gives the failure as it was seen, its cause and the fix.
    * - Block
      - Failure and cause
      - Fix
+   * - dco
+     - With the fine bank on the third ring nodes and the band bank on the first two, fine moved the
+       frequency two to three times more per femtofarad than band, and adjacent bands overlapped by
+       55 to 66 % of the fine span.
+     - The fine bank was moved onto the nodes that carry the band bank. Overlap is 35 to 37.5 %.
+   * - dco
+     - At ff and 0 C band 0 ran at 4.00 GHz, above the 3.8 GHz row, because at band 0 the corner
+       spread is about 1.67 times. Capacitors follow cscale and device capacitance does not.
+     - The band unit was raised from 11.7 to 13.3 fF. ff at 0 C now reaches down to 3.61 GHz.
+   * - dco
+     - A PMOS-heavy clock buffer gave 53.6 % duty on ck in band 31, because the ring swings only to
+       about 0.64 V.
+     - The buffer became 6 NMOS to 4 PMOS fins, which gives 50.0 to 50.5 %.
+   * - dco
+     - The prop unit measured 17.3 ppm against the 20 ppm intended.
+     - The prop capacitors were scaled by 1.16 (20.1 ppm).
+   * - dco bench
+     - ``meas`` printed lines such as ``rise3=``, which were read as figures, and values made after a
+       transient were lost when its data was cleared.
+     - Stray output goes to /dev/null, and the bench keeps its state in the ``const`` vector set.
+   * - refrx
+     - The pair output is non-inverting and three inverters followed it, so ref came out inverted.
+     - refp and refn were swapped on the pair.
+   * - refrx
+     - The pair works near threshold, so its slow end is ss at 0 C (74 ps), not ss at 110 C.
+     - Pair and tail fins were doubled, which gives 62 ps at ss and 0 C.
+   * - drv
+     - With equal PMOS and NMOS fins the duty was 47.1 % at ss, because the PMOS is about 17 %
+       weaker there and the 40 ps edges magnify the difference.
+     - The middle stage is 6P/5N and the output 24P/20N. Duty is 49.97 to 50.10 % at every corner.
+   * - drv bench
+     - A trig and targ pair with a fixed delay started counting in the middle of an edge and gave a
+       negative fall time at ff.
+     - Both measures start from a known half-level crossing of out.
+   * - refrx bench
+     - A ``.meas`` whose delay names another measure is not substituted, so the run stopped with an
+       undefined parameter. A ``<`` in ``let`` was taken as a redirect and wrote stray files.
+     - The measures moved into a control block with ``$&`` substitution, and comparisons use ``lt``
+       and ``gt``.
+   * - mmd
+     - A 3-bit binary counter with multiplexed loads used 181 devices.
+     - A 4-bit shift counter whose sequence needs only inverters and one NOR brought it to 139.
+   * - mmd bench
+     - The N = 25 stimulus had n2 and n3 swapped.
+     - Corrected.
+   * - fcnt
+     - A full retiming flop and a NAND clock gate used 129 devices.
+     - The clock gate is the first two stages of a falling-edge TSPC flop (118 devices).
+   * - presc23
+     - A MOS-capacitor dummy on ckb with drain, source and bulk on one rail made the matrix
+       singular.
+     - The dummy is an inverter.
+   * - presc23 bench
+     - ``option temp`` set before ``reset`` was undone by the reset, so the 0 C pass ran at 110 C.
+     - The temperature is set without a reset, and the log's TEMP lines are checked.
+   * - divider benches
+     - The operating point of the TSPC divider fails at 0 C with the clocks stopped, with gmin and
+       source stepping alike.
+     - Every divider run starts from ``uic`` with the resets asserted.
+   * - divider benches
+     - The q load was 8 fins, against about 20 fins of mmd and fcnt clock inputs.
+     - The bench load is now about 20 fins, and the mmd bench carries the fcnt clock gate on pin.
+   * - window
+     - The operating point failed (NaN, time step too small), because closed dynamic latches have no
+       path to a rail at DC.
+     - Every window run starts from ``uic``.
+   * - window
+     - The boundaries sat 0.094 T late at tt and 0.148 T late at ss against the detector, because of
+       the setup time of the capture latches.
+     - A 0.5 fF trim on fbc puts the decision point halfway between w2 and w3. The largest error is
+       0.016 T at tt and ss.
+   * - window bench
+     - A run with a 2 ps step aborted near 16 ns with a step of 2.5e-24 s at a source breakpoint,
+       and the stale measures after the abort made slice 4 look missing.
+     - The bench uses a 1 ps step and prints ``runs_complete``.
+   * - bbpd
+     - The first offset was +13.3 ps from the ref clock buffer and the evaluation time. A capacitor
+       alone gave 0.2 ps at tt but -2.5 ps at ss.
+     - fbc passes through an inverter pair matched to the ref buffer, with a 0.07 fF trim.
+   * - behavioural loop
+     - XSPICE flops add rise and fall delays of 1 ns by default, so the behavioural prescaler gave a
+       2.4 ns period.
+     - Every delay of every bridge and gate is set explicitly.
+   * - behavioural loop
+     - The behavioural divider spent its divide-by-3 period before the fb edge, so one N - 1 showed
+       as a 21 and 18 cycle pair and a false slice-1 reading.
+     - The swallow bit is latched with P at the terminal count and spent in the last period.
+   * - behavioural loop
+     - ngspice stopped advancing at 259.842 ns without an error. An event a few ulp from a bridge
+       ramp corner never resolved under the default breakpoint spacing.
+     - ``.options minbreak=1e-15`` in the loop deck.
+   * - behavioural loop
+     - B-sources that divided by v(vdd) gave NaN during source stepping.
+     - They normalise with the parameter vdd.
+   * - loop deck
+     - The first fb edge after the uic start moved by 2.4 ns between two runs whose netlists differed
+       by one source, because the prescaler has no reset and its start depends on the numerics.
+     - The loop bench measures the starting phase on the very deck it runs, stopped after the first
+       capture, and moves only t_ref0 between the two runs.
+   * - loop filter
+     - The reset test saw unknown outputs, because rst_n started low and the asynchronous reset
+       never saw an edge.
+     - The test drives rst_n from X to 0. The filter also resets on any clock edge while rst_n is
+       low.
+   * - loop filter
+     - ``read_slang`` turns an incomplete ``always_comb`` into a logic loop rather than a latch, so a
+       search for latch cells alone missed it.
+     - The synthesis check adds ``check -assert``.
+   * - loop filter
+     - After a band step the restore target was moved by band_code, but a loss of lock, the only
+       way out of fine lock, overwrote it before any use.
+     - The move was removed. The target takes the last fine-gear I at a loss of lock.

@@ -1,35 +1,49 @@
-"""Minutes of simulation that each bench took in a signoff run, from the runs' own logs."""
+"""Minutes that each bench's runs took in a signoff run, from the run folders.
+
+Each run is one single-threaded ngspice job, or a command that runs such jobs one after
+another. A deck run's time is taken from its deck to the last write of its log, and a
+command's from its header to the last write of its log, so the figures are wall-clock minutes.
+Command benches also print the CPU seconds of their ngspice runs.
+"""
 
 import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
-ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.eE+-]+)", re.M)
-COMMAND = re.compile(r"^ngspice cpu seconds: ([0-9.eE+-]+)", re.M)
+CPU = re.compile(r"^ngspice cpu seconds: ([0-9.eE+-]+)", re.M)
 
 
-def minutes(folder):
-    totals = defaultdict(float)
-    runs = defaultdict(int)
-    for log in sorted(Path(folder).glob("spec/*/*/*.log")):
-        bench = log.parts[-3]
-        text = log.read_text(errors="replace")
-        found = [float(value) for value in COMMAND.findall(text)] or [float(value) for value in ELAPSED.findall(text)]
-        if found:
-            totals[bench] += sum(found) / 60
-            runs[bench] += 1
-    return totals, runs
+def runs(folder):
+    """(bench, run, wall seconds, cpu seconds or None) for each run folder."""
+    found = []
+    for run in sorted(Path(folder).glob("spec/*/*")):
+        if not run.is_dir():
+            continue
+        for start, end in (("run.sp", "run.log"), ("header.spice", "command.log")):
+            if (run / start).exists() and (run / end).exists():
+                wall = (run / end).stat().st_mtime - (run / start).stat().st_mtime
+                cpu = CPU.findall((run / end).read_text(errors="replace"))
+                found.append((run.parent.name, run.name, wall, float(cpu[-1]) if cpu else None))
+                break
+    return found
 
 
 def main():
     folder = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/gista"
-    totals, runs = minutes(folder)
-    if not totals:
-        print(f"no bench logs with timing under {folder}")
+    found = runs(folder)
+    if not found:
+        print(f"no bench runs under {folder}")
         return 1
-    for bench in sorted(totals):
-        print(f"{bench:12s} {totals[bench]:7.1f} min over {runs[bench]} runs")
+    wall, cpu, count = defaultdict(float), defaultdict(float), defaultdict(int)
+    for bench, _, seconds, used in found:
+        wall[bench] += seconds / 60
+        cpu[bench] += (used or 0) / 60
+        count[bench] += 1
+    print(f"{'bench':12s} {'runs':>4s} {'wall min':>9s} {'cpu min':>8s}")
+    for bench in sorted(wall):
+        used = f"{cpu[bench]:8.1f}" if cpu[bench] else f"{'-':>8s}"
+        print(f"{bench:12s} {count[bench]:4d} {wall[bench]:9.1f} {used}")
     return 0
 
 

@@ -3,6 +3,7 @@
 
 import csv
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -10,13 +11,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from gista import sim  # noqa: E402
+from gista import sim, tuning  # noqa: E402
 from gista.measure import MeasureError  # noqa: E402
 
 TARGET_HZ = 5.0e9
-BANDS = 32
-FINES = 256
-FINE_MID = 128
 PROP_REST = 16
 SEEDS = range(1, 21)
 SIGMA_MV = 12.0
@@ -67,19 +65,6 @@ def simulate(folder, header, netlist, band, fine, stop, vdd):
     return sim.read_wrdata(Path(folder) / "wave.txt", ["ck", "out"], stop=stop)
 
 
-def nearest(values, measure):
-    """Index of `values` whose measure lies nearest the target, for a measure that rises with index."""
-    low, high = 0, len(values)
-    while low < high:
-        middle = (low + high) // 2
-        if measure(values[middle]) >= TARGET_HZ:
-            high = middle
-        else:
-            low = middle + 1
-    candidates = [index for index in (low - 1, low) if 0 <= index < len(values)]
-    return min(candidates, key=lambda index: abs(measure(values[index]) - TARGET_HZ))
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
@@ -97,8 +82,7 @@ def main():
             found[code] = sim.clock(wave["time"], wave["ck"], vdd / 2, SEARCH_SETTLE)[1]
         return found[code]
 
-    band = nearest(range(BANDS), lambda band: frequency((band, FINE_MID)))
-    fine = nearest(range(FINES), lambda fine: frequency((band, fine)))
+    band, fine, _, _ = tuning.preset_code(lambda band, fine: frequency((band, fine)), TARGET_HZ)
     f_hz = frequency((band, fine))
 
     # fixed mismatch seeds, one after another
@@ -121,6 +105,8 @@ def main():
     print(f"code_band = {band}")
     print(f"code_fine = {fine}")
     print(f"f_ghz = {f_hz / 1e9:.4f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice cpu seconds: {used.ru_utime + used.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

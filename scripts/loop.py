@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from gista import measure, sim  # noqa: E402
+from gista import measure, sim, tuning  # noqa: E402
 from gista.measure import MeasureError  # noqa: E402
 
 TARGET_HZ = 5.0e9
@@ -25,8 +25,8 @@ KI_SHIFT = 6
 BAND_CODE = 176
 PROP_REST = 16
 
-# the loop deck starts every block from rest with these release times
-EN_RISE = 120e-12
+# ngspice's largest step; 2 ps reads ck 0.03 % slower than 1 ps and halves the run time
+TMAX = "2p"
 TUNE_STOP = 2.2e-9
 TUNE_SETTLE = 1.0e-9
 START_GUESS = 10.5e-9
@@ -62,7 +62,7 @@ def tune_deck(header, netlist, band, fine, vdd):
         *[f"cw_{net} {net} 0 {{cwire*cscale}}" for net in ("ck", "ckb", "q", "fbc")],
         ".save v(ck)",
         ".control",
-        f"tran 1p {TUNE_STOP:.4g} 0 1p uic",
+        f"tran {TMAX} {TUNE_STOP:.4g} 0 {TMAX} uic",
         "wrdata tune.txt v(ck)",
         ".endc",
         ".end",
@@ -78,7 +78,7 @@ def loop_deck(header, netlist, t_ref0, cycles):
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{ROOT}/spice/gista.sp"',
-        f".param t_ref0={t_ref0:.6e} ncycles={cycles}",
+        f".param t_ref0={t_ref0:.6e} ncycles={cycles} tmax={TMAX}",
         body,
         ".end",
         "",
@@ -103,7 +103,6 @@ def compile_controller(folder, band, fine):
 
 
 def tune(folder, header, netlist, vdd):
-    """Band and fine code nearest the target, from the preset band's ends and its neighbours'."""
     found = {}
 
     def frequency(band, fine):
@@ -114,30 +113,7 @@ def tune(folder, header, netlist, vdd):
             found[band, fine] = sim.clock(wave["time"], wave["ck"], vdd / 2, TUNE_SETTLE)[1]
         return found[band, fine]
 
-    # binary search on the band at mid fine, then a step to a neighbour if the band misses
-    bottom, top = 0, 31
-    while bottom < top:
-        middle = (bottom + top) // 2
-        if frequency(middle, 128) < TARGET_HZ:
-            bottom = middle + 1
-        else:
-            top = middle
-    band = bottom
-    if band > 0 and TARGET_HZ - frequency(band - 1, 128) < frequency(band, 128) - TARGET_HZ:
-        band -= 1
-    for _ in range(2):
-        low, high = frequency(band, 0), frequency(band, 255)
-        if TARGET_HZ < low and band > 0:
-            band -= 1
-        elif TARGET_HZ > high and band < 31:
-            band += 1
-        else:
-            break
-    low, high = frequency(band, 0), frequency(band, 255)
-    if not low <= TARGET_HZ <= high:
-        raise MeasureError(f"no band reaches {TARGET_HZ / 1e9} GHz: band {band} spans {low / 1e9:.4f} to {high / 1e9:.4f} GHz")
-    fine = round(255 * (TARGET_HZ - low) / (high - low))
-    return band, fine, low, high
+    return tuning.preset_code(frequency, TARGET_HZ)
 
 
 def place_reference(folder, header, netlist, band, fine):

@@ -1,0 +1,40 @@
+import pytest
+
+from gista import tuning
+from gista.measure import MeasureError
+
+
+def model(band, fine):
+    """A ring whose band step is 4 % and whose fine span is 1.45 band steps."""
+    return 2.5e9 * 1.04 ** band * (1 + 0.058 * fine / 255)
+
+
+def test_preset_code_lands_near_the_target():
+    band, fine, low, high = tuning.preset_code(model, 5.0e9)
+    assert low <= 5.0e9 <= high
+    assert model(band, fine) == pytest.approx(5.0e9, rel=0.002)
+    assert (low, high) == (model(band, 0), model(band, 255))
+
+
+def test_preset_code_counts_codes_upwards():
+    slow = tuning.preset_code(model, 4.0e9)
+    fast = tuning.preset_code(model, 6.0e9)
+    assert (slow[0], slow[1]) < (fast[0], fast[1])
+
+
+def test_a_target_outside_every_band_fails():
+    with pytest.raises(MeasureError):
+        tuning.preset_code(model, 20e9)
+    with pytest.raises(MeasureError):
+        tuning.preset_code(model, 1e9)
+
+
+def test_runs_are_few():
+    calls = []
+
+    def counted(band, fine):
+        calls.append((band, fine))
+        return model(band, fine)
+
+    tuning.preset_code(counted, 5.0e9)
+    assert len(set(calls)) <= 9
