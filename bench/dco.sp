@@ -46,7 +46,6 @@ let vh = op1.vdd
 let vmid = vh/2
 let freq = vector(64)*0
 let supply = vector(64)*0
-let failures = 0
 
 * every setting starts from the disabled ring, so each floating switch node begins at ground
 * together with its ring node and needs no settling time
@@ -100,9 +99,6 @@ while band < 32
       let guess = guess/2
       let attempt = attempt + 1
     end
-    if freq[index] = 0
-      let const.failures = failures + 1
-    end
     destroy all
     setplot const
 
@@ -119,62 +115,15 @@ while band < 32
   let band = band + 1
 end
 
-* per setting
-let band = 0
-while band < 32
-  if band < 10
-    set tag = "0$&band"
-  else
-    set tag = "$&band"
-  end
-  let low = const.freq[2*band]/1e9
-  let high = const.freq[2*band + 1]/1e9
-  if low > 0
-    echo "f_b{$tag}_lo_ghz = $&low"
-  end
-  if high > 0
-    echo "f_b{$tag}_hi_ghz = $&high"
-  end
-  let band = band + 1
-end
-
-* summary, printed only when every setting was measured
-if failures = 0
-  let fmin_ghz = vecmin(const.freq)/1e9
-  let fmax_ghz = vecmax(const.freq)/1e9
-
-  * least overlap of adjacent bands
-  let overlap_pct = 100
-  let band = 0
-  while band < 31
-    let low = const.freq[2*band]
-    let high = const.freq[2*band + 1]
-    let next = const.freq[2*band + 2]
-    let share = 100*(high - next)/(high - low)
-    if share < overlap_pct
-      let overlap_pct = share
-    end
-    let band = band + 1
-  end
-
-  * power at the setting nearest 6 GHz
-  let nearest = 0
-  let distance = 1e12
-  let index = 0
-  while index < 64
-    let offset = abs(const.freq[index] - 6e9)
-    if offset < distance
-      let distance = offset
-      let nearest = index
-    end
-    let index = index + 1
-  end
-  let power_mw = 1e3*vh*const.supply[nearest]
-
-  echo "fmin_ghz = $&fmin_ghz"
-  echo "fmax_ghz = $&fmax_ghz"
-  echo "overlap_pct = $&overlap_pct"
-  echo "power_mw = $&power_mw"
+* per setting, read by scripts/dco_range.py
+let index = 0
+while index < 64
+  let band = floor(index/2)
+  let side = index % 2
+  let frequency = const.freq[index]
+  let current = const.supply[index]
+  echo "setting $&band $&side $&frequency $&current"
+  let index = index + 1
 end
 .endc
 

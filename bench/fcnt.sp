@@ -1,4 +1,6 @@
 fcnt bench
+* klu to save CPU time on this long run
+.option klu
 vdd vdd 0 {vdd}
 vbuf vbuf 0 {vdd}
 
@@ -14,9 +16,15 @@ cw_ck ck 0 {2*cwire*cscale}
 
 * two gate windows of exactly 80 clock periods, the second shifted by 0.37 period
 .param topen1=2n topen2={40n+0.37*tck} twin={80*tck}
+
+* long window of 1101 periods, past the 10-bit range
+* c10 is set 77 periods before the gate closes and must hold that long with c9 low
+.param topen3=75n twinlong={1101*tck}
 vgate gate 0 pwl(0 0 {topen1} 0 {topen1+30p} {vdd} {topen1+twin} {vdd} {topen1+twin+30p} 0
-+ {topen2} 0 {topen2+30p} {vdd} {topen2+twin} {vdd} {topen2+twin+30p} 0)
-vrst rst 0 pwl(0 {vdd} 1n {vdd} 1.03n 0 38n 0 38.03n {vdd} 39n {vdd} 39.03n 0)
++ {topen2} 0 {topen2+30p} {vdd} {topen2+twin} {vdd} {topen2+twin+30p} 0
++ {topen3} 0 {topen3+30p} {vdd} {topen3+twinlong} {vdd} {topen3+twinlong+30p} 0)
+vrst rst 0 pwl(0 {vdd} 1n {vdd} 1.03n 0 38n 0 38.03n {vdd} 39n {vdd} 39.03n 0
++ 72n 0 72.03n {vdd} 73n {vdd} 73.03n 0)
 
 x1 ck gate rst c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 vdd 0 fcnt
 cw_c0 c0 0 {cwire*cscale}
@@ -32,10 +40,11 @@ cw_c9 c9 0 {cwire*cscale}
 cw_c10 c10 0 {cwire*cscale}
 
 .control
-tran 1p 71n uic
+save vdd vdd#branch c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10
+tran 2p 428n uic
 let half = v(vdd)[0]/2
 let stop = time[length(time)-1]
-if stop lt 70.99e-9
+if stop lt 427.99e-9
   echo "error: the run stopped early"
   quit 1
 end
@@ -43,27 +52,46 @@ let supply = 1
 meas tran supply avg i(vdd) from=3n to=27n > /dev/null
 
 * the first count is read 10 ns after its gate closes, to show that it holds
+* the long count is read 2.5 ns after its gate closes
 let count = 0
 let count_shift = 0
+let count_long = 0
 let weight = 1
 foreach bit 0 1 2 3 4 5 6 7 8 9 10
   let va = -1
   let vb = -1
+  let vc = -1
   meas tran va find v(c$bit) at=37.5n > /dev/null
   meas tran vb find v(c$bit) at=70.5n > /dev/null
-  if va lt -0.5 or vb lt -0.5
+  meas tran vc find v(c$bit) at=427n > /dev/null
+  if va lt -0.5 or vb lt -0.5 or vc lt -0.5
     echo "error: a count bit could not be read"
     quit 1
   end
   let count = count + weight*(va gt half)
   let count_shift = count_shift + weight*(vb gt half)
+  let count_long = count_long + weight*(vc gt half)
   let weight = 2*weight
 end
 let count_expected = 80
+let count_long_expected = 1101
+
+* largest miss over every count
+let count_error = abs(count - count_expected)
+if abs(count_shift - count_expected) gt count_error
+  let count_error = abs(count_shift - count_expected)
+end
+if abs(count_long - count_long_expected) gt count_error
+  let count_error = abs(count_long - count_long_expected)
+end
+
 let power_uw = -1e6*v(vdd)[0]*supply
 echo "count = $&count"
 echo "count_shift = $&count_shift"
 echo "count_expected = $&count_expected"
+echo "count_long = $&count_long"
+echo "count_long_expected = $&count_long_expected"
+echo "count_error = $&count_error"
 echo "power_uw = $&power_uw"
 .endc
 .end

@@ -21,11 +21,12 @@ cw_ckb ckb 0 {cwire*cscale}
 
 * reset released at 2 ns with n = 20, then n = 21 from 15 ns, 15 from 24 ns and 25 from 30.5 ns,
 * each change made within a count
-vrst rst 0 pwl(0 {vdd} 2n {vdd} 2.03n 0)
+* n = 21 again from 43.5 ns and reset held from 44 ns to the end with the clocks running
+vrst rst 0 pwl(0 {vdd} 2n {vdd} 2.03n 0 44n 0 44.03n {vdd})
 vn0 n0 0 pwl(0 0 15n 0 15.03n {vdd})
 vn1 n1 0 pwl(0 0 24n 0 24.03n {vdd} 30.5n {vdd} 30.53n 0)
-vn2 n2 0 pwl(0 {vdd} 30.5n {vdd} 30.53n 0)
-vn3 n3 0 pwl(0 0 24n 0 24.03n {vdd})
+vn2 n2 0 pwl(0 {vdd} 30.5n {vdd} 30.53n 0 43.5n 0 43.53n {vdd})
+vn3 n3 0 pwl(0 0 24n 0 24.03n {vdd} 43.5n {vdd} 43.53n 0)
 vn4 n4 0 pwl(0 {vdd} 24n {vdd} 24.03n 0 30.5n 0 30.53n {vdd})
 
 x1 ck ckb mc pin vdd 0 presc23
@@ -45,10 +46,10 @@ cw_fb fb 0 {cwire*cscale}
 cw_fbl fbl 0 {cwire*cscale}
 
 .control
-tran 1p 43.5n uic
+tran 1p 47.5n uic
 let half = v(vdd)[0]/2
 let stop = time[length(time)-1]
-if stop lt 43.49e-9
+if stop lt 47.49e-9
   echo "error: the run stopped early"
   quit 1
 end
@@ -71,7 +72,14 @@ let tstart = tr2-300p
 meas tran tpin when v(pin)=$&half fall=1 td=$&tstart > /dev/null
 let supply = 1
 meas tran supply avg i(vdd) from=6n to=14n > /dev/null
-if tpin lt 0 or supply gt 0
+
+* mc and fb held in reset with n odd
+* the window opens 0.2 ns after rst rises, because reset arrives in a high half and fb takes about 60 ps to fall
+let mc_reset_max_v = -1
+let fb_reset_max_v = -1
+meas tran mc_reset_max_v max v(mc) from=44.2n to=47.5n > /dev/null
+meas tran fb_reset_max_v max v(fb) from=44.2n to=47.5n > /dev/null
+if tpin lt 0 or supply gt 0 or mc_reset_max_v lt -0.5 or fb_reset_max_v lt -0.5
   echo "error: a measure failed"
   quit 1
 end
@@ -100,6 +108,8 @@ echo "fb_high_cycles_n21 = $&fb_high_cycles_n21"
 echo "fb_high_cycles_n15 = $&fb_high_cycles_n15"
 echo "fb_high_cycles_n25 = $&fb_high_cycles_n25"
 echo "pin_fb_delay_ps = $&pin_fb_delay_ps"
+echo "mc_reset_max_v = $&mc_reset_max_v"
+echo "fb_reset_max_v = $&fb_reset_max_v"
 echo "power_uw = $&power_uw"
 .endc
 .end

@@ -122,3 +122,19 @@ Each entry gives the failure as it was seen, its cause and the fix.
      - After a band step the restore target was moved by band_code, but a loss of lock, the only
        way out of fine lock, overwrote it before any use.
      - The move was removed. The target takes the last fine-gear I at a loss of lock.
+   * - loop bench
+     - The first transistor loop at tt held fine gear but drifted from slice 3 into slice 2 and
+       ended 1330 ppm slow. The preset fine code came from a straight line between the band's
+       frequencies at fine 0 and 255, but the bank removes equal capacitors, so the period and not
+       the frequency is near linear in the code, and the preset was about 5.6 LSB low.
+     - The preset is interpolated on the period and refined by two secant steps on the measured
+       band.
+   * - loop bench
+     - The loop run was reported as failed because the Icarus shim of ``d_cosim`` prints
+       ``Error: time reversal`` whenever ngspice rejects a time point after a reference edge. The
+       steps back were 0.1 to 0.7 ps, at reference edges only.
+     - These lines are counted and their largest step is printed as a figure of the loop bench.
+       Every other error line still fails the run.
+   * - loop bench
+     - The first tuning search stepped up one band at a time from band 15 and took 12 runs.
+     - A binary search at mid fine finds the band in five runs.

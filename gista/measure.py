@@ -91,6 +91,15 @@ def frequency(edges):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def last_edges(edges, count, stop):
+    """The last `count` edges at or before `stop`."""
+    edges = np.asarray(edges, float)
+    edges = edges[edges <= stop]
+    if edges.size < count:
+        raise MeasureError(f"{edges.size} edges before {stop:.4g} s, fewer than {count}")
+    return edges[-count:]
+
+
 def spur_dbc(edges, f_ref):
     """Level of the sideband at f_ref, from the timing of the output's rising edges.
 
@@ -178,3 +187,22 @@ def loop_figures(rows, cycles, n_nominal):
     locked = int(held < cycles and rows[-1]["fine_locked"] == 1)
     accel = sum(1 for row in rows if row["n"] != n_nominal)
     return {"locked": locked, "fine_gear_cycle": held, "accel_cycles": accel}
+
+
+def band_range(settings):
+    """Lowest and highest frequency and the least overlap of adjacent bands, in percent of the fine span.
+
+    `settings` maps (band, side) to Hz, side 0 for fine 0 and 1 for fine 255, for every band
+    from 0 up. The overlap of bands b and b + 1 is (f(b, 255) - f(b + 1, 0)) / (f(b, 255) - f(b, 0)).
+    """
+    bands = 1 + max((band for band, _ in settings), default=-1)
+    missing = [(band, side) for band in range(bands) for side in (0, 1) if not settings.get((band, side), 0) > 0]
+    if bands < 2 or missing:
+        raise MeasureError(f"settings missing or unmeasured: {missing or 'fewer than two bands'}")
+    overlaps = []
+    for band in range(bands - 1):
+        low, high, above = settings[band, 0], settings[band, 1], settings[band + 1, 0]
+        if high <= low:
+            raise MeasureError(f"band {band} does not rise with the fine code")
+        overlaps.append(100 * (high - above) / (high - low))
+    return min(settings.values()), max(settings.values()), min(overlaps)

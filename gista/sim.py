@@ -24,6 +24,19 @@ _FATAL = re.compile(
 )
 
 
+# the Icarus shim of d_cosim cannot step back when ngspice rejects a time point after an event,
+# and says so as an error; the loop bench reports these steps as figures instead
+_REVERSAL = re.compile(r"^Error: time reversal \(([0-9.eE+-]+)->([0-9.eE+-]+)\) in Icarus Shim VPI!$", re.M)
+
+
+def cosim_reversals(log):
+    """Count and largest size (s) of the co-simulation's time reversals in an ngspice log."""
+    steps = [float(before) - float(after) for before, after in _REVERSAL.findall(log)]
+    if any(step <= 0 for step in steps):
+        raise SimulationError("a reported time reversal does not go backwards")
+    return len(steps), max(steps, default=0.0)
+
+
 def run_ngspice(deck, folder, name="run", minutes=10):
     """Write `deck` as NAME.sp in `folder`, run ngspice in batch mode there and return the log."""
     folder = Path(folder)
@@ -38,7 +51,7 @@ def run_ngspice(deck, folder, name="run", minutes=10):
         raise SimulationError(f"{path} ran past {minutes} minutes") from None
     text = done.stdout + done.stderr
     log.write_text(text)
-    found = _FATAL.search(text)
+    found = _FATAL.search(_REVERSAL.sub("", text))
     if done.returncode != 0 or found:
         reason = found.group(0).strip() if found else f"exit code {done.returncode}"
         raise SimulationError(f"{path} failed ({reason}); see {log}")

@@ -5,6 +5,7 @@ from gista.measure import MeasureError
 BANDS = 32
 FINE_TOP = 255
 FINE_MID = 128
+REFINE = 2
 
 
 def preset_code(frequency, target):
@@ -12,7 +13,7 @@ def preset_code(frequency, target):
 
     `frequency(band, fine)` simulates one setting. The band comes from a binary search at mid
     fine, moved to a neighbour when its fine range misses the target, and the fine code is
-    interpolated between the band's ends.
+    interpolated on the period between the band's ends and refined twice.
     """
     bottom, top = 0, BANDS - 1
     while bottom < top:
@@ -35,5 +36,22 @@ def preset_code(frequency, target):
     low, high = frequency(band, 0), frequency(band, FINE_TOP)
     if not low <= target <= high:
         raise MeasureError(f"no band reaches {target / 1e9:.4f} GHz: band {band} spans {low / 1e9:.4f} to {high / 1e9:.4f} GHz")
-    fine = round(FINE_TOP * (target - low) / (high - low))
+
+    # the fine bank removes capacitance in equal steps, so the period, not the frequency, is
+    # close to linear in the code; two secant steps on the period follow the first guess
+    points = [(0, 1 / low), (FINE_TOP, 1 / high)]
+    fine = _period_guess(points, 1 / target)
+    for _ in range(REFINE):
+        points.append((fine, 1 / frequency(band, fine)))
+        below = max((point for point in points if point[1] >= 1 / target), key=lambda point: point[0])
+        above = min((point for point in points if point[1] <= 1 / target), key=lambda point: point[0])
+        if below[0] == above[0]:
+            break
+        fine = _period_guess([below, above], 1 / target)
     return band, fine, low, high
+
+
+def _period_guess(points, period):
+    (code_a, period_a), (code_b, period_b) = points
+    code = code_a + (period_a - period) * (code_b - code_a) / (period_a - period_b)
+    return min(FINE_TOP, max(0, round(code)))

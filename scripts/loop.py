@@ -136,6 +136,20 @@ def place_reference(folder, header, netlist, band, fine):
     return t_ref0
 
 
+def waveform_figures(run, vdd, stop):
+    """Frequency error, power and reference spur over the last LAST reference periods."""
+    wave = sim.read_wrdata(run / "loop_clock.txt", ["ck", "out", "supply"], stop=stop)
+    stop = min(stop, wave["time"][-1])
+    start = stop - LAST / F_REF
+    out = measure.crossings(wave["time"], wave["out"], vdd / 2, "rise")
+    ck = measure.crossings(wave["time"], wave["ck"], vdd / 2, "rise")
+    return {
+        "freq_error_ppm": 1e6 * (measure.frequency(ck[ck >= start]) / TARGET_HZ - 1),
+        "power_mw": measure.power_mw(wave["time"], -wave["supply"], vdd, start, stop),
+        "spur_dbc": measure.spur_dbc(measure.last_edges(out, LAST * N_NOMINAL + 1, stop), F_REF),
+    }
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
@@ -156,6 +170,9 @@ def main():
     if printed(log, "loop_complete") != 1:
         raise MeasureError("the loop run stopped before its stop time")
     print(f"start_phase_ps = {printed(log, 'phase0_ps'):.2f}")
+    reversals, largest = sim.cosim_reversals(log)
+    print(f"cosim_reversals = {reversals}")
+    print(f"cosim_reversal_max_ps = {largest * 1e12:.3f}")
     stop = t_ref0 + CYCLES / F_REF
 
     rows = measure.read_controller_log(run / "ctrl_log.csv")
@@ -166,16 +183,8 @@ def main():
         print(f"reading_e{row['edge']} = {row['reading']}")
     print(f"final_integral_lsb = {rows[CYCLES - 1]['integral'] / 1024:.3f}")
 
-    wave = sim.read_wrdata(run / "loop_clock.txt", ["ck", "out", "supply"], stop=stop)
-    start = stop - LAST / F_REF
-    edges = measure.crossings(wave["time"], wave["out"], vdd / 2, "rise")
-    edges = edges[edges >= start][: LAST * N_NOMINAL + 1]
-    ck_edges = measure.crossings(wave["time"], wave["ck"], vdd / 2, "rise")
-    ck_edges = ck_edges[ck_edges >= start]
-    error_ppm = 1e6 * (measure.frequency(ck_edges) / TARGET_HZ - 1)
-    print(f"freq_error_ppm = {error_ppm:.1f}")
-    print(f"power_mw = {measure.power_mw(wave['time'], -wave['supply'], vdd, start, stop):.3f}")
-    print(f"spur_dbc = {measure.spur_dbc(edges, F_REF):.2f}")
+    for name, value in waveform_figures(run, vdd, stop).items():
+        print(f"{name} = {value:.3f}")
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice cpu seconds: {used.ru_utime + used.ru_stime:.1f}")

@@ -4,26 +4,26 @@ Npa1 pa1 a vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: three-high stack
 Npa2 pa2 mc pa1 vdd pmos_rvt l=20n nfin=2 $ 2 fins: three-high stack
 Npa3 pa2 c pa1 vdd pmos_rvt l=20n nfin=2 $ 2 fins: three-high stack
 Npa4 xa ck pa2 vdd pmos_rvt l=20n nfin=2 $ 2 fins: three-high stack
-Nna1 xa a vss vss nmos_rvt l=20n nfin=1
-Nna2 xa mc na1 vss nmos_rvt l=20n nfin=1
-Nna3 na1 c vss vss nmos_rvt l=20n nfin=1
-Npa5 ya ck vdd vdd pmos_rvt l=20n nfin=1
-Nna4 ya xa na2 vss nmos_rvt l=20n nfin=2
-Nna5 na2 ck vss vss nmos_rvt l=20n nfin=2
+Nna1 xa a vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, divides at 7.5 GHz at ss
+Nna2 xa mc na1 vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, divides at 7.5 GHz at ss
+Nna3 na1 c vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, divides at 7.5 GHz at ss
+Npa5 ya ck vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, divides at 7.5 GHz at ss
+Nna4 ya xa na2 vss nmos_rvt l=20n nfin=2 $ 2 fins: two-high stack discharges ya within half a 7.5 GHz cycle
+Nna5 na2 ck vss vss nmos_rvt l=20n nfin=2 $ 2 fins: two-high stack discharges ya within half a 7.5 GHz cycle
 Npa6 a ya vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: drives the output inverter and two gates
 Nna6 a ck na3 vss nmos_rvt l=20n nfin=2 $ 2 fins: drives the output inverter and two gates
 Nna7 na3 ya vss vss nmos_rvt l=20n nfin=2 $ 2 fins: drives the output inverter and two gates
 
 * second flop, c = a delayed by one cycle
-Npc1 pc1 q vdd vdd pmos_rvt l=20n nfin=1
-Npc2 xc ck pc1 vdd pmos_rvt l=20n nfin=1
-Nnc1 xc q vss vss nmos_rvt l=20n nfin=1
-Npc3 yc ck vdd vdd pmos_rvt l=20n nfin=1
-Nnc2 yc xc nc1 vss nmos_rvt l=20n nfin=1
-Nnc3 nc1 ck vss vss nmos_rvt l=20n nfin=1
-Npc4 c yc vdd vdd pmos_rvt l=20n nfin=1
-Nnc4 c ck nc2 vss nmos_rvt l=20n nfin=1
-Nnc5 nc2 yc vss vss nmos_rvt l=20n nfin=1
+Npc1 pc1 q vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, divides at 7.5 GHz at ss
+Npc2 xc ck pc1 vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, divides at 7.5 GHz at ss
+Nnc1 xc q vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, divides at 7.5 GHz at ss
+Npc3 yc ck vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, divides at 7.5 GHz at ss
+Nnc2 yc xc nc1 vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, divides at 7.5 GHz at ss
+Nnc3 nc1 ck vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, divides at 7.5 GHz at ss
+Npc4 c yc vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, divides at 7.5 GHz at ss
+Nnc4 c ck nc2 vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, divides at 7.5 GHz at ss
+Nnc5 nc2 yc vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, divides at 7.5 GHz at ss
 
 * output
 Npq q a vdd vdd pmos_rvt l=20n nfin=3 $ 3 fins: clocks the counters downstream

@@ -146,3 +146,44 @@ def test_controller_log_must_be_whole(tmp_path):
         measure.read_controller_log(path)
     with pytest.raises(measure.MeasureError):
         measure.read_controller_log(tmp_path / "none.csv")
+
+
+def ladder(overlaps):
+    """Bands of 100 MHz fine span whose overlap with the next band is given, in percent."""
+    settings, low = {}, 3e9
+    for band, overlap in enumerate(overlaps + [None]):
+        settings[band, 0], settings[band, 1] = low, low + 100e6
+        if overlap is not None:
+            low = low + 100e6 - overlap * 1e6
+    return settings
+
+
+def test_band_range_picks_the_least_overlap_wherever_it_lies():
+    assert measure.band_range(ladder([40, 20, 35])) == pytest.approx((3e9, 3e9 + 3 * 100e6 - 95e6 + 100e6, 20))
+    assert measure.band_range(ladder([20, 40, 35]))[2] == pytest.approx(20)
+    assert measure.band_range(ladder([40, 35, 20]))[2] == pytest.approx(20)
+
+
+def test_band_range_sees_a_gap_as_negative_overlap():
+    assert measure.band_range(ladder([30, -10]))[2] == pytest.approx(-10)
+
+
+def test_band_range_needs_every_setting():
+    settings = ladder([30, 30])
+    del settings[1, 1]
+    with pytest.raises(measure.MeasureError):
+        measure.band_range(settings)
+    settings = ladder([30, 30])
+    settings[2, 0] = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.band_range(settings)
+    with pytest.raises(measure.MeasureError):
+        measure.band_range({(0, 0): 3e9, (0, 1): 3.1e9})
+
+
+def test_last_edges_take_the_end_of_the_run():
+    edges = np.arange(10) * 1e-9
+    assert measure.last_edges(edges, 3, 7.5e-9) == pytest.approx([5e-9, 6e-9, 7e-9])
+    assert measure.last_edges(edges, 2, 9.5e-9) == pytest.approx([8e-9, 9e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.last_edges(edges, 4, 2.5e-9)

@@ -117,3 +117,16 @@ def test_ngspice_runs_a_known_circuit(tmp_path):
 def test_ngspice_failure_is_raised(tmp_path):
     with pytest.raises(sim.SimulationError):
         sim.run_ngspice(RC_DECK.replace("r1 in out 1k", "x1 in out nosuchcell"), tmp_path, "bad")
+
+
+def test_cosim_reversals_are_counted_and_not_fatal(tmp_path):
+    log = "\n".join([
+        "Error: time reversal (1.4019575e-08->1.401948479e-08) in Icarus Shim VPI!",
+        "Error: time reversal (1.06019575e-07->1.060189084e-07) in Icarus Shim VPI!",
+    ])
+    count, largest = sim.cosim_reversals(log)
+    assert count == 2
+    assert largest == pytest.approx(0.6666e-12, rel=1e-3)
+    assert sim.cosim_reversals("no events\n") == (0, 0.0)
+    with pytest.raises(sim.SimulationError):
+        sim.cosim_reversals("Error: time reversal (1e-9->2e-9) in Icarus Shim VPI!")

@@ -37,4 +37,27 @@ def test_runs_are_few():
         return model(band, fine)
 
     tuning.preset_code(counted, 5.0e9)
-    assert len(set(calls)) <= 9
+    assert len(set(calls)) <= 11
+
+
+def capacitive(band, fine):
+    """A ring whose fine bank removes equal capacitors, so its period falls linearly with the code."""
+    return 1 / (1 / (2.5e9 * 1.04 ** band) - 0.055 / (2.5e9 * 1.04 ** band) * fine / 255)
+
+
+def test_preset_code_of_a_capacitive_bank_lands_within_one_code():
+    band, fine, _, _ = tuning.preset_code(capacitive, 5.0e9)
+    step = capacitive(band, fine + 1) - capacitive(band, fine)
+    assert abs(capacitive(band, fine) - 5.0e9) <= step
+
+
+def bowed(band, fine):
+    """A bank whose period bows away from a straight line, so the first guess misses."""
+    share = fine / 255
+    return 2.5e9 * 1.04 ** band / (1 - 0.04 * share - 0.03 * share * share)
+
+
+def test_the_refinement_mends_a_bowed_bank():
+    band, fine, _, _ = tuning.preset_code(bowed, 5.0e9)
+    step = bowed(band, min(fine + 1, 255)) - bowed(band, fine)
+    assert abs(bowed(band, fine) - 5.0e9) <= 1.5 * step
