@@ -2,6 +2,7 @@
 
 from gista.measure import MeasureError
 
+PROP_REST = 16
 BANDS = 32
 FINE_TOP = 255
 FINE_MID = 128
@@ -55,3 +56,18 @@ def _period_guess(points, period):
     (code_a, period_a), (code_b, period_b) = points
     code = code_a + (period_a - period) * (code_b - code_a) / (period_a - period_b)
     return min(FINE_TOP, max(0, round(code)))
+
+
+def code_sources(name, value, width, vdd):
+    """DC sources that hold a code bus, bit 0 first."""
+    return [f"v{name}{bit} {name}{bit} 0 {vdd if value >> bit & 1 else 0}" for bit in range(width)]
+
+
+def dco_codes(band, fine, vdd):
+    """Sources for the DCO's band and fine codes, with prop at rest."""
+    return code_sources("band", band, 5, vdd) + code_sources("fine", fine, 8, vdd) + code_sources("prop", PROP_REST, 5, vdd)
+
+
+def dco_ports():
+    """The DCO's code ports in subcircuit order."""
+    return " ".join([f"band{bit}" for bit in range(5)] + [f"fine{bit}" for bit in range(8)] + [f"prop{bit}" for bit in range(5)])

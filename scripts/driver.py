@@ -15,7 +15,6 @@ from gista import sim, tuning  # noqa: E402
 from gista.measure import MeasureError  # noqa: E402
 
 TARGET_HZ = 5.0e9
-PROP_REST = 16
 SEEDS = range(1, 21)
 SIGMA_MV = 12.0
 
@@ -26,14 +25,7 @@ DUTY_STOP = 3.5e-9
 DUTY_SETTLE = 1.5e-9
 
 
-def bits(name, value, width, vdd):
-    return [f"v{name}{bit} {name}{bit} 0 {vdd if value >> bit & 1 else 0}" for bit in range(width)]
-
-
 def deck(header, netlist, band, fine, stop, vdd):
-    codes = bits("band", band, 5, vdd) + bits("fine", fine, 8, vdd) + bits("prop", PROP_REST, 5, vdd)
-    ports = " ".join([f"band{bit}" for bit in range(5)] + [f"fine{bit}" for bit in range(8)]
-                     + [f"prop{bit}" for bit in range(5)])
     return "\n".join([
         f"driver bench at band {band} fine {fine}",
         f'.include "{header}"',
@@ -42,9 +34,9 @@ def deck(header, netlist, band, fine, stop, vdd):
         "",
         "* the ring starts from rest when en rises",
         "ven en 0 pwl(0 0 20p 0 40p {vdd})",
-        *codes,
+        *tuning.dco_codes(band, fine, vdd),
         "",
-        f"x1 en {ports} ck ckb vdd 0 dco",
+        f"x1 en {tuning.dco_ports()} ck ckb vdd 0 dco",
         "x2 ck ckb out vdd 0 drv",
         "cw_ck ck 0 {cwire*cscale}",
         "cw_ckb ckb 0 {cwire*cscale}",

@@ -23,7 +23,6 @@ LAST = 16
 KP = 12
 KI_SHIFT = 6
 BAND_CODE = 176
-PROP_REST = 16
 
 # ngspice's largest step; 2 ps reads ck 0.03 % slower than 1 ps and halves the run time
 TMAX = "2p"
@@ -31,18 +30,6 @@ TUNE_STOP = 2.2e-9
 TUNE_SETTLE = 1.0e-9
 START_GUESS = 10.5e-9
 EARLIEST_CAPTURE = 3e-9
-
-
-def bits(name, value, width, vdd):
-    return [f"v{name}{bit} {name}{bit} 0 {vdd if value >> bit & 1 else 0}" for bit in range(width)]
-
-
-def ports(name, width):
-    return " ".join(f"{name}{bit}" for bit in range(width))
-
-
-def codes(band, fine, n, vdd):
-    return bits("band", band, 5, vdd) + bits("fine", fine, 8, vdd) + bits("prop", PROP_REST, 5, vdd) + bits("n", n, 5, vdd)
 
 
 def tune_deck(header, netlist, band, fine, vdd):
@@ -53,8 +40,8 @@ def tune_deck(header, netlist, band, fine, vdd):
         f'.include "{netlist}"',
         "vdd vdd 0 {vdd}",
         "ven en 0 pwl(0 0 100p 0 120p {vdd})",
-        *codes(band, fine, N_NOMINAL, vdd),
-        f"xdco en {ports('band', 5)} {ports('fine', 8)} {ports('prop', 5)} ck ckb vdd 0 dco",
+        *tuning.dco_codes(band, fine, vdd),
+        f"xdco en {tuning.dco_ports()} ck ckb vdd 0 dco",
         "xpresc23 ck ckb 0 q vdd 0 presc23",
         "xwindow ck ckb 0 0 vdd fbc s0 s1 s2 s3 s4 s5 vdd 0 window",
         "xdrv ck ckb out vdd 0 drv",

@@ -61,3 +61,11 @@ def test_the_refinement_mends_a_bowed_bank():
     band, fine, _, _ = tuning.preset_code(bowed, 5.0e9)
     step = bowed(band, min(fine + 1, 255)) - bowed(band, fine)
     assert abs(bowed(band, fine) - 5.0e9) <= 1.5 * step
+
+
+def test_code_sources_put_bit_0_first():
+    lines = tuning.code_sources("band", 5, 5, 0.7)
+    assert lines == ["vband0 band0 0 0.7", "vband1 band1 0 0", "vband2 band2 0 0.7", "vband3 band3 0 0", "vband4 band4 0 0"]
+    prop = [line for line in tuning.dco_codes(0, 255, 0.7) if line.startswith("vprop")]
+    assert [line.split()[-1] for line in prop] == ["0", "0", "0", "0", "0.7"]
+    assert tuning.dco_ports().split()[0] == "band0" and tuning.dco_ports().split()[-1] == "prop4"
