@@ -138,3 +138,18 @@ Each entry gives the failure as it was seen, its cause and the fix.
    * - loop bench
      - The first tuning search stepped up one band at a time from band 15 and took 12 runs.
      - A binary search at mid fine finds the band in five runs.
+   * - fcnt
+     - At ss and 110 C the counter read 77 for 1101 periods. A stage whose clock rests high for
+       tens of nanoseconds (c8 for 81 ns) leaves the next stage's output floating low, and it leaks
+       up to about 0.2 V in 50 ns, enough to discharge the following stage's dynamic node, so c10
+       toggled about 30 times. A stage holding c1 high with c0 low sagged likewise.
+     - Open. A counter of static transmission-gate master-slave stages with weak keepers (176
+       devices) counted 1101 and held the count for 600 ns at ss in a scratch run. It doubles the
+       block's simulation cost, which the transistor loop cannot yet afford, so it is not fitted.
+       The row count_past_10_bits is pending at ss.
+   * - fcnt (static version)
+     - The first static version's master keepers, at 40 nm length on both devices, were too strong
+       to be written at ss (c0 dragged to 0.44 V). With the clock stopped low, the gated clock node
+       floated up from 0.3 to 0.55 V over 380 ns and toggled stage 0.
+     - A 200 nm NMOS with a 40 nm PMOS in each keeper and a 2-fin output PMOS, and a weak keeper on
+       the gated clock node.

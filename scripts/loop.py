@@ -26,8 +26,8 @@ BAND_CODE = 176
 
 # ngspice's largest step; 2 ps reads ck 0.03 % slower than 1 ps and halves the run time
 TMAX = "2p"
-TUNE_STOP = 2.2e-9
-TUNE_SETTLE = 1.0e-9
+TUNE_STOP = 2.0e-9
+TUNE_SETTLE = 0.7e-9
 START_GUESS = 10.5e-9
 EARLIEST_CAPTURE = 3e-9
 

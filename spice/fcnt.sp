@@ -10,247 +10,176 @@ Nn6 i4 gate vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at s
 Nn7 ckg ck vss vss nmos_rvt l=20n nfin=2 $ 2 fins: clocks the first counter stage
 Np9 ckg ck i8 vdd pmos_rvt l=20n nfin=2 $ 2 fins: clocks the first counter stage
 Np10 i8 gatex vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: clocks the first counter stage
-Nn154 ckgb ckg vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np155 ckgb ckg vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-
 * ripple counter, each stage toggles on the falling edge of the one before
-* the master keeper is long and its nmos longer, so that the master input overrides it
+Np11 c0x c0 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Nn13 c0x ckg i12 vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Nn14 i12 c0 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Nn15 c0y ckg vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np17 c0y ckg i16 vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np18 i16 c0x vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Nn19 c0 c0y vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np21 c0 ckg i20 vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np22 i20 c0y vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np23 c0y rstn vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np24 c1x c1 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Nn26 c1x c0 i25 vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Nn27 i25 c1 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Nn28 c1y c0 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np30 c1y c0 i29 vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np31 i29 c1x vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Nn32 c1 c1y vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np34 c1 c0 i33 vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np35 i33 c1y vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np36 c1y rstn vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np37 c2x c2 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Nn39 c2x c1 i38 vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Nn40 i38 c2 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Nn41 c2y c1 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np43 c2y c1 i42 vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np44 i42 c2x vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Nn45 c2 c2y vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np47 c2 c1 i46 vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np48 i46 c2y vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np49 c2y rstn vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np50 c3x c3 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Nn52 c3x c2 i51 vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Nn53 i51 c3 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Nn54 c3y c2 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np56 c3y c2 i55 vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np57 i55 c3x vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Nn58 c3 c3y vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np60 c3 c2 i59 vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np61 i59 c3y vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np62 c3y rstn vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np63 c4x c4 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Nn65 c4x c3 i64 vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Nn66 i64 c4 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Nn67 c4y c3 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np69 c4y c3 i68 vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np70 i68 c4x vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Nn71 c4 c4y vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np73 c4 c3 i72 vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np74 i72 c4y vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np75 c4y rstn vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np76 c5x c5 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Nn78 c5x c4 i77 vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Nn79 i77 c5 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Nn80 c5y c4 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np82 c5y c4 i81 vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np83 i81 c5x vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Nn84 c5 c5y vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np86 c5 c4 i85 vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np87 i85 c5y vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np88 c5y rstn vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np89 c6x c6 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Nn91 c6x c5 i90 vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Nn92 i90 c6 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Nn93 c6y c5 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np95 c6y c5 i94 vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np96 i94 c6x vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Nn97 c6 c6y vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np99 c6 c5 i98 vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np100 i98 c6y vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np101 c6y rstn vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np102 c7x c7 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Nn104 c7x c6 i103 vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Nn105 i103 c7 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Nn106 c7y c6 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np108 c7y c6 i107 vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np109 i107 c7x vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Nn110 c7 c7y vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np112 c7 c6 i111 vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np113 i111 c7y vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np114 c7y rstn vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np115 c8x c8 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Nn117 c8x c7 i116 vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Nn118 i116 c8 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Nn119 c8y c7 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np121 c8y c7 i120 vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np122 i120 c8x vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Nn123 c8 c8y vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np125 c8 c7 i124 vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np126 i124 c8y vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np127 c8y rstn vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np128 c9x c9 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Nn130 c9x c8 i129 vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Nn131 i129 c9 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Nn132 c9y c8 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np134 c9y c8 i133 vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np135 i133 c9x vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Nn136 c9 c9y vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np138 c9 c8 i137 vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np139 i137 c9y vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np140 c9y rstn vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np141 c10x c10 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Nn143 c10x c9 i142 vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Nn144 i142 c10 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Nn145 c10y c9 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np147 c10y c9 i146 vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np148 i146 c10x vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Nn149 c10 c10y vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np151 c10 c9 i150 vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np152 i150 c10y vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
+Np153 c10y rstn vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum, counts 3.15 GHz at ss
 
-* stage 0
-Nn156 master0 ckg c0 vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np157 master0 ckgb c0 vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Nn158 master0b master0 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np159 master0b master0 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Nn160 master0 master0b vss vss nmos_rvt l=200n nfin=1 $ 200n long: weak keeper, the master input overrides it
-Np161 master0 master0b vdd vdd pmos_rvt l=40n nfin=1 $ 40n long: weak keeper, the master input overrides it
-Np162 master0 rstn vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: overrides the weak keeper
-Nn163 slave0 ckgb master0b vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np164 slave0 ckg master0b vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Nn165 slave0b slave0 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np166 slave0b slave0 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Nn167 c0 slave0b vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np168 c0 slave0b vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: overrides the master keeper
-Nn169 slave0 ckg c0 vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np170 slave0 ckgb c0 vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-
-* stage 1
-Nn171 master1 c0 c1 vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np172 master1 slave0b c1 vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Nn173 master1b master1 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np174 master1b master1 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Nn175 master1 master1b vss vss nmos_rvt l=200n nfin=1 $ 200n long: weak keeper, the master input overrides it
-Np176 master1 master1b vdd vdd pmos_rvt l=40n nfin=1 $ 40n long: weak keeper, the master input overrides it
-Np177 master1 rstn vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: overrides the weak keeper
-Nn178 slave1 slave0b master1b vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np179 slave1 c0 master1b vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Nn180 slave1b slave1 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np181 slave1b slave1 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Nn182 c1 slave1b vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np183 c1 slave1b vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: overrides the master keeper
-Nn184 slave1 c0 c1 vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np185 slave1 slave0b c1 vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-
-* stage 2
-Nn186 master2 c1 c2 vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np187 master2 slave1b c2 vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Nn188 master2b master2 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np189 master2b master2 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Nn190 master2 master2b vss vss nmos_rvt l=200n nfin=1 $ 200n long: weak keeper, the master input overrides it
-Np191 master2 master2b vdd vdd pmos_rvt l=40n nfin=1 $ 40n long: weak keeper, the master input overrides it
-Np192 master2 rstn vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: overrides the weak keeper
-Nn193 slave2 slave1b master2b vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np194 slave2 c1 master2b vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Nn195 slave2b slave2 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np196 slave2b slave2 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Nn197 c2 slave2b vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np198 c2 slave2b vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: overrides the master keeper
-Nn199 slave2 c1 c2 vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np200 slave2 slave1b c2 vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-
-* stage 3
-Nn201 master3 c2 c3 vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np202 master3 slave2b c3 vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Nn203 master3b master3 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np204 master3b master3 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Nn205 master3 master3b vss vss nmos_rvt l=200n nfin=1 $ 200n long: weak keeper, the master input overrides it
-Np206 master3 master3b vdd vdd pmos_rvt l=40n nfin=1 $ 40n long: weak keeper, the master input overrides it
-Np207 master3 rstn vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: overrides the weak keeper
-Nn208 slave3 slave2b master3b vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np209 slave3 c2 master3b vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Nn210 slave3b slave3 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np211 slave3b slave3 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Nn212 c3 slave3b vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np213 c3 slave3b vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: overrides the master keeper
-Nn214 slave3 c2 c3 vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np215 slave3 slave2b c3 vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-
-* stage 4
-Nn216 master4 c3 c4 vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np217 master4 slave3b c4 vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Nn218 master4b master4 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np219 master4b master4 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Nn220 master4 master4b vss vss nmos_rvt l=200n nfin=1 $ 200n long: weak keeper, the master input overrides it
-Np221 master4 master4b vdd vdd pmos_rvt l=40n nfin=1 $ 40n long: weak keeper, the master input overrides it
-Np222 master4 rstn vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: overrides the weak keeper
-Nn223 slave4 slave3b master4b vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np224 slave4 c3 master4b vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Nn225 slave4b slave4 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np226 slave4b slave4 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Nn227 c4 slave4b vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np228 c4 slave4b vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: overrides the master keeper
-Nn229 slave4 c3 c4 vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np230 slave4 slave3b c4 vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-
-* stage 5
-Nn231 master5 c4 c5 vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np232 master5 slave4b c5 vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Nn233 master5b master5 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np234 master5b master5 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Nn235 master5 master5b vss vss nmos_rvt l=200n nfin=1 $ 200n long: weak keeper, the master input overrides it
-Np236 master5 master5b vdd vdd pmos_rvt l=40n nfin=1 $ 40n long: weak keeper, the master input overrides it
-Np237 master5 rstn vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: overrides the weak keeper
-Nn238 slave5 slave4b master5b vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np239 slave5 c4 master5b vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Nn240 slave5b slave5 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np241 slave5b slave5 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Nn242 c5 slave5b vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np243 c5 slave5b vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: overrides the master keeper
-Nn244 slave5 c4 c5 vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np245 slave5 slave4b c5 vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-
-* stage 6
-Nn246 master6 c5 c6 vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np247 master6 slave5b c6 vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Nn248 master6b master6 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np249 master6b master6 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Nn250 master6 master6b vss vss nmos_rvt l=200n nfin=1 $ 200n long: weak keeper, the master input overrides it
-Np251 master6 master6b vdd vdd pmos_rvt l=40n nfin=1 $ 40n long: weak keeper, the master input overrides it
-Np252 master6 rstn vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: overrides the weak keeper
-Nn253 slave6 slave5b master6b vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np254 slave6 c5 master6b vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Nn255 slave6b slave6 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np256 slave6b slave6 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Nn257 c6 slave6b vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np258 c6 slave6b vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: overrides the master keeper
-Nn259 slave6 c5 c6 vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np260 slave6 slave5b c6 vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-
-* stage 7
-Nn261 master7 c6 c7 vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np262 master7 slave6b c7 vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Nn263 master7b master7 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np264 master7b master7 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Nn265 master7 master7b vss vss nmos_rvt l=200n nfin=1 $ 200n long: weak keeper, the master input overrides it
-Np266 master7 master7b vdd vdd pmos_rvt l=40n nfin=1 $ 40n long: weak keeper, the master input overrides it
-Np267 master7 rstn vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: overrides the weak keeper
-Nn268 slave7 slave6b master7b vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np269 slave7 c6 master7b vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Nn270 slave7b slave7 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np271 slave7b slave7 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Nn272 c7 slave7b vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np273 c7 slave7b vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: overrides the master keeper
-Nn274 slave7 c6 c7 vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np275 slave7 slave6b c7 vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-
-* stage 8
-Nn276 master8 c7 c8 vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np277 master8 slave7b c8 vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Nn278 master8b master8 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np279 master8b master8 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Nn280 master8 master8b vss vss nmos_rvt l=200n nfin=1 $ 200n long: weak keeper, the master input overrides it
-Np281 master8 master8b vdd vdd pmos_rvt l=40n nfin=1 $ 40n long: weak keeper, the master input overrides it
-Np282 master8 rstn vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: overrides the weak keeper
-Nn283 slave8 slave7b master8b vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np284 slave8 c7 master8b vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Nn285 slave8b slave8 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np286 slave8b slave8 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Nn287 c8 slave8b vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np288 c8 slave8b vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: overrides the master keeper
-Nn289 slave8 c7 c8 vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np290 slave8 slave7b c8 vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-
-* stage 9
-Nn291 master9 c8 c9 vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np292 master9 slave8b c9 vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Nn293 master9b master9 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np294 master9b master9 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Nn295 master9 master9b vss vss nmos_rvt l=200n nfin=1 $ 200n long: weak keeper, the master input overrides it
-Np296 master9 master9b vdd vdd pmos_rvt l=40n nfin=1 $ 40n long: weak keeper, the master input overrides it
-Np297 master9 rstn vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: overrides the weak keeper
-Nn298 slave9 slave8b master9b vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np299 slave9 c8 master9b vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Nn300 slave9b slave9 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np301 slave9b slave9 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Nn302 c9 slave9b vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np303 c9 slave9b vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: overrides the master keeper
-Nn304 slave9 c8 c9 vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np305 slave9 slave8b c9 vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-
-* stage 10
-Nn306 master10 c9 c10 vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np307 master10 slave9b c10 vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Nn308 master10b master10 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np309 master10b master10 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Nn310 master10 master10b vss vss nmos_rvt l=200n nfin=1 $ 200n long: weak keeper, the master input overrides it
-Np311 master10 master10b vdd vdd pmos_rvt l=40n nfin=1 $ 40n long: weak keeper, the master input overrides it
-Np312 master10 rstn vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: overrides the weak keeper
-Nn313 slave10 slave9b master10b vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np314 slave10 c9 master10b vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Nn315 slave10b slave10 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np316 slave10b slave10 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Nn317 c10 slave10b vss vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np318 c10 slave10b vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: overrides the master keeper
-Nn319 slave10 c9 c10 vss nmos_rvt l=20n nfin=1 $ 1 fin: minimum
-Np320 slave10 slave9b c10 vdd pmos_rvt l=20n nfin=1 $ 1 fin: minimum
-
-Cw_rstn rstn vss {cwire*cscale}
-Cw_gatex gatex vss {cwire*cscale}
 Cw_i4 i4 vss {cwire*cscale}
 Cw_i8 i8 vss {cwire*cscale}
+Cw_c0x c0x vss {cwire*cscale}
+Cw_c0y c0y vss {cwire*cscale}
+Cw_c1x c1x vss {cwire*cscale}
+Cw_c1y c1y vss {cwire*cscale}
+Cw_c2x c2x vss {cwire*cscale}
+Cw_c2y c2y vss {cwire*cscale}
+Cw_c3x c3x vss {cwire*cscale}
+Cw_c3y c3y vss {cwire*cscale}
+Cw_c4x c4x vss {cwire*cscale}
+Cw_c4y c4y vss {cwire*cscale}
+Cw_c5x c5x vss {cwire*cscale}
+Cw_c5y c5y vss {cwire*cscale}
+Cw_c6x c6x vss {cwire*cscale}
+Cw_c6y c6y vss {cwire*cscale}
+Cw_c7x c7x vss {cwire*cscale}
+Cw_c7y c7y vss {cwire*cscale}
+Cw_c8x c8x vss {cwire*cscale}
+Cw_c8y c8y vss {cwire*cscale}
+Cw_c9x c9x vss {cwire*cscale}
+Cw_c9y c9y vss {cwire*cscale}
 Cw_ckg ckg vss {cwire*cscale}
-Cw_ckgb ckgb vss {cwire*cscale}
-Cw_master0 master0 vss {cwire*cscale}
-Cw_master0b master0b vss {cwire*cscale}
-Cw_slave0 slave0 vss {cwire*cscale}
-Cw_slave0b slave0b vss {cwire*cscale}
-Cw_master1 master1 vss {cwire*cscale}
-Cw_master1b master1b vss {cwire*cscale}
-Cw_slave1 slave1 vss {cwire*cscale}
-Cw_slave1b slave1b vss {cwire*cscale}
-Cw_master2 master2 vss {cwire*cscale}
-Cw_master2b master2b vss {cwire*cscale}
-Cw_slave2 slave2 vss {cwire*cscale}
-Cw_slave2b slave2b vss {cwire*cscale}
-Cw_master3 master3 vss {cwire*cscale}
-Cw_master3b master3b vss {cwire*cscale}
-Cw_slave3 slave3 vss {cwire*cscale}
-Cw_slave3b slave3b vss {cwire*cscale}
-Cw_master4 master4 vss {cwire*cscale}
-Cw_master4b master4b vss {cwire*cscale}
-Cw_slave4 slave4 vss {cwire*cscale}
-Cw_slave4b slave4b vss {cwire*cscale}
-Cw_master5 master5 vss {cwire*cscale}
-Cw_master5b master5b vss {cwire*cscale}
-Cw_slave5 slave5 vss {cwire*cscale}
-Cw_slave5b slave5b vss {cwire*cscale}
-Cw_master6 master6 vss {cwire*cscale}
-Cw_master6b master6b vss {cwire*cscale}
-Cw_slave6 slave6 vss {cwire*cscale}
-Cw_slave6b slave6b vss {cwire*cscale}
-Cw_master7 master7 vss {cwire*cscale}
-Cw_master7b master7b vss {cwire*cscale}
-Cw_slave7 slave7 vss {cwire*cscale}
-Cw_slave7b slave7b vss {cwire*cscale}
-Cw_master8 master8 vss {cwire*cscale}
-Cw_master8b master8b vss {cwire*cscale}
-Cw_slave8 slave8 vss {cwire*cscale}
-Cw_slave8b slave8b vss {cwire*cscale}
-Cw_master9 master9 vss {cwire*cscale}
-Cw_master9b master9b vss {cwire*cscale}
-Cw_slave9 slave9 vss {cwire*cscale}
-Cw_slave9b slave9b vss {cwire*cscale}
-Cw_master10 master10 vss {cwire*cscale}
-Cw_master10b master10b vss {cwire*cscale}
-Cw_slave10 slave10 vss {cwire*cscale}
-Cw_slave10b slave10b vss {cwire*cscale}
+Cw_i12 i12 vss {cwire*cscale}
+Cw_i16 i16 vss {cwire*cscale}
+Cw_i20 i20 vss {cwire*cscale}
+Cw_i25 i25 vss {cwire*cscale}
+Cw_i29 i29 vss {cwire*cscale}
+Cw_i33 i33 vss {cwire*cscale}
+Cw_i38 i38 vss {cwire*cscale}
+Cw_i42 i42 vss {cwire*cscale}
+Cw_i46 i46 vss {cwire*cscale}
+Cw_i51 i51 vss {cwire*cscale}
+Cw_i55 i55 vss {cwire*cscale}
+Cw_i59 i59 vss {cwire*cscale}
+Cw_i64 i64 vss {cwire*cscale}
+Cw_i68 i68 vss {cwire*cscale}
+Cw_i72 i72 vss {cwire*cscale}
+Cw_i77 i77 vss {cwire*cscale}
+Cw_i81 i81 vss {cwire*cscale}
+Cw_i85 i85 vss {cwire*cscale}
+Cw_i90 i90 vss {cwire*cscale}
+Cw_i94 i94 vss {cwire*cscale}
+Cw_i98 i98 vss {cwire*cscale}
+Cw_c10x c10x vss {cwire*cscale}
+Cw_c10y c10y vss {cwire*cscale}
+Cw_i103 i103 vss {cwire*cscale}
+Cw_i107 i107 vss {cwire*cscale}
+Cw_i111 i111 vss {cwire*cscale}
+Cw_i116 i116 vss {cwire*cscale}
+Cw_i120 i120 vss {cwire*cscale}
+Cw_i124 i124 vss {cwire*cscale}
+Cw_i129 i129 vss {cwire*cscale}
+Cw_i133 i133 vss {cwire*cscale}
+Cw_i137 i137 vss {cwire*cscale}
+Cw_i142 i142 vss {cwire*cscale}
+Cw_i146 i146 vss {cwire*cscale}
+Cw_i150 i150 vss {cwire*cscale}
+Cw_rstn rstn vss {cwire*cscale}
+Cw_gatex gatex vss {cwire*cscale}
 .ends

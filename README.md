@@ -30,16 +30,43 @@ band, fine, prop <-------------------|------------------------------------- [loo
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (transistor netlists, not an extracted layout) and was
+made by `signoff sim signoff/gista.toml BENCH --corner C` on the bench named in the last column.
 
-Figures come from the runs named in the table. "Schematic" means the transistor netlists of
-`spice/` with ideal capacitors scaled by the corner's `cscale` and 0.15 fF of wire load on every
-local net. No figure here comes from an extracted layout, and none is a random-jitter estimate.
-Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`.
+| Figure | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| Closed loop reaches fine gear and holds it | 1 | 1 | 1 | 1 | loop |
+| Reference cycle from which fine gear holds | 20 or less | 9 | 9 | 6 | loop |
+| Reference cycles of divider shifts | 1 or more | 3 | 3 | 2 | loop |
+| Readings of edges 0 to 5 | | 1 1 1 2 2 2 | 1 1 1 2 2 3 | 1 1 1 2 2 2 | loop |
+| Reference spur, last 16 cycles (dBc) | -35 or less | -43.3 | -40.2 | -46.2 | loop |
+| Frequency error, last 16 cycles (ppm) | | +991 | +671 | -121 | loop |
+| Power in the closed loop, driver included (mW) | 32 or less | 2.04 | 1.22 | 3.38 | loop |
+| DCO lowest frequency, 0 / 110 C (GHz) | 3.8 or less | 2.22 / 2.02 | 1.36 / 1.26 | 3.61 / 3.23 | dco |
+| DCO highest frequency, 0 / 110 C (GHz) | 6.3 or more | 17.4 / 14.9 | 13.7 / 11.9 | 21.0 / 17.9 | dco |
+| Least band overlap, 0 / 110 C (% of fine span) | 25 or more | 36.3 / 36.3 | 37.2 / 37.5 | 35.2 / 34.9 | dco |
+| Output duty over 20 mismatch seeds (%) | 47 to 53 | 49.4 to 50.9 | 49.1 to 51.1 | 49.6 to 50.7 | driver |
+| Largest slice boundary error (T_DCO) | 0.1 or less | 0.016 | 0.016 | 0.016 | window |
+| Detector offset (ps) | | -0.06 | -0.88 | 0.41 | bbpd |
+| Reference receiver delay (ps) | | 40.2 | 51.3 | 30.1 | refrx |
+| Counter miss over its counts, one past 1023 | 0 | 0 | 1024 | 0 | fcnt |
+
+The loop figures come from one run at each corner with the preset codes nearest 5.0 GHz and the
+reference 300 ps early. Lock time, bandwidth, peaking, bring-up, random jitter, model agreement,
+the logic bench and the flow need parts that are not built yet, and the counter fails its long
+count at ss. Both are listed in `signoff/pending`. The transistor loop takes about 27 CPU minutes a
+corner on one thread (ngspice's own CPU time at ff), more than the 25 minutes aimed at and within
+the 30 minutes for which a single run is allowed.
+
+`doc/plots/dco_tuning_tt.png` shows the DCO's bands at tt (dco bench) and `doc/plots/lock_tt.png`
+the lock transient of the transistor loop at tt (loop bench), both from the schematic.
+
+"Schematic" means the transistor netlists of `spice/` with ideal capacitors scaled by the corner's
+`cscale` and 0.15 fF of wire load on every local net. No figure here is a random-jitter estimate.
 
 ## Running
 
-The closed loop on transistors at the typical corner (about 25 CPU minutes on one thread):
+The closed loop on transistors at the typical corner (about 27 CPU minutes on one thread):
 
     make loop
 
