@@ -32,7 +32,9 @@ def phase_errors(folder, vdd):
 
 
 def main():
-    folder = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/gista.sim.loop/spec/loop/tt/loop"
+    # the run of `make test`, else the run of `make loop`
+    runs = [ROOT / "build/signoff/gista/spec/loop/tt/loop", ROOT / "build/signoff/gista.sim.loop/spec/loop/tt/loop"]
+    folder = Path(sys.argv[1]) if len(sys.argv) > 1 else next((run for run in runs if run.exists()), runs[0])
     vdd = float(sys.argv[2]) if len(sys.argv) > 2 else 0.7
     rows = measure.read_controller_log(folder / "ctrl_log.csv")
     times, errors = phase_errors(folder, vdd)

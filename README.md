@@ -30,8 +30,9 @@ band, fine, prop <-------------------|------------------------------------- [loo
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists, not an extracted layout) and was
-made by `signoff sim signoff/gista.toml BENCH --corner C` on the bench named in the last column.
+Every figure below is from the schematic (transistor netlists, not an extracted layout) and comes
+from the bench named in the last column, as run by `signoff run signoff/gista.toml` in CI on a fresh
+clone (the refrx delay, which no row uses, by `signoff sim signoff/gista.toml refrx`).
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -54,9 +55,10 @@ made by `signoff sim signoff/gista.toml BENCH --corner C` on the bench named in 
 The loop figures come from one run at each corner with the preset codes nearest 5.0 GHz and the
 reference 300 ps early. Lock time, bandwidth, peaking, bring-up, random jitter, model agreement,
 the logic bench and the flow need parts that are not built yet, and the counter fails its long
-count at ss. Both are listed in `signoff/pending`. The transistor loop takes about 27 CPU minutes a
-corner on one thread (ngspice's own CPU time at ff), more than the 25 minutes aimed at and within
-the 30 minutes for which a single run is allowed.
+count at ss. Both are listed in `signoff/pending`. The transistor loop takes 29.3 to 29.6 CPU
+minutes a corner on one thread in that run, with eight simulations sharing the machine, and 27.0
+minutes at ff on a quieter machine. That is more than the 25 minutes aimed at, and just within the
+30 minutes past which the specification has two shorter runs take the place of this one.
 
 `doc/plots/dco_tuning_tt.png` shows the DCO's bands at tt (dco bench) and `doc/plots/lock_tt.png`
 the lock transient of the transistor loop at tt (loop bench), both from the schematic.
@@ -66,11 +68,11 @@ the lock transient of the transistor loop at tt (loop bench), both from the sche
 
 ## Running
 
-The closed loop on transistors at the typical corner (about 27 CPU minutes on one thread):
+The closed loop on transistors at the typical corner (about 28 CPU minutes on one thread):
 
     make loop
 
-The tests, ending in the sign-off of every row (about 40 minutes on 8 cores):
+The tests, ending in the sign-off of every row (about 35 minutes on 8 cores):
 
     make test
 
