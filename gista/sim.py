@@ -1,6 +1,7 @@
 """ngspice runs, mismatch netlists and clock figures for the command benches."""
 
 import math
+import resource
 import re
 import subprocess
 from pathlib import Path
@@ -114,3 +115,9 @@ def clock(time, value, level, start):
     if rises.size < 3:
         raise MeasureError(f"fewer than three rising edges after {start:.4g} s")
     return measure.duty_pct(time, value, level, start), measure.frequency(rises)
+
+
+def print_cpu():
+    """Print the CPU seconds of every simulation this process has run, in a line that is not a figure."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice cpu seconds: {used.ru_utime + used.ru_stime:.1f}")

@@ -3,7 +3,6 @@
 
 import csv
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -97,8 +96,7 @@ def main():
     print(f"code_band = {band}")
     print(f"code_fine = {fine}")
     print(f"f_ghz = {f_hz / 1e9:.4f}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice cpu seconds: {used.ru_utime + used.ru_stime:.1f}")
+    sim.print_cpu()
 
 
 if __name__ == "__main__":

@@ -3,7 +3,6 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -173,8 +172,7 @@ def main():
     for name, value in waveform_figures(run, vdd, stop).items():
         print(f"{name} = {value:.3f}")
 
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice cpu seconds: {used.ru_utime + used.ru_stime:.1f}")
+    sim.print_cpu()
 
 
 if __name__ == "__main__":
