@@ -10,20 +10,20 @@ vref refsrc 0 pulse(0 {vdd} 0.2n 25p 25p 0.475n {refperiod})
 vfbc fbcsrc 0 pwl(0 {first*vdd} 0.6n {first*vdd} 0.625n 0 {tfbc-12.5p} 0 {tfbc+12.5p} {vdd} 20n {vdd})
 
 * reference receiver and tap chain drivers
-Nr1p ref1 refsrc vdd vdd pmos_rvt l=20n nfin=2
-Nr1n ref1 refsrc 0 0 nmos_rvt l=20n nfin=2
-Nr2p ref ref1 vdd vdd pmos_rvt l=20n nfin=4
-Nr2n ref ref1 0 0 nmos_rvt l=20n nfin=4
-Nf1p fbc1 fbcsrc vdd vdd pmos_rvt l=20n nfin=1
-Nf1n fbc1 fbcsrc 0 0 nmos_rvt l=20n nfin=1
-Nf2p fbc fbc1 vdd vdd pmos_rvt l=20n nfin=1
-Nf2n fbc fbc1 0 0 nmos_rvt l=20n nfin=1
+Nr1p ref1 refsrc vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
+Nr1n ref1 refsrc 0 0 nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
+Nr2p ref ref1 vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07
+Nr2n ref ref1 0 0 nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07
+Nf1p fbc1 fbcsrc vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nf1n fbc1 fbcsrc 0 0 nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nf2p fbc fbc1 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nf2n fbc fbc1 0 0 nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
 
 x1 ref fbc bb vpd 0 bbpd
 
 * logic input of the controller
-Nlp bbl bb vdd vdd pmos_rvt l=20n nfin=1
-Nln bbl bb 0 0 nmos_rvt l=20n nfin=1
+Nlp bbl bb vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nln bbl bb 0 0 nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
 
 Cw_ref1 ref1 0 {cwire*cscale}
 Cw_ref ref 0 {cwire*cscale}

@@ -29,10 +29,10 @@ x1 en band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fi
 + prop0 prop1 prop2 prop3 prop4 ck ckb vdd 0 dco
 
 * prescaler, tap chain and driver inputs on each output (10 fins of gate)
-Nlp_ck load_ck ck vdd_load vdd_load pmos_rvt l=20n nfin=5
-Nln_ck load_ck ck 0 0 nmos_rvt l=20n nfin=5
-Nlp_ckb load_ckb ckb vdd_load vdd_load pmos_rvt l=20n nfin=5
-Nln_ckb load_ckb ckb 0 0 nmos_rvt l=20n nfin=5
+Nlp_ck load_ck ck vdd_load vdd_load pmos_rvt l=20n nfin=5 asej=3.645e-15 adej=3.645e-15 psej=5.4e-07 pdej=5.4e-07
+Nln_ck load_ck ck 0 0 nmos_rvt l=20n nfin=5 asej=3.645e-15 adej=3.645e-15 psej=5.4e-07 pdej=5.4e-07
+Nlp_ckb load_ckb ckb vdd_load vdd_load pmos_rvt l=20n nfin=5 asej=3.645e-15 adej=3.645e-15 psej=5.4e-07 pdej=5.4e-07
+Nln_ckb load_ckb ckb 0 0 nmos_rvt l=20n nfin=5 asej=3.645e-15 adej=3.645e-15 psej=5.4e-07 pdej=5.4e-07
 Cw_ck ck 0 {cwire*cscale}
 Cw_ckb ckb 0 {cwire*cscale}
 Cw_load_ck load_ck 0 {cwire*cscale}

@@ -5,14 +5,14 @@ vring vring 0 {vdd}
 * 5 GHz complementary clocks through two-inverter buffers
 vsp srcp 0 pulse(0 {vdd} 50p 20p 20p 80p 200p)
 vsn srcn 0 pulse({vdd} 0 50p 20p 20p 80p 200p)
-Nnpa bufp srcp 0 0 nmos_rvt l=20n nfin=1
-Nppa bufp srcp vring vring pmos_rvt l=20n nfin=1
-Nnpb ck bufp 0 0 nmos_rvt l=20n nfin=2
-Nppb ck bufp vring vring pmos_rvt l=20n nfin=2
-Nnna bufn srcn 0 0 nmos_rvt l=20n nfin=1
-Npna bufn srcn vring vring pmos_rvt l=20n nfin=1
-Nnnb ckb bufn 0 0 nmos_rvt l=20n nfin=2
-Npnb ckb bufn vring vring pmos_rvt l=20n nfin=2
+Nnpa bufp srcp 0 0 nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nppa bufp srcp vring vring pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nnpb ck bufp 0 0 nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
+Nppb ck bufp vring vring pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
+Nnna bufn srcn 0 0 nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Npna bufn srcn vring vring pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nnnb ckb bufn 0 0 nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
+Npnb ckb bufn vring vring pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
 cw_bufp bufp 0 {cwire*cscale}
 cw_bufn bufn 0 {cwire*cscale}
 cw_ck ck 0 {cwire*cscale}

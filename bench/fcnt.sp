@@ -7,10 +7,10 @@ vbuf vbuf 0 {vdd}
 * 3.15 GHz clock through a buffer sized like the prescaler output
 .param tck={1/3.15e9}
 vsk srck 0 pulse(0 {vdd} 0 20p 20p {0.5*tck-20p} {tck})
-Nbp1 bk srck vbuf vbuf pmos_rvt l=20n nfin=2
-Nbn1 bk srck 0 0 nmos_rvt l=20n nfin=2
-Nbp2 ck bk vbuf vbuf pmos_rvt l=20n nfin=3
-Nbn2 ck bk 0 0 nmos_rvt l=20n nfin=2
+Nbp1 bk srck vbuf vbuf pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
+Nbn1 bk srck 0 0 nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
+Nbp2 ck bk vbuf vbuf pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=3.24e-07 pdej=3.24e-07
+Nbn2 ck bk 0 0 nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
 cw_bk bk 0 {cwire*cscale}
 cw_ck ck 0 {2*cwire*cscale}
 

@@ -6,14 +6,14 @@ vload vload 0 {vdd}
 * 5 GHz clock through buffers sized like the oscillator outputs
 vsp srcp 0 pulse(0 {vdd} 0 20p 20p 80p 200p)
 vsn srcn 0 pulse({vdd} 0 0 20p 20p 80p 200p)
-Nbp1 bp srcp vbuf vbuf pmos_rvt l=20n nfin=2
-Nbn1 bp srcp 0 0 nmos_rvt l=20n nfin=2
-Nbp2 ck bp vbuf vbuf pmos_rvt l=20n nfin=6
-Nbn2 ck bp 0 0 nmos_rvt l=20n nfin=4
-Nbp3 bn srcn vbuf vbuf pmos_rvt l=20n nfin=2
-Nbn3 bn srcn 0 0 nmos_rvt l=20n nfin=2
-Nbp4 ckb bn vbuf vbuf pmos_rvt l=20n nfin=6
-Nbn4 ckb bn 0 0 nmos_rvt l=20n nfin=4
+Nbp1 bp srcp vbuf vbuf pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
+Nbn1 bp srcp 0 0 nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
+Nbp2 ck bp vbuf vbuf pmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=6.48e-07 pdej=6.48e-07
+Nbn2 ck bp 0 0 nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07
+Nbp3 bn srcn vbuf vbuf pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
+Nbn3 bn srcn 0 0 nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
+Nbp4 ckb bn vbuf vbuf pmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=6.48e-07 pdej=6.48e-07
+Nbn4 ckb bn 0 0 nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07
 cw_bp bp 0 {cwire*cscale}
 cw_bn bn 0 {cwire*cscale}
 cw_ck ck 0 {cwire*cscale}
@@ -35,13 +35,13 @@ cw_pin pin 0 {2*cwire*cscale}
 cw_mc mc 0 {cwire*cscale}
 
 * pin load: the clock gate of fcnt
-Nlqp pinl pin vload vload pmos_rvt l=20n nfin=2
-Nlqn pinl pin 0 0 nmos_rvt l=20n nfin=3
+Nlqp pinl pin vload vload pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
+Nlqn pinl pin 0 0 nmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=3.24e-07 pdej=3.24e-07
 cw_pinl pinl 0 {cwire*cscale}
 
 * fb load: the first retiming flop of the window block
-Nlp fbl fb vload vload pmos_rvt l=20n nfin=3
-Nln fbl fb 0 0 nmos_rvt l=20n nfin=3
+Nlp fbl fb vload vload pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=3.24e-07 pdej=3.24e-07
+Nln fbl fb 0 0 nmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=3.24e-07 pdej=3.24e-07
 cw_fb fb 0 {cwire*cscale}
 cw_fbl fbl 0 {cwire*cscale}
 

@@ -6,14 +6,14 @@ vload vload 0 {vdd}
 * clock sources and buffers sized like the oscillator outputs
 vsp srcp 0 pulse(0 {vdd} 0 20p 20p {0.5/fck-20p} {1/fck})
 vsn srcn 0 pulse({vdd} 0 0 20p 20p {0.5/fck-20p} {1/fck})
-Nbp1 bp srcp vbuf vbuf pmos_rvt l=20n nfin=2
-Nbn1 bp srcp 0 0 nmos_rvt l=20n nfin=2
-Nbp2 ck bp vbuf vbuf pmos_rvt l=20n nfin=6
-Nbn2 ck bp 0 0 nmos_rvt l=20n nfin=4
-Nbp3 bn srcn vbuf vbuf pmos_rvt l=20n nfin=2
-Nbn3 bn srcn 0 0 nmos_rvt l=20n nfin=2
-Nbp4 ckb bn vbuf vbuf pmos_rvt l=20n nfin=6
-Nbn4 ckb bn 0 0 nmos_rvt l=20n nfin=4
+Nbp1 bp srcp vbuf vbuf pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
+Nbn1 bp srcp 0 0 nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
+Nbp2 ck bp vbuf vbuf pmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=6.48e-07 pdej=6.48e-07
+Nbn2 ck bp 0 0 nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07
+Nbp3 bn srcn vbuf vbuf pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
+Nbn3 bn srcn 0 0 nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
+Nbp4 ckb bn vbuf vbuf pmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=6.48e-07 pdej=6.48e-07
+Nbn4 ckb bn 0 0 nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07
 cw_bp bp 0 {cwire*cscale}
 cw_bn bn 0 {cwire*cscale}
 cw_ck ck 0 {cwire*cscale}
@@ -21,20 +21,20 @@ cw_ckb ckb 0 {cwire*cscale}
 
 * modulus control, low then high
 vmc srcm 0 pwl(0 0 {tmc} 0 {tmc+20p} {vdd})
-Nmp1 mb srcm vbuf vbuf pmos_rvt l=20n nfin=1
-Nmn1 mb srcm 0 0 nmos_rvt l=20n nfin=1
-Nmp2 mc mb vbuf vbuf pmos_rvt l=20n nfin=1
-Nmn2 mc mb 0 0 nmos_rvt l=20n nfin=1
+Nmp1 mb srcm vbuf vbuf pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nmn1 mb srcm 0 0 nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nmp2 mc mb vbuf vbuf pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nmn2 mc mb 0 0 nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
 cw_mb mb 0 {cwire*cscale}
 cw_mc mc 0 {cwire*cscale}
 
 x1 ck ckb mc q vdd 0 presc23
 
 * load: the clock inputs of mmd and fcnt, about 20 fins of gate
-Nlp1 l1 q vload vload pmos_rvt l=20n nfin=6
-Nln1 l1 q 0 0 nmos_rvt l=20n nfin=6
-Nlp2 l2 q vload vload pmos_rvt l=20n nfin=4
-Nln2 l2 q 0 0 nmos_rvt l=20n nfin=4
+Nlp1 l1 q vload vload pmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=6.48e-07 pdej=6.48e-07
+Nln1 l1 q 0 0 nmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=6.48e-07 pdej=6.48e-07
+Nlp2 l2 q vload vload pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07
+Nln2 l2 q 0 0 nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07
 cw_q q 0 {3*cwire*cscale}
 cw_l1 l1 0 {cwire*cscale}
 cw_l2 l2 0 {cwire*cscale}

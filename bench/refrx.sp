@@ -11,8 +11,8 @@ rn srcn refn 50
 x1 refp refn ref vdd 0 refrx
 
 * clock load of bbpd, window and ctrl
-Nnl refload ref 0 0 nmos_rvt l=20n nfin=7
-Npl refload ref vload vload pmos_rvt l=20n nfin=7
+Nnl refload ref 0 0 nmos_rvt l=20n nfin=7 asej=5.103e-15 adej=5.103e-15 psej=7.56e-07 pdej=7.56e-07
+Npl refload ref vload vload pmos_rvt l=20n nfin=7 asej=5.103e-15 adej=5.103e-15 psej=7.56e-07 pdej=7.56e-07
 cw_ref ref 0 {3*cwire*cscale}
 cw_load refload 0 {cwire*cscale}
 

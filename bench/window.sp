@@ -14,49 +14,49 @@ vpulses refpart 0 pwl(0 0 {e1} 0 {e1+25p} {vdd} {e1+200p} {vdd} {e1+225p} 0 {e2}
 vrst rstsrc 0 pwl(0 {vdd} 0.15n {vdd} 0.175n 0)
 
 * ring-like clock drivers
-Nc1p ck1 cksrc vdd vdd pmos_rvt l=20n nfin=1
-Nc1n ck1 cksrc 0 0 nmos_rvt l=20n nfin=1
-Nc2p ck ck1 vdd vdd pmos_rvt l=20n nfin=3
-Nc2n ck ck1 0 0 nmos_rvt l=20n nfin=3
-Nd1p ckb1 ckbsrc vdd vdd pmos_rvt l=20n nfin=1
-Nd1n ckb1 ckbsrc 0 0 nmos_rvt l=20n nfin=1
-Nd2p ckb ckb1 vdd vdd pmos_rvt l=20n nfin=3
-Nd2n ckb ckb1 0 0 nmos_rvt l=20n nfin=3
+Nc1p ck1 cksrc vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nc1n ck1 cksrc 0 0 nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nc2p ck ck1 vdd vdd pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=3.24e-07 pdej=3.24e-07
+Nc2n ck ck1 0 0 nmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=3.24e-07 pdej=3.24e-07
+Nd1p ckb1 ckbsrc vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nd1n ckb1 ckbsrc 0 0 nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nd2p ckb ckb1 vdd vdd pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=3.24e-07 pdej=3.24e-07
+Nd2n ckb ckb1 0 0 nmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=3.24e-07 pdej=3.24e-07
 Cring_ck ck 0 {1f*cscale}
 Cring_ckb ckb 0 {1f*cscale}
 
 * divider output, reference receiver and reset drivers
-Nf1p fb1 fbsrc vdd vdd pmos_rvt l=20n nfin=1
-Nf1n fb1 fbsrc 0 0 nmos_rvt l=20n nfin=1
-Nf2p fb fb1 vdd vdd pmos_rvt l=20n nfin=1
-Nf2n fb fb1 0 0 nmos_rvt l=20n nfin=1
-Nr1p ref1 refsrc vdd vdd pmos_rvt l=20n nfin=2
-Nr1n ref1 refsrc 0 0 nmos_rvt l=20n nfin=2
-Nr2p ref ref1 vdd vdd pmos_rvt l=20n nfin=4
-Nr2n ref ref1 0 0 nmos_rvt l=20n nfin=4
-Nt1p rst1 rstsrc vdd vdd pmos_rvt l=20n nfin=1
-Nt1n rst1 rstsrc 0 0 nmos_rvt l=20n nfin=1
-Nt2p rst rst1 vdd vdd pmos_rvt l=20n nfin=1
-Nt2n rst rst1 0 0 nmos_rvt l=20n nfin=1
+Nf1p fb1 fbsrc vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nf1n fb1 fbsrc 0 0 nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nf2p fb fb1 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nf2n fb fb1 0 0 nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nr1p ref1 refsrc vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
+Nr1n ref1 refsrc 0 0 nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
+Nr2p ref ref1 vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07
+Nr2n ref ref1 0 0 nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07
+Nt1p rst1 rstsrc vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nt1n rst1 rstsrc 0 0 nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nt2p rst rst1 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nt2n rst rst1 0 0 nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
 
 x1 ck ckb fb ref rst fbc s0 s1 s2 s3 s4 s5 vwin 0 window
 x2 ref fbc bb vpd 0 bbpd
 
 * logic inputs of the controller
-Nl0p l0 s0 vdd vdd pmos_rvt l=20n nfin=1
-Nl0n l0 s0 0 0 nmos_rvt l=20n nfin=1
-Nl1p l1 s1 vdd vdd pmos_rvt l=20n nfin=1
-Nl1n l1 s1 0 0 nmos_rvt l=20n nfin=1
-Nl2p l2 s2 vdd vdd pmos_rvt l=20n nfin=1
-Nl2n l2 s2 0 0 nmos_rvt l=20n nfin=1
-Nl3p l3 s3 vdd vdd pmos_rvt l=20n nfin=1
-Nl3n l3 s3 0 0 nmos_rvt l=20n nfin=1
-Nl4p l4 s4 vdd vdd pmos_rvt l=20n nfin=1
-Nl4n l4 s4 0 0 nmos_rvt l=20n nfin=1
-Nl5p l5 s5 vdd vdd pmos_rvt l=20n nfin=1
-Nl5n l5 s5 0 0 nmos_rvt l=20n nfin=1
-Nlbp lb bb vdd vdd pmos_rvt l=20n nfin=1
-Nlbn lb bb 0 0 nmos_rvt l=20n nfin=1
+Nl0p l0 s0 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nl0n l0 s0 0 0 nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nl1p l1 s1 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nl1n l1 s1 0 0 nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nl2p l2 s2 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nl2n l2 s2 0 0 nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nl3p l3 s3 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nl3n l3 s3 0 0 nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nl4p l4 s4 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nl4n l4 s4 0 0 nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nl5p l5 s5 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nl5n l5 s5 0 0 nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nlbp lb bb vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nlbn lb bb 0 0 nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
 
 Cw_ck1 ck1 0 {cwire*cscale}
 Cw_ckb1 ckb1 0 {cwire*cscale}
