@@ -189,6 +189,43 @@ def loop_figures(rows, cycles, n_nominal):
     return {"locked": locked, "fine_gear_cycle": held, "accel_cycles": accel}
 
 
+BOUNDARIES = (-2.5, -1.5, -0.5, 0.5, 1.5, 2.5)
+SETTLED_REVERSALS = 4
+
+
+def capture_phases(ref_rises, fbc_rises):
+    """fbc rise minus ref rise (s) at each ref rise, taking the fbc rise nearest to it."""
+    ref_rises = np.asarray(ref_rises, float)
+    fbc_rises = np.asarray(fbc_rises, float)
+    if ref_rises.size == 0 or fbc_rises.size == 0:
+        raise MeasureError("no ref or fbc edges to compare")
+    index = np.clip(np.searchsorted(fbc_rises, ref_rises), 1, max(fbc_rises.size - 1, 1))
+    before = fbc_rises[index - 1]
+    after = fbc_rises[np.minimum(index, fbc_rises.size - 1)]
+    nearest = np.where(np.abs(after - ref_rises) < np.abs(before - ref_rises), after, before)
+    return nearest - ref_rises
+
+
+def boundary_distance(phase, period):
+    """Distance (s) from a phase to the nearest slice boundary, the boundaries lying at
+    -2.5 to 2.5 DCO periods from fbc in steps of one period."""
+    if period <= 0:
+        raise MeasureError("the DCO period must be positive")
+    return min(abs(phase - boundary * period) for boundary in BOUNDARIES)
+
+
+def settled(freq_error_ppm, step_ppm, bbs):
+    """1 when the mean frequency error lies within the tracking proportional step and bb
+    changed sign at least SETTLED_REVERSALS times over the same cycles, else 0."""
+    if step_ppm <= 0:
+        raise MeasureError("the tracking step must be positive")
+    bbs = [int(bb) for bb in bbs]
+    if len(bbs) < 2 or any(bb not in (0, 1) for bb in bbs):
+        raise MeasureError("bb must be a run of 0 and 1 over two cycles or more")
+    reversals = sum(1 for first, second in zip(bbs, bbs[1:]) if first != second)
+    return int(abs(freq_error_ppm) <= step_ppm and reversals >= SETTLED_REVERSALS)
+
+
 def band_range(settings):
     """Lowest and highest frequency and the least overlap of adjacent bands, in percent of the fine span.
 

@@ -187,3 +187,39 @@ def test_last_edges_take_the_end_of_the_run():
     assert measure.last_edges(edges, 2, 9.5e-9) == pytest.approx([8e-9, 9e-9])
     with pytest.raises(measure.MeasureError):
         measure.last_edges(edges, 4, 2.5e-9)
+
+
+def test_capture_phases_take_the_nearest_fbc_edge_with_its_sign():
+    ref = [10e-9, 14e-9, 18e-9]
+    fbc = [9.7e-9, 13.9e-9, 14.1e-9, 18.25e-9]
+    phases = measure.capture_phases(ref, fbc)
+    assert phases == pytest.approx([-300e-12, -100e-12, 250e-12], abs=1e-15)
+    late = measure.capture_phases([14e-9], [13.8e-9, 14.05e-9])
+    assert late[0] == pytest.approx(50e-12, abs=1e-15)
+    with pytest.raises(measure.MeasureError):
+        measure.capture_phases([], fbc)
+
+
+def test_boundary_distance_of_known_phases():
+    period = 200e-12
+    assert measure.boundary_distance(300e-12, period) == pytest.approx(0.0, abs=1e-18)
+    assert measure.boundary_distance(-95e-12, period) == pytest.approx(5e-12)
+    assert measure.boundary_distance(0.0, period) == pytest.approx(100e-12)
+    assert measure.boundary_distance(-640e-12, period) == pytest.approx(140e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.boundary_distance(10e-12, 0.0)
+
+
+def test_settled_needs_both_a_small_error_and_reversals():
+    dither = [0, 1] * 8
+    assert measure.settled(40.0, 240.0, dither) == 1
+    assert measure.settled(-239.0, 240.0, dither) == 1
+    assert measure.settled(-241.0, 240.0, dither) == 0
+    assert measure.settled(480.0, 240.0, dither) == 0
+    assert measure.settled(10.0, 240.0, [0] * 8 + [1] * 8) == 0
+    assert measure.settled(10.0, 240.0, [0, 1, 1, 0, 0, 1, 1, 0, 1]) == 1
+    assert measure.settled(10.0, 240.0, [0, 1, 1, 0, 0, 1, 1, 1, 1]) == 0
+    with pytest.raises(measure.MeasureError):
+        measure.settled(10.0, 240.0, [0, 2, 1])
+    with pytest.raises(measure.MeasureError):
+        measure.settled(10.0, 0.0, dither)
