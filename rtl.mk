@@ -1,25 +1,34 @@
 RTL_BUILD      := build/rtl
-RTL_SOURCES    := rtl/gista_loop_filter.sv
-RTL_TESTBENCH  := tests/rtl/tb_loop_filter.sv
+RTL_SOURCES    := rtl/gista_loop_filter.sv rtl/gista_lock_detect.sv
+RTL_TOP        := gista_loop_filter gista_lock_detect
+RTL_TESTS      := tb_loop_filter tb_lock_detect
 
 .PHONY: rtl-test rtl-synth
 
-$(RTL_BUILD)/tb_loop_filter.vvp: $(RTL_SOURCES) $(RTL_TESTBENCH)
+$(RTL_BUILD)/%.vvp: tests/rtl/%.sv $(RTL_SOURCES)
 	mkdir -p $(@D)
-	iverilog -g2012 -Wall -Wno-timescale -s tb_loop_filter -o $@ $^
+	iverilog -g2012 -Wall -Wno-timescale -s $* -o $@ $(RTL_SOURCES) $<
 
-# the testbench counts its own checks, and the design's assertions are caught in the log
-rtl-test: $(RTL_BUILD)/tb_loop_filter.vvp
-	vvp -n $< > $(RTL_BUILD)/tb_loop_filter.log 2>&1; status=$$?; \
-	  cat $(RTL_BUILD)/tb_loop_filter.log; \
-	  if grep -q '^ERROR' $(RTL_BUILD)/tb_loop_filter.log; then \
-	    echo "loop filter assertion failed"; exit 1; fi; \
-	  exit $$status
+# each testbench counts its own checks, and the design's assertions are caught in the log
+rtl-test: $(RTL_TESTS:%=$(RTL_BUILD)/%.vvp)
+	@status=0; \
+	for test in $(RTL_TESTS); do \
+	  log=$(RTL_BUILD)/$$test.log; \
+	  echo "== $$test"; \
+	  vvp -n $(RTL_BUILD)/$$test.vvp > $$log 2>&1 || status=1; \
+	  cat $$log; \
+	  if grep -q '^ERROR' $$log; then echo "$$test: assertion failed"; status=1; fi; \
+	  grep -Eq '^[0-9]+ passed, 0 failed$$' $$log || status=1; \
+	done; \
+	exit $$status
 
 # read_slang turns an incomplete always_comb into a logic loop rather than a latch, so the
 # netlist check must pass as well as the search for latch cells
 rtl-synth: $(RTL_SOURCES)
 	mkdir -p $(RTL_BUILD)
-	yosys -q -l $(RTL_BUILD)/synth.log \
-	  -p 'read_slang $(RTL_SOURCES); synth -top gista_loop_filter; check -assert; select -assert-none t:$$_DLATCH* t:$$_SR_* t:$$_ALDFF* t:$$_DFFSR*; tee -o $(RTL_BUILD)/synth_stat.txt stat'
-	@grep -E '^ +[0-9]+ +cells$$' $(RTL_BUILD)/synth_stat.txt | tail -1
+	@for top in $(RTL_TOP); do \
+	  yosys -q -l $(RTL_BUILD)/synth_$$top.log \
+	    -p "read_slang $(RTL_SOURCES); synth -top $$top; check -assert; select -assert-none t:\$$_DLATCH* t:\$$_SR_* t:\$$_ALDFF* t:\$$_DFFSR*; tee -o $(RTL_BUILD)/synth_stat_$$top.txt stat" \
+	    || exit 1; \
+	  echo "$$top: $$(grep -E '^ +[0-9]+ +cells$$' $(RTL_BUILD)/synth_stat_$$top.txt | tail -1 | xargs)"; \
+	done

@@ -6,7 +6,9 @@ module gista_cosim #(
   parameter int KP        = 8,
   parameter int KI_SHIFT  = 8,
   parameter int N_NOMINAL = 20,
-  parameter int BAND_CODE = 176
+  parameter int BAND_CODE = 176,
+  parameter int ACQ_KP    = 6,
+  parameter int ACQ_KI    = 6
 ) (
   input  logic [8:0]  din,
   output logic [28:0] dout
@@ -28,16 +30,22 @@ module gista_cosim #(
   logic        fine_locked;
   logic [2:0]  reading;
   logic [17:0] integral;
+  logic        decided, decided_bb, tracking, loss_hold, band_stepped, band_code_valid;
+  logic [3:0]  level;
+  logic [7:0]  band_code_measured;
 
   gista_loop_filter loop_filter (
     .clk         (clk),
     .rst_n       (!rst),
+    .hold        (1'b0),
     .window      (window),
     .bb          (bb),
     .band_preset (5'(BAND)),
     .code_preset (8'(CODE)),
     .kp          (4'(KP)),
     .ki_shift    (4'(KI_SHIFT)),
+    .acq_kp      (4'(ACQ_KP)),
+    .acq_ki      (4'(ACQ_KI)),
     .n_nominal   (5'(N_NOMINAL)),
     .band_code   (8'(BAND_CODE)),
     .band        (band),
@@ -47,7 +55,15 @@ module gista_cosim #(
     .gear        (gear),
     .fine_locked (fine_locked),
     .reading     (reading),
-    .integral    (integral)
+    .integral    (integral),
+    .decided            (decided),
+    .decided_bb         (decided_bb),
+    .level              (level),
+    .tracking           (tracking),
+    .loss_hold          (loss_hold),
+    .band_stepped       (band_stepped),
+    .band_code_valid    (band_code_valid),
+    .band_code_measured (band_code_measured)
   );
 
   assign dout = {band, fine, prop, n, gear, fine_locked, reading};

@@ -1,12 +1,18 @@
-module gista_loop_filter (
+module gista_loop_filter #(
+  parameter int PROP_UNIT = 82,
+  parameter int HOLD_LIMIT = 128
+) (
   input  logic        clk,
   input  logic        rst_n,
+  input  logic        hold,
   input  logic [5:0]  window,
   input  logic        bb,
   input  logic [4:0]  band_preset,
   input  logic [7:0]  code_preset,
   input  logic [3:0]  kp,
   input  logic [3:0]  ki_shift,
+  input  logic [3:0]  acq_kp,
+  input  logic [3:0]  acq_ki,
   input  logic [4:0]  n_nominal,
   input  logic [7:0]  band_code,
   output logic [4:0]  band,
@@ -16,7 +22,15 @@ module gista_loop_filter (
   output logic [1:0]  gear,
   output logic        fine_locked,
   output logic [2:0]  reading,
-  output logic [17:0] integral
+  output logic [17:0] integral,
+  output logic        decided,
+  output logic        decided_bb,
+  output logic [3:0]  level,
+  output logic        tracking,
+  output logic        loss_hold,
+  output logic        band_stepped,
+  output logic        band_code_valid,
+  output logic [7:0]  band_code_measured
 );
 
   localparam logic [1:0] COARSE       = 2'd0;
@@ -25,7 +39,7 @@ module gista_loop_filter (
 
   localparam logic [4:0]  PROP_REST    = 5'd16;
   localparam logic [17:0] INTEGRAL_TOP = 18'h3ffff;
-  localparam logic [3:0]  KI_START     = 4'd4;
+  localparam logic [3:0]  LEVEL_TOP    = 4'd15;
 
   // state
   logic        from_preset;
@@ -38,14 +52,12 @@ module gista_loop_filter (
   logic [1:0]  blank_count;
   logic [2:0]  kc_level;
   logic        coarse_side_valid, coarse_side_high;
-  logic        ka_half;
-  logic        shift_valid, shift_retard;
   logic        previous_outside;
   logic [1:0]  hysteresis;
-  logic [3:0]  ki_level;
-  logic [1:0]  bb_changes;
   logic        last_bb_valid, last_bb;
-  logic [2:0]  ki_count;
+  logic [1:0]  hold_changes;
+  logic [7:0]  hold_count;
+  logic        correction_pending, correction_from_top;
   logic [2:0]  rail_count;
   logic        rail_high;
 
@@ -60,19 +72,21 @@ module gista_loop_filter (
     n_base    = (n_nominal < 5'd16) ? 5'd16 : (n_nominal > 5'd24) ? 5'd24 : n_nominal;
   end
 
-  // reset cannot load the presets, which are inputs, without set-reset flops. The registers
-  // take them on the first edge instead, and until then the outputs show the presets directly.
+  // presets are inputs, so they are loaded on the first decision after a hold or a reset,
+  // and until then the outputs show them directly
   logic [4:0]  band_now;
   logic [17:0] integral_now;
   logic [17:0] target_now;
+  logic        show_preset;
 
-  assign band_now     = from_preset ? band_preset : band_stored;
-  assign integral_now = from_preset ? {code_preset, 10'd0} : integral_stored;
-  assign target_now   = from_preset ? {code_preset, 10'd0} : target_stored;
+  assign show_preset  = from_preset || hold;
+  assign band_now     = show_preset ? band_preset : band_stored;
+  assign integral_now = show_preset ? {code_preset, 10'd0} : integral_stored;
+  assign target_now   = show_preset ? {code_preset, 10'd0} : target_stored;
 
   assign band     = band_now;
   assign integral = integral_now;
-  assign fine     = from_preset ? code_preset : fine_stored;
+  assign fine     = show_preset ? code_preset : fine_stored;
   assign n        = n_base - {4'd0, advance} + {4'd0, retard};
 
   // reading decode
@@ -88,77 +102,96 @@ module gista_loop_filter (
 
   assign outside    = (reading_now == 3'd0) || (reading_now == 3'd6);
   assign codes_rise = (reading_now < 3'd3) || ((reading_now == 3'd3) && !bb);
-  assign lose_lock  = fine_locked && outside && previous_outside;
+  assign lose_lock  = fine_locked && outside && previous_outside && !loss_hold;
   assign acquiring  = !fine_locked || lose_lock;
 
-  // gains after a loss of lock
+  // coarse gain after a loss of lock
   logic [2:0] kc_level_now;
-  logic       coarse_side_valid_now, ka_half_now, shift_valid_now;
+  logic       coarse_side_valid_now;
 
   assign kc_level_now          = lose_lock ? 3'd0 : kc_level;
   assign coarse_side_valid_now = coarse_side_valid && !lose_lock;
-  assign ka_half_now           = ka_half && !lose_lock;
-  assign shift_valid_now       = shift_valid && !lose_lock;
 
-  // decision
-  logic        do_coarse, do_acceleration, do_pi, do_shift, restore;
-  logic [2:0]  kc_level_next;
-  logic        ka_half_next;
-  logic        ki_restart;
-  logic        bb_changed;
-  logic        hysteresis_done;
-  logic signed [19:0] step;
-  logic [1:0]  gear_next;
-  logic [4:0]  prop_next;
+  // gear decision
+  logic do_coarse, do_acceleration, do_pi, do_shift, restore, restart;
+  logic [2:0] kc_level_next;
 
   always_comb begin
     do_coarse       = acquiring && outside;
     do_acceleration = acquiring && !outside && (reading_now != 3'd3);
-    do_pi           = !outside && (fine_locked || reading_now == 3'd3);
+    do_pi           = fine_locked ? !lose_lock && (!outside || loss_hold) : (reading_now == 3'd3);
     do_shift        = do_acceleration && (blank_count == 2'd0);
     restore         = acquiring && !outside && previous_outside;
+    restart         = lose_lock || (acquiring && !do_pi);
 
     kc_level_next = kc_level_now;
     if (do_coarse && coarse_side_valid_now && (coarse_side_high != (reading_now == 3'd6))
         && kc_level_now < 3'd4)
       kc_level_next = kc_level_now + 3'd1;
+  end
 
-    ka_half_next = ka_half_now;
-    if (do_shift && shift_valid_now && (shift_retard != !codes_rise))
-      ka_half_next = 1'b1;
+  // fine gear pair, halved at each reversal of bb
+  logic        bb_changed;
+  logic [3:0]  level_now;
+  logic [13:0] acq_prop_step;
+  logic [10:0] acq_int_step, track_int_step, int_step;
+  logic [10:0] kp_equivalent;
+  logic        fine_prop, tracking_now;
 
-    ki_restart = lose_lock || (acquiring && !do_pi);
-    bb_changed = last_bb_valid && (bb != last_bb);
-    hysteresis_done = (hysteresis == 2'd3);
+  always_comb begin
+    bb_changed = do_pi && last_bb_valid && (bb != last_bb);
+    level_now  = (bb_changed && !tracking && level != LEVEL_TOP) ? level + 4'd1 : level;
 
-    step      = '0;
-    gear_next = FINE;
-    prop_next = PROP_REST;
+    acq_prop_step  = {acq_kp, 10'd0} >> level_now;
+    acq_int_step   = {acq_ki, 7'd0} >> level_now;
+    track_int_step = 11'd1024 >> ki_target;
+    int_step       = (acq_int_step > track_int_step) ? acq_int_step : track_int_step;
+    kp_equivalent  = 11'(kp_used * PROP_UNIT);
+    fine_prop      = {3'd0, acq_prop_step} > {3'd0, kp_equivalent};
+    tracking_now   = !fine_prop && (acq_int_step <= track_int_step);
+  end
+
+  // steps
+  logic signed [19:0] step;
+  logic signed [19:0] fine_offset;
+  logic [1:0]  gear_next;
+  logic [4:0]  prop_next;
+
+  always_comb begin
+    step        = '0;
+    fine_offset = '0;
+    gear_next   = FINE;
+    prop_next   = PROP_REST;
     if (do_coarse) begin
       gear_next = COARSE;
       step = 20'sd16384 >>> kc_level_next;
     end else if (do_acceleration) begin
       gear_next = ACCELERATION;
-      if (do_shift) step = ka_half_next ? 20'sd512 : 20'sd1024;
     end else if (do_pi) begin
-      step = 20'sd1024 >>> ki_level;
-      prop_next = codes_rise ? PROP_REST + {1'b0, kp_used} : PROP_REST - {1'b0, kp_used};
+      step = 20'($unsigned(int_step));
+      if (fine_prop)
+        fine_offset = 20'($unsigned(acq_prop_step));
+      else
+        prop_next = codes_rise ? PROP_REST + {1'b0, kp_used} : PROP_REST - {1'b0, kp_used};
     end
-    if (!codes_rise) step = -step;
+    if (!codes_rise) begin
+      step        = -step;
+      fine_offset = -fine_offset;
+    end
   end
 
-  // integral, band rescue, restore target
+  // integral, band step, restore target
   function automatic logic [17:0] saturate(input logic signed [19:0] value);
     if (value < 0) return 18'd0;
     if (value > $signed({2'b00, INTEGRAL_TOP})) return INTEGRAL_TOP;
     return value[17:0];
   endfunction
 
-  logic        at_top, at_bottom, on_rail, rescue;
+  logic        at_top, at_bottom, on_rail, band_step;
   logic [2:0]  rail_count_next;
   logic signed [19:0] band_shift;
-  logic signed [19:0] integral_sum, target_sum;
-  logic [17:0] integral_next, target_next;
+  logic signed [19:0] integral_sum, target_sum, modulator_sum;
+  logic [17:0] integral_next, target_next, modulator_in;
   logic [4:0]  band_next;
 
   always_comb begin
@@ -173,11 +206,11 @@ module gista_loop_filter (
       rail_count_next = (rail_count != 3'd0 && rail_high != at_top) ? 3'd1
                       : (rail_count == 3'd7) ? 3'd7 : rail_count + 3'd1;
 
-    rescue = !acquiring && on_rail && rail_count == 3'd7 && rail_high == at_top
-             && (at_top ? band_now != 5'd31 : band_now != 5'd0);
+    band_step = !acquiring && on_rail && rail_count == 3'd7 && rail_high == at_top
+                && (at_top ? band_now != 5'd31 : band_now != 5'd0);
 
     band_next = band_now;
-    if (rescue) begin
+    if (band_step) begin
       band_next = at_top ? band_now + 5'd1 : band_now - 5'd1;
       rail_count_next = 3'd0;
     end
@@ -185,73 +218,159 @@ module gista_loop_filter (
     band_shift = $signed({2'b00, band_code, 10'd0});
     if (at_top) band_shift = -band_shift;
 
-    // a rescue takes the place of this edge's integral step
-    if (rescue)
+    // a band step takes the place of this edge's integral step
+    if (band_step)
       integral_sum = $signed({2'b00, integral_now}) + band_shift;
     else if (restore)
       integral_sum = $signed({2'b00, target_now}) + step;
     else
       integral_sum = $signed({2'b00, integral_now}) + step;
 
-    // restore target takes the last fine-gear I at a loss of lock
     target_sum = lose_lock ? $signed({2'b00, integral_now}) : $signed({2'b00, target_now});
   end
 
+  // the acquisition step is added at the modulator input and kept out of I
   assign integral_next = saturate(integral_sum);
   assign target_next   = saturate(target_sum);
+  assign modulator_sum = $signed({2'b00, integral_next}) + (band_step ? 20'sd0 : fine_offset);
+  assign modulator_in  = saturate(modulator_sum);
 
   // first-order delta-sigma
   logic [10:0] sigma_delta_sum;
   logic [7:0]  fine_next;
 
-  assign sigma_delta_sum = {1'b0, sigma_delta} + {1'b0, integral_next[9:0]};
-  assign fine_next = (integral_next[17:10] == 8'd255) ? 8'd255
-                   : integral_next[17:10] + {7'd0, sigma_delta_sum[10]};
+  assign sigma_delta_sum = {1'b0, sigma_delta} + {1'b0, modulator_in[9:0]};
+  assign fine_next = (modulator_in[17:10] == 8'd255) ? 8'd255
+                   : modulator_in[17:10] + {7'd0, sigma_delta_sum[10]};
+
+  // hold-off of the loss of lock and band code correction after a band step
+  logic       loss_hold_next;
+  logic [1:0] hold_changes_next;
+  logic [7:0] hold_count_next;
+  logic       correction_pending_next, correction_from_top_next, correction_ready;
+  logic [17:0] integral_moved;
+  logic [8:0]  moved_codes;
+
+  always_comb begin
+    loss_hold_next    = loss_hold;
+    hold_changes_next = hold_changes;
+    hold_count_next   = hold_count;
+    if (band_step) begin
+      loss_hold_next    = 1'b1;
+      hold_changes_next = 2'd0;
+      hold_count_next   = 8'd0;
+    end else if (loss_hold) begin
+      if (bb_changed) hold_changes_next = hold_changes + 2'd1;
+      hold_count_next = hold_count + 8'd1;
+      // a loop stuck on a rail at band 0 or 31 never reverses, so the hold-off also ends by count
+      if (hold_changes_next == 2'd2 || hold_count_next == 8'(HOLD_LIMIT - 1))
+        loss_hold_next = 1'b0;
+    end
+
+    correction_ready = correction_pending && !loss_hold && do_pi && tracking_now && !band_step;
+
+    correction_pending_next  = correction_pending;
+    correction_from_top_next = correction_from_top;
+    if (band_step) begin
+      correction_pending_next  = 1'b1;
+      correction_from_top_next = at_top;
+    end else if (lose_lock || correction_ready) begin
+      correction_pending_next = 1'b0;
+    end
+  end
+
+  // the settled distance of I from the end it left, rounded to whole codes
+  assign integral_moved     = correction_from_top ? INTEGRAL_TOP - integral_now : integral_now;
+  assign moved_codes        = {1'b0, integral_moved[17:10]} + {8'd0, integral_moved[9]};
+  assign band_code_measured = (moved_codes == 9'd0) ? 8'd1
+                            : (moved_codes > 9'd255) ? 8'd255 : moved_codes[7:0];
+
+  assign band_code_valid = correction_ready;
+  assign band_stepped    = band_step;
+
+  // the pair in use at the next decision, unless bb reverses there
+  logic [13:0] level_prop_step;
+  logic [10:0] level_int_step;
+
+  always_comb begin
+    level_prop_step = {acq_kp, 10'd0} >> level;
+    level_int_step  = {acq_ki, 7'd0} >> level;
+    tracking = ({3'd0, level_prop_step} <= {3'd0, kp_equivalent}) && (level_int_step <= track_int_step);
+  end
 
   // registers
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      from_preset       <= 1'b1;
-      band_stored       <= '0;
-      integral_stored   <= '0;
-      target_stored     <= '0;
-      fine_stored       <= '0;
-      sigma_delta       <= '0;
-      prop              <= PROP_REST;
-      advance           <= 1'b0;
-      retard            <= 1'b0;
-      gear              <= COARSE;
-      fine_locked       <= 1'b0;
-      reading           <= 3'd0;
-      blank_count       <= 2'd0;
-      kc_level          <= 3'd0;
-      coarse_side_valid <= 1'b0;
-      coarse_side_high  <= 1'b0;
-      ka_half           <= 1'b0;
-      shift_valid       <= 1'b0;
-      shift_retard      <= 1'b0;
-      previous_outside  <= 1'b0;
-      hysteresis        <= 2'd0;
-      ki_level          <= KI_START;
-      bb_changes        <= 2'd0;
-      last_bb_valid     <= 1'b0;
-      last_bb           <= 1'b0;
-      ki_count          <= 3'd0;
-      rail_count        <= 3'd0;
-      rail_high         <= 1'b0;
+      from_preset         <= 1'b1;
+      band_stored         <= '0;
+      integral_stored     <= '0;
+      target_stored       <= '0;
+      fine_stored         <= '0;
+      sigma_delta         <= '0;
+      prop                <= PROP_REST;
+      advance             <= 1'b0;
+      retard              <= 1'b0;
+      gear                <= COARSE;
+      fine_locked         <= 1'b0;
+      reading             <= 3'd0;
+      decided             <= 1'b0;
+      decided_bb          <= 1'b0;
+      blank_count         <= 2'd0;
+      kc_level            <= 3'd0;
+      coarse_side_valid   <= 1'b0;
+      coarse_side_high    <= 1'b0;
+      previous_outside    <= 1'b0;
+      hysteresis          <= 2'd0;
+      level               <= 4'd0;
+      last_bb_valid       <= 1'b0;
+      last_bb             <= 1'b0;
+      loss_hold           <= 1'b0;
+      hold_changes        <= 2'd0;
+      hold_count          <= 8'd0;
+      correction_pending  <= 1'b0;
+      correction_from_top <= 1'b0;
+      rail_count          <= 3'd0;
+      rail_high           <= 1'b0;
+    end else if (hold) begin
+      from_preset         <= 1'b1;
+      sigma_delta         <= '0;
+      prop                <= PROP_REST;
+      advance             <= 1'b0;
+      retard              <= 1'b0;
+      gear                <= COARSE;
+      fine_locked         <= 1'b0;
+      reading             <= 3'd0;
+      decided             <= 1'b0;
+      blank_count         <= 2'd0;
+      kc_level            <= 3'd0;
+      coarse_side_valid   <= 1'b0;
+      previous_outside    <= 1'b0;
+      hysteresis          <= 2'd0;
+      level               <= 4'd0;
+      last_bb_valid       <= 1'b0;
+      loss_hold           <= 1'b0;
+      correction_pending  <= 1'b0;
+      rail_count          <= 3'd0;
     end else begin
-      from_preset      <= 1'b0;
-      band_stored      <= band_next;
-      integral_stored  <= integral_next;
-      target_stored    <= target_next;
-      fine_stored      <= fine_next;
-      sigma_delta      <= sigma_delta_sum[9:0];
-      prop             <= prop_next;
-      gear             <= gear_next;
-      reading          <= reading_now;
-      previous_outside <= outside;
-      rail_count       <= rail_count_next;
-      rail_high        <= at_top;
+      from_preset         <= 1'b0;
+      band_stored         <= band_next;
+      integral_stored     <= integral_next;
+      target_stored       <= target_next;
+      fine_stored         <= fine_next;
+      sigma_delta         <= sigma_delta_sum[9:0];
+      prop                <= prop_next;
+      gear                <= gear_next;
+      reading             <= reading_now;
+      decided             <= 1'b1;
+      decided_bb          <= bb;
+      previous_outside    <= outside;
+      rail_count          <= rail_count_next;
+      rail_high           <= at_top;
+      loss_hold           <= loss_hold_next;
+      hold_changes        <= hold_changes_next;
+      hold_count          <= hold_count_next;
+      correction_pending  <= correction_pending_next;
+      correction_from_top <= correction_from_top_next;
 
       // divider shift and blanking
       advance <= do_shift && codes_rise;
@@ -261,55 +380,39 @@ module gista_loop_filter (
       else if (blank_count != 2'd0)
         blank_count <= blank_count - 2'd1;
 
-      // acquisition gains
+      // coarse gain
       kc_level <= kc_level_next;
-      ka_half  <= ka_half_next;
       if (do_coarse) begin
         coarse_side_valid <= 1'b1;
         coarse_side_high  <= (reading_now == 3'd6);
       end else begin
         coarse_side_valid <= coarse_side_valid_now;
       end
-      if (do_shift) begin
-        shift_valid  <= 1'b1;
-        shift_retard <= !codes_rise;
-      end else begin
-        shift_valid <= shift_valid_now;
-      end
 
-      // lock
+      // fine lock
       if (lose_lock)
         fine_locked <= 1'b0;
-      else if (!fine_locked && reading_now == 3'd3 && hysteresis_done)
+      else if (!fine_locked && reading_now == 3'd3 && hysteresis == 2'd3)
         fine_locked <= 1'b1;
-      if (!fine_locked && reading_now == 3'd3 && !hysteresis_done)
+      if (!fine_locked && reading_now == 3'd3 && hysteresis != 2'd3)
         hysteresis <= hysteresis + 2'd1;
       else
         hysteresis <= 2'd0;
 
-      // fine gear KI schedule
-      if (ki_restart || rescue) begin
-        ki_level      <= KI_START;
-        bb_changes    <= 2'd0;
+      // fine gear pair
+      if (restart || band_step) begin
+        level         <= 4'd0;
         last_bb_valid <= 1'b0;
-        ki_count      <= 3'd0;
       end else if (do_pi) begin
+        level         <= level_now;
         last_bb_valid <= 1'b1;
         last_bb       <= bb;
-        if (bb_changed && bb_changes != 2'd2)
-          bb_changes <= bb_changes + 2'd1;
-        if (bb_changes == 2'd2) begin
-          ki_count <= ki_count + 3'd1;
-          if (ki_count == 3'd7 && ki_level < ki_target)
-            ki_level <= ki_level + 4'd1;
-        end
       end
     end
   end
 
 `ifndef SYNTHESIS
   logic shift_history [2];
-
   always @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       shift_history[0] <= 1'b0;
@@ -321,7 +424,7 @@ module gista_loop_filter (
   end
 
   always @(posedge clk or negedge rst_n) begin
-    if (rst_n) begin
+    if (rst_n && !hold) begin
       assert (prop != 5'd0) else $error("prop out of range");
       assert (n >= 5'd15 && n <= 5'd25) else $error("n %0d out of range", n);
       assert (gear != 2'd3) else $error("illegal gear");
@@ -331,8 +434,11 @@ module gista_loop_filter (
       assert (!((advance || retard) && fine_locked)) else $error("divider shift while fine-locked");
       assert (!(fine_locked && gear == ACCELERATION)) else $error("acceleration while fine-locked");
       assert (prop == PROP_REST || gear == FINE) else $error("prop off rest outside PI");
-      assert (ki_level >= KI_START && ki_level <= 4'd10) else $error("KI level %0d", ki_level);
       assert (kc_level <= 3'd4) else $error("KC level %0d", kc_level);
+      assert (!(do_shift && !restore && integral_next != integral_now))
+        else $error("divider shift moved I");
+      assert (!(fine_prop && do_pi && prop_next != PROP_REST))
+        else $error("both proportional paths in one decision");
       assert (band_next == band_now || (fine_locked && !lose_lock))
         else $error("band step from %0d to %0d outside fine lock", band_now, band_next);
     end

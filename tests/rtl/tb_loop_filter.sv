@@ -10,12 +10,15 @@ module tb_loop_filter;
 
   logic        clk = 1'b0;
   logic        rst_n;
+  logic        hold = 1'b0;
   logic [5:0]  window = '0;
   logic        bb = 1'b0;
   logic [4:0]  band_preset = 5'd16;
   logic [7:0]  code_preset = 8'd128;
   logic [3:0]  kp = 4'd8;
-  logic [3:0]  ki_shift = 4'd8;
+  logic [3:0]  ki_shift = 4'd4;
+  logic [3:0]  acq_kp = 4'd0;
+  logic [3:0]  acq_ki = 4'd0;
   logic [4:0]  n_nominal = 5'd20;
   logic [7:0]  band_code = 8'd176;
   logic [4:0]  band;
@@ -26,6 +29,14 @@ module tb_loop_filter;
   logic        fine_locked;
   logic [2:0]  reading;
   logic [17:0] integral;
+  logic        decided;
+  logic        decided_bb;
+  logic [3:0]  level;
+  logic        tracking;
+  logic        loss_hold;
+  logic        band_stepped;
+  logic        band_code_valid;
+  logic [7:0]  band_code_measured;
 
   gista_loop_filter dut (.*);
 
@@ -56,12 +67,23 @@ module tb_loop_filter;
 
   // window and bb go out at ref fall and are decided on at the next ref rise
   int integral_before;
+  int fine_before;
+  int modulator_used;
+  bit correction_seen;
+  int correction_value;
 
   task automatic decide(input logic [5:0] w, input logic b = 1'b0);
     @(negedge clk);
     window = w;
     bb = b;
     integral_before = integral;
+    fine_before = fine;
+    #1.5;
+    modulator_used = dut.modulator_in;
+    if (band_code_valid) begin
+      correction_seen = 1'b1;
+      correction_value = band_code_measured;
+    end
     @(posedge clk);
     #0.5;
   endtask
@@ -74,6 +96,7 @@ module tb_loop_filter;
     rst_n = 1'b0;
     band_preset = band_value;
     code_preset = code_value;
+    correction_seen = 1'b0;
     @(posedge clk);
     #0.5;
     rst_n = 1'b1;
@@ -87,7 +110,10 @@ module tb_loop_filter;
   function automatic bit outputs_known();
     return !($isunknown(band) || $isunknown(fine) || $isunknown(prop) || $isunknown(n)
              || $isunknown(gear) || $isunknown(fine_locked) || $isunknown(reading)
-             || $isunknown(integral));
+             || $isunknown(integral) || $isunknown(decided) || $isunknown(decided_bb)
+             || $isunknown(level) || $isunknown(tracking) || $isunknown(loss_hold)
+             || $isunknown(band_stepped) || $isunknown(band_code_valid)
+             || $isunknown(band_code_measured));
   endfunction
 
   task automatic divider_case(input logic [4:0] nominal, input int s, input int rest,
@@ -126,6 +152,7 @@ module tb_loop_filter;
   int   trace_reading [$];
   int   trace_shift [$];
   int   trace_locked [$];
+  int   trace_bb [$];
   int   sigma_delta_errors;
   real  phase;
 
@@ -136,13 +163,14 @@ module tb_loop_filter;
   endfunction
 
   // phase is the time from the fb edge to the ref edge in DCO cycles, so w_k is high when
-  // phase > k and fbc (tap 2.5) is high when phase > 2.5
-  task automatic run_loop(input real phase_start, input int readings);
+  // phase > k and fbc (tap 2.5) is high when phase > 2.5; offset is a frequency error in LSB
+  task automatic run_loop(input real phase_start, input int readings, input real offset = 0.0);
     int   n_loaded;
     real  error;
     trace_reading.delete();
     trace_shift.delete();
     trace_locked.delete();
+    trace_bb.delete();
     sigma_delta_errors = 0;
     error = 0.0;
     start(5'd16, 8'd128);
@@ -152,20 +180,25 @@ module tb_loop_filter;
       @(negedge clk);
       window = boundaries(phase);
       bb = (phase > 2.5);
+      #1.5;
+      modulator_used = dut.modulator_in;
       @(posedge clk);
-      phase += RATIO + FINE_GAIN * (real'(fine) - 128.0) + PROP_GAIN * (real'(prop) - 16.0)
+      phase += RATIO + FINE_GAIN * (real'(fine) - 128.0 + offset) + PROP_GAIN * (real'(prop) - 16.0)
               - real'(n_loaded);
       n_loaded = n;
       #0.5;
       trace_reading.push_back(reading);
       trace_shift.push_back(n != n_nominal);
       trace_locked.push_back(fine_locked);
-      error += real'(fine) - real'(integral) / LSB;
-      if (integral < 255 * LSB && (error <= -1.0 || error > 0.0 || fine < integral / LSB
-          || fine > integral / LSB + 1)) begin
-        sigma_delta_errors++;
-        $display("FAIL at %0d ns: delta-sigma error %f, fine %0d, integral %0d", $time, error,
-                 fine, integral);
+      trace_bb.push_back(bb);
+      if (modulator_used < 255 * LSB) begin
+        error += real'(fine) - real'(modulator_used) / LSB;
+        if (error <= -1.0 || error > 0.0 || fine < modulator_used / LSB
+            || fine > modulator_used / LSB + 1) begin
+          sigma_delta_errors++;
+          $display("FAIL at %0d ns: delta-sigma error %f, fine %0d, input %0d", $time, error,
+                   fine, modulator_used);
+        end
       end
     end
   endtask
@@ -193,18 +226,29 @@ module tb_loop_filter;
     return 1'b1;
   endfunction
 
+  function automatic int reversals_in(input int first, input int last);
+    int count = 0;
+    for (int k = first + 1; k <= last; k++) count += (trace_bb[k] != trace_bb[k - 1]);
+    return count;
+  endfunction
+
   // coarse readings and steps in LSB
   int coarse_sides [10] = '{0, 0, 6, 6, 0, 6, 0, 6, 0, 6};
   int coarse_steps [10] = '{16, 16, -8, -8, 4, -2, 1, -1, 1, -1};
 
-  // acceleration readings, divider offsets and steps in 2^-10 LSB
+  // acceleration readings and divider offsets
   int acceleration_slices [11] = '{1, 1, 2, 4, 5, 5, 5, 4, 4, 2, 1};
   int acceleration_shifts [11] = '{-1, 0, 0, 1, 0, 0, 1, 0, 0, -1, 0};
-  int acceleration_steps [11]  = '{1024, 0, 0, -512, 0, 0, -512, 0, 0, 512, 0};
+
+  // acquisition pair from 6 and 6/8 LSB with KP 12 and KI 2^-8: fine-bank step in 2^-10 LSB,
+  // prop offset and integral step at each level
+  int pair_fine [9]     = '{6144, 3072, 1536, 0, 0, 0, 0, 0, 0};
+  int pair_prop [9]     = '{0, 0, 0, 12, 12, 12, 12, 12, 12};
+  int pair_integral [9] = '{768, 384, 192, 96, 48, 24, 12, 6, 4};
 
   int expected;
   int held;
-  int last_step;
+  int sign;
   bit ok;
 
   initial begin
@@ -215,7 +259,8 @@ module tb_loop_filter;
     #0.4;
     check(outputs_known(), "unknown output in reset");
     check(band == 16 && fine == 128 && integral == 128 * LSB && prop == 16 && n == 20
-          && gear == COARSE && !fine_locked && reading == 0, "reset values");
+          && gear == COARSE && !fine_locked && reading == 0 && !decided && level == 0
+          && !loss_hold, "reset values");
 
     // asynchronous reset in mid-period
     start();
@@ -227,6 +272,23 @@ module tb_loop_filter;
     check(outputs_known()
           && integral == 128 * LSB && fine == 128 && prop == 16 && n == 20 && gear == COARSE,
           "asynchronous reset");
+
+    // hold loads the presets and makes no decision
+    start(5'd12, 8'd90);
+    decide(slice(0));
+    decide(slice(0));
+    check(integral == 122 * LSB && band == 12, "coarse steps before hold");
+    hold = 1'b1;
+    code_preset = 8'd70;
+    #0.1;
+    check(integral == 70 * LSB && fine == 70 && band == 12, "hold shows the presets at once");
+    decide(slice(0));
+    decide(slice(6));
+    check(integral == 70 * LSB && fine == 70 && gear == COARSE && !decided && prop == 16
+          && n == 20, "no decision under hold");
+    hold = 1'b0;
+    decide(slice(0));
+    check(integral == 86 * LSB && decided && gear == COARSE, "first decision after hold from the preset");
 
     // reading decode (DR-3)
     start();
@@ -246,7 +308,7 @@ module tb_loop_filter;
     decide(6'b111000);
     check(reading == 0, "ref 12.5 DCO cycles after the fb rise reads 0");
 
-    // KP sweep (DR-7)
+    // KP sweep on the prop bank (DR-7)
     start();
     for (int k = 0; k < 16; k++) begin
       kp = 4'(k);
@@ -270,14 +332,18 @@ module tb_loop_filter;
             $sformatf("coarse reading %0d step %0d, expected %0d LSB", k, change(), coarse_steps[k]));
     end
 
-    // KA halves at each reversal, shifts last one period, two readings blanked
-    start();
+    // shifts are phase-only, last one period, and the two readings after them make none
+    acq_kp = 4'd6;
+    acq_ki = 4'd6;
+    start(5'd16, 8'd100);
     foreach (acceleration_slices[k]) begin
       decide(slice(acceleration_slices[k]));
-      check(gear == ACCELERATION && n == 20 + acceleration_shifts[k]
-            && change() == acceleration_steps[k],
+      check(gear == ACCELERATION && n == 20 + acceleration_shifts[k] && change() == 0
+            && prop == 16 && fine == 100,
             $sformatf("acceleration reading %0d: n %0d, step %0d", k, n, change()));
     end
+    acq_kp = 4'd0;
+    acq_ki = 4'd0;
 
     // divider range
     divider_case(5'd16, 2, 16, 15);
@@ -294,7 +360,7 @@ module tb_loop_filter;
     decide(slice(3), 1'b0);
     check(n == 20 && prop == 24 && change() == 64, "second blanked slice-3 reading runs PI");
     decide(slice(2));
-    check(n == 19, "shift after two blanked readings");
+    check(n == 19 && change() == 0, "shift after two blanked readings leaves I");
 
     // I restored on window entry
     start(5'd16, 8'd100);
@@ -302,7 +368,7 @@ module tb_loop_filter;
     decide(slice(0));
     check(integral == 132 * LSB, "coarse gear builds up I");
     decide(slice(2));
-    check(integral == 101 * LSB && n == 19, "I restored on entry into slice 2, then KA");
+    check(integral == 100 * LSB && n == 19, "I restored on entry into slice 2, with a shift");
     decide(slice(6));
     decide(slice(3), 1'b1);
     check(integral == 100 * LSB - 64, "I restored on entry into slice 3, then KI");
@@ -330,49 +396,70 @@ module tb_loop_filter;
     decide(slice(5), 1'b1);
     check(gear == FINE && n == 20 && prop == 8, "slice 5 runs PI once locked");
 
-    // KI schedule in fine gear
-    ki_shift = 4'd7;
-    start();
-    lock_in();
-    ok = 1'b1;
-    for (int k = 0; k < 20; k++) begin
-      decide(slice(3), 1'b0);
-      ok &= (change() == 64);
-    end
-    check(ok, "KI holds 1/16 LSB until bb changes sign twice");
-    decide(slice(3), 1'b1);
-    decide(slice(3), 1'b0);
-    ok = 1'b1;
-    for (int k = 0; k < 48; k++) begin
-      decide(slice(3), 1'(k % 2));
-      expected = 64 >> ((k / 8 > 3) ? 3 : k / 8);
-      ok &= (change() == (k % 2 ? -expected : expected));
-    end
-    check(ok, "KI halves every 8 readings down to 2^-7 LSB");
-
+    // tracking KI clamps
     ki_shift = 4'd0;
     start();
     lock_in();
-    decide(slice(3), 1'b1);
-    decide(slice(3), 1'b0);
-    ok = 1'b1;
-    for (int k = 0; k < 40; k++) begin
-      decide(slice(3), 1'(k % 2));
-      ok &= (change() == (k % 2 ? -64 : 64));
-    end
-    check(ok, "ki_shift below 4 clamps to 1/16 LSB");
-
+    check(change() == 64, "ki_shift below 4 clamps to 1/16 LSB");
     ki_shift = 4'd15;
     start();
     lock_in();
-    decide(slice(3), 1'b1);
-    decide(slice(3), 1'b0);
-    for (int k = 0; k < 64; k++) decide(slice(3), 1'(k % 2));
-    decide(slice(3), 1'b0);
     check(change() == 1, "ki_shift above 10 clamps to 2^-10 LSB");
-    ki_shift = 4'd8;
 
-    // band rescue at the top
+    // acquisition pair halves at each reversal down to the tracking pair (CP-1)
+    kp = 4'd12;
+    ki_shift = 4'd8;
+    acq_kp = 4'd6;
+    acq_ki = 4'd6;
+    start(5'd16, 8'd100);
+    ok = 1'b1;
+    for (int k = 0; k < 12; k++) begin
+      expected = k > 8 ? 8 : k;
+      sign = (k % 2) ? -1 : 1;
+      decide(slice(3), 1'(k % 2));
+      ok &= (level == expected);
+      ok &= (change() == sign * pair_integral[expected]);
+      ok &= (prop == 16 + sign * pair_prop[expected]);
+      ok &= (modulator_used == integral + sign * pair_fine[expected]);
+      if (!ok) begin
+        $display("  reversal %0d: level %0d, step %0d, prop %0d, modulator %0d, I %0d", k, level,
+                 change(), prop, modulator_used, integral);
+        break;
+      end
+    end
+    check(ok, "pair 6 and 0.75 LSB halves at each reversal to KP 12 and KI 2^-8");
+    check(tracking, "tracking pair reached");
+    check(fine_locked && integral < 130 * LSB, "fine-locked during the acquisition pair");
+
+    start(5'd16, 8'd100);
+    decide(slice(3), 1'b0);
+    decide(slice(3), 1'b0);
+    check(level == 0 && change() == 768 && modulator_used == integral + 6144
+          && integral == 100 * LSB + 2 * 768,
+          "no reversal keeps the entry pair, and the fine step stays out of I");
+    decide(slice(3), 1'b1);
+    check(level == 1 && change() == -384 && !fine_locked, "first reversal halves the pair");
+    decide(slice(2));
+    check(level == 0 && gear == ACCELERATION, "a shift before fine lock restarts the pair");
+    decide(slice(6));
+    decide(slice(6));
+    decide(slice(3), 1'b0);
+    check(level == 0 && integral == 100 * LSB + 768, "re-entry from 6 restores I and starts the pair");
+
+    // acq_kp at or below the tracking step leaves the proportional path on the prop bank
+    kp = 4'd13;
+    acq_kp = 4'd1;
+    acq_ki = 4'd0;
+    start();
+    decide(slice(3), 1'b0);
+    check(prop == 29 && modulator_used == integral && change() == 4 && tracking,
+          "a small acquisition pair is the tracking pair");
+
+    // band step at the top
+    kp = 4'd8;
+    ki_shift = 4'd4;
+    acq_kp = 4'd0;
+    acq_ki = 4'd0;
     start(5'd10, 8'd255);
     lock_in();
     for (int k = 0; k < 16 && integral != TOP; k++) decide(slice(3), 1'b0);
@@ -383,10 +470,10 @@ module tb_loop_filter;
     end
     check(ok, "I rests at the top for 8 cycles before a band step");
     decide(slice(3), 1'b0);
-    check(band == 11 && fine_locked && integral == TOP - 176 * LSB,
-          "band steps up and I moves down by band_code");
+    check(band == 11 && fine_locked && integral == TOP - 176 * LSB && loss_hold,
+          "band steps up, I moves down by band_code, loss of lock held off");
 
-    // band rescue at the bottom
+    // band step at the bottom
     band_code = 8'd150;
     start(5'd10, 8'd0);
     for (int k = 0; k < 4; k++) decide(slice(3), 1'b1);
@@ -397,8 +484,7 @@ module tb_loop_filter;
     end
     check(ok, "I rests at the bottom for 8 cycles");
     decide(slice(3), 1'b1);
-    check(band == 9 && fine_locked && integral == 150 * LSB,
-          "band steps down and I moves up by band_code");
+    check(band == 9 && fine_locked && integral == 150 * LSB, "band steps down and I moves up by band_code");
     band_code = 8'd176;
 
     // band limits
@@ -446,30 +532,74 @@ module tb_loop_filter;
     check(band == 10 && !fine_locked && gear == COARSE && integral == TOP,
           "no band step on the edge that loses lock");
 
-    // restore target after a band step
-    start(5'd10, 8'd255);
+    // a band step re-enters the acquisition pair and holds off loss of lock (CP-4)
+    kp = 4'd12;
+    ki_shift = 4'd8;
+    acq_kp = 4'd6;
+    acq_ki = 4'd6;
+    start(5'd10, 8'd250);
     lock_in();
-    for (int k = 0; k < 40 && band == 10; k++) decide(slice(3), 1'b0);
-    check(band == 11 && integral == TOP - 176 * LSB, "band step up moves I down by band_code");
-    decide(slice(6));
-    held = integral;
-    decide(slice(6));
-    check(!fine_locked && gear == COARSE, "loss of lock after a band step");
+    for (int k = 0; k < 12; k++) decide(slice(3), 1'(k % 2));
+    check(tracking && level == 8, "tracking before the band step");
+    for (int k = 0; k < 2000 && band == 10; k++) decide(slice(3), 1'b0);
+    check(band == 11 && integral == TOP - 176 * LSB && level == 0 && loss_hold,
+          "band step re-enters the acquisition pair");
+    decide(slice(6), 1'b1);
+    check(fine_locked && change() == -768 && modulator_used == integral - 6144,
+          "slice 6 in the hold-off runs the pair with codes falling");
+    decide(slice(6), 1'b1);
+    check(fine_locked && gear == FINE && change() == -768 && loss_hold,
+          "two readings of 6 in the hold-off keep lock");
+    decide(slice(4), 1'b1);
     decide(slice(3), 1'b0);
-    check(integral == held + 64 && integral != 255 * LSB + 64,
-          "entry after a band step and a loss of lock restores the I held at the loss");
+    check(loss_hold && level == 1, "one reversal keeps the hold-off");
+    decide(slice(2), 1'b1);
+    check(!loss_hold && level == 2, "second reversal ends the hold-off");
+    decide(slice(6));
+    decide(slice(6));
+    check(!fine_locked && gear == COARSE, "loss of lock after the hold-off");
 
-    band_code = 8'd250;
-    start(5'd10, 8'd10);
-    for (int k = 0; k < 200 && band == 10; k++) decide(slice(3), 1'b1);
-    check(band == 9 && integral == 250 * LSB, "band step down moves I up by band_code");
+    // band code corrected by the change in I that the loop settled to
+    start(5'd10, 8'd250);
+    lock_in();
+    for (int k = 0; k < 400 && band == 10; k++) decide(slice(3), 1'b0);
+    check(band == 11 && !band_code_valid, "band step for the correction case");
+    held = integral;
+    correction_seen = 1'b0;
+    for (int k = 0; k < 3; k++) decide(slice(3), 1'b0);
+    for (int k = 0; k < 12 && !correction_seen; k++) decide(slice(3), 1'(k % 2));
+    check(correction_seen && correction_value == (TOP - integral + 512) / LSB,
+          $sformatf("correction %0d after the pair settles, I moved %0d codes", correction_value,
+                    (TOP - integral + 512) / LSB));
+    check(correction_value < 176 && correction_value > 165,
+          "I rose after the step, so the band code shrinks");
+    correction_seen = 1'b0;
+    for (int k = 0; k < 20; k++) decide(slice(3), 1'(k % 2));
+    check(!correction_seen, "one correction per band step");
 
-    band_code = 8'd176;
-    start(5'd10, 8'd100);
-    for (int k = 0; k < 2600 && band == 10; k++) decide(slice(3), 1'b0);
-    check(band == 11 && integral == TOP - 176 * LSB, "band step up from a low preset");
+    // a hold-off that never sees two reversals ends by count
+    start(5'd31, 8'd250);
+    lock_in();
+    for (int k = 0; k < 400 && integral != TOP; k++) decide(slice(3), 1'b0);
+    band_preset = 5'd30;
+    for (int k = 0; k < 127 && loss_hold == 0; k++) decide(slice(3), 1'b0);
+    check(band == 31 && !loss_hold, "no band step past 31, so no hold-off");
+    start(5'd10, 8'd250);
+    lock_in();
+    for (int k = 0; k < 400 && band == 10; k++) decide(slice(3), 1'b0);
+    ok = loss_hold;
+    for (int k = 0; k < 126; k++) begin
+      decide(slice(3), 1'b0);
+      ok &= loss_hold;
+    end
+    decide(slice(3), 1'b0);
+    check(ok && !loss_hold, "hold-off ends after 128 readings without two reversals");
 
     // restore target after a loss of lock
+    kp = 4'd8;
+    ki_shift = 4'd4;
+    acq_kp = 4'd0;
+    acq_ki = 4'd0;
     start(5'd16, 8'd100);
     lock_in();
     for (int k = 0; k < 40; k++) decide(slice(3), 1'b0);
@@ -480,40 +610,18 @@ module tb_loop_filter;
     check(!fine_locked && gear == COARSE && change() == 16 * LSB, "loss of lock from fine gear");
     decide(slice(0));
     decide(slice(4));
-    check(integral == held - LSB && n == 21,
-          "entry after a loss of lock restores the I held at the loss, then KA");
+    check(integral == held && n == 21, "entry after a loss of lock restores the I held at the loss");
     decide(slice(6));
     decide(slice(2));
     check(integral == held && n == 20, "second entry restores the same I");
 
-    // KI restarts after a rescue
-    ki_shift = 4'd6;
-    start(5'd10, 8'd255);
-    lock_in();
-    decide(slice(3), 1'b1);
-    decide(slice(3), 1'b0);
-    last_step = 64;
-    while (band == 10) begin
-      decide(slice(3), 1'b0);
-      if (band == 10 && integral != TOP) last_step = change();
-    end
-    check(last_step < 64, "KI had decayed before the rescue");
-    check(band == 11 && fine_locked && integral == TOP - 176 * LSB, "rescue while fine-locked");
-    decide(slice(3), 1'b0);
-    check(change() == 64, "KI restarts at 1/16 LSB after a rescue");
-    ki_shift = 4'd8;
-
-    // loss of lock
+    // loss of lock restarts the coarse gain
     start();
     decide(slice(0));
     decide(slice(6));
     check(change() == -8 * LSB, "KC halved before lock");
     decide(slice(1));
-    check(integral == 129 * LSB && n == 19, "entry with KA of 1 LSB");
-    decide(slice(3));
-    decide(slice(3));
-    decide(slice(5));
-    check(change() == -512 && n == 21, "KA halved before lock");
+    check(integral == 128 * LSB && n == 19, "entry restores the preset");
     lock_in();
     check(fine_locked, "locked");
     decide(slice(0));
@@ -527,9 +635,13 @@ module tb_loop_filter;
     decide(slice(0));
     check(change() == 8 * LSB, "KC halves again from 16 LSB");
     decide(slice(2));
-    check(integral == held + LSB && n == 19, "KA back to 1 LSB after loss of lock");
+    check(integral == held && n == 19, "entry after the loss restores the I held at the loss");
 
-    // DR-1, 1.48 DCO cycles early and late
+    // DR-1, 1.48 DCO cycles early and late, with the acquisition pair
+    kp = 4'd12;
+    ki_shift = 4'd8;
+    acq_kp = 4'd6;
+    acq_ki = 4'd6;
     run_loop(2.5 - 1.48, 200);
     check(trace_reading[0] == 2 && trace_shift[0] && shifts_in(1, 8) == 0,
           "early start makes one shift");
@@ -538,7 +650,8 @@ module tb_loop_filter;
     check(first_lock() >= 0 && first_lock() <= 8, $sformatf("early start locks at reading %0d",
           first_lock()));
     check(holds_lock(first_lock()), "early start holds lock in slices 2 to 4");
-    check(sigma_delta_errors == 0, "delta-sigma mean follows I, early start");
+    check(reversals_in(160, 199) >= 4, "early start, bb reverses in the last 40 readings");
+    check(sigma_delta_errors == 0, "delta-sigma mean follows its input, early start");
 
     run_loop(2.5 + 1.48, 200);
     check(trace_reading[0] == 4 && trace_shift[0] && shifts_in(1, 8) == 0,
@@ -548,7 +661,8 @@ module tb_loop_filter;
     check(first_lock() >= 0 && first_lock() <= 8, $sformatf("late start locks at reading %0d",
           first_lock()));
     check(holds_lock(first_lock()), "late start holds lock in slices 2 to 4");
-    check(sigma_delta_errors == 0, "delta-sigma mean follows I, late start");
+    check(reversals_in(160, 199) >= 4, "late start, bb reverses in the last 40 readings");
+    check(sigma_delta_errors == 0, "delta-sigma mean follows its input, late start");
 
     // just past the slice boundaries more than one shift is needed
     run_loop(2.5 - 1.52, 200);
@@ -562,6 +676,13 @@ module tb_loop_filter;
           "late start past the boundary shifts at most every third reading");
     check(first_lock() >= 0 && first_lock() <= 16 && holds_lock(first_lock()),
           $sformatf("late start past the boundary locks at reading %0d", first_lock()));
+
+    // a preset 10 LSB off is removed inside slice 3
+    run_loop(2.5, 300, 10.0);
+    check(first_lock() >= 0 && holds_lock(first_lock()), "10 LSB preset error held inside slices 2 to 4");
+    check(reversals_in(260, 299) >= 4, "10 LSB preset error, bb reverses in the last 40 readings");
+    run_loop(2.5, 300, -10.0);
+    check(first_lock() >= 0 && holds_lock(first_lock()), "-10 LSB preset error held inside slices 2 to 4");
 
     check(monitor_errors == 0 && monitor_cycles > 0,
           $sformatf("range monitor over %0d cycles", monitor_cycles));
