@@ -1,21 +1,24 @@
 RTL_BUILD      := build/rtl
-RTL_SOURCES    := rtl/gista_loop_filter.sv rtl/gista_lock_detect.sv
-RTL_TOP        := gista_loop_filter gista_lock_detect
-RTL_TESTS      := tb_loop_filter tb_lock_detect
+RTL_SOURCES    := rtl/gista_apb.sv rtl/gista_sequencer.sv rtl/gista_band_search.sv rtl/gista_trim.sv \
+                  rtl/gista_loop_filter.sv rtl/gista_lock_detect.sv rtl/gista_ctrl.sv
+RTL_COSIM      := rtl/gista_cosim.sv
+RTL_TOP        := gista_ctrl
+RTL_TESTS      := tb_loop_filter tb_lock_detect tb_cosim
 
 .PHONY: rtl-test rtl-synth
 
-$(RTL_BUILD)/%.vvp: tests/rtl/%.sv $(RTL_SOURCES)
+$(RTL_BUILD)/%.vvp: tests/rtl/%.sv $(RTL_SOURCES) $(RTL_COSIM)
 	mkdir -p $(@D)
-	iverilog -g2012 -Wall -Wno-timescale -s $* -o $@ $(RTL_SOURCES) $<
+	iverilog -g2012 -Wall -Wno-timescale -s $* -o $@ $(RTL_SOURCES) $(RTL_COSIM) $<
 
-# each testbench counts its own checks, and the design's assertions are caught in the log
+# each testbench counts its own checks, and the design's assertions are caught in the log;
+# the runs share build/rtl as their folder, where the wrapper writes its ctrl_log.csv
 rtl-test: $(RTL_TESTS:%=$(RTL_BUILD)/%.vvp)
 	@status=0; \
 	for test in $(RTL_TESTS); do \
 	  log=$(RTL_BUILD)/$$test.log; \
 	  echo "== $$test"; \
-	  vvp -n $(RTL_BUILD)/$$test.vvp > $$log 2>&1 || status=1; \
+	  (cd $(RTL_BUILD) && vvp -n $$test.vvp) > $$log 2>&1 || status=1; \
 	  cat $$log; \
 	  if grep -q '^ERROR' $$log; then echo "$$test: assertion failed"; status=1; fi; \
 	  grep -Eq '^[0-9]+ passed, 0 failed$$' $$log || status=1; \

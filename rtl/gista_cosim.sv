@@ -3,72 +3,120 @@
 module gista_cosim #(
   parameter int BAND      = 15,
   parameter int CODE      = 128,
-  parameter int KP        = 8,
+  parameter int KP        = 12,
   parameter int KI_SHIFT  = 8,
+  parameter int ACQ_KP    = 6,
+  parameter int ACQ_KI    = 6,
   parameter int N_NOMINAL = 20,
   parameter int BAND_CODE = 176,
-  parameter int ACQ_KP    = 6,
-  parameter int ACQ_KI    = 6
+  parameter int DCO_WAIT  = 1,
+  parameter int CEILING   = 28
 ) (
-  input  logic [8:0]  din,
-  output logic [28:0] dout
+  input  logic [19:0] din,
+  output logic [34:0] dout
 );
 
-  // din = {rst, ref, bb, s5 .. s0}
-  // dout = {band, fine, prop, n, gear, fine_locked, reading}
-  logic       rst, clk, bb;
-  logic [5:0] window;
+  // din = {rst, ref, bb, s5 .. s0, c10 .. c0}
+  logic        rst, clk, bb;
+  logic [5:0]  window;
+  logic [10:0] count;
 
-  assign rst    = din[8];
-  assign clk    = din[7];
-  assign bb     = din[6];
-  assign window = din[5:0];
+  assign rst    = din[19];
+  assign clk    = din[18];
+  assign bb     = din[17];
+  assign window = din[16:11];
+  assign count  = din[10:0];
 
+  // preset writes: override first, because CODES and TRIM take writes only under it
+  localparam int TRANSFERS = 4;
+  localparam logic [31:0] CTRL_VALUE = {11'd0, 5'(CEILING), 8'(DCO_WAIT), 5'(N_NOMINAL), 3'b100};
+
+  logic [7:0]  addresses [TRANSFERS];
+  logic [31:0] values [TRANSFERS];
+
+  assign addresses[0] = 8'h00;
+  assign values[0]    = CTRL_VALUE;
+  assign addresses[1] = 8'h08;
+  assign values[1]    = {16'd0, 8'(CODE), 3'd0, 5'(BAND)};
+  assign addresses[2] = 8'h0c;
+  assign values[2]    = {8'd0, 8'(BAND_CODE), 4'(ACQ_KI), 4'(ACQ_KP), 4'(KI_SHIFT), 4'(KP)};
+  assign addresses[3] = 8'h00;
+  assign values[3]    = CTRL_VALUE | 32'h3;
+
+  // the first setup phase is held through reset, so the first write completes one edge after it
+  logic [2:0] transfer;
+  logic       access;
+  logic       psel, penable, pready, pslverr;
+  logic [7:0] paddr;
+  logic [31:0] pwdata, prdata;
+
+  always_ff @(posedge clk or posedge rst) begin
+    if (rst) begin
+      transfer <= 3'd0;
+      access   <= 1'b0;
+    end else if (transfer != 3'(TRANSFERS)) begin
+      if (!access) begin
+        access <= 1'b1;
+      end else if (pready) begin
+        access   <= 1'b0;
+        transfer <= transfer + 3'd1;
+      end
+    end
+  end
+
+  assign psel    = (transfer != 3'(TRANSFERS));
+  assign penable = psel && access;
+  assign paddr   = psel ? addresses[transfer[1:0]] : 8'h00;
+  assign pwdata  = psel ? values[transfer[1:0]] : 32'd0;
+
+  logic        en, rstdiv, rstwin, gate, rstcnt;
   logic [4:0]  band, prop, n;
   logic [7:0]  fine;
   logic [1:0]  gear;
-  logic        fine_locked;
+  logic        fine_locked, locked;
   logic [2:0]  reading;
   logic [17:0] integral;
-  logic        decided, decided_bb, tracking, loss_hold, band_stepped, band_code_valid;
+  logic [2:0]  state;
+  logic        decided;
   logic [3:0]  level;
-  logic [7:0]  band_code_measured;
 
-  gista_loop_filter loop_filter (
+  gista_ctrl ctrl (
     .clk         (clk),
     .rst_n       (!rst),
-    .hold        (1'b0),
-    .window      (window),
+    .psel        (psel),
+    .penable     (penable),
+    .pwrite      (1'b1),
+    .paddr       (paddr),
+    .pwdata      (pwdata),
+    .prdata      (prdata),
+    .pready      (pready),
+    .pslverr     (pslverr),
+    .s           (window),
     .bb          (bb),
-    .band_preset (5'(BAND)),
-    .code_preset (8'(CODE)),
-    .kp          (4'(KP)),
-    .ki_shift    (4'(KI_SHIFT)),
-    .acq_kp      (4'(ACQ_KP)),
-    .acq_ki      (4'(ACQ_KI)),
-    .n_nominal   (5'(N_NOMINAL)),
-    .band_code   (8'(BAND_CODE)),
+    .count       (count),
+    .en          (en),
+    .rstdiv      (rstdiv),
+    .rstwin      (rstwin),
+    .gate        (gate),
+    .rstcnt      (rstcnt),
     .band        (band),
     .fine        (fine),
     .prop        (prop),
     .n           (n),
     .gear        (gear),
     .fine_locked (fine_locked),
+    .locked      (locked),
     .reading     (reading),
     .integral    (integral),
-    .decided            (decided),
-    .decided_bb         (decided_bb),
-    .level              (level),
-    .tracking           (tracking),
-    .loss_hold          (loss_hold),
-    .band_stepped       (band_stepped),
-    .band_code_valid    (band_code_valid),
-    .band_code_measured (band_code_measured)
+    .state       (state),
+    .decided     (decided),
+    .level       (level)
   );
 
-  assign dout = {band, fine, prop, n, gear, fine_locked, reading};
+  assign dout = {en, rstdiv, rstwin, gate, rstcnt, band, fine, prop, n, gear, fine_locked, locked,
+                 reading};
 
-  // per-edge log
+  // per-decision log
   integer log_file;
   integer edge_index;
   logic   bb_at_edge;
@@ -76,7 +124,7 @@ module gista_cosim #(
   initial begin
     edge_index = 0;
     log_file = $fopen("ctrl_log.csv", "w");
-    $fwrite(log_file, "edge,time_ps,reading,bb,gear,fine_locked,integral,band,fine,prop,n\n");
+    $fwrite(log_file, "edge,time_ps,reading,bb,gear,fine_locked,integral,band,fine,prop,n,locked,level,state\n");
     $fflush(log_file);
   end
 
@@ -85,10 +133,13 @@ module gista_cosim #(
     if (!rst) begin
       bb_at_edge = bb;
       #0.1;
-      $fwrite(log_file, "%0d,%.3f,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d\n", edge_index, $realtime - 0.1,
-              reading, bb_at_edge, gear, fine_locked, integral, band, fine, prop, n);
-      $fflush(log_file);
-      edge_index = edge_index + 1;
+      if (decided) begin
+        $fwrite(log_file, "%0d,%.3f,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d\n", edge_index,
+                $realtime - 0.1, reading, bb_at_edge, gear, fine_locked, integral, band, fine, prop,
+                n, locked, level, state);
+        $fflush(log_file);
+        edge_index = edge_index + 1;
+      end
     end
   end
 
