@@ -3,7 +3,7 @@ RTL_SOURCES    := rtl/gista_apb.sv rtl/gista_sequencer.sv rtl/gista_band_search.
                   rtl/gista_loop_filter.sv rtl/gista_lock_detect.sv rtl/gista_ctrl.sv
 RTL_COSIM      := rtl/gista_cosim.sv
 RTL_TOP        := gista_ctrl
-RTL_TESTS      := tb_loop_filter tb_lock_detect tb_cosim
+RTL_TESTS      := tb_loop_filter tb_lock_detect tb_cosim tb_ctrl tb_ctrl_reset
 
 .PHONY: rtl-test rtl-synth
 

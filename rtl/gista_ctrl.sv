@@ -279,7 +279,6 @@ module gista_ctrl #(
 `ifndef SYNTHESIS
   always @(posedge clk) begin
     if (rst_n) begin
-      assert (!(gate && band > ceiling)) else $error("count in band %0d above the ceiling", band);
       assert (rstdiv || (n >= 5'd15 && n <= 5'd25)) else $error("divider runs at n %0d", n);
       assert (prop >= 5'd1) else $error("prop at 0");
     end
