@@ -13,7 +13,7 @@ module gista_cosim #(
   parameter int CEILING   = 28
 ) (
   input  logic [19:0] din,
-  output logic [34:0] dout
+  output logic [31:0] dout
 );
 
   // din = {rst, ref, bb, s5 .. s0, c10 .. c0}
@@ -113,8 +113,9 @@ module gista_cosim #(
     .level       (level)
   );
 
-  assign dout = {en, rstdiv, rstwin, gate, rstcnt, band, fine, prop, n, gear, fine_locked, locked,
-                 reading};
+  // the Icarus shim of d_cosim keeps a port in one 32-bit word and stalls on a wider one, so
+  // reading, which is the decode of s0..s5 and is in the log, stays off the output vector
+  assign dout = {en, rstdiv, rstwin, gate, rstcnt, band, fine, prop, n, gear, fine_locked, locked};
 
   // per-decision log
   integer log_file;

@@ -9,7 +9,7 @@ module tb_cosim;
   logic        bb = 1'b0;
   logic [5:0]  window = 6'b000111;
   logic [10:0] count = 11'd0;
-  logic [34:0] dout;
+  logic [31:0] dout;
 
   gista_cosim #(
     .BAND(17), .CODE(140), .KP(11), .KI_SHIFT(7), .ACQ_KP(5), .ACQ_KI(4), .N_NOMINAL(21),
@@ -39,8 +39,8 @@ module tb_cosim;
   logic [1:0] gear;
   logic [2:0] reading;
 
-  assign {en, rstdiv, rstwin, gate, rstcnt, band, fine, prop, n, gear, fine_locked, locked,
-          reading} = dout;
+  assign {en, rstdiv, rstwin, gate, rstcnt, band, fine, prop, n, gear, fine_locked, locked} = dout;
+  assign reading = wrapper.ctrl.reading;
 
   int edge_count = 0;
   int en_edge = -1;
@@ -58,7 +58,10 @@ module tb_cosim;
     end
   end
 
-  // the output vector must follow the controller bit for bit
+  // the output vector must follow the controller bit for bit, and stay within the 32 bits that
+  // the Icarus shim of d_cosim can carry on one port
+  initial check($bits(dout) <= 32, "output vector within 32 bits");
+
   int packing_errors = 0;
 
   always @(negedge clk) begin
@@ -67,7 +70,7 @@ module tb_cosim;
         || gate != wrapper.ctrl.gate || rstcnt != wrapper.ctrl.rstcnt || band != wrapper.ctrl.band
         || fine != wrapper.ctrl.fine || prop != wrapper.ctrl.prop || n != wrapper.ctrl.n
         || gear != wrapper.ctrl.gear || fine_locked != wrapper.ctrl.fine_locked
-        || locked != wrapper.ctrl.locked || reading != wrapper.ctrl.reading
+        || locked != wrapper.ctrl.locked
         || window != wrapper.ctrl.s || bb != wrapper.ctrl.bb || count != wrapper.ctrl.count))
       packing_errors++;
   end

@@ -244,11 +244,15 @@ module tb_ctrl;
     end
   endtask
 
+  int release_cycle;
+
   task automatic wait_end(input int limit);
     cycles = 0;
+    release_cycle = -1;
     while (state != LOCKED && state != FAILED && state != READY && cycles < limit) begin
       @(posedge clk);
       cycles++;
+      if (!rstdiv && release_cycle < 0) release_cycle = cycles;
     end
   endtask
 
@@ -278,8 +282,8 @@ module tb_ctrl;
     apb_write(CTRL, ctrl_word(target, 1));
     wait_end(3000);
     check(state == LOCKED, $sformatf("%s: locked, state %0d after %0d cycles", name, state, cycles));
-    $display("  %s: lock %0d cycles after start (%.2f us), band %0d, preset %0d, kp %0d, ki %0d, acq %0d, band code %0d",
-             name, cycles, cycles * T_REF * 1e-6, dut.band_preset, dut.fine_preset, dut.kp, dut.ki_shift,
+    $display("  %s: release at %0d, lock %0d cycles after start (%.2f us), band %0d, preset %0d, kp %0d, ki %0d, acq %0d, band code %0d",
+             name, release_cycle, cycles, cycles * T_REF * 1e-6, dut.band_preset, dut.fine_preset, dut.kp, dut.ki_shift,
              dut.acq_kp, dut.band_code);
     check(cycles <= 750, $sformatf("%s: lock within 3 us of the start", name));
     b = dut.band_preset;

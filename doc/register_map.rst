@@ -1,0 +1,405 @@
+Register map
+============
+
+The controller ``gista_ctrl`` is reached through an APB slave clocked by ref (250 MHz). Every
+register is a 32-bit word at a byte offset, PREADY is always high, and an access to an unmapped or
+unaligned address is answered with PSLVERR and reads as zero. Bits not listed read as zero and
+ignore writes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 76
+
+   * - Offset
+     - Register
+     - Contents
+   * - 0x00
+     - CTRL
+     - Enable, start, override, target, DCO wait and band ceiling
+   * - 0x04
+     - STATUS
+     - Sequencer state, lock, sticky loss of lock, error code, fine lock and gear
+   * - 0x08
+     - CODES
+     - DCO codes in use (read) and the loop's preset band and fine code
+   * - 0x0C
+     - TRIM
+     - Tracking and acquisition gains and the band code
+   * - 0x10
+     - COUNTS
+     - fcnt counts at fine 0 and fine 255 from the last trim
+   * - 0x14
+     - LOCKCFG
+     - Lock and loss-of-lock counts
+
+CTRL (0x00)
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 10 10 56
+
+   * - Bits
+     - Field
+     - Access
+     - Reset
+     - Description
+   * - 0
+     - enable
+     - RW
+     - 0
+     - Clearing it returns the sequencer to idle with the DCO off and both dividers held in reset.
+   * - 1
+     - start
+     - W
+     - 0
+     - Writing 1 together with enable = 1 starts a bring-up, also from any running state. Reads 0.
+   * - 2
+     - override
+     - RW
+     - 0
+     - Skips search and trim, and makes CODES and TRIM writable.
+   * - 7:3
+     - n
+     - RW
+     - 20
+     - Target, as a multiple of the 250 MHz reference (see below).
+   * - 15:8
+     - dco_wait
+     - RW
+     - 16
+     - Reference cycles between DCO enable and the first count or the divider release (0 acts as 1).
+   * - 20:16
+     - ceiling
+     - RW
+     - 28
+     - Highest band that search and trim may count in.
+
+The target frequency is written as n = f / 250 MHz, so 5.0 GHz is n = 20. The field takes every
+value from 1 to 31, including targets that no band reaches (n = 4 is 1.0 GHz, below band 0 at every
+corner), and the band search alone decides ERR_RANGE. The divider is released only for n from 16 to
+24. For any other n that a band reaches, the bring-up stops in READY after the trim, with the DCO
+running at the calibrated codes, so CODES, TRIM and COUNTS can be read for that frequency.
+
+The ceiling keeps the search and the trim below the rating of presc23 and fcnt. A prescaler driven
+past its rating reads low and would push the search upwards. The reset value of 28 is an estimate
+(band 28 at fine 255 is near 11 GHz in the dco bench at tt, about 7.2 GHz when scaled by 0.65 to the
+slow corner, against a rating of 7.5 GHz there), and it must be set again from the prescaler's
+measured rating at each corner. Band steps of the running loop are not limited by it.
+
+STATUS (0x04)
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 10 10 56
+
+   * - Bits
+     - Field
+     - Access
+     - Reset
+     - Description
+   * - 2:0
+     - state
+     - R
+     - 0
+     - Sequencer state (table below).
+   * - 3
+     - locked
+     - R
+     - 0
+     - Lock detector output.
+   * - 4
+     - lost
+     - R, W1C
+     - 0
+     - Set when lock is lost, cleared by writing 1 or by a start.
+   * - 6:5
+     - error
+     - R
+     - 0
+     - 0 none, 1 ERR_RANGE, 2 ERR_CAL, 3 ERR_TIMEOUT. Cleared by a start.
+   * - 7
+     - fine_locked
+     - R
+     - 0
+     - Set by four slice-3 readings in a row, cleared by two readings of 0 or 6 in a row.
+   * - 9:8
+     - gear
+     - R
+     - 0
+     - Gear of the last decision: 0 coarse, 1 acceleration, 2 fine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 74
+
+   * - State
+     - Name
+     - Meaning
+   * - 0
+     - IDLE
+     - DCO off, mmd, window and fcnt held in reset
+   * - 1
+     - DCO_WAIT
+     - DCO enabled at the preset codes, waiting dco_wait cycles
+   * - 2
+     - SEARCH
+     - Band search
+   * - 3
+     - TRIM
+     - Gain trim, preset code and band code
+   * - 4
+     - ACQUIRE
+     - Divider released, loop running, not locked
+   * - 5
+     - LOCKED
+     - Loop running and locked
+   * - 6
+     - READY
+     - Calibrated, divider held because n lies outside 16 to 24
+   * - 7
+     - FAILED
+     - ERR_RANGE or ERR_CAL, DCO off
+
+ERR_RANGE comes from the search when the target lies below band 0 at fine 0 or above the ceiling
+band at fine 255. ERR_CAL comes from a fine span under 8 counts of a 64-cycle count, a count that
+reads zero or does not hold still within five reference cycles of the gate closing, or a neighbour
+band that does not lie on the expected side. ERR_TIMEOUT is set when lock has not come within 750
+reference cycles (3.0 us) of the divider release or of a loss of lock. The loop keeps running after
+ERR_TIMEOUT and the state still follows the lock detector.
+
+CODES (0x08)
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 10 10 56
+
+   * - Bits
+     - Field
+     - Access
+     - Reset
+     - Description
+   * - 4:0
+     - band
+     - R, W under override
+     - 15
+     - Reads the band driven to the DCO. A write sets the loop's preset band.
+   * - 15:8
+     - fine
+     - R, W under override
+     - 128
+     - Reads the fine code driven to the DCO. A write sets the preset fine code, which is also
+       the first integral value.
+   * - 20:16
+     - prop
+     - R
+     - 16
+     - Proportional bank code, 16 at rest.
+
+The trim writes the preset band and fine code when it finishes. Reads always return the codes in
+use, so a value written under override is seen only while the loop is held.
+
+TRIM (0x0C)
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 10 10 56
+
+   * - Bits
+     - Field
+     - Access
+     - Reset
+     - Description
+   * - 3:0
+     - kp
+     - R, W under override
+     - 12
+     - Tracking proportional step, prop = 16 ± kp (0 acts as 1).
+   * - 7:4
+     - ki
+     - R, W under override
+     - 8
+     - Tracking integral step of 2^-ki fine LSB (clamped to 4..10).
+   * - 11:8
+     - acq_kp
+     - R, W under override
+     - 6
+     - Acquisition proportional step in fine LSB, added at the modulator input.
+   * - 15:12
+     - acq_ki
+     - R, W under override
+     - 6
+     - Acquisition integral step in eighths of a fine LSB.
+   * - 23:16
+     - band_code
+     - R, W under override
+     - 176
+     - Fine codes equivalent to one band, used by band steps.
+
+Fine gear starts every acquisition with the pair (acq_kp, acq_ki / 8) and halves both at each
+reversal of bb. The proportional step moves to the prop bank once acq_kp × 2^-level falls to
+kp × 82 / 1024 fine LSB or below, which takes the prop unit as 1/12.5 of a fine LSB. The integral
+step stops at 2^-ki. After a band step, band_code is replaced by the distance of I from the end it
+left, taken when the pair has shifted back down to the tracking pair, in automatic and override
+mode alike.
+
+COUNTS (0x10)
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 10 10 56
+
+   * - Bits
+     - Field
+     - Access
+     - Reset
+     - Description
+   * - 10:0
+     - count_low
+     - R
+     - 0
+     - 64-cycle count at fine 0 in the trimmed band
+   * - 26:16
+     - count_high
+     - R
+     - 0
+     - 64-cycle count at fine 255 in the trimmed band
+
+Counts are prescaler periods with mmd held in reset, so the prescaler divides by 2 and a 64-cycle
+count of a DCO at f is 32 f / 250 MHz (640 at 5.0 GHz, 806 at 6.3 GHz).
+
+LOCKCFG (0x14)
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 10 10 56
+
+   * - Bits
+     - Field
+     - Access
+     - Reset
+     - Description
+   * - 7:0
+     - lock_count
+     - RW
+     - 32
+     - Readings in a row in slices 2 to 4 that set locked (0 acts as 1)
+   * - 15:8
+     - loss_count
+     - RW
+     - 4
+     - Readings in a row outside slices 2 to 4 that clear locked (0 acts as 1)
+
+The lock count runs only while fine-locked, once bb has changed sign twice in fine gear. After a
+band step the loss count is held off until bb has changed sign twice, or for 128 readings at most.
+
+Bring-up
+--------
+
+A write of CTRL with enable and start set runs the sequence below. With override set, the search
+and the trim are skipped and the loop starts from CODES and TRIM as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 44
+
+   * - Step
+     - Reference cycles
+     - Counts
+   * - DCO enabled at the preset codes
+     - dco_wait
+     -
+   * - Binary search at fine 128 up to the ceiling, then the nearer of two bands
+     - 22 a count
+     - 5 or 6 counts of 16 cycles, one more at an end band
+   * - Trim at fine 0 and 255, gains, neighbour band for band_code
+     - 70 a count
+     - 3 counts of 64 cycles, 2 more if the preset moves the band
+   * - Divider release on a ref edge, then coarse, acceleration and fine gears
+     - 2 to the first decision
+     -
+   * - Lock
+     - lock_count
+     -
+
+Each count sets the codes and holds fcnt in reset for two cycles, releases it for one, opens the
+gate for 16 or 64 cycles and reads the count from the first edge after the gate closes. mmd is in
+reset throughout search and trim. In the testbench plant the divider is released 464 cycles after
+the start and lock follows 2.0 to 2.3 us after the start at N = 16 to 24 and all three corners.
+
+The trim computes, from the counts c0 and c255 at the fine ends and the target count c = 32 n:
+
+* the preset code 255 c255 (c − c0) / (c (c255 − c0)), interpolated on the period because the fine
+  bank removes capacitance in equal steps. A preset outside 32 to 223 moves the band once, within
+  0 and the ceiling.
+* q = 16 c / (c255 − c0), the inverse of the fine bank's relative gain. kp = q × 196 / 4096 holds
+  the tracking step near 0.96 ps a reference cycle, and acq_kp = acq_ki = q × 98 / 4096 gives an
+  acquisition step near 6 ps a cycle with an integral step of one eighth of it. Both are rounded
+  and clamped to 1..15.
+* ki, the smallest of 4..10 with kp × 2^ki ≥ 2240. With the prop unit at 1/12.5 fine LSB this
+  keeps the proportional step 179 or more times the integral step, which holds the damping factor
+  at 1.5 or more down to a 2 MHz bandwidth.
+* band_code, the code in this band at the frequency of band + 1 at fine 0 (or, at the ceiling,
+  255 less the code of band − 1 at fine 255).
+
+Co-simulation wrapper
+---------------------
+
+``rtl/gista_cosim.sv`` is the top that ngspice's d_cosim runs in Icarus. It has one input vector
+and one output vector, and its parameters take the presets. The Icarus shim of ngspice 45 keeps
+each port in one 32-bit word, and a 33-bit output port stalled ngspice in a scratch run, so the
+output vector stops at 32 bits. The reading is left off it, because it is the decode of s0 to s5,
+which the deck holds, and the log records it for every decision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Vector
+     - Bits, most significant first
+   * - din[19:0]
+     - rst, ref, bb, s5 .. s0, c10 .. c0
+   * - dout[31:0]
+     - en, rstdiv, rstwin, gate, rstcnt, band[4:0], fine[7:0], prop[4:0], n[4:0], gear[1:0],
+       fine_locked, locked
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Parameter
+     - Default
+     - Register field
+   * - BAND, CODE
+     - 15, 128
+     - CODES band and fine
+   * - KP, KI_SHIFT
+     - 12, 8
+     - TRIM kp and ki
+   * - ACQ_KP, ACQ_KI
+     - 6, 6
+     - TRIM acq_kp and acq_ki
+   * - BAND_CODE
+     - 176
+     - TRIM band_code
+   * - N_NOMINAL, DCO_WAIT, CEILING
+     - 20, 1, 28
+     - CTRL n, dco_wait and ceiling
+
+A small APB master in the wrapper, clocked by ref, writes CTRL with override set, then CODES, TRIM
+and CTRL again with enable and start. CODES and TRIM take writes only under override, so four
+transfers are the fewest the map allows. The first setup phase is held through reset, so the
+transfers complete at ref edges 2, 4, 6 and 8 after the reset release. The DCO is enabled at edge
+8, the window and the divider are released at edge 8 + DCO_WAIT and the first loop decision is made
+at edge 10 + DCO_WAIT (edge 11 with the default wait of 1). The DCO stays off until edge 8, so it
+runs for 3 reference cycles before the first decision.
+
+The wrapper writes ``ctrl_log.csv`` with one row for each loop decision. The columns edge, time_ps,
+reading, bb, gear, fine_locked, integral, band, fine, prop and n keep their earlier meaning, and
+locked, level (the fine gear's halving count) and state follow them. Edge 0 is the first decision,
+and time_ps is the time of its ref edge.
