@@ -130,25 +130,33 @@ module gista_loop_filter #(
       kc_level_next = kc_level_now + 3'd1;
   end
 
-  // fine gear pair, halved at each reversal of bb
+  // fine gear pair, halved at each reversal of bb until it reaches the tracking pair
+  logic [10:0] kp_equivalent, track_int_step;
+  logic [13:0] level_prop_step;
+  logic [10:0] level_int_step;
+
+  assign kp_equivalent   = 11'(kp_used * PROP_UNIT);
+  assign track_int_step  = 11'd1024 >> ki_target;
+  assign level_prop_step = {acq_kp, 10'd0} >> level;
+  assign level_int_step  = {acq_ki, 7'd0} >> level;
+  assign tracking        = ({3'd0, level_prop_step} <= {3'd0, kp_equivalent})
+                           && (level_int_step <= track_int_step);
+
   logic        bb_changed;
   logic [3:0]  level_now;
   logic [13:0] acq_prop_step;
-  logic [10:0] acq_int_step, track_int_step, int_step;
-  logic [10:0] kp_equivalent;
+  logic [10:0] acq_int_step, int_step;
   logic        fine_prop, tracking_now;
 
   always_comb begin
     bb_changed = do_pi && last_bb_valid && (bb != last_bb);
     level_now  = (bb_changed && !tracking && level != LEVEL_TOP) ? level + 4'd1 : level;
 
-    acq_prop_step  = {acq_kp, 10'd0} >> level_now;
-    acq_int_step   = {acq_ki, 7'd0} >> level_now;
-    track_int_step = 11'd1024 >> ki_target;
-    int_step       = (acq_int_step > track_int_step) ? acq_int_step : track_int_step;
-    kp_equivalent  = 11'(kp_used * PROP_UNIT);
-    fine_prop      = {3'd0, acq_prop_step} > {3'd0, kp_equivalent};
-    tracking_now   = !fine_prop && (acq_int_step <= track_int_step);
+    acq_prop_step = {acq_kp, 10'd0} >> level_now;
+    acq_int_step  = {acq_ki, 7'd0} >> level_now;
+    int_step      = (acq_int_step > track_int_step) ? acq_int_step : track_int_step;
+    fine_prop     = {3'd0, acq_prop_step} > {3'd0, kp_equivalent};
+    tracking_now  = !fine_prop && (acq_int_step <= track_int_step);
   end
 
   // steps
@@ -287,16 +295,6 @@ module gista_loop_filter #(
 
   assign band_code_valid = correction_ready;
   assign band_stepped    = band_step;
-
-  // the pair in use at the next decision, unless bb reverses there
-  logic [13:0] level_prop_step;
-  logic [10:0] level_int_step;
-
-  always_comb begin
-    level_prop_step = {acq_kp, 10'd0} >> level;
-    level_int_step  = {acq_ki, 7'd0} >> level;
-    tracking = ({3'd0, level_prop_step} <= {3'd0, kp_equivalent}) && (level_int_step <= track_int_step);
-  end
 
   // registers
   always_ff @(posedge clk or negedge rst_n) begin
