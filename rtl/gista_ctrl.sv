@@ -2,7 +2,7 @@ module gista_ctrl #(
   parameter int LOCK_TIMEOUT = 750,
   parameter int PROP_UNIT    = 82,
   parameter int KP_SCALE     = 196,
-  parameter int ACQ_SCALE    = 98,
+  parameter int ACQ_SCALE    = 196,
   parameter int KI_PRODUCT   = 2240
 ) (
   input  logic        clk,

@@ -131,6 +131,8 @@ module gista_loop_filter #(
   end
 
   // fine gear pair, halved at each reversal of bb until it reaches the tracking pair
+  // the acquisition integral starts at the first reversal, because before it bb keeps one sign
+  // for a pure phase error as well, and an integral wound up then overshoots the phase
   logic [10:0] kp_equivalent, track_int_step;
   logic [13:0] level_prop_step;
   logic [10:0] level_int_step;
@@ -138,7 +140,7 @@ module gista_loop_filter #(
   assign kp_equivalent   = 11'(kp_used * PROP_UNIT);
   assign track_int_step  = 11'd1024 >> ki_target;
   assign level_prop_step = {acq_kp, 10'd0} >> level;
-  assign level_int_step  = {acq_ki, 7'd0} >> level;
+  assign level_int_step  = (level == 4'd0) ? 11'd0 : ({acq_ki, 7'd0} >> (level - 4'd1));
   assign tracking        = ({3'd0, level_prop_step} <= {3'd0, kp_equivalent})
                            && (level_int_step <= track_int_step);
 
@@ -153,7 +155,7 @@ module gista_loop_filter #(
     level_now  = (bb_changed && !tracking && level != LEVEL_TOP) ? level + 4'd1 : level;
 
     acq_prop_step = {acq_kp, 10'd0} >> level_now;
-    acq_int_step  = {acq_ki, 7'd0} >> level_now;
+    acq_int_step  = (level_now == 4'd0) ? 11'd0 : ({acq_ki, 7'd0} >> (level_now - 4'd1));
     int_step      = (acq_int_step > track_int_step) ? acq_int_step : track_int_step;
     fine_prop     = {3'd0, acq_prop_step} > {3'd0, kp_equivalent};
     tracking_now  = !fine_prop && (acq_int_step <= track_int_step);

@@ -1,6 +1,6 @@
 module gista_trim #(
   parameter int KP_SCALE   = 196,
-  parameter int ACQ_SCALE  = 98,
+  parameter int ACQ_SCALE  = 196,
   parameter int KI_PRODUCT = 2240
 ) (
   input  logic        clk,

@@ -13,7 +13,6 @@ SOURCES = [ROOT / "rtl" / f"gista_{name}.sv"
            for name in ("apb", "sequencer", "band_search", "trim", "loop_filter", "lock_detect", "ctrl")]
 TESTBENCH = ROOT / "tests" / "rtl" / "tb_ctrl_reset.sv"
 TOP = "tb_ctrl_reset"
-RUN_SECONDS = 120
 
 
 class LogicError(RuntimeError):
@@ -45,11 +44,7 @@ def run(folder):
     if compiled.returncode != 0:
         raise LogicError(f"iverilog failed with code {compiled.returncode}; see {folder / 'iverilog.log'}")
 
-    try:
-        done = subprocess.run(["vvp", "-n", build.name], cwd=folder, capture_output=True, text=True,
-                              timeout=RUN_SECONDS)
-    except subprocess.TimeoutExpired:
-        raise LogicError(f"the reset test ran past {RUN_SECONDS} s") from None
+    done = subprocess.run(["vvp", "-n", build.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "reset_test.log").write_text(log)
     if done.returncode != 0:

@@ -449,7 +449,7 @@ module tb_ctrl;
     reset_all();
     apb_write(CTRL, ctrl_word(20, 0, 1, 4));
     apb_write(CODES, {16'd0, 8'd150, 3'd0, 5'd18});
-    apb_write(TRIM, {8'd0, 8'd170, 4'd6, 4'd6, 4'd8, 4'd12});
+    apb_write(TRIM, {8'd0, 8'd170, 4'd12, 4'd12, 4'd8, 4'd12});
     gate_band_errors = 0;
     ok = 1'b1;
     apb_write(CTRL, ctrl_word(20, 1, 1, 4));

@@ -242,9 +242,9 @@ module tb_loop_filter;
 
   // acquisition pair from 6 and 6/8 LSB with KP 12 and KI 2^-8: fine-bank step in 2^-10 LSB,
   // prop offset and integral step at each level
-  int pair_fine [9]     = '{6144, 3072, 1536, 0, 0, 0, 0, 0, 0};
-  int pair_prop [9]     = '{0, 0, 0, 12, 12, 12, 12, 12, 12};
-  int pair_integral [9] = '{768, 384, 192, 96, 48, 24, 12, 6, 4};
+  int pair_fine [10]     = '{6144, 3072, 1536, 0, 0, 0, 0, 0, 0, 0};
+  int pair_prop [10]     = '{0, 0, 0, 12, 12, 12, 12, 12, 12, 12};
+  int pair_integral [10] = '{4, 768, 384, 192, 96, 48, 24, 12, 6, 4};
 
   int expected;
   int held;
@@ -414,7 +414,7 @@ module tb_loop_filter;
     start(5'd16, 8'd100);
     ok = 1'b1;
     for (int k = 0; k < 12; k++) begin
-      expected = k > 8 ? 8 : k;
+      expected = k > 9 ? 9 : k;
       sign = (k % 2) ? -1 : 1;
       decide(slice(3), 1'(k % 2));
       ok &= (level == expected);
@@ -427,24 +427,25 @@ module tb_loop_filter;
         break;
       end
     end
-    check(ok, "pair 6 and 0.75 LSB halves at each reversal to KP 12 and KI 2^-8");
+    check(ok, "pair 6 LSB, and 0.75 LSB from the first reversal, halves to KP 12 and KI 2^-8");
     check(tracking, "tracking pair reached");
     check(fine_locked && integral < 130 * LSB, "fine-locked during the acquisition pair");
 
     start(5'd16, 8'd100);
     decide(slice(3), 1'b0);
     decide(slice(3), 1'b0);
-    check(level == 0 && change() == 768 && modulator_used == integral + 6144
-          && integral == 100 * LSB + 2 * 768,
-          "no reversal keeps the entry pair, and the fine step stays out of I");
+    check(level == 0 && change() == 4 && modulator_used == integral + 6144
+          && integral == 100 * LSB + 2 * 4,
+          "before the first reversal the integral takes the tracking step, and the fine step stays out of I");
     decide(slice(3), 1'b1);
-    check(level == 1 && change() == -384 && !fine_locked, "first reversal halves the pair");
+    check(level == 1 && change() == -768 && modulator_used == integral - 3072 && !fine_locked,
+          "first reversal halves the fine step and starts the acquisition integral");
     decide(slice(2));
     check(level == 0 && gear == ACCELERATION, "a shift before fine lock restarts the pair");
     decide(slice(6));
     decide(slice(6));
     decide(slice(3), 1'b0);
-    check(level == 0 && integral == 100 * LSB + 768, "re-entry from 6 restores I and starts the pair");
+    check(level == 0 && integral == 100 * LSB + 4, "re-entry from 6 restores I and starts the pair");
 
     // acq_kp at or below the tracking step leaves the proportional path on the prop bank
     kp = 4'd13;
@@ -540,15 +541,15 @@ module tb_loop_filter;
     start(5'd10, 8'd250);
     lock_in();
     for (int k = 0; k < 12; k++) decide(slice(3), 1'(k % 2));
-    check(tracking && level == 8, "tracking before the band step");
+    check(tracking && level == 9, "tracking before the band step");
     for (int k = 0; k < 2000 && band == 10; k++) decide(slice(3), 1'b0);
     check(band == 11 && integral == TOP - 176 * LSB && level == 0 && loss_hold,
           "band step re-enters the acquisition pair");
     decide(slice(6), 1'b1);
-    check(fine_locked && change() == -768 && modulator_used == integral - 6144,
+    check(fine_locked && change() == -4 && modulator_used == integral - 6144,
           "slice 6 in the hold-off runs the pair with codes falling");
     decide(slice(6), 1'b1);
-    check(fine_locked && gear == FINE && change() == -768 && loss_hold,
+    check(fine_locked && gear == FINE && change() == -4 && loss_hold,
           "two readings of 6 in the hold-off keep lock");
     decide(slice(4), 1'b1);
     decide(slice(3), 1'b0);
@@ -562,12 +563,13 @@ module tb_loop_filter;
     // band code corrected by the change in I that the loop settled to
     start(5'd10, 8'd250);
     lock_in();
-    for (int k = 0; k < 400 && band == 10; k++) decide(slice(3), 1'b0);
+    for (int k = 0; k < 2000 && band == 10; k++) decide(slice(3), 1'b0);
     check(band == 11 && !band_code_valid, "band step for the correction case");
     held = integral;
     correction_seen = 1'b0;
-    for (int k = 0; k < 3; k++) decide(slice(3), 1'b0);
-    for (int k = 0; k < 12 && !correction_seen; k++) decide(slice(3), 1'(k % 2));
+    for (int k = 0; k < 3; k++) decide(slice(3), 1'b1);
+    for (int k = 0; k < 4; k++) decide(slice(3), 1'b0);
+    for (int k = 0; k < 12 && !correction_seen; k++) decide(slice(3), 1'((k + 1) % 2));
     check(correction_seen && correction_value == (TOP - integral + 512) / LSB,
           $sformatf("correction %0d after the pair settles, I moved %0d codes", correction_value,
                     (TOP - integral + 512) / LSB));
@@ -586,7 +588,7 @@ module tb_loop_filter;
     check(band == 31 && !loss_hold, "no band step past 31, so no hold-off");
     start(5'd10, 8'd250);
     lock_in();
-    for (int k = 0; k < 400 && band == 10; k++) decide(slice(3), 1'b0);
+    for (int k = 0; k < 2000 && band == 10; k++) decide(slice(3), 1'b0);
     ok = loss_hold;
     for (int k = 0; k < 126; k++) begin
       decide(slice(3), 1'b0);
@@ -640,8 +642,8 @@ module tb_loop_filter;
     // DR-1, 1.48 DCO cycles early and late, with the acquisition pair
     kp = 4'd12;
     ki_shift = 4'd8;
-    acq_kp = 4'd6;
-    acq_ki = 4'd6;
+    acq_kp = 4'd12;
+    acq_ki = 4'd12;
     run_loop(2.5 - 1.48, 200);
     check(trace_reading[0] == 2 && trace_shift[0] && shifts_in(1, 8) == 0,
           "early start makes one shift");
