@@ -38,18 +38,14 @@ def cosim_reversals(log):
     return len(steps), max(steps, default=0.0)
 
 
-def run_ngspice(deck, folder, name="run", minutes=10):
+def run_ngspice(deck, folder, name="run"):
     """Write `deck` as NAME.sp in `folder`, run ngspice in batch mode there and return the log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=60 * minutes)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{path} ran past {minutes} minutes") from None
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     text = done.stdout + done.stderr
     log.write_text(text)
     found = _FATAL.search(_REVERSAL.sub("", text))

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""Closed loop on transistors at one corner, from a 300 ps phase error, with the loop filter co-simulated."""
+"""Closed loop on transistors at one corner, from a 300 ps phase error, with gista_ctrl co-simulated."""
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -15,48 +16,68 @@ from gista.measure import MeasureError  # noqa: E402
 
 TARGET_HZ = 5.0e9
 F_REF = 250e6
+T_REF = 1 / F_REF
 N_NOMINAL = 20
 PHASE_STEP = 300e-12
 CYCLES = 40
 LAST = 16
+
+# gains written through the override registers, as the trim would set them at 5.0 GHz
 KP = 12
-KI_SHIFT = 6
+KI_SHIFT = 8
+ACQ_KP = 12
+ACQ_KI = 12
 BAND_CODE = 176
+DCO_WAIT = 1
+CEILING = 28
 
-# ngspice's largest step; 2 ps reads ck 0.03 % slower than 1 ps and halves the run time
-TMAX = "2p"
-TUNE_STOP = 2.0e-9
-TUNE_SETTLE = 0.7e-9
-START_GUESS = 10.5e-9
-EARLIEST_CAPTURE = 3e-9
+# 50 steps a DCO cycle at 5 GHz, for the tuning runs as for the loop
+TMAX = "4p"
 
+# reference timing: edge 0 at REF_FIRST, the controller's reset released RELEASE after it
+REF_FIRST = 1.0e-9
+RELEASE = 1.0e-9
+REF_EDGES = 60
+REF_EDGE_TIME = 30e-12
+REF_COMMON = 0.35
+REF_SWING = 0.075
+FIRST_DECISION_BY = 14
 
-def tune_deck(header, netlist, band, fine, vdd):
-    """The DCO with its three loads at fixed codes, for the period of ck."""
-    return "\n".join([
-        f"dco tuning at band {band} fine {fine}",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        "vdd vdd 0 {vdd}",
-        "ven en 0 pwl(0 0 100p 0 120p {vdd})",
-        *tuning.dco_codes(band, fine, vdd),
-        f"xdco en {tuning.dco_ports()} ck ckb vdd 0 dco",
-        "xpresc23 ck ckb 0 q vdd 0 presc23",
-        "xwindow ck ckb 0 0 vdd fbc s0 s1 s2 s3 s4 s5 vdd 0 window",
-        "xdrv ck ckb out vdd 0 drv",
-        "cout out 0 {20f*cscale}",
-        *[f"cw_{net} {net} 0 {{cwire*cscale}}" for net in ("ck", "ckb", "q", "fbc")],
-        ".save v(ck)",
-        ".control",
-        f"tran {TMAX} {TUNE_STOP:.4g} 0 {TMAX} uic",
-        "wrdata tune.txt v(ck)",
-        ".endc",
-        ".end",
-        "",
-    ])
+RTL = ["apb", "sequencer", "band_search", "trim", "loop_filter", "lock_detect", "ctrl", "cosim"]
 
 
-def loop_deck(header, netlist, t_ref0, cycles):
+def reference_edges(step_edge=None, step=0.0):
+    """Rising reference edges, those from `step_edge` on moved `step` seconds earlier."""
+    edges = REF_FIRST + T_REF * np.arange(REF_EDGES)
+    if step_edge is not None:
+        edges[step_edge:] -= step
+    return edges
+
+
+def reference_source(edges):
+    """The 50 ohm differential reference of the loop, with its rising crossings at `edges`."""
+    low, high = REF_COMMON - REF_SWING, REF_COMMON + REF_SWING
+    half = REF_EDGE_TIME / 2
+    points = [(0.0, low)]
+    for rise in edges:
+        fall = rise + T_REF / 2
+        points += [(rise - half, low), (rise + half, high), (fall - half, high), (fall + half, low)]
+    if any(later <= earlier for (earlier, _), (later, _) in zip(points, points[1:])):
+        raise MeasureError("reference edges overlap")
+
+    def pwl(name, node, invert):
+        pairs = [f"{time:.6e} {REF_COMMON * 2 - level if invert else level:.4f}" for time, level in points]
+        lines = [f"v{name} {node} 0 pwl("]
+        for start in range(0, len(pairs), 6):
+            lines.append("+ " + " ".join(pairs[start:start + 6]))
+        lines.append("+ )")
+        return lines
+
+    return "\n".join([*pwl("refp", "refp_src", False), *pwl("refn", "refn_src", True),
+                      "rrefp refp_src refp 50", "rrefn refn_src refn 50", ""])
+
+
+def loop_deck(header, netlist, capture, stop):
     body = (ROOT / "bench" / "loop.sp").read_text()
     body = body.replace(".include controller.sp", f'.include "{ROOT}/bench/controller.sp"')
     return "\n".join([
@@ -64,73 +85,76 @@ def loop_deck(header, netlist, t_ref0, cycles):
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{ROOT}/spice/gista.sp"',
-        f".param t_ref0={t_ref0:.6e} ncycles={cycles} tmax={TMAX}",
+        f".param t_release={REF_FIRST + RELEASE:.6e} t_capture={capture:.6e} t_stop={stop:.6e} tmax={TMAX}",
         body,
         ".end",
         "",
     ])
 
 
-def printed(log, name):
-    found = re.findall(rf"^{name} = (\S+)", log, re.M)
-    try:
-        return float(found[-1])
-    except (IndexError, ValueError):
-        raise MeasureError(f"the run printed no {name}") from None
-
-
 def compile_controller(folder, band, fine):
-    presets = {"BAND": band, "CODE": fine, "KP": KP, "KI_SHIFT": KI_SHIFT, "N_NOMINAL": N_NOMINAL, "BAND_CODE": BAND_CODE}
+    presets = {"BAND": band, "CODE": fine, "KP": KP, "KI_SHIFT": KI_SHIFT, "ACQ_KP": ACQ_KP, "ACQ_KI": ACQ_KI,
+               "N_NOMINAL": N_NOMINAL, "BAND_CODE": BAND_CODE, "DCO_WAIT": DCO_WAIT, "CEILING": CEILING}
     command = ["iverilog", "-g2012", "-o", str(folder / "gista_cosim.vvp"), "-s", "gista_cosim"]
     for name, value in presets.items():
         command += ["-P", f"gista_cosim.{name}={value}"]
-    command += [str(ROOT / "rtl" / "gista_cosim.sv"), str(ROOT / "rtl" / "gista_loop_filter.sv")]
+    command += [str(ROOT / "rtl" / f"gista_{name}.sv") for name in RTL]
     subprocess.run(command, check=True)
 
 
-def tune(folder, header, netlist, vdd):
-    found = {}
-
-    def frequency(band, fine):
-        if (band, fine) not in found:
-            run = folder / f"tune_b{band:02d}_f{fine:03d}"
-            sim.run_ngspice(tune_deck(header, netlist, band, fine, vdd), run)
-            wave = sim.read_wrdata(run / "tune.txt", ["ck"], stop=TUNE_STOP)
-            found[band, fine] = sim.clock(wave["time"], wave["ck"], vdd / 2, TUNE_SETTLE)[1]
-        return found[band, fine]
-
-    return tuning.preset_code(frequency, TARGET_HZ)
+def run_loop(folder, header, netlist, band, fine, edges, capture, stop):
+    """One closed-loop run in `folder`, with its log and completion checked."""
+    folder.mkdir(parents=True, exist_ok=True)
+    compile_controller(folder, band, fine)
+    (folder / "reference.sp").write_text(reference_source(edges))
+    log = sim.run_ngspice(loop_deck(header, netlist, capture, stop), folder)
+    done = [line for line in log.splitlines() if line.startswith("loop_complete = ")]
+    if not done or done[-1].split("=")[1].strip() != "1":
+        raise MeasureError(f"the run in {folder} stopped before its stop time")
+    return log
 
 
-def place_reference(folder, header, netlist, band, fine):
-    """Reference timing that puts the first compared edge PHASE_STEP ahead of fbc.
+def phases(folder, vdd, stop):
+    """Rising ref edges and fbc minus ref at each, from the run's phase waveform."""
+    wave = sim.read_wrdata(folder / "loop_phase.txt", ["ref", "fb", "fbc", "bb", "en", "rstdiv"], stop=stop)
+    ref = measure.crossings(wave["time"], wave["ref"], vdd / 2, "rise")
+    fbc = measure.crossings(wave["time"], wave["fbc"], vdd / 2, "rise")
+    return ref, measure.capture_phases(ref, fbc)
 
-    The divider's first edge after the uic start depends on the netlist's numerics, so the
-    phase is measured on the very deck that the loop runs, stopped after the first capture,
-    and only t_ref0 moves between the two runs.
+
+def nearest_edge(ref, at):
+    index = int(np.argmin(np.abs(ref - at)))
+    if abs(ref[index] - at) > 0.2 * T_REF:
+        raise MeasureError(f"no ref edge near {at:.4g} s")
+    return index
+
+
+def landing(folder, header, netlist, band, fine, vdd):
+    """Index of the reference edge that captures the first divider edge, and fbc minus ref there.
+
+    The run stops once the first decision is made; the decision reads the capture of the edge
+    before it.
     """
-    run = folder / "start"
-    run.mkdir(parents=True, exist_ok=True)
-    compile_controller(run, band, fine)
-    guess = START_GUESS
-    log = sim.run_ngspice(loop_deck(header, netlist, guess, -0.7), run)
-    phase = printed(log, "phase0_ps") * 1e-12
-    t_ref0 = guess + phase - PHASE_STEP
-    # the first capture must come after every reset is released
-    while t_ref0 - 1 / F_REF < EARLIEST_CAPTURE:
-        t_ref0 += 1 / F_REF
-    return t_ref0
+    edges = reference_edges()
+    stop = edges[FIRST_DECISION_BY] + 0.2e-9
+    run_loop(folder, header, netlist, band, fine, edges, edges[1], stop)
+    rows = measure.read_controller_log(folder / "ctrl_log.csv")
+    first = rows[0]["time_ps"] * 1e-12
+    capture = int(np.argmin(np.abs(edges - (first - T_REF))))
+    if abs(edges[capture] - (first - T_REF)) > 0.2 * T_REF:
+        raise MeasureError(f"the first decision at {first:.4g} s lies on no reference edge")
+    ref, phase = phases(folder, vdd, stop)
+    return capture, phase[nearest_edge(ref, edges[capture])]
 
 
-def waveform_figures(run, vdd, stop):
-    """Frequency error, power and reference spur over the last LAST reference periods."""
-    wave = sim.read_wrdata(run / "loop_clock.txt", ["ck", "out", "supply"], stop=stop)
-    stop = min(stop, wave["time"][-1])
-    start = stop - LAST / F_REF
+def waveform_figures(folder, vdd, start, stop):
+    """Frequency error, power and reference spur over [start, stop]."""
+    wave = sim.read_wrdata(folder / "loop_clock.txt", ["ck", "out", "supply"], stop=stop)
     out = measure.crossings(wave["time"], wave["out"], vdd / 2, "rise")
     ck = measure.crossings(wave["time"], wave["ck"], vdd / 2, "rise")
+    ck = ck[(ck >= start) & (ck <= stop)]
     return {
-        "freq_error_ppm": 1e6 * (measure.frequency(ck[ck >= start]) / TARGET_HZ - 1),
+        "freq_error_ppm": 1e6 * (measure.frequency(ck) / TARGET_HZ - 1),
         "power_mw": measure.power_mw(wave["time"], -wave["supply"], vdd, start, stop),
         "spur_dbc": measure.spur_dbc(measure.last_edges(out, LAST * N_NOMINAL + 1, stop), F_REF),
     }
@@ -142,35 +166,56 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    band, fine, low, high = tune(folder, header, netlist, vdd)
+    # preset codes and the tracking step at them
+    band, fine, low, high, f_preset = tuning.search(folder, header, netlist, vdd, TARGET_HZ)
+    faster = tuning.frequency_at(folder / "tune_prop_up", header, netlist, band, fine, vdd, prop=16 + KP)
+    slower = tuning.frequency_at(folder / "tune_prop_down", header, netlist, band, fine, vdd, prop=16 - KP)
+    step_ppm = 1e6 * (faster - slower) / (2 * f_preset)
     print(f"preset_band = {band}")
     print(f"preset_fine = {fine}")
     print(f"band_low_ghz = {low / 1e9:.5f}")
     print(f"band_high_ghz = {high / 1e9:.5f}")
+    print(f"preset_error_ppm = {1e6 * (f_preset / TARGET_HZ - 1):.1f}")
+    print(f"tracking_step_ppm = {step_ppm:.1f}")
 
-    t_ref0 = place_reference(folder, header, netlist, band, fine)
+    # first run to the first decision, for the edge that the divider's first edge lands on
+    capture, landed = landing(folder / "landing", header, netlist, band, fine, vdd)
+    print(f"landing_edge = {capture}")
+    print(f"landing_phase_ps = {landed * 1e12:.2f}")
+
+    # the reference steps early there, so that fbc trails ref by PHASE_STEP
+    step = PHASE_STEP - landed
+    edges = reference_edges(capture, step)
+    last = capture + CYCLES
+    stop = edges[last] + 0.2e-9
     run = folder / "loop"
-    run.mkdir(parents=True, exist_ok=True)
-    compile_controller(run, band, fine)
-    log = sim.run_ngspice(loop_deck(header, netlist, t_ref0, CYCLES), run, minutes=40)
-    if printed(log, "loop_complete") != 1:
-        raise MeasureError("the loop run stopped before its stop time")
-    print(f"start_phase_ps = {printed(log, 'phase0_ps'):.2f}")
+    log = run_loop(run, header, netlist, band, fine, edges, edges[capture], stop)
     reversals, largest = sim.cosim_reversals(log)
+    print(f"reference_step_ps = {step * 1e12:.2f}")
     print(f"cosim_reversals = {reversals}")
     print(f"cosim_reversal_max_ps = {largest * 1e12:.3f}")
-    stop = t_ref0 + CYCLES / F_REF
 
     rows = measure.read_controller_log(run / "ctrl_log.csv")
-    figures = measure.loop_figures(rows, CYCLES, N_NOMINAL)
-    for name, value in figures.items():
+    for name, value in measure.loop_figures(rows, CYCLES, N_NOMINAL).items():
         print(f"{name} = {value}")
-    for row in rows[:6]:
-        print(f"reading_e{row['edge']} = {row['reading']}")
+
+    # each reading, its capture phase and its distance to the nearest slice boundary
+    ref, phase = phases(run, vdd, stop)
+    period = 1 / f_preset
+    first = nearest_edge(ref, edges[capture])
+    print(f"start_phase_ps = {phase[first] * 1e12:.2f}")
+    for index, row in enumerate(rows[:CYCLES]):
+        captured = phase[first + index]
+        print(f"reading_e{index:02d} = {row['reading']}")
+        print(f"phase_e{index:02d}_ps = {captured * 1e12:.2f}")
+        print(f"margin_e{index:02d}_ps = {measure.boundary_distance(captured, period) * 1e12:.2f}")
     print(f"final_integral_lsb = {rows[CYCLES - 1]['integral'] / 1024:.3f}")
 
-    for name, value in waveform_figures(run, vdd, stop).items():
+    figures = waveform_figures(run, vdd, edges[last] - LAST * T_REF, edges[last])
+    for name, value in figures.items():
         print(f"{name} = {value:.3f}")
+    bbs = [row["bb"] for row in rows[CYCLES - LAST:CYCLES]]
+    print(f"settled = {measure.settled(figures['freq_error_ppm'], step_ppm, bbs)}")
 
     sim.print_cpu()
 
