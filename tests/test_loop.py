@@ -1,0 +1,55 @@
+import importlib.util
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from gista import measure
+
+spec = importlib.util.spec_from_file_location("loop", Path(__file__).parent.parent / "scripts" / "loop.py")
+loop = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(loop)
+
+
+def waveform(text, name):
+    """Time and level of one pwl source of the reference deck."""
+    body = text.split(f"v{name} ")[1].split("\n+ )")[0]
+    numbers = [float(word) for word in re.findall(r"-?\d+\.\d+(?:e[-+]?\d+)?", body.split("pwl(")[1])]
+    return np.array(numbers[0::2]), np.array(numbers[1::2])
+
+
+def differential_rises(text):
+    time_p, level_p = waveform(text, "refp")
+    time_n, level_n = waveform(text, "refn")
+    assert np.array_equal(time_p, time_n)
+    return measure.crossings(time_p, level_p - level_n, 0.0, "rise")
+
+
+def test_reference_crosses_at_its_edges_and_swings_75_mv_a_side():
+    edges = loop.reference_edges()
+    text = loop.reference_source(edges)
+    assert differential_rises(text) == pytest.approx(edges, abs=1e-15)
+    _, level = waveform(text, "refp")
+    assert level.min() == pytest.approx(0.275)
+    assert level.max() == pytest.approx(0.425)
+    assert "rrefp refp_src refp 50" in text
+
+
+def test_a_reference_step_moves_every_later_edge_earlier():
+    plain = loop.reference_edges()
+    stepped = loop.reference_edges(10, 270e-12)
+    assert stepped[:10] == pytest.approx(plain[:10])
+    assert stepped[10:] == pytest.approx(plain[10:] - 270e-12)
+    rises = differential_rises(loop.reference_source(stepped))
+    assert rises[10] - rises[9] == pytest.approx(loop.T_REF - 270e-12, abs=1e-15)
+    assert rises[11] - rises[10] == pytest.approx(loop.T_REF, abs=1e-15)
+    later = loop.reference_edges(10, -100e-12)
+    assert later[10] - later[9] == pytest.approx(loop.T_REF + 100e-12)
+
+
+def test_overlapping_reference_edges_fail():
+    edges = loop.reference_edges()
+    edges[5] = edges[4] + 10e-12
+    with pytest.raises(measure.MeasureError):
+        loop.reference_source(edges)
