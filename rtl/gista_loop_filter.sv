@@ -40,6 +40,7 @@ module gista_loop_filter #(
   localparam logic [4:0]  PROP_REST    = 5'd16;
   localparam logic [17:0] INTEGRAL_TOP = 18'h3ffff;
   localparam logic [3:0]  LEVEL_TOP    = 4'd15;
+  localparam logic [3:0]  ONE_SIGN_LIMIT = 4'd12;
 
   // state
   logic        from_preset;
@@ -55,6 +56,10 @@ module gista_loop_filter #(
   logic        previous_outside;
   logic [1:0]  hysteresis;
   logic        last_bb_valid, last_bb;
+  logic        integral_held;
+  logic [3:0]  one_sign_count;
+  logic        entry_integral;
+  logic        shift_seen, shift_advanced, crossed;
   logic [1:0]  hold_changes;
   logic [7:0]  hold_count;
   logic        correction_pending, correction_from_top;
@@ -112,14 +117,25 @@ module gista_loop_filter #(
   assign kc_level_now          = lose_lock ? 3'd0 : kc_level;
   assign coarse_side_valid_now = coarse_side_valid && !lose_lock;
 
+  // a shift that carries the edge across slice 3 is not undone: a reading in slice 2 or 4 on the
+  // far side of the last shift runs PI, because a boundary of slice 3 moved inwards can otherwise
+  // make the shifts alternate without ever reading slice 3
+  logic far_side, crossed_now, inner;
+
+  assign inner       = (reading_now >= 3'd2) && (reading_now <= 3'd4);
+  assign far_side    = shift_seen && (blank_count == 2'd0)
+                       && (shift_advanced ? reading_now == 3'd4 : reading_now == 3'd2);
+  assign crossed_now = !fine_locked && inner && (far_side || crossed);
+
   // gear decision
   logic do_coarse, do_acceleration, do_pi, do_shift, restore, restart;
   logic [2:0] kc_level_next;
 
   always_comb begin
     do_coarse       = acquiring && outside;
-    do_acceleration = acquiring && !outside && (reading_now != 3'd3);
-    do_pi           = fine_locked ? !lose_lock && (!outside || loss_hold) : (reading_now == 3'd3);
+    do_acceleration = acquiring && !outside && (reading_now != 3'd3) && !crossed_now;
+    do_pi           = fine_locked ? !lose_lock && (!outside || loss_hold)
+                                  : (reading_now == 3'd3) || crossed_now;
     do_shift        = do_acceleration && (blank_count == 2'd0);
     restore         = acquiring && !outside && previous_outside;
     restart         = lose_lock || (acquiring && !do_pi);
@@ -131,8 +147,11 @@ module gista_loop_filter #(
   end
 
   // fine gear pair, halved at each reversal of bb until it reaches the tracking pair
-  // the acquisition integral starts at the first reversal, because before it bb keeps one sign
-  // for a pure phase error as well, and an integral wound up then overshoots the phase
+  // the reading of a reversal applies one and a half times the step it leaves, which undoes the
+  // step that the two readings of latency carried past zero, and the integral rests on that reading
+  // and the next; before the first reversal the integral takes the tracking step, because bb keeps
+  // one sign for a pure phase error as well, unless bb has kept one sign for ONE_SIGN_LIMIT
+  // readings or a band step has just been made, which mean a frequency error
   logic [10:0] kp_equivalent, track_int_step;
   logic [13:0] level_prop_step;
   logic [10:0] level_int_step;
@@ -140,25 +159,35 @@ module gista_loop_filter #(
   assign kp_equivalent   = 11'(kp_used * PROP_UNIT);
   assign track_int_step  = 11'd1024 >> ki_target;
   assign level_prop_step = {acq_kp, 10'd0} >> level;
-  assign level_int_step  = (level == 4'd0) ? 11'd0 : ({acq_ki, 7'd0} >> (level - 4'd1));
+  assign level_int_step  = (level == 4'd0) ? (entry_integral ? {acq_ki, 7'd0} : 11'd0)
+                                           : ({acq_ki, 7'd0} >> level);
   assign tracking        = ({3'd0, level_prop_step} <= {3'd0, kp_equivalent})
                            && (level_int_step <= track_int_step);
 
-  logic        bb_changed;
-  logic [3:0]  level_now;
-  logic [13:0] acq_prop_step;
+  logic        bb_changed, reversal, entry_integral_now;
+  logic [3:0]  level_now, one_sign_next;
+  logic [13:0] acq_prop_step, left_prop_step;
   logic [10:0] acq_int_step, int_step;
-  logic        fine_prop, tracking_now;
+  logic        fine_prop, left_fine, tracking_now;
 
   always_comb begin
     bb_changed = do_pi && last_bb_valid && (bb != last_bb);
-    level_now  = (bb_changed && !tracking && level != LEVEL_TOP) ? level + 4'd1 : level;
+    reversal   = bb_changed && !tracking;
+    level_now  = (reversal && level != LEVEL_TOP) ? level + 4'd1 : level;
 
-    acq_prop_step = {acq_kp, 10'd0} >> level_now;
-    acq_int_step  = (level_now == 4'd0) ? 11'd0 : ({acq_ki, 7'd0} >> (level_now - 4'd1));
-    int_step      = (acq_int_step > track_int_step) ? acq_int_step : track_int_step;
-    fine_prop     = {3'd0, acq_prop_step} > {3'd0, kp_equivalent};
-    tracking_now  = !fine_prop && (acq_int_step <= track_int_step);
+    one_sign_next = (bb_changed || !last_bb_valid) ? 4'd0
+                  : (one_sign_count == ONE_SIGN_LIMIT) ? one_sign_count : one_sign_count + 4'd1;
+    entry_integral_now = entry_integral || (level == 4'd0 && one_sign_next == ONE_SIGN_LIMIT);
+
+    left_prop_step = level_prop_step;
+    acq_prop_step  = {acq_kp, 10'd0} >> level_now;
+    left_fine      = {3'd0, left_prop_step} > {3'd0, kp_equivalent};
+    acq_int_step   = (level_now == 4'd0) ? (entry_integral_now ? {acq_ki, 7'd0} : 11'd0)
+                                         : ({acq_ki, 7'd0} >> level_now);
+    int_step       = (reversal || integral_held) ? 11'd0
+                   : (acq_int_step > track_int_step) ? acq_int_step : track_int_step;
+    fine_prop      = reversal ? left_fine : ({3'd0, acq_prop_step} > {3'd0, kp_equivalent});
+    tracking_now   = !({3'd0, acq_prop_step} > {3'd0, kp_equivalent}) && (acq_int_step <= track_int_step);
   end
 
   // steps
@@ -180,7 +209,8 @@ module gista_loop_filter #(
     end else if (do_pi) begin
       step = 20'($unsigned(int_step));
       if (fine_prop)
-        fine_offset = 20'($unsigned(acq_prop_step));
+        fine_offset = reversal ? 20'($unsigned(left_prop_step)) + 20'($unsigned(acq_prop_step))
+                               : 20'($unsigned(acq_prop_step));
       else
         prop_next = codes_rise ? PROP_REST + {1'b0, kp_used} : PROP_REST - {1'b0, kp_used};
     end
@@ -324,6 +354,12 @@ module gista_loop_filter #(
       level               <= 4'd0;
       last_bb_valid       <= 1'b0;
       last_bb             <= 1'b0;
+      integral_held       <= 1'b0;
+      one_sign_count      <= 4'd0;
+      entry_integral      <= 1'b0;
+      shift_seen          <= 1'b0;
+      shift_advanced      <= 1'b0;
+      crossed             <= 1'b0;
       loss_hold           <= 1'b0;
       hold_changes        <= 2'd0;
       hold_count          <= 8'd0;
@@ -348,6 +384,11 @@ module gista_loop_filter #(
       hysteresis          <= 2'd0;
       level               <= 4'd0;
       last_bb_valid       <= 1'b0;
+      integral_held       <= 1'b0;
+      one_sign_count      <= 4'd0;
+      entry_integral      <= 1'b0;
+      shift_seen          <= 1'b0;
+      crossed             <= 1'b0;
       loss_hold           <= 1'b0;
       correction_pending  <= 1'b0;
       rail_count          <= 3'd0;
@@ -379,6 +420,13 @@ module gista_loop_filter #(
         blank_count <= 2'd2;
       else if (blank_count != 2'd0)
         blank_count <= blank_count - 2'd1;
+      if (do_shift) begin
+        shift_seen     <= 1'b1;
+        shift_advanced <= codes_rise;
+      end else if (outside || fine_locked) begin
+        shift_seen <= 1'b0;
+      end
+      crossed <= crossed_now;
 
       // coarse gain
       kc_level <= kc_level_next;
@@ -400,13 +448,18 @@ module gista_loop_filter #(
         hysteresis <= 2'd0;
 
       // fine gear pair
+      integral_held <= do_pi && reversal;
       if (restart || band_step) begin
-        level         <= 4'd0;
-        last_bb_valid <= 1'b0;
+        level          <= 4'd0;
+        last_bb_valid  <= 1'b0;
+        one_sign_count <= 4'd0;
+        entry_integral <= band_step;
       end else if (do_pi) begin
-        level         <= level_now;
-        last_bb_valid <= 1'b1;
-        last_bb       <= bb;
+        level          <= level_now;
+        last_bb_valid  <= 1'b1;
+        last_bb        <= bb;
+        one_sign_count <= one_sign_next;
+        entry_integral <= entry_integral_now;
       end
     end
   end

@@ -236,15 +236,19 @@ module tb_loop_filter;
   int coarse_sides [10] = '{0, 0, 6, 6, 0, 6, 0, 6, 0, 6};
   int coarse_steps [10] = '{16, 16, -8, -8, 4, -2, 1, -1, 1, -1};
 
-  // acceleration readings and divider offsets
-  int acceleration_slices [11] = '{1, 1, 2, 4, 5, 5, 5, 4, 4, 2, 1};
-  int acceleration_shifts [11] = '{-1, 0, 0, 1, 0, 0, 1, 0, 0, -1, 0};
+  // acceleration readings and divider offsets, on one side of slice 3 and then the other
+  int acceleration_slices [11] = '{1, 1, 2, 2, 2, 1, 1, 1, 2, 2, 2};
+  int acceleration_shifts [11] = '{-1, 0, 0, -1, 0, 0, -1, 0, 0, -1, 0};
+  int retard_slices [8]        = '{5, 5, 4, 4, 4, 5, 5, 4};
+  int retard_shifts [8]        = '{1, 0, 0, 1, 0, 0, 1, 0};
 
-  // acquisition pair from 6 and 6/8 LSB with KP 12 and KI 2^-8: fine-bank step in 2^-10 LSB,
-  // prop offset and integral step at each level
-  int pair_fine [10]     = '{6144, 3072, 1536, 0, 0, 0, 0, 0, 0, 0};
-  int pair_prop [10]     = '{0, 0, 0, 12, 12, 12, 12, 12, 12, 12};
-  int pair_integral [10] = '{4, 768, 384, 192, 96, 48, 24, 12, 6, 4};
+  // acquisition pair from 6 LSB and 6/8 LSB with KP 12 and KI 2^-8, bb reversing at every reading:
+  // level, fine-bank step in 2^-10 LSB (one and a half of the step left on a reversal), prop
+  // offset and integral step (none on a reversal and the reading after it)
+  int pair_level [12]    = '{0, 1, 2, 3, 4, 5, 6, 7, 8, 8, 8, 8};
+  int pair_fine [12]     = '{6144, 9216, 4608, 2304, 0, 0, 0, 0, 0, 0, 0, 0};
+  int pair_prop [12]     = '{0, 0, 0, 0, 12, 12, 12, 12, 12, 12, 12, 12};
+  int pair_integral [12] = '{4, 0, 0, 0, 0, 0, 0, 0, 0, 0, 4, 4};
 
   int expected;
   int held;
@@ -342,6 +346,40 @@ module tb_loop_filter;
             && prop == 16 && fine == 100,
             $sformatf("acceleration reading %0d: n %0d, step %0d", k, n, change()));
     end
+    start(5'd16, 8'd100);
+    foreach (retard_slices[k]) begin
+      decide(slice(retard_slices[k]));
+      check(gear == ACCELERATION && n == 20 + retard_shifts[k] && change() == 0 && fine == 100,
+            $sformatf("postponement reading %0d: n %0d, step %0d", k, n, change()));
+    end
+
+    // a shift that carries the edge across slice 3 is not undone
+    start(5'd16, 8'd100);
+    decide(slice(1));
+    decide(slice(1));
+    decide(slice(1));
+    decide(slice(4), 1'b1);
+    check(gear == FINE && n == 20 && modulator_used == integral - 6144 && !fine_locked,
+          "slice 4 after an advance runs PI with codes falling, no postponement");
+    decide(slice(4), 1'b1);
+    check(gear == FINE && n == 20, "slice 4 stays in PI after the crossing");
+    for (int k = 0; k < 4; k++) decide(slice(3), 1'b1);
+    check(fine_locked, "four slice-3 readings after the crossing lock");
+    start(5'd16, 8'd100);
+    decide(slice(5));
+    decide(slice(5));
+    decide(slice(5));
+    decide(slice(2), 1'b0);
+    check(gear == FINE && n == 20 && modulator_used == integral + 6144,
+          "slice 2 after a postponement runs PI with codes rising, no advance");
+    decide(slice(1));
+    check(gear == ACCELERATION && n == 19, "slice 1 after the crossing shifts again");
+    start(5'd16, 8'd100);
+    decide(slice(1));
+    decide(slice(1));
+    decide(slice(1));
+    decide(slice(2));
+    check(gear == ACCELERATION && n == 19, "slice 2 on the near side after an advance shifts again");
     acq_kp = 4'd0;
     acq_ki = 4'd0;
 
@@ -414,20 +452,19 @@ module tb_loop_filter;
     start(5'd16, 8'd100);
     ok = 1'b1;
     for (int k = 0; k < 12; k++) begin
-      expected = k > 9 ? 9 : k;
       sign = (k % 2) ? -1 : 1;
       decide(slice(3), 1'(k % 2));
-      ok &= (level == expected);
-      ok &= (change() == sign * pair_integral[expected]);
-      ok &= (prop == 16 + sign * pair_prop[expected]);
-      ok &= (modulator_used == integral + sign * pair_fine[expected]);
+      ok &= (level == pair_level[k]);
+      ok &= (change() == sign * pair_integral[k]);
+      ok &= (prop == 16 + sign * pair_prop[k]);
+      ok &= (modulator_used == integral + sign * pair_fine[k]);
       if (!ok) begin
         $display("  reversal %0d: level %0d, step %0d, prop %0d, modulator %0d, I %0d", k, level,
                  change(), prop, modulator_used, integral);
         break;
       end
     end
-    check(ok, "pair 6 LSB, and 0.75 LSB from the first reversal, halves to KP 12 and KI 2^-8");
+    check(ok, "pair 6 LSB and 0.75 LSB halves at each reversal to KP 12 and KI 2^-8");
     check(tracking, "tracking pair reached");
     check(fine_locked && integral < 130 * LSB, "fine-locked during the acquisition pair");
 
@@ -438,14 +475,28 @@ module tb_loop_filter;
           && integral == 100 * LSB + 2 * 4,
           "before the first reversal the integral takes the tracking step, and the fine step stays out of I");
     decide(slice(3), 1'b1);
-    check(level == 1 && change() == -768 && modulator_used == integral - 3072 && !fine_locked,
-          "first reversal halves the fine step and starts the acquisition integral");
+    check(level == 1 && change() == 0 && modulator_used == integral - 9216 && !fine_locked,
+          "first reversal applies one and a half steps and holds the integral");
     decide(slice(2));
     check(level == 0 && gear == ACCELERATION, "a shift before fine lock restarts the pair");
     decide(slice(6));
     decide(slice(6));
     decide(slice(3), 1'b0);
     check(level == 0 && integral == 100 * LSB + 4, "re-entry from 6 restores I and starts the pair");
+    start(5'd16, 8'd100);
+    for (int k = 0; k < 12; k++) decide(slice(3), 1'b0);
+    check(level == 0 && change() == 4, "twelve readings of one sign keep the tracking integral");
+    decide(slice(3), 1'b0);
+    check(level == 0 && change() == 768, "a thirteenth reading of the same sign starts the entry integral");
+    start(5'd16, 8'd100);
+    decide(slice(3), 1'b0);
+    decide(slice(3), 1'b1);
+    decide(slice(3), 1'b1);
+    check(level == 1 && change() == 0 && modulator_used == integral - 3072,
+          "the integral rests on the reading after a reversal");
+    decide(slice(3), 1'b1);
+    check(level == 1 && change() == -384 && modulator_used == integral - 3072,
+          "then the acquisition integral steps at half of 6/8 LSB");
 
     // acq_kp at or below the tracking step leaves the proportional path on the prop bank
     kp = 4'd13;
@@ -541,15 +592,15 @@ module tb_loop_filter;
     start(5'd10, 8'd250);
     lock_in();
     for (int k = 0; k < 12; k++) decide(slice(3), 1'(k % 2));
-    check(tracking && level == 9, "tracking before the band step");
+    check(tracking && level == 8, "tracking before the band step");
     for (int k = 0; k < 2000 && band == 10; k++) decide(slice(3), 1'b0);
     check(band == 11 && integral == TOP - 176 * LSB && level == 0 && loss_hold,
           "band step re-enters the acquisition pair");
     decide(slice(6), 1'b1);
-    check(fine_locked && change() == -4 && modulator_used == integral - 6144,
-          "slice 6 in the hold-off runs the pair with codes falling");
+    check(fine_locked && change() == -768 && modulator_used == integral - 6144,
+          "slice 6 in the hold-off runs the pair with its integral, codes falling");
     decide(slice(6), 1'b1);
-    check(fine_locked && gear == FINE && change() == -4 && loss_hold,
+    check(fine_locked && gear == FINE && change() == -768 && loss_hold,
           "two readings of 6 in the hold-off keep lock");
     decide(slice(4), 1'b1);
     decide(slice(3), 1'b0);
@@ -567,9 +618,9 @@ module tb_loop_filter;
     check(band == 11 && !band_code_valid, "band step for the correction case");
     held = integral;
     correction_seen = 1'b0;
-    for (int k = 0; k < 3; k++) decide(slice(3), 1'b1);
-    for (int k = 0; k < 4; k++) decide(slice(3), 1'b0);
-    for (int k = 0; k < 12 && !correction_seen; k++) decide(slice(3), 1'((k + 1) % 2));
+    for (int k = 0; k < 3; k++) decide(slice(3), 1'b0);
+    for (int k = 0; k < 4; k++) decide(slice(3), 1'b1);
+    for (int k = 0; k < 12 && !correction_seen; k++) decide(slice(3), 1'(k % 2));
     check(correction_seen && correction_value == (TOP - integral + 512) / LSB,
           $sformatf("correction %0d after the pair settles, I moved %0d codes", correction_value,
                     (TOP - integral + 512) / LSB));
