@@ -16,7 +16,7 @@ loop:
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
 loop-behavioural:
-	bash scripts/loop_behavioural.sh
+	LOOP_LEAVES=behavioural $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
 bench:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)

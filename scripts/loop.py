@@ -43,6 +43,10 @@ REF_COMMON = 0.35
 REF_SWING = 0.075
 FIRST_DECISION_BY = 14
 
+# codes at which the behavioural DCO's period is fitted, and the leaves it runs with
+FIT_CODES = (0, 64, 128, 192, 255)
+BEHAVIOURAL = ROOT / "bench" / "behavioural.sp"
+
 RTL = ["apb", "sequencer", "band_search", "trim", "loop_filter", "lock_detect", "ctrl", "cosim"]
 
 
@@ -160,17 +164,41 @@ def waveform_figures(folder, vdd, start, stop):
     }
 
 
+def behavioural_cells(folder, header, netlist, vdd, found, band, prop_unit):
+    """Behavioural leaves with the DCO fitted to this corner's tuning runs, as a file in `folder`."""
+    for code in FIT_CODES:
+        if (band, code) not in found:
+            found[band, code] = tuning.frequency_at(folder / f"tune_b{band:02d}_f{code:03d}", header, netlist,
+                                                    band, code, vdd)
+    neighbours = [(band + 1, 1), (band - 1, -1)]
+    steps = [(found[other, 128] / found[band, 128]) ** side - 1 for other, side in neighbours if (other, 128) in found]
+    if not steps:
+        raise MeasureError("no neighbour band was measured at fine 128")
+    parameters = {f"dco_t{code}": 1 / found[band, code] for code in FIT_CODES}
+    parameters.update(dco_band=band, dco_band_step=steps[0], dco_prop_unit=prop_unit)
+    lines = [f".param {name}={value:.9g}" for name, value in parameters.items()]
+    path = folder / "behavioural_cells.sp"
+    path.write_text("\n".join(lines) + "\n" + BEHAVIOURAL.read_text())
+    return path, parameters
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
     vdd = float(os.environ["SIGNOFF_VDD"])
+    behavioural = os.environ.get("LOOP_LEAVES", "transistors") == "behavioural"
 
     # preset codes and the tracking step at them
-    band, fine, low, high, f_preset = tuning.search(folder, header, netlist, vdd, TARGET_HZ)
+    found = {}
+    band, fine, low, high, f_preset = tuning.search(folder, header, netlist, vdd, TARGET_HZ, found)
     faster = tuning.frequency_at(folder / "tune_prop_up", header, netlist, band, fine, vdd, prop=16 + KP)
     slower = tuning.frequency_at(folder / "tune_prop_down", header, netlist, band, fine, vdd, prop=16 - KP)
     step_ppm = 1e6 * (faster - slower) / (2 * f_preset)
+    if behavioural:
+        netlist, fitted = behavioural_cells(folder, header, netlist, vdd, found, band, step_ppm * 1e-6 / KP)
+        for name, value in fitted.items():
+            print(f"fit_{name} = {value:.6g}")
     print(f"preset_band = {band}")
     print(f"preset_fine = {fine}")
     print(f"band_low_ghz = {low / 1e9:.5f}")
