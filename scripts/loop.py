@@ -34,14 +34,19 @@ CEILING = 28
 # 50 steps a DCO cycle at 5 GHz, for the tuning runs as for the loop
 TMAX = "4p"
 
-# reference timing: edge 0 at REF_FIRST, the controller's reset released RELEASE after it
+# reference timing: edge 0 at REF_FIRST and the controller's reset released RELEASE after it
+# the first REF_FAST_EDGES come every nanosecond, because they only clock the wrapper's four APB
+# writes, and at 250 MHz those eight cycles cost as much transistor simulation as eight of the loop;
+# the DCO is enabled on the last fast edge, so its wait and every decision run on 250 MHz edges
 REF_FIRST = 1.0e-9
-RELEASE = 1.0e-9
+RELEASE = 0.5e-9
+REF_FAST = 1.0e-9
+REF_FAST_EDGES = 10
 REF_EDGES = 60
 REF_EDGE_TIME = 30e-12
 REF_COMMON = 0.35
 REF_SWING = 0.075
-FIRST_DECISION_BY = 14
+FIRST_DECISION_BY = 10 + DCO_WAIT
 
 # codes at which the behavioural DCO's period is fitted, and the leaves it runs with
 FIT_CODES = (0, 64, 128, 192, 255)
@@ -52,7 +57,8 @@ RTL = ["apb", "sequencer", "band_search", "trim", "loop_filter", "lock_detect", 
 
 def reference_edges(step_edge=None, step=0.0):
     """Rising reference edges, those from `step_edge` on moved `step` seconds earlier."""
-    edges = REF_FIRST + T_REF * np.arange(REF_EDGES)
+    fast = REF_FIRST + REF_FAST * np.arange(REF_FAST_EDGES)
+    edges = np.concatenate([fast, fast[-1] + T_REF * np.arange(1, REF_EDGES - REF_FAST_EDGES + 1)])
     if step_edge is not None:
         edges[step_edge:] -= step
     return edges
@@ -63,8 +69,8 @@ def reference_source(edges):
     low, high = REF_COMMON - REF_SWING, REF_COMMON + REF_SWING
     half = REF_EDGE_TIME / 2
     points = [(0.0, low)]
-    for rise in edges:
-        fall = rise + T_REF / 2
+    for index, rise in enumerate(edges):
+        fall = rise + (REF_FAST if index < REF_FAST_EDGES - 1 else T_REF) / 2
         points += [(rise - half, low), (rise + half, high), (fall - half, high), (fall + half, low)]
     if any(later <= earlier for (earlier, _), (later, _) in zip(points, points[1:])):
         raise MeasureError("reference edges overlap")

@@ -36,6 +36,13 @@ def test_reference_crosses_at_its_edges_and_swings_75_mv_a_side():
     assert "rrefp refp_src refp 50" in text
 
 
+def test_the_reference_runs_fast_until_the_dco_is_enabled():
+    edges = loop.reference_edges()
+    assert np.diff(edges[:loop.REF_FAST_EDGES]) == pytest.approx(loop.REF_FAST)
+    assert np.diff(edges[loop.REF_FAST_EDGES - 1:]) == pytest.approx(loop.T_REF)
+    assert edges.size == loop.REF_EDGES
+
+
 def test_a_reference_step_moves_every_later_edge_earlier():
     plain = loop.reference_edges()
     stepped = loop.reference_edges(10, 270e-12)
