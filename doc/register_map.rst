@@ -15,10 +15,10 @@ ignore writes.
      - Contents
    * - 0x00
      - CTRL
-     - Enable, start, override, target, DCO wait and band ceiling
+     - Enable, start, override, target and DCO wait
    * - 0x04
      - STATUS
-     - Sequencer state, lock, sticky loss of lock, error code, fine lock and gear
+     - Sequencer state, lock, sticky loss of lock, error code, fine lock, gear and done
    * - 0x08
      - CODES
      - DCO codes in use (read) and the loop's preset band and fine code
@@ -69,23 +69,18 @@ CTRL (0x00)
      - RW
      - 16
      - Reference cycles between DCO enable and the first count or the divider release (0 acts as 1).
-   * - 20:16
-     - ceiling
-     - RW
-     - 28
-     - Highest band that search and trim may count in.
 
 The target frequency is written as n = f / 250 MHz, so 5.0 GHz is n = 20. The field takes every
-value from 1 to 31, including targets that no band reaches (n = 4 is 1.0 GHz, below band 0 at every
-corner), and the band search alone decides ERR_RANGE. The divider is released only for n from 16 to
-24. For any other n that a band reaches, the bring-up stops in READY after the trim, with the DCO
-running at the calibrated codes, so CODES, TRIM and COUNTS can be read for that frequency.
+value from 0 to 31, including targets that no band reaches (n = 4 is 1.0 GHz, below band 0 at every
+corner), and the band search alone decides ERR_RANGE. Targets above n = 26 (6.5 GHz) are refused
+with ERR_RANGE before any count, because the search and the trim would then count close to the
+rating of presc23 and fcnt. The divider is released only for n from 16 to 24. For any other n that a
+band reaches, the bring-up stops in READY after the trim, with the DCO running at the calibrated
+codes, so CODES, TRIM and COUNTS can be read for that frequency.
 
-The ceiling keeps the search and the trim below the rating of presc23 and fcnt. A prescaler driven
-past its rating reads low and would push the search upwards. The reset value of 28 is an estimate
-(band 28 at fine 255 is near 11 GHz in the dco bench at tt, about 7.2 GHz when scaled by 0.65 to the
-slow corner, against a rating of 7.5 GHz there), and it must be set again from the prescaler's
-measured rating at each corner. Band steps of the running loop are not limited by it.
+Bits 20:16 are reserved and ignore writes. No single band number keeps the counts below the rating
+at both the slow and the fast corner, so the search limits its probes by frequency instead (see
+Band search).
 
 STATUS (0x04)
 -------------
@@ -129,6 +124,12 @@ STATUS (0x04)
      - R
      - 0
      - Gear of the last decision: 0 coarse, 1 acceleration, 2 fine.
+   * - 10
+     - done
+     - R
+     - 0
+     - Set when the bring-up has come to an end (first lock, READY, FAILED or ERR_TIMEOUT).
+       Cleared by a start or by clearing enable.
 
 .. list-table::
    :header-rows: 1
@@ -157,17 +158,22 @@ STATUS (0x04)
      - Loop running and locked
    * - 6
      - READY
-     - Calibrated, divider held because n lies outside 16 to 24
+     - Calibrated, DCO running at the calibrated codes, divider held because n lies outside 16 to
+       24. The state is final until the next start.
    * - 7
      - FAILED
      - ERR_RANGE or ERR_CAL, DCO off
 
-ERR_RANGE comes from the search when the target lies below band 0 at fine 0 or above the ceiling
-band at fine 255. ERR_CAL comes from a fine span under 8 counts of a 64-cycle count, a count that
-reads zero or does not hold still within five reference cycles of the gate closing, or a neighbour
-band that does not lie on the expected side. ERR_TIMEOUT is set when lock has not come within 750
-reference cycles (3.0 us) of the divider release or of a loss of lock. The loop keeps running after
-ERR_TIMEOUT and the state still follows the lock detector.
+ERR_RANGE comes from the search when the target lies below band 0 at fine 0, above band 31 at fine
+255, or above n = 26. ERR_CAL comes from a fine span under 8 counts of a 64-cycle count, a count
+that reads zero or does not hold still within five reference cycles of the gate closing, or a
+neighbour band that does not lie on the expected side. ERR_TIMEOUT is set when lock has not come
+within 750 reference cycles (3.0 us) of the divider release or of a loss of lock. The loop keeps
+running after ERR_TIMEOUT and the state still follows the lock detector.
+
+Bring-up code waits for done and then reads state and error. Every start ends with done set,
+whether it locks, fails, times out or stops in READY, so the wait needs no time limit of its own.
+Lock can be lost and regained after done is set, which locked and lost report.
 
 CODES (0x08)
 ------------
@@ -311,12 +317,12 @@ and the trim are skipped and the loop starts from CODES and TRIM as written.
    * - Step
      - Reference cycles
      - Counts
-   * - DCO enabled at the preset codes
+   * - DCO enabled at band 0 and fine 128 (at the preset codes under override)
      - dco_wait
      -
-   * - Binary search at fine 128 up to the ceiling, then the nearer of two bands
-     - 22 a count
-     - 5 or 6 counts of 16 cycles, one more at an end band
+   * - Band search at fine 128 from band 0, then the nearer of two bands
+     - 16 a count of 8 cycles, 24 a count of 16 cycles
+     - Up to 8 counts
    * - Trim at fine 0 and 255, gains, neighbour band for band_code
      - 70 a count
      - 3 counts of 64 cycles, 2 more if the preset moves the band
@@ -328,15 +334,62 @@ and the trim are skipped and the loop starts from CODES and TRIM as written.
      -
 
 Each count sets the codes and holds fcnt in reset for two cycles, releases it for one, opens the
-gate for 16 or 64 cycles and reads the count from the first edge after the gate closes. mmd is in
-reset throughout search and trim. In the testbench plant the divider is released 464 cycles after
-the start and lock follows 2.0 to 2.3 us after the start at N = 16 to 24 and all three corners.
+gate for 8, 16 or 64 cycles and reads the count from the first edge after the gate closes. mmd is in
+reset throughout search and trim. In the testbench plant, with band steps of 4 to 7 % and corner
+scales of 0.65 to 1.5, the search takes 2 to 7 counts (43 to 142 cycles) and lock follows 1.75 to
+2.15 us after the start at N = 16 to 24. A trim that moves the band adds about 180 cycles.
+
+Band search
+-----------
+
+The search counts at fine 128 and starts in band 0, which lies below 4.6 GHz at every corner. The
+DCO already runs at these codes through dco_wait, so it never starts from a preset band above the
+rating of presc23 and fcnt. Counts are compared in 16-cycle units, in which the target is 8 n and an
+8-cycle count is doubled.
+
+A band is too high when its count reaches the target, or when it reads more than 4 below the last
+band that counted below the target. The second case is a prescaler driven past its rating, which
+reads low. Because targets above 208 (n = 26) are refused, a count above 208 is always too high.
+
+While bands count below the target, the search climbs from the last of them by the largest step s
+of 16, 8, 4 or 2 bands for which r × 1.07^(s − 1) ≤ 8 n, and by one band otherwise. Here r is the
+band's count raised by one count of its own length (2 for an 8-cycle count, 1 for a 16-cycle
+count). The bounds 8 n / 1.07^(s − 1) are rounded down to 1/32. Steps of 4 bands or more are
+counted over 8 cycles and steps of 2 and 1 band over 16 cycles, and the climb stops at band 31.
+
+The climb ends at the first band that is too high. If that band lies more than one band above the
+last band below the target, the two are bisected with 16-cycle counts. Each band of the final pair
+that holds only an 8-cycle count is counted again over 16 cycles, and the band whose count lies
+nearer the target is taken (the upper one on a tie). An upper band that read low is never taken.
+The end bands are checked at their fine ends only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Case
+     - Result
+   * - Band 0 too high at fine 128
+     - Band 0 is counted at fine 0. ERR_RANGE if that count is above the target, else band 0.
+   * - Band 31 below the target at fine 128
+     - Band 31 is counted at fine 255. ERR_RANGE if that count is below the target, else band 31.
+   * - Target above 208 (n = 27 to 31)
+     - ERR_RANGE without a count.
+
+The step is set by a count and not by a band number, so the bound holds at every corner. With no
+band step above 7 %, every probe of the search lies below 1.07 times the target, which is below
+6.96 GHz for n = 26 and 6.42 GHz for n = 24. The trim then counts the chosen band up to fine 255
+and its neighbour band, at most about 1.1 times the target (7.2 GHz for n = 26). All of these stay
+below the 7.5 GHz that presc23 and fcnt are rated for.
+
+Trim
+----
 
 The trim computes, from the counts c0 and c255 at the fine ends and the target count c = 32 n:
 
 * the preset code 255 c255 (c − c0) / (c (c255 − c0)), interpolated on the period because the fine
   bank removes capacitance in equal steps. A preset outside 32 to 223 moves the band once, within
-  0 and the ceiling.
+  bands 0 to 31.
 * q = 16 c / (c255 − c0), the inverse of the fine bank's relative gain. kp = q × 196 / 4096 holds
   the tracking step near 0.96 ps a reference cycle, and acq_kp = acq_ki = q × 98 / 4096 gives an
   acquisition step near 6 ps a cycle with an integral step of one eighth of it. Both are rounded
@@ -344,8 +397,8 @@ The trim computes, from the counts c0 and c255 at the fine ends and the target c
 * ki, the smallest of 4..10 with kp × 2^ki ≥ 2240. With the prop unit at 1/12.5 fine LSB this
   keeps the proportional step 179 or more times the integral step, which holds the damping factor
   at 1.5 or more down to a 2 MHz bandwidth.
-* band_code, the code in this band at the frequency of band + 1 at fine 0 (or, at the ceiling,
-  255 less the code of band − 1 at fine 255).
+* band_code, the code in this band at the frequency of band + 1 at fine 0 (or, in band 31, 255
+  less the code of band 30 at fine 255).
 
 Co-simulation wrapper
 ---------------------
@@ -387,9 +440,12 @@ which the deck holds, and the log records it for every decision.
    * - BAND_CODE
      - 176
      - TRIM band_code
-   * - N_NOMINAL, DCO_WAIT, CEILING
-     - 20, 1, 28
-     - CTRL n, dco_wait and ceiling
+   * - N_NOMINAL, DCO_WAIT
+     - 20, 1
+     - CTRL n and dco_wait
+   * - CEILING
+     - 28
+     - Written to CTRL bits 20:16, which ignore writes
 
 A small APB master in the wrapper, clocked by ref, writes CTRL with override set, then CODES, TRIM
 and CTRL again with enable and start. CODES and TRIM take writes only under override, so four

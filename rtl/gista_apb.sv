@@ -16,7 +16,6 @@ module gista_apb (
   output logic        override,
   output logic [4:0]  target_n,
   output logic [7:0]  dco_wait,
-  output logic [4:0]  ceiling,
   output logic [7:0]  lock_count,
   output logic [7:0]  loss_count,
   output logic        clear_lost,
@@ -25,6 +24,7 @@ module gista_apb (
   input  logic        locked,
   input  logic        lost,
   input  logic [1:0]  error,
+  input  logic        finished,
   input  logic        fine_locked,
   input  logic [1:0]  gear,
 
@@ -87,7 +87,6 @@ module gista_apb (
       override    <= 1'b0;
       target_n    <= 5'd20;
       dco_wait    <= 8'd16;
-      ceiling     <= 5'd28;
       lock_count  <= 8'd32;
       loss_count  <= 8'd4;
       band_preset <= 5'd15;
@@ -103,7 +102,6 @@ module gista_apb (
         override <= pwdata[2];
         target_n <= pwdata[7:3];
         dco_wait <= pwdata[15:8];
-        ceiling  <= pwdata[20:16];
       end
       if (write_lockcfg) begin
         lock_count <= pwdata[7:0];
@@ -143,8 +141,8 @@ module gista_apb (
     prdata = '0;
     if (psel && mapped) begin
       case (word)
-        CTRL:    prdata = {11'd0, ceiling, dco_wait, target_n, override, 1'b0, enable};
-        STATUS:  prdata = {22'd0, gear, fine_locked, error, lost, locked, state};
+        CTRL:    prdata = {16'd0, dco_wait, target_n, override, 1'b0, enable};
+        STATUS:  prdata = {21'd0, finished, gear, fine_locked, error, lost, locked, state};
         CODES:   prdata = {11'd0, prop, fine, 3'd0, band};
         TRIM:    prdata = {8'd0, band_code, acq_ki, acq_kp, ki_shift, kp};
         COUNTS:  prdata = {5'd0, count_high, 5'd0, count_low};

@@ -3,9 +3,9 @@ module gista_band_search (
   input  logic        rst_n,
   input  logic        start,
   input  logic [4:0]  target_n,
-  input  logic [4:0]  ceiling,
 
   output logic        request,
+  output logic        request_short,
   output logic [4:0]  request_band,
   output logic [7:0]  request_fine,
   input  logic        count_done,
@@ -19,68 +19,116 @@ module gista_band_search (
 );
 
   localparam logic [2:0] IDLE   = 3'd0;
-  localparam logic [2:0] BINARY = 3'd1;
-  localparam logic [2:0] MIDDLE = 3'd2;
-  localparam logic [2:0] TOP    = 3'd3;
-  localparam logic [2:0] BOTTOM = 3'd4;
-  localparam logic [2:0] BELOW  = 3'd5;
-  localparam logic [2:0] FINISH = 3'd6;
+  localparam logic [2:0] CLIMB  = 3'd1;
+  localparam logic [2:0] BISECT = 3'd2;
+  localparam logic [2:0] PAIR   = 3'd3;
+  localparam logic [2:0] CHOOSE = 3'd4;
+  localparam logic [2:0] TOP    = 3'd5;
+  localparam logic [2:0] BOTTOM = 3'd6;
+  localparam logic [2:0] FINISH = 3'd7;
+
+  // counts are kept in 16-cycle units, where a target of n is 8 n; 208 is 6.5 GHz
+  localparam logic [11:0] LIMIT  = 12'd208;
+  localparam logic [11:0] MARGIN = 12'd4;
 
   logic [2:0]  phase;
   logic        waiting;
-  logic [4:0]  low, high;
-  logic [4:0]  above_band, below_band;
-  logic [10:0] above_count, below_count;
-  logic        above_valid, below_valid;
-  logic [10:0] target;
+  logic [4:0]  next_band;
+  logic        next_short;
+  logic [4:0]  low_band, high_band;
+  logic [11:0] low_count, high_count;
+  logic        low_valid, high_valid;
+  logic        low_exact, high_exact;
+  logic        high_failed;
+  logic [11:0] target;
 
-  // 16 reference cycles of prescaler periods at divide by 2 is 8 n counts
-  assign target = {3'd0, target_n, 3'd0};
+  assign target = {4'd0, target_n, 3'd0};
 
-  logic [4:0] middle;
-  assign middle = 5'((6'(low) + 6'(high)) >> 1);
+  logic [11:0] scaled;
+  logic        failing, too_high;
 
-  // what the resolution still needs, in order
-  logic need_middle, need_below;
-  assign need_middle = !(above_valid && above_band == low);
-  assign need_below  = !(below_valid && below_band == low - 5'd1);
+  assign scaled = request_short ? {count_value, 1'b0} : {1'b0, count_value};
 
-  logic [10:0] above_distance, below_distance;
-  assign above_distance = above_count - target;
-  assign below_distance = target - below_count;
+  // a prescaler past its rating reads low, so a band that reads below a lower band is too high
+  assign failing  = low_valid && (scaled + MARGIN < low_count);
+  assign too_high = (scaled >= target) || failing;
+
+  // the climb takes the largest step of 16, 8, 4 or 2 bands whose probe stays under 1.07 times the
+  // target while no band steps by more than 7 %, with a count's true value taken as up to one count
+  // above its reading. The bounds are 8 n / 1.07^(step - 1) with 5 fractional bits, rounded down.
+  logic [7:0]  reach;
+  logic [12:0] n_wide;
+  logic [12:0] bound_16, bound_8, bound_4, bound_2;
+  logic [4:0]  step;
+  logic [5:0]  climbed;
+
+  // only a count below the target sets a step, and the target is at most LIMIT, so 8 bits hold it
+  assign reach    = scaled[7:0] + (request_short ? 8'd2 : 8'd1);
+
+  // 92, 159, 208 and 239 times n
+  assign n_wide   = 13'(target_n);
+  assign bound_16 = (n_wide << 6) + (n_wide << 4) + (n_wide << 3) + (n_wide << 2);
+  assign bound_8  = (n_wide << 7) + (n_wide << 5) - n_wide;
+  assign bound_4  = (n_wide << 7) + (n_wide << 6) + (n_wide << 4);
+  assign bound_2  = (n_wide << 8) - (n_wide << 4) - n_wide;
+
+  always_comb begin
+    if ({reach, 5'd0} <= bound_16)     step = 5'd16;
+    else if ({reach, 5'd0} <= bound_8) step = 5'd8;
+    else if ({reach, 5'd0} <= bound_4) step = 5'd4;
+    else if ({reach, 5'd0} <= bound_2) step = 5'd2;
+    else                               step = 5'd1;
+  end
+
+  assign climbed = 6'(request_band) + 6'(step);
+
+  logic [4:0]  middle;
+  logic [11:0] low_distance, high_distance;
+
+  assign middle        = 5'((6'(low_band) + 6'(high_band)) >> 1);
+  assign low_distance  = (low_count > target) ? low_count - target : target - low_count;
+  assign high_distance = (high_count > target) ? high_count - target : target - high_count;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      phase        <= IDLE;
-      waiting      <= 1'b0;
-      request      <= 1'b0;
-      request_band <= 5'd0;
-      request_fine <= 8'd128;
-      low          <= 5'd0;
-      high         <= 5'd0;
-      above_band   <= 5'd0;
-      below_band   <= 5'd0;
-      above_count  <= 11'd0;
-      below_count  <= 11'd0;
-      above_valid  <= 1'b0;
-      below_valid  <= 1'b0;
-      done         <= 1'b0;
-      range_error  <= 1'b0;
-      count_error  <= 1'b0;
-      band         <= 5'd0;
+      phase         <= IDLE;
+      waiting       <= 1'b0;
+      request       <= 1'b0;
+      request_short <= 1'b0;
+      request_band  <= 5'd0;
+      request_fine  <= 8'd128;
+      next_band     <= 5'd0;
+      next_short    <= 1'b1;
+      low_band      <= 5'd0;
+      high_band     <= 5'd0;
+      low_count     <= 12'd0;
+      high_count    <= 12'd0;
+      low_valid     <= 1'b0;
+      high_valid    <= 1'b0;
+      low_exact     <= 1'b0;
+      high_exact    <= 1'b0;
+      high_failed   <= 1'b0;
+      done          <= 1'b0;
+      range_error   <= 1'b0;
+      count_error   <= 1'b0;
+      band          <= 5'd0;
     end else begin
       request <= 1'b0;
       done    <= 1'b0;
 
       if (start) begin
-        phase       <= BINARY;
         waiting     <= 1'b0;
-        low         <= 5'd0;
-        high        <= ceiling;
-        above_valid <= 1'b0;
-        below_valid <= 1'b0;
-        range_error <= 1'b0;
+        next_band   <= 5'd0;
+        next_short  <= 1'b1;
+        low_valid   <= 1'b0;
+        high_valid  <= 1'b0;
+        low_exact   <= 1'b0;
+        high_exact  <= 1'b0;
+        high_failed <= 1'b0;
         count_error <= 1'b0;
+        // a target above the limit is refused before any count
+        range_error <= (target > LIMIT);
+        phase       <= (target > LIMIT) ? FINISH : CLIMB;
       end else if (waiting) begin
         if (count_done) begin
           waiting <= 1'b0;
@@ -89,93 +137,119 @@ module gista_band_search (
             phase       <= FINISH;
           end else begin
             case (phase)
-              BINARY, MIDDLE: begin
-                if (count_value < target) begin
-                  below_band  <= request_band;
-                  below_count <= count_value;
-                  below_valid <= 1'b1;
-                  if (phase == BINARY)
-                    low <= request_band + 5'd1;
-                  else
-                    phase <= TOP;
+              CLIMB, BISECT: begin
+                if (too_high) begin
+                  high_band   <= request_band;
+                  high_count  <= scaled;
+                  high_valid  <= 1'b1;
+                  high_exact  <= !request_short;
+                  high_failed <= failing;
+                  phase       <= low_valid ? BISECT : BOTTOM;
                 end else begin
-                  above_band  <= request_band;
-                  above_count <= count_value;
-                  above_valid <= 1'b1;
-                  if (phase == BINARY)
-                    high <= request_band;
+                  low_band   <= request_band;
+                  low_count  <= scaled;
+                  low_valid  <= 1'b1;
+                  low_exact  <= !request_short;
+                  if (phase == CLIMB) begin
+                    if (request_band == 5'd31)
+                      phase <= TOP;
+                    else begin
+                      // the last steps take long counts, so the final pair rarely needs a recount
+                      next_band  <= (climbed > 6'd31) ? 5'd31 : climbed[4:0];
+                      next_short <= (step > 5'd2);
+                    end
+                  end
                 end
               end
-              BELOW: begin
-                below_band  <= request_band;
-                below_count <= count_value;
-                below_valid <= 1'b1;
+
+              // recounts of the final pair set no bound, but a failing upper band is still marked
+              PAIR: begin
+                if (request_band == high_band) begin
+                  high_count  <= scaled;
+                  high_exact  <= 1'b1;
+                  high_failed <= failing;
+                end else begin
+                  low_count <= scaled;
+                  low_exact <= 1'b1;
+                end
               end
+
               // only the end bands are checked at their fine ends
               TOP: begin
-                range_error <= (count_value < target);
-                band        <= request_band;
+                range_error <= (scaled < target);
+                band        <= 5'd31;
                 phase       <= FINISH;
               end
+
               BOTTOM: begin
-                range_error <= (count_value > target);
-                band        <= request_band;
+                range_error <= (scaled > target);
+                band        <= 5'd0;
                 phase       <= FINISH;
               end
+
               default: ;
             endcase
           end
         end
       end else begin
         case (phase)
-          BINARY: begin
-            if (low < high) begin
-              request      <= 1'b1;
-              request_band <= middle;
-              request_fine <= 8'd128;
-              waiting      <= 1'b1;
+          CLIMB: begin
+            request       <= 1'b1;
+            request_short <= next_short;
+            request_band  <= next_band;
+            request_fine  <= 8'd128;
+            waiting       <= 1'b1;
+          end
+
+          BISECT: begin
+            if (high_band - low_band > 5'd1) begin
+              request       <= 1'b1;
+              request_short <= 1'b0;
+              request_band  <= middle;
+              request_fine  <= 8'd128;
+              waiting       <= 1'b1;
             end else begin
-              phase <= MIDDLE;
+              phase <= PAIR;
             end
           end
 
-          MIDDLE: begin
-            if (need_middle) begin
-              request      <= 1'b1;
-              request_band <= low;
-              request_fine <= 8'd128;
-              waiting      <= 1'b1;
-            end else if (low == 5'd0) begin
-              phase <= BOTTOM;
+          PAIR: begin
+            if (!low_exact) begin
+              request       <= 1'b1;
+              request_short <= 1'b0;
+              request_band  <= low_band;
+              request_fine  <= 8'd128;
+              waiting       <= 1'b1;
+            end else if (!high_exact && !high_failed) begin
+              request       <= 1'b1;
+              request_short <= 1'b0;
+              request_band  <= high_band;
+              request_fine  <= 8'd128;
+              waiting       <= 1'b1;
             end else begin
-              phase <= BELOW;
+              phase <= CHOOSE;
             end
           end
 
-          BELOW: begin
-            if (need_below) begin
-              request      <= 1'b1;
-              request_band <= low - 5'd1;
-              request_fine <= 8'd128;
-              waiting      <= 1'b1;
-            end else begin
-              band  <= (below_distance < above_distance) ? low - 5'd1 : low;
-              phase <= FINISH;
-            end
+          CHOOSE: begin
+            band  <= (high_failed || low_distance < high_distance) ? low_band : high_band;
+            phase <= FINISH;
           end
 
           TOP: begin
-            request      <= 1'b1;
-            request_band <= low;
-            request_fine <= 8'd255;
-            waiting      <= 1'b1;
+            request       <= 1'b1;
+            request_short <= 1'b0;
+            request_band  <= 5'd31;
+            request_fine  <= 8'd255;
+            waiting       <= 1'b1;
           end
 
           BOTTOM: begin
-            request      <= 1'b1;
-            request_band <= 5'd0;
-            request_fine <= 8'd0;
-            waiting      <= 1'b1;
+            request       <= 1'b1;
+            request_short <= 1'b0;
+            request_band  <= 5'd0;
+            request_fine  <= 8'd0;
+            waiting       <= 1'b1;
           end
 
           FINISH: begin
@@ -191,9 +265,10 @@ module gista_band_search (
 
 `ifndef SYNTHESIS
   always @(posedge clk) begin
-    if (rst_n && request)
-      assert (request_band <= ceiling) else $error("search probes band %0d above the ceiling %0d",
-                                                   request_band, ceiling);
+    if (rst_n && request && high_valid)
+      assert (request_band <= high_band)
+        else $error("search probes band %0d above band %0d, found too high", request_band,
+                    high_band);
   end
 `endif
 

@@ -43,19 +43,19 @@ module gista_ctrl #(
 
   // registers
   logic        enable, start, override, clear_lost;
-  logic [4:0]  target_n, ceiling;
+  logic [4:0]  target_n;
   logic [7:0]  dco_wait, lock_count, loss_count;
   logic [4:0]  band_preset;
   logic [7:0]  fine_preset;
   logic [3:0]  kp, ki_shift, acq_kp, acq_ki;
   logic [7:0]  band_code;
   logic [1:0]  error;
-  logic        lost;
+  logic        lost, finished;
 
   // sequencer and count engine
   logic        search_start, search_done, search_range_error, search_count_error;
   logic        trim_start, trim_done, trim_error;
-  logic        request, request_long;
+  logic        request, request_short, request_long;
   logic [4:0]  request_band;
   logic [7:0]  request_fine;
   logic        count_done, count_failed;
@@ -65,7 +65,7 @@ module gista_ctrl #(
   logic [7:0]  count_fine;
 
   // search and trim
-  logic        search_request, trim_request;
+  logic        search_request, search_request_short, trim_request;
   logic [4:0]  search_request_band, trim_request_band, search_band;
   logic [7:0]  search_request_fine, trim_request_fine;
   logic [4:0]  trim_band;
@@ -95,7 +95,6 @@ module gista_ctrl #(
     .override           (override),
     .target_n           (target_n),
     .dco_wait           (dco_wait),
-    .ceiling            (ceiling),
     .lock_count         (lock_count),
     .loss_count         (loss_count),
     .clear_lost         (clear_lost),
@@ -103,6 +102,7 @@ module gista_ctrl #(
     .locked             (locked),
     .lost               (lost),
     .error              (error),
+    .finished           (finished),
     .fine_locked        (fine_locked),
     .gear               (gear),
     .band               (band),
@@ -130,10 +130,11 @@ module gista_ctrl #(
   );
 
   // only one of search and trim counts at a time
-  assign request      = search_request || trim_request;
-  assign request_band = search_request ? search_request_band : trim_request_band;
-  assign request_fine = search_request ? search_request_fine : trim_request_fine;
-  assign request_long = trim_request;
+  assign request       = search_request || trim_request;
+  assign request_band  = search_request ? search_request_band : trim_request_band;
+  assign request_fine  = search_request ? search_request_fine : trim_request_fine;
+  assign request_short = search_request && search_request_short;
+  assign request_long  = trim_request;
 
   gista_sequencer #(.LOCK_TIMEOUT(LOCK_TIMEOUT)) sequencer (
     .clk                (clk),
@@ -153,6 +154,7 @@ module gista_ctrl #(
     .request            (request),
     .request_band       (request_band),
     .request_fine       (request_fine),
+    .request_short      (request_short),
     .request_long       (request_long),
     .count_done         (count_done),
     .count_value        (count_value),
@@ -170,25 +172,26 @@ module gista_ctrl #(
     .count_band         (count_band),
     .count_fine         (count_fine),
     .state              (state),
-    .error              (error)
+    .error              (error),
+    .finished           (finished)
   );
 
   gista_band_search search (
-    .clk          (clk),
-    .rst_n        (rst_n),
-    .start        (search_start),
-    .target_n     (target_n),
-    .ceiling      (ceiling),
-    .request      (search_request),
-    .request_band (search_request_band),
-    .request_fine (search_request_fine),
-    .count_done   (count_done),
-    .count_value  (count_value),
-    .count_failed (count_failed),
-    .done         (search_done),
-    .range_error  (search_range_error),
-    .count_error  (search_count_error),
-    .band         (search_band)
+    .clk           (clk),
+    .rst_n         (rst_n),
+    .start         (search_start),
+    .target_n      (target_n),
+    .request       (search_request),
+    .request_short (search_request_short),
+    .request_band  (search_request_band),
+    .request_fine  (search_request_fine),
+    .count_done    (count_done),
+    .count_value   (count_value),
+    .count_failed  (count_failed),
+    .done          (search_done),
+    .range_error   (search_range_error),
+    .count_error   (search_count_error),
+    .band          (search_band)
   );
 
   gista_trim #(
@@ -201,7 +204,7 @@ module gista_ctrl #(
     .start          (trim_start),
     .band_start     (search_band),
     .target_n       (target_n),
-    .ceiling        (ceiling),
+    .ceiling        (5'd31),
     .band_code_kept (band_code),
     .request        (trim_request),
     .request_band   (trim_request_band),

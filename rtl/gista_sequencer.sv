@@ -21,6 +21,7 @@ module gista_sequencer #(
   input  logic        request,
   input  logic [4:0]  request_band,
   input  logic [7:0]  request_fine,
+  input  logic        request_short,
   input  logic        request_long,
   output logic        count_done,
   output logic [10:0] count_value,
@@ -40,7 +41,8 @@ module gista_sequencer #(
   output logic [4:0]  count_band,
   output logic [7:0]  count_fine,
   output logic [2:0]  state,
-  output logic [1:0]  error
+  output logic [1:0]  error,
+  output logic        finished
 );
 
   localparam logic [2:0] IDLE     = 3'd0;
@@ -89,6 +91,7 @@ module gista_sequencer #(
       lock_timer   <= 10'd0;
       search_start <= 1'b0;
       trim_start   <= 1'b0;
+      finished     <= 1'b0;
     end else begin
       search_start <= 1'b0;
       trim_start   <= 1'b0;
@@ -102,6 +105,7 @@ module gista_sequencer #(
         loop_hold  <= 1'b1;
         released   <= 1'b0;
         wait_count <= 8'd1;
+        finished   <= 1'b0;
       end else if (!enable) begin
         state     <= IDLE;
         en        <= 1'b0;
@@ -109,6 +113,7 @@ module gista_sequencer #(
         rstwin    <= 1'b1;
         loop_hold <= 1'b1;
         released  <= 1'b0;
+        finished  <= 1'b0;
       end else begin
         case (state)
           DCO_WAIT: begin
@@ -123,7 +128,8 @@ module gista_sequencer #(
                 rstwin <= 1'b0;
                 lock_timer <= 10'd0;
               end else begin
-                state <= READY;
+                state    <= READY;
+                finished <= 1'b1;
               end
             end
           end
@@ -131,13 +137,15 @@ module gista_sequencer #(
           SEARCH: begin
             if (search_done) begin
               if (search_range_error) begin
-                state <= FAILED;
-                error <= ERR_RANGE;
-                en    <= 1'b0;
+                state    <= FAILED;
+                error    <= ERR_RANGE;
+                en       <= 1'b0;
+                finished <= 1'b1;
               end else if (search_count_error) begin
-                state <= FAILED;
-                error <= ERR_CAL;
-                en    <= 1'b0;
+                state    <= FAILED;
+                error    <= ERR_CAL;
+                en       <= 1'b0;
+                finished <= 1'b1;
               end else begin
                 state      <= TRIM;
                 trim_start <= 1'b1;
@@ -148,16 +156,18 @@ module gista_sequencer #(
           TRIM: begin
             if (trim_done) begin
               if (trim_error) begin
-                state <= FAILED;
-                error <= ERR_CAL;
-                en    <= 1'b0;
+                state    <= FAILED;
+                error    <= ERR_CAL;
+                en       <= 1'b0;
+                finished <= 1'b1;
               end else if (runnable) begin
                 state  <= ACQUIRE;
                 rstdiv <= 1'b0;
                 rstwin <= 1'b0;
                 lock_timer <= 10'd0;
               end else begin
-                state <= READY;
+                state    <= READY;
+                finished <= 1'b1;
               end
             end
           end
@@ -172,14 +182,17 @@ module gista_sequencer #(
             if (locked) begin
               state      <= LOCKED;
               lock_timer <= 10'd0;
+              finished   <= 1'b1;
             end else begin
               state <= ACQUIRE;
               if (state == LOCKED)
                 lock_timer <= 10'd0;
               else if (lock_timer != 10'(LOCK_TIMEOUT))
                 lock_timer <= lock_timer + 10'd1;
-              if (lock_timer == 10'(LOCK_TIMEOUT - 1))
-                error <= ERR_TIMEOUT;
+              if (lock_timer == 10'(LOCK_TIMEOUT - 1)) begin
+                error    <= ERR_TIMEOUT;
+                finished <= 1'b1;
+              end
             end
           end
 
@@ -194,18 +207,23 @@ module gista_sequencer #(
   logic [6:0]  count_cycles;
   logic [6:0]  gate_length;
   logic        count_long;
+  logic        count_short;
   logic [10:0] count_sample;
   logic        counting;
 
   assign counting    = (state == SEARCH) || (state == TRIM);
-  assign calibrating = counting;
-  assign gate_length = count_long ? 7'd64 : 7'd16;
+  assign gate_length = count_long ? 7'd64 : count_short ? 7'd8 : 7'd16;
+
+  // the DCO waits at the first probe's codes, so it never starts from a preset above the
+  // prescaler's rating
+  assign calibrating = counting || (state == DCO_WAIT && !override);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       count_state  <= COUNT_IDLE;
       count_cycles <= 7'd0;
       count_long   <= 1'b0;
+      count_short  <= 1'b0;
       count_band   <= 5'd0;
       count_fine   <= 8'd128;
       count_sample <= 11'd0;
@@ -222,6 +240,10 @@ module gista_sequencer #(
         count_state <= COUNT_IDLE;
         gate        <= 1'b0;
         rstcnt      <= 1'b1;
+        if (restart) begin
+          count_band <= 5'd0;
+          count_fine <= 8'd128;
+        end
       end else begin
         case (count_state)
           COUNT_IDLE: begin
@@ -230,6 +252,7 @@ module gista_sequencer #(
               count_band   <= request_band;
               count_fine   <= request_fine;
               count_long   <= request_long;
+              count_short  <= request_short;
               count_cycles <= 7'd0;
               rstcnt       <= 1'b1;
             end

@@ -80,8 +80,8 @@ module tb_ctrl;
   endtask
 
   function automatic logic [31:0] ctrl_word(input int target, input bit go, input bit override = 0,
-                                            input int wait_cycles = 16, input int ceiling = 28);
-    return {11'd0, 5'(ceiling), 8'(wait_cycles), 5'(target), override, go, 1'b1};
+                                            input int wait_cycles = 16);
+    return {16'd0, 8'(wait_cycles), 5'(target), override, go, 1'b1};
   endfunction
 
   // behavioural plant
@@ -93,7 +93,12 @@ module tb_ctrl;
   bit    fine_dead = 0;
   bit    counter_free = 0;        // fcnt ignores its gate, so a count never completes
   bit    window_dead = 0;         // no fb ever reaches the window
-  real   rating_tt = 11.5e9;      // prescaler toggle limit at tt, scaled with the corner
+  real   rating = 7.5e9;          // presc23 reads low above it
+
+  // band steps rise from step_low at band 0 to step_high at band 30
+  real   band_zero = 2.5e9;
+  real   step_low = 1.04;
+  real   step_high = 1.07;
 
   real   phase = 0.0;             // DCO phase in cycles
   real   frequency = 0.0;         // during the present reference period
@@ -106,13 +111,18 @@ module tb_ctrl;
   int    since_gate = 100;
   bit    gate_before = 0, rstcnt_before = 1, rstdiv_before = 1;
   int    n_before = 20;
-  int    gate_band_errors = 0;
   int    gate_divider_errors = 0;
+  real   highest_probe = 0.0;     // DCO with the divider held, where presc23 divides by 2
+  real   highest_search = 0.0;
+  int    probes = 0;
+  int    search_cycles = 0;
   int    ref_cycle = 0;
   int    seed = 7;
 
   function automatic real band_base(input int b);
-    return (b <= 26) ? 2.2e9 * (1.045 ** b) : 2.2e9 * (1.045 ** 26) * (1.15 ** (b - 26));
+    real f = band_zero;
+    for (int k = 0; k < b; k++) f *= step_low + (step_high - step_low) * k / 30.0;
+    return f;
   endfunction
 
   function automatic real period_tt(input int b, input real code);
@@ -176,7 +186,7 @@ module tb_ctrl;
 
     // fcnt counts prescaler periods: divide by 2 in mmd reset, one divide by 3 a frame at odd n
     rate = (rstdiv_before || n_before % 2 == 0) ? 0.5 : real'(n_before - 1) / (2.0 * n_before);
-    if (frequency > rating_tt * corner) rate = rate / 3.0;
+    if (frequency > rating) rate = rate / 3.0;
     if (rstcnt_before) begin
       count_accumulated = 0.0;
     end else if (gate_before || counter_free) begin
@@ -202,7 +212,10 @@ module tb_ctrl;
     // this period's DCO
     if (drift_rate != 0.0) drift = drift - drift_rate;
     frequency = en ? dco(band, fine, prop) : 0.0;
-    if (gate && band > dut.ceiling) gate_band_errors++;
+    if (rstdiv && frequency > highest_probe) highest_probe = frequency;
+    if (state == SEARCH && frequency > highest_search) highest_search = frequency;
+    if (dut.search_request) probes++;
+    if (state == SEARCH) search_cycles++;
     if (gate && !rstdiv) gate_divider_errors++;
     gate_before = gate;
     rstcnt_before = rstcnt;
@@ -216,6 +229,12 @@ module tb_ctrl;
     else if (since_gate > 5 && !counter_free) count = '0;
     else count = 11'($rtoi(count_accumulated + count_offset));
   end
+
+  task automatic use_profile(input real step, input real zero);
+    step_low = (step == 0.0) ? 1.04 : step;
+    step_high = (step == 0.0) ? 1.07 : step;
+    band_zero = zero;
+  endtask
 
   // bring-up helpers
   logic [31:0] value;
@@ -231,6 +250,12 @@ module tb_ctrl;
     fine_dead = 0;
     counter_free = 0;
     window_dead = 0;
+    rating = 7.5e9;
+    highest_probe = 0.0;
+    highest_search = 0.0;
+    probes = 0;
+    search_cycles = 0;
+    gate_divider_errors = 0;
     repeat (2) @(posedge clk);
     #500;
     rst_n = 1'b1;
@@ -276,15 +301,14 @@ module tb_ctrl;
     reset_all();
     corner = scale;
     first_edge = edge_offset;
-    gate_band_errors = 0;
-    gate_divider_errors = 0;
     cases++;
     apb_write(CTRL, ctrl_word(target, 1));
     wait_end(3000);
     check(state == LOCKED, $sformatf("%s: locked, state %0d after %0d cycles", name, state, cycles));
-    $display("  %s: release at %0d, lock %0d cycles after start (%.2f us), band %0d, preset %0d, kp %0d, ki %0d, acq %0d, band code %0d",
-             name, release_cycle, cycles, cycles * T_REF * 1e-6, dut.band_preset, dut.fine_preset, dut.kp, dut.ki_shift,
-             dut.acq_kp, dut.band_code);
+    $display({"  %s: search %0d probes in %0d cycles, highest probe %.2f GHz (search %.2f GHz), release at %0d, ",
+              "lock %0d cycles after start (%.2f us), band %0d, preset %0d, kp %0d, ki %0d, acq %0d, band code %0d"},
+             name, probes, search_cycles, highest_probe * 1e-9, highest_search * 1e-9, release_cycle, cycles,
+             cycles * T_REF * 1e-6, dut.band_preset, dut.fine_preset, dut.kp, dut.ki_shift, dut.acq_kp, dut.band_code);
     check(cycles <= 750, $sformatf("%s: lock within 3 us of the start", name));
     b = dut.band_preset;
     expected = ideal_code(b, target * 250e6);
@@ -294,18 +318,64 @@ module tb_ctrl;
           $sformatf("%s: preset %0d, ideal %.1f", name, dut.fine_preset, expected));
     check($abs(real'(dut.band_code) - ideal_band_code(b)) < 8.0,
           $sformatf("%s: band code %0d, ideal %.1f", name, dut.band_code, ideal_band_code(b)));
-    check(gate_band_errors == 0 && gate_divider_errors == 0,
-          $sformatf("%s: counts below the ceiling with mmd in reset", name));
+    check(highest_probe <= rating && gate_divider_errors == 0,
+          $sformatf("%s: probes within the prescaler rating with mmd in reset", name));
     check(dut.error == ERR_NONE, $sformatf("%s: no error", name));
+    apb_read(STATUS, value, bus_error);
+    check(value[10] && value[2:0] == LOCKED, $sformatf("%s: STATUS done with LOCKED", name));
     hold_lock(300, ok);
     check(ok, $sformatf("%s: lock held 300 cycles", name));
     check($abs(dco(band, fine, prop) / (target * 250e6) - 1.0) < 0.01,
           $sformatf("%s: DCO within 1 %% of the target", name));
   endtask
 
+  // targets the divider cannot run end in READY with the DCO at the target, or in ERR_RANGE
+  task automatic end_case(input int target, input real scale, input string name);
+    bit reachable;
+    reset_all();
+    corner = scale;
+    cases++;
+    reachable = (target * 250e6 <= 6.5e9) && (target * 250e6 >= dco(0, 0, 16))
+                && (target * 250e6 <= dco(31, 255, 16));
+    apb_write(CTRL, ctrl_word(target, 1));
+    wait_end(3000);
+    $display("  %s: state %0d, error %0d, search %0d probes in %0d cycles, highest probe %.2f GHz (search %.2f GHz)",
+             name, state, dut.error, probes, search_cycles, highest_probe * 1e-9, highest_search * 1e-9);
+    if (reachable) begin
+      check(state == READY && dut.error == ERR_NONE && en && rstdiv, $sformatf("%s: READY", name));
+      check($abs(dco(band, fine, prop) / (target * 250e6) - 1.0) < 0.01,
+            $sformatf("%s: DCO within 1 %% of the target in READY", name));
+    end else begin
+      check(state == FAILED && dut.error == ERR_RANGE && !en, $sformatf("%s: ERR_RANGE", name));
+    end
+    apb_read(STATUS, value, bus_error);
+    check(value[10] && value[2:0] == state, $sformatf("%s: STATUS done", name));
+    check(highest_probe <= rating && gate_divider_errors == 0,
+          $sformatf("%s: probes within the prescaler rating with mmd in reset", name));
+  endtask
+
   bit ok;
   int expected_kp;
   real q;
+  real step;
+  real scales [3] = '{0.65, 1.0, 1.5};
+  int  lock_targets [4] = '{16, 20, 21, 24};
+  int  end_targets [6] = '{4, 12, 25, 26, 27, 31};
+  int  most_probes [3];
+  int  most_cycles [3];
+  int  slowest_lock [3];
+  real highest_locking [3];
+  real highest_any [3];
+
+  task automatic note(input int k, input bit locking);
+    if (locking) begin
+      most_probes[k] = (probes > most_probes[k]) ? probes : most_probes[k];
+      most_cycles[k] = (search_cycles > most_cycles[k]) ? search_cycles : most_cycles[k];
+      slowest_lock[k] = (cycles > slowest_lock[k]) ? cycles : slowest_lock[k];
+      highest_locking[k] = (highest_probe > highest_locking[k]) ? highest_probe : highest_locking[k];
+    end
+    highest_any[k] = (highest_probe > highest_any[k]) ? highest_probe : highest_any[k];
+  endtask
 
   initial begin
 
@@ -321,7 +391,7 @@ module tb_ctrl;
 
     // register map
     apb_read(CTRL, value, bus_error);
-    check(value == 32'h001c10a0 && !bus_error, $sformatf("CTRL reset value %h", value));
+    check(value == 32'h000010a0 && !bus_error, $sformatf("CTRL reset value %h", value));
     apb_read(STATUS, value, bus_error);
     check(value == 32'h0, $sformatf("STATUS reset value %h", value));
     apb_read(CODES, value, bus_error);
@@ -384,27 +454,57 @@ module tb_ctrl;
       check(state == FAILED && dut.error == ERR_RANGE && !en,
             $sformatf("1.0 GHz at corner %.2f gives ERR_RANGE", corner));
       apb_read(STATUS, value, bus_error);
-      check(value[6:5] == ERR_RANGE && value[2:0] == FAILED, "STATUS shows ERR_RANGE");
+      check(value[6:5] == ERR_RANGE && value[2:0] == FAILED && value[10],
+            "STATUS shows ERR_RANGE and done");
       cases++;
     end
 
-    // above the top band the search stops at the ceiling, where the prescaler still counts
-    reset_all();
-    corner = 0.65;
-    gate_band_errors = 0;
-    apb_write(CTRL, ctrl_word(31, 1));
-    wait_end(3000);
-    check(state == FAILED && dut.error == ERR_RANGE, "7.75 GHz at ss gives ERR_RANGE");
-    check(gate_band_errors == 0, "no count above the ceiling");
-    cases++;
+    // uniform band steps of 4 and 7 % at the three corner scales
+    for (int k = 0; k < 3; k++) begin
+      most_probes[k] = 0;
+      most_cycles[k] = 0;
+      slowest_lock[k] = 0;
+      highest_locking[k] = 0.0;
+      highest_any[k] = 0.0;
+    end
+    for (int profile = 0; profile < 2; profile++) begin
+      for (int k = 0; k < 3; k++) begin
+        step = (profile == 0) ? 1.04 : 1.07;
+        use_profile(step, (profile == 0) ? 2.625e9 : 2.2e9);
+        foreach (lock_targets[t]) begin
+          bring_up(lock_targets[t], scales[k], $sformatf("step %.0f %% scale %.2f n %0d", (step - 1.0) * 100.0,
+                   scales[k], lock_targets[t]));
+          note(k, 1);
+        end
+        foreach (end_targets[t]) begin
+          end_case(end_targets[t], scales[k], $sformatf("step %.0f %% scale %.2f n %0d", (step - 1.0) * 100.0,
+                   scales[k], end_targets[t]));
+          note(k, 0);
+        end
+      end
+    end
+    use_profile(0.0, 2.5e9);
+    for (int k = 0; k < 3; k++)
+      $display({"scale %.2f: n 16 to 24 search at most %0d probes in %0d cycles, lock at most %0d cycles, ",
+                "highest probe %.2f GHz; every n highest probe %.2f GHz"}, scales[k], most_probes[k], most_cycles[k], slowest_lock[k], highest_locking[k] * 1e-9,
+               highest_any[k] * 1e-9);
 
+    // a prescaler that fails below the climb's last probe reads low, which counts as too high
     reset_all();
-    corner = 1.0;
-    gate_band_errors = 0;
-    apb_write(CTRL, ctrl_word(24, 1, 0, 16, 20));
-    wait_end(3000);
-    check(state == FAILED && dut.error == ERR_RANGE && gate_band_errors == 0,
-          "a ceiling of 20 below 6.0 GHz gives ERR_RANGE");
+    use_profile(1.07, 2.2e9);
+    corner = 1.5;
+    rating = 5.2e9;
+    apb_write(CTRL, ctrl_word(20, 1));
+    wait_state(TRIMMING, 3000);
+    check(dut.search.high_failed, $sformatf("a band read below a lower one is marked failing, after %0d probes",
+                                            probes));
+    check(dco(dut.search.high_band, 128, 16) > rating && dut.search_band == dut.search.high_band - 1,
+          $sformatf("search keeps band %0d below the failing band %0d", dut.search_band, dut.search.high_band));
+    check(highest_search < 1.07 * 5.0e9, $sformatf("failing prescaler: highest search probe %.2f GHz",
+                                                  highest_search * 1e-9));
+    $display("  failing prescaler above 5.2 GHz: %0d probes, band %0d, failing band %0d, highest search probe %.2f GHz",
+             probes, dut.search_band, dut.search.high_band, highest_search * 1e-9);
+    use_profile(0.0, 2.5e9);
     cases++;
 
     // dead fine bank, and a count that never completes
@@ -434,6 +534,8 @@ module tb_ctrl;
     end
     check(dut.error == ERR_TIMEOUT && state == ACQUIRE && cycles >= 749 && cycles <= 752,
           $sformatf("ERR_TIMEOUT %0d cycles after the release", cycles));
+    apb_read(STATUS, value, bus_error);
+    check(value[10] && value[6:5] == ERR_TIMEOUT, "STATUS done with ERR_TIMEOUT");
     cases++;
 
     // a target inside the bands that the divider cannot run ends calibrated
@@ -443,14 +545,15 @@ module tb_ctrl;
     check(state == READY && dut.error == ERR_NONE && en && rstdiv,
           "n 12 calibrates and leaves the divider in reset");
     check($abs(dco(band, fine, prop) / 3.0e9 - 1.0) < 0.01, "DCO at 3.0 GHz in READY");
+    apb_read(STATUS, value, bus_error);
+    check(value[10] && value[2:0] == READY, "STATUS done with READY");
     cases++;
 
     // override skips search and trim
     reset_all();
     apb_write(CTRL, ctrl_word(20, 0, 1, 4));
-    apb_write(CODES, {16'd0, 8'd150, 3'd0, 5'd18});
-    apb_write(TRIM, {8'd0, 8'd170, 4'd12, 4'd12, 4'd8, 4'd12});
-    gate_band_errors = 0;
+    apb_write(CODES, {16'd0, 8'd160, 3'd0, 5'd14});
+    apb_write(TRIM, {8'd0, 8'd176, 4'd10, 4'd10, 4'd8, 4'd10});
     ok = 1'b1;
     apb_write(CTRL, ctrl_word(20, 1, 1, 4));
     fork
@@ -466,7 +569,7 @@ module tb_ctrl;
     join
     check(state == LOCKED && ok, "override locks from the written codes without a count");
     hold_lock(200, ok);
-    check(ok && band == 18, "override holds lock in band 18");
+    check(ok && band == 14, "override holds lock in band 14");
     cases++;
 
     // enable dropped in the middle of the search
@@ -487,7 +590,8 @@ module tb_ctrl;
     apb_write(CTRL, ctrl_word(24, 1));
     @(posedge clk);
     #1;
-    check(state == DCO_WAIT && !locked && rstdiv, "restart from lock");
+    check(state == DCO_WAIT && !locked && rstdiv && !dut.finished, "restart from lock clears done");
+    check(band == 0 && fine == 128, $sformatf("DCO waits at band 0 and fine 128, not at band %0d", band));
     wait_end(3000);
     check(state == LOCKED && n == 24, "relock at n 24");
     cases++;
