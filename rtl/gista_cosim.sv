@@ -9,8 +9,7 @@ module gista_cosim #(
   parameter int ACQ_KI    = 6,
   parameter int N_NOMINAL = 20,
   parameter int BAND_CODE = 176,
-  parameter int DCO_WAIT  = 1,
-  parameter int CEILING   = 28
+  parameter int DCO_WAIT  = 1
 ) (
   input  logic [19:0] din,
   output logic [31:0] dout
@@ -29,7 +28,7 @@ module gista_cosim #(
 
   // preset writes: override first, because CODES and TRIM take writes only under it
   localparam int TRANSFERS = 4;
-  localparam logic [31:0] CTRL_VALUE = {11'd0, 5'(CEILING), 8'(DCO_WAIT), 5'(N_NOMINAL), 3'b100};
+  localparam logic [31:0] CTRL_VALUE = {16'd0, 8'(DCO_WAIT), 5'(N_NOMINAL), 3'b100};
 
   logic [7:0]  addresses [TRANSFERS];
   logic [31:0] values [TRANSFERS];

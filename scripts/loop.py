@@ -29,7 +29,6 @@ ACQ_KP = 12
 ACQ_KI = 12
 BAND_CODE = 176
 DCO_WAIT = 1
-CEILING = 28
 
 # 50 steps a DCO cycle at 5 GHz, for the tuning runs as for the loop
 TMAX = "4p"
@@ -104,7 +103,7 @@ def loop_deck(header, netlist, capture, stop):
 
 def compile_controller(folder, band, fine):
     presets = {"BAND": band, "CODE": fine, "KP": KP, "KI_SHIFT": KI_SHIFT, "ACQ_KP": ACQ_KP, "ACQ_KI": ACQ_KI,
-               "N_NOMINAL": N_NOMINAL, "BAND_CODE": BAND_CODE, "DCO_WAIT": DCO_WAIT, "CEILING": CEILING}
+               "N_NOMINAL": N_NOMINAL, "BAND_CODE": BAND_CODE, "DCO_WAIT": DCO_WAIT}
     command = ["iverilog", "-g2012", "-o", str(folder / "gista_cosim.vvp"), "-s", "gista_cosim"]
     for name, value in presets.items():
         command += ["-P", f"gista_cosim.{name}={value}"]
