@@ -22,11 +22,13 @@ PHASE_STEP = 300e-12
 CYCLES = 40
 LAST = 16
 
-# gains written through the override registers, as the trim would set them at 5.0 GHz
-KP = 12
-KI_SHIFT = 8
-ACQ_KP = 12
-ACQ_KI = 12
+# gains written through the override registers, set from this corner's measured steps as the trim
+# sets them: the acquisition step near 12 ps and the tracking step near 0.96 ps a reference cycle,
+# and the tracking KI the smallest that keeps KP << ki_shift at KI_PRODUCT or more
+ACQ_STEP_PS = 12.0
+TRACK_STEP_PS = 0.96
+KI_PRODUCT = 2240
+PROP_PROBE = 12
 BAND_CODE = 176
 DCO_WAIT = 1
 
@@ -101,9 +103,20 @@ def loop_deck(header, netlist, capture, stop):
     ])
 
 
-def compile_controller(folder, band, fine):
-    presets = {"BAND": band, "CODE": fine, "KP": KP, "KI_SHIFT": KI_SHIFT, "ACQ_KP": ACQ_KP, "ACQ_KI": ACQ_KI,
-               "N_NOMINAL": N_NOMINAL, "BAND_CODE": BAND_CODE, "DCO_WAIT": DCO_WAIT}
+def gains(lsb, unit):
+    """kp, ki_shift and the acquisition step (fine LSB) for a fine LSB and a prop unit, both as a
+    share of the frequency."""
+    if lsb <= 0 or unit <= 0:
+        raise MeasureError("the fine LSB and the prop unit must both raise the frequency")
+    acquisition = min(15, max(1, round(ACQ_STEP_PS * 1e-12 / (lsb * T_REF))))
+    kp = min(15, max(1, round(TRACK_STEP_PS * 1e-12 / (unit * T_REF))))
+    ki_shift = next((shift for shift in range(4, 11) if kp << shift >= KI_PRODUCT), 10)
+    return kp, ki_shift, acquisition
+
+
+def compile_controller(folder, band, fine, kp, ki_shift, acquisition):
+    presets = {"BAND": band, "CODE": fine, "KP": kp, "KI_SHIFT": ki_shift, "ACQ_KP": acquisition,
+               "ACQ_KI": acquisition, "N_NOMINAL": N_NOMINAL, "BAND_CODE": BAND_CODE, "DCO_WAIT": DCO_WAIT}
     command = ["iverilog", "-g2012", "-o", str(folder / "gista_cosim.vvp"), "-s", "gista_cosim"]
     for name, value in presets.items():
         command += ["-P", f"gista_cosim.{name}={value}"]
@@ -111,10 +124,10 @@ def compile_controller(folder, band, fine):
     subprocess.run(command, check=True)
 
 
-def run_loop(folder, header, netlist, band, fine, edges, capture, stop):
+def run_loop(folder, header, netlist, codes, edges, capture, stop):
     """One closed-loop run in `folder`, with its log and completion checked."""
     folder.mkdir(parents=True, exist_ok=True)
-    compile_controller(folder, band, fine)
+    compile_controller(folder, *codes)
     (folder / "reference.sp").write_text(reference_source(edges))
     log = sim.run_ngspice(loop_deck(header, netlist, capture, stop), folder)
     done = [line for line in log.splitlines() if line.startswith("loop_complete = ")]
@@ -138,7 +151,7 @@ def nearest_edge(ref, at):
     return index
 
 
-def landing(folder, header, netlist, band, fine, vdd):
+def landing(folder, header, netlist, codes, vdd):
     """Index of the reference edge that captures the first divider edge, and fbc minus ref there.
 
     The run stops once the first decision is made; the decision reads the capture of the edge
@@ -146,7 +159,7 @@ def landing(folder, header, netlist, band, fine, vdd):
     """
     edges = reference_edges()
     stop = edges[FIRST_DECISION_BY] + 0.2e-9
-    run_loop(folder, header, netlist, band, fine, edges, edges[1], stop)
+    run_loop(folder, header, netlist, codes, edges, edges[1], stop)
     rows = measure.read_controller_log(folder / "ctrl_log.csv")
     first = rows[0]["time_ps"] * 1e-12
     capture = int(np.argmin(np.abs(edges - (first - T_REF))))
@@ -197,11 +210,15 @@ def main():
     # preset codes and the tracking step at them
     found = {}
     band, fine, low, high, f_preset = tuning.search(folder, header, netlist, vdd, TARGET_HZ, found)
-    faster = tuning.frequency_at(folder / "tune_prop_up", header, netlist, band, fine, vdd, prop=16 + KP)
-    slower = tuning.frequency_at(folder / "tune_prop_down", header, netlist, band, fine, vdd, prop=16 - KP)
-    step_ppm = 1e6 * (faster - slower) / (2 * f_preset)
+    faster = tuning.frequency_at(folder / "tune_prop_up", header, netlist, band, fine, vdd, prop=16 + PROP_PROBE)
+    slower = tuning.frequency_at(folder / "tune_prop_down", header, netlist, band, fine, vdd, prop=16 - PROP_PROBE)
+    unit = (faster - slower) / (2 * PROP_PROBE * f_preset)
+    lsb = (high / low - 1) / tuning.FINE_TOP
+    kp, ki_shift, acquisition = gains(lsb, unit)
+    step_ppm = 1e6 * kp * unit
+    codes = (band, fine, kp, ki_shift, acquisition)
     if behavioural:
-        netlist, fitted = behavioural_cells(folder, header, netlist, vdd, found, band, step_ppm * 1e-6 / KP)
+        netlist, fitted = behavioural_cells(folder, header, netlist, vdd, found, band, unit)
         for name, value in fitted.items():
             print(f"fit_{name} = {value:.6g}")
     print(f"preset_band = {band}")
@@ -209,10 +226,15 @@ def main():
     print(f"band_low_ghz = {low / 1e9:.5f}")
     print(f"band_high_ghz = {high / 1e9:.5f}")
     print(f"preset_error_ppm = {1e6 * (f_preset / TARGET_HZ - 1):.1f}")
+    print(f"fine_lsb_ppm = {1e6 * lsb:.1f}")
+    print(f"prop_unit_ppm = {1e6 * unit:.2f}")
+    print(f"kp = {kp}")
+    print(f"ki_shift = {ki_shift}")
+    print(f"acquisition_lsb = {acquisition}")
     print(f"tracking_step_ppm = {step_ppm:.1f}")
 
     # first run to the first decision, for the edge that the divider's first edge lands on
-    capture, landed = landing(folder / "landing", header, netlist, band, fine, vdd)
+    capture, landed = landing(folder / "landing", header, netlist, codes, vdd)
     print(f"landing_edge = {capture}")
     print(f"landing_phase_ps = {landed * 1e12:.2f}")
 
@@ -222,7 +244,7 @@ def main():
     last = capture + CYCLES
     stop = edges[last] + 0.2e-9
     run = folder / "loop"
-    log = run_loop(run, header, netlist, band, fine, edges, edges[capture], stop)
+    log = run_loop(run, header, netlist, codes, edges, edges[capture], stop)
     reversals, largest = sim.cosim_reversals(log)
     print(f"reference_step_ps = {step * 1e12:.2f}")
     print(f"cosim_reversals = {reversals}")
