@@ -117,9 +117,9 @@ module gista_loop_filter #(
   assign kc_level_now          = lose_lock ? 3'd0 : kc_level;
   assign coarse_side_valid_now = coarse_side_valid && !lose_lock;
 
-  // a shift that carries the edge across slice 3 is not undone: a reading in slice 2 or 4 on the
-  // far side of the last shift runs PI, because a boundary of slice 3 moved inwards can otherwise
-  // make the shifts alternate without ever reading slice 3
+  // once fine gear has run, or a shift has carried the edge across slice 3, readings in slices 2
+  // to 4 run PI until one falls outside them: an edge near a boundary of slice 3 would otherwise
+  // go back to acceleration, and a boundary moved inwards could make the shifts alternate
   logic far_side, crossed_now, inner;
 
   assign inner       = (reading_now >= 3'd2) && (reading_now <= 3'd4);
@@ -426,7 +426,7 @@ module gista_loop_filter #(
       end else if (outside || fine_locked) begin
         shift_seen <= 1'b0;
       end
-      crossed <= crossed_now;
+      crossed <= !fine_locked && inner && (crossed_now || reading_now == 3'd3);
 
       // coarse gain
       kc_level <= kc_level_next;
@@ -447,9 +447,10 @@ module gista_loop_filter #(
       else
         hysteresis <= 2'd0;
 
-      // fine gear pair
+      // fine gear pair, started again on the reading where a shift lands, because bb changes
+      // there with the shift and not with a zero crossing
       integral_held <= do_pi && reversal;
-      if (restart || band_step) begin
+      if (restart || band_step || blank_count == 2'd1) begin
         level          <= 4'd0;
         last_bb_valid  <= 1'b0;
         one_sign_count <= 4'd0;

@@ -397,8 +397,17 @@ module tb_loop_filter;
     check(n == 20 && prop == 8 && change() == -64, "blanked slice-3 reading runs PI");
     decide(slice(3), 1'b0);
     check(n == 20 && prop == 24 && change() == 64, "second blanked slice-3 reading runs PI");
+    decide(slice(2), 1'b0);
+    check(n == 20 && gear == FINE, "slice 2 after fine gear has run stays in PI");
+    decide(slice(1));
+    check(n == 19 && change() == 0, "slice 1 shifts and leaves I");
+    start(5'd16, 8'd100);
     decide(slice(2));
-    check(n == 19 && change() == 0, "shift after two blanked readings leaves I");
+    decide(slice(3), 1'b0);
+    decide(slice(3), 1'b0);
+    decide(slice(4), 1'b1);
+    check(gear == FINE && n == 20 && level == 0 && change() < 0 && !dut.integral_held,
+          "the reading where a shift lands starts the pair again, not a reversal");
 
     // I restored on window entry
     start(5'd16, 8'd100);
@@ -477,7 +486,7 @@ module tb_loop_filter;
     decide(slice(3), 1'b1);
     check(level == 1 && change() == 0 && modulator_used == integral - 9216 && !fine_locked,
           "first reversal applies one and a half steps and holds the integral");
-    decide(slice(2));
+    decide(slice(1));
     check(level == 0 && gear == ACCELERATION, "a shift before fine lock restarts the pair");
     decide(slice(6));
     decide(slice(6));
