@@ -1,4 +1,5 @@
 dco band and fine range
+.include $ROOT/bench/loads.sp
 
 vdd vdd 0 {vdd}
 * the loads have their own supply, so i(vdd) is the dco alone
@@ -27,91 +28,96 @@ vprop4 prop4 0 {vdd}
 
 x1 en band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
 + prop0 prop1 prop2 prop3 prop4 ck ckb vdd 0 dco
-
-* prescaler, tap chain and driver inputs on each output (10 fins of gate)
-Nlp_ck load_ck ck vdd_load vdd_load pmos_rvt l=20n nfin=5 asej=3.645e-15 adej=3.645e-15 psej=5.4e-07 pdej=5.4e-07
-Nln_ck load_ck ck 0 0 nmos_rvt l=20n nfin=5 asej=3.645e-15 adej=3.645e-15 psej=5.4e-07 pdej=5.4e-07
-Nlp_ckb load_ckb ckb vdd_load vdd_load pmos_rvt l=20n nfin=5 asej=3.645e-15 adej=3.645e-15 psej=5.4e-07 pdej=5.4e-07
-Nln_ckb load_ckb ckb 0 0 nmos_rvt l=20n nfin=5 asej=3.645e-15 adej=3.645e-15 psej=5.4e-07 pdej=5.4e-07
+xload ck ckb vdd_load 0 ck_load
 Cw_ck ck 0 {cwire*cscale}
 Cw_ckb ckb 0 {cwire*cscale}
-Cw_load_ck load_ck 0 {cwire*cscale}
-Cw_load_ckb load_ckb 0 {cwire*cscale}
 
 .control
-save v(ck) v(vdd) i(vdd)
-op
-setplot const
-let vh = op1.vdd
+save v(ck) i(vdd)
+let vh = @vdd[dc]
 let vmid = vh/2
+setplot const
 let freq = vector(64)*0
 let supply = vector(64)*0
 
-* every setting starts from the disabled ring, so each floating switch node begins at ground
-* together with its ring node and needs no settling time
-let guess = 1e9
-let span = 1
+* each band starts from rest, because a band switch that opens while the ring runs leaves its
+* node off balance for several nanoseconds, and the start puts every open node at ground with its
+* ring node
+* fine 0 is timed from the fourth to the sixth rise, then the fine code goes to 255 in the same run
+* (those nodes settle within a period) and is timed from the second to the fourth rise after it
+* periods are timed in pairs, because the prescaler in the load makes alternate periods differ by
+* about 0.1 %
+let guess = 1.2e9
 let band = 0
 while band < 32
+  let bit = 0
+  while bit < 5
+    let level = vh*(floor(band/2^bit) % 2)
+    alter vband$&bit dc = $&level
+    let bit = bit + 1
+  end
+
   let side = 0
   while side < 2
-
-    * codes for this setting
-    let bit = 0
-    while bit < 5
-      let level = vh*(floor(band/2^bit) % 2)
-      alter vband$&bit dc = $&level
-      let bit = bit + 1
-    end
+    let index = 2*band + side
+    let level = vh*side
     let bit = 0
     while bit < 8
-      let level = vh*side
       alter vfine$&bit dc = $&level
       let bit = bit + 1
     end
 
-    * three periods after start-up
-    * the stop time assumes the frequency of the last lower end, and a miss is retried with twice the time
-    let index = 2*band + side
-    let attempt = 0
-    while attempt < 2
-      let tstop = 60p + 7.5/guess
+    * a stop before the last edge is extended by two periods, up to three times
+    if side = 0
+      let start = 40p
+      let first = 4
+      let until = start + (first + 2.5)/(0.9*guess)
       let tmax = 1/(100*guess)
-      if tmax > 2p
-        let tmax = 2p
+      if tmax > 5p
+        let tmax = 5p
       end
       if tmax < 1p
         let tmax = 1p
       end
-      tran 1p $&tstop 0 $&tmax
-      let rise3 = -1
-      let rise6 = -1
-      meas tran rise3 when v(ck)=$&vmid rise=3 > /dev/null
-      meas tran rise6 when v(ck)=$&vmid rise=6 > /dev/null
-      if rise3 > 0 and rise6 > rise3
-        meas tran current avg i(vdd) from=$&rise3 to=$&rise6 > /dev/null
-        let const.freq[index] = 3/(rise6 - rise3)
-        let const.supply[index] = -current
+    else
+      let start = time[length(time) - 1]
+      let first = 2
+      let until = start + (first + 2.5)/guess
+    end
+    let last = first + 2
+    let attempt = 0
+    let edge_last = -1
+    while attempt < 4
+      delete all
+      stop when time > $&until
+      if side = 0 and attempt = 0
+        tran $&tmax 100n 0 $&tmax uic
+      else
+        resume
+      end
+      let edge_last = -1
+      meas tran edge_last when v(ck)=$&vmid rise=$&last td=$&start > /dev/null
+      if edge_last > start
         break
       end
-      destroy all
-      setplot const
-      let guess = guess/2
+      let until = until + 2/guess
       let attempt = attempt + 1
     end
-    destroy all
-    setplot const
-
-    * next guess
-    if side = 0 and freq[index] > 0
-      let guess = freq[index]*span
+    if edge_last < start
+      echo "error: setting $&index has no rise $&last after $&start s"
+      quit 1
     end
-    if side = 1 and freq[index] > 0
-      let span = freq[index]/freq[index - 1]
-      let guess = freq[index - 1]
-    end
+    let edge_first = -1
+    meas tran edge_first when v(ck)=$&vmid rise=$&first td=$&start > /dev/null
+    meas tran current avg i(vdd) from=$&edge_first to=$&edge_last > /dev/null
+    let frequency = 2/(edge_last - edge_first)
+    let const.freq[index] = frequency
+    let const.supply[index] = -current
+    let const.guess = frequency
     let side = side + 1
   end
+  destroy all
+  setplot const
   let band = band + 1
 end
 
@@ -120,8 +126,8 @@ let index = 0
 while index < 64
   let band = floor(index/2)
   let side = index % 2
-  let frequency = const.freq[index]
-  let current = const.supply[index]
+  let frequency = freq[index]
+  let current = supply[index]
   echo "setting $&band $&side $&frequency $&current"
   let index = index + 1
 end

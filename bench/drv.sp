@@ -2,17 +2,25 @@ drv testbench
 vdd vdd 0 {vdd}
 vring vring 0 {vdd}
 
-* 5 GHz complementary clocks through two-inverter buffers
+* 5 GHz complementary clocks, through buffers sized like the dco's clock buffers
 vsp srcp 0 pulse(0 {vdd} 50p 20p 20p 80p 200p)
 vsn srcn 0 pulse({vdd} 0 50p 20p 20p 80p 200p)
-Nnpa bufp srcp 0 0 nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nppa bufp srcp vring vring pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nnpb ck bufp 0 0 nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
-Nppb ck bufp vring vring pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
-Nnna bufn srcn 0 0 nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Npna bufn srcn vring vring pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nnnb ckb bufn 0 0 nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
-Npnb ckb bufn vring vring pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
+Nnpa bufp srcp 0 0 nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
+Nppa bufp srcp vring vring pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
+Nnpb ck bufp 0 0 nmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=6.48e-07 pdej=6.48e-07
+Nppb ck bufp vring vring pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07
+Nnna bufn srcn 0 0 nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
+Npna bufn srcn vring vring pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
+Nnnb ckb bufn 0 0 nmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=6.48e-07 pdej=6.48e-07
+Npnb ckb bufn vring vring pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07
+
+* gates of the prescaler and the tap chain, the rest of the loop's fanout (about 23 and 18 fins)
+Nlp_ck load_ck ck vring vring pmos_rvt l=20n nfin=11 asej=8.019e-15 adej=8.019e-15 psej=1.188e-06 pdej=1.188e-06
+Nln_ck load_ck ck 0 0 nmos_rvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=1.296e-06 pdej=1.296e-06
+Nlp_ckb load_ckb ckb vring vring pmos_rvt l=20n nfin=9 asej=6.561e-15 adej=6.561e-15 psej=9.72e-07 pdej=9.72e-07
+Nln_ckb load_ckb ckb 0 0 nmos_rvt l=20n nfin=9 asej=6.561e-15 adej=6.561e-15 psej=9.72e-07 pdej=9.72e-07
+cw_load_ck load_ck 0 {cwire*cscale}
+cw_load_ckb load_ckb 0 {cwire*cscale}
 cw_bufp bufp 0 {cwire*cscale}
 cw_bufn bufn 0 {cwire*cscale}
 cw_ck ck 0 {cwire*cscale}

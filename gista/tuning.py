@@ -1,12 +1,25 @@
-"""Choice of the DCO codes nearest a target frequency from a few measured settings."""
+"""The DCO's tuning deck and the choice of the codes nearest a target frequency."""
 
+from pathlib import Path
+
+import numpy as np
+
+from gista import measure, sim
 from gista.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+LOADS = ROOT / "bench" / "loads.sp"
 
 PROP_REST = 16
 BANDS = 32
 FINE_TOP = 255
 FINE_MID = 128
 REFINE = 2
+
+# the loop runs the DCO at a 2 ps step, so its codes are chosen at that step too
+STEP = "2p"
+SEARCH_STOP = 2.2e-9
+SEARCH_SETTLE = 1.0e-9
 
 
 def preset_code(frequency, target):
@@ -63,11 +76,87 @@ def code_sources(name, value, width, vdd):
     return [f"v{name}{bit} {name}{bit} 0 {vdd if value >> bit & 1 else 0}" for bit in range(width)]
 
 
-def dco_codes(band, fine, vdd):
-    """Sources for the DCO's band and fine codes, with prop at rest."""
-    return code_sources("band", band, 5, vdd) + code_sources("fine", fine, 8, vdd) + code_sources("prop", PROP_REST, 5, vdd)
+def dco_codes(band, fine, vdd, prop=PROP_REST):
+    """Sources for the DCO's band, fine and prop codes."""
+    return code_sources("band", band, 5, vdd) + code_sources("fine", fine, 8, vdd) + code_sources("prop", prop, 5, vdd)
 
 
 def dco_ports():
     """The DCO's code ports in subcircuit order."""
     return " ".join([f"band{bit}" for bit in range(5)] + [f"fine{bit}" for bit in range(8)] + [f"prop{bit}" for bit in range(5)])
+
+
+def tuning_deck(header, netlist, band, fine, vdd, stop, probes=("ck",), prop=PROP_REST, cwire=None):
+    """The DCO at fixed codes, loaded by the loop's clock fanout, from rest to `stop` seconds.
+
+    `probes` are the nets written to wave.txt, such as ck or the driver's output xload.out.
+    `cwire`, when given, replaces the corner's wire load on every local net (F).
+    """
+    nets = " ".join(f"v({probe})" for probe in probes)
+    wire = [f"alterparam cwire = {cwire:.6g}", "reset"] if cwire is not None else []
+    return "\n".join([
+        f"dco at band {band} fine {fine} prop {prop} with the loop's clock fanout",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{LOADS}"',
+        "vdd vdd 0 {vdd}",
+        "ven en 0 pwl(0 0 100p 0 120p {vdd})",
+        *dco_codes(band, fine, vdd, prop),
+        f"xdco en {dco_ports()} ck ckb vdd 0 dco",
+        "xload ck ckb vdd 0 ck_load",
+        "cw_ck ck 0 {cwire*cscale}",
+        "cw_ckb ckb 0 {cwire*cscale}",
+        f".save {nets}",
+        ".control",
+        *wire,
+        f"tran {STEP} {stop:.4g} 0 {STEP} uic",
+        f"wrdata wave.txt {nets}",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def even_frequency(time, value, level, start):
+    """Frequency from the rising edges after `start`, over an even number of periods.
+
+    The prescaler in the clock fanout loads alternate DCO periods differently, so an odd count
+    would carry half of that difference.
+    """
+    rises = measure.crossings(np.asarray(time, float), np.asarray(value, float), level, "rise")
+    rises = rises[rises >= start]
+    if rises.size < 3:
+        raise MeasureError(f"fewer than three rising edges after {start:.4g} s")
+    if rises.size % 2 == 0:
+        rises = rises[1:]
+    return measure.frequency(rises)
+
+
+def simulate(folder, header, netlist, band, fine, vdd, stop, probes=("ck",), prop=PROP_REST, cwire=None):
+    """Run the tuning deck in `folder` and return its waveforms."""
+    sim.run_ngspice(tuning_deck(header, netlist, band, fine, vdd, stop, probes, prop, cwire), folder)
+    names = [probe.split(".")[-1] for probe in probes]
+    return sim.read_wrdata(Path(folder) / "wave.txt", names, stop=stop)
+
+
+def frequency_at(folder, header, netlist, band, fine, vdd, prop=PROP_REST, cwire=None):
+    """Frequency of ck (Hz) at one setting, from a run of its own in `folder`."""
+    wave = simulate(folder, header, netlist, band, fine, vdd, SEARCH_STOP, ("ck",), prop, cwire)
+    return even_frequency(wave["time"], wave["ck"], vdd / 2, SEARCH_SETTLE)
+
+
+def search(folder, header, netlist, vdd, target, found=None):
+    """Band and fine code nearest `target`, the band's ends and the frequency at the code (Hz).
+
+    Each setting is simulated once, in its own folder under `folder`, and kept in `found`
+    under (band, fine) when a dictionary is given.
+    """
+    found = {} if found is None else found
+
+    def frequency(band, fine):
+        if (band, fine) not in found:
+            found[band, fine] = frequency_at(Path(folder) / f"tune_b{band:02d}_f{fine:03d}", header, netlist, band, fine, vdd)
+        return found[band, fine]
+
+    band, fine, low, high = preset_code(frequency, target)
+    return band, fine, low, high, frequency(band, fine)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Output duty cycle of drv on the DCO's own clocks, over fixed mismatch seeds."""
+"""Output duty cycle of drv inside the loop's clock fanout, over fixed mismatch seeds."""
 
 import csv
 import os
@@ -16,44 +16,8 @@ from gista.measure import MeasureError  # noqa: E402
 TARGET_HZ = 5.0e9
 SEEDS = range(1, 21)
 SIGMA_MV = 12.0
-
-# search runs are short because only ck's period is needed
-SEARCH_STOP = 2.5e-9
-SEARCH_SETTLE = 1.0e-9
-DUTY_STOP = 3.5e-9
-DUTY_SETTLE = 1.5e-9
-
-
-def deck(header, netlist, band, fine, stop, vdd):
-    return "\n".join([
-        f"driver bench at band {band} fine {fine}",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        "vdd vdd 0 {vdd}",
-        "",
-        "* the ring starts from rest when en rises",
-        "ven en 0 pwl(0 0 20p 0 40p {vdd})",
-        *tuning.dco_codes(band, fine, vdd),
-        "",
-        f"x1 en {tuning.dco_ports()} ck ckb vdd 0 dco",
-        "x2 ck ckb out vdd 0 drv",
-        "cw_ck ck 0 {cwire*cscale}",
-        "cw_ckb ckb 0 {cwire*cscale}",
-        "cl out 0 {20f*cscale}",
-        "",
-        ".save v(ck) v(out)",
-        ".control",
-        f"tran 1p {stop:.4g}",
-        "wrdata wave.txt v(ck) v(out)",
-        ".endc",
-        ".end",
-        "",
-    ])
-
-
-def simulate(folder, header, netlist, band, fine, stop, vdd):
-    sim.run_ngspice(deck(header, netlist, band, fine, stop, vdd), folder)
-    return sim.read_wrdata(Path(folder) / "wave.txt", ["ck", "out"], stop=stop)
+DUTY_STOP = 2.6e-9
+DUTY_SETTLE = 1.0e-9
 
 
 def main():
@@ -63,25 +27,15 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     cells = netlist.read_text()
 
-    # code search without mismatch
-    found = {}
-
-    def frequency(code):
-        if code not in found:
-            band, fine = code
-            wave = simulate(folder / f"search_b{band}_f{fine}", header, netlist, band, fine, SEARCH_STOP, vdd)
-            found[code] = sim.clock(wave["time"], wave["ck"], vdd / 2, SEARCH_SETTLE)[1]
-        return found[code]
-
-    band, fine, _, _ = tuning.preset_code(lambda band, fine: frequency((band, fine)), TARGET_HZ)
-    f_hz = frequency((band, fine))
+    # code search without mismatch, as in the loop bench
+    band, fine, _, _, f_code = tuning.search(folder, header, netlist, vdd, TARGET_HZ)
 
     # fixed mismatch seeds, one after another
     duties = []
     for seed in SEEDS:
         copy = folder / f"cells_seed{seed:02d}.spice"
         copy.write_text(sim.add_mismatch(cells, np.random.default_rng(seed), SIGMA_MV))
-        wave = simulate(folder / f"seed{seed:02d}", header, copy, band, fine, DUTY_STOP, vdd)
+        wave = tuning.simulate(folder / f"seed{seed:02d}", header, copy, band, fine, vdd, DUTY_STOP, ("ck", "xload.out"))
         duty, f_seed = sim.clock(wave["time"], wave["out"], vdd / 2, DUTY_SETTLE)
         duties.append((seed, duty, f_seed))
 
@@ -95,7 +49,7 @@ def main():
     print(f"duty_max_pct = {max(values):.3f}")
     print(f"code_band = {band}")
     print(f"code_fine = {fine}")
-    print(f"f_ghz = {f_hz / 1e9:.4f}")
+    print(f"f_ghz = {f_code / 1e9:.4f}")
     sim.print_cpu()
 
 

@@ -25,35 +25,8 @@ BAND_CODE = 176
 
 # ngspice's largest step; 2 ps reads ck 0.03 % slower than 1 ps and halves the run time
 TMAX = "2p"
-TUNE_STOP = 2.0e-9
-TUNE_SETTLE = 0.7e-9
 START_GUESS = 10.5e-9
 EARLIEST_CAPTURE = 3e-9
-
-
-def tune_deck(header, netlist, band, fine, vdd):
-    """The DCO with its three loads at fixed codes, for the period of ck."""
-    return "\n".join([
-        f"dco tuning at band {band} fine {fine}",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        "vdd vdd 0 {vdd}",
-        "ven en 0 pwl(0 0 100p 0 120p {vdd})",
-        *tuning.dco_codes(band, fine, vdd),
-        f"xdco en {tuning.dco_ports()} ck ckb vdd 0 dco",
-        "xpresc23 ck ckb 0 q vdd 0 presc23",
-        "xwindow ck ckb 0 0 vdd fbc s0 s1 s2 s3 s4 s5 vdd 0 window",
-        "xdrv ck ckb out vdd 0 drv",
-        "cout out 0 {20f*cscale}",
-        *[f"cw_{net} {net} 0 {{cwire*cscale}}" for net in ("ck", "ckb", "q", "fbc")],
-        ".save v(ck)",
-        ".control",
-        f"tran {TMAX} {TUNE_STOP:.4g} 0 {TMAX} uic",
-        "wrdata tune.txt v(ck)",
-        ".endc",
-        ".end",
-        "",
-    ])
 
 
 def loop_deck(header, netlist, t_ref0, cycles):
@@ -86,20 +59,6 @@ def compile_controller(folder, band, fine):
         command += ["-P", f"gista_cosim.{name}={value}"]
     command += [str(ROOT / "rtl" / "gista_cosim.sv"), str(ROOT / "rtl" / "gista_loop_filter.sv")]
     subprocess.run(command, check=True)
-
-
-def tune(folder, header, netlist, vdd):
-    found = {}
-
-    def frequency(band, fine):
-        if (band, fine) not in found:
-            run = folder / f"tune_b{band:02d}_f{fine:03d}"
-            sim.run_ngspice(tune_deck(header, netlist, band, fine, vdd), run)
-            wave = sim.read_wrdata(run / "tune.txt", ["ck"], stop=TUNE_STOP)
-            found[band, fine] = sim.clock(wave["time"], wave["ck"], vdd / 2, TUNE_SETTLE)[1]
-        return found[band, fine]
-
-    return tuning.preset_code(frequency, TARGET_HZ)
 
 
 def place_reference(folder, header, netlist, band, fine):
@@ -142,7 +101,7 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    band, fine, low, high = tune(folder, header, netlist, vdd)
+    band, fine, low, high, _ = tuning.search(folder, header, netlist, vdd, TARGET_HZ)
     print(f"preset_band = {band}")
     print(f"preset_fine = {fine}")
     print(f"band_low_ghz = {low / 1e9:.5f}")

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from gista import tuning
@@ -69,3 +70,36 @@ def test_code_sources_put_bit_0_first():
     prop = [line for line in tuning.dco_codes(0, 255, 0.7) if line.startswith("vprop")]
     assert [line.split()[-1] for line in prop] == ["0", "0", "0", "0", "0.7"]
     assert tuning.dco_ports().split()[0] == "band0" and tuning.dco_ports().split()[-1] == "prop4"
+
+
+def alternating_clock(short, long, cycles):
+    """A 0.7 V clock whose periods alternate between `short` and `long`, with 5 ps linear edges."""
+    time, value, start = [0.0], [0.0], 10e-12
+    for cycle in range(cycles):
+        period = short if cycle % 2 == 0 else long
+        time += [start, start + 5e-12, start + period / 2, start + period / 2 + 5e-12]
+        value += [0.0, 0.7, 0.7, 0.0]
+        start += period
+    return np.array(time), np.array(value)
+
+
+def test_even_frequency_cancels_alternate_periods():
+    time, value = alternating_clock(199e-12, 201e-12, 11)
+    assert tuning.even_frequency(time, value, 0.35, 0.0) == pytest.approx(5e9, rel=1e-9)
+    time, value = alternating_clock(201e-12, 199e-12, 12)
+    assert tuning.even_frequency(time, value, 0.35, 0.0) == pytest.approx(5e9, rel=1e-9)
+
+
+def test_even_frequency_needs_three_edges():
+    time, value = alternating_clock(200e-12, 200e-12, 6)
+    with pytest.raises(MeasureError):
+        tuning.even_frequency(time, value, 0.35, 1.0e-9)
+
+
+def test_tuning_deck_loads_ck_and_writes_the_probes():
+    deck = tuning.tuning_deck("h.spice", "n.spice", 3, 100, 0.7, 2e-9, ("ck", "xload.out"))
+    assert "xload ck ckb vdd 0 ck_load" in deck
+    assert f'.include "{tuning.LOADS}"' in deck
+    assert "wrdata wave.txt v(ck) v(xload.out)" in deck
+    assert "vband0 band0 0 0.7" in deck and "vband2 band2 0 0" in deck
+    assert "tran 2p 2e-09 0 2p uic" in deck
