@@ -19,6 +19,7 @@ FINE_MID = 128
 PROP_STEP = 12
 PROP_UNIT = 2e-5
 
+
 def carries():
     """Fine codes on both sides of every major carry, from 0 -> 1 to 127 -> 128."""
     return [(2 ** bit - 1, 2 ** bit) for bit in range(FINE_BITS)]
@@ -77,6 +78,7 @@ def figures(codes, frequencies, factor):
         f"overlap_pct_w{factor}": overlap,
         f"prop_up_ppm_w{factor}": up,
         f"prop_down_ppm_w{factor}": down,
+        f"prop_unit_ppm_w{factor}": (up + down) / (2 * PROP_STEP),
         f"prop_up_of_ideal_w{factor}": up / ideal,
         f"prop_down_of_ideal_w{factor}": down / ideal,
     }

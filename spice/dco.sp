@@ -122,7 +122,7 @@ Cw_band4_b2 band4_b2 vss {16*cwire*cscale}
 
 * fine bank
 * the unit leaves most of its 0.29 fF in circuit when open, because its switch node holds about as much, so the step is near 0.14 fF
-Npfineg0 fine_gate0 fine0 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: code inverter
+Npfineg0 fine_gate0 fine0 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: drives 2 fins of switch gate
 Nnfineg0 fine_gate0 fine0 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: as Npfineg0
 Nsfine0a1 fine0_a1 fine_gate0 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: smallest switch
 Cfine0a1 a1 fine0_a1 {0.2905f*cscale}
@@ -131,7 +131,7 @@ Nsfine0b1 fine0_b1 fine_gate0 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7
 Cfine0b1 b1 fine0_b1 {0.2905f*cscale}
 Cw_fine0_b1 fine0_b1 vss {cwire*cscale}
 
-Npfineg1 fine_gate1 fine1 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: code inverter
+Npfineg1 fine_gate1 fine1 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: drives 4 fins of switch gate
 Nnfineg1 fine_gate1 fine1 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: as Npfineg1
 Nsfine1a1 fine1_a1 fine_gate1 vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: two units
 Cfine1a1 a1 fine1_a1 {0.581f*cscale}
@@ -140,7 +140,7 @@ Nsfine1b1 fine1_b1 fine_gate1 vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=
 Cfine1b1 b1 fine1_b1 {0.581f*cscale}
 Cw_fine1_b1 fine1_b1 vss {2*cwire*cscale}
 
-Npfineg2 fine_gate2 fine2 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: code inverter
+Npfineg2 fine_gate2 fine2 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: drives 8 fins of switch gate
 Nnfineg2 fine_gate2 fine2 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: as Npfineg2
 Nsfine2a1 fine2_a1 fine_gate2 vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07 $ 4 fins: four units
 Cfine2a1 a1 fine2_a1 {1.162f*cscale}
@@ -149,7 +149,7 @@ Nsfine2b1 fine2_b1 fine_gate2 vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=
 Cfine2b1 b1 fine2_b1 {1.162f*cscale}
 Cw_fine2_b1 fine2_b1 vss {4*cwire*cscale}
 
-Npfineg3 fine_gate3 fine3 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: code inverter
+Npfineg3 fine_gate3 fine3 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: drives 16 fins of switch gate
 Nnfineg3 fine_gate3 fine3 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: as Npfineg3
 Nsfine3a1 fine3_a1 fine_gate3 vss vss nmos_rvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=8.64e-07 pdej=8.64e-07 $ 8 fins: eight units
 Cfine3a1 a1 fine3_a1 {2.324f*cscale}
@@ -158,7 +158,7 @@ Nsfine3b1 fine3_b1 fine_gate3 vss vss nmos_rvt l=20n nfin=8 asej=5.832e-15 adej=
 Cfine3b1 b1 fine3_b1 {2.324f*cscale}
 Cw_fine3_b1 fine3_b1 vss {8*cwire*cscale}
 
-Npfineg4 fine_gate4 fine4 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: code inverter
+Npfineg4 fine_gate4 fine4 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: drives 32 fins of switch gate
 Nnfineg4 fine_gate4 fine4 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: as Npfineg4
 Nsfine4a1 fine4_a1 fine_gate4 vss vss nmos_rvt l=20n nfin=16 asej=1.1664e-14 adej=1.1664e-14 psej=1.728e-06 pdej=1.728e-06 $ 16 fins: 16 units
 Cfine4a1 a1 fine4_a1 {4.648f*cscale}
@@ -195,7 +195,7 @@ Cfine7b1 b1 fine7_b1 {37.184f*cscale}
 Cw_fine7_b1 fine7_b1 vss {128*cwire*cscale}
 
 * proportional bank
-Nppropg0 prop_gate0 prop0 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: code inverter
+Nppropg0 prop_gate0 prop0 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: 2 fins of switch gate, settles well within a reference cycle
 Nnpropg0 prop_gate0 prop0 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: as Nppropg0
 Nsprop0a2 prop0_a2 prop_gate0 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: smallest switch, unit near 20 ppm
 Cprop0a2 a2 prop0_a2 {0.052f*cscale}
@@ -204,7 +204,7 @@ Nsprop0b2 prop0_b2 prop_gate0 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7
 Cprop0b2 b2 prop0_b2 {0.052f*cscale}
 Cw_prop0_b2 prop0_b2 vss {cwire*cscale}
 
-Nppropg1 prop_gate1 prop1 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: code inverter
+Nppropg1 prop_gate1 prop1 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: 4 fins of switch gate, settles well within a reference cycle
 Nnpropg1 prop_gate1 prop1 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: as Nppropg1
 Nsprop1a2 prop1_a2 prop_gate1 vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: two units
 Cprop1a2 a2 prop1_a2 {0.104f*cscale}
@@ -213,7 +213,7 @@ Nsprop1b2 prop1_b2 prop_gate1 vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=
 Cprop1b2 b2 prop1_b2 {0.104f*cscale}
 Cw_prop1_b2 prop1_b2 vss {2*cwire*cscale}
 
-Nppropg2 prop_gate2 prop2 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: code inverter
+Nppropg2 prop_gate2 prop2 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: 8 fins of switch gate, settles well within a reference cycle
 Nnpropg2 prop_gate2 prop2 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: as Nppropg2
 Nsprop2a2 prop2_a2 prop_gate2 vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07 $ 4 fins: four units
 Cprop2a2 a2 prop2_a2 {0.208f*cscale}
@@ -222,7 +222,7 @@ Nsprop2b2 prop2_b2 prop_gate2 vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=
 Cprop2b2 b2 prop2_b2 {0.208f*cscale}
 Cw_prop2_b2 prop2_b2 vss {4*cwire*cscale}
 
-Nppropg3 prop_gate3 prop3 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: code inverter
+Nppropg3 prop_gate3 prop3 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: 16 fins of switch gate, settles well within a reference cycle
 Nnpropg3 prop_gate3 prop3 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: as Nppropg3
 Nsprop3a2 prop3_a2 prop_gate3 vss vss nmos_rvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=8.64e-07 pdej=8.64e-07 $ 8 fins: eight units
 Cprop3a2 a2 prop3_a2 {0.416f*cscale}
@@ -231,7 +231,7 @@ Nsprop3b2 prop3_b2 prop_gate3 vss vss nmos_rvt l=20n nfin=8 asej=5.832e-15 adej=
 Cprop3b2 b2 prop3_b2 {0.416f*cscale}
 Cw_prop3_b2 prop3_b2 vss {8*cwire*cscale}
 
-Nppropg4 prop_gate4 prop4 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: code inverter
+Nppropg4 prop_gate4 prop4 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: 32 fins of switch gate, settles well within a reference cycle
 Nnpropg4 prop_gate4 prop4 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: as Nppropg4
 Nsprop4a2 prop4_a2 prop_gate4 vss vss nmos_rvt l=20n nfin=16 asej=1.1664e-14 adej=1.1664e-14 psej=1.728e-06 pdej=1.728e-06 $ 16 fins: 16 units
 Cprop4a2 a2 prop4_a2 {0.832f*cscale}

@@ -83,6 +83,7 @@ def test_figures_of_a_linear_bank():
     assert found["prop_up_ppm_w2"] == pytest.approx(240, rel=1e-3)
     assert found["prop_down_ppm_w2"] == pytest.approx(240, rel=1e-3)
     assert found["prop_up_of_ideal_w2"] == pytest.approx(1.0, rel=1e-3)
+    assert found["prop_unit_ppm_w2"] == pytest.approx(20, rel=1e-3)
 
 
 def test_a_missing_or_garbled_setting_fails():
