@@ -4,7 +4,7 @@
 * the header gate is enb, which sits at vss while enabled, so a low en also removes the ring supply
 Nenp enb en vdd vdd pmos_rvt l=20n nfin=16 asej=1.1664e-14 adej=1.1664e-14 psej=1.728e-06 pdej=1.728e-06 $ 16 fins: lifts the 512-fin header gate quickly when en falls
 Nenn enb en vss vss nmos_rvt l=20n nfin=16 asej=1.1664e-14 adej=1.1664e-14 psej=1.728e-06 pdej=1.728e-06 $ 16 fins: turns the header on within about 100 ps
-Nhead vring enb vdd vdd pmos_rvt l=40n nfin=512 asej=3.73248e-13 adej=3.73248e-13 psej=5.5296e-05 pdej=5.5296e-05 $ 512 fins: about 60 mV drop, light starving
+Nhead vring enb vdd vdd pmos_rvt l=40n nfin=512 asej=3.73248e-13 adej=3.73248e-13 psej=5.5296e-05 pdej=5.5296e-05 $ 512 fins: about 80 mV drop at 5 GHz, light starving
 Nstop a1 enb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: holds a1 low while off so the ring restarts in antiphase
 
 * ring
@@ -121,7 +121,7 @@ Cband4b2 b2 band4_b2 {320f*cscale}
 Cw_band4_b2 band4_b2 vss {16*cwire*cscale}
 
 * fine bank
-* the unit leaves most of its 0.29 fF in circuit when open, because its switch node holds about as much, so the step is near 0.14 fF
+* an open unit keeps 0.12 fF of its 0.29 fF in circuit, because its switch node holds about as much again, so the step is near 0.17 fF
 Npfineg0 fine_gate0 fine0 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: drives 2 fins of switch gate
 Nnfineg0 fine_gate0 fine0 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: as Npfineg0
 Nsfine0a1 fine0_a1 fine_gate0 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: smallest switch
@@ -195,6 +195,7 @@ Cfine7b1 b1 fine7_b1 {37.184f*cscale}
 Cw_fine7_b1 fine7_b1 vss {128*cwire*cscale}
 
 * proportional bank
+* an open unit keeps about 0.04 fF of its 0.052 fF, so the step is near 0.01 fF and follows the wire load closely
 Nppropg0 prop_gate0 prop0 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: 2 fins of switch gate, settles well within a reference cycle
 Nnpropg0 prop_gate0 prop0 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: as Nppropg0
 Nsprop0a2 prop0_a2 prop_gate0 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: smallest switch, unit near 20 ppm

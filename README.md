@@ -95,8 +95,8 @@ with the same loop filter, `make bench BENCH=dco CORNER=ss` runs one bench at on
 | `spice/` | One leaf subcircuit a file, and `gista.sp`, which wires the leaves |
 | `bench/` | Block benches, the loop body `loop.sp`, the controller bridges and the behavioural stand-ins |
 | `rtl/` | Loop filter and its co-simulation wrapper |
-| `gista/` | Measurements, ngspice runs and code search used by the command benches |
-| `scripts/` | Command benches (`loop.py`, `driver.py`), plot generators, the behavioural loop |
+| `gista/` | Measurements, ngspice runs, and the DCO tuning deck and code search shared by the command benches |
+| `scripts/` | Command benches (`loop.py`, `driver.py`, `fine_bank.py`), plot generators, the behavioural loop |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `tests/` | Python unit tests and the loop filter testbench |
 | `doc/` | Design review table, design failures and plots |
