@@ -121,77 +121,77 @@ Cband4b2 b2 band4_b2 {320f*cscale}
 Cw_band4_b2 band4_b2 vss {16*cwire*cscale}
 
 * fine bank
-* an open unit keeps 0.12 fF of its 0.29 fF in circuit, because its switch node holds about as much again, so the step is near 0.17 fF
+* an open unit keeps 0.12 fF of its 0.30 fF in circuit, because its switch node holds about as much again, so the step is near 0.17 fF
 Npfineg0 fine_gate0 fine0 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: drives 2 fins of switch gate
 Nnfineg0 fine_gate0 fine0 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: as Npfineg0
 Nsfine0a1 fine0_a1 fine_gate0 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: smallest switch
-Cfine0a1 a1 fine0_a1 {0.2905f*cscale}
+Cfine0a1 a1 fine0_a1 {0.296f*cscale}
 Cw_fine0_a1 fine0_a1 vss {cwire*cscale}
 Nsfine0b1 fine0_b1 fine_gate0 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: matches a1
-Cfine0b1 b1 fine0_b1 {0.2905f*cscale}
+Cfine0b1 b1 fine0_b1 {0.296f*cscale}
 Cw_fine0_b1 fine0_b1 vss {cwire*cscale}
 
 Npfineg1 fine_gate1 fine1 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: drives 4 fins of switch gate
 Nnfineg1 fine_gate1 fine1 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: as Npfineg1
 Nsfine1a1 fine1_a1 fine_gate1 vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: two units
-Cfine1a1 a1 fine1_a1 {0.581f*cscale}
+Cfine1a1 a1 fine1_a1 {0.592f*cscale}
 Cw_fine1_a1 fine1_a1 vss {2*cwire*cscale}
 Nsfine1b1 fine1_b1 fine_gate1 vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: matches a1
-Cfine1b1 b1 fine1_b1 {0.581f*cscale}
+Cfine1b1 b1 fine1_b1 {0.592f*cscale}
 Cw_fine1_b1 fine1_b1 vss {2*cwire*cscale}
 
 Npfineg2 fine_gate2 fine2 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: drives 8 fins of switch gate
 Nnfineg2 fine_gate2 fine2 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: as Npfineg2
 Nsfine2a1 fine2_a1 fine_gate2 vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07 $ 4 fins: four units
-Cfine2a1 a1 fine2_a1 {1.162f*cscale}
+Cfine2a1 a1 fine2_a1 {1.184f*cscale}
 Cw_fine2_a1 fine2_a1 vss {4*cwire*cscale}
 Nsfine2b1 fine2_b1 fine_gate2 vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07 $ 4 fins: matches a1
-Cfine2b1 b1 fine2_b1 {1.162f*cscale}
+Cfine2b1 b1 fine2_b1 {1.184f*cscale}
 Cw_fine2_b1 fine2_b1 vss {4*cwire*cscale}
 
 Npfineg3 fine_gate3 fine3 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: drives 16 fins of switch gate
 Nnfineg3 fine_gate3 fine3 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: as Npfineg3
 Nsfine3a1 fine3_a1 fine_gate3 vss vss nmos_rvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=8.64e-07 pdej=8.64e-07 $ 8 fins: eight units
-Cfine3a1 a1 fine3_a1 {2.324f*cscale}
+Cfine3a1 a1 fine3_a1 {2.368f*cscale}
 Cw_fine3_a1 fine3_a1 vss {8*cwire*cscale}
 Nsfine3b1 fine3_b1 fine_gate3 vss vss nmos_rvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=8.64e-07 pdej=8.64e-07 $ 8 fins: matches a1
-Cfine3b1 b1 fine3_b1 {2.324f*cscale}
+Cfine3b1 b1 fine3_b1 {2.368f*cscale}
 Cw_fine3_b1 fine3_b1 vss {8*cwire*cscale}
 
 Npfineg4 fine_gate4 fine4 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: drives 32 fins of switch gate
 Nnfineg4 fine_gate4 fine4 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: as Npfineg4
 Nsfine4a1 fine4_a1 fine_gate4 vss vss nmos_rvt l=20n nfin=16 asej=1.1664e-14 adej=1.1664e-14 psej=1.728e-06 pdej=1.728e-06 $ 16 fins: 16 units
-Cfine4a1 a1 fine4_a1 {4.648f*cscale}
+Cfine4a1 a1 fine4_a1 {4.736f*cscale}
 Cw_fine4_a1 fine4_a1 vss {16*cwire*cscale}
 Nsfine4b1 fine4_b1 fine_gate4 vss vss nmos_rvt l=20n nfin=16 asej=1.1664e-14 adej=1.1664e-14 psej=1.728e-06 pdej=1.728e-06 $ 16 fins: matches a1
-Cfine4b1 b1 fine4_b1 {4.648f*cscale}
+Cfine4b1 b1 fine4_b1 {4.736f*cscale}
 Cw_fine4_b1 fine4_b1 vss {16*cwire*cscale}
 
 Npfineg5 fine_gate5 fine5 vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: switch gates of bit 5 settle within a few hundred ps
 Nnfineg5 fine_gate5 fine5 vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: as Npfineg5
 Nsfine5a1 fine5_a1 fine_gate5 vss vss nmos_rvt l=20n nfin=32 asej=2.3328e-14 adej=2.3328e-14 psej=3.456e-06 pdej=3.456e-06 $ 32 fins: 32 units
-Cfine5a1 a1 fine5_a1 {9.296f*cscale}
+Cfine5a1 a1 fine5_a1 {9.472f*cscale}
 Cw_fine5_a1 fine5_a1 vss {32*cwire*cscale}
 Nsfine5b1 fine5_b1 fine_gate5 vss vss nmos_rvt l=20n nfin=32 asej=2.3328e-14 adej=2.3328e-14 psej=3.456e-06 pdej=3.456e-06 $ 32 fins: matches a1
-Cfine5b1 b1 fine5_b1 {9.296f*cscale}
+Cfine5b1 b1 fine5_b1 {9.472f*cscale}
 Cw_fine5_b1 fine5_b1 vss {32*cwire*cscale}
 
 Npfineg6 fine_gate6 fine6 vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07 $ 4 fins: switch gates of bit 6 settle within a few hundred ps
 Nnfineg6 fine_gate6 fine6 vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07 $ 4 fins: as Npfineg6
 Nsfine6a1 fine6_a1 fine_gate6 vss vss nmos_rvt l=20n nfin=64 asej=4.6656e-14 adej=4.6656e-14 psej=6.912e-06 pdej=6.912e-06 $ 64 fins: 64 units
-Cfine6a1 a1 fine6_a1 {18.592f*cscale}
+Cfine6a1 a1 fine6_a1 {18.944f*cscale}
 Cw_fine6_a1 fine6_a1 vss {64*cwire*cscale}
 Nsfine6b1 fine6_b1 fine_gate6 vss vss nmos_rvt l=20n nfin=64 asej=4.6656e-14 adej=4.6656e-14 psej=6.912e-06 pdej=6.912e-06 $ 64 fins: matches a1
-Cfine6b1 b1 fine6_b1 {18.592f*cscale}
+Cfine6b1 b1 fine6_b1 {18.944f*cscale}
 Cw_fine6_b1 fine6_b1 vss {64*cwire*cscale}
 
 Npfineg7 fine_gate7 fine7 vdd vdd pmos_rvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=8.64e-07 pdej=8.64e-07 $ 8 fins: switch gates of bit 7 settle within a few hundred ps
 Nnfineg7 fine_gate7 fine7 vss vss nmos_rvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=8.64e-07 pdej=8.64e-07 $ 8 fins: as Npfineg7
 Nsfine7a1 fine7_a1 fine_gate7 vss vss nmos_rvt l=20n nfin=128 asej=9.3312e-14 adej=9.3312e-14 psej=1.3824e-05 pdej=1.3824e-05 $ 128 fins: 128 units
-Cfine7a1 a1 fine7_a1 {37.184f*cscale}
+Cfine7a1 a1 fine7_a1 {37.888f*cscale}
 Cw_fine7_a1 fine7_a1 vss {128*cwire*cscale}
 Nsfine7b1 fine7_b1 fine_gate7 vss vss nmos_rvt l=20n nfin=128 asej=9.3312e-14 adej=9.3312e-14 psej=1.3824e-05 pdej=1.3824e-05 $ 128 fins: matches a1
-Cfine7b1 b1 fine7_b1 {37.184f*cscale}
+Cfine7b1 b1 fine7_b1 {37.888f*cscale}
 Cw_fine7_b1 fine7_b1 vss {128*cwire*cscale}
 
 * proportional bank
