@@ -153,3 +153,55 @@ Each entry gives the failure as it was seen, its cause and the fix.
        floated up from 0.3 to 0.55 V over 380 ns and toggled stage 0.
      - A 200 nm NMOS with a 40 nm PMOS in each keeper and a 2-fin output PMOS, and a weak keeper on
        the gated clock node.
+   * - loop filter
+     - A 35-bit output vector stalled ngspice's Icarus shim, which keeps a port in one 32-bit word,
+       at 100 % CPU.
+     - The co-simulation wrapper's output vector is 32 bits, and the reading stays in the
+       controller's log.
+   * - sequencer
+     - A CTRL write that set enable and start together never started the sequencer, because start
+       was gated by the stored enable.
+     - start is taken from the write data.
+   * - co-simulation wrapper
+     - Preset writes made before override were dropped, because CODES and TRIM take writes only
+       under it.
+     - The wrapper writes CTRL with override first.
+   * - loop filter
+     - In a testbench loop with two readings of DCO latency, an acquisition integral of one eighth
+       of a 6 ps step, running from fine-gear entry, wound I up by about 6 LSB on a pure 300 ps
+       step, so bb reversed at readings 14 and 46 and the run ended unsettled. An integral that
+       waits for the first reversal still wound up there by 1.5 LSB a reading for the four readings
+       of latency.
+     - The reading of a reversal applies one and a half times the step it leaves, the integral rests
+       on that reading and the next, and before the first reversal it takes the tracking step unless
+       bb has kept one sign for twelve readings or a band step has just been made.
+   * - loop filter
+     - With the start exactly on the boundary of slices 1 and 2, a slice-3 reading at 100.5 ps was
+       followed by a slice-2 reading at 100.7 ps, which shifted the divider a second time; the bb
+       change where that shift landed counted as a reversal, and the acquisition integral then ran
+       13 readings in one direction (behavioural loop at tt).
+     - Once fine gear has run, readings in slices 2 to 4 stay in PI, and the pair starts again on
+       the reading where a shift lands.
+   * - band search
+     - The ceiling was a band number, but band 28 is about 5.5 GHz at ss and 12 to 13 GHz at ff, and
+       a binary search from band 16 could make its first probe above the prescaler's rating.
+     - The search climbs from band 0 with steps set from each count, so every probe stays under 1.07
+       times the target, and targets above 6.5 GHz are refused.
+   * - sequencer
+     - A target inside the bands that the divider cannot run ended in READY with neither lock nor an
+       error, so bring-up code waiting for either would hang.
+     - STATUS has a done bit, set at lock, READY, FAILED or ERR_TIMEOUT.
+   * - sequencer
+     - During the DCO wait the DCO sat at the preset band, above the prescaler's rating at ff.
+     - While calibrating, the DCO waits at band 0 and fine 128.
+   * - loop bench
+     - The presets were written over APB at 250 MHz, and those eight reference cycles cost 4.3 CPU
+       minutes of each transistor run, the same as eight cycles of the loop, because every device is
+       evaluated at every time step whether it switches or not.
+     - The bench's reference runs at 1 GHz until the DCO is enabled. The controller counts its DCO
+       wait and every decision on 250 MHz edges.
+   * - loop bench
+     - With override gains fixed for 5.0 GHz at tt, the acquisition step at ss was 30 ps a reading,
+       because the fine LSB there is 650 ppm against 350 at tt.
+     - The bench sets KP, KI and the acquisition step from the corner's measured fine LSB and prop
+       unit, as the trim does.
