@@ -102,4 +102,4 @@ def test_tuning_deck_loads_ck_and_writes_the_probes():
     assert f'.include "{tuning.LOADS}"' in deck
     assert "wrdata wave.txt v(ck) v(xload.out)" in deck
     assert "vband0 band0 0 0.7" in deck and "vband2 band2 0 0" in deck
-    assert "tran 2p 2e-09 0 2p uic" in deck
+    assert "tran 4p 2e-09 0 4p uic" in deck
