@@ -29,7 +29,6 @@ ACQ_STEP_PS = 12.0
 TRACK_STEP_PS = 0.96
 KI_PRODUCT = 2240
 PROP_PROBE = 12
-BAND_CODE = 176
 DCO_WAIT = 1
 
 # 50 steps a DCO cycle at 5 GHz, for the tuning runs as for the loop
@@ -114,9 +113,18 @@ def gains(lsb, unit):
     return kp, ki_shift, acquisition
 
 
-def compile_controller(folder, band, fine, kp, ki_shift, acquisition):
+def band_step(found, band):
+    """Relative frequency step of one band at fine 128, from a neighbour measured in the search."""
+    neighbours = [(band + 1, 1), (band - 1, -1)]
+    steps = [(found[other, 128] / found[band, 128]) ** side - 1 for other, side in neighbours if (other, 128) in found]
+    if not steps or steps[0] <= 0:
+        raise MeasureError("no neighbour band was measured at fine 128")
+    return steps[0]
+
+
+def compile_controller(folder, band, fine, kp, ki_shift, acquisition, band_code):
     presets = {"BAND": band, "CODE": fine, "KP": kp, "KI_SHIFT": ki_shift, "ACQ_KP": acquisition,
-               "ACQ_KI": acquisition, "N_NOMINAL": N_NOMINAL, "BAND_CODE": BAND_CODE, "DCO_WAIT": DCO_WAIT}
+               "ACQ_KI": acquisition, "N_NOMINAL": N_NOMINAL, "BAND_CODE": band_code, "DCO_WAIT": DCO_WAIT}
     command = ["iverilog", "-g2012", "-o", str(folder / "gista_cosim.vvp"), "-s", "gista_cosim"]
     for name, value in presets.items():
         command += ["-P", f"gista_cosim.{name}={value}"]
@@ -182,18 +190,14 @@ def waveform_figures(folder, vdd, start, stop):
     }
 
 
-def behavioural_cells(folder, header, netlist, vdd, found, band, prop_unit):
+def behavioural_cells(folder, header, netlist, vdd, found, band, step, prop_unit):
     """Behavioural leaves with the DCO fitted to this corner's tuning runs, as a file in `folder`."""
     for code in FIT_CODES:
         if (band, code) not in found:
             found[band, code] = tuning.frequency_at(folder / f"tune_b{band:02d}_f{code:03d}", header, netlist,
                                                     band, code, vdd)
-    neighbours = [(band + 1, 1), (band - 1, -1)]
-    steps = [(found[other, 128] / found[band, 128]) ** side - 1 for other, side in neighbours if (other, 128) in found]
-    if not steps:
-        raise MeasureError("no neighbour band was measured at fine 128")
     parameters = {f"dco_t{code}": 1 / found[band, code] for code in FIT_CODES}
-    parameters.update(dco_band=band, dco_band_step=steps[0], dco_prop_unit=prop_unit)
+    parameters.update(dco_band=band, dco_band_step=step, dco_prop_unit=prop_unit)
     lines = [f".param {name}={value:.9g}" for name, value in parameters.items()]
     path = folder / "behavioural_cells.sp"
     path.write_text("\n".join(lines) + "\n" + BEHAVIOURAL.read_text())
@@ -216,9 +220,11 @@ def main():
     lsb = (high / low - 1) / tuning.FINE_TOP
     kp, ki_shift, acquisition = gains(lsb, unit)
     step_ppm = 1e6 * kp * unit
-    codes = (band, fine, kp, ki_shift, acquisition)
+    step = band_step(found, band)
+    band_code = min(255, max(1, round(step / lsb)))
+    codes = (band, fine, kp, ki_shift, acquisition, band_code)
     if behavioural:
-        netlist, fitted = behavioural_cells(folder, header, netlist, vdd, found, band, unit)
+        netlist, fitted = behavioural_cells(folder, header, netlist, vdd, found, band, step, unit)
         for name, value in fitted.items():
             print(f"fit_{name} = {value:.6g}")
     print(f"preset_band = {band}")
@@ -232,6 +238,7 @@ def main():
     print(f"ki_shift = {ki_shift}")
     print(f"acquisition_lsb = {acquisition}")
     print(f"tracking_step_ppm = {step_ppm:.1f}")
+    print(f"band_code = {band_code}")
 
     # first run to the first decision, for the edge that the divider's first edge lands on
     capture, landed = landing(folder / "landing", header, netlist, codes, vdd)
