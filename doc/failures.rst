@@ -205,3 +205,28 @@ Each entry gives the failure as it was seen, its cause and the fix.
        because the fine LSB there is 650 ppm against 350 at tt.
      - The bench sets KP, KI and the acquisition step from the corner's measured fine LSB and prop
        unit, as the trim does.
+   * - dco
+     - With junction areas the 40 nm ring reached only 5.93 GHz in band 31 at ss and 110 C, and the
+       1-fin fine units, which each keep 0.12 fF in circuit when open, cost about 17 % more at the
+       top.
+     - The ring inverters are at 20 nm and the band unit is 12 fins with 20 fF, which gives 7.79 GHz
+       at ss and 110 C and 3.48 GHz at ff and 0 C. The cross-coupling stays at 40 nm.
+   * - dco
+     - The fine span was 1.68 band steps with a 0.314 fF unit, and 1.435 steps at ff and 0 C with
+       0.2905 fF.
+     - A 0.296 fF unit gives at least 1.47 band steps at every corner and temperature end.
+   * - dco
+     - The prop unit was 14.6 ppm with 0.042 fF.
+     - 0.052 fF gives 20.7 ppm at tt.
+   * - dco bench
+     - Stepping every code inside one running transient read 24.6 % overlap at band 15 at ss and 110
+       C, because a band switch opened while the ring runs leaves its node off balance for several
+       nanoseconds.
+     - Each band starts from rest, and only the fine code changes within a run.
+   * - dco bench
+     - The prescaler in the clock load makes alternate ck periods differ by about 450 ppm.
+     - Periods are timed over even counts.
+   * - fine bench
+     - Stepping codes in one transient gave prop steps of +158 and -345 ppm, against +268 and -249
+       ppm from rest.
+     - Each setting has its own run from rest.
