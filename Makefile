@@ -5,17 +5,20 @@ CORNER ?= tt
 
 -include rtl.mk
 
-.PHONY: all test unit loop loop-behavioural bench plots clean
+.PHONY: all setup test unit loop loop-behavioural bench plots clean
 
 all: test
 
-unit:
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+unit: setup
 	$(PYTHON) -m pytest -q tests
 
-loop:
+loop: setup
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
-loop-behavioural:
+loop-behavioural: setup
 	LOOP_LEAVES=behavioural $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
 bench:
@@ -25,7 +28,7 @@ plots:
 	$(PYTHON) scripts/plot_tuning.py
 	$(PYTHON) scripts/plot_lock.py
 
-test: unit rtl-test rtl-synth
+test: setup unit rtl-test rtl-synth
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

@@ -6,7 +6,11 @@ the plan. Each row below is a case that broke the plan, with its severity, the f
 and the test or run that covers it. Rows DR-1 to DR-10 come from the review of the first plan.
 Rows R2-1 to R2-5 come from a second review, which worked cases by reading only. Rows C-1 onward
 come from the review of the changed plan (the 11-bit counter, divide-by-2 counting, the band step
-by band code, the restore of I on window entry and the held KI).
+by band code, the restore of I on window entry and the held KI). Rows RV-1 to RV-8 come from the
+review of the first closed loop on transistors, and rows CP-1 to CP-6 from the review of the plan
+that was changed for them. Rows S-1 to S-7 come from a review of the fine-gear pairs and the
+climbing band search, made by a reviewer given only the requirements and the changed plan, who
+worked each case against the register-transfer description.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +47,7 @@ by band code, the restore of I on window entry and the held KI).
      - Breaks lock
      - KC halves at each change of side from 16 to 1 LSB, and I is preset from the trim counts.
      - KC halving in the loop filter testbench. The cold starts from 16 phases need the model
-       and are listed in signoff/pending.
+       (key model in signoff/pending).
    * - DR-5
      - Acceleration steps of 4 LSB left a frequency error that fine gear removed only after the
        phase had left the window.
@@ -67,7 +71,8 @@ by band code, the restore of I on window entry and the held KI).
      - Counting fb edges over 64 cycles resolves 1.56 %, so the trim could read zero counts at ff.
      - Blocks bandwidth
      - fcnt counts prescaler periods with a gate synchronised on its clock. ERR_CAL below 8 counts.
-     - fcnt bench. The trim cases need the calibration logic and are listed in signoff/pending.
+     - fcnt bench (row count_past_10_bits at every corner and at 0 and 110 C). Trim counts at
+       every divide ratio in the gista_ctrl testbench.
    * - DR-9
      - Measuring every band inside the loop bench took about 37 minutes.
      - Blocks rows by time-out
@@ -79,8 +84,8 @@ by band code, the restore of I on window entry and the held KI).
        depends on tap offsets.
      - Blocks model agreement by chance
      - The model will carry each boundary's measured offset from fbc.
-     - The loop bench prints the readings of edges 0 to 5. The model run is listed in
-       signoff/pending.
+     - The loop bench prints every reading and its distance to the nearest slice boundary
+       (margin_eXX_ps). The model run is under key model in signoff/pending.
    * - R2-1
      - Nothing aligned the divider to ref at start, so coarse gear could drive I to an end, step the
        band and let the codes drift upwards, while one lucky start phase passed.
@@ -88,36 +93,40 @@ by band code, the restore of I on window entry and the held KI).
      - While acquiring, a reading that enters the window after 0 or 6 restores I to its target
        (the preset, or the last fine-gear I after a loss of lock). Releasing the divider reset on a
        ref edge and the lock-time run from 16 phases wait for the sequencer and the model.
-     - Loop filter testbench (restore on entry). Rows startup_phase and mmd_first_edge in
-       signoff/pending.
+     - Loop filter testbench (restore on entry); gista_ctrl testbench (divider reset released on
+       a ref edge, starts from several first-edge phases); mmd bench (row first_edge_in_window).
+       The model's 16-phase lock-time run is under key model in signoff/pending.
    * - R2-2
      - Four slice-3 readings set fine-locked with up to 4 ps a cycle of frequency error left, so
        lock was declared and lost about 100 cycles later.
      - Breaks lock
      - KI holds 1/16 LSB until bb has changed sign twice in fine gear. The lock detector's count
        waits for the same condition.
-     - Loop filter testbench (KI schedule). Row lock_criterion in signoff/pending.
+     - Lock detector testbench (32 readings counted only after two sign changes); gista_ctrl
+       testbench.
    * - R2-3
      - fcnt counts prescaler periods, and at odd N mmd makes the prescaler divide by 3 once a
        frame, so calibration counts were about 5 % wrong at N = 21.
      - Breaks calibration at odd N
      - mmd holds mc low in reset, and the controller must hold mmd in reset while the gate is open
        and expect N/2 periods a reference cycle.
-     - mmd bench (reset). Row count_divide_by_2 in signoff/pending.
+     - mmd bench (reset); gista_ctrl testbench (bring-up at every ratio from 16 to 24, odd
+       ratios counted at divide by 2).
    * - R2-4
      - A 10-bit counter wraps in the 128-cycle trim at 4.0 GHz (1024 counts) and above.
      - Breaks calibration at 4.0 GHz
      - fcnt has 11 bits (c0..c10), and the controller's counts and targets must too.
-     - fcnt bench (row count_past_10_bits, met at tt and ff, pending at ss). Row count_width in
-       signoff/pending.
+     - fcnt bench (row count_past_10_bits at every corner and at 0 and 110 C); gista_ctrl
+       testbench (11-bit counts and targets, N = 16 and N = 24).
    * - R2-5
      - A band step while tracking recentred I, which left a 0.275 band error (about 50 ps a
        reference cycle) that fine gear could not hold.
      - Breaks lock (temperature drift)
      - A band step moves I by band_code, measured in the trim, and restarts KI at 1/16 LSB. Band
        steps happen only while fine-locked.
-     - Loop filter testbench (band step up and down). Rows temperature_drift and band_code_trim in
-       signoff/pending.
+     - Loop filter testbench (band step up and down); gista_ctrl testbench (band_code from a
+       128-cycle count in the neighbour band, drift case forcing a band step). The model case is
+       under key temperature_drift in signoff/pending.
    * - C-1
      - At 4.0 GHz and ff the preset can be 13 LSB off. Holding KI at 1/16 LSB until two sign
        changes takes about 360 readings, past the lock-time limit, and the phase swings past the
@@ -125,31 +134,184 @@ by band code, the restore of I on window entry and the held KI).
      - Blocks lock_time, breaks lock at low KP
      - After a loss of lock the restore target is the last fine-gear I. The starting KI set by the
        trim as a share of the frequency waits for the trim.
-     - Loop filter testbench (restore after loss of lock). Row starting_ki in signoff/pending.
+     - Loop filter testbench (restore after loss of lock; a preset 10 LSB off removed inside
+       slice 3). The trim sets the acquisition pair from the measured fine LSB (gista_ctrl
+       testbench at the ss and ff plant scales).
    * - C-2
      - band_code from a short count can be 60 % off or exceed 255, and a band step while acquiring
        made the restore target stale, so the loop cycled between coarse gear and the window.
      - Breaks lock
      - Band steps happen only while fine-locked. band_code must come from a 128-cycle count.
-     - Loop filter testbench (no band step while acquiring). Row band_code_trim in
-       signoff/pending.
+     - Loop filter testbench (no band step while acquiring); gista_ctrl testbench (band_code
+       from a 128-cycle count).
    * - C-3
      - A plain binary search can leave the preset up to one band above mid, at 271 to 304, outside
        the code range.
      - Breaks lock for about 28 % of targets
      - The search must pick the nearer of two bands and move the band when the preset falls
        outside 32 to 223.
-     - Row preset_range in signoff/pending.
+     - gista_ctrl testbench (uniform band steps of 4 and 7 % at three plant scales, preset kept in
+       32 to 223).
    * - C-4
      - If the transistor figure were the lock detector's flag, lock could come no earlier than
        reading 40 of the 40-cycle run.
      - Blocks the lock rows
      - locked means fine gear held to the end of the run with fine-locked set, and the lock
        detector is judged in the model.
-     - Loop bench.
+     - Loop bench (locked, fine_gear_cycle).
    * - C-5
      - mmd counts a whole N after reset and presc23 has no reset, so the first fb comes 0 to 2 DCO
        cycles late and every start needs coarse gear (9 to 13 readings).
      - Minor
-     - Budgeted in the start-up sequence. A preset counter waits for the sequencer.
-     - Row mmd_first_edge in signoff/pending.
+     - mmd takes its reset release on pin edges and launches fb so that the first fbc lands in
+       slices 2 to 4.
+     - mmd bench (row first_edge_in_window at every corner and at 0 and 110 C).
+   * - RV-1
+     - A 300 ps phase step at tt: each of three shifts also stepped I, which ended 1.5 LSB high,
+       beyond the reach of the proportional path. The 40-cycle run ended 991 ppm off with the
+       phase still slewing 3 to 4 ps a cycle.
+     - Breaks settling
+     - Shifts are phase-only. Fine gear enters with the acquisition pair (CP-1).
+     - Loop filter testbench (no I change on shifts). Loop bench at every corner (row settled,
+       freq_error_ppm).
+   * - RV-2
+     - 300 ps is the boundary of slices 1 and 2 at 5.0 GHz, and after one shift that of slices 2
+       and 3, while the window bench bisected only to 1.56 ps from a lighter ref driver.
+     - Blocks model agreement by chance
+     - The window bench bisects each boundary to 0.1 ps from the loop's refrx and ref load. The
+       loop bench prints each reading's distance to its nearest boundary.
+     - window bench (bound0_t to bound5_t, row window_boundaries at every corner and at 0 and
+       110 C); loop bench (margin_eXX_ps). The agreement run with moved boundaries needs the
+       model (key model in signoff/pending).
+   * - RV-3
+     - No device carried junction areas, so drains had no junction capacitance. Per-fin areas moved
+       the detector offset from -0.06 ps to +3.1 ps at tt.
+     - Voids every trim
+     - Every device carries asej, adej, psej and pdej from its fin count by the rule given in the
+       README. Every trim was redone with them.
+     - tests/test_netlist.py checks every device in spice/ and bench/. Every block bench and the
+       loop were run again (rows detector_offset, window_boundaries, duty_low, duty_high).
+   * - RV-4
+     - The fine bank's small bits were sized for one parasitic. At twice cwire the step from code
+       127 to 128 was 5.4 LSB.
+     - Breaks the fine gear under wire loads
+     - Bit k of the fine and prop banks is one instance with fins, capacitor, wire load and
+       junction areas scaled by 2^k.
+     - fine bench (row fine_dnl at cwire and twice cwire, at every corner).
+   * - RV-5
+     - Benches loaded blocks lightly (ck with 10 fins in the dco bench against 25 in the loop, ref
+       with 14 fins against 30, refrx fed at twice the loop's swing, window latches held 0.3 ns
+       against 2 ns). The driver bench and the loop picked different codes for 5.0 GHz.
+     - Rows judged on wrong loads
+     - bench/loads.sp holds one set of sources and loads taken from the loop (ck_load and the
+       reference source and load). The driver bench and the loop use one tuning deck
+       (gista/tuning.py).
+     - dco, driver, fine, window, bbpd and refrx benches; loop bench (preset codes).
+   * - RV-6
+     - The corners paired ss with 110 C and ff with 0 C, and fcnt failed at ss and 110 C.
+     - Rows unproven at half the range
+     - Rows of the binding benches carry at = {temp = [0, 110]}. fcnt is static.
+     - Rows with at = {temp = [0, 110]} for the driver, window, bbpd, fcnt, mmd, refrx and dco
+       benches; row count_holds_1us at ff and 110 C. The crossings are under key crossings in
+       signoff/pending.
+   * - RV-7
+     - The transistor loop took 29.3 to 29.6 CPU minutes a corner, and settling, the static fcnt
+       and junction areas add to it.
+     - Blocks the settling run
+     - The transistor loop's CPU minutes are measured at each landing. The two-run form is built
+       only if a corner exceeds 30 minutes. The behavioural loop (make loop-behavioural) runs the
+       same RTL and gains with the DCO fitted to the corner's tuning runs.
+     - CI prints each bench's CPU minutes (scripts/bench_minutes.py).
+   * - RV-8
+     - mmd and fcnt came from a generator that was not committed, with one comment repeated on
+       every device.
+     - Blocks every later edit
+     - Both are written by hand with private cell subcircuits and named nodes.
+     - spice/mmd.sp and spice/fcnt.sp, with the mmd and fcnt benches.
+   * - CP-1
+     - With only the prop bank in fine gear the phase crossed zero about 85 ps late, and the run
+       ended about 1,200 ppm off.
+     - Blocks settling at every corner
+     - Fine gear enters with an acquisition pair (a fine-bank step kept out of I, and an integral
+       step near one eighth of it) that halves at each reversal of bb down to the tracking pair.
+     - Loop filter testbench (acquisition pair halving to the tracking pair). Loop bench (row
+       settled).
+   * - CP-2
+     - A drift-gated acceleration step still fired on a pure phase step when the slice boundaries
+       were uneven.
+     - Blocks settling
+     - Shifts are phase-only and the acceleration step in I is dropped.
+     - Loop filter testbench (shifts are phase-only).
+   * - CP-3
+     - Noiseless block transients give the model a detector gain set by its dither only, so
+       bandwidth and peaking are wrong.
+     - Blocks bandwidth and peaking
+     - Seeded jitter at fbc and on the DCO phase in the model bench.
+     - Not built. The model is the next step of the project (key model in signoff/pending).
+   * - CP-4
+     - band_code from a 64-cycle count is good to about 8 %, so a band step while tracking walked
+       the phase out of the window.
+     - Breaks lock
+     - A band step re-enters the acquisition pair, loss of lock is held off until bb has changed
+       sign twice, and band_code is corrected by the change in I that the loop settled to.
+     - Loop filter testbench (band step re-entering acquisition, hold-off, band code correction);
+       gista_ctrl testbench (drift case). The model case is under key temperature_drift.
+   * - CP-5
+     - 2^k literal unit copies put about 1,300 devices in the loop.
+     - Blocks the runs
+     - Bit k is one instance with every parameter scaled by 2^k.
+     - dco and fine benches; CPU minutes printed by CI.
+   * - CP-6
+     - Every divide ratio lies inside the bands, so no error case existed, and a search for
+       6.0 GHz at ss probed a band above the counter's rating.
+     - Minor
+     - The target field takes targets outside every band. The search climbs from band 0 and never
+       probes above 1.07 times the target, and refuses targets above 6.5 GHz. presc23 and fcnt are
+       rated for 7.5 GHz.
+     - gista_ctrl testbench (1.0 GHz target ends in ERR_RANGE, highest probe at every ratio);
+       rows presc23_rating and fcnt_rating. The bring-up case in C is part of the next step (key
+       bringup in signoff/pending).
+   * - S-1
+     - A frequency error larger than the acquisition step at entry left the integral idle while
+       the phase slewed, so the pair ran down to the tracking pair with the error still there.
+     - Blocks settling
+     - The entry integral starts after 12 readings of one sign, or at a band step.
+     - Loop filter testbench (entry integral).
+   * - S-2
+     - The integral wound up during the first slew and overshot at the first reversal.
+     - Blocks settling
+     - A reversal applies one and a half steps the other way, and the integral rests on the
+       reversal reading and the next.
+     - Loop filter testbench (acquisition pair table); loop bench (row settled).
+   * - S-3
+     - With a slice 3 boundary moved inwards, shifts alternated on its two sides and the edge
+       never stayed in slice 3.
+     - Breaks lock
+     - Once fine gear has run, or a shift has carried the edge across slice 3, readings in slices
+       2 to 4 run PI until one falls outside them.
+     - Loop filter testbench (a shift across slice 3 is not undone).
+   * - S-4
+     - A ceiling given as a band number let the search probe above the prescaler's rating at
+       the fast corner.
+     - Breaks calibration
+     - The search climbs by count-based steps and no probe passes 1.07 times the target.
+     - gista_ctrl testbench (highest probe for every case, failing prescaler case).
+   * - S-5
+     - The APB writes at 250 MHz cost eight transistor cycles, and a lock flag raised by the
+       32-reading detector could come no earlier than the end of the run.
+     - Blocks the loop's minutes
+     - The loop bench runs the reference at 1 GHz while the registers are written, stops its
+       landing run at the first decision, and takes locked as fine gear held (C-4).
+     - Loop bench (CPU minutes printed).
+   * - S-6
+     - A held divider left the bring-up with no sign that it had finished.
+     - Minor
+     - STATUS carries a done bit.
+     - gista_ctrl testbench (n = 25 and 26).
+   * - S-7
+     - The DCO frequency moves with the simulator's largest time step (scratch runs of the tuning deck at tt, band 21, fine 175:
+       4.9922 GHz at 4 ps, 4.9979 GHz at 2 ps, 4.9993 GHz at 1 ps), so a fit and the loop must use
+       one step.
+     - Blocks model agreement
+     - The tuning deck and the loop both run at 4 ps. The model's fit must use the same runs.
+     - tests/test_tuning.py (step of the tuning deck). The model fit is part of the next step.

@@ -1,9 +1,10 @@
 """Minutes that each bench's runs took in a signoff run, from the run folders.
 
 Each run is one single-threaded ngspice job, or a command that runs such jobs one after
-another. A deck run's time is taken from its deck to the last write of its log, and a
-command's from its header to the last write of its log, so the figures are wall-clock minutes.
-Command benches also print the CPU seconds of their ngspice runs.
+another. A deck run's wall time is taken from its deck to the last write of its log, and a
+command's from its header to the last write of its log. CPU time is what the run printed: the
+command benches print the CPU seconds of their ngspice runs, and every deck ends with ngspice's
+`rusage time`, whose analysis time is CPU time.
 """
 
 import re
@@ -11,7 +12,7 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-CPU = re.compile(r"^ngspice cpu seconds: ([0-9.eE+-]+)", re.M)
+CPU = re.compile(r"^(?:ngspice cpu seconds:|Total analysis time \(seconds\) =) *([0-9.eE+-]+)", re.M)
 
 
 def runs(folder):
@@ -29,8 +30,7 @@ def runs(folder):
     return found
 
 
-def main():
-    folder = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/gista"
+def main_for(folder):
     found = runs(folder)
     if not found:
         print(f"no bench runs under {folder}")
@@ -42,9 +42,16 @@ def main():
         count[bench] += 1
     print(f"{'bench':12s} {'runs':>4s} {'wall min':>9s} {'cpu min':>8s}")
     for bench in sorted(wall):
-        used = f"{cpu[bench]:8.1f}" if cpu[bench] else f"{'-':>8s}"
-        print(f"{bench:12s} {count[bench]:4d} {wall[bench]:9.1f} {used}")
+        print(f"{bench:12s} {count[bench]:4d} {wall[bench]:9.1f} {cpu[bench]:8.1f}")
+    silent = [f"{bench}/{run}" for bench, run, _, used in found if used is None]
+    if silent:
+        print(f"no CPU time printed by: {', '.join(silent)}")
+        return 1
     return 0
+
+
+def main():
+    return main_for(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/gista")
 
 
 if __name__ == "__main__":
