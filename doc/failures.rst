@@ -230,3 +230,28 @@ Each entry gives the failure as it was seen, its cause and the fix.
      - Stepping codes in one transient gave prop steps of +158 and -345 ppm, against +268 and -249
        ppm from rest.
      - Each setting has its own run from rest.
+   * - loop (settling)
+     - The transistor loop at tt (run of the co-simulated gista_ctrl from the 300 ps start) locked
+       with fine gear from cycle 6 and ended 29 ppm off, but bb changed sign only three times in
+       the last 16 cycles. At ss it ended 242 ppm off against a tracking step of 220 ppm, with the
+       integral still walking at the fourth level of the pair.
+     - Open. The DCO runs 500 to 800 ppm slower in the loop than in the tuning deck at the same
+       code, so the loop starts 1.2 to 2 fine LSB off, and the pair does not always remove that
+       before it reaches the tracking pair. Listed in signoff/pending with the figures of the CI run.
+   * - loop filter (settling attempts)
+     - In a testbench of the loop filter around an ideal phase model (three corner gains, eight
+       start phases, three detector offsets and frequency errors of 0 to 2 fine LSB), the pair
+       settled in 675 of 792 cases. The misses are the cases with 0.3 LSB or more of frequency
+       error. A midpoint integral, a cut-off of the entry integral, faster halving, a larger
+       tracking KI and a smaller acquisition KI did no better. Halving only after a run of at most
+       one or two readings of one sign gave 710 of 792.
+     - Not adopted, because no variant removed the misses and each would change the tested
+       schedule. The error left comes from the loop spending too few readings at each level for
+       the integral to reach the frequency error.
+   * - tuning deck
+     - At tt, band 21 and fine 175 the tuning deck read 4.9922 GHz with a 4 ps largest step,
+       4.9979 GHz at 2 ps and 4.9993 GHz at 1 ps (scratch runs), so the DCO's frequency moves by
+       about 0.1 % with the simulator's step. This does not explain the slower DCO in the loop,
+       whose steps are 4 ps or shorter.
+     - The tuning deck and the loop both run with a 4 ps largest step, so the driver bench and the
+       loop pick the same code. The model's fit must use the same step.

@@ -41,6 +41,7 @@ module gista_loop_filter #(
   localparam logic [17:0] INTEGRAL_TOP = 18'h3ffff;
   localparam logic [3:0]  LEVEL_TOP    = 4'd15;
   localparam logic [3:0]  ONE_SIGN_LIMIT = 4'd12;
+  localparam logic [3:0]  LEVEL_DWELL    = 4'd4;
 
   // state
   logic        from_preset;
@@ -58,6 +59,7 @@ module gista_loop_filter #(
   logic        last_bb_valid, last_bb;
   logic        integral_held;
   logic [3:0]  one_sign_count;
+  logic [3:0]  dwell;
   logic        entry_integral;
   logic        shift_seen, shift_advanced, crossed;
   logic [1:0]  hold_changes;
@@ -146,10 +148,12 @@ module gista_loop_filter #(
       kc_level_next = kc_level_now + 3'd1;
   end
 
-  // fine gear pair, halved at each reversal of bb until it reaches the tracking pair
-  // the reading of a reversal applies one and a half times the step it leaves, which undoes the
-  // step that the two readings of latency carried past zero, and the integral rests on that reading
-  // and the next; before the first reversal the integral takes the tracking step, because bb keeps
+  // fine gear pair, halved at a reversal of bb until it reaches the tracking pair; a level is kept
+  // for LEVEL_DWELL readings at least, because the integral needs those readings to take up a
+  // frequency error of one fine LSB before the proportional step drops below it
+  // the reading of a reversal applies the step it leaves as well as the step it takes, which undoes
+  // the step that the two readings of latency carried past zero, and the integral rests on that
+  // reading and the next; before the first reversal the integral takes the tracking step, because bb keeps
   // one sign for a pure phase error as well, unless bb has kept one sign for ONE_SIGN_LIMIT
   // readings or a band step has just been made, which mean a frequency error
   logic [10:0] kp_equivalent, track_int_step;
@@ -173,7 +177,8 @@ module gista_loop_filter #(
   always_comb begin
     bb_changed = do_pi && last_bb_valid && (bb != last_bb);
     reversal   = bb_changed && !tracking;
-    level_now  = (reversal && level != LEVEL_TOP) ? level + 4'd1 : level;
+    level_now  = (reversal && level != LEVEL_TOP && (level == 4'd0 || dwell >= LEVEL_DWELL))
+               ? level + 4'd1 : level;
 
     one_sign_next = (bb_changed || !last_bb_valid) ? 4'd0
                   : (one_sign_count == ONE_SIGN_LIMIT) ? one_sign_count : one_sign_count + 4'd1;
@@ -352,6 +357,7 @@ module gista_loop_filter #(
       previous_outside    <= 1'b0;
       hysteresis          <= 2'd0;
       level               <= 4'd0;
+      dwell               <= 4'd0;
       last_bb_valid       <= 1'b0;
       last_bb             <= 1'b0;
       integral_held       <= 1'b0;
@@ -383,6 +389,7 @@ module gista_loop_filter #(
       previous_outside    <= 1'b0;
       hysteresis          <= 2'd0;
       level               <= 4'd0;
+      dwell               <= 4'd0;
       last_bb_valid       <= 1'b0;
       integral_held       <= 1'b0;
       one_sign_count      <= 4'd0;
@@ -452,11 +459,13 @@ module gista_loop_filter #(
       integral_held <= do_pi && reversal;
       if (restart || band_step || blank_count == 2'd1) begin
         level          <= 4'd0;
+        dwell          <= 4'd0;
         last_bb_valid  <= 1'b0;
         one_sign_count <= 4'd0;
         entry_integral <= band_step;
       end else if (do_pi) begin
         level          <= level_now;
+        dwell          <= (level_now != level) ? 4'd0 : (dwell == 4'd15) ? dwell : dwell + 4'd1;
         last_bb_valid  <= 1'b1;
         last_bb        <= bb;
         one_sign_count <= one_sign_next;

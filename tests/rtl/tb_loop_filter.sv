@@ -243,12 +243,18 @@ module tb_loop_filter;
   int retard_shifts [8]        = '{1, 0, 0, 1, 0, 0, 1, 0};
 
   // acquisition pair from 6 LSB and 6/8 LSB with KP 12 and KI 2^-8, bb reversing at every reading:
-  // level, fine-bank step in 2^-10 LSB (one and a half of the step left on a reversal), prop
-  // offset and integral step (none on a reversal and the reading after it)
-  int pair_level [12]    = '{0, 1, 2, 3, 4, 5, 6, 7, 8, 8, 8, 8};
-  int pair_fine [12]     = '{6144, 9216, 4608, 2304, 0, 0, 0, 0, 0, 0, 0, 0};
-  int pair_prop [12]     = '{0, 0, 0, 0, 12, 12, 12, 12, 12, 12, 12, 12};
-  int pair_integral [12] = '{4, 0, 0, 0, 0, 0, 0, 0, 0, 0, 4, 4};
+  // level (kept for five readings), fine-bank step in 2^-10 LSB (the step left plus the step taken
+  // on a reversal), prop offset and integral step (none on a reversal and the reading after it)
+  int pair_level [40]    = '{0, 1, 1, 1, 1, 1, 2, 2, 2, 2, 2, 3, 3, 3, 3, 3, 4, 4, 4, 4,
+                             4, 5, 5, 5, 5, 5, 6, 6, 6, 6, 6, 7, 7, 7, 7, 7, 8, 8, 8, 8};
+  int pair_fine [40]     = '{6144, 9216, 6144, 6144, 6144, 6144, 4608, 3072, 3072, 3072, 3072, 2304,
+                             0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0,
+                             0, 0, 0, 0};
+  int pair_prop [40]     = '{0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 12, 12, 12, 12, 12, 12, 12, 12,
+                             12, 12, 12, 12, 12, 12, 12, 12, 12, 12, 12, 12, 12, 12, 12, 12, 12, 12,
+                             12, 12};
+  int pair_integral [40] = '{4, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0,
+                             0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 4, 4};
 
   int expected;
   int held;
@@ -453,14 +459,14 @@ module tb_loop_filter;
     lock_in();
     check(change() == 1, "ki_shift above 10 clamps to 2^-10 LSB");
 
-    // acquisition pair halves at each reversal down to the tracking pair (CP-1)
+    // acquisition pair halves at reversals down to the tracking pair (CP-1)
     kp = 4'd12;
     ki_shift = 4'd8;
     acq_kp = 4'd6;
     acq_ki = 4'd6;
     start(5'd16, 8'd100);
     ok = 1'b1;
-    for (int k = 0; k < 12; k++) begin
+    for (int k = 0; k < 40; k++) begin
       sign = (k % 2) ? -1 : 1;
       decide(slice(3), 1'(k % 2));
       ok &= (level == pair_level[k]);
@@ -473,7 +479,7 @@ module tb_loop_filter;
         break;
       end
     end
-    check(ok, "pair 6 LSB and 0.75 LSB halves at each reversal to KP 12 and KI 2^-8");
+    check(ok, "pair 6 LSB and 0.75 LSB halves at reversals five readings apart to KP 12 and KI 2^-8");
     check(tracking, "tracking pair reached");
     check(fine_locked && integral < 130 * LSB, "fine-locked during the acquisition pair");
 
@@ -600,7 +606,7 @@ module tb_loop_filter;
     acq_ki = 4'd6;
     start(5'd10, 8'd250);
     lock_in();
-    for (int k = 0; k < 12; k++) decide(slice(3), 1'(k % 2));
+    for (int k = 0; k < 40; k++) decide(slice(3), 1'(k % 2));
     check(tracking && level == 8, "tracking before the band step");
     for (int k = 0; k < 2000 && band == 10; k++) decide(slice(3), 1'b0);
     check(band == 11 && integral == TOP - 176 * LSB && level == 0 && loss_hold,
@@ -615,7 +621,7 @@ module tb_loop_filter;
     decide(slice(3), 1'b0);
     check(loss_hold && level == 1, "one reversal keeps the hold-off");
     decide(slice(2), 1'b1);
-    check(!loss_hold && level == 2, "second reversal ends the hold-off");
+    check(!loss_hold && level == 1, "second reversal ends the hold-off, the pair kept at its level");
     decide(slice(6));
     decide(slice(6));
     check(!fine_locked && gear == COARSE, "loss of lock after the hold-off");
@@ -629,7 +635,7 @@ module tb_loop_filter;
     correction_seen = 1'b0;
     for (int k = 0; k < 3; k++) decide(slice(3), 1'b0);
     for (int k = 0; k < 4; k++) decide(slice(3), 1'b1);
-    for (int k = 0; k < 12 && !correction_seen; k++) decide(slice(3), 1'(k % 2));
+    for (int k = 0; k < 48 && !correction_seen; k++) decide(slice(3), 1'(k % 2));
     check(correction_seen && correction_value == (TOP - integral + 512) / LSB,
           $sformatf("correction %0d after the pair settles, I moved %0d codes", correction_value,
                     (TOP - integral + 512) / LSB));
