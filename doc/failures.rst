@@ -238,16 +238,17 @@ Each entry gives the failure as it was seen, its cause and the fix.
      - Open. The DCO runs 500 to 800 ppm slower in the loop than in the tuning deck at the same
        code, so the loop starts 1.2 to 2 fine LSB off, and the pair does not always remove that
        before it reaches the tracking pair. Listed in signoff/pending with the figures of the CI run.
-   * - loop filter (settling attempts)
+   * - loop filter (settling)
      - In a testbench of the loop filter around an ideal phase model (three corner gains, eight
        start phases, three detector offsets and frequency errors of 0 to 2 fine LSB), the pair
-       settled in 675 of 792 cases. The misses are the cases with 0.3 LSB or more of frequency
-       error. A midpoint integral, a cut-off of the entry integral, faster halving, a larger
-       tracking KI and a smaller acquisition KI did no better. Halving only after a run of at most
-       one or two readings of one sign gave 710 of 792.
-     - Not adopted, because no variant removed the misses and each would change the tested
-       schedule. The error left comes from the loop spending too few readings at each level for
-       the integral to reach the frequency error.
+       settled in 675 of 792 cases. The misses were the cases with 0.3 LSB or more of frequency
+       error: reversals a reading or two apart halved the pair down to the tracking pair before the
+       integral had taken up the error. A midpoint integral, a cut-off of the entry integral,
+       faster halving, a larger tracking KI and a smaller acquisition KI did no better, and halving
+       only after short runs of one sign gave 710 of 792.
+     - Each level of the pair is kept for at least four readings before the next reversal halves
+       it, which gives 768 of 792 (the misses are starts from the far side of slice 3 with 2 LSB
+       against the slew, which run out of cycles).
    * - tuning deck
      - At tt, band 21 and fine 175 the tuning deck read 4.9922 GHz with a 4 ps largest step,
        4.9979 GHz at 2 ps and 4.9993 GHz at 1 ps (scratch runs), so the DCO's frequency moves by

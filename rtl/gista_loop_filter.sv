@@ -150,7 +150,9 @@ module gista_loop_filter #(
 
   // fine gear pair, halved at a reversal of bb until it reaches the tracking pair; a level is kept
   // for LEVEL_DWELL readings at least, because the integral needs those readings to take up a
-  // frequency error of one fine LSB before the proportional step drops below it
+  // frequency error of one fine LSB before the proportional step drops below it; once the
+  // proportional step is on the prop bank the integral takes the tracking step, because the
+  // halvings left to the acquisition integral would keep bb in long runs to the end of the run
   // the reading of a reversal applies the step it leaves as well as the step it takes, which undoes
   // the step that the two readings of latency carried past zero, and the integral rests on that
   // reading and the next; before the first reversal the integral takes the tracking step, because bb keeps
@@ -163,7 +165,8 @@ module gista_loop_filter #(
   assign kp_equivalent   = 11'(kp_used * PROP_UNIT);
   assign track_int_step  = 11'd1024 >> ki_target;
   assign level_prop_step = {acq_kp, 10'd0} >> level;
-  assign level_int_step  = (level == 4'd0) ? (entry_integral ? {acq_ki, 7'd0} : 11'd0)
+  assign level_int_step  = !({3'd0, level_prop_step} > {3'd0, kp_equivalent}) ? 11'd0
+                         : (level == 4'd0) ? (entry_integral ? {acq_ki, 7'd0} : 11'd0)
                                            : ({acq_ki, 7'd0} >> level);
   assign tracking        = ({3'd0, level_prop_step} <= {3'd0, kp_equivalent})
                            && (level_int_step <= track_int_step);
@@ -187,7 +190,8 @@ module gista_loop_filter #(
     left_prop_step = level_prop_step;
     acq_prop_step  = {acq_kp, 10'd0} >> level_now;
     left_fine      = {3'd0, left_prop_step} > {3'd0, kp_equivalent};
-    acq_int_step   = (level_now == 4'd0) ? (entry_integral_now ? {acq_ki, 7'd0} : 11'd0)
+    acq_int_step   = !({3'd0, acq_prop_step} > {3'd0, kp_equivalent}) ? 11'd0
+                   : (level_now == 4'd0) ? (entry_integral_now ? {acq_ki, 7'd0} : 11'd0)
                                          : ({acq_ki, 7'd0} >> level_now);
     int_step       = (reversal || integral_held) ? 11'd0
                    : (acq_int_step > track_int_step) ? acq_int_step : track_int_step;

@@ -244,17 +244,18 @@ module tb_loop_filter;
 
   // acquisition pair from 6 LSB and 6/8 LSB with KP 12 and KI 2^-8, bb reversing at every reading:
   // level (kept for five readings), fine-bank step in 2^-10 LSB (the step left plus the step taken
-  // on a reversal), prop offset and integral step (none on a reversal and the reading after it)
-  int pair_level [40]    = '{0, 1, 1, 1, 1, 1, 2, 2, 2, 2, 2, 3, 3, 3, 3, 3, 4, 4, 4, 4,
-                             4, 5, 5, 5, 5, 5, 6, 6, 6, 6, 6, 7, 7, 7, 7, 7, 8, 8, 8, 8};
-  int pair_fine [40]     = '{6144, 9216, 6144, 6144, 6144, 6144, 4608, 3072, 3072, 3072, 3072, 2304,
-                             0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0,
-                             0, 0, 0, 0};
-  int pair_prop [40]     = '{0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 12, 12, 12, 12, 12, 12, 12, 12,
-                             12, 12, 12, 12, 12, 12, 12, 12, 12, 12, 12, 12, 12, 12, 12, 12, 12, 12,
-                             12, 12};
-  int pair_integral [40] = '{4, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0,
-                             0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 4, 4};
+  // on a reversal), prop offset and integral step (none on a reversal and the reading after it,
+  // and the tracking step once the proportional step is on the prop bank)
+  int pair_level    [40] = '{0, 1, 1, 1, 1, 1, 2, 2, 2, 2, 2, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3,
+                             3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3};
+  int pair_fine     [40] = '{6144, 9216, 6144, 6144, 6144, 6144, 4608, 3072, 3072, 3072, 3072,
+                             2304, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0,
+                             0, 0, 0, 0, 0, 0, 0};
+  int pair_prop     [40] = '{0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 12, 12, 12, 12, 12, 12, 12, 12,
+                             12, 12, 12, 12, 12, 12, 12, 12, 12, 12, 12, 12, 12, 12, 12, 12, 12,
+                             12, 12, 12};
+  int pair_integral [40] = '{4, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4,
+                             4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4};
 
   int expected;
   int held;
@@ -607,7 +608,7 @@ module tb_loop_filter;
     start(5'd10, 8'd250);
     lock_in();
     for (int k = 0; k < 40; k++) decide(slice(3), 1'(k % 2));
-    check(tracking && level == 8, "tracking before the band step");
+    check(tracking && level == 3, "tracking before the band step");
     for (int k = 0; k < 2000 && band == 10; k++) decide(slice(3), 1'b0);
     check(band == 11 && integral == TOP - 176 * LSB && level == 0 && loss_hold,
           "band step re-enters the acquisition pair");
