@@ -10,7 +10,8 @@ by band code, the restore of I on window entry and the held KI). Rows RV-1 to RV
 review of the first closed loop on transistors, and rows CP-1 to CP-6 from the review of the plan
 that was changed for them. Rows S-1 to S-7 come from a review of the fine-gear pairs and the
 climbing band search, made by a reviewer given only the requirements and the changed plan, who
-worked each case against the register-transfer description.
+worked each case against the register-transfer description. Rows L-1 onward come from the
+project's own runs.
 
 .. list-table::
    :header-rows: 1
@@ -315,3 +316,15 @@ worked each case against the register-transfer description.
      - Blocks model agreement
      - The tuning deck and the loop both run at 4 ps. The model's fit must use the same runs.
      - tests/test_tuning.py (step of the tuning deck). The model fit is part of the next step.
+   * - L-1
+     - In a testbench of the loop filter around an ideal phase model, reversals a reading or two
+       apart halved the pair down to the tracking pair before the integral had taken up a
+       frequency error of 0.3 fine LSB or more (117 misses in 792 cases), and the halvings left to
+       the acquisition integral after the proportional step reached the prop bank kept bb in runs
+       of four to six readings, so the behavioural loop at ss changed sign only three times in its
+       last 16 cycles.
+     - Blocks settling
+     - Each level of the pair is kept for at least four readings, and the integral takes the
+       tracking step once the proportional step is on the prop bank (17 misses in 792 cases).
+     - Loop filter testbench (pair table over 40 readings); behavioural loop at tt, ss and ff and
+       the transistor loop (row settled).

@@ -247,8 +247,12 @@ Each entry gives the failure as it was seen, its cause and the fix.
        faster halving, a larger tracking KI and a smaller acquisition KI did no better, and halving
        only after short runs of one sign gave 710 of 792.
      - Each level of the pair is kept for at least four readings before the next reversal halves
-       it, which gives 768 of 792 (the misses are starts from the far side of slice 3 with 2 LSB
-       against the slew, which run out of cycles).
+       it, which gives 768 of 792. The behavioural loop at ss then ended 13 ppm off but with bb in
+       runs of four to six readings (three sign changes in the last 16 cycles), because the
+       acquisition integral still had several halvings to go after the proportional step had
+       reached the prop bank. The integral now takes the tracking step from that level on, which
+       gives 775 of 792 and settles the behavioural loop at tt, ss and ff (the misses are starts
+       from the far side of slice 3 with 2 LSB against the slew, which run out of cycles).
    * - tuning deck
      - At tt, band 21 and fine 175 the tuning deck read 4.9922 GHz with a 4 ps largest step,
        4.9979 GHz at 2 ps and 4.9993 GHz at 1 ps (scratch runs), so the DCO's frequency moves by
