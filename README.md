@@ -11,9 +11,11 @@ gear steps the integral code hard. In slices 1, 2, 4 and 5 the divider runs one 
 for one reference period. In slice 3 a bang-bang proportional-integral gear runs, and a hysteresis
 counter keeps the loop from cycling between acceleration and fine gear.
 
-The analog blocks are hand-written ngspice subcircuits in `spice/`, the loop filter is
-synthesisable SystemVerilog in `rtl/`, co-simulated through XSPICE `d_cosim` with Icarus, and every
-bench is a plain ngspice deck in `bench/` or a Python command in `scripts/`.
+The analog blocks are hand-written ngspice subcircuits in `spice/`. The controller `gista_ctrl`
+in `rtl/` (start-up sequencer, band search, gain trim, loop filter, lock detector and APB registers,
+see `doc/register_map.rst`) is synthesisable SystemVerilog, co-simulated with the transistors
+through XSPICE `d_cosim` and Icarus. Every bench is a plain ngspice deck in `bench/` or a Python
+command in `scripts/`.
 
 ```
 refp, refn -> [refrx] -> ref -+-----------------------------------------> clock of the loop filter
@@ -27,6 +29,19 @@ band, fine, prop <-------------------|------------------------------------- [loo
                       +-> window tap chain
                       +-> [drv] -> out (20 fF)
 ```
+
+## Netlists
+
+Every FinFET instance carries source and drain junction areas and perimeters in proportion to its
+fin count. One fin's source or drain is taken as one fin pitch (27 nm) wide and half a contacted
+gate pitch (54 nm) long, the ASAP7 design rules, so each fin adds 729e-18 m² to `asej` and `adej`
+and 108 nm to `psej` and `pdej`. `gista/netlist.py` holds the rule and `tests/test_netlist.py`
+checks every device in `spice/` and `bench/` against it. Every local net carries `cwire` (0.15 fF)
+to ground, and every capacitor scales with the corner's `cscale`.
+
+The block benches drive and load each block as the loop does, from the shared sources and loads of
+`bench/loads.sp` (the DCO's clock fanout, the 50 Ω reference source at the loop's swing, and the
+reference receiver's load).
 
 ## Results
 
