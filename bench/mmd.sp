@@ -1,115 +1,370 @@
 mmd bench
 vdd vdd 0 {vdd}
+vpre vpre 0 {vdd}
+vwin vwin 0 {vdd}
 vbuf vbuf 0 {vdd}
 vload vload 0 {vdd}
 
-* 5 GHz clock through buffers sized like the oscillator outputs
-vsp srcp 0 pulse(0 {vdd} 0 20p 20p 80p 200p)
-vsn srcn 0 pulse({vdd} 0 0 20p 20p 80p 200p)
-Nbp1 bp srcp vbuf vbuf pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
-Nbn1 bp srcp 0 0 nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
-Nbp2 ck bp vbuf vbuf pmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=6.48e-07 pdej=6.48e-07
-Nbn2 ck bp 0 0 nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07
-Nbp3 bn srcn vbuf vbuf pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
-Nbn3 bn srcn 0 0 nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
-Nbp4 ckb bn vbuf vbuf pmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=6.48e-07 pdej=6.48e-07
-Nbn4 ckb bn 0 0 nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07
-cw_bp bp 0 {cwire*cscale}
-cw_bn bn 0 {cwire*cscale}
-cw_ck ck 0 {cwire*cscale}
-cw_ckb ckb 0 {cwire*cscale}
+.param fck=5e9 tref=20n tnext=30n trst=20n treset=90n
+.param na=20 nb=20 nc=20 nd=20 ne=20 nf=20 ng=20
+.param tc1=90n tc2=90n tc3=90n tc4=90n tc5=90n tc6=90n
 
-* reset released at 2 ns with n = 20, then n = 21 from 15 ns, 15 from 24 ns and 25 from 30.5 ns,
-* each change made within a count
-* n = 21 again from 43.5 ns and reset held from 44 ns to the end with the clocks running
-vrst rst 0 pwl(0 {vdd} 2n {vdd} 2.03n 0 44n 0 44.03n {vdd})
-vn0 n0 0 pwl(0 0 15n 0 15.03n {vdd})
-vn1 n1 0 pwl(0 0 24n 0 24.03n {vdd} 30.5n {vdd} 30.53n 0)
-vn2 n2 0 pwl(0 {vdd} 30.5n {vdd} 30.53n 0 43.5n 0 43.53n {vdd})
-vn3 n3 0 pwl(0 0 24n 0 24.03n {vdd} 43.5n {vdd} 43.53n 0)
-vn4 n4 0 pwl(0 {vdd} 24n {vdd} 24.03n 0 30.5n 0 30.53n {vdd})
+* ring nodes into output buffers sized like the dco's, loaded by the loop's fanout of ck and ckb
+vring ring 0 sin({vdd/2} {vdd/2} {fck})
+vring_b ring_b 0 sin({vdd/2} {vdd/2} {fck} 0 0 180)
+Nck_p ck ring vbuf vbuf pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07
+Nck_n ck ring 0 0 nmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=6.48e-07 pdej=6.48e-07
+Nckb_p ckb ring_b vbuf vbuf pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07
+Nckb_n ckb ring_b 0 0 nmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=6.48e-07 pdej=6.48e-07
+xpresc ck ckb mc pin vpre 0 presc23
+xwindow ck ckb fb ref rstwin fbc s0 s1 s2 s3 s4 s5 vwin 0 window
+xdrv ck ckb out vload 0 drv
+Cout out 0 {20f*cscale}
 
-x1 ck ckb mc pin vdd 0 presc23
-x2 pin rst n0 n1 n2 n3 n4 mc fb vdd 0 mmd
-cw_pin pin 0 {2*cwire*cscale}
-cw_mc mc 0 {cwire*cscale}
+xmmd pin rst n0 n1 n2 n3 n4 mc fb vdd 0 mmd
 
-* pin load: the clock gate of fcnt
-Nlqp pinl pin vload vload pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
-Nlqn pinl pin 0 0 nmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=3.24e-07 pdej=3.24e-07
-cw_pinl pinl 0 {cwire*cscale}
+* clock gate of fcnt on pin, closed as in the loop
+vgate gate 0 0
+Ng_p gatex gate vload vload pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ng_n1 gatex pin g_mid 0 nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ng_n2 g_mid gate 0 0 nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nckg_n ckg pin 0 0 nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
+Nckg_p1 ckg pin ckg_mid vload pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
+Nckg_p2 ckg_mid gatex vload vload pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
 
-* fb load: the first retiming flop of the window block
-Nlp fbl fb vload vload pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=3.24e-07 pdej=3.24e-07
-Nln fbl fb 0 0 nmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=3.24e-07 pdej=3.24e-07
-cw_fb fb 0 {cwire*cscale}
-cw_fbl fbl 0 {cwire*cscale}
+* reference from a driver like the receiver output, loaded by the window and the detector input
+vref_src ref_src 0 pwl(0 0 {tref} 0 {tref+25p} {vdd} {tref+300p} {vdd} {tref+325p} 0 {tnext} 0 {tnext+25p} {vdd} {tnext+300p} {vdd} {tnext+325p} 0)
+Nref1_p ref1 ref_src vload vload pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
+Nref1_n ref1 ref_src 0 0 nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
+Nref2_p ref ref1 vload vload pmos_rvt l=20n nfin=5 asej=3.645e-15 adej=3.645e-15 psej=5.4e-07 pdej=5.4e-07
+Nref2_n ref ref1 0 0 nmos_rvt l=20n nfin=5 asej=3.645e-15 adej=3.645e-15 psej=5.4e-07 pdej=5.4e-07
+Nbbref_p bbref ref vload vload pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
+Nbbref_n bbref ref 0 0 nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
+Nbbfbc_p bbfbc fbc vload vload pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nbbfbc_n bbfbc fbc 0 0 nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+
+* controller outputs: resets, and the ratio na to ng with its changes at tc1 to tc6
+vrstwin rstwin 0 pwl(0 {vdd} 0.3n {vdd} 0.31n 0)
+vrst rst 0 pwl(0 {vdd} {trst-5p} {vdd} {trst+5p} 0 {treset} 0 {treset+10p} {vdd})
+.param b0a={na-2*floor(na/2)} b1a={floor(na/2)-2*floor(na/4)} b2a={floor(na/4)-2*floor(na/8)} b3a={floor(na/8)-2*floor(na/16)} b4a={floor(na/16)}
+.param b0b={nb-2*floor(nb/2)} b1b={floor(nb/2)-2*floor(nb/4)} b2b={floor(nb/4)-2*floor(nb/8)} b3b={floor(nb/8)-2*floor(nb/16)} b4b={floor(nb/16)}
+.param b0c={nc-2*floor(nc/2)} b1c={floor(nc/2)-2*floor(nc/4)} b2c={floor(nc/4)-2*floor(nc/8)} b3c={floor(nc/8)-2*floor(nc/16)} b4c={floor(nc/16)}
+.param b0d={nd-2*floor(nd/2)} b1d={floor(nd/2)-2*floor(nd/4)} b2d={floor(nd/4)-2*floor(nd/8)} b3d={floor(nd/8)-2*floor(nd/16)} b4d={floor(nd/16)}
+.param b0e={ne-2*floor(ne/2)} b1e={floor(ne/2)-2*floor(ne/4)} b2e={floor(ne/4)-2*floor(ne/8)} b3e={floor(ne/8)-2*floor(ne/16)} b4e={floor(ne/16)}
+.param b0f={nf-2*floor(nf/2)} b1f={floor(nf/2)-2*floor(nf/4)} b2f={floor(nf/4)-2*floor(nf/8)} b3f={floor(nf/8)-2*floor(nf/16)} b4f={floor(nf/16)}
+.param b0g={ng-2*floor(ng/2)} b1g={floor(ng/2)-2*floor(ng/4)} b2g={floor(ng/4)-2*floor(ng/8)} b3g={floor(ng/8)-2*floor(ng/16)} b4g={floor(ng/16)}
+vn0 n0 0 pwl(0 {vdd*b0a} {tc1} {vdd*b0a} {tc1+30p} {vdd*b0b} {tc2} {vdd*b0b} {tc2+30p} {vdd*b0c} {tc3} {vdd*b0c} {tc3+30p} {vdd*b0d} {tc4} {vdd*b0d} {tc4+30p} {vdd*b0e} {tc5} {vdd*b0e} {tc5+30p} {vdd*b0f} {tc6} {vdd*b0f} {tc6+30p} {vdd*b0g})
+vn1 n1 0 pwl(0 {vdd*b1a} {tc1} {vdd*b1a} {tc1+30p} {vdd*b1b} {tc2} {vdd*b1b} {tc2+30p} {vdd*b1c} {tc3} {vdd*b1c} {tc3+30p} {vdd*b1d} {tc4} {vdd*b1d} {tc4+30p} {vdd*b1e} {tc5} {vdd*b1e} {tc5+30p} {vdd*b1f} {tc6} {vdd*b1f} {tc6+30p} {vdd*b1g})
+vn2 n2 0 pwl(0 {vdd*b2a} {tc1} {vdd*b2a} {tc1+30p} {vdd*b2b} {tc2} {vdd*b2b} {tc2+30p} {vdd*b2c} {tc3} {vdd*b2c} {tc3+30p} {vdd*b2d} {tc4} {vdd*b2d} {tc4+30p} {vdd*b2e} {tc5} {vdd*b2e} {tc5+30p} {vdd*b2f} {tc6} {vdd*b2f} {tc6+30p} {vdd*b2g})
+vn3 n3 0 pwl(0 {vdd*b3a} {tc1} {vdd*b3a} {tc1+30p} {vdd*b3b} {tc2} {vdd*b3b} {tc2+30p} {vdd*b3c} {tc3} {vdd*b3c} {tc3+30p} {vdd*b3d} {tc4} {vdd*b3d} {tc4+30p} {vdd*b3e} {tc5} {vdd*b3e} {tc5+30p} {vdd*b3f} {tc6} {vdd*b3f} {tc6+30p} {vdd*b3g})
+vn4 n4 0 pwl(0 {vdd*b4a} {tc1} {vdd*b4a} {tc1+30p} {vdd*b4b} {tc2} {vdd*b4b} {tc2+30p} {vdd*b4c} {tc3} {vdd*b4c} {tc3+30p} {vdd*b4d} {tc4} {vdd*b4d} {tc4+30p} {vdd*b4e} {tc5} {vdd*b4e} {tc5+30p} {vdd*b4f} {tc6} {vdd*b4f} {tc6+30p} {vdd*b4g})
+
+Cw_ck ck 0 {cwire*cscale}
+Cw_ckb ckb 0 {cwire*cscale}
+Cw_pin pin 0 {cwire*cscale}
+Cw_mc mc 0 {cwire*cscale}
+Cw_fb fb 0 {cwire*cscale}
+Cw_fbc fbc 0 {cwire*cscale}
+Cw_gatex gatex 0 {cwire*cscale}
+Cw_g_mid g_mid 0 {cwire*cscale}
+Cw_ckg ckg 0 {cwire*cscale}
+Cw_ckg_mid ckg_mid 0 {cwire*cscale}
+Cw_ref1 ref1 0 {cwire*cscale}
+Cw_ref ref 0 {cwire*cscale}
+Cw_bbref bbref 0 {cwire*cscale}
+Cw_bbfbc bbfbc 0 {cwire*cscale}
+Cw_s0 s0 0 {cwire*cscale}
+Cw_s1 s1 0 {cwire*cscale}
+Cw_s2 s2 0 {cwire*cscale}
+Cw_s3 s3 0 {cwire*cscale}
+Cw_s4 s4 0 {cwire*cscale}
+Cw_s5 s5 0 {cwire*cscale}
 
 .control
-tran 1p 47.5n uic
-let half = v(vdd)[0]/2
-let stop = time[length(time)-1]
-if stop lt 47.49e-9
-  echo "error: the run stopped early"
-  quit 1
+set num_threads=1
+setplot const
+let failed = 0
+let done = 1
+let worst = 0
+let lo = 0
+let hi = 192p
+let mixed_lo = 0
+let mixed_hi = 192p
+let ratios = vector(4)
+let ratios[0] = 20
+let ratios[1] = 16
+let ratios[2] = 21
+let ratios[3] = 24
+let index = 0
+let n = 20
+let period = 1
+let pin_fall = 1
+let ref_delay = 1
+let first_rise = 1
+
+* the prescaler has no reset, so every release is placed against the pin falls of a probe run,
+* which starts from the same zero state as the release run and matches it up to the release
+* the release threshold u (a pin fall minus the 50 % fall of rst) is bisected at 5 GHz, because
+* no part of its path runs on the dco period, and every ratio then releases with u just above it
+* the offsets hold for releases outside the mixed-start window, whose width is printed
+while index lt 4
+  let const.n = ratios[index]
+  let const.period = 1/(n*250e6)
+  let frequency = n*250e6
+  alterparam fck = $&frequency
+  alterparam na = $&n
+  alterparam nb = $&n
+  alterparam nc = $&n
+  alterparam nd = $&n
+  alterparam ne = $&n
+  alterparam nf = $&n
+  alterparam ng = $&n
+  alterparam tref = 0.9n
+  alterparam tnext = 40n
+  alterparam trst = 40n
+  alterparam treset = 90n
+  alterparam tc1 = 90n
+  alterparam tc2 = 90n
+  alterparam tc3 = 90n
+  alterparam tc4 = 90n
+  alterparam tc5 = 90n
+  alterparam tc6 = 90n
+
+  * probe: a pin fall after 1.15 ns and the delay of the reference driver
+  reset
+  tran 1p 1.7n 0 2p uic
+  let const.done = done*(time[length(time)-1] gt 1.699n)
+  let half = v(vdd)[0]/2
+  let fall_at = -1
+  let rise_at = -1
+  meas tran fall_at when v(pin)=$&half fall=1 from=1.15n > /dev/null
+  meas tran rise_at when v(ref)=$&half rise=1 from=0.85n > /dev/null
+  if fall_at lt 0 or rise_at lt 0
+    echo "error: the probe found no pin fall or no reference edge"
+    let const.failed = 1
+    let fall_at = 1.2n
+    let rise_at = 0.94n
+  end
+  let const.pin_fall = fall_at
+  let const.ref_delay = rise_at - 0.9n
+  destroy all
+  setplot const
+
+  if n eq 20
+    * a clean start is the state 001 after the pin fall, a clean miss keeps the loaded 100, and
+    * releases between the two start the segment from a mixed state
+    let step = 0
+    while step lt 12
+      if step lt 6
+        let u = (lo + hi)/2
+      else
+        let u = (mixed_lo + mixed_hi)/2
+      end
+      let t = pin_fall - u
+      alterparam trst = $&t
+      reset
+      let tstop = pin_fall + 0.15n
+      tran 1p $&tstop 0 2p uic
+      let const.done = done*(time[length(time)-1] gt tstop - 1p)
+      let half = v(vdd)[0]/2
+      let look = pin_fall + 0.1n
+      meas tran c0 find v(xmmd.count0) at=$&look > /dev/null
+      meas tran c1 find v(xmmd.count1) at=$&look > /dev/null
+      meas tran c2 find v(xmmd.count2) at=$&look > /dev/null
+      let caught = (c0 lt half)*(c1 lt half)*(c2 gt half)
+      let missed = (c0 gt half)*(c1 lt half)*(c2 lt half)
+      if step lt 6
+        if caught gt 0.5
+          let const.hi = u
+        else
+          let const.lo = u
+        end
+        let const.mixed_hi = hi
+      else
+        if missed gt 0.5
+          let const.mixed_lo = u
+        else
+          let const.mixed_hi = u
+        end
+      end
+      destroy all
+      setplot const
+      let step = step + 1
+    end
+  end
+
+  * release just inside the threshold, ref 20 ps before rst, and the next ref n cycles later
+  let t = pin_fall - hi
+  let source = t - 20p - ref_delay
+  let following = source + n*period
+  alterparam trst = $&t
+  alterparam tref = $&source
+  alterparam tnext = $&following
+  let tstop = following + 0.6n
+  let const.first_rise = pin_fall + (n - 5)*period
+  if n eq 24
+    * the ratio sequence follows, each change 3.5 to 8 cycles after an fb rise, and reset at the end with n = 15
+    let change = first_rise + 4*period
+    alterparam tc1 = $&change
+    let change = first_rise + (24+7)*period
+    alterparam tc2 = $&change
+    let change = first_rise + (44+5)*period
+    alterparam tc3 = $&change
+    let change = first_rise + (65+8)*period
+    alterparam tc4 = $&change
+    let change = first_rise + (80+3.5)*period
+    alterparam tc5 = $&change
+    let change = first_rise + (105+6)*period
+    alterparam tc6 = $&change
+    let change = first_rise + (121+3)*period
+    alterparam treset = $&change
+    alterparam nb = 20
+    alterparam nc = 21
+    alterparam nd = 15
+    alterparam ne = 25
+    alterparam nf = 16
+    alterparam ng = 15
+    let tstop = change + 1.2n
+  end
+  reset
+  tran 1p $&tstop 0 2p uic
+  let const.done = done*(time[length(time)-1] gt tstop - 1p)
+  let half = v(vdd)[0]/2
+
+  let ref_at = -1
+  let rst_at = -1
+  let step_at = -1
+  let fbc_at = -1
+  let ref_fall = -1
+  meas tran ref_at when v(ref)=$&half rise=1 from=$&source > /dev/null
+  meas tran rst_at when v(rst)=$&half fall=1 from=0.5n > /dev/null
+  meas tran step_at when v(xmmd.count0)=$&half cross=1 from=$&t > /dev/null
+  let fbc_from = t + 5*period
+  meas tran fbc_at when v(fbc)=$&half rise=1 from=$&fbc_from > /dev/null
+  meas tran ref_fall when v(ref)=$&half fall=2 from=$&source > /dev/null
+  if ref_at lt 0 or rst_at lt 0 or step_at lt 0 or fbc_at lt 0 or ref_fall lt 0
+    echo "error: a measure of the release run failed for n = $&n"
+    let const.failed = 1
+  else
+    if step_at gt pin_fall + 0.1n
+      echo "error: the release for n = $&n missed the pin fall it was placed on"
+      let const.failed = 1
+    end
+
+    * window reading: the run of high boundaries from s0
+    let read_at = ref_fall + 0.1n
+    meas tran r0 find v(s0) at=$&read_at > /dev/null
+    meas tran r1 find v(s1) at=$&read_at > /dev/null
+    meas tran r2 find v(s2) at=$&read_at > /dev/null
+    meas tran r3 find v(s3) at=$&read_at > /dev/null
+    meas tran r4 find v(s4) at=$&read_at > /dev/null
+    meas tran r5 find v(s5) at=$&read_at > /dev/null
+    let reading = r0 gt half
+    let reading = reading + (reading gt 0.5)*(r1 gt half)
+    let reading = reading + (reading gt 1.5)*(r2 gt half)
+    let reading = reading + (reading gt 2.5)*(r3 gt half)
+    let reading = reading + (reading gt 3.5)*(r4 gt half)
+    let reading = reading + (reading gt 4.5)*(r5 gt half)
+
+    * fbc against the ref edge n cycles after the release, in dco periods
+    * early end: this release, less the threshold bracket, with ref 20 ps before rst
+    * late end: the same release one pin fall later, with ref 40 ps before rst
+    let early = (fbc_at - rst_at + 20p - n*period - (hi - lo))/period
+    let late = (fbc_at - rst_at + 40p - n*period + 2*period)/period
+    let size = abs(early)
+    let const.worst = worst + (size gt worst)*(size - worst)
+    let size = abs(late)
+    let const.worst = worst + (size gt worst)*(size - worst)
+    let ref_to_rst = 1e12*(rst_at - ref_at)
+    echo "first_early_t_n$&n = $&early"
+    echo "first_late_t_n$&n = $&late"
+    echo "first_reading_n$&n = $&reading"
+    echo "rst_after_ref_ps_n$&n = $&ref_to_rst"
+  end
+
+  if n eq 24
+    * periods and high times of fb over 24, 20, 21, 15, 25 and 16
+    let rises = vector(7)
+    let falls = vector(6)
+    let expected = vector(6)
+    let expected[0] = 24
+    let expected[1] = 20
+    let expected[2] = 21
+    let expected[3] = 15
+    let expected[4] = 25
+    let expected[5] = 16
+    let from = first_rise - 0.5*period
+    let k = 0
+    while k lt 7
+      let edge = -1
+      meas tran edge when v(fb)=$&half rise=1 from=$&from > /dev/null
+      let rises[k] = edge
+      let from = edge + 2*period
+      if k lt 6
+        let edge = -1
+        meas tran edge when v(fb)=$&half fall=1 from=$&from > /dev/null
+        let falls[k] = edge
+      end
+      let from = rises[k] + 5*period
+      let k = k + 1
+    end
+    if vecmin(rises) lt 0 or vecmin(falls) lt 0
+      echo "error: fb stopped toggling in the ratio sequence"
+      let const.failed = 1
+    else
+      let ratio_error = 0
+      let high_error = 0
+      let k = 0
+      while k lt 6
+        let cycles = (rises[k+1] - rises[k])/period
+        let high = (falls[k] - rises[k])/period
+        let m = expected[k]
+        echo "ratio_n$&m = $&cycles"
+        echo "fb_high_cycles_n$&m = $&high"
+        let miss = floor(abs(cycles - m) + 0.5)
+        let ratio_error = ratio_error + (miss gt ratio_error)*(miss - ratio_error)
+        let miss = abs(high - m/2)
+        let high_error = high_error + (miss gt high_error)*(miss - high_error)
+        let k = k + 1
+      end
+      echo "ratio_error = $&ratio_error"
+      echo "fb_high_error_cycles = $&high_error"
+      let supply = 1
+      let from = rises[1]
+      let to = rises[3]
+      meas tran supply avg i(vdd) from=$&from to=$&to > /dev/null
+      let power_uw = -1e6*v(vdd)[0]*supply
+      echo "power_uw = $&power_uw"
+    end
+
+    * mc in reset with n = 15, from three cycles after rst rises to the end
+    let from = change + 3*period
+    let mc_reset_max_v = -1
+    meas tran mc_reset_max_v max v(mc) from=$&from to=$&tstop > /dev/null
+    if mc_reset_max_v lt -0.5
+      echo "error: mc was not measured in reset"
+      let const.failed = 1
+    end
+    echo "mc_reset_max_v = $&mc_reset_max_v"
+  end
+  destroy all
+  setplot const
+  let index = index + 1
 end
 
-* fb edges after the reset release
-foreach k 1 2 3 4 5 6 7 8 9 10
-  let tr$k = -1
-  meas tran tr$k when v(fb)=$&half rise=$k td=2n > /dev/null
-end
-foreach k 2 5 7 9
-  let tf$k = -1
-  meas tran tf$k when v(fb)=$&half fall=$k td=2n > /dev/null
-end
-if tr1 lt 0 or tr2 lt 0 or tr3 lt 0 or tr4 lt 0 or tr5 lt 0 or tr6 lt 0 or tr7 lt 0 or tr8 lt 0 or tr9 lt 0 or tr10 lt 0 or tf2 lt 0 or tf5 lt 0 or tf7 lt 0 or tf9 lt 0
-  echo "error: fb stopped toggling"
+let mixed_ps = 1e12*(hi - mixed_lo)
+echo "mixed_start_window_ps = $&mixed_ps"
+let bracket_ps = 1e12*(hi - lo)
+let threshold_ps = 1e12*hi
+echo "release_threshold_ps = $&threshold_ps"
+echo "threshold_bracket_ps = $&bracket_ps"
+echo "first_edge_worst_t = $&worst"
+if done lt 0.5
+  echo "error: a run stopped before its stop time"
   quit 1
 end
-let tpin = -1
-let tstart = tr2-300p
-meas tran tpin when v(pin)=$&half fall=1 td=$&tstart > /dev/null
-let supply = 1
-meas tran supply avg i(vdd) from=6n to=14n > /dev/null
-
-* mc and fb held in reset with n odd
-* the window opens 0.2 ns after rst rises, because reset arrives in a high half and fb takes about 60 ps to fall
-let mc_reset_max_v = -1
-let fb_reset_max_v = -1
-meas tran mc_reset_max_v max v(mc) from=44.2n to=47.5n > /dev/null
-meas tran fb_reset_max_v max v(fb) from=44.2n to=47.5n > /dev/null
-if tpin lt 0 or supply gt 0 or mc_reset_max_v lt -0.5 or fb_reset_max_v lt -0.5
-  echo "error: a measure failed"
+if failed gt 0
   quit 1
 end
-
-* ratios and high times in oscillator cycles of 200 ps
-let first_fb_cycles = (tr1-2.015n)*5e9
-let ratio_n20 = (tr3-tr2)*5e9
-let ratio_change = (tr4-tr3)*5e9
-let ratio_n21 = (tr6-tr5)*5e9
-let ratio_n15 = (tr8-tr7)*5e9
-let ratio_n25 = (tr10-tr9)*5e9
-let fb_high_cycles_n20 = (tf2-tr2)*5e9
-let fb_high_cycles_n21 = (tf5-tr5)*5e9
-let fb_high_cycles_n15 = (tf7-tr7)*5e9
-let fb_high_cycles_n25 = (tf9-tr9)*5e9
-let pin_fb_delay_ps = 1e12*(tr2-tpin)
-let power_uw = -1e6*v(vdd)[0]*supply
-echo "first_fb_cycles = $&first_fb_cycles"
-echo "ratio_n20 = $&ratio_n20"
-echo "ratio_change = $&ratio_change"
-echo "ratio_n21 = $&ratio_n21"
-echo "ratio_n15 = $&ratio_n15"
-echo "ratio_n25 = $&ratio_n25"
-echo "fb_high_cycles_n20 = $&fb_high_cycles_n20"
-echo "fb_high_cycles_n21 = $&fb_high_cycles_n21"
-echo "fb_high_cycles_n15 = $&fb_high_cycles_n15"
-echo "fb_high_cycles_n25 = $&fb_high_cycles_n25"
-echo "pin_fb_delay_ps = $&pin_fb_delay_ps"
-echo "mc_reset_max_v = $&mc_reset_max_v"
-echo "fb_reset_max_v = $&fb_reset_max_v"
-echo "power_uw = $&power_uw"
 .endc
 .end

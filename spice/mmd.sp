@@ -1,231 +1,218 @@
 .subckt mmd pin rst n0 n1 n2 n3 n4 mc fb vdd vss
-* n4 is left unconnected because n3 and n2 alone select the half count over N = 14 to 25
-* reset
-Nn1 rstn rst vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np2 rstn rst vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-* ratio latches, open in reset and in the terminal state of a low half
-Nn4 open rstn i3 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn5 i3 termn vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn6 i3 half vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np7 open rstn vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np9 open termn i8 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np10 i8 half vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn11 openn open vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np12 openn open vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np14 i13 n0 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np15 nl0 openn i13 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn17 nl0 open i16 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn18 i16 n0 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np20 i19 n1 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np21 nl1 openn i19 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn23 nl1 open i22 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn24 i22 n1 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np26 i25 n2 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np27 nl2 openn i25 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn29 nl2 open i28 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn30 i28 n2 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np32 i31 n3 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np33 nl3 openn i31 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn35 nl3 open i34 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn36 i34 n3 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-* terminal state 1111
-Nn38 termn s3 i37 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn39 i37 s2 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np40 termn s3 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np41 termn s2 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-* half counter
-* from the state 1 0 n3 n2 loaded at 1111, the shift sequence takes N >> 2 states to return to 1111
-Np42 s0x s0 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np44 s0x termn i43 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np45 i43 nl2 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np46 s0x rstn vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn48 s0x pin i47 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn50 i47 s0 i49 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn52 i49 termn i51 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn53 i49 nl2 i51 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn54 i51 rstn vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn55 s0y pin vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np57 s0y pin i56 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np58 i56 s0x vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn59 s0 s0y vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np61 s0 pin i60 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np62 i60 s0y vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np63 s1x s0 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np65 s1x termn i64 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np66 i64 nl3 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np67 s1x rstn vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn69 s1x pin i68 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn71 i68 s0 i70 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn73 i70 termn i72 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn74 i70 nl3 i72 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn75 i72 rstn vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn76 s1y pin vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np78 s1y pin i77 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np79 i77 s1x vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn80 s1 s1y vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np82 s1 pin i81 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np83 i81 s1y vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np84 s2x s1 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np85 s2x rstn vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn87 s2x pin i86 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn89 i86 s1 i88 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn90 i88 rstn vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn91 s2y pin vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np93 s2y pin i92 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np94 i92 s2x vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn95 s2 s2y vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np97 s2 pin i96 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np98 i96 s2y vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np100 s3x s2 i99 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np101 i99 s3 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np102 s3x termn vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np103 s3x rstn vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn105 s3x pin i104 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn107 i104 s2 i106 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn108 i104 s3 i106 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn110 i106 termn i109 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn111 i109 rstn vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn112 s3y pin vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np114 s3y pin i113 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np115 i113 s3x vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn116 s3 s3y vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np118 s3 pin i117 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np119 i117 s3y vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-* half flag, toggled in the terminal state
-Np120 halfnx rstn vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np122 halfnx half i121 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np123 halfnx termn i121 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np124 i121 halfn vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np125 i121 s3 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np126 i121 s2 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn128 halfnx pin i127 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn130 i127 rstn i129 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn132 i129 half i131 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn133 i131 termn vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn135 i129 halfn i134 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn137 i134 s3 i136 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn138 i136 s2 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn139 halfny pin vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np141 halfny pin i140 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np142 i140 halfnx vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn143 halfn halfny vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np145 halfn pin i144 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np146 i144 halfny vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn147 half halfn vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np148 half halfn vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-* first period mask, set in reset and cleared in state 0000 of the first low half
-Nn150 maskb mask i149 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn151 i149 s3 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn152 i149 s2 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn153 i149 s0 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn154 i149 half vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np155 maskb mask vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np157 maskb s3 i156 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np159 i156 s2 i158 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np161 i158 s0 i160 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np162 i160 half vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn164 mask rstn i163 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn165 i163 maskb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np166 mask rstn vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np167 mask maskb vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-* swallow n1 in state 0000 and n0 in the terminal state of a high half
-Nn169 mc s3 i168 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn170 mc s2 i168 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn171 mc s0 i168 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn172 mc nl1 i168 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn173 i168 termn vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn174 i168 halfn vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Nn175 i168 nl0 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np177 mc s3 i176 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np179 i176 s2 i178 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np181 i178 s0 i180 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np182 i180 nl1 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np184 mc termn i183 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np186 i183 halfn i185 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-Np187 i185 nl0 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, clocked at f_dco/2 at most
-* output
-Nn188 fb halfn vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: drives the window input
-Nn189 fb mask vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: drives the window input
-Np191 fb halfn i190 vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: drives the window input
-Np192 i190 mask vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: drives the window input
 
-Cw_i3 i3 vss {cwire*cscale}
-Cw_i8 i8 vss {cwire*cscale}
-Cw_s0 s0 vss {cwire*cscale}
-Cw_s1 s1 vss {cwire*cscale}
-Cw_s2 s2 vss {cwire*cscale}
-Cw_s3 s3 vss {cwire*cscale}
-Cw_i13 i13 vss {cwire*cscale}
-Cw_i16 i16 vss {cwire*cscale}
-Cw_i19 i19 vss {cwire*cscale}
-Cw_i22 i22 vss {cwire*cscale}
-Cw_i25 i25 vss {cwire*cscale}
-Cw_i28 i28 vss {cwire*cscale}
-Cw_i31 i31 vss {cwire*cscale}
-Cw_i34 i34 vss {cwire*cscale}
-Cw_i37 i37 vss {cwire*cscale}
-Cw_i43 i43 vss {cwire*cscale}
-Cw_i47 i47 vss {cwire*cscale}
-Cw_i49 i49 vss {cwire*cscale}
-Cw_i51 i51 vss {cwire*cscale}
-Cw_i56 i56 vss {cwire*cscale}
-Cw_i60 i60 vss {cwire*cscale}
-Cw_i64 i64 vss {cwire*cscale}
-Cw_i68 i68 vss {cwire*cscale}
-Cw_i70 i70 vss {cwire*cscale}
-Cw_i72 i72 vss {cwire*cscale}
-Cw_i77 i77 vss {cwire*cscale}
-Cw_i81 i81 vss {cwire*cscale}
-Cw_i86 i86 vss {cwire*cscale}
-Cw_i88 i88 vss {cwire*cscale}
-Cw_i92 i92 vss {cwire*cscale}
-Cw_i96 i96 vss {cwire*cscale}
-Cw_i99 i99 vss {cwire*cscale}
-Cw_nl0 nl0 vss {cwire*cscale}
-Cw_nl1 nl1 vss {cwire*cscale}
-Cw_nl2 nl2 vss {cwire*cscale}
-Cw_nl3 nl3 vss {cwire*cscale}
-Cw_s0x s0x vss {cwire*cscale}
-Cw_s0y s0y vss {cwire*cscale}
-Cw_s1x s1x vss {cwire*cscale}
-Cw_s1y s1y vss {cwire*cscale}
-Cw_s2x s2x vss {cwire*cscale}
-Cw_s2y s2y vss {cwire*cscale}
-Cw_s3x s3x vss {cwire*cscale}
-Cw_s3y s3y vss {cwire*cscale}
-Cw_half half vss {cwire*cscale}
-Cw_i104 i104 vss {cwire*cscale}
-Cw_i106 i106 vss {cwire*cscale}
-Cw_i109 i109 vss {cwire*cscale}
-Cw_i113 i113 vss {cwire*cscale}
-Cw_i117 i117 vss {cwire*cscale}
-Cw_i121 i121 vss {cwire*cscale}
-Cw_i127 i127 vss {cwire*cscale}
-Cw_i129 i129 vss {cwire*cscale}
-Cw_i131 i131 vss {cwire*cscale}
-Cw_i134 i134 vss {cwire*cscale}
-Cw_i136 i136 vss {cwire*cscale}
-Cw_i140 i140 vss {cwire*cscale}
-Cw_i144 i144 vss {cwire*cscale}
-Cw_i149 i149 vss {cwire*cscale}
-Cw_i156 i156 vss {cwire*cscale}
-Cw_i158 i158 vss {cwire*cscale}
-Cw_i160 i160 vss {cwire*cscale}
-Cw_i163 i163 vss {cwire*cscale}
-Cw_i168 i168 vss {cwire*cscale}
-Cw_i176 i176 vss {cwire*cscale}
-Cw_i178 i178 vss {cwire*cscale}
-Cw_i180 i180 vss {cwire*cscale}
-Cw_i183 i183 vss {cwire*cscale}
-Cw_i185 i185 vss {cwire*cscale}
-Cw_i190 i190 vss {cwire*cscale}
-Cw_mask mask vss {cwire*cscale}
-Cw_open open vss {cwire*cscale}
-Cw_rstn rstn vss {cwire*cscale}
-Cw_halfn halfn vss {cwire*cscale}
-Cw_maskb maskb vss {cwire*cscale}
-Cw_openn openn vss {cwire*cscale}
-Cw_termn termn vss {cwire*cscale}
-Cw_halfnx halfnx vss {cwire*cscale}
-Cw_halfny halfny vss {cwire*cscale}
+* fb toggles at the pin rise inside last_but_one, 1.5 prescaler periods before its segment ends, and
+* reset keeps the counter reloading, so the first fb rise after release comes 5 dco cycles ahead of a
+* whole period and the window sees it near the reference edge
+* n4 is not needed, because n3 and n2 alone give N/4 over N = 15 to 25
+
+* capture and output stages of a tspc flop, rising edge of clk, q = x at the edge
+.subckt mmd_flop_back x clk q vdd vss
+Npre y clk vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: charges one gate pair within half a period
+Neval y x y_mid vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: two-high stack with the whole high phase to fall
+Nevalclk y_mid clk vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: clock foot, smallest load on the clock
+Nqup q y vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: q drives at most eight fins of gate
+Nqclk q clk q_mid vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: matches the q pull-up
+Nqdown q_mid y vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: second device of the q pull-down
+Cw_y y vss {cwire*cscale}
+Cw_y_mid y_mid vss {cwire*cscale}
+Cw_q_mid q_mid vss {cwire*cscale}
+.ends
+
+* clocked inverter holding one ratio bit, q = not d while en is high
+.subckt mmd_latch d en enb q vdd vss
+Nup_d up d vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: the code input sees one gate pair
+Nup_en q enb up vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: q has a whole pin period to follow d
+Ndown_en q en down vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: small, q is held on its own gate load
+Ndown_d down d vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: pairs with the data pull-up
+Cw_up up vss {cwire*cscale}
+Cw_down down vss {cwire*cscale}
+.ends
+
+.subckt mmd_inv a y vdd vss
+Nup y a vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: one or two gates of load
+Ndown y a vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: as strong as the pull-up at these loads
+.ends
+
+* clock for the counter, which moves on the falling edge of pin
+Npin_up pin_b pin vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: sixteen fins of clock gate in 15 ps
+Npin_down pin_b pin vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: the pin fall starts every count step
+
+* ratio latches, sampled in the pin-low half of the state before fb rises, and open in reset
+xhold3 n3 sample sample_b held3_b vdd vss mmd_latch
+xhold2 n2 sample sample_b held2_b vdd vss mmd_latch
+xhold1 n1 sample sample_b held1_b vdd vss mmd_latch
+xhold0 n0 sample sample_b held0_b vdd vss mmd_latch
+xheld2 held2_b held2 vdd vss mmd_inv
+* sample_raw = sample_slot and pin low and fb low
+Nraw_up1 raw_u1 window_b vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: window_b settles a half period early
+Nraw_up2 raw_u2 pin raw_u1 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: the latches open late in the pin-low half anyway
+Nraw_up3 sample_raw fb raw_u2 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: third of a slow stack, no timing
+Nraw_down1 sample_raw window_b vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: closes the latches when the slot ends
+Nraw_down2 sample_raw pin vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: closes them at the pin rise that moves fb
+Nraw_down3 sample_raw fb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: keeps them shut while fb is high
+Nsb_up1 sb_u1 rst vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: reset path, no timing
+Nsb_up2 sample_b sample_raw sb_u1 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: four latch pull-ups of load
+Nsb_down1 sample_b sample_raw vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: opens the latches
+Nsb_down2 sample_b rst vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: holds them open in reset
+xsample sample_b sample vdd vss mmd_inv
+
+* segment counter: count0..2 step 100 > 011 > 110 > 001 > 111 > 000 (terminal), and the
+* terminal state loads n2, n3, not n2, which enters the sequence N/4 states before the end
+* reset holds terminal_b low and stands in for the set bits of the terminal state, so the counter
+* reloads the same state on every pin fall until released
+Nc0_up_r c0_r rst vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: reset only, off outside reset
+Nc0_up_q c0_u count0 c0_r vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: toggles count0 each step
+Nc0_up_t c0_t terminal_b vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: load path, half a period to settle
+Nc0_up_n c0_u held2_b c0_t vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: loads n2
+Nc0_clk count0_x pin_b c0_u vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: clock device at the output end of the stack
+Nc0_dn_q count0_x count0 c0_d vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: upper device of the count0 pull-down
+Nc0_dn_r count0_x rst c0_d vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: stands in for count0 of the terminal state
+Nc0_dn_t c0_d terminal_b vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: away from the terminal state
+Nc0_dn_n c0_d held2_b vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: loads n2 low
+xback0 count0_x pin_b count0 vdd vss mmd_flop_back
+
+Nc1_up_r c1_r rst vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: reset only
+Nc1_up_q0 c1_q count0 c1_r vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: count1 = nor(count0, count1) between loads
+Nc1_up_q1 c1_u count1 c1_q vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: second of the nor pair
+Nc1_up_t c1_t terminal_b vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: load branch
+Nc1_up_n c1_u held3_b c1_t vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: loads n3
+Nc1_clk count1_x pin_b c1_u vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: clock device, shared by both pull-up branches
+Nc1_dn_q0 count1_x count0 c1_d vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: parallel pair over the load pair
+Nc1_dn_q1 count1_x count1 c1_d vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: other device of that pair
+Nc1_dn_r count1_x rst c1_d vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: makes the reset reload state-independent
+Nc1_dn_t c1_d terminal_b vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: foot away from the terminal state
+Nc1_dn_n c1_d held3_b vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: loads n3 low
+xback1 count1_x pin_b count1 vdd vss mmd_flop_back
+
+Nc2_up_r c2_r rst vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: reset only, like count1
+Nc2_up_q1 c2_q count1 c2_r vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: count2 = nor(count1, count2) between loads
+Nc2_up_q2 c2_u count2 c2_q vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: second of that nor pair
+Nc2_up_t c2_t terminal_b vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: load branch
+Nc2_up_n c2_u held2 c2_t vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: loads not n2
+Nc2_clk count2_x pin_b c2_u vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: clock device, like count1
+Nc2_dn_q1 count2_x count1 c2_d vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: nor pair in parallel
+Nc2_dn_q2 count2_x count2 c2_d vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: other device of the nor pair
+Nc2_dn_r count2_x rst c2_d vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: keeps the reset reload at the loaded state
+Nc2_dn_t c2_d terminal_b vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: foot away from the terminal state
+Nc2_dn_n c2_d held2 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: loads not n2 low
+xback2 count2_x pin_b count2 vdd vss mmd_flop_back
+
+* terminal_b = not (count0 and count2), and low throughout reset
+Nt_up_rst t_u rst vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: reset only, released long before the next pin fall
+Nt_up0 terminal_b count0 t_u vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: six gates of load, settles in a quarter period
+Nt_up2 terminal_b count2 t_u vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: parallel with the count0 pull-up
+Nt_dn0 terminal_b count0 t_d vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: enters the terminal state
+Nt_dn2 t_d count2 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: lower device of that pair
+Nt_dn_rst terminal_b rst vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: forces the reload in reset
+
+* states counted back from the terminal one
+xcount2_b count2 count2_b vdd vss mmd_inv
+Nl2_up1 last_but_two_b count1 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: nand pull-up, three gates of load
+Nl2_up2 last_but_two_b count2_b vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: other nand pull-up
+Nl2_dn1 last_but_two_b count1 l2_d vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: mc has two periods to settle
+Nl2_dn2 l2_d count2_b vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: lower device of the nand
+Nl1_up1 l1_u count0 vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: two-high pull-up on the half-period path to the fb flop
+Nl1_up2 last_but_one count2 l1_u vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: matches the upper pull-up
+Nl1_dn0 last_but_one count0 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: single device leaves the state
+Nl1_dn2 last_but_one count2 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: parallel with the count0 pull-down
+xlast_but_one_b last_but_one last_but_one_b vdd vss mmd_inv
+
+* sample slot: the pin period that follows last_but_two while fb is low
+Nw_up1 w_u count1 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: parallel pull-ups of the nand
+Nw_up2 w_u count2_b vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: second parallel pull-up
+Nw_up3 w_u fb_b vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: third parallel pull-up
+Nw_clk window_x pin_b w_u vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: clock device next to the output
+Nw_dn1 window_x count1 w_d1 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: three-high stack with the whole pin-high half
+Nw_dn2 w_d1 count2_b w_d2 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: middle of that stack
+Nw_dn3 w_d2 fb_b vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: foot of that stack
+xback_w window_x pin_b window_b vdd vss mmd_flop_back
+
+* fb_b toggles at the pin rise inside last_but_one, and is held low in reset so that fb rests high
+Nh_up_rst h_u1 rst vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: four-high pull-up inside the pin-low half
+Nh_up_a h_u2 fb_b h_u1 vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: first xor pair of the stack
+Nh_up_b h_u2 last_but_one h_u1 vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: with fb_b in parallel
+Nh_up_c h_u3 fb h_u2 vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: second xor pair of the stack
+Nh_up_d h_u3 last_but_one_b h_u2 vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: with fb in parallel
+Nh_clk half_x pin h_u3 vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: clock device at the output end of the stack
+Nh_dn_a half_x fb_b h_d1 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: two-high pull-down, keeps fb_b low out of last_but_one
+Nh_dn_b h_d1 last_but_one vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: lower device of that pair
+Nh_dn_c half_x fb h_d2 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: keeps fb_b high out of last_but_one
+Nh_dn_d h_d2 last_but_one_b vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: lower device of that pair
+Nh_dn_rst half_x rst vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: holds fb_b low in reset
+xback_h half_x pin fb_b vdd vss mmd_flop_back
+Nfb_up fb fb_b vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: the window input and seven gates in here
+Nfb_down fb fb_b vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: equal edges into the window
+
+* swallow n1 in last_but_two of both segments and n0 in the terminal state while fb is low
+Nmc_up_rst mc_u rst vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: head of a four-high pull-up into the prescaler gate
+Nmc_up_l2 mc_a last_but_two_b mc_u vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: n1 branch of the pull-up
+Nmc_up_n1 mc held1_b mc_a vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: completes the n1 branch
+Nmc_up_t mc_b terminal_b mc_u vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: n0 branch of the pull-up
+Nmc_up_fb mc_c fb mc_b vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: middle of the n0 branch
+Nmc_up_n0 mc held0_b mc_c vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: completes the n0 branch
+Nmc_dn_rst mc rst vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: holds mc low in reset
+Nmc_dn_l2 mc last_but_two_b mc_d vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: mc has two dco cycles to fall
+Nmc_dn_n1 mc held1_b mc_d vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: parallel with last_but_two_b
+Nmc_dn_t mc_d terminal_b vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: lower group, outside the terminal state
+Nmc_dn_fb mc_d fb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: lower group, while fb is high
+Nmc_dn_n0 mc_d held0_b vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: lower group, n0 low
+
+Cw_pin_b pin_b vss {cwire*cscale}
+Cw_held3_b held3_b vss {cwire*cscale}
+Cw_held2_b held2_b vss {cwire*cscale}
+Cw_held1_b held1_b vss {cwire*cscale}
+Cw_held0_b held0_b vss {cwire*cscale}
+Cw_held2 held2 vss {cwire*cscale}
+Cw_raw_u1 raw_u1 vss {cwire*cscale}
+Cw_raw_u2 raw_u2 vss {cwire*cscale}
+Cw_sample_raw sample_raw vss {cwire*cscale}
+Cw_sb_u1 sb_u1 vss {cwire*cscale}
+Cw_sample_b sample_b vss {cwire*cscale}
+Cw_sample sample vss {cwire*cscale}
+Cw_c0_r c0_r vss {cwire*cscale}
+Cw_c0_u c0_u vss {cwire*cscale}
+Cw_c0_t c0_t vss {cwire*cscale}
+Cw_c0_d c0_d vss {cwire*cscale}
+Cw_count0_x count0_x vss {cwire*cscale}
+Cw_count0 count0 vss {cwire*cscale}
+Cw_c1_r c1_r vss {cwire*cscale}
+Cw_c1_u c1_u vss {cwire*cscale}
+Cw_c1_q c1_q vss {cwire*cscale}
+Cw_c1_t c1_t vss {cwire*cscale}
+Cw_c1_d c1_d vss {cwire*cscale}
+Cw_count1_x count1_x vss {cwire*cscale}
+Cw_count1 count1 vss {cwire*cscale}
+Cw_c2_r c2_r vss {cwire*cscale}
+Cw_c2_u c2_u vss {cwire*cscale}
+Cw_c2_q c2_q vss {cwire*cscale}
+Cw_c2_t c2_t vss {cwire*cscale}
+Cw_c2_d c2_d vss {cwire*cscale}
+Cw_count2_x count2_x vss {cwire*cscale}
+Cw_count2 count2 vss {cwire*cscale}
+Cw_t_u t_u vss {cwire*cscale}
+Cw_t_d t_d vss {cwire*cscale}
+Cw_terminal_b terminal_b vss {cwire*cscale}
+Cw_count2_b count2_b vss {cwire*cscale}
+Cw_last_but_two_b last_but_two_b vss {cwire*cscale}
+Cw_l2_d l2_d vss {cwire*cscale}
+Cw_l1_u l1_u vss {cwire*cscale}
+Cw_last_but_one last_but_one vss {cwire*cscale}
+Cw_last_but_one_b last_but_one_b vss {cwire*cscale}
+Cw_w_u w_u vss {cwire*cscale}
+Cw_w_d1 w_d1 vss {cwire*cscale}
+Cw_w_d2 w_d2 vss {cwire*cscale}
+Cw_window_x window_x vss {cwire*cscale}
+Cw_window_b window_b vss {cwire*cscale}
+Cw_h_u1 h_u1 vss {cwire*cscale}
+Cw_h_u2 h_u2 vss {cwire*cscale}
+Cw_h_u3 h_u3 vss {cwire*cscale}
+Cw_h_d1 h_d1 vss {cwire*cscale}
+Cw_h_d2 h_d2 vss {cwire*cscale}
+Cw_half_x half_x vss {cwire*cscale}
+Cw_fb_b fb_b vss {cwire*cscale}
+Cw_mc_u mc_u vss {cwire*cscale}
+Cw_mc_a mc_a vss {cwire*cscale}
+Cw_mc_b mc_b vss {cwire*cscale}
+Cw_mc_c mc_c vss {cwire*cscale}
+Cw_mc_d mc_d vss {cwire*cscale}
 .ends
