@@ -104,8 +104,8 @@ let first_rise = 1
 
 * the prescaler has no reset, so every release is placed against the pin falls of a probe run,
 * which starts from the same zero state as the release run and matches it up to the release
-* the release threshold u (a pin fall minus the 50 % fall of rst) is bisected at 5 GHz, because
-* no part of its path runs on the dco period, and every ratio then releases with u just above it
+* the release threshold u (a pin fall minus the 50 % fall of rst) depends on the loaded state, so it is
+* bisected for every ratio, and each ratio then releases with u just above it
 * the offsets hold for releases outside the mixed-start window, whose width is printed
 while index lt 4
   let const.n = ratios[index]
@@ -150,9 +150,19 @@ while index lt 4
   destroy all
   setplot const
 
-  if n eq 20
-    * a clean start is the state 001 after the pin fall, a clean miss keeps the loaded 100, and
-    * releases between the two start the segment from a mixed state
+  * threshold for this ratio: a clean start is the state after the loaded one, a clean miss keeps
+  * the loaded one, and releases between the two start the segment from a mixed state
+  let load0 = floor(n/4) - 2*floor(n/8)
+  let load1 = floor(n/8) - 2*floor(n/16)
+  let load2 = 1 - load0
+  let next0 = 1 - load0
+  let next1 = 1 - (load0 + load1 gt 0.5)
+  let next2 = 1 - (load1 + load2 gt 0.5)
+  let const.lo = 0
+  let const.hi = 192p
+  let const.mixed_lo = 0
+  let const.mixed_hi = 192p
+  if 1
     let step = 0
     while step lt 12
       if step lt 6
@@ -171,8 +181,8 @@ while index lt 4
       meas tran c0 find v(xmmd.count0) at=$&look > /dev/null
       meas tran c1 find v(xmmd.count1) at=$&look > /dev/null
       meas tran c2 find v(xmmd.count2) at=$&look > /dev/null
-      let caught = (c0 lt half)*(c1 lt half)*(c2 gt half)
-      let missed = (c0 gt half)*(c1 lt half)*(c2 lt half)
+      let caught = ((c0 gt half) eq next0)*((c1 gt half) eq next1)*((c2 gt half) eq next2)
+      let missed = ((c0 gt half) eq load0)*((c1 gt half) eq load1)*((c2 gt half) eq load2)
       if step lt 6
         if caught gt 0.5
           let const.hi = u
@@ -276,6 +286,10 @@ while index lt 4
     let size = abs(late)
     let const.worst = worst + (size gt worst)*(size - worst)
     let ref_to_rst = 1e12*(rst_at - ref_at)
+    let mixed_ps = 1e12*(hi - mixed_lo)
+    let threshold_ps = 1e12*hi
+    echo "release_threshold_ps_n$&n = $&threshold_ps"
+    echo "mixed_start_window_ps_n$&n = $&mixed_ps"
     echo "first_early_t_n$&n = $&early"
     echo "first_late_t_n$&n = $&late"
     echo "first_reading_n$&n = $&reading"
@@ -352,12 +366,6 @@ while index lt 4
   let index = index + 1
 end
 
-let mixed_ps = 1e12*(hi - mixed_lo)
-echo "mixed_start_window_ps = $&mixed_ps"
-let bracket_ps = 1e12*(hi - lo)
-let threshold_ps = 1e12*hi
-echo "release_threshold_ps = $&threshold_ps"
-echo "threshold_bracket_ps = $&bracket_ps"
 echo "first_edge_worst_t = $&worst"
 if done lt 0.5
   echo "error: a run stopped before its stop time"
