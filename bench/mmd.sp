@@ -5,7 +5,7 @@ vwin vwin 0 {vdd}
 vbuf vbuf 0 {vdd}
 vload vload 0 {vdd}
 
-.param fck=5e9 tref=20n tnext=30n trst=20n treset=90n
+.param fck=5e9 tref=0.2n tnext=30n trst=20n treset=90n
 .param na=20 nb=20 nc=20 nd=20 ne=20 nf=20 ng=20
 .param tc1=90n tc2=90n tc3=90n tc4=90n tc5=90n tc6=90n
 
@@ -43,8 +43,10 @@ Nbbref_n bbref ref 0 0 nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=
 Nbbfbc_p bbfbc fbc vload vload pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
 Nbbfbc_n bbfbc fbc 0 0 nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
 
-* controller outputs: resets, and the ratio na to ng with its changes at tc1 to tc6
-vrstwin rstwin 0 pwl(0 {vdd} 0.3n {vdd} 0.31n 0)
+* controller outputs
+* both resets are released together and mmd's is asserted again at treset, and n steps through na to
+* ng at tc1 to tc6
+vrstwin rstwin 0 pwl(0 {vdd} {trst-5p} {vdd} {trst+5p} 0)
 vrst rst 0 pwl(0 {vdd} {trst-5p} {vdd} {trst+5p} 0 {treset} 0 {treset+10p} {vdd})
 .param b0a={na-2*floor(na/2)} b1a={floor(na/2)-2*floor(na/4)} b2a={floor(na/4)-2*floor(na/8)} b3a={floor(na/8)-2*floor(na/16)} b4a={floor(na/16)}
 .param b0b={nb-2*floor(nb/2)} b1b={floor(nb/2)-2*floor(nb/4)} b2b={floor(nb/4)-2*floor(nb/8)} b3b={floor(nb/8)-2*floor(nb/16)} b4b={floor(nb/16)}
@@ -86,30 +88,48 @@ setplot const
 let failed = 0
 let done = 1
 let worst = 0
-let lo = 0
-let hi = 192p
-let mixed_lo = 0
-let mixed_hi = 192p
+let reading_low = 9
+let reading_high = -1
 let ratios = vector(4)
-let ratios[0] = 20
-let ratios[1] = 16
+let ratios[0] = 16
+let ratios[1] = 20
 let ratios[2] = 21
 let ratios[3] = 24
-let index = 0
-let n = 20
+let n = 16
 let period = 1
-let pin_fall = 1
-let ref_delay = 1
-let first_rise = 1
+let ref_delay = 30p
+let first_rise = -1
+let low = 9
+let high = -9
 
-* the prescaler has no reset, so every release is placed against the pin falls of a probe run,
-* which starts from the same zero state as the release run and matches it up to the release
-* the release threshold u (a pin fall minus the 50 % fall of rst) depends on the loaded state, so it is
-* bisected for every ratio, and each ratio then releases with u just above it
-* the offsets hold for releases outside the mixed-start window, whose width is printed
+* delay of the reference driver, so that ref leads the release by 30 ps as in the loop
+alterparam tref = 0.2n
+alterparam trst = 20n
+reset
+tran 1p 0.4n 0 2p uic
+let const.done = done*(time[length(time)-1] gt 0.399n)
+let half = v(vdd)[0]/2
+let rise_at = -1
+meas tran rise_at when v(ref)=$&half rise=1 > /dev/null
+if rise_at lt 0
+  echo "error: the reference driver gave no edge"
+  let const.failed = 1
+else
+  let const.ref_delay = rise_at - 0.2n
+end
+destroy all
+setplot const
+
+* first fbc edge after a release
+* every run starts from the same uic state, so the prescaler, which has no reset, takes the same
+* phase in each run of one N, and the eight releases step through a whole pin period against it
+* the controller's rst lags ref by 20 to 40 ps, so each release is judged at both ends of that range
+let index = 0
 while index lt 4
   let const.n = ratios[index]
   let const.period = 1/(n*250e6)
+  let const.low = 9
+  let const.high = -9
   let frequency = n*250e6
   alterparam fck = $&frequency
   alterparam na = $&n
@@ -119,9 +139,6 @@ while index lt 4
   alterparam ne = $&n
   alterparam nf = $&n
   alterparam ng = $&n
-  alterparam tref = 0.9n
-  alterparam tnext = 40n
-  alterparam trst = 40n
   alterparam treset = 90n
   alterparam tc1 = 90n
   alterparam tc2 = 90n
@@ -129,244 +146,185 @@ while index lt 4
   alterparam tc4 = 90n
   alterparam tc5 = 90n
   alterparam tc6 = 90n
+  let step = period/50
+  let phase = 0
+  while phase lt 8
+    let t = 0.6n + phase*period/4
+    let source = t - 30p - ref_delay
+    let following = source + n*period
+    alterparam trst = $&t
+    alterparam tref = $&source
+    alterparam tnext = $&following
+    let tstop = following + 0.5n
+    reset
+    tran 1p $&tstop 0 $&step uic
+    let const.done = done*(time[length(time)-1] gt tstop - 1p)
+    let half = v(vdd)[0]/2
 
-  * probe: a pin fall after 1.15 ns and the delay of the reference driver
-  reset
-  tran 1p 1.7n 0 2p uic
-  let const.done = done*(time[length(time)-1] gt 1.699n)
-  let half = v(vdd)[0]/2
-  let fall_at = -1
-  let rise_at = -1
-  meas tran fall_at when v(pin)=$&half fall=1 from=1.15n > /dev/null
-  meas tran rise_at when v(ref)=$&half rise=1 from=0.85n > /dev/null
-  if fall_at lt 0 or rise_at lt 0
-    echo "error: the probe found no pin fall or no reference edge"
-    let const.failed = 1
-    let fall_at = 1.2n
-    let rise_at = 0.94n
-  end
-  let const.pin_fall = fall_at
-  let const.ref_delay = rise_at - 0.9n
-  destroy all
-  setplot const
-
-  * threshold for this ratio: a clean start is the state after the loaded one, a clean miss keeps
-  * the loaded one, and releases between the two start the segment from a mixed state
-  let load0 = floor(n/4) - 2*floor(n/8)
-  let load1 = floor(n/8) - 2*floor(n/16)
-  let load2 = 1 - load0
-  let next0 = 1 - load0
-  let next1 = 1 - (load0 + load1 gt 0.5)
-  let next2 = 1 - (load1 + load2 gt 0.5)
-  let const.lo = 0
-  let const.hi = 192p
-  let const.mixed_lo = 0
-  let const.mixed_hi = 192p
-  if 1
-    let step = 0
-    while step lt 12
-      if step lt 6
-        let u = (lo + hi)/2
-      else
-        let u = (mixed_lo + mixed_hi)/2
-      end
-      let t = pin_fall - u
-      alterparam trst = $&t
-      reset
-      let tstop = pin_fall + 0.15n
-      tran 1p $&tstop 0 2p uic
-      let const.done = done*(time[length(time)-1] gt tstop - 1p)
-      let half = v(vdd)[0]/2
-      let look = pin_fall + 0.1n
-      meas tran c0 find v(xmmd.count0) at=$&look > /dev/null
-      meas tran c1 find v(xmmd.count1) at=$&look > /dev/null
-      meas tran c2 find v(xmmd.count2) at=$&look > /dev/null
-      let caught = ((c0 gt half) eq next0)*((c1 gt half) eq next1)*((c2 gt half) eq next2)
-      let missed = ((c0 gt half) eq load0)*((c1 gt half) eq load1)*((c2 gt half) eq load2)
-      if step lt 6
-        if caught gt 0.5
-          let const.hi = u
-        else
-          let const.lo = u
-        end
-        let const.mixed_hi = hi
-      else
-        if missed gt 0.5
-          let const.mixed_lo = u
-        else
-          let const.mixed_hi = u
-        end
-      end
-      destroy all
-      setplot const
-      let step = step + 1
-    end
-  end
-
-  * release just inside the threshold, ref 20 ps before rst, and the next ref n cycles later
-  let t = pin_fall - hi
-  let source = t - 20p - ref_delay
-  let following = source + n*period
-  alterparam trst = $&t
-  alterparam tref = $&source
-  alterparam tnext = $&following
-  let tstop = following + 0.6n
-  let const.first_rise = pin_fall + (n - 5)*period
-  if n eq 24
-    * the ratio sequence follows, each change 3.5 to 8 cycles after an fb rise, and reset at the end with n = 15
-    let change = first_rise + 4*period
-    alterparam tc1 = $&change
-    let change = first_rise + (24+7)*period
-    alterparam tc2 = $&change
-    let change = first_rise + (44+5)*period
-    alterparam tc3 = $&change
-    let change = first_rise + (65+8)*period
-    alterparam tc4 = $&change
-    let change = first_rise + (80+3.5)*period
-    alterparam tc5 = $&change
-    let change = first_rise + (105+6)*period
-    alterparam tc6 = $&change
-    let change = first_rise + (121+3)*period
-    alterparam treset = $&change
-    alterparam nb = 20
-    alterparam nc = 21
-    alterparam nd = 15
-    alterparam ne = 25
-    alterparam nf = 16
-    alterparam ng = 15
-    let tstop = change + 1.2n
-  end
-  reset
-  tran 1p $&tstop 0 2p uic
-  let const.done = done*(time[length(time)-1] gt tstop - 1p)
-  let half = v(vdd)[0]/2
-
-  let ref_at = -1
-  let rst_at = -1
-  let step_at = -1
-  let fbc_at = -1
-  let ref_fall = -1
-  meas tran ref_at when v(ref)=$&half rise=1 from=$&source > /dev/null
-  meas tran rst_at when v(rst)=$&half fall=1 from=0.5n > /dev/null
-  meas tran step_at when v(xmmd.count0)=$&half cross=1 from=$&t > /dev/null
-  let fbc_from = t + 5*period
-  meas tran fbc_at when v(fbc)=$&half rise=1 from=$&fbc_from > /dev/null
-  meas tran ref_fall when v(ref)=$&half fall=2 from=$&source > /dev/null
-  if ref_at lt 0 or rst_at lt 0 or step_at lt 0 or fbc_at lt 0 or ref_fall lt 0
-    echo "error: a measure of the release run failed for n = $&n"
-    let const.failed = 1
-  else
-    if step_at gt pin_fall + 0.1n
-      echo "error: the release for n = $&n missed the pin fall it was placed on"
-      let const.failed = 1
-    end
-
-    * window reading: the run of high boundaries from s0
-    let read_at = ref_fall + 0.1n
-    meas tran r0 find v(s0) at=$&read_at > /dev/null
-    meas tran r1 find v(s1) at=$&read_at > /dev/null
-    meas tran r2 find v(s2) at=$&read_at > /dev/null
-    meas tran r3 find v(s3) at=$&read_at > /dev/null
-    meas tran r4 find v(s4) at=$&read_at > /dev/null
-    meas tran r5 find v(s5) at=$&read_at > /dev/null
-    let reading = r0 gt half
-    let reading = reading + (reading gt 0.5)*(r1 gt half)
-    let reading = reading + (reading gt 1.5)*(r2 gt half)
-    let reading = reading + (reading gt 2.5)*(r3 gt half)
-    let reading = reading + (reading gt 3.5)*(r4 gt half)
-    let reading = reading + (reading gt 4.5)*(r5 gt half)
-
-    * fbc against the ref edge n cycles after the release, in dco periods
-    * early end: this release, less the threshold bracket, with ref 20 ps before rst
-    * late end: the same release one pin fall later, with ref 40 ps before rst
-    let early = (fbc_at - rst_at + 20p - n*period - (hi - lo))/period
-    let late = (fbc_at - rst_at + 40p - n*period + 2*period)/period
-    let size = abs(early)
-    let const.worst = worst + (size gt worst)*(size - worst)
-    let size = abs(late)
-    let const.worst = worst + (size gt worst)*(size - worst)
-    let ref_to_rst = 1e12*(rst_at - ref_at)
-    let mixed_ps = 1e12*(hi - mixed_lo)
-    let threshold_ps = 1e12*hi
-    echo "release_threshold_ps_n$&n = $&threshold_ps"
-    echo "mixed_start_window_ps_n$&n = $&mixed_ps"
-    echo "first_early_t_n$&n = $&early"
-    echo "first_late_t_n$&n = $&late"
-    echo "first_reading_n$&n = $&reading"
-    echo "rst_after_ref_ps_n$&n = $&ref_to_rst"
-  end
-
-  if n eq 24
-    * periods and high times of fb over 24, 20, 21, 15, 25 and 16
-    let rises = vector(7)
-    let falls = vector(6)
-    let expected = vector(6)
-    let expected[0] = 24
-    let expected[1] = 20
-    let expected[2] = 21
-    let expected[3] = 15
-    let expected[4] = 25
-    let expected[5] = 16
-    let from = first_rise - 0.5*period
-    let k = 0
-    while k lt 7
-      let edge = -1
-      meas tran edge when v(fb)=$&half rise=1 from=$&from > /dev/null
-      let rises[k] = edge
-      let from = edge + 2*period
-      if k lt 6
-        let edge = -1
-        meas tran edge when v(fb)=$&half fall=1 from=$&from > /dev/null
-        let falls[k] = edge
-      end
-      let from = rises[k] + 5*period
-      let k = k + 1
-    end
-    if vecmin(rises) lt 0 or vecmin(falls) lt 0
-      echo "error: fb stopped toggling in the ratio sequence"
+    * the window takes fb high as an edge at the release, so fbc is read after fb's first fall
+    let rst_at = -1
+    let fall_at = -1
+    let rise_at = -1
+    let fbc_at = -1
+    let ref_fall = -1
+    meas tran rst_at when v(rst)=$&half fall=1 > /dev/null
+    meas tran fall_at when v(fb)=$&half fall=1 from=$&t > /dev/null
+    meas tran rise_at when v(fb)=$&half rise=1 from=$&fall_at > /dev/null
+    meas tran fbc_at when v(fbc)=$&half rise=1 from=$&fall_at > /dev/null
+    meas tran ref_fall when v(ref)=$&half fall=1 from=$&following > /dev/null
+    if rst_at lt 0 or fall_at lt 0 or rise_at lt 0 or fbc_at lt 0 or ref_fall lt 0
+      echo "error: a measure of the release at phase $&phase failed for n = $&n"
       let const.failed = 1
     else
-      let ratio_error = 0
-      let high_error = 0
-      let k = 0
-      while k lt 6
-        let cycles = (rises[k+1] - rises[k])/period
-        let high = (falls[k] - rises[k])/period
-        let m = expected[k]
-        echo "ratio_n$&m = $&cycles"
-        echo "fb_high_cycles_n$&m = $&high"
-        let miss = floor(abs(cycles - m) + 0.5)
-        let ratio_error = ratio_error + (miss gt ratio_error)*(miss - ratio_error)
-        let miss = abs(high - m/2)
-        let high_error = high_error + (miss gt high_error)*(miss - high_error)
-        let k = k + 1
+      if phase eq 0 and n eq 24
+        let const.first_rise = rise_at
       end
-      echo "ratio_error = $&ratio_error"
-      echo "fb_high_error_cycles = $&high_error"
-      let supply = 1
-      let from = rises[1]
-      let to = rises[3]
-      meas tran supply avg i(vdd) from=$&from to=$&to > /dev/null
-      let power_uw = -1e6*v(vdd)[0]*supply
-      echo "power_uw = $&power_uw"
-    end
+      let early = (fbc_at - rst_at + 20p - n*period)/period
+      let late = (fbc_at - rst_at + 40p - n*period)/period
+      let const.low = low + (early lt low)*(early - low)
+      let const.high = high + (late gt high)*(late - high)
+      let size = abs(early)
+      let const.worst = worst + (size gt worst)*(size - worst)
+      let size = abs(late)
+      let const.worst = worst + (size gt worst)*(size - worst)
 
-    * mc in reset with n = 15, from three cycles after rst rises to the end
-    let from = change + 3*period
-    let mc_reset_max_v = -1
-    meas tran mc_reset_max_v max v(mc) from=$&from to=$&tstop > /dev/null
-    if mc_reset_max_v lt -0.5
-      echo "error: mc was not measured in reset"
-      let const.failed = 1
+      * window reading: the run of high boundaries from s0
+      let read_at = ref_fall + 60p
+      let r0 = 0
+      let r1 = 0
+      let r2 = 0
+      let r3 = 0
+      let r4 = 0
+      let r5 = 0
+      meas tran r0 find v(s0) at=$&read_at > /dev/null
+      meas tran r1 find v(s1) at=$&read_at > /dev/null
+      meas tran r2 find v(s2) at=$&read_at > /dev/null
+      meas tran r3 find v(s3) at=$&read_at > /dev/null
+      meas tran r4 find v(s4) at=$&read_at > /dev/null
+      meas tran r5 find v(s5) at=$&read_at > /dev/null
+      let reading = r0 gt half
+      let reading = reading + (reading gt 0.5)*(r1 gt half)
+      let reading = reading + (reading gt 1.5)*(r2 gt half)
+      let reading = reading + (reading gt 2.5)*(r3 gt half)
+      let reading = reading + (reading gt 3.5)*(r4 gt half)
+      let reading = reading + (reading gt 4.5)*(r5 gt half)
+      let const.reading_low = reading_low + (reading lt reading_low)*(reading - reading_low)
+      let const.reading_high = reading_high + (reading gt reading_high)*(reading - reading_high)
     end
-    echo "mc_reset_max_v = $&mc_reset_max_v"
+    destroy all
+    setplot const
+    let phase = phase + 1
   end
-  destroy all
-  setplot const
+  echo "first_edge_min_t_n$&n = $&low"
+  echo "first_edge_max_t_n$&n = $&high"
   let index = index + 1
 end
-
 echo "first_edge_worst_t = $&worst"
+echo "first_reading_min = $&reading_low"
+echo "first_reading_max = $&reading_high"
+
+* ratio sequence at 6 GHz: 24, 20, 21, 15, 25 and 16, each N set 3.5 to 8 cycles after an fb
+* rise, then reset with N = 15
+if first_rise lt 0
+  echo "error: no fb rise to place the ratio sequence on"
+  let const.failed = 1
+  let const.first_rise = 5n
+end
+let t = 0.6n
+let source = t - 30p - ref_delay
+let following = source + 24*period
+alterparam trst = $&t
+alterparam tref = $&source
+alterparam tnext = $&following
+let change = first_rise + 4*period
+alterparam tc1 = $&change
+let change = first_rise + (24+7)*period
+alterparam tc2 = $&change
+let change = first_rise + (44+5)*period
+alterparam tc3 = $&change
+let change = first_rise + (65+8)*period
+alterparam tc4 = $&change
+let change = first_rise + (80+3.5)*period
+alterparam tc5 = $&change
+let change = first_rise + (105+6)*period
+alterparam tc6 = $&change
+let treset = first_rise + (121+3)*period
+alterparam treset = $&treset
+alterparam nb = 20
+alterparam nc = 21
+alterparam nd = 15
+alterparam ne = 25
+alterparam nf = 16
+alterparam ng = 15
+let tstop = treset + 2n
+reset
+tran 1p $&tstop 0 $&step uic
+let const.done = done*(time[length(time)-1] gt tstop - 1p)
+let half = v(vdd)[0]/2
+
+let rises = vector(7)
+let falls = vector(6)
+let expected = vector(6)
+let expected[0] = 24
+let expected[1] = 20
+let expected[2] = 21
+let expected[3] = 15
+let expected[4] = 25
+let expected[5] = 16
+let from = first_rise - 0.5*period
+let k = 0
+while k lt 7
+  let edge = -1
+  meas tran edge when v(fb)=$&half rise=1 from=$&from > /dev/null
+  let rises[k] = edge
+  let from = edge + 2*period
+  if k lt 6
+    let edge = -1
+    meas tran edge when v(fb)=$&half fall=1 from=$&from > /dev/null
+    let falls[k] = edge
+  end
+  let from = rises[k] + 5*period
+  let k = k + 1
+end
+if vecmin(rises) lt 0 or vecmin(falls) lt 0
+  echo "error: fb stopped toggling in the ratio sequence"
+  let const.failed = 1
+else
+  let ratio_error = 0
+  let high_error = 0
+  let k = 0
+  while k lt 6
+    let cycles = (rises[k+1] - rises[k])/period
+    let high = (falls[k] - rises[k])/period
+    let m = expected[k]
+    echo "ratio_n$&m = $&cycles"
+    echo "fb_high_cycles_n$&m = $&high"
+    let miss = floor(abs(cycles - m) + 0.5)
+    let ratio_error = ratio_error + (miss gt ratio_error)*(miss - ratio_error)
+    let miss = abs(high - m/2)
+    let high_error = high_error + (miss gt high_error)*(miss - high_error)
+    let k = k + 1
+  end
+  echo "ratio_error = $&ratio_error"
+  echo "fb_high_error_cycles = $&high_error"
+  let supply = 1
+  let from = rises[1]
+  let to = rises[3]
+  meas tran supply avg i(vdd) from=$&from to=$&to > /dev/null
+  let power_uw = -1e6*v(vdd)[0]*supply
+  echo "power_uw = $&power_uw"
+end
+
+* mc in reset with N = 15, once the retimed reset has settled
+let from = treset + 8*period
+let mc_reset_max_v = -1
+meas tran mc_reset_max_v max v(mc) from=$&from to=$&tstop > /dev/null
+if mc_reset_max_v lt -0.5
+  echo "error: mc was not measured in reset"
+  let const.failed = 1
+end
+echo "mc_reset_max_v = $&mc_reset_max_v"
+
 if done lt 0.5
   echo "error: a run stopped before its stop time"
   quit 1
