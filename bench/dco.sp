@@ -131,6 +131,8 @@ while index < 64
   echo "setting $&band $&side $&frequency $&current"
   let index = index + 1
 end
+
+rusage time
 .endc
 
 .end

@@ -74,5 +74,7 @@ let power_uw = -1e6*v(vdd)[0]*supply
 echo "duty_pct = $&duty_pct"
 echo "slew_ps = $&slew_ps"
 echo "power_uw = $&power_uw"
+
+rusage time
 .endc
 .end

@@ -332,5 +332,7 @@ end
 if failed gt 0
   quit 1
 end
+
+rusage time
 .endc
 .end
