@@ -12,10 +12,20 @@ Nbn1 bk srck 0 0 nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-
 Nbp2 ck bk vbuf vbuf pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=3.24e-07 pdej=3.24e-07
 Nbn2 ck bk 0 0 nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
 cw_bk bk 0 {cwire*cscale}
-cw_ck ck 0 {2*cwire*cscale}
+cw_ck ck 0 {3*cwire*cscale}
 
-* two gate windows of exactly 80 clock periods, the second shifted by 0.37 period
-.param topen1=2n topen2={40n+0.37*tck} twin={80*tck}
+* the rest of the prescaler's loop load, mmd's clock pins
+vload vload 0 {vdd}
+Nlp1 l1 ck vload vload pmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=6.48e-07 pdej=6.48e-07
+Nln1 l1 ck 0 0 nmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=6.48e-07 pdej=6.48e-07
+Nlp2 l2 ck vload vload pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07
+Nln2 l2 ck 0 0 nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07
+cw_l1 l1 0 {cwire*cscale}
+cw_l2 l2 0 {cwire*cscale}
+
+* two gate windows of exactly 80 clock periods, the first opened and closed while ck is high
+* and the second while ck is low
+.param topen1=2n topen2={40n+0.8*tck} twin={80*tck}
 
 * long window of 1101 periods, past the 10-bit range
 * c10 is set 77 periods before the gate closes and must hold that long with c9 low
@@ -41,7 +51,8 @@ cw_c10 c10 0 {cwire*cscale}
 
 .control
 save vdd vdd#branch c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10
-tran 2p 428n uic
+* a 4 ps step is 79 steps a period and reads the same counts as 2 ps in half the time
+tran 4p 428n 0 4p uic
 let half = v(vdd)[0]/2
 let stop = time[length(time)-1]
 if stop lt 427.99e-9

@@ -12,8 +12,8 @@ Cout out vss {20f*cscale}
 
 Nqp1 ql1 q vdd vdd pmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=6.48e-07 pdej=6.48e-07
 Nqn1 ql1 q vss vss nmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=6.48e-07 pdej=6.48e-07
-Nqp2 ql2 q vdd vdd pmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=6.48e-07 pdej=6.48e-07
-Nqn2 ql2 q vss vss nmos_rvt l=20n nfin=7 asej=5.103e-15 adej=5.103e-15 psej=7.56e-07 pdej=7.56e-07
+Nqp2 ql2 q vdd vdd pmos_rvt l=20n nfin=7 asej=5.103e-15 adej=5.103e-15 psej=7.56e-07 pdej=7.56e-07
+Nqn2 ql2 q vss vss nmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=6.48e-07 pdej=6.48e-07
 
 Cw_q q vss {3*cwire*cscale}
 Cw_ql1 ql1 vss {cwire*cscale}

@@ -1,4 +1,5 @@
 presc23 bench
+.option klu
 vdd vdd 0 {vdd}
 vbuf vbuf 0 {vdd}
 vload vload 0 {vdd}
@@ -8,16 +9,22 @@ vsp srcp 0 pulse(0 {vdd} 0 20p 20p {0.5/fck-20p} {1/fck})
 vsn srcn 0 pulse({vdd} 0 0 20p 20p {0.5/fck-20p} {1/fck})
 Nbp1 bp srcp vbuf vbuf pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
 Nbn1 bp srcp 0 0 nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
-Nbp2 ck bp vbuf vbuf pmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=6.48e-07 pdej=6.48e-07
-Nbn2 ck bp 0 0 nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07
+Nbp2 ck bp vbuf vbuf pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07
+Nbn2 ck bp 0 0 nmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=6.48e-07 pdej=6.48e-07
 Nbp3 bn srcn vbuf vbuf pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
 Nbn3 bn srcn 0 0 nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
-Nbp4 ckb bn vbuf vbuf pmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=6.48e-07 pdej=6.48e-07
-Nbn4 ckb bn 0 0 nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07
+Nbp4 ckb bn vbuf vbuf pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07
+Nbn4 ckb bn 0 0 nmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=6.48e-07 pdej=6.48e-07
 cw_bp bp 0 {cwire*cscale}
 cw_bn bn 0 {cwire*cscale}
 cw_ck ck 0 {cwire*cscale}
 cw_ckb ckb 0 {cwire*cscale}
+
+* the rest of the loop's ck and ckb fanout, with the window held in reset, on a supply of its own
+xwindow ck ckb 0 0 vload fbc s0 s1 s2 s3 s4 s5 vload 0 window
+xdrv ck ckb out vload 0 drv
+cout out 0 {20f*cscale}
+cw_fbc fbc 0 {cwire*cscale}
 
 * modulus control, low then high
 vmc srcm 0 pwl(0 0 {tmc} 0 {tmc+20p} {vdd})
@@ -30,21 +37,103 @@ cw_mc mc 0 {cwire*cscale}
 
 x1 ck ckb mc q vdd 0 presc23
 
-* load: the clock inputs of mmd and fcnt, about 20 fins of gate
+* q load: mmd's clock pins and the fcnt clock gate, 25 fins of gate as in bench/loads.sp
 Nlp1 l1 q vload vload pmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=6.48e-07 pdej=6.48e-07
 Nln1 l1 q 0 0 nmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=6.48e-07 pdej=6.48e-07
-Nlp2 l2 q vload vload pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07
-Nln2 l2 q 0 0 nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07
+Nlp2 l2 q vload vload pmos_rvt l=20n nfin=7 asej=5.103e-15 adej=5.103e-15 psej=7.56e-07 pdej=7.56e-07
+Nln2 l2 q 0 0 nmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=6.48e-07 pdej=6.48e-07
 cw_q q 0 {3*cwire*cscale}
 cw_l1 l1 0 {cwire*cscale}
 cw_l2 l2 0 {cwire*cscale}
 
 .param fck=7.5e9 tmc=3n
 .control
+setplot const
 let failed = 0
+
+* highest input frequency that divides by 2 and by 3, at the run's temperature
+* bisection from a passing 4 GHz and a failing 24 GHz to 1 %, at most 12 trials
+* the search state lives in the const plot, because each run's vectors are destroyed after it
+let low = 4e9
+let high = 24e9
+let low_passes = 0
+let high_fails = 0
+let passed = 0
+let fck = low
+let trial = 0
+while trial lt 12
+  if trial eq 1
+    let fck = high
+  end
+  if trial gt 1
+    let fck = sqrt(low*high)
+  end
+  if trial lt 2 or high/low gt 1.01
+    let tmc = 0.6n + 24/fck
+    let tstop = tmc + 27/fck
+    let tmax = 1/(100*fck)
+    if tmax gt 1p
+      let tmax = 1p
+    end
+    alterparam fck=$&fck
+    alterparam tmc=$&tmc
+    reset
+    tran $&tmax $&tstop 0 $&tmax uic
+    let stop = time[length(time)-1]
+    if stop lt 0.9999*const.tstop
+      echo "error: the run at $&fck Hz stopped early"
+      quit 1
+    end
+    let half = v(vdd)[0]/2
+    let td1 = const.tmc + 4/const.fck
+    let s0a = -1
+    let s0b = -1
+    let s1a = -1
+    let s1b = -1
+    meas tran s0a when v(q)=$&half rise=1 td=0.6n > /dev/null
+    meas tran s0b when v(q)=$&half rise=7 td=0.6n > /dev/null
+    meas tran s1a when v(q)=$&half rise=1 td=$&td1 > /dev/null
+    meas tran s1b when v(q)=$&half rise=7 td=$&td1 > /dev/null
+    let ratio0 = (s0b - s0a)*const.fck/6
+    let ratio1 = (s1b - s1a)*const.fck/6
+    let ok = s0a gt 0 and s0b gt 0 and s1a gt 0 and s1b gt 0
+    let ok = ok and abs(ratio0 - 2) lt 0.05 and abs(ratio1 - 3) lt 0.05
+    echo "trial at $&fck Hz divides by $&ratio0 and $&ratio1"
+    let const.passed = ok
+    destroy all
+    setplot const
+    if passed
+      if trial eq 0
+        let low_passes = 1
+      else
+        let low = fck
+      end
+    else
+      if trial eq 1
+        let high_fails = 1
+      end
+      if trial gt 0
+        let high = fck
+      end
+    end
+  end
+  let trial = trial + 1
+end
+if low_passes eq 0
+  echo "error: the prescaler fails at the low end of the search, 4 GHz"
+  quit 1
+end
+if high_fails eq 0
+  echo "note: the prescaler still divides at the top of the search, 24 GHz"
+end
+let presc23_fmax_ghz = low/1e9
+echo "presc23_fmax_ghz = $&presc23_fmax_ghz"
 
 * division at 7.5 GHz, first at the corner temperature and then at 0 C and 110 C
 * the runs start from zero node voltages because the operating point does not converge at 0 C
+alterparam fck=7.5e9
+alterparam tmc=3n
+reset
 foreach temp_c -1 0 110
   if $temp_c ge 0
     option temp=$temp_c
@@ -62,7 +151,7 @@ foreach temp_c -1 0 110
   meas tran t1b when v(q)=$&half rise=7 td=3.8n > /dev/null
   if stop lt 6.99e-9 or t0a lt 0 or t0b lt 0 or t1a lt 0 or t1b lt 0
     echo "error: a 7.5 GHz run stopped early or q stopped toggling"
-    let failed = 1
+    let const.failed = 1
   else
     let ratio0 = (t0b-t0a)*7.5e9/6
     let ratio1 = (t1b-t1a)*7.5e9/6
@@ -74,6 +163,8 @@ foreach temp_c -1 0 110
       echo "ratio_mc1_t$temp_c = $&ratio1"
     end
   end
+  destroy all
+  setplot const
 end
 
 * delay and power at 5 GHz, divide by 2, at the corner temperature

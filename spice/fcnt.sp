@@ -1,185 +1,77 @@
 .subckt fcnt ck gate rst c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 vdd vss
-* reset
-Nn1 rstn rst vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np2 rstn rst vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-* clock gate
-* gate is sampled at each falling ck edge, so ckg carries only whole low phases of ck
-Np3 gatex gate vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn5 gatex ck i4 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn6 i4 gate vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn7 ckg ck vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: clocks the first counter stage
-Np9 ckg ck i8 vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: clocks the first counter stage
-Np10 i8 gatex vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: clocks the first counter stage
-* ripple counter, each stage toggles on the falling edge of the one before
-Np11 c0x c0 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn13 c0x ckg i12 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn14 i12 c0 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn15 c0y ckg vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np17 c0y ckg i16 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np18 i16 c0x vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn19 c0 c0y vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np21 c0 ckg i20 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np22 i20 c0y vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np23 c0y rstn vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np24 c1x c1 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn26 c1x c0 i25 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn27 i25 c1 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn28 c1y c0 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np30 c1y c0 i29 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np31 i29 c1x vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn32 c1 c1y vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np34 c1 c0 i33 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np35 i33 c1y vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np36 c1y rstn vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np37 c2x c2 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn39 c2x c1 i38 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn40 i38 c2 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn41 c2y c1 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np43 c2y c1 i42 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np44 i42 c2x vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn45 c2 c2y vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np47 c2 c1 i46 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np48 i46 c2y vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np49 c2y rstn vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np50 c3x c3 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn52 c3x c2 i51 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn53 i51 c3 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn54 c3y c2 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np56 c3y c2 i55 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np57 i55 c3x vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn58 c3 c3y vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np60 c3 c2 i59 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np61 i59 c3y vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np62 c3y rstn vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np63 c4x c4 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn65 c4x c3 i64 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn66 i64 c4 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn67 c4y c3 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np69 c4y c3 i68 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np70 i68 c4x vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn71 c4 c4y vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np73 c4 c3 i72 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np74 i72 c4y vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np75 c4y rstn vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np76 c5x c5 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn78 c5x c4 i77 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn79 i77 c5 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn80 c5y c4 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np82 c5y c4 i81 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np83 i81 c5x vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn84 c5 c5y vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np86 c5 c4 i85 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np87 i85 c5y vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np88 c5y rstn vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np89 c6x c6 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn91 c6x c5 i90 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn92 i90 c6 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn93 c6y c5 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np95 c6y c5 i94 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np96 i94 c6x vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn97 c6 c6y vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np99 c6 c5 i98 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np100 i98 c6y vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np101 c6y rstn vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np102 c7x c7 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn104 c7x c6 i103 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn105 i103 c7 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn106 c7y c6 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np108 c7y c6 i107 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np109 i107 c7x vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn110 c7 c7y vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np112 c7 c6 i111 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np113 i111 c7y vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np114 c7y rstn vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np115 c8x c8 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn117 c8x c7 i116 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn118 i116 c8 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn119 c8y c7 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np121 c8y c7 i120 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np122 i120 c8x vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn123 c8 c8y vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np125 c8 c7 i124 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np126 i124 c8y vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np127 c8y rstn vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np128 c9x c9 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn130 c9x c8 i129 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn131 i129 c9 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn132 c9y c8 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np134 c9y c8 i133 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np135 i133 c9x vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn136 c9 c9y vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np138 c9 c8 i137 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np139 i137 c9y vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np140 c9y rstn vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np141 c10x c10 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn143 c10x c9 i142 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn144 i142 c10 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn145 c10y c9 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np147 c10y c9 i146 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np148 i146 c10x vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Nn149 c10 c10y vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np151 c10 c9 i150 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np152 i150 c10y vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
-Np153 c10y rstn vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: minimum, counts 3.15 GHz at ss
+xgate ck gate clock clock_b vdd vss fcnt_clock_gate
 
-Cw_i4 i4 vss {cwire*cscale}
-Cw_i8 i8 vss {cwire*cscale}
-Cw_c0x c0x vss {cwire*cscale}
-Cw_c0y c0y vss {cwire*cscale}
-Cw_c1x c1x vss {cwire*cscale}
-Cw_c1y c1y vss {cwire*cscale}
-Cw_c2x c2x vss {cwire*cscale}
-Cw_c2y c2y vss {cwire*cscale}
-Cw_c3x c3x vss {cwire*cscale}
-Cw_c3y c3y vss {cwire*cscale}
-Cw_c4x c4x vss {cwire*cscale}
-Cw_c4y c4y vss {cwire*cscale}
-Cw_c5x c5x vss {cwire*cscale}
-Cw_c5y c5y vss {cwire*cscale}
-Cw_c6x c6x vss {cwire*cscale}
-Cw_c6y c6y vss {cwire*cscale}
-Cw_c7x c7x vss {cwire*cscale}
-Cw_c7y c7y vss {cwire*cscale}
-Cw_c8x c8x vss {cwire*cscale}
-Cw_c8y c8y vss {cwire*cscale}
-Cw_c9x c9x vss {cwire*cscale}
-Cw_c9y c9y vss {cwire*cscale}
-Cw_ckg ckg vss {cwire*cscale}
-Cw_i12 i12 vss {cwire*cscale}
-Cw_i16 i16 vss {cwire*cscale}
-Cw_i20 i20 vss {cwire*cscale}
-Cw_i25 i25 vss {cwire*cscale}
-Cw_i29 i29 vss {cwire*cscale}
-Cw_i33 i33 vss {cwire*cscale}
-Cw_i38 i38 vss {cwire*cscale}
-Cw_i42 i42 vss {cwire*cscale}
-Cw_i46 i46 vss {cwire*cscale}
-Cw_i51 i51 vss {cwire*cscale}
-Cw_i55 i55 vss {cwire*cscale}
-Cw_i59 i59 vss {cwire*cscale}
-Cw_i64 i64 vss {cwire*cscale}
-Cw_i68 i68 vss {cwire*cscale}
-Cw_i72 i72 vss {cwire*cscale}
-Cw_i77 i77 vss {cwire*cscale}
-Cw_i81 i81 vss {cwire*cscale}
-Cw_i85 i85 vss {cwire*cscale}
-Cw_i90 i90 vss {cwire*cscale}
-Cw_i94 i94 vss {cwire*cscale}
-Cw_i98 i98 vss {cwire*cscale}
-Cw_c10x c10x vss {cwire*cscale}
-Cw_c10y c10y vss {cwire*cscale}
-Cw_i103 i103 vss {cwire*cscale}
-Cw_i107 i107 vss {cwire*cscale}
-Cw_i111 i111 vss {cwire*cscale}
-Cw_i116 i116 vss {cwire*cscale}
-Cw_i120 i120 vss {cwire*cscale}
-Cw_i124 i124 vss {cwire*cscale}
-Cw_i129 i129 vss {cwire*cscale}
-Cw_i133 i133 vss {cwire*cscale}
-Cw_i137 i137 vss {cwire*cscale}
-Cw_i142 i142 vss {cwire*cscale}
-Cw_i146 i146 vss {cwire*cscale}
-Cw_i150 i150 vss {cwire*cscale}
-Cw_rstn rstn vss {cwire*cscale}
-Cw_gatex gatex vss {cwire*cscale}
+* ripple chain, each bit toggles when the bit below falls
+xbit0 clock clock_b rst c0 c0_b vdd vss fcnt_toggle
+xbit1 c0 c0_b rst c1 c1_b vdd vss fcnt_toggle
+xbit2 c1 c1_b rst c2 c2_b vdd vss fcnt_toggle
+xbit3 c2 c2_b rst c3 c3_b vdd vss fcnt_toggle
+xbit4 c3 c3_b rst c4 c4_b vdd vss fcnt_toggle
+xbit5 c4 c4_b rst c5 c5_b vdd vss fcnt_toggle
+xbit6 c5 c5_b rst c6 c6_b vdd vss fcnt_toggle
+xbit7 c6 c6_b rst c7 c7_b vdd vss fcnt_toggle
+xbit8 c7 c7_b rst c8 c8_b vdd vss fcnt_toggle
+xbit9 c8 c8_b rst c9 c9_b vdd vss fcnt_toggle
+xbit10 c9 c9_b rst c10 c10_b vdd vss fcnt_toggle
+
+Cw_clock clock vss {cwire*cscale}
+Cw_clock_b clock_b vss {cwire*cscale}
+Cw_c0_b c0_b vss {cwire*cscale}
+Cw_c1_b c1_b vss {cwire*cscale}
+Cw_c2_b c2_b vss {cwire*cscale}
+Cw_c3_b c3_b vss {cwire*cscale}
+Cw_c4_b c4_b vss {cwire*cscale}
+Cw_c5_b c5_b vss {cwire*cscale}
+Cw_c6_b c6_b vss {cwire*cscale}
+Cw_c7_b c7_b vss {cwire*cscale}
+Cw_c8_b c8_b vss {cwire*cscale}
+Cw_c9_b c9_b vss {cwire*cscale}
+Cw_c10_b c10_b vss {cwire*cscale}
+.ends
+
+* gate latch and clock gate
+* enable follows gate while ck is low and holds while ck is high, so clock carries only whole
+* high phases of ck; with gate low, no node of this cell moves
+.subckt fcnt_clock_gate ck gate clock clock_b vdd vss
+Nsample_p sample_top ck vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: the least load on ck, and gate_b has half a period to settle
+Ngate_bp gate_b gate sample_top vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: the controller's gate line sees two fins in all
+Ngate_bn gate_b gate vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: pulls gate_b low as soon as gate rises
+Nhold_p enable_top ck vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: enable has half a ck period to settle
+Nenable_p enable gate_b enable_top vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: drives two nand gates only
+Nenable_n enable gate_b vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: holds enable low for as long as gate stays low
+Nnand_ckp clock_b ck vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: keeps the load on the prescaler output at 5 fins
+Nnand_enp clock_b enable vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: holds clock_b high while the gate is closed
+Nnand_enn clock_b enable nand_mid vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: a two-high stack, so twice the fins of each pull-up
+Nnand_ckn nand_mid ck vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: matches the enable device in the stack
+Nclock_n clock clock_b vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: clock drives 3 fins of switch gate in the first bit
+Nclock_p clock clock_b vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: matches the nmos, because clock has a light load
+
+Cw_sample_top sample_top vss {cwire*cscale}
+Cw_gate_b gate_b vss {cwire*cscale}
+Cw_enable_top enable_top vss {cwire*cscale}
+Cw_enable enable vss {cwire*cscale}
+Cw_nand_mid nand_mid vss {cwire*cscale}
+.ends
+
+* static toggle stage, count changes when clock falls
+* master follows count_b while clock is high; count_b takes master_b while clock is low
+* count_b is written by master_b and in turn writes master, so the keepers are graded:
+* master_b beats the count_b keeper, and the count_b keeper beats the master keeper
+.subckt fcnt_toggle clock clock_b rst count count_b vdd vss
+Nmaster_n master clock count_b vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: the count_b keeper, not this switch, sets the master write time
+Nmaster_p master clock_b count_b vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: passes a full high into master
+Nmaster_bn master_b master vss vss nmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=3.24e-07 pdej=3.24e-07 $ 3 fins: overdrives the count_b keeper through the slave switch
+Nmaster_bp master_b master vdd vdd pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=3.24e-07 pdej=3.24e-07 $ 3 fins: same margin when count_b must rise
+Nkeep_master_n master master_b vss vss nmos_rvt l=500n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 500 nm: at least 5 times weaker than the count_b keeper that overwrites it
+Nkeep_master_p master master_b vdd vdd pmos_rvt l=500n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 500 nm: still holds master against the off switches at ff and 110 C
+Nreset master rst vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: only the 500 nm keeper opposes it
+Nslave_n count_b clock_b master_b vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: a low switch resistance keeps master_b ahead of the keeper
+Nslave_p count_b clock master_b vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: pairs with the nmos of the slave switch
+Ncount_n count count_b vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: drives the next bit's switches and the count pin
+Ncount_p count count_b vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: count only needs to settle before the controller reads it
+Nkeep_count_n count_b count vss vss nmos_rvt l=60n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 60 nm: loses to master_b, yet writes master within half a period at 5.5 GHz and ss
+Nkeep_count_p count_b count vdd vdd pmos_rvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 40 nm: the pmos is weaker per fin, so it is shorter than the nmos
+
+Cw_master master vss {cwire*cscale}
+Cw_master_b master_b vss {cwire*cscale}
 .ends
