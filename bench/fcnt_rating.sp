@@ -5,8 +5,8 @@ vbuf vbuf 0 {vdd}
 vload vload 0 {vdd}
 
 * prescaler output stage and its loop load, mmd's clock pins
-.param fck=2.5e9
-vsk srck 0 pulse(0 {vdd} 0 20p 20p {0.5/fck-20p} {1/fck})
+.param fck=2.5e9 tedge={min(20p, 0.15/fck)}
+vsk srck 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5/fck-tedge} {1/fck})
 Nbp1 bk srck vbuf vbuf pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
 Nbn1 bk srck 0 0 nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
 Nbp2 ck bk vbuf vbuf pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=3.24e-07 pdej=3.24e-07
@@ -20,8 +20,10 @@ cw_ck ck 0 {3*cwire*cscale}
 cw_l1 l1 0 {cwire*cscale}
 cw_l2 l2 0 {cwire*cscale}
 
-* a window of 45 periods (101101), opened and closed while ck is high
-.param topen={1n+0.3/fck} tclose={topen+45/fck} tread={tclose+1n}
+* a window of 45 periods (101101), opened and closed three quarters into a source period at every
+* frequency, so that the gate edge stays clear of the latch's closing ck edge after the driver's delay
+* (a fixed opening time would sweep the edge through the aperture as the search moves)
+.param topen={(ceil(1n*fck)+0.75)/fck} tclose={topen+45/fck}
 vgate gate 0 pwl(0 0 {topen} 0 {topen+30p} {vdd} {tclose} {vdd} {tclose+30p} 0)
 vrst rst 0 pwl(0 {vdd} 0.8n {vdd} 0.83n 0)
 
@@ -41,70 +43,65 @@ cw_c10 c10 0 {cwire*cscale}
 .control
 save vdd c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10
 
-* bisection on the clock frequency, from a passing 2 GHz and a failing 8 GHz, to 1 %
-* the first two trials check both ends, and the search stops after 12 trials whatever the span
+* a miss can come back to a pass at a higher clock, so an upward scan in 8 % steps from 3 GHz
+* finds the first miss before bisection between it and the last pass to 1 %
 * the search state lives in the const plot, because each run's vectors are destroyed after it
 setplot const
-let low = 2e9
-let high = 8e9
-let low_passes = 0
-let high_fails = 0
+let low = 0
+let high = 0
 let passed = 0
-let fck = low
+let fck = 3e9
 let trial = 0
-while trial lt 12
-  if trial eq 1
-    let fck = high
+while trial lt 40
+  if trial gt 0
+    if high eq 0
+      let fck = 1.08*low
+    else
+      let fck = sqrt(low*high)
+    end
   end
-  if trial gt 1
-    let fck = sqrt(low*high)
+  if fck gt 12e9
+    break
   end
-  if trial lt 2 or high/low gt 1.01
-    alterparam fck=$&fck
-    reset
-    let tstop = 1n + 46.3/fck + 1.2n
-    let tmax = 1/(100*fck)
-    tran $&tmax $&tstop 0 $&tmax uic
-    let stop = time[length(time)-1]
-    if stop lt 0.9999*const.tstop
-      echo "error: the run at $&fck Hz stopped early"
+  if high gt 0
+    if high/low lt 1.01
+      break
+    end
+  end
+  alterparam fck=$&fck
+  reset
+  let tstop = (ceil(1n*fck) + 0.75 + 45)/fck + 1.2n
+  let tmax = 1/(100*fck)
+  tran $&tmax $&tstop 0 $&tmax uic
+  let stop = time[length(time)-1]
+  if stop lt 0.9999*const.tstop
+    echo "error: the run at $&fck Hz stopped early"
+    quit 1
+  end
+  let half = v(vdd)[0]/2
+  let count = 0
+  let weight = 1
+  foreach bit 0 1 2 3 4 5 6 7 8 9 10
+    let count = count + weight*(v(c$bit)[length(time)-1] gt half)
+    let weight = 2*weight
+  end
+  echo "trial at $&fck Hz counts $&count"
+  let const.passed = count eq 45
+  destroy all
+  setplot const
+  if passed
+    let low = fck
+  else
+    if trial eq 0
+      echo "error: the counter misses at the start of the search, 3 GHz"
       quit 1
     end
-    let half = v(vdd)[0]/2
-    let count = 0
-    let weight = 1
-    foreach bit 0 1 2 3 4 5 6 7 8 9 10
-      let count = count + weight*(v(c$bit)[length(time)-1] gt half)
-      let weight = 2*weight
-    end
-    echo "trial at $&fck Hz counts $&count"
-    let const.passed = count eq 45
-    destroy all
-    setplot const
-    if passed
-      if trial eq 0
-        let low_passes = 1
-      else
-        let low = fck
-      end
-    else
-      if trial eq 1
-        let high_fails = 1
-      end
-      if trial gt 0
-        let high = fck
-      end
-    end
+    let high = fck
   end
   let trial = trial + 1
 end
-
-if low_passes eq 0
-  echo "error: the counter misses at the low end of the search, 2 GHz"
-  quit 1
-end
-if high_fails eq 0
-  echo "note: the counter still counts at the top of the search, 8 GHz"
+if high eq 0
+  echo "note: the counter still counts at the top of the search, 12 GHz"
 end
 
 * the figure is the oscillator frequency, twice the counter clock

@@ -5,8 +5,8 @@ vbuf vbuf 0 {vdd}
 vload vload 0 {vdd}
 
 * clock sources and buffers sized like the oscillator outputs
-vsp srcp 0 pulse(0 {vdd} 0 20p 20p {0.5/fck-20p} {1/fck})
-vsn srcn 0 pulse({vdd} 0 0 20p 20p {0.5/fck-20p} {1/fck})
+vsp srcp 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5/fck-tedge} {1/fck})
+vsn srcn 0 pulse({vdd} 0 0 {tedge} {tedge} {0.5/fck-tedge} {1/fck})
 Nbp1 bp srcp vbuf vbuf pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
 Nbn1 bp srcp 0 0 nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
 Nbp2 ck bp vbuf vbuf pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07
@@ -46,85 +46,83 @@ cw_q q 0 {3*cwire*cscale}
 cw_l1 l1 0 {cwire*cscale}
 cw_l2 l2 0 {cwire*cscale}
 
-.param fck=7.5e9 tmc=3n
+* source edges of 20 ps, shortened above 7.5 GHz to keep a flat top
+.param fck=7.5e9 tmc=3n tedge={min(20p, 0.15/fck)}
 .control
 setplot const
 let failed = 0
 
 * highest input frequency that divides by 2 and by 3, at the run's temperature
-* bisection from a passing 4 GHz and a failing 24 GHz to 1 %, at most 12 trials
+* divide-by-3 fails in a band and passes again above it at some corners, so an upward scan in 8 %
+* steps from 6 GHz finds the first failure before bisection between it and the last pass to 1 %
 * the search state lives in the const plot, because each run's vectors are destroyed after it
-let low = 4e9
-let high = 24e9
-let low_passes = 0
-let high_fails = 0
+let low = 0
+let high = 0
 let passed = 0
-let fck = low
+let fck = 6e9
 let trial = 0
-while trial lt 12
-  if trial eq 1
-    let fck = high
-  end
-  if trial gt 1
-    let fck = sqrt(low*high)
-  end
-  if trial lt 2 or high/low gt 1.01
-    let tmc = 0.6n + 24/fck
-    let tstop = tmc + 27/fck
-    let tmax = 1/(100*fck)
-    if tmax gt 1p
-      let tmax = 1p
+while trial lt 40
+  if trial gt 0
+    if high eq 0
+      let fck = 1.08*low
+    else
+      let fck = sqrt(low*high)
     end
-    alterparam fck=$&fck
-    alterparam tmc=$&tmc
-    reset
-    tran $&tmax $&tstop 0 $&tmax uic
-    let stop = time[length(time)-1]
-    if stop lt 0.9999*const.tstop
-      echo "error: the run at $&fck Hz stopped early"
+  end
+  if fck gt 32e9
+    break
+  end
+  if high gt 0
+    if high/low lt 1.01
+      break
+    end
+  end
+  let tmc = 0.6n + 24/fck
+  let tstop = tmc + 27/fck
+  let tmax = 1/(100*fck)
+  if tmax gt 1p
+    let tmax = 1p
+  end
+  alterparam fck=$&fck
+  alterparam tmc=$&tmc
+  reset
+  tran $&tmax $&tstop 0 $&tmax uic
+  let stop = time[length(time)-1]
+  if stop lt 0.9999*const.tstop
+    echo "error: the run at $&fck Hz stopped early"
+    quit 1
+  end
+  let half = v(vdd)[0]/2
+  let td1 = const.tmc + 4/const.fck
+  let s0a = -1
+  let s0b = -1
+  let s1a = -1
+  let s1b = -1
+  meas tran s0a when v(q)=$&half rise=1 td=0.6n > /dev/null
+  meas tran s0b when v(q)=$&half rise=7 td=0.6n > /dev/null
+  meas tran s1a when v(q)=$&half rise=1 td=$&td1 > /dev/null
+  meas tran s1b when v(q)=$&half rise=7 td=$&td1 > /dev/null
+  let ratio0 = (s0b - s0a)*const.fck/6
+  let ratio1 = (s1b - s1a)*const.fck/6
+  let ok = s0a gt 0 and s0b gt 0 and s1a gt 0 and s1b gt 0
+  let ok = ok and abs(ratio0 - 2) lt 0.05 and abs(ratio1 - 3) lt 0.05
+  echo "trial at $&fck Hz divides by $&ratio0 and $&ratio1"
+  let const.passed = ok
+  destroy all
+  setplot const
+  if passed
+    let low = fck
+  else
+    if trial eq 0
+      echo "error: the prescaler fails at the start of the search, 6 GHz"
       quit 1
     end
-    let half = v(vdd)[0]/2
-    let td1 = const.tmc + 4/const.fck
-    let s0a = -1
-    let s0b = -1
-    let s1a = -1
-    let s1b = -1
-    meas tran s0a when v(q)=$&half rise=1 td=0.6n > /dev/null
-    meas tran s0b when v(q)=$&half rise=7 td=0.6n > /dev/null
-    meas tran s1a when v(q)=$&half rise=1 td=$&td1 > /dev/null
-    meas tran s1b when v(q)=$&half rise=7 td=$&td1 > /dev/null
-    let ratio0 = (s0b - s0a)*const.fck/6
-    let ratio1 = (s1b - s1a)*const.fck/6
-    let ok = s0a gt 0 and s0b gt 0 and s1a gt 0 and s1b gt 0
-    let ok = ok and abs(ratio0 - 2) lt 0.05 and abs(ratio1 - 3) lt 0.05
-    echo "trial at $&fck Hz divides by $&ratio0 and $&ratio1"
-    let const.passed = ok
-    destroy all
-    setplot const
-    if passed
-      if trial eq 0
-        let low_passes = 1
-      else
-        let low = fck
-      end
-    else
-      if trial eq 1
-        let high_fails = 1
-      end
-      if trial gt 0
-        let high = fck
-      end
-    end
+    let high = fck
   end
   let trial = trial + 1
 end
-if low_passes eq 0
-  echo "error: the prescaler fails at the low end of the search, 4 GHz"
-  quit 1
-end
-if high_fails eq 0
-  echo "note: the prescaler still divides at the top of the search, 24 GHz"
+if high eq 0
+  echo "note: the prescaler still divides at the top of the search, 32 GHz"
 end
 let presc23_fmax_ghz = low/1e9
 echo "presc23_fmax_ghz = $&presc23_fmax_ghz"
