@@ -5,7 +5,7 @@ CORNER ?= tt
 
 -include rtl.mk
 
-.PHONY: all test unit loop loop-behavioural bench plots clean
+.PHONY: all test unit loop loop-behavioural bench fcnt-idle plots clean
 
 all: test
 
@@ -20,6 +20,31 @@ loop-behavioural:
 
 bench:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the idle deck is no CI bench, because no row reads it, so the corner's header is written here
+IDLE_MODEL_tt := 7nm_TT.pm
+IDLE_MODEL_ss := 7nm_SS.pm
+IDLE_MODEL_ff := 7nm_FF.pm
+IDLE_PARAMS_tt := vdd=0.7 cscale=1.0 cwire=0.15f
+IDLE_PARAMS_ss := vdd=0.665 cscale=1.15 cwire=0.15f
+IDLE_PARAMS_ff := vdd=0.735 cscale=0.85 cwire=0.15f
+IDLE_TEMP_tt := 25
+IDLE_TEMP_ss := 110
+IDLE_TEMP_ff := 0
+
+fcnt-idle:
+	rm -rf build/fcnt_idle/$(CORNER)
+	mkdir -p build/fcnt_idle/$(CORNER)
+	cd build/fcnt_idle/$(CORNER) && { \
+	  head -n 1 $(CURDIR)/bench/fcnt_idle.sp; \
+	  echo ".include $(PDK_ROOT)/asap7/models/ngspice/$(IDLE_MODEL_$(CORNER))"; \
+	  echo ".temp $(IDLE_TEMP_$(CORNER))"; \
+	  echo ".param $(IDLE_PARAMS_$(CORNER))"; \
+	  echo ".include $(CURDIR)/spice/fcnt.sp"; \
+	  tail -n +2 $(CURDIR)/bench/fcnt_idle.sp; } > run.sp && \
+	  printf 'set num_threads=1\nosdi $(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi\n' > .spiceinit && \
+	  /usr/bin/time -f "cpu_s = %U" ngspice -b run.sp > run.log 2> cpu.log; status=$$?; \
+	  grep "^idle_power_uw\|^error" run.log; cat cpu.log; exit $$status
 
 plots:
 	$(PYTHON) scripts/plot_tuning.py

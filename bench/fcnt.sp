@@ -5,8 +5,9 @@ vdd vdd 0 {vdd}
 vbuf vbuf 0 {vdd}
 
 * 3.15 GHz clock through a buffer sized like the prescaler output
+* the buffer squares up a sine source, which has no corners to cut the step at every edge
 .param tck={1/3.15e9}
-vsk srck 0 pulse(0 {vdd} 0 20p 20p {0.5*tck-20p} {tck})
+vsk srck 0 sin({vdd/2} {vdd/2} {1/tck})
 Nbp1 bk srck vbuf vbuf pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
 Nbn1 bk srck 0 0 nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
 Nbp2 ck bk vbuf vbuf pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=3.24e-07 pdej=3.24e-07
@@ -51,8 +52,8 @@ cw_c10 c10 0 {cwire*cscale}
 
 .control
 save vdd vdd#branch c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10
-* a 4 ps step is 79 steps a period and reads the same counts as 2 ps in half the time
-tran 4p 428n 0 4p uic
+* 6 ps is 53 steps a period, and 15 to 20 ps steps stopped runs early on a step too small
+tran 1p 428n 0 6p uic
 let half = v(vdd)[0]/2
 let stop = time[length(time)-1]
 if stop lt 427.99e-9

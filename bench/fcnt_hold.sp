@@ -5,7 +5,9 @@ vbuf vbuf 0 {vdd}
 vload vload 0 {vdd}
 
 * 2.5 GHz prescaler output, as in the loop at 5.0 GHz
-vsk srck 0 pulse(0 {vdd} 0 20p 20p 180p 400p)
+* a sine into the buffer gives about the same edges at ck (22 ps against 21 ps falls at ss), and
+* no source corners to cut the step at every edge
+vsk srck 0 sin({vdd/2} {vdd/2} 2.5e9)
 Nbp1 bk srck vbuf vbuf pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
 Nbn1 bk srck 0 0 nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
 Nbp2 ck bk vbuf vbuf pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=3.24e-07 pdej=3.24e-07

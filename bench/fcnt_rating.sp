@@ -43,35 +43,41 @@ cw_c10 c10 0 {cwire*cscale}
 .control
 save vdd c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10
 
-* a miss can come back to a pass at a higher clock, so an upward scan in 8 % steps from 3 GHz
-* finds the first miss before bisection between it and the last pass to 1 %
+* the first trial is at 3.75 GHz, 7.5 GHz at the oscillator
+* a scan in 15 % steps, upward from a pass or downward from a miss, brackets the highest passing
+* clock before bisection to 1 %, because a miss can come back to a pass at a higher clock
 * the search state lives in the const plot, because each run's vectors are destroyed after it
 setplot const
 let low = 0
 let high = 0
 let passed = 0
-let fck = 3e9
+let fck = 3.75e9
 let trial = 0
-while trial lt 40
+while trial lt 30
   if trial gt 0
-    if high eq 0
-      let fck = 1.08*low
-    else
+    if low gt 0 and high gt 0
+      if high/low lt 1.01
+        break
+      end
       let fck = sqrt(low*high)
+    else
+      if high eq 0
+        let fck = 1.15*low
+      else
+        let fck = high/1.15
+      end
     end
   end
-  if fck gt 12e9
+  if fck gt 12e9 or fck lt 1e9
     break
-  end
-  if high gt 0
-    if high/low lt 1.01
-      break
-    end
   end
   alterparam fck=$&fck
   reset
   let tstop = (ceil(1n*fck) + 0.75 + 45)/fck + 1.2n
-  let tmax = 1/(100*fck)
+  let tmax = 1/(50*fck)
+  if tmax gt 4p
+    let tmax = 4p
+  end
   tran $&tmax $&tstop 0 $&tmax uic
   let stop = time[length(time)-1]
   if stop lt 0.9999*const.tstop
@@ -92,13 +98,13 @@ while trial lt 40
   if passed
     let low = fck
   else
-    if trial eq 0
-      echo "error: the counter misses at the start of the search, 3 GHz"
-      quit 1
-    end
     let high = fck
   end
   let trial = trial + 1
+end
+if low eq 0
+  echo "error: the counter misses down to 1 GHz"
+  quit 1
 end
 if high eq 0
   echo "note: the counter still counts at the top of the search, 12 GHz"

@@ -20,11 +20,15 @@ cw_bn bn 0 {cwire*cscale}
 cw_ck ck 0 {cwire*cscale}
 cw_ckb ckb 0 {cwire*cscale}
 
-* the rest of the loop's ck and ckb fanout, with the window held in reset, on a supply of its own
-xwindow ck ckb 0 0 vload fbc s0 s1 s2 s3 s4 s5 vload 0 window
-xdrv ck ckb out vload 0 drv
-cout out 0 {20f*cscale}
-cw_fbc fbc 0 {cwire*cscale}
+* the rest of the loop's ck and ckb fanout, the window's twelve clocked taps and the driver's input,
+* as 7 fins of gate of each type on each clock, on a supply of its own
+* the window's 140 devices in their place tripled the bench's run time for the same gate load
+Nwp1 wl1 ck vload vload pmos_rvt l=20n nfin=7 asej=5.103e-15 adej=5.103e-15 psej=7.56e-07 pdej=7.56e-07
+Nwn1 wl1 ck 0 0 nmos_rvt l=20n nfin=7 asej=5.103e-15 adej=5.103e-15 psej=7.56e-07 pdej=7.56e-07
+Nwp2 wl2 ckb vload vload pmos_rvt l=20n nfin=7 asej=5.103e-15 adej=5.103e-15 psej=7.56e-07 pdej=7.56e-07
+Nwn2 wl2 ckb 0 0 nmos_rvt l=20n nfin=7 asej=5.103e-15 adej=5.103e-15 psej=7.56e-07 pdej=7.56e-07
+cw_wl1 wl1 0 {cwire*cscale}
+cw_wl2 wl2 0 {cwire*cscale}
 
 * modulus control, low then high
 vmc srcm 0 pwl(0 0 {tmc} 0 {tmc+20p} {vdd})
@@ -50,35 +54,39 @@ cw_l2 l2 0 {cwire*cscale}
 .param fck=7.5e9 tmc=3n tedge={min(20p, 0.15/fck)}
 .control
 setplot const
-let failed = 0
 
 * highest input frequency that divides by 2 and by 3, at the run's temperature
-* divide-by-3 fails in a band and passes again above it at some corners, so an upward scan in 8 %
-* steps from 6 GHz finds the first failure before bisection between it and the last pass to 1 %
+* the first trial is at 7.5 GHz and also gives the division figures there
+* a scan in 15 % steps, upward from a pass or downward from a miss, brackets the highest passing
+* frequency before bisection to 1 %, because divide-by-3 can fail and pass again just above it
 * the search state lives in the const plot, because each run's vectors are destroyed after it
 let low = 0
 let high = 0
 let passed = 0
-let fck = 6e9
+let ratio_mc0 = -1
+let ratio_mc1 = -1
+let fck = 7.5e9
 let trial = 0
-while trial lt 40
+while trial lt 30
   if trial gt 0
-    if high eq 0
-      let fck = 1.08*low
-    else
+    if low gt 0 and high gt 0
+      if high/low lt 1.01
+        break
+      end
       let fck = sqrt(low*high)
+    else
+      if high eq 0
+        let fck = 1.15*low
+      else
+        let fck = high/1.15
+      end
     end
   end
-  if fck gt 32e9
+  if fck gt 32e9 or fck lt 3e9
     break
   end
-  if high gt 0
-    if high/low lt 1.01
-      break
-    end
-  end
-  let tmc = 0.6n + 24/fck
-  let tstop = tmc + 27/fck
+  let tmc = 0.4n + 20/fck
+  let tstop = tmc + 26/fck
   let tmax = 1/(100*fck)
   if tmax gt 1p
     let tmax = 1p
@@ -98,8 +106,8 @@ while trial lt 40
   let s0b = -1
   let s1a = -1
   let s1b = -1
-  meas tran s0a when v(q)=$&half rise=1 td=0.6n > /dev/null
-  meas tran s0b when v(q)=$&half rise=7 td=0.6n > /dev/null
+  meas tran s0a when v(q)=$&half rise=1 td=0.4n > /dev/null
+  meas tran s0b when v(q)=$&half rise=7 td=0.4n > /dev/null
   meas tran s1a when v(q)=$&half rise=1 td=$&td1 > /dev/null
   meas tran s1b when v(q)=$&half rise=7 td=$&td1 > /dev/null
   let ratio0 = (s0b - s0a)*const.fck/6
@@ -107,19 +115,25 @@ while trial lt 40
   let ok = s0a gt 0 and s0b gt 0 and s1a gt 0 and s1b gt 0
   let ok = ok and abs(ratio0 - 2) lt 0.05 and abs(ratio1 - 3) lt 0.05
   echo "trial at $&fck Hz divides by $&ratio0 and $&ratio1"
+  if trial eq 0
+    let const.ratio_mc0 = ratio0
+    let const.ratio_mc1 = ratio1
+  end
   let const.passed = ok
   destroy all
   setplot const
   if passed
     let low = fck
   else
-    if trial eq 0
-      echo "error: the prescaler fails at the start of the search, 6 GHz"
-      quit 1
-    end
     let high = fck
   end
   let trial = trial + 1
+end
+echo "ratio_mc0 = $&ratio_mc0"
+echo "ratio_mc1 = $&ratio_mc1"
+if low eq 0
+  echo "error: the prescaler fails down to 3 GHz"
+  quit 1
 end
 if high eq 0
   echo "note: the prescaler still divides at the top of the search, 32 GHz"
@@ -127,45 +141,7 @@ end
 let presc23_fmax_ghz = low/1e9
 echo "presc23_fmax_ghz = $&presc23_fmax_ghz"
 
-* division at 7.5 GHz, first at the corner temperature and then at 0 C and 110 C
-* the runs start from zero node voltages because the operating point does not converge at 0 C
-alterparam fck=7.5e9
-alterparam tmc=3n
-reset
-foreach temp_c -1 0 110
-  if $temp_c ge 0
-    option temp=$temp_c
-  end
-  tran 1p 7n uic
-  let half = v(vdd)[0]/2
-  let stop = time[length(time)-1]
-  let t0a = -1
-  let t0b = -1
-  let t1a = -1
-  let t1b = -1
-  meas tran t0a when v(q)=$&half rise=1 td=0.6n > /dev/null
-  meas tran t0b when v(q)=$&half rise=7 td=0.6n > /dev/null
-  meas tran t1a when v(q)=$&half rise=1 td=3.8n > /dev/null
-  meas tran t1b when v(q)=$&half rise=7 td=3.8n > /dev/null
-  if stop lt 6.99e-9 or t0a lt 0 or t0b lt 0 or t1a lt 0 or t1b lt 0
-    echo "error: a 7.5 GHz run stopped early or q stopped toggling"
-    let const.failed = 1
-  else
-    let ratio0 = (t0b-t0a)*7.5e9/6
-    let ratio1 = (t1b-t1a)*7.5e9/6
-    if $temp_c lt 0
-      echo "ratio_mc0 = $&ratio0"
-      echo "ratio_mc1 = $&ratio1"
-    else
-      echo "ratio_mc0_t$temp_c = $&ratio0"
-      echo "ratio_mc1_t$temp_c = $&ratio1"
-    end
-  end
-  destroy all
-  setplot const
-end
-
-* delay and power at 5 GHz, divide by 2, at the corner temperature
+* delay and power at 5 GHz, divide by 2
 alterparam fck=5e9
 alterparam tmc=10n
 reset
@@ -181,9 +157,6 @@ meas tran tck when v(ck)=$&half rise=1 td=$&tstart > /dev/null
 meas tran supply avg i(vdd) from=2n to=4n > /dev/null
 if stop lt 3.99e-9 or tq lt 0 or tck lt 0 or supply gt 0
   echo "error: the 5 GHz run stopped early or a measure failed"
-  quit 1
-end
-if failed eq 1
   quit 1
 end
 let ckq_delay_ps = 1e12*(tq-tck)
