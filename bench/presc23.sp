@@ -22,7 +22,7 @@ cw_ckb ckb 0 {cwire*cscale}
 
 * the rest of the loop's ck and ckb fanout, the window's twelve clocked taps and the driver's input,
 * as 7 fins of gate of each type on each clock, on a supply of its own
-* the window's 140 devices in their place tripled the bench's run time for the same gate load
+* the window and driver cells themselves were 156 of the bench's 198 devices for the same gate load
 Nwp1 wl1 ck vload vload pmos_rvt l=20n nfin=7 asej=5.103e-15 adej=5.103e-15 psej=7.56e-07 pdej=7.56e-07
 Nwn1 wl1 ck 0 0 nmos_rvt l=20n nfin=7 asej=5.103e-15 adej=5.103e-15 psej=7.56e-07 pdej=7.56e-07
 Nwp2 wl2 ckb vload vload pmos_rvt l=20n nfin=7 asej=5.103e-15 adej=5.103e-15 psej=7.56e-07 pdej=7.56e-07
