@@ -108,8 +108,8 @@ by band code, the restore of I on window entry and the held KI).
      - A 10-bit counter wraps in the 128-cycle trim at 4.0 GHz (1024 counts) and above.
      - Breaks calibration at 4.0 GHz
      - fcnt has 11 bits (c0..c10), and the controller's counts and targets must too.
-     - fcnt bench (row count_past_10_bits, met at tt and ff, pending at ss). Row count_width in
-       signoff/pending.
+     - fcnt bench (rows count_past_10_bits at every corner and at 0 and 110 C, count_holds_1us at
+       ff and 110 C). Row count_width in signoff/pending.
    * - R2-5
      - A band step while tracking recentred I, which left a 0.275 band error (about 50 ps a
        reference cycle) that fine gear could not hold.
