@@ -43,8 +43,8 @@ fcnt-idle:
 	  echo ".include $(CURDIR)/spice/fcnt.sp"; \
 	  tail -n +2 $(CURDIR)/bench/fcnt_idle.sp; } > run.sp && \
 	  printf 'set num_threads=1\nosdi $(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi\n' > .spiceinit && \
-	  /usr/bin/time -f "cpu_s = %U" ngspice -b run.sp > run.log 2> cpu.log; status=$$?; \
-	  grep "^idle_power_uw\|^error" run.log; cat cpu.log; exit $$status
+	  /usr/bin/time -f "cpu_s = %U" -o cpu.log ngspice -b run.sp > run.log 2>&1; status=$$?; \
+	  grep "^idle_power_uw\|^error" run.log; grep "^cpu_s" cpu.log; exit $$status
 
 plots:
 	$(PYTHON) scripts/plot_tuning.py
