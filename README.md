@@ -50,15 +50,24 @@ clone (the refrx delay, which no row uses, by `signoff sim signoff/gista.toml re
 | Largest slice boundary error (T_DCO) | 0.1 or less | 0.016 | 0.016 | 0.016 | window |
 | Detector offset (ps) | | -0.06 | -0.88 | 0.41 | bbpd |
 | Reference receiver delay (ps) | | 40.2 | 51.3 | 30.1 | refrx |
-| Counter miss over its counts, one past 1023 | 0 | 0 | 1024 | 0 | fcnt |
+| Counter miss over its counts, one past 1023, at the corner and at 0 / 110 C | 0 | 0, 0 / 0 | 0, 0 / 0 | 0, 0 / 0 | fcnt |
+| Counter miss 1 µs after its gate closes, 110 C | 0 | | | 0 | fcnt_hold |
+| Prescaler highest input frequency, 0 / 110 C (GHz) | 7.5 or more | 16.2 / 15.1 | 11.6 / 10.8 | 22.0 / 20.3 | presc23 |
+| Counter highest frequency at the DCO, 0 / 110 C (GHz) | 7.5 or more | 18.4 / 17.7 | 13.3 / 12.9 | 22.9 / 22.5 | fcnt_rating |
 
 The loop figures come from one run at each corner with the preset codes nearest 5.0 GHz and the
 reference 300 ps early. Lock time, bandwidth, peaking, bring-up, random jitter, model agreement,
-the logic bench and the flow need parts that are not built yet, and the counter fails its long
-count at ss. Both are listed in `signoff/pending`. The transistor loop takes 29.3 to 29.6 CPU
-minutes a corner on one thread in that run, with eight simulations sharing the machine, and 27.0
-minutes at ff on a quieter machine. That is more than the 25 minutes aimed at, and just within the
-30 minutes past which the specification has two shorter runs take the place of this one.
+the logic bench and the flow need parts that are not built yet, and are listed in
+`signoff/pending`. The transistor loop takes 29.3 to 29.6 CPU minutes a corner on one thread in
+that run, with eight simulations sharing the machine, and 27.0 minutes at ff on a quieter machine.
+That is more than the 25 minutes aimed at, and just within the 30 minutes past which the
+specification has two shorter runs take the place of this one. The loop was timed with the
+dynamic counter (118 devices), and the static counter that replaced it has 155.
+
+The counter and prescaler rows were run with `signoff sim` on those four benches alone, after the
+CI run above. The band search never probes above about 7.0 GHz, so both ratings must reach 7.5 GHz.
+The prescaler rating is taken with the window and driver inputs on ck and ckb lumped into gate
+loads of the same fins.
 
 `doc/plots/dco_tuning_tt.png` shows the DCO's bands at tt (dco bench) and `doc/plots/lock_tt.png`
 the lock transient of the transistor loop at tt (loop bench of the CI run), both from the
@@ -85,8 +94,9 @@ of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is list
 `signoff/pending`.
 
 Other targets: `make loop-behavioural` runs the closed loop on behavioural stand-ins of every block
-with the same loop filter, `make bench BENCH=dco CORNER=ss` runs one bench at one corner, and
-`make plots` regenerates the plots in `doc/plots/`.
+with the same loop filter, `make bench BENCH=dco CORNER=ss` runs one bench at one corner,
+`make fcnt-idle CORNER=tt` runs the counter for 100 ns with its gate closed and prints its power and
+CPU time, and `make plots` regenerates the plots in `doc/plots/`.
 
 ## Layout of the project
 
