@@ -68,7 +68,7 @@ while trial lt 30
       end
     end
   end
-  if fck gt 12e9 or fck lt 1e9
+  if fck gt 16e9 or fck lt 1e9
     break
   end
   alterparam fck=$&fck
@@ -107,7 +107,7 @@ if low eq 0
   quit 1
 end
 if high eq 0
-  echo "note: the counter still counts at the top of the search, 12 GHz"
+  echo "note: the counter still counts at the top of the search, 16 GHz"
 end
 
 * the figure is the oscillator frequency, twice the counter clock

@@ -53,7 +53,7 @@ clone (the refrx delay, which no row uses, by `signoff sim signoff/gista.toml re
 | Counter miss over its counts, one past 1023, at the corner and at 0 / 110 C | 0 | 0, 0 / 0 | 0, 0 / 0 | 0, 0 / 0 | fcnt |
 | Counter miss 1 µs after its gate closes, 110 C | 0 | | | 0 | fcnt_hold |
 | Prescaler highest input frequency, 0 / 110 C (GHz) | 7.5 or more | 16.2 / 15.1 | 11.6 / 10.8 | 22.0 / 20.3 | presc23 |
-| Counter highest frequency at the DCO, 0 / 110 C (GHz) | 7.5 or more | 18.4 / 17.7 | 13.3 / 12.9 | 22.9 / 22.5 | fcnt_rating |
+| Counter highest frequency at the DCO, 0 / 110 C (GHz) | 7.5 or more | 18.4 / 17.7 | 13.3 / 12.9 | 23.6 / 22.5 | fcnt_rating |
 
 The loop figures come from one run at each corner with the preset codes nearest 5.0 GHz and the
 reference 300 ps early. Lock time, bandwidth, peaking, bring-up, random jitter, model agreement,
