@@ -5,17 +5,28 @@ vdd vdd 0 {vdd}
 vbuf vbuf 0 {vdd}
 
 * 3.15 GHz clock through a buffer sized like the prescaler output
+* the buffer squares up a sine source, which has no corners to cut the step at every edge
 .param tck={1/3.15e9}
-vsk srck 0 pulse(0 {vdd} 0 20p 20p {0.5*tck-20p} {tck})
+vsk srck 0 sin({vdd/2} {vdd/2} {1/tck})
 Nbp1 bk srck vbuf vbuf pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
 Nbn1 bk srck 0 0 nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
 Nbp2 ck bk vbuf vbuf pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=3.24e-07 pdej=3.24e-07
 Nbn2 ck bk 0 0 nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
 cw_bk bk 0 {cwire*cscale}
-cw_ck ck 0 {2*cwire*cscale}
+cw_ck ck 0 {3*cwire*cscale}
 
-* two gate windows of exactly 80 clock periods, the second shifted by 0.37 period
-.param topen1=2n topen2={40n+0.37*tck} twin={80*tck}
+* the rest of the prescaler's loop load, mmd's clock pins
+vload vload 0 {vdd}
+Nlp1 l1 ck vload vload pmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=6.48e-07 pdej=6.48e-07
+Nln1 l1 ck 0 0 nmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=6.48e-07 pdej=6.48e-07
+Nlp2 l2 ck vload vload pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07
+Nln2 l2 ck 0 0 nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07
+cw_l1 l1 0 {cwire*cscale}
+cw_l2 l2 0 {cwire*cscale}
+
+* two gate windows of exactly 80 clock periods, the first opened and closed while ck is high
+* and the second while ck is low
+.param topen1=2n topen2={40n+0.8*tck} twin={80*tck}
 
 * long window of 1101 periods, past the 10-bit range
 * c10 is set 77 periods before the gate closes and must hold that long with c9 low
@@ -41,7 +52,8 @@ cw_c10 c10 0 {cwire*cscale}
 
 .control
 save vdd vdd#branch c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10
-tran 2p 428n uic
+* 6 ps is 53 steps a period, and 15 to 20 ps steps stopped runs early on a step too small
+tran 1p 428n 0 6p uic
 let half = v(vdd)[0]/2
 let stop = time[length(time)-1]
 if stop lt 427.99e-9

@@ -117,8 +117,8 @@ project's own runs.
      - A 10-bit counter wraps in the 128-cycle trim at 4.0 GHz (1024 counts) and above.
      - Breaks calibration at 4.0 GHz
      - fcnt has 11 bits (c0..c10), and the controller's counts and targets must too.
-     - fcnt bench (row count_past_10_bits at every corner and at 0 and 110 C); gista_ctrl
-       testbench (11-bit counts and targets, N = 16 and N = 24).
+     - fcnt bench (rows count_past_10_bits at every corner and at 0 and 110 C, count_holds_1us at
+       ff and 110 C); gista_ctrl testbench (11-bit counts and targets, N = 16 and N = 24).
    * - R2-5
      - A band step while tracking recentred I, which left a 0.275 band error (about 50 ps a
        reference cycle) that fine gear could not hold.
@@ -270,7 +270,7 @@ project's own runs.
        probes above 1.07 times the target, and refuses targets above 6.5 GHz. presc23 and fcnt are
        rated for 7.5 GHz.
      - gista_ctrl testbench (1.0 GHz target ends in ERR_RANGE, highest probe at every ratio);
-       rows presc23_rating and fcnt_rating. The bring-up case in C is part of the next step (key
+       rows prescaler_rating and counter_rating. The bring-up case in C is part of the next step (key
        bringup in signoff/pending).
    * - S-1
      - A frequency error larger than the acquisition step at entry left the integral idle while
