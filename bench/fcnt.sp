@@ -105,5 +105,7 @@ echo "count_long = $&count_long"
 echo "count_long_expected = $&count_long_expected"
 echo "count_error = $&count_error"
 echo "power_uw = $&power_uw"
+
+rusage time
 .endc
 .end

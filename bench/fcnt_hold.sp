@@ -77,5 +77,7 @@ end
 echo "count_closed = $&count_closed"
 echo "count_held = $&count_held"
 echo "hold_error = $&hold_error"
+
+rusage time
 .endc
 .end

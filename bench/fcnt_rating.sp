@@ -113,5 +113,7 @@ end
 * the figure is the oscillator frequency, twice the counter clock
 let fcnt_fmax_ghz = 2*low/1e9
 echo "fcnt_fmax_ghz = $&fcnt_fmax_ghz"
+
+rusage time
 .endc
 .end

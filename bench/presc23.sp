@@ -163,5 +163,7 @@ let ckq_delay_ps = 1e12*(tq-tck)
 let power_uw = -1e6*v(vdd)[0]*supply
 echo "ckq_delay_ps = $&ckq_delay_ps"
 echo "power_uw = $&power_uw"
+
+rusage time
 .endc
 .end
