@@ -1,23 +1,19 @@
 refrx testbench
+.include $ROOT/bench/loads.sp
+
+* the load has its own supply, so i(vdd) is the receiver alone
 vdd vdd 0 {vdd}
 vload vload 0 {vdd}
 
-* source of 50 ohm, 0.35 V common mode, 150 mV a side
-vp srcp 0 pulse(0.2 0.5 1n 30p 30p 1.97n 4n)
-vn srcn 0 pulse(0.5 0.2 1n 30p 30p 1.97n 4n)
-rp srcp refp 50
-rn srcn refn 50
-
+xsource refp refn 0 ref_source delay=1n
 x1 refp refn ref vdd 0 refrx
 
-* clock load of bbpd, window and ctrl
-Nnl refload ref 0 0 nmos_rvt l=20n nfin=7 asej=5.103e-15 adej=5.103e-15 psej=7.56e-07 pdej=7.56e-07
-Npl refload ref vload vload pmos_rvt l=20n nfin=7 asej=5.103e-15 adej=5.103e-15 psej=7.56e-07 pdej=7.56e-07
-cw_ref ref 0 {3*cwire*cscale}
-cw_load refload 0 {cwire*cscale}
+* window held in reset with its clock stopped, detector idle
+xload 0 vload 0 ref vload fbc s0 s1 s2 s3 s4 s5 bb vload vload 0 ref_load
 
 .control
-tran 1p 10n
+* the run starts from zero, because the idle window's latches leave the operating point without a unique solution
+tran 1p 10n 0 1p uic
 let stop = time[length(time)-1]
 let half = v(vdd)[0]/2
 

@@ -1,295 +1,259 @@
 window bench
+.include $ROOT/bench/loads.sp
+
+* the window, the detector and the receiver each have their own supply
 vdd vdd 0 {vdd}
 vwin vwin 0 {vdd}
 vpd vpd 0 {vdd}
+vrx vrx 0 {vdd}
 
-.param coarse=0.45n e1=50n e2=50n e3=50n
+* fb rises about 50 ps after a ck rise, so stage 0 has it well before it opens at the ck fall
+* ref crosses 52 ps, about the receiver delay, before the fb source edge, so ref and fb rise together at the pins
+.param tfb=1.065n tref=1.013n refperiod=4.05n tgrid=1u
+xclock ck ckb vdd 0 ck_source
+xclockload ck ckb vdd 0 ck_load_without_window
+xfeedback fb vdd 0 fb_source delay={tfb}
+xsource refp refn 0 ref_source delay={tref} period={refperiod}
+xrefrx refp refn ref vrx 0 refrx
+vrst rst 0 pwl(0 {vdd} 0.1n {vdd} 0.12n 0)
 
-* sources: sine clocks with fb launched 50 ps after ck rises, ref from a sweep and a pulse train in series
-vck cksrc 0 sin({vdd/2} {vdd/2} 5g)
-vckb ckbsrc 0 sin({vdd/2} {vdd/2} 5g 0 0 180)
-vfb fbsrc 0 pulse(0 {vdd} 0.45n 25p 25p 1.975n 4n)
-vsweep refsrc refpart pulse(0 {vdd} {coarse} 25p 25p 0.275n 0.65n)
-vpulses refpart 0 pwl(0 0 {e1} 0 {e1+25p} {vdd} {e1+200p} {vdd} {e1+225p} 0 {e2} 0 {e2+25p} {vdd} {e2+200p} {vdd} {e2+225p} 0 {e3} 0 {e3+25p} {vdd} {e3+200p} {vdd} {e3+225p} 0)
-vrst rstsrc 0 pwl(0 {vdd} 0.15n {vdd} 0.175n 0)
+x1 ck ckb fb ref rst fbc s0 s1 s2 s3 s4 s5 bb vwin vpd 0 ref_load
 
-* ring-like clock drivers
-Nc1p ck1 cksrc vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nc1n ck1 cksrc 0 0 nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nc2p ck ck1 vdd vdd pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=3.24e-07 pdej=3.24e-07
-Nc2n ck ck1 0 0 nmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=3.24e-07 pdej=3.24e-07
-Nd1p ckb1 ckbsrc vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nd1n ckb1 ckbsrc 0 0 nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nd2p ckb ckb1 vdd vdd pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=3.24e-07 pdej=3.24e-07
-Nd2n ckb ckb1 0 0 nmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=3.24e-07 pdej=3.24e-07
-Cring_ck ck 0 {1f*cscale}
-Cring_ckb ckb 0 {1f*cscale}
-
-* divider output, reference receiver and reset drivers
-Nf1p fb1 fbsrc vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nf1n fb1 fbsrc 0 0 nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nf2p fb fb1 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nf2n fb fb1 0 0 nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nr1p ref1 refsrc vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
-Nr1n ref1 refsrc 0 0 nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
-Nr2p ref ref1 vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07
-Nr2n ref ref1 0 0 nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07
-Nt1p rst1 rstsrc vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nt1n rst1 rstsrc 0 0 nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nt2p rst rst1 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nt2n rst rst1 0 0 nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-
-x1 ck ckb fb ref rst fbc s0 s1 s2 s3 s4 s5 vwin 0 window
-x2 ref fbc bb vpd 0 bbpd
-
-* logic inputs of the controller
-Nl0p l0 s0 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nl0n l0 s0 0 0 nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nl1p l1 s1 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nl1n l1 s1 0 0 nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nl2p l2 s2 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nl2n l2 s2 0 0 nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nl3p l3 s3 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nl3n l3 s3 0 0 nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nl4p l4 s4 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nl4n l4 s4 0 0 nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nl5p l5 s5 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nl5n l5 s5 0 0 nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nlbp lb bb vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nlbn lb bb 0 0 nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-
-Cw_ck1 ck1 0 {cwire*cscale}
-Cw_ckb1 ckb1 0 {cwire*cscale}
-Cw_ck ck 0 {cwire*cscale}
-Cw_ckb ckb 0 {cwire*cscale}
-Cw_fb1 fb1 0 {cwire*cscale}
-Cw_fb fb 0 {cwire*cscale}
-Cw_ref1 ref1 0 {cwire*cscale}
-Cw_ref ref 0 {cwire*cscale}
-Cw_rst1 rst1 0 {cwire*cscale}
-Cw_rst rst 0 {cwire*cscale}
-Cw_fbc fbc 0 {cwire*cscale}
-Cw_s0 s0 0 {cwire*cscale}
-Cw_s1 s1 0 {cwire*cscale}
-Cw_s2 s2 0 {cwire*cscale}
-Cw_s3 s3 0 {cwire*cscale}
-Cw_s4 s4 0 {cwire*cscale}
-Cw_s5 s5 0 {cwire*cscale}
-Cw_bb bb 0 {cwire*cscale}
-Cw_l0 l0 0 {cwire*cscale}
-Cw_l1 l1 0 {cwire*cscale}
-Cw_l2 l2 0 {cwire*cscale}
-Cw_l3 l3 0 {cwire*cscale}
-Cw_l4 l4 0 {cwire*cscale}
-Cw_l5 l5 0 {cwire*cscale}
-Cw_lb lb 0 {cwire*cscale}
+* breakpoints every 4 ps from just before a bisected capture until its decision has settled, because
+* 5 ps steps alone move it by some tenths of a picosecond
+vgrid grid 0 pwl(0 0 {tgrid-20p} 0 {tgrid-16p} 0 {tgrid-12p} 0 {tgrid-8p} 0 {tgrid-4p} 0 {tgrid} 0
++ {tgrid+4p} 0 {tgrid+8p} 0 {tgrid+12p} 0 {tgrid+16p} 0 {tgrid+20p} 0 {tgrid+24p} 0 {tgrid+28p} 0
++ {tgrid+32p} 0 {tgrid+36p} 0 {tgrid+40p} 0 {tgrid+44p} 0 {tgrid+48p} 0 {tgrid+52p} 0 {tgrid+56p} 0
++ {tgrid+60p} 0 {tgrid+64p} 0 {tgrid+68p} 0 {tgrid+72p} 0 {tgrid+76p} 0 {tgrid+80p} 0 {tgrid+84p} 0
++ {tgrid+88p} 0 {tgrid+92p} 0 {tgrid+96p} 0 {tgrid+100p} 0 {tgrid+104p} 0 {tgrid+108p} 0 {tgrid+112p} 0
++ {tgrid+116p} 0 {tgrid+120p} 0 {tgrid+124p} 0 {tgrid+128p} 0 {tgrid+132p} 0 {tgrid+136p} 0 {tgrid+140p} 0
++ {tgrid+144p} 0 {tgrid+148p} 0 {tgrid+152p} 0 {tgrid+156p} 0 {tgrid+160p} 0 {tgrid+164p} 0 {tgrid+168p} 0
++ {tgrid+172p} 0 {tgrid+176p} 0 {tgrid+180p} 0 {tgrid+184p} 0 {tgrid+188p} 0 {tgrid+192p} 0 {tgrid+196p} 0
++ {tgrid+200p} 0 {tgrid+204p} 0 {tgrid+208p} 0 {tgrid+212p} 0 {tgrid+216p} 0 {tgrid+220p} 0 {tgrid+224p} 0
++ {tgrid+228p} 0 {tgrid+232p} 0 {tgrid+236p} 0 {tgrid+240p} 0 {tgrid+244p} 0 {tgrid+248p} 0 {tgrid+252p} 0
++ {tgrid+256p} 0 {tgrid+260p} 0 {tgrid+264p} 0 {tgrid+268p} 0 {tgrid+272p} 0 {tgrid+276p} 0 {tgrid+280p} 0
++ {tgrid+284p} 0 {tgrid+288p} 0 {tgrid+292p} 0 {tgrid+296p} 0 {tgrid+300p} 0)
+rgrid grid 0 1k
 
 .control
 set num_threads=1
+save v(vdd) v(fb) v(ref) v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(bb) i(vwin)
 
-* sweep: ref edge n lands 13n mod 80 quarter cycles after fb rises
-* every run starts from uic because the dynamic latches leave the operating point without a unique solution
-* 1 ps steps, because 2 ps steps stopped with a time step too small at a source breakpoint near 16 ns
-tran 1p 52.6n uic
-let done = time[length(time) - 1] gt 52.5n
-set done = "$&done"
-meas tran vd find v(vdd) at=0.1n
+* sweep
+* ref runs 50 ps a period slower than fb, so capture m lands m quarter cycles after the fb rise, and
+* each reading is taken just before the next ref rise, where the controller takes it
+* every run starts from uic, because the dynamic latches leave the operating point without a unique solution
+* the sweep takes 10 ps steps and the bisection 5 ps, because at 10 ps the kit's gate tunnelling model
+* now and then stalls a short run at ck
+tran 10p 325n 0 10p uic
+setplot const
+let vd = tran1.vdd[0]
 let half = vd/2
-meas tran tfb when v(fb)=half rise=1
-meas tran tref0 when v(ref)=half rise=1
-let skew = (tref0 - tfb)*1e12
-set skew = "$&skew"
-meas tran isupply avg i(vwin) from=4.45n to=52.45n
-let power = -isupply*vd*1e3
-set power = "$&power"
-meas tran tbbr when v(bb)=half rise=1 td=0.5n
-let n = floor((tbbr - tref0)/0.65n) + 1
-meas tran tfall when v(ref)=half fall=$&n
-let bbdelay = (tbbr - tfall)*1e12
-set bbdelay = "$&bbdelay"
-meas tran ts0r when v(s0)=half rise=1 td=0.5n
-let n = floor((ts0r - tref0)/0.65n) + 1
-meas tran tfall when v(ref)=half fall=$&n
-let sdelay = (ts0r - tfall)*1e12
-set sdelay = "$&sdelay"
+let skew_ps = 0
+let power_mw = 0
+let late = -1
+let first = vector(7)*0 - 1
+let high = 0
+let tstop = tran1.time[length(tran1.time) - 1]
+if tstop lt 324.99n
+  echo "error: the sweep stopped at $&tstop s"
+  quit 1
+end
+setplot tran1
+let tfb_pin = -1
+let tref_pin = -1
+let supply = 1
+meas tran tfb_pin when v(fb)=$&half rise=1 > /dev/null
+meas tran tref_pin when v(ref)=$&half rise=1 > /dev/null
+meas tran supply avg i(vwin) from=5.063n to=320.963n > /dev/null
+if tfb_pin lt 0 or tref_pin lt 0 or supply gt 0
+  echo "error: a measure of the sweep failed"
+  quit 1
+end
+let const.skew_ps = (tref_pin - tfb_pin)*1e12
+let const.power_mw = -supply*vd*1e3
 
-let first = vector(7)*0 + 99
+* first capture of the rising part at which each bit reads high: s0..s5, then bb
 let step = 0
 while step lt 80
-  let n = 37*step - 80*floor(37*step/80)
-  let tread = 0.45n + n*0.65n + 0.6n
-  meas tran b0 find v(s0) at=$&tread
-  meas tran b1 find v(s1) at=$&tread
-  meas tran b2 find v(s2) at=$&tread
-  meas tran b3 find v(s3) at=$&tread
-  meas tran b4 find v(s4) at=$&tread
-  meas tran b5 find v(s5) at=$&tread
-  meas tran bq find v(bb) at=$&tread
-  let run = b0 gt half
-  let run = run + run*(b1 gt half)
-  let run = run + (run gt 1.5)*(b2 gt half)
-  let run = run + (run gt 2.5)*(b3 gt half)
-  let run = run + (run gt 3.5)*(b4 gt half)
-  let run = run + (run gt 4.5)*(b5 gt half)
+  let tread = 1.013n + (step + 1)*4.05n - 0.1n
+  let bits = vector(7)*0
+  meas tran level find v(s0) at=$&tread > /dev/null
+  let bits[0] = level gt half
+  meas tran level find v(s1) at=$&tread > /dev/null
+  let bits[1] = level gt half
+  meas tran level find v(s2) at=$&tread > /dev/null
+  let bits[2] = level gt half
+  meas tran level find v(s3) at=$&tread > /dev/null
+  let bits[3] = level gt half
+  meas tran level find v(s4) at=$&tread > /dev/null
+  let bits[4] = level gt half
+  meas tran level find v(s5) at=$&tread > /dev/null
+  let bits[5] = level gt half
+  meas tran level find v(bb) at=$&tread > /dev/null
+  let bits[6] = level gt half
+
+  * the reading is the run of high bits from s0
+  let reading = bits[0]
+  let reading = reading + (reading gt 0.5)*bits[1]
+  let reading = reading + (reading gt 1.5)*bits[2]
+  let reading = reading + (reading gt 2.5)*bits[3]
+  let reading = reading + (reading gt 3.5)*bits[4]
+  let reading = reading + (reading gt 4.5)*bits[5]
   if step lt 10
-    echo "s_k0$&step = $&run"
+    echo "s_k0$&step = $&reading"
   else
-    echo "s_k$&step = $&run"
+    echo "s_k$&step = $&reading"
   end
   if step eq 50
-    set late = "$&run"
+    let const.late = reading
   end
-  let rising = step lt 40
-  let k = 0
-  while k lt 6
-    let hit = rising*(run gt k + 0.5)*(first[k] gt 98)
-    let first[k] = first[k] + hit*(step - first[k])
-    let k = k + 1
+  let bit = 0
+  while bit lt 7
+    if step lt 40 and bits[bit] gt 0.5 and const.first[bit] lt 0
+      let const.first[bit] = step
+    end
+    let bit = bit + 1
   end
-  let hit = rising*(bq gt half)*(first[6] gt 98)
-  let first[6] = first[6] + hit*(step - first[6])
   let step = step + 1
 end
-foreach k 0 1 2 3 4 5 6
-  let lo = (first[$k] - 1)*50p
-  let hi = first[$k]*50p
-  set lo$k = "$&lo"
-  set hi$k = "$&hi"
+destroy all
+setplot const
+let bit = 0
+while bit lt 7
+  if first[bit] lt 1
+    echo "error: bit $&bit has no low-to-high step in the rising part of the sweep"
+    quit 1
+  end
+  let bit = bit + 1
 end
 
-* bisection inside the sweep's brackets, up to three boundaries a run 0.4 ns apart
-alterparam coarse = 50n
-repeat 5
-  let edge = 0.45n + ($lo0 + $hi0)/2
-  alterparam e1 = $&edge
-  let edge = 0.45n + ($lo2 + $hi2)/2
-  alterparam e2 = $&edge
-  let edge = 0.45n + ($lo4 + $hi4)/2
-  alterparam e3 = $&edge
-  let tstop = edge + 0.4n
-  set tstop = "$&tstop"
-  reset
-  tran 1p $tstop uic
-  meas tran vd find v(vdd) at=0.1n
-  let done = $done*(time[length(time) - 1] gt $tstop - 1p)
-  set done = "$&done"
-  let tread = 0.45n + ($lo0 + $hi0)/2 + 0.36n
-  meas tran bit find v(s0) at=$&tread
-  let mid = ($lo0 + $hi0)/2
-  if bit gt vd/2
-    set hi0 = "$&mid"
-  else
-    set lo0 = "$&mid"
-  end
-  let tread = 0.45n + ($lo2 + $hi2)/2 + 0.36n
-  meas tran bit find v(s2) at=$&tread
-  let mid = ($lo2 + $hi2)/2
-  if bit gt vd/2
-    set hi2 = "$&mid"
-  else
-    set lo2 = "$&mid"
-  end
-  let tread = 0.45n + ($lo4 + $hi4)/2 + 0.36n
-  meas tran bit find v(s4) at=$&tread
-  let mid = ($lo4 + $hi4)/2
-  if bit gt vd/2
-    set hi4 = "$&mid"
-  else
-    set lo4 = "$&mid"
-  end
+* bisection
+* offsets are ref source delays from the fb source delay, and each run holds ref high for 2 ns as the
+* loop does and reads the bits 0.2 ns after the ref fall
+* s0 and bb start from their sweep brackets widened by 0.6 ps, and s1..s5 from 6.4 ps around s0's
+* boundary moved by whole cycles, because every tap repeats the one before it a cycle later
+* a bit that reads the same in every run of a bracket gets the next wider one: its sweep bracket, then
+* that bracket moved by one sweep step, because the sweep's coarser steps can put a capture on the wrong side
+let sweep_lo = (first - 1)*50p - 52p - 0.6p
+let sweep_hi = first*50p - 52p + 0.6p
+let lo = sweep_lo
+let hi = sweep_hi
+let left = vector(7)*0
+let left[0] = 9
+let left[6] = 9
+let stage = vector(7)*0 + 1
+let ups = vector(7)*0
+let downs = vector(7)*0
+alterparam tfb = 0.265n
+alterparam refperiod = 4n
+let busy = 2
+while busy gt 0.5
+  let bit = 0
+  while bit lt 7
+    if left[bit] gt 0.5
+      let mid = (lo[bit] + hi[bit])/2
+      let edge = 0.265n + mid
+      let tstop = edge + 2.25n
+      let tread = edge + 2.2n
+      if bit eq 6
+        set probe = "bb"
+      else
+        set probe = "s$&bit"
+      end
+      alterparam tref = $&edge
+      alterparam tgrid = $&edge
+      reset
+      tran 5p $&tstop 0 5p uic
+      let tlast = time[length(time) - 1]
+      if tlast lt tstop - 1p
+        echo "error: a bisection run stopped at $&tlast s"
+        quit 1
+      end
+      meas tran level find v($probe) at=$&tread > /dev/null
+      let const.high = level gt half
+      destroy all
+      setplot const
+      if high
+        let hi[bit] = mid
+        let ups[bit] = ups[bit] + 1
+      else
+        let lo[bit] = mid
+        let downs[bit] = downs[bit] + 1
+      end
+      let left[bit] = left[bit] - 1
 
-  let edge = 0.45n + ($lo1 + $hi1)/2
-  alterparam e1 = $&edge
-  let edge = 0.45n + ($lo3 + $hi3)/2
-  alterparam e2 = $&edge
-  let edge = 0.45n + ($lo5 + $hi5)/2
-  alterparam e3 = $&edge
-  let tstop = edge + 0.4n
-  set tstop = "$&tstop"
-  reset
-  tran 1p $tstop uic
-  meas tran vd find v(vdd) at=0.1n
-  let done = $done*(time[length(time) - 1] gt $tstop - 1p)
-  set done = "$&done"
-  let tread = 0.45n + ($lo1 + $hi1)/2 + 0.36n
-  meas tran bit find v(s1) at=$&tread
-  let mid = ($lo1 + $hi1)/2
-  if bit gt vd/2
-    set hi1 = "$&mid"
-  else
-    set lo1 = "$&mid"
+      * a finished bracket is checked, and a finished s0 starts s1..s5
+      if left[bit] lt 0.5
+        if ups[bit] gt 0.5 and downs[bit] gt 0.5
+          if bit eq 0
+            let other = 1
+            while other lt 6
+              let lo[other] = (lo[0] + hi[0])/2 + other*200p - 3.2p
+              let hi[other] = lo[other] + 6.4p
+              let left[other] = 6
+              let stage[other] = 0
+              let other = other + 1
+            end
+          end
+        else
+          if stage[bit] gt 1.5
+            echo "error: bit $&bit has no boundary in its brackets"
+            quit 1
+          end
+          if stage[bit] lt 0.5
+            let lo[bit] = sweep_lo[bit]
+            let hi[bit] = sweep_hi[bit]
+          else
+            if ups[bit] lt 0.5
+              let lo[bit] = sweep_hi[bit] - 1.2p
+              let hi[bit] = lo[bit] + 51.2p
+            else
+              let hi[bit] = sweep_lo[bit] + 1.2p
+              let lo[bit] = hi[bit] - 51.2p
+            end
+          end
+          let stage[bit] = stage[bit] + 1
+          let left[bit] = 9
+          let ups[bit] = 0
+          let downs[bit] = 0
+        end
+      end
+    end
+    let bit = bit + 1
   end
-  let tread = 0.45n + ($lo3 + $hi3)/2 + 0.36n
-  meas tran bit find v(s3) at=$&tread
-  let mid = ($lo3 + $hi3)/2
-  if bit gt vd/2
-    set hi3 = "$&mid"
-  else
-    set lo3 = "$&mid"
-  end
-  let tread = 0.45n + ($lo5 + $hi5)/2 + 0.36n
-  meas tran bit find v(s5) at=$&tread
-  let mid = ($lo5 + $hi5)/2
-  if bit gt vd/2
-    set hi5 = "$&mid"
-  else
-    set lo5 = "$&mid"
-  end
-
-  let edge = 0.45n + ($lo6 + $hi6)/2
-  alterparam e1 = $&edge
-  let tstop = edge + 0.4n
-  set tstop = "$&tstop"
-  alterparam e2 = 50n
-  alterparam e3 = 50n
-  reset
-  tran 1p $tstop uic
-  meas tran vd find v(vdd) at=0.1n
-  let done = $done*(time[length(time) - 1] gt $tstop - 1p)
-  set done = "$&done"
-  let tread = 0.45n + ($lo6 + $hi6)/2 + 0.36n
-  meas tran bit find v(bb) at=$&tread
-  let mid = ($lo6 + $hi6)/2
-  if bit gt vd/2
-    set hi6 = "$&mid"
-  else
-    set lo6 = "$&mid"
-  end
+  let busy = mean(left)*7
 end
 
 * offsets from the detector's decision point in dco cycles
-let fbcbound = ($lo6 + $hi6)/2
-let err = 0
-let bound = (($lo0 + $hi0)/2 - fbcbound)/200p
-let miss = abs(bound + 2.5)
-let err = err + (miss gt err)*(miss - err)
+let decision = (lo[6] + hi[6])/2
+let bounds = ((lo + hi)/2 - decision)/200p
+let error = 0
+let bit = 0
+while bit lt 6
+  let miss = abs(bounds[bit] - bit + 2.5)
+  if miss gt error
+    let error = miss
+  end
+  let bit = bit + 1
+end
+let bound = bounds[0]
 echo "bound0_t = $&bound"
-let bound = (($lo1 + $hi1)/2 - fbcbound)/200p
-let miss = abs(bound + 1.5)
-let err = err + (miss gt err)*(miss - err)
+let bound = bounds[1]
 echo "bound1_t = $&bound"
-let bound = (($lo2 + $hi2)/2 - fbcbound)/200p
-let miss = abs(bound + 0.5)
-let err = err + (miss gt err)*(miss - err)
+let bound = bounds[2]
 echo "bound2_t = $&bound"
-let bound = (($lo3 + $hi3)/2 - fbcbound)/200p
-let miss = abs(bound - 0.5)
-let err = err + (miss gt err)*(miss - err)
+let bound = bounds[3]
 echo "bound3_t = $&bound"
-let bound = (($lo4 + $hi4)/2 - fbcbound)/200p
-let miss = abs(bound - 1.5)
-let err = err + (miss gt err)*(miss - err)
+let bound = bounds[4]
 echo "bound4_t = $&bound"
-let bound = (($lo5 + $hi5)/2 - fbcbound)/200p
-let miss = abs(bound - 2.5)
-let err = err + (miss gt err)*(miss - err)
+let bound = bounds[5]
 echo "bound5_t = $&bound"
-echo "bound_err_t = $&err"
-echo "runs_complete = $done"
-echo "s_late_12p5 = $late"
-echo "step_skew_ps = $skew"
-echo "power_mw = $power"
-echo "bb_delay_ps = $bbdelay"
-echo "s_delay_ps = $sdelay"
+let bracket_ps = (hi[6] - lo[6])*1e12
+echo "bound_err_t = $&error"
+echo "bisect_ps = $&bracket_ps"
+echo "s_late_12p5 = $&late"
+echo "step_skew_ps = $&skew_ps"
+echo "power_mw = $&power_mw"
 .endc
 .end

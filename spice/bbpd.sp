@@ -1,25 +1,28 @@
 .subckt bbpd ref fbc bb vdd vss
 
 * data path
-Nfd1p fbca fbc vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: light load on the tap chain
-Nfd1n fbca fbc vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: light load on the tap chain
-Nfd2p fbcs fbca vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: matches the delay of the clock buffer
-Nfd2n fbcs fbca vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: matches the delay of the clock buffer
-Nfi1p fbcb fbcs vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: one input gate and one inverter
-Nfi1n fbcb fbcs vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: one input gate and one inverter
-Nfi2p fbcd fbcb vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: input gate of the sense amplifier
-Nfi2n fbcd fbcb vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: input gate of the sense amplifier
+* the four stages carry fbc as long as the clock buffer and the sampler's aperture take, and fbcd's size
+* is the trim, because a load of gates tracks the clock path over corners where a capacitor does not
+Nfd1p fbca fbc vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: light load on the fbc buffer
+Nfd1n fbca fbc vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: light load on the fbc buffer
+Nfd2p fbcs fbca vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: part of the delay that matches the clock path
+Nfd2n fbcs fbca vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: part of the delay that matches the clock path
+Nfi1p fbcb fbcs vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: one input gate and the fbcd inverter
+Nfi1n fbcb fbcs vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: one input gate and the fbcd inverter
+Nfi2p fbcd fbcb vdd vdd pmos_rvt l=20n nfin=7 asej=5.103e-15 adej=5.103e-15 psej=7.56e-07 pdej=7.56e-07 $ 7 fins: trimmed for zero offset
+Nfi2n fbcd fbcb vss vss nmos_rvt l=20n nfin=7 asej=5.103e-15 adej=5.103e-15 psej=7.56e-07 pdej=7.56e-07 $ 7 fins: trimmed for zero offset
 
 * clock path
-Nri1p refb ref vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: clock buffer and retiming latch
-Nri1n refb ref vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: clock buffer and retiming latch
-Nri2p clk refb vdd vdd pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=3.24e-07 pdej=3.24e-07 $ 3 fins: tail and four precharge gates
-Nri2n clk refb vss vss nmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=3.24e-07 pdej=3.24e-07 $ 3 fins: tail and four precharge gates
+Nri1p refb ref vdd vdd pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=3.24e-07 pdej=3.24e-07 $ 3 fins: drives the clock buffer and the release gate
+Nri1n refb ref vss vss nmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=3.24e-07 pdej=3.24e-07 $ 3 fins: drives the clock buffer and the release gate
+Nri2p clk refb vdd vdd pmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=6.48e-07 pdej=6.48e-07 $ 6 fins: sharp edge on the tail and four precharge gates
+Nri2n clk refb vss vss nmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=6.48e-07 pdej=6.48e-07 $ 6 fins: sharp edge on the tail and four precharge gates
 
 * sense amplifier
-Ntail tail clk vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: short evaluation
-Ninp dp fbcd tail vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: input pair
-Ninn dn fbcb tail vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: input pair
+* a strong tail and pair keep the aperture short, so that it changes little with temperature
+Ntail tail clk vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07 $ 4 fins: short aperture
+Ninp dp fbcd tail vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07 $ 4 fins: input pair
+Ninn dn fbcb tail vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07 $ 4 fins: input pair
 Nlnp outp outn dp vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: regeneration
 Nlnn outn outp dn vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: regeneration
 Nlpp outp outn vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: regeneration
@@ -46,9 +49,6 @@ Nhnc bbn refb hold_n vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=
 Nhnd hold_n q vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: drives one inverter
 Nbp bb bbn vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: drives a logic input
 Nbn bb bbn vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: drives a logic input
-
-* trim for zero offset at tt, since without it fbc may trail ref by 1.2 ps and still read 1
-Ctrim fbcs vss {0.07f*cscale}
 
 Cw_fbca fbca vss {cwire*cscale}
 Cw_fbcs fbcs vss {cwire*cscale}

@@ -16,7 +16,7 @@ Ngaten2 gate_n rstb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 ps
 
 * tap chain
 * stage 0 takes fb in either clock phase, so tap 1 (w0) always moves on a ck rise and later taps follow every half cycle
-* odd taps carry inverted fb, and the taps are w0..w5 at stages 1, 3, .. 11 and fbc at stage 6
+* odd taps carry inverted fb, and the taps are w0..w5 at stages 1, 3, .. 11 and tap6 feeds fbc
 Nt0pd tap0_p fbn vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: next stage only
 Nt0pc tap0 ck tap0_p vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: light load on the ring
 Nt0nc tap0 ckb tap0_n vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: light load on the ring
@@ -44,14 +44,14 @@ Nt5pc tap5 ckb tap5_p vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej
 Nt5nc tap5 ck tap5_n vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: light load on the ring
 Nt5nd tap5_n tap4 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: next stage and one capture gate
 Nt5r tap5 rstb vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: wins over a stage left open by a stopped clock
-Nt6pd fbc_p tap5 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: next stage and the detector input
-Nt6pc fbc ck fbc_p vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: light load on the ring
-Nt6nc fbc ckb fbc_n vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: light load on the ring
-Nt6nd fbc_n tap5 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: next stage and the detector input
-Nt7pd tap7_p fbc vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: next stage and one capture gate
+Nt6pd tap6_p tap5 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: next stage and the fbc buffer
+Nt6pc tap6 ck tap6_p vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: light load on the ring
+Nt6nc tap6 ckb tap6_n vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: light load on the ring
+Nt6nd tap6_n tap5 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: next stage and the fbc buffer
+Nt7pd tap7_p tap6 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: next stage and one capture gate
 Nt7pc tap7 ckb tap7_p vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: light load on the ring
 Nt7nc tap7 ck tap7_n vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: light load on the ring
-Nt7nd tap7_n fbc vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: next stage and one capture gate
+Nt7nd tap7_n tap6 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: next stage and one capture gate
 Nt7r tap7 rstb vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: wins over a stage left open by a stopped clock
 Nt8pd tap8_p tap7 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: next stage only
 Nt8pc tap8 ck tap8_p vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: light load on the ring
@@ -157,8 +157,14 @@ No5pc s5 ref s5_p vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.0
 No5nc s5 refb s5_n vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: drives one logic input
 No5nd s5_n held5 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: drives one logic input
 
-* the capture latches need about 12 ps of setup at tt, so fbc is slowed by as much to centre the detector between w2 and w3
-Ctrim fbc vss {0.5f*cscale}
+* fbc buffer
+* the trim delays fbc by the setup of the capture latches, so that the detector decides midway between
+* w2 and w3, and it sits inside the buffer so that the detector still sees a sharp edge
+Nfbc1p fbc_mid tap6 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: light load on the tap chain
+Nfbc1n fbc_mid tap6 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: light load on the tap chain
+Nfbc2p fbc fbc_mid vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: drives the detector input
+Nfbc2n fbc fbc_mid vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: drives the detector input
+Ctrim fbc_mid vss {0.65f*cscale}
 
 Cw_rstb rstb vss {cwire*cscale}
 Cw_refb refb vss {cwire*cscale}
@@ -182,8 +188,10 @@ Cw_tap4 tap4 vss {cwire*cscale}
 Cw_tap5_p tap5_p vss {cwire*cscale}
 Cw_tap5_n tap5_n vss {cwire*cscale}
 Cw_tap5 tap5 vss {cwire*cscale}
-Cw_fbc_p fbc_p vss {cwire*cscale}
-Cw_fbc_n fbc_n vss {cwire*cscale}
+Cw_tap6_p tap6_p vss {cwire*cscale}
+Cw_tap6_n tap6_n vss {cwire*cscale}
+Cw_tap6 tap6 vss {cwire*cscale}
+Cw_fbc_mid fbc_mid vss {cwire*cscale}
 Cw_tap7_p tap7_p vss {cwire*cscale}
 Cw_tap7_n tap7_n vss {cwire*cscale}
 Cw_tap7 tap7 vss {cwire*cscale}

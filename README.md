@@ -32,7 +32,10 @@ band, fine, prop <-------------------|------------------------------------- [loo
 
 Every figure below is from the schematic (transistor netlists, not an extracted layout) and comes
 from the bench named in the last column, as run by `signoff run signoff/gista.toml` in CI on a fresh
-clone (the refrx delay, which no row uses, by `signoff sim signoff/gista.toml refrx`).
+clone. The refrx, window and bbpd rows are the exception. They come from `signoff sim` runs of those
+benches at each corner and at 0 and 110 C, made after the three blocks were redone with junction
+areas and with the loop's own reference source and loads (`bench/loads.sp`). The loop rows were
+made before that change and have not been run again with it.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -47,9 +50,11 @@ clone (the refrx delay, which no row uses, by `signoff sim signoff/gista.toml re
 | DCO highest frequency, 0 / 110 C (GHz) | 6.3 or more | 17.4 / 14.9 | 13.7 / 11.9 | 21.0 / 17.9 | dco |
 | Least band overlap, 0 / 110 C (% of fine span) | 25 or more | 36.3 / 36.3 | 37.2 / 37.5 | 35.2 / 34.9 | dco |
 | Output duty over 20 mismatch seeds (%) | 47 to 53 | 49.4 to 50.9 | 49.1 to 51.1 | 49.6 to 50.7 | driver |
-| Largest slice boundary error (T_DCO) | 0.1 or less | 0.016 | 0.016 | 0.016 | window |
-| Detector offset (ps) | | -0.06 | -0.88 | 0.41 | bbpd |
-| Reference receiver delay (ps) | | 40.2 | 51.3 | 30.1 | refrx |
+| Largest slice boundary error, corner / 0 / 110 C (T_DCO) | 0.1 or less | 0.010 / 0.012 / 0.010 | 0.018 / SS0 / 0.018 | FF0 / FF0 / FF110 | window |
+| Reading with ref 12.5 cycles after the fb rise, corner / 0 / 110 C | 0 | 0 / 0 / 0 | 0 / SSL0 / 0 | FFL / FFL / FFL110 | window |
+| Detector offset, corner / 0 / 110 C (ps) | -1 to 1 | 0.12 / 0.07 / 0.46 | -0.38 / -0.56 / -0.38 | 0.32 / 0.32 / 0.77 | bbpd |
+| Reference receiver delay, 0 / 110 C (ps) | | 58.9 / 49.3 | 96.1 / 70.4 | 40.6 / 37.6 | refrx |
+| Reference receiver duty, 0 / 110 C (%) | 45 to 55 | 50.13 / 50.11 | 50.08 / 50.14 | 50.12 / 50.06 | refrx |
 | Counter miss over its counts, one past 1023 | 0 | 0 | 1024 | 0 | fcnt |
 
 The loop figures come from one run at each corner with the preset codes nearest 5.0 GHz and the
