@@ -8,8 +8,9 @@ vpd vpd 0 {vdd}
 vrx vrx 0 {vdd}
 
 * fb rises about 50 ps after a ck rise, so stage 0 has it well before it opens at the ck fall
-* ref crosses 52 ps, about the receiver delay, before the fb source edge, so ref and fb rise together at the pins
-.param tfb=1.065n tref=1.013n refperiod=4.05n tgrid=1u
+* ref crosses 52 ps, about the receiver delay, after its source edge, so a source offset of -52 ps puts ref and fb together at the pins
+.param tfb=1.065n tref=0.913n refperiod=4.2n tgrid=1u
+
 xclock ck ckb vdd 0 ck_source
 xclockload ck ckb vdd 0 ck_load_without_window
 xfeedback fb vdd 0 fb_source delay={tfb}
@@ -40,12 +41,12 @@ set num_threads=1
 save v(vdd) v(fb) v(ref) v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(bb) i(vwin)
 
 * sweep
-* ref runs 50 ps a period slower than fb, so capture m lands m quarter cycles after the fb rise, and
+* ref runs 200 ps a period slower than fb, so capture k lands k - 0.5 cycles after the fb rise at the
+* pins, and 20 captures cover a whole reference period with one in each slice
 * each reading is taken just before the next ref rise, where the controller takes it
 * every run starts from uic, because the dynamic latches leave the operating point without a unique solution
-* the sweep takes 10 ps steps and the bisection 5 ps, because at 10 ps the kit's gate tunnelling model
-* now and then stalls a short run at ck
-tran 10p 325n 0 10p uic
+* every run takes 5 ps steps, because at 10 ps the kit's gate tunnelling model stalls a run at ck at ff
+tran 5p 85n 0 5p uic
 setplot const
 let vd = tran1.vdd[0]
 let half = vd/2
@@ -55,7 +56,7 @@ let late = -1
 let first = vector(7)*0 - 1
 let high = 0
 let tstop = tran1.time[length(tran1.time) - 1]
-if tstop lt 324.99n
+if tstop lt 84.99n
   echo "error: the sweep stopped at $&tstop s"
   quit 1
 end
@@ -65,18 +66,18 @@ let tref_pin = -1
 let supply = 1
 meas tran tfb_pin when v(fb)=$&half rise=1 > /dev/null
 meas tran tref_pin when v(ref)=$&half rise=1 > /dev/null
-meas tran supply avg i(vwin) from=5.063n to=320.963n > /dev/null
+meas tran supply avg i(vwin) from=5.113n to=80.713n > /dev/null
 if tfb_pin lt 0 or tref_pin lt 0 or supply gt 0
   echo "error: a measure of the sweep failed"
   quit 1
 end
-let const.skew_ps = (tref_pin - tfb_pin)*1e12
+let const.skew_ps = (tref_pin - tfb_pin)*1e12 + 100
 let const.power_mw = -supply*vd*1e3
 
-* first capture of the rising part at which each bit reads high: s0..s5, then bb
+* first capture at which each bit reads high: s0..s5, then bb
 let step = 0
-while step lt 80
-  let tread = 1.013n + (step + 1)*4.05n - 0.1n
+while step lt 20
+  let tread = 0.913n + (step + 1)*4.2n - 0.1n
   let bits = vector(7)*0
   meas tran level find v(s0) at=$&tread > /dev/null
   let bits[0] = level gt half
@@ -105,12 +106,12 @@ while step lt 80
   else
     echo "s_k$&step = $&reading"
   end
-  if step eq 50
+  if step eq 13
     let const.late = reading
   end
   let bit = 0
   while bit lt 7
-    if step lt 40 and bits[bit] gt 0.5 and const.first[bit] lt 0
+    if step lt 10 and bits[bit] gt 0.5 and const.first[bit] lt 0
       let const.first[bit] = step
     end
     let bit = bit + 1
@@ -131,17 +132,20 @@ end
 * bisection
 * offsets are ref source delays from the fb source delay, and each run holds ref high for 2 ns as the
 * loop does and reads the bits 0.2 ns after the ref fall
-* s0 and bb start from their sweep brackets widened by 0.6 ps, and s1..s5 from 6.4 ps around s0's
-* boundary moved by whole cycles, because every tap repeats the one before it a cycle later
+* s0 starts from its sweep bracket widened by 0.6 ps, and each later tap from 6.4 ps around the
+* boundary before it moved by a cycle, because every tap repeats the one before it a cycle later
+* s5 gets 12.8 ps, because the last tap drives no next stage and runs 2 to 3 ps early
+* bb starts from 12.8 ps around the midpoint of the s2 and s3 boundaries
+* the taps are bisected one after another, because at ss and 0 C tap 4 trails tap 0 by 5.6 ps more
+* than four cycles
 * a bit that reads the same in every run of a bracket gets the next wider one: its sweep bracket, then
-* that bracket moved by one sweep step, because the sweep's coarser steps can put a capture on the wrong side
-let sweep_lo = (first - 1)*50p - 52p - 0.6p
-let sweep_hi = first*50p - 52p + 0.6p
+* that bracket moved by one sweep step, because a capture at a sweep step can fall on the wrong side
+let sweep_lo = (first - 1)*200p - 152p - 0.6p
+let sweep_hi = first*200p - 152p + 0.6p
 let lo = sweep_lo
 let hi = sweep_hi
 let left = vector(7)*0
-let left[0] = 9
-let left[6] = 9
+let left[0] = 11
 let stage = vector(7)*0 + 1
 let ups = vector(7)*0
 let downs = vector(7)*0
@@ -183,18 +187,27 @@ while busy gt 0.5
       end
       let left[bit] = left[bit] - 1
 
-      * a finished bracket is checked, and a finished s0 starts s1..s5
+      * a finished bracket is checked, and a finished tap starts the next
       if left[bit] lt 0.5
         if ups[bit] gt 0.5 and downs[bit] gt 0.5
-          if bit eq 0
-            let other = 1
-            while other lt 6
-              let lo[other] = (lo[0] + hi[0])/2 + other*200p - 3.2p
-              let hi[other] = lo[other] + 6.4p
-              let left[other] = 6
-              let stage[other] = 0
-              let other = other + 1
-            end
+          if bit lt 4
+            let next = bit + 1
+            let lo[next] = (lo[bit] + hi[bit])/2 + 200p - 3.2p
+            let hi[next] = lo[next] + 6.4p
+            let left[next] = 6
+            let stage[next] = 0
+          end
+          if bit eq 4
+            let lo[5] = (lo[4] + hi[4])/2 + 200p - 6.4p
+            let hi[5] = lo[5] + 12.8p
+            let left[5] = 7
+            let stage[5] = 0
+          end
+          if bit eq 3
+            let lo[6] = (lo[2] + hi[2] + lo[3] + hi[3])/4 - 6.4p
+            let hi[6] = lo[6] + 12.8p
+            let left[6] = 7
+            let stage[6] = 0
           end
         else
           if stage[bit] gt 1.5
@@ -207,14 +220,14 @@ while busy gt 0.5
           else
             if ups[bit] lt 0.5
               let lo[bit] = sweep_hi[bit] - 1.2p
-              let hi[bit] = lo[bit] + 51.2p
+              let hi[bit] = lo[bit] + 201.2p
             else
               let hi[bit] = sweep_lo[bit] + 1.2p
-              let lo[bit] = hi[bit] - 51.2p
+              let lo[bit] = hi[bit] - 201.2p
             end
           end
           let stage[bit] = stage[bit] + 1
-          let left[bit] = 9
+          let left[bit] = 11
           let ups[bit] = 0
           let downs[bit] = 0
         end
