@@ -45,7 +45,7 @@ save v(vdd) v(fb) v(ref) v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(bb) i(vwin)
 * pins, and 20 captures cover a whole reference period with one in each slice
 * each reading is taken just before the next ref rise, where the controller takes it
 * every run starts from uic, because the dynamic latches leave the operating point without a unique solution
-* every run takes 5 ps steps, because at 10 ps the kit's gate tunnelling model stalls a run at ck at ff
+* every run takes 5 ps steps, because at 10 ps the sweep stalled at ck (timestep too small) at ff and 0 C
 tran 5p 85n 0 5p uic
 setplot const
 let vd = tran1.vdd[0]

@@ -32,10 +32,13 @@ band, fine, prop <-------------------|------------------------------------- [loo
 
 Every figure below is from the schematic (transistor netlists, not an extracted layout) and comes
 from the bench named in the last column, as run by `signoff run signoff/gista.toml` in CI on a fresh
-clone. The refrx, window and bbpd rows are the exception. They come from `signoff sim` runs of those
-benches at each corner and at 0 and 110 C, made after the three blocks were redone with junction
-areas and with the loop's own reference source and loads (`bench/loads.sp`). The loop rows were
-made before that change and have not been run again with it.
+clone. The refrx, window and bbpd rows are the exception. Each of them comes from one run of
+`signoff sim signoff/gista.toml BENCH --corner CORNER` for its bench and corner, which simulates the
+corner at its own temperature (25 C at tt, 110 C at ss, 0 C at ff) and again at 0 and 110 C. The
+window at tt took three such runs, at the corner and with `--at temp=0` and `--at temp=110`. These
+runs were made after the three blocks were redone with junction areas and with the loop's own
+reference source and loads (`bench/loads.sp`). The loop rows were made before that change and have
+not been run again with it.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -50,9 +53,10 @@ made before that change and have not been run again with it.
 | DCO highest frequency, 0 / 110 C (GHz) | 6.3 or more | 17.4 / 14.9 | 13.7 / 11.9 | 21.0 / 17.9 | dco |
 | Least band overlap, 0 / 110 C (% of fine span) | 25 or more | 36.3 / 36.3 | 37.2 / 37.5 | 35.2 / 34.9 | dco |
 | Output duty over 20 mismatch seeds (%) | 47 to 53 | 49.4 to 50.9 | 49.1 to 51.1 | 49.6 to 50.7 | driver |
-| Largest slice boundary error, corner / 0 / 110 C (T_DCO) | 0.1 or less | 0.010 / 0.012 / 0.010 | 0.018 / SS0 / 0.018 | FF0 / FF0 / FF110 | window |
-| Reading with ref 12.5 cycles after the fb rise, corner / 0 / 110 C | 0 | 0 / 0 / 0 | 0 / SSL0 / 0 | FFL / FFL / FFL110 | window |
+| Largest slice boundary error, corner / 0 / 110 C (T_DCO) | 0.1 or less | 0.010 / 0.012 / 0.010 | 0.018 / 0.045 / 0.018 | 0.008 / 0.008 / 0.016 | window |
+| Reading with ref 12.5 cycles after the fb rise, corner / 0 / 110 C | 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | window |
 | Detector offset, corner / 0 / 110 C (ps) | -1 to 1 | 0.12 / 0.07 / 0.46 | -0.38 / -0.56 / -0.38 | 0.32 / 0.32 / 0.77 | bbpd |
+| bb with fbc 5 ps ahead of / behind ref, every run | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 | bbpd |
 | Reference receiver delay, 0 / 110 C (ps) | | 58.9 / 49.3 | 96.1 / 70.4 | 40.6 / 37.6 | refrx |
 | Reference receiver duty, 0 / 110 C (%) | 45 to 55 | 50.13 / 50.11 | 50.08 / 50.14 | 50.12 / 50.06 | refrx |
 | Counter miss over its counts, one past 1023 | 0 | 0 | 1024 | 0 | fcnt |
@@ -64,6 +68,11 @@ count at ss. Both are listed in `signoff/pending`. The transistor loop takes 29.
 minutes a corner on one thread in that run, with eight simulations sharing the machine, and 27.0
 minutes at ff on a quieter machine. That is more than the 25 minutes aimed at, and just within the
 30 minutes past which the specification has two shorter runs take the place of this one.
+
+The reference path benches are shorter. At ss a window run takes 8.6 CPU minutes at 110 C and 13.3
+at 0 C, which is more than the 10 minutes aimed at, because every step costs more at 0 C (12.4 at ff
+and 0 C, 9.3 at tt and 0 C). A bbpd run takes 2.2 to 2.8 CPU minutes at ss and a refrx run under one
+minute. These are single-thread times from those runs, with other simulations sharing the machine.
 
 `doc/plots/dco_tuning_tt.png` shows the DCO's bands at tt (dco bench) and `doc/plots/lock_tt.png`
 the lock transient of the transistor loop at tt (loop bench of the CI run), both from the
