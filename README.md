@@ -71,8 +71,9 @@ minutes at ff on a quieter machine. That is more than the 25 minutes aimed at, a
 
 The reference path benches are shorter. At ss a window run takes 8.6 CPU minutes at 110 C and 13.3
 at 0 C, which is more than the 10 minutes aimed at. The time points are about as many at 0 C, but
-each needs 6.5 Newton iterations against 3.6 at 110 C (12.4 minutes at ff and 0 C, 9.3 at tt and
-0 C). A bbpd run takes 2.2 to 2.8 CPU minutes at ss and a refrx run under one minute. These are single-thread times from those runs, with other simulations sharing the machine.
+each needs 6.5 Newton iterations against 3.6 at 110 C (12.4 minutes at ff and 0 C, 9.3 at tt and 0
+C). A bbpd run takes 2.2 to 2.8 CPU minutes at ss and a refrx run under one minute. These are
+single-thread times from those runs, with other simulations sharing the machine.
 
 `doc/plots/dco_tuning_tt.png` shows the DCO's bands at tt (dco bench) and `doc/plots/lock_tt.png`
 the lock transient of the transistor loop at tt (loop bench of the CI run), both from the
