@@ -203,5 +203,7 @@ echo "skew_late_ps = $&skew"
 echo "offset_ps = $&offset_ps"
 echo "bisect_ps = $&bracket_ps"
 echo "power_mw = $&power_mw"
+
+rusage time
 .endc
 .end

@@ -41,5 +41,7 @@ let power_uw = -1e6*v(vdd)[0]*supply
 echo "delay_ps = $&delay_ps"
 echo "duty_pct = $&duty_pct"
 echo "power_uw = $&power_uw"
+
+rusage time
 .endc
 .end

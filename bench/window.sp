@@ -268,5 +268,7 @@ echo "bisect_ps = $&bracket_ps"
 echo "s_late_12p5 = $&late"
 echo "step_skew_ps = $&skew_ps"
 echo "power_mw = $&power_mw"
+
+rusage time
 .endc
 .end
