@@ -84,6 +84,7 @@ while case lt 2
   alterparam fbperiod = $&period
   alterparam tref = $&edge
   alterparam tgrid = $&second
+  rusage time
   reset
   tran 5p $&tstop 0 5p uic
   let tlast = time[length(time) - 1]
@@ -151,6 +152,7 @@ while iteration lt iterations
   let tstop = second + 2.25n
   alterparam tref = $&edge
   alterparam tgrid = $&second
+  rusage time
   reset
   tran 5p $&tstop 0 5p uic
   let tlast = time[length(time) - 1]

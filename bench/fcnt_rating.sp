@@ -72,6 +72,7 @@ while trial lt 30
     break
   end
   alterparam fck=$&fck
+  rusage time
   reset
   let tstop = (ceil(1n*fck) + 0.75 + 45)/fck + 1.2n
   let tmax = 1/(50*fck)

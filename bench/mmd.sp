@@ -105,6 +105,7 @@ let high = -9
 * delay of the reference driver, so that ref leads the release by 30 ps as in the loop
 alterparam tref = 0.2n
 alterparam trst = 20n
+rusage time
 reset
 tran 1p 0.4n 0 2p uic
 let const.done = done*(time[length(time)-1] gt 0.399n)
@@ -156,6 +157,7 @@ while index lt 4
     alterparam tref = $&source
     alterparam tnext = $&following
     let tstop = following + 0.5n
+    rusage time
     reset
     tran 1p $&tstop 0 $&step uic
     let const.done = done*(time[length(time)-1] gt tstop - 1p)
@@ -257,6 +259,7 @@ alterparam ne = 25
 alterparam nf = 16
 alterparam ng = 15
 let tstop = treset + 2n
+rusage time
 reset
 tran 1p $&tstop 0 $&step uic
 let const.done = done*(time[length(time)-1] gt tstop - 1p)

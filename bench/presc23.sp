@@ -93,6 +93,7 @@ while trial lt 30
   end
   alterparam fck=$&fck
   alterparam tmc=$&tmc
+  rusage time
   reset
   tran $&tmax $&tstop 0 $&tmax uic
   let stop = time[length(time)-1]
@@ -144,6 +145,7 @@ echo "presc23_fmax_ghz = $&presc23_fmax_ghz"
 * delay and power at 5 GHz, divide by 2
 alterparam fck=5e9
 alterparam tmc=10n
+rusage time
 reset
 tran 1p 4n uic
 let half = v(vdd)[0]/2

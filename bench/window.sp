@@ -167,6 +167,7 @@ while busy gt 0.5
       end
       alterparam tref = $&edge
       alterparam tgrid = $&edge
+      rusage time
       reset
       tran 5p $&tstop 0 5p uic
       let tlast = time[length(time) - 1]

@@ -3,8 +3,9 @@
 Each run is one single-threaded ngspice job, or a command that runs such jobs one after
 another. A deck run's wall time is taken from its deck to the last write of its log, and a
 command's from its header to the last write of its log. CPU time is what the run printed: the
-command benches print the CPU seconds of their ngspice runs, and every deck ends with ngspice's
-`rusage time`, whose analysis time is CPU time.
+command benches print the CPU seconds of their ngspice runs so far, and every deck prints ngspice's
+`rusage time` (analysis CPU time since the last reset) before each reset and at its end, so a
+deck's lines add up.
 """
 
 import re
@@ -12,7 +13,8 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-CPU = re.compile(r"^(?:ngspice cpu seconds:|Total analysis time \(seconds\) =) *([0-9.eE+-]+)", re.M)
+COMMAND_CPU = re.compile(r"^ngspice cpu seconds: *([0-9.eE+-]+)", re.M)
+DECK_CPU = re.compile(r"^Total analysis time \(seconds\) = *([0-9.eE+-]+)", re.M)
 
 
 def runs(folder):
@@ -24,8 +26,14 @@ def runs(folder):
         for start, end in (("run.sp", "run.log"), ("header.spice", "command.log")):
             if (run / start).exists() and (run / end).exists():
                 wall = (run / end).stat().st_mtime - (run / start).stat().st_mtime
-                cpu = CPU.findall((run / end).read_text(errors="replace"))
-                found.append((run.parent.name, run.name, wall, float(cpu[-1]) if cpu else None))
+                log = (run / end).read_text(errors="replace")
+                if end == "run.log":
+                    parts = DECK_CPU.findall(log)
+                    cpu = sum(float(part) for part in parts) if parts else None
+                else:
+                    parts = COMMAND_CPU.findall(log)
+                    cpu = float(parts[-1]) if parts else None
+                found.append((run.parent.name, run.name, wall, cpu))
                 break
     return found
 

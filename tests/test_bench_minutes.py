@@ -23,11 +23,11 @@ def test_deck_and_command_runs(tmp_path, capsys):
     make_run(tmp_path, "loop", "tt", "header.spice", "command.log",
              "ngspice cpu seconds: 60.0\nngspice cpu seconds: 1200.0\n", 1260)
     found = {bench: (wall, cpu) for bench, _, wall, cpu in bench_minutes.runs(tmp_path)}
-    assert found["window"] == (300, 240.0)
+    assert found["window"] == (300, 270.0)
     assert found["loop"] == (1260, 1200.0)
     assert bench_minutes.main_for(tmp_path) == 0
     out = capsys.readouterr().out
-    assert "window" in out and "4.0" in out and "20.0" in out
+    assert "window" in out and "4.5" in out and "20.0" in out
 
 
 def test_run_without_cpu_fails(tmp_path, capsys):
