@@ -260,3 +260,43 @@ Each entry gives the failure as it was seen, its cause and the fix.
        whose steps are 4 ps or shorter.
      - The tuning deck and the loop both run with a 4 ps largest step, so the driver bench and the
        loop pick the same code. The model's fit must use the same step.
+   * - mmd
+     - The reset release was asynchronous to pin, so a release a few tens of picoseconds before a
+       pin fall started the counter from a mixed state, and fbc landed far outside the window
+       (worst 1.26 T at tt for N = 20, 21 and 24).
+     - rst is retimed onto pin by static master-slave flops on the pin rise and the pin fall, with
+       a one-swallow flag, before it frees the counter.
+   * - mmd bench
+     - fb rests high and the window holds fb low in its own reset, so the window saw an fb edge at
+       release, and the first fbc rise was that pulse (the N = 16 measure failed).
+     - The bench reads fbc after fb's first fall.
+   * - presc23 bench
+     - The window and driver cells on ck and ckb made one run take 12 to 16 minutes.
+     - Gate loads of the same fins, about one CPU minute a run. The rating at ss and 110 C moved
+       from 10.89 to 10.82 GHz.
+   * - presc23 bench
+     - Writing a vector into the const plot before it existed there stopped the search with "no
+       such variable".
+     - The vectors are preset in the const plot before the search loop.
+   * - fcnt_rating bench
+     - At ff and 0 C the counter still counted at the 12 GHz top of the search, so 22.94 GHz was a
+       lower bound, not a rating.
+     - The top of the search is 16 GHz at the counter clock, which gives 23.55 GHz by bisection.
+   * - fcnt and fcnt_hold benches
+     - Steps of 15 ps or more stopped on "timestep too small" at the clock buffer's node.
+     - Steps of 6 and 10 ps, and the clock buffer fed from a sine, whose lack of corners removes
+       the short steps at every edge.
+   * - fcnt_hold bench
+     - The 1 us hold takes 6.7 CPU minutes at ff and 110 C (1025 ns at 10 ps steps). Longer steps,
+       gear integration and a looser reltol gave at most 5 %.
+     - Kept as it is. The bench runs once, at ff and 110 C.
+   * - window bench
+     - At ff and 0 C the 325 ns sweep with a 10 ps largest step stopped at 81.8 ns on "timestep too
+       small" at ck.
+     - A 5 ps largest step in every run, and the sweep cut to 20 whole-cycle captures (85 ns).
+   * - window bench
+     - At ss and 0 C tap 4 trails tap 0 by 5.6 ps beyond four cycles and the detector decides 9 ps
+       away from s0 + 2.5 T, so the fixed brackets around s0 missed and the fallbacks took 93 runs
+       (18.3 CPU minutes).
+     - Each tap is bisected from the previous tap's boundary plus one cycle, and bb from the
+       midpoint of the s2 and s3 boundaries (50 runs, 13.3 CPU minutes at ss and 0 C).
