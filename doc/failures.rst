@@ -143,10 +143,9 @@ Each entry gives the failure as it was seen, its cause and the fix.
        tens of nanoseconds (c8 for 81 ns) leaves the next stage's output floating low, and it leaks
        up to about 0.2 V in 50 ns, enough to discharge the following stage's dynamic node, so c10
        toggled about 30 times. A stage holding c1 high with c0 low sagged likewise.
-     - Open. A counter of static transmission-gate master-slave stages with weak keepers (176
-       devices) counted 1101 and held the count for 600 ns at ss in a scratch run. It doubles the
-       block's simulation cost, which the transistor loop cannot yet afford, so it is not fitted.
-       The row count_past_10_bits is pending at ss.
+     - fcnt is static (155 devices, graded keepers and a latch clock gate). It counts 1101 at
+       every corner and at 0 and 110 C, and holds a count for 1 us at ff and 110 C. With its gate
+       closed it costs about a third more simulation time than the dynamic counter.
    * - fcnt (static version)
      - The first static version's master keepers, at 40 nm length on both devices, were too strong
        to be written at ss (c0 dragged to 0.44 V). With the clock stopped low, the gated clock node
