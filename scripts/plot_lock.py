@@ -19,7 +19,7 @@ GEAR_NAMES = ["coarse", "acceleration", "fine"]
 
 def phase_errors(folder, vdd):
     """fbc rise less ref rise at each reference edge, in ps (positive: feedback late)."""
-    wave = measure.read_columns(folder / "loop_phase.txt", ["ref", "fb", "fbc", "bb"])
+    wave = measure.read_columns(folder / "loop_phase.txt", ["ref", "fb", "fbc", "bb", "en", "rstdiv"])
     refs = measure.crossings(wave["time"], wave["ref"], vdd / 2, "rise")
     fbcs = measure.crossings(wave["time"], wave["fbc"], vdd / 2, "rise")
     times, errors = [], []
