@@ -3,7 +3,7 @@
 Each run is one single-threaded ngspice job, or a command that runs such jobs one after
 another. A deck run's wall time is taken from its deck to the last write of its log, and a
 command's from its header to the last write of its log. CPU time is what the run printed: the
-command benches print the CPU seconds of their ngspice runs so far, and every deck prints ngspice's
+command benches print the CPU seconds of their simulator runs so far, and every deck prints ngspice's
 `rusage time` (analysis CPU time since the last reset) before each reset and at its end, so a
 deck's lines add up.
 """
@@ -13,7 +13,7 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-COMMAND_CPU = re.compile(r"^ngspice cpu seconds: *([0-9.eE+-]+)", re.M)
+COMMAND_CPU = re.compile(r"^(?:ngspice|simulator) cpu seconds: *([0-9.eE+-]+)", re.M)
 DECK_CPU = re.compile(r"^Total analysis time \(seconds\) = *([0-9.eE+-]+)", re.M)
 
 

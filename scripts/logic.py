@@ -3,6 +3,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -55,6 +56,8 @@ def run(folder):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     print(f"reset_unknowns = {reset_unknowns(run(folder))}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"simulator cpu seconds: {used.ru_utime + used.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

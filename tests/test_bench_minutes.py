@@ -22,9 +22,12 @@ def test_deck_and_command_runs(tmp_path, capsys):
              "Total analysis time (seconds) = 30\nTotal analysis time (seconds) = 240\n", 300)
     make_run(tmp_path, "loop", "tt", "header.spice", "command.log",
              "ngspice cpu seconds: 60.0\nngspice cpu seconds: 1200.0\n", 1260)
+    make_run(tmp_path, "logic", "tt", "header.spice", "command.log",
+             "reset_unknowns = 0\nsimulator cpu seconds: 6.0\n", 10)
     found = {bench: (wall, cpu) for bench, _, wall, cpu in bench_minutes.runs(tmp_path)}
     assert found["window"] == (300, 270.0)
     assert found["loop"] == (1260, 1200.0)
+    assert found["logic"] == (10, 6.0)
     assert bench_minutes.main_for(tmp_path) == 0
     out = capsys.readouterr().out
     assert "window" in out and "4.5" in out and "20.0" in out
