@@ -110,8 +110,8 @@ command, ngspice 45 with XSPICE `d_cosim` and the OSDI BSIM-CMG model of the ASA
 signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`. After the tests,
 `.ci/run` prints the wall and CPU minutes of every bench (`scripts/bench_minutes.py`).
 
-Other targets: `make loop-behavioural` runs the closed loop with the DCO replaced by a behavioural
-one fitted to the corner's tuning runs and the same logic and gains, `make bench BENCH=dco
+Other targets: `make loop-behavioural` runs the closed loop on behavioural blocks, with the DCO fitted
+to the corner's tuning runs and the same logic and gains, `make bench BENCH=dco
 CORNER=ss` runs one bench at one corner, `make fcnt-idle CORNER=tt` runs the counter for 100 ns
 with its gate closed and prints its power and CPU time, and `make plots` regenerates the plots in
 `doc/plots/`.
@@ -121,7 +121,7 @@ with its gate closed and prints its power and CPU time, and `make plots` regener
 | Folder | Contents |
 |---|---|
 | `spice/` | One leaf subcircuit a file, and `gista.sp`, which wires the leaves |
-| `bench/` | Block benches, the shared sources and loads, the loop body `loop.sp`, the controller bridges and the behavioural DCO |
+| `bench/` | Block benches, the shared sources and loads, the loop body `loop.sp`, the controller bridges and the behavioural blocks |
 | `rtl/` | `gista_ctrl` and its modules, and the co-simulation wrapper |
 | `gista/` | Measurements, ngspice runs, the junction rule, and the DCO tuning deck and code search shared by the command benches |
 | `scripts/` | Command benches (`loop.py`, `driver.py`, `fine_bank.py`, `logic.py`), plot generators, the bench minutes |
