@@ -324,7 +324,8 @@ project's own runs.
        of four to six readings, so the behavioural loop at ss changed sign only three times in its
        last 16 cycles.
      - Blocks settling
-     - Each level of the pair is kept for at least four readings, and the integral takes the
-       tracking step once the proportional step is on the prop bank (17 misses in 792 cases).
+     - A halving of the pair waits for five readings after the last one, and the integral takes the
+       tracking step once the proportional step is on the prop bank (21 misses in 792 cases, the
+       transistor loop settled at every corner).
      - Loop filter testbench (pair table over 40 readings); behavioural loop at tt, ss and ff and
        the transistor loop (row settled).

@@ -230,13 +230,13 @@ Each entry gives the failure as it was seen, its cause and the fix.
        ppm from rest.
      - Each setting has its own run from rest.
    * - loop (settling)
-     - The transistor loop at tt (run of the co-simulated gista_ctrl from the 300 ps start) locked
-       with fine gear from cycle 6 and ended 29 ppm off, but bb changed sign only three times in
-       the last 16 cycles. At ss it ended 242 ppm off against a tracking step of 220 ppm, with the
-       integral still walking at the fourth level of the pair.
-     - Open. The DCO runs 500 to 800 ppm slower in the loop than in the tuning deck at the same
-       code, so the loop starts 1.2 to 2 fine LSB off, and the pair does not always remove that
-       before it reaches the tracking pair. Listed in signoff/pending with the figures of the CI run.
+     - The first transistor loop with gista_ctrl (scratch runs, before the scaled-unit banks) locked
+       at tt with fine gear from cycle 6 and ended 29 ppm off, but bb changed sign only three times
+       in its last 16 cycles. At ss it ended 242 ppm off against a tracking step of 220 ppm. The
+       DCO runs 400 to 800 ppm slower in the loop than in the tuning deck at the same code, so the
+       loop starts 1 to 2 fine LSB off, and the pair did not always remove that before it reached
+       the tracking pair.
+     - See the next two entries.
    * - loop filter (settling)
      - In a testbench of the loop filter around an ideal phase model (three corner gains, eight
        start phases, three detector offsets and frequency errors of 0 to 2 fine LSB), the pair
@@ -252,6 +252,15 @@ Each entry gives the failure as it was seen, its cause and the fix.
        reached the prop bank. The integral now takes the tracking step from that level on, which
        gives 775 of 792 and settles the behavioural loop at tt, ss and ff (the misses are starts
        from the far side of slice 3 with 2 LSB against the slew, which run out of cycles).
+   * - loop (settling at ss)
+     - With each level kept for at least four readings, the transistor loop settled at tt (2 ppm)
+       and ff (33 ppm), but at ss it ended 61 ppm off with bb at 0 for its last eight cycles. The
+       integral was about 0.34 fine LSB short when the pair reached the tracking pair, one tracking
+       proportional step, and the tracking KI cannot move it that far within the run. A dwell of
+       three readings gave the same run at ss.
+     - A halving waits for five readings after the last one, so the integral has time to take up
+       the error at the last acquisition level (771 of 792 in the testbench). The transistor loop then
+       settles at tt (2 ppm), ss (35 ppm) and ff (34 ppm).
    * - tuning deck
      - At tt, band 21 and fine 175 the tuning deck read 4.9922 GHz with a 4 ps largest step,
        4.9979 GHz at 2 ps and 4.9993 GHz at 1 ps (scratch runs), so the DCO's frequency moves by

@@ -41,7 +41,7 @@ module gista_loop_filter #(
   localparam logic [17:0] INTEGRAL_TOP = 18'h3ffff;
   localparam logic [3:0]  LEVEL_TOP    = 4'd15;
   localparam logic [3:0]  ONE_SIGN_LIMIT = 4'd12;
-  localparam logic [3:0]  LEVEL_DWELL    = 4'd4;
+  localparam logic [3:0]  LEVEL_DWELL    = 4'd5;
 
   // state
   logic        from_preset;
@@ -148,16 +148,16 @@ module gista_loop_filter #(
       kc_level_next = kc_level_now + 3'd1;
   end
 
-  // fine gear pair, halved at a reversal of bb until it reaches the tracking pair; a level is kept
-  // for LEVEL_DWELL readings at least, because the integral needs those readings to take up a
-  // frequency error of one fine LSB before the proportional step drops below it; once the
-  // proportional step is on the prop bank the integral takes the tracking step, because the
-  // halvings left to the acquisition integral would keep bb in long runs to the end of the run
-  // the reading of a reversal applies the step it leaves as well as the step it takes, which undoes
-  // the step that the two readings of latency carried past zero, and the integral rests on that
-  // reading and the next; before the first reversal the integral takes the tracking step, because bb keeps
-  // one sign for a pure phase error as well, unless bb has kept one sign for ONE_SIGN_LIMIT
-  // readings or a band step has just been made, which mean a frequency error
+  // fine gear pair, halved at a reversal of bb until it reaches the tracking pair; a halving
+  // waits for LEVEL_DWELL readings after the last one, because the integral needs those readings
+  // to take up a frequency error of one fine LSB before the proportional step drops below it;
+  // once the proportional step is on the prop bank the integral takes the tracking step, because
+  // the halvings left to the acquisition integral would keep bb in long runs to the end of the run
+  // the reading of a reversal applies the step it leaves as well as the step it takes, which
+  // undoes the step that the two readings of latency carried past zero, and the integral rests on
+  // that reading and the next; before the first reversal the integral takes the tracking step,
+  // because bb keeps one sign for a pure phase error as well, unless bb has kept one sign for
+  // ONE_SIGN_LIMIT readings or a band step has just been made, which mean a frequency error
   logic [10:0] kp_equivalent, track_int_step;
   logic [13:0] level_prop_step;
   logic [10:0] level_int_step;

@@ -243,18 +243,18 @@ module tb_loop_filter;
   int retard_shifts [8]        = '{1, 0, 0, 1, 0, 0, 1, 0};
 
   // acquisition pair from 6 LSB and 6/8 LSB with KP 12 and KI 2^-8, bb reversing at every reading:
-  // level (kept for five readings), fine-bank step in 2^-10 LSB (the step left plus the step taken
+  // level (kept for six readings), fine-bank step in 2^-10 LSB (the step left plus the step taken
   // on a reversal), prop offset and integral step (none on a reversal and the reading after it,
   // and the tracking step once the proportional step is on the prop bank)
-  int pair_level    [40] = '{0, 1, 1, 1, 1, 1, 2, 2, 2, 2, 2, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3,
+  int pair_level    [40] = '{0, 1, 1, 1, 1, 1, 1, 2, 2, 2, 2, 2, 2, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3,
                              3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3};
-  int pair_fine     [40] = '{6144, 9216, 6144, 6144, 6144, 6144, 4608, 3072, 3072, 3072, 3072,
-                             2304, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0,
-                             0, 0, 0, 0, 0, 0, 0};
-  int pair_prop     [40] = '{0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 12, 12, 12, 12, 12, 12, 12, 12,
+  int pair_fine     [40] = '{6144, 9216, 6144, 6144, 6144, 6144, 6144, 4608, 3072, 3072, 3072,
+                             3072, 3072, 2304, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0,
+                             0, 0, 0, 0, 0, 0, 0, 0, 0};
+  int pair_prop     [40] = '{0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 12, 12, 12, 12, 12, 12, 12,
                              12, 12, 12, 12, 12, 12, 12, 12, 12, 12, 12, 12, 12, 12, 12, 12, 12,
-                             12, 12, 12};
-  int pair_integral [40] = '{4, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4,
+                             12, 12};
+  int pair_integral [40] = '{4, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 4, 4, 4, 4, 4, 4, 4, 4,
                              4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4};
 
   int expected;
@@ -480,7 +480,7 @@ module tb_loop_filter;
         break;
       end
     end
-    check(ok, "pair 6 LSB and 0.75 LSB halves at reversals five readings apart to KP 12 and KI 2^-8");
+    check(ok, "pair 6 LSB and 0.75 LSB halves at reversals six readings apart to KP 12 and KI 2^-8");
     check(tracking, "tracking pair reached");
     check(fine_locked && integral < 130 * LSB, "fine-locked during the acquisition pair");
 
