@@ -212,9 +212,10 @@ project's own runs.
      - The corners paired ss with 110 C and ff with 0 C, and fcnt failed at ss and 110 C.
      - Rows unproven at half the range
      - Rows of the binding benches carry at = {temp = [0, 110]}. fcnt is static.
-     - Rows with at = {temp = [0, 110]} for the driver, window, bbpd, fcnt, mmd, refrx and dco
-       benches; row count_holds_1us at ff and 110 C. The crossings are under key crossings in
-       signoff/pending.
+     - Rows with at = {temp = [0, 110]} for the dco, driver, window, bbpd, fcnt, mmd, refrx,
+       presc23 and fcnt_rating benches (at the slow and fast corners, and at every corner for the
+       dco, refrx and rating rows); row count_holds_1us at ff and 110 C. The crossings are under
+       key crossings in signoff/pending.
    * - RV-7
      - The transistor loop took 29.3 to 29.6 CPU minutes a corner, and settling, the static fcnt
        and junction areas add to it.
