@@ -140,9 +140,9 @@ def simulate(folder, header, netlist, band, fine, vdd, stop, probes=("ck",), pro
     return sim.read_wrdata(Path(folder) / "wave.txt", names, stop=stop)
 
 
-def frequency_at(folder, header, netlist, band, fine, vdd, prop=PROP_REST, cwire=None):
-    """Frequency of ck (Hz) at one setting, from a run of its own in `folder`."""
-    wave = simulate(folder, header, netlist, band, fine, vdd, SEARCH_STOP, ("ck",), prop, cwire)
+def frequency_at(folder, header, netlist, band, fine, vdd, prop=PROP_REST, cwire=None, stop=SEARCH_STOP):
+    """Frequency of ck (Hz) at one setting, from a run of its own in `folder` to `stop` seconds."""
+    wave = simulate(folder, header, netlist, band, fine, vdd, stop, ("ck",), prop, cwire)
     return even_frequency(wave["time"], wave["ck"], vdd / 2, SEARCH_SETTLE)
 
 

@@ -19,6 +19,10 @@ FINE_MID = 128
 PROP_STEP = 12
 PROP_UNIT = 2e-5
 
+# the search's 1.2 ns window resolves about 80 ppm, 0.4 LSB at ff, so every setting here is timed
+# over 3.2 ns
+LINEARITY_STOP = 4.2e-9
+
 
 def carries():
     """Fine codes on both sides of every major carry, from 0 -> 1 to 127 -> 128."""
@@ -102,12 +106,10 @@ def main():
     for factor in WIRE_FACTORS:
         frequencies = []
         for code in codes:
-            if factor == 1 and code[2] == tuning.PROP_REST and code[:2] in found:
-                frequencies.append(found[code[:2]])
-                continue
             run = folder / f"w{factor}_b{code[0]:02d}_f{code[1]:03d}_p{code[2]:02d}"
             frequencies.append(tuning.frequency_at(run, header, netlist, *code[:2], vdd, code[2],
-                                                   None if factor == 1 else factor * cwire))
+                                                   None if factor == 1 else factor * cwire,
+                                                   LINEARITY_STOP))
         figures_here = figures(codes, frequencies, factor)
         for name, value in figures_here.items():
             print(f"{name} = {value:.4f}")
