@@ -198,7 +198,8 @@ project's own runs.
      - Breaks the fine gear under wire loads
      - Bit k of the fine and prop banks is one instance with fins, capacitor, wire load and
        junction areas scaled by 2^k.
-     - fine bench (row fine_dnl at cwire and twice cwire, at every corner).
+     - fine bench (row fine_dnl at cwire and twice cwire, at every corner; 0.55 LSB at ff and
+       twice cwire is listed in signoff/pending).
    * - RV-5
      - Benches loaded blocks lightly (ck with 10 fins in the dco bench against 25 in the loop, ref
        with 14 fins against 30, refrx fed at twice the loop's swing, window latches held 0.3 ns

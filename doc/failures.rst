@@ -308,3 +308,10 @@ Each entry gives the failure as it was seen, its cause and the fix.
        (18.3 CPU minutes).
      - Each tap is bisected from the previous tap's boundary plus one cycle, and bb from the
        midpoint of the s2 and s3 boundaries (50 runs, 13.3 CPU minutes at ss and 0 C).
+   * - fine bench
+     - The CI run of commit 32aa9e0 read 0.51 LSB of DNL at ff at cwire, at the steps of bits 1 to
+       4. Each setting was timed over the search's 1.2 ns window (about five periods), which
+       resolves about 80 ppm, 0.4 of the 209 ppm LSB at ff.
+     - Every setting of the fine bench is timed over 3.2 ns, which gives 0.25 LSB at ff at cwire.
+       At twice cwire the step from fine 15 to 16 still reads 0.55 LSB at ff. Open, and listed in
+       signoff/pending.

@@ -45,51 +45,62 @@ reference receiver's load).
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists, not an extracted layout) and comes
-from the bench named in the last column, as run by `signoff run signoff/gista.toml` in CI on a fresh
-clone (the refrx delay, which no row uses, by `signoff sim signoff/gista.toml refrx`).
+Every figure below is from the schematic (the transistor netlists of `spice/` with ideal capacitors
+scaled by the corner's `cscale` and 0.15 fF of wire load on every local net, no extracted layout).
+Unless a row says otherwise, it comes from the bench named in the last column as run by
+`.ci/run` on a clean clone of commit 32aa9e0. The fine-bank rows come from `signoff sim
+signoff/gista.toml fine` at each corner after the fine bench's timing window was lengthened (commit
+e651168). The slow corner is at 110 C and the fast corner at 0 C, and the other temperature end
+of each is given after a slash. No figure here is a random-jitter estimate.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | Closed loop reaches fine gear and holds it | 1 | 1 | 1 | 1 | loop |
-| Reference cycle from which fine gear holds | 20 or less | 9 | 9 | 6 | loop |
-| Reference cycles of divider shifts | 1 or more | 3 | 3 | 2 | loop |
-| Readings of edges 0 to 5 | | 1 1 1 2 2 2 | 1 1 1 2 2 3 | 1 1 1 2 2 2 | loop |
-| Reference spur, last 16 cycles (dBc) | -35 or less | -43.3 | -40.2 | -46.2 | loop |
-| Frequency error, last 16 cycles (ppm) | | +991 | +671 | -121 | loop |
-| Power in the closed loop, driver included (mW) | 32 or less | 2.04 | 1.22 | 3.38 | loop |
-| DCO lowest frequency, 0 / 110 C (GHz) | 3.8 or less | 2.22 / 2.02 | 1.36 / 1.26 | 3.61 / 3.23 | dco |
-| DCO highest frequency, 0 / 110 C (GHz) | 6.3 or more | 17.4 / 14.9 | 13.7 / 11.9 | 21.0 / 17.9 | dco |
-| Least band overlap, 0 / 110 C (% of fine span) | 25 or more | 36.3 / 36.3 | 37.2 / 37.5 | 35.2 / 34.9 | dco |
-| Output duty over 20 mismatch seeds (%) | 47 to 53 | 49.4 to 50.9 | 49.1 to 51.1 | 49.6 to 50.7 | driver |
-| Largest slice boundary error (T_DCO) | 0.1 or less | 0.016 | 0.016 | 0.016 | window |
-| Detector offset (ps) | | -0.06 | -0.88 | 0.41 | bbpd |
-| Reference receiver delay (ps) | | 40.2 | 51.3 | 30.1 | refrx |
-| Counter miss over its counts, one past 1023, at the corner and at 0 / 110 C | 0 | 0, 0 / 0 | 0, 0 / 0 | 0, 0 / 0 | fcnt |
-| Counter miss 1 µs after its gate closes, 110 C | 0 | | | 0 | fcnt_hold |
+| Reference cycle from which fine gear holds | 20 or less | 6 | 6 | 3 | loop |
+| Reference cycles of divider shifts | 1 or more | 2 | 2 | 1 | loop |
+| Readings of edges 0 to 5 | | 2 1 1 2 2 2 | 2 2 1 2 2 2 | 1 2 2 3 3 3 | loop |
+| Edge 0 distance to the nearest nominal slice boundary (ps) | | 0.15 | 0.03 | 0.00 | loop |
+| Settled over the last 16 cycles | 1 | 1 | 1 | 1 | loop |
+| Frequency error, last 16 cycles (ppm) | | -2 | -35 | -34 | loop |
+| Tracking proportional step (ppm) | | 243 | 220 | 225 | loop |
+| Reference spur, last 16 cycles (dBc) | -35 or less | -45.2 | -41.2 | -45.6 | loop |
+| Power in the closed loop, driver included (mW) | 32 or less at tt | 2.59 | 1.57 | 4.11 | loop |
+| Preset band and fine code for 5.0 GHz, loop and driver bench | | 21, 179 | 27, 140 | 11, 180 | loop, driver |
+| DCO lowest frequency, corner / other end (GHz) | 3.8 or less | 2.14 (0 C) / 2.10 (110 C) | 1.30 / 1.30 | 3.48 / 3.36 | dco |
+| DCO highest frequency, corner / other end (GHz) | 6.3 or more | 11.9 (0 C) / 10.8 (110 C) | 7.79 / 8.44 | 16.2 / 14.7 | dco |
+| Least band overlap, corner / other end (% of fine span) | 25 or more | 34.0 (0 C) / 38.9 (110 C) | 40.0 / 34.2 | 32.2 / 36.3 | dco |
+| DCO power near 6 GHz, 0 / 110 C (mW) | 12 or less | 2.56 / 2.34 | | | dco |
+| Fine-bank DNL at cwire / twice cwire (LSB) | 0.5 or less | 0.18 / 0.16 | 0.20 / 0.17 | 0.25 / 0.55 | fine |
+| Output duty over 20 mismatch seeds, corner / other end (%) | 47 to 53 | 49.2 to 51.0 | 48.4 to 51.6 / 48.5 to 51.4 | 49.5 to 50.7 / 49.5 to 50.8 | driver |
+| Driver slew into 20 fF (ps) / power (uW) | 25 or less / 4000 or less | 17.7 / 74 | | | drv |
+| Largest slice boundary error, corner / other end (T) | 0.1 or less | 0.010 | 0.018 / 0.045 | 0.008 / 0.016 | window |
+| Reading with ref 12.5 cycles after the fb rise | 0 | 0 | 0 / 0 | 0 / 0 | window |
+| Detector offset, corner / other end (ps) | -1 to 1 | 0.12 | -0.38 / -0.56 | 0.32 / 0.77 | bbpd |
+| Reference receiver duty, 0 / 110 C (%) | 45 to 55 | 50.13 / 50.11 | 50.08 / 50.14 | 50.12 / 50.06 | refrx |
+| Reference receiver delay, 0 / 110 C (ps) | | 58.9 / 49.3 | 96.1 / 70.4 | 40.6 / 37.6 | refrx |
+| Divide-ratio error, N = 15 to 25, corner / other end (cycles) | 0 | 0 | 0 / 0 | 0 / 0 | mmd |
+| First fbc after release from the ref edge, worst (T) | 1.5 or less | 1.03 | 1.21 / 1.18 | 0.92 / 0.94 | mmd |
+| Counter miss over its counts, one past 1023 | 0 | 0 | 0 / 0 | 0 / 0 | fcnt |
+| Counter miss 1 us after its gate closes, at 110 C | 0 | | | 0 | fcnt_hold |
 | Prescaler highest input frequency, 0 / 110 C (GHz) | 7.5 or more | 16.2 / 15.1 | 11.6 / 10.8 | 22.0 / 20.3 | presc23 |
 | Counter highest frequency at the DCO, 0 / 110 C (GHz) | 7.5 or more | 18.4 / 17.7 | 13.3 / 12.9 | 23.6 / 22.5 | fcnt_rating |
+| Outputs of gista_ctrl unknown after reset | 0 | 0 | | | logic |
 
-The loop figures come from one run at each corner with the preset codes nearest 5.0 GHz and the
-reference 300 ps early. Lock time, bandwidth, peaking, bring-up, random jitter, model agreement,
-the logic bench and the flow need parts that are not built yet, and are listed in
-`signoff/pending`. The transistor loop takes 29.3 to 29.6 CPU minutes a corner on one thread in
-that run, with eight simulations sharing the machine, and 27.0 minutes at ff on a quieter machine.
-That is more than the 25 minutes aimed at, and just within the 30 minutes past which the
-specification has two shorter runs take the place of this one. The loop was timed with the
-dynamic counter (118 devices), and the static counter that replaced it has 155.
-
-The counter and prescaler rows were run with `signoff sim` on those four benches alone, after the
-CI run above. The band search never probes above about 7.0 GHz, so both ratings must reach 7.5 GHz.
-The prescaler rating is taken with the window and driver inputs on ck and ckb lumped into gate
-loads of the same fins.
+The loop starts from the preset codes nearest 5.0 GHz with the reference 300 ps early, which lies on
+the boundary of slices 1 and 2, so its first reading can be either. The boundary distances printed
+by the loop bench are to the nominal boundaries (k - 2.5 DCO periods from fbc); the window bench
+gives their measured offsets. The transistor loop took 23.6, 24.0 and 30.4 CPU minutes at tt, ss
+and ff in that CI run, with eight simulations sharing the machine, and 20.1, 20.4 and 24.2 minutes
+in single runs on a lightly loaded machine. Lock time, bandwidth, peaking, bring-up, random jitter,
+model agreement, the logic bench and the flow need parts that are not built yet, and are listed in
+`signoff/pending`. The fine-bank DNL at ff and twice cwire (0.55 LSB, at the step from fine 15 to
+16) misses its row and is listed there too, as are the loop's 30.4 CPU minutes at ff and the CI
+run's 57.5 minutes on 8 cores (407 CPU minutes of benches), over the 30 minutes aimed at.
 
 `doc/plots/dco_tuning_tt.png` shows the DCO's bands at tt (dco bench) and `doc/plots/lock_tt.png`
-the lock transient of the transistor loop at tt (loop bench of the CI run), both from the
-schematic. They are generated by `scripts/plot_tuning.py` and `scripts/plot_lock.py` (`make plots`).
-
-"Schematic" means the transistor netlists of `spice/` with ideal capacitors scaled by the corner's
-`cscale` and 0.15 fF of wire load on every local net. No figure here is a random-jitter estimate.
+the lock transient of the transistor loop at tt (loop bench, `signoff sim` at tt of commit
+32aa9e0's loop filter), both from the schematic. They are generated by `scripts/plot_tuning.py`
+and `scripts/plot_lock.py` (`make plots`).
 
 ## Running
 
