@@ -60,3 +60,42 @@ def run(binary, folder, arguments, log_name):
             name, value = line.split(" = ", 1)
             values[name.strip()] = value.strip()
     return values
+
+
+COLD_N = (16, 20, 21, 24)
+PHASES = 16
+PRESET_ERRORS = (0, 1, -1)
+RANGE_N = 4
+RUN_HOLD = 200
+
+
+def cold_starts(binary, folder, parameters):
+    """The C bring-up from reset at every n, start phase and preset error; one row a run."""
+    rows = []
+    for n in COLD_N:
+        for error in PRESET_ERRORS:
+            for phase in range(PHASES):
+                name = f"n{n}_e{error:+d}_p{phase:02d}"
+                values = run(binary, folder, [f"+params={parameters}", f"+n={n}", f"+preset_error={error}",
+                                              f"+start_phase={phase / PHASES:.6f}", f"+hold={RUN_HOLD}"],
+                             f"{name}.log")
+                rows.append({"name": name, "n": n, "error": error, "phase": phase,
+                             "result": int(values["result"]), "lock_s": float(values["lock_time_s"]),
+                             "held": int(values["held_locked"]), "lost": int(values["held_lost"]),
+                             "probe_hz": float(values["highest_search_hz"])})
+    return rows
+
+
+def range_case(binary, folder, parameters):
+    """The bring-up for 1.0 GHz, below every band: the return code and the STATUS error field."""
+    values = run(binary, folder, [f"+params={parameters}", f"+n={RANGE_N}"], "range.log")
+    return int(values["result"]), int(values["status_error"]), int(values["state"])
+
+
+def lock_summary(rows):
+    """Worst lock time (s) over the rows, None when a row never locked, and the rows that failed."""
+    failed = [row for row in rows if row["result"] != 0 or row["lock_s"] <= 0]
+    if not rows:
+        raise MeasureError("no cold start was run")
+    worst = None if failed else max(row["lock_s"] for row in rows)
+    return worst, failed

@@ -27,7 +27,9 @@ static void fail(const char *what)
     std::exit(1);
 }
 
-// one time slot; the preset error is applied as the loop starts, while nothing has read it yet
+// one time slot; the preset error is applied as the loop starts, while nothing has read it yet,
+// and it is cut where the code it calls for would leave 32 to 223, because the trim moves the band
+// for a preset outside that range
 static void advance()
 {
     if (context->gotFinish())
@@ -39,7 +41,7 @@ static void advance()
 
     if (preset_error != 0 && !offset_applied && gista_model_state() == GISTA_STATE_ACQUIRE) {
         int preset = gista_model_fine_preset();
-        int reach = preset_error > 0 ? preset : 255 - preset;
+        int reach = preset_error > 0 ? preset - 32 : 223 - preset;
         int band_code = gista_model_band_code();
         int size = preset_codes > 0 ? preset_codes : band_code;
         applied_offset = preset_error * (size < reach ? size : reach);

@@ -42,6 +42,7 @@ module gista_loop_filter #(
   localparam logic [3:0]  LEVEL_TOP    = 4'd15;
   localparam logic [3:0]  ONE_SIGN_LIMIT = 4'd12;
   localparam logic [3:0]  LEVEL_DWELL    = 4'd5;
+  localparam logic signed [19:0] KA_STEP = 20'sd8192;
 
   // state
   logic        from_preset;
@@ -53,12 +54,16 @@ module gista_loop_filter #(
   logic        advance, retard;
   logic [1:0]  blank_count;
   logic [2:0]  kc_level;
-  logic        coarse_side_valid, coarse_side_high;
+  logic        exit_high, exit_from_window, seen_inside;
+  logic [1:0]  outside_count;
+  logic [1:0]  shift_run;
+  logic        shift_run_advanced;
   logic        previous_outside;
   logic [1:0]  hysteresis;
   logic        last_bb_valid, last_bb;
   logic        integral_held;
   logic [3:0]  one_sign_count;
+  logic        one_sign_valid, one_sign_bb;
   logic [3:0]  dwell;
   logic        entry_integral;
   logic        shift_seen, shift_advanced, crossed;
@@ -112,12 +117,26 @@ module gista_loop_filter #(
   assign lose_lock  = fine_locked && outside && previous_outside && !loss_hold;
   assign acquiring  = !fine_locked || lose_lock;
 
-  // coarse gain after a loss of lock
+  // coarse gear: while the edge is outside the window, I steps towards the side through which it
+  // left, because a frequency error carries the edge round the whole reference period and back in
+  // from the far side, where its reading alone would step I the wrong way
+  // an edge that comes back on the side it left has turned; after an exit from the window the
+  // turn lies where the frequency error crossed zero, halfway along the ramp of I for a steady
+  // KC, so I takes the mean of its values at the exit and now and KC halves; after the release or
+  // a loss of lock the edge starts outside with I on its target, so I goes back to the target
+  // after an exit from the window a single reading outside is no turn, because a divider shift can
+  // carry the edge out and back
   logic [2:0] kc_level_now;
-  logic       coarse_side_valid_now;
+  logic       exit_now, side_high, entered, turned, from_window_now, midpoint;
 
-  assign kc_level_now          = lose_lock ? 3'd0 : kc_level;
-  assign coarse_side_valid_now = coarse_side_valid && !lose_lock;
+  assign kc_level_now    = lose_lock ? 3'd0 : kc_level;
+  assign exit_now        = acquiring && outside && (!previous_outside || lose_lock);
+  assign side_high       = exit_now ? (reading_now == 3'd6) : exit_high;
+  assign from_window_now = exit_now ? (seen_inside && !lose_lock) : exit_from_window;
+  assign entered         = acquiring && !outside && previous_outside;
+  assign turned          = entered && ((reading == 3'd6) == exit_high)
+                           && (!exit_from_window || outside_count >= 2'd2);
+  assign midpoint        = turned && exit_from_window;
 
   // once fine gear has run, or a shift has carried the edge across slice 3, readings in slices 2
   // to 4 run PI until one falls outside them: an edge near a boundary of slice 3 would otherwise
@@ -130,7 +149,10 @@ module gista_loop_filter #(
   assign crossed_now = !fine_locked && inner && (far_side || crossed);
 
   // gear decision
-  logic do_coarse, do_acceleration, do_pi, do_shift, restore, restart;
+  // a pure phase error needs two shifts at most to reach slice 3, so a third shift the same way
+  // with no fine gear or coarse reading between them means a frequency error that the shifts keep
+  // inside the window, and that shift and each later one step I by KA_STEP as well
+  logic do_coarse, do_acceleration, do_pi, do_shift, frequency_shift, restore, restart;
   logic [2:0] kc_level_next;
 
   always_comb begin
@@ -139,12 +161,12 @@ module gista_loop_filter #(
     do_pi           = fine_locked ? !lose_lock && (!outside || loss_hold)
                                   : (reading_now == 3'd3) || crossed_now;
     do_shift        = do_acceleration && (blank_count == 2'd0);
-    restore         = acquiring && !outside && previous_outside;
+    frequency_shift = do_shift && shift_run == 2'd2 && (shift_run_advanced == codes_rise);
+    restore         = turned && !exit_from_window;
     restart         = lose_lock || (acquiring && !do_pi);
 
     kc_level_next = kc_level_now;
-    if (do_coarse && coarse_side_valid_now && (coarse_side_high != (reading_now == 3'd6))
-        && kc_level_now < 3'd4)
+    if (midpoint && kc_level_now < 3'd4)
       kc_level_next = kc_level_now + 3'd1;
   end
 
@@ -171,7 +193,7 @@ module gista_loop_filter #(
   assign tracking        = ({3'd0, level_prop_step} <= {3'd0, kp_equivalent})
                            && (level_int_step <= track_int_step);
 
-  logic        bb_changed, reversal, entry_integral_now;
+  logic        bb_changed, reversal, entry_integral_now, back_off;
   logic [3:0]  level_now, one_sign_next;
   logic [13:0] acq_prop_step, left_prop_step;
   logic [10:0] acq_int_step, int_step;
@@ -180,11 +202,16 @@ module gista_loop_filter #(
   always_comb begin
     bb_changed = do_pi && last_bb_valid && (bb != last_bb);
     reversal   = bb_changed && !tracking;
-    level_now  = (reversal && level != LEVEL_TOP && (level == 4'd0 || dwell >= LEVEL_DWELL))
-               ? level + 4'd1 : level;
 
-    one_sign_next = (bb_changed || !last_bb_valid) ? 4'd0
+    // a run of ONE_SIGN_LIMIT readings of one bb sign after the pair has shifted down means a
+    // frequency error that the smaller steps can't take up, so the pair shifts back up a level
+    one_sign_next = (!one_sign_valid || bb != one_sign_bb) ? 4'd0
                   : (one_sign_count == ONE_SIGN_LIMIT) ? one_sign_count : one_sign_count + 4'd1;
+    back_off      = do_pi && level != 4'd0 && one_sign_next == ONE_SIGN_LIMIT;
+    level_now     = back_off ? level - 4'd1
+                  : (reversal && level != LEVEL_TOP && (level == 4'd0 || dwell >= LEVEL_DWELL))
+                  ? level + 4'd1 : level;
+
     entry_integral_now = entry_integral || (level == 4'd0 && one_sign_next == ONE_SIGN_LIMIT);
 
     left_prop_step = level_prop_step;
@@ -215,6 +242,7 @@ module gista_loop_filter #(
       step = 20'sd16384 >>> kc_level_next;
     end else if (do_acceleration) begin
       gear_next = ACCELERATION;
+      if (frequency_shift) step = KA_STEP;
     end else if (do_pi) begin
       step = 20'($unsigned(int_step));
       if (fine_prop)
@@ -223,7 +251,7 @@ module gista_loop_filter #(
       else
         prop_next = codes_rise ? PROP_REST + {1'b0, kp_used} : PROP_REST - {1'b0, kp_used};
     end
-    if (!codes_rise) begin
+    if (do_coarse ? side_high : !codes_rise) begin
       step        = -step;
       fine_offset = -fine_offset;
     end
@@ -272,10 +300,12 @@ module gista_loop_filter #(
       integral_sum = $signed({2'b00, integral_now}) + band_shift;
     else if (restore)
       integral_sum = $signed({2'b00, target_now}) + step;
+    else if (midpoint)
+      integral_sum = ($signed({2'b00, target_now}) + $signed({2'b00, integral_now})) / 2 + step;
     else
       integral_sum = $signed({2'b00, integral_now}) + step;
 
-    target_sum = lose_lock ? $signed({2'b00, integral_now}) : $signed({2'b00, target_now});
+    target_sum = exit_now ? $signed({2'b00, integral_now}) : $signed({2'b00, target_now});
   end
 
   // the acquisition step is added at the modulator input and kept out of I
@@ -356,8 +386,12 @@ module gista_loop_filter #(
       decided_bb          <= 1'b0;
       blank_count         <= 2'd0;
       kc_level            <= 3'd0;
-      coarse_side_valid   <= 1'b0;
-      coarse_side_high    <= 1'b0;
+      exit_high           <= 1'b0;
+      shift_run           <= 2'd0;
+      shift_run_advanced  <= 1'b0;
+      exit_from_window    <= 1'b0;
+      seen_inside         <= 1'b0;
+      outside_count       <= 2'd0;
       previous_outside    <= 1'b0;
       hysteresis          <= 2'd0;
       level               <= 4'd0;
@@ -366,6 +400,8 @@ module gista_loop_filter #(
       last_bb             <= 1'b0;
       integral_held       <= 1'b0;
       one_sign_count      <= 4'd0;
+      one_sign_valid      <= 1'b0;
+      one_sign_bb         <= 1'b0;
       entry_integral      <= 1'b0;
       shift_seen          <= 1'b0;
       shift_advanced      <= 1'b0;
@@ -389,7 +425,10 @@ module gista_loop_filter #(
       decided             <= 1'b0;
       blank_count         <= 2'd0;
       kc_level            <= 3'd0;
-      coarse_side_valid   <= 1'b0;
+      shift_run           <= 2'd0;
+      exit_from_window    <= 1'b0;
+      seen_inside         <= 1'b0;
+      outside_count       <= 2'd0;
       previous_outside    <= 1'b0;
       hysteresis          <= 2'd0;
       level               <= 4'd0;
@@ -397,6 +436,8 @@ module gista_loop_filter #(
       last_bb_valid       <= 1'b0;
       integral_held       <= 1'b0;
       one_sign_count      <= 4'd0;
+      one_sign_valid      <= 1'b0;
+      one_sign_bb         <= 1'b0;
       entry_integral      <= 1'b0;
       shift_seen          <= 1'b0;
       crossed             <= 1'b0;
@@ -432,6 +473,15 @@ module gista_loop_filter #(
       else if (blank_count != 2'd0)
         blank_count <= blank_count - 2'd1;
       if (do_shift) begin
+        if (shift_run == 2'd0 || shift_run_advanced != codes_rise)
+          shift_run <= 2'd1;
+        else if (shift_run == 2'd1)
+          shift_run <= 2'd2;
+        shift_run_advanced <= codes_rise;
+      end else if (do_pi || do_coarse || lose_lock) begin
+        shift_run <= 2'd0;
+      end
+      if (do_shift) begin
         shift_seen     <= 1'b1;
         shift_advanced <= codes_rise;
       end else if (outside || fine_locked) begin
@@ -441,12 +491,11 @@ module gista_loop_filter #(
 
       // coarse gain
       kc_level <= kc_level_next;
-      if (do_coarse) begin
-        coarse_side_valid <= 1'b1;
-        coarse_side_high  <= (reading_now == 3'd6);
-      end else begin
-        coarse_side_valid <= coarse_side_valid_now;
-      end
+      if (exit_now) exit_high <= (reading_now == 3'd6);
+      exit_from_window <= from_window_now;
+      seen_inside      <= !lose_lock && (seen_inside || (acquiring && !outside));
+      outside_count    <= !outside ? 2'd0 : exit_now ? 2'd1
+                        : (outside_count == 2'd3) ? 2'd3 : outside_count + 2'd1;
 
       // fine lock
       if (lose_lock)
@@ -460,19 +509,27 @@ module gista_loop_filter #(
 
       // fine gear pair, started again on the reading where a shift lands, because bb changes
       // there with the shift and not with a zero crossing
+      // the count of readings with one bb sign runs on through divider shifts and is cleared only
+      // outside the window, because a frequency error that the shifts keep inside the window shows
+      // as one bb sign over several short runs of fine gear
       integral_held <= do_pi && reversal;
       if (restart || band_step || blank_count == 2'd1) begin
         level          <= 4'd0;
         dwell          <= 4'd0;
         last_bb_valid  <= 1'b0;
-        one_sign_count <= 4'd0;
-        entry_integral <= band_step;
+        if (do_coarse || lose_lock || band_step) begin
+          one_sign_count <= 4'd0;
+          one_sign_valid <= 1'b0;
+          entry_integral <= band_step;
+        end
       end else if (do_pi) begin
         level          <= level_now;
         dwell          <= (level_now != level) ? 4'd0 : (dwell == 4'd15) ? dwell : dwell + 4'd1;
         last_bb_valid  <= 1'b1;
         last_bb        <= bb;
-        one_sign_count <= one_sign_next;
+        one_sign_count <= back_off ? 4'd0 : one_sign_next;
+        one_sign_valid <= 1'b1;
+        one_sign_bb    <= bb;
         entry_integral <= entry_integral_now;
       end
     end
@@ -502,7 +559,7 @@ module gista_loop_filter #(
       assert (!(fine_locked && gear == ACCELERATION)) else $error("acceleration while fine-locked");
       assert (prop == PROP_REST || gear == FINE) else $error("prop off rest outside PI");
       assert (kc_level <= 3'd4) else $error("KC level %0d", kc_level);
-      assert (!(do_shift && !restore && integral_next != integral_now))
+      assert (!(do_shift && !restore && !midpoint && !frequency_shift && integral_next != integral_now))
         else $error("divider shift moved I");
       assert (!(fine_prop && do_pi && prop_next != PROP_REST))
         else $error("both proportional paths in one decision");

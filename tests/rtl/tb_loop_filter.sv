@@ -232,15 +232,18 @@ module tb_loop_filter;
     return count;
   endfunction
 
-  // coarse readings and steps in LSB
-  int coarse_sides [10] = '{0, 0, 6, 6, 0, 6, 0, 6, 0, 6};
-  int coarse_steps [10] = '{16, 16, -8, -8, 4, -2, 1, -1, 1, -1};
+  // coarse readings and steps in LSB: a stretch outside keeps the side it started on, across the
+  // wrap from 0 to 6
+  int coarse_sides [6] = '{0, 0, 6, 6, 0, 6};
+  int coarse_steps [6] = '{16, 16, 16, 16, 16, 16};
 
   // acceleration readings and divider offsets, on one side of slice 3 and then the other
   int acceleration_slices [11] = '{1, 1, 2, 2, 2, 1, 1, 1, 2, 2, 2};
   int acceleration_shifts [11] = '{-1, 0, 0, -1, 0, 0, -1, 0, 0, -1, 0};
+  int acceleration_steps [11]  = '{0, 0, 0, 0, 0, 0, 8, 0, 0, 8, 0};
   int retard_slices [8]        = '{5, 5, 4, 4, 4, 5, 5, 4};
   int retard_shifts [8]        = '{1, 0, 0, 1, 0, 0, 1, 0};
+  int retard_steps [8]         = '{0, 0, 0, 0, 0, 0, -8, 0};
 
   // acquisition pair from 6 LSB and 6/8 LSB with KP 12 and KI 2^-8, bb reversing at every reading:
   // level (kept for six readings), fine-bank step in 2^-10 LSB (the step left plus the step taken
@@ -335,7 +338,7 @@ module tb_loop_filter;
     decide(slice(0));
     check(prop == 16, "prop rests at 16 outside PI");
 
-    // KC halves at each change of side
+    // coarse steps keep the side the stretch started on
     start();
     foreach (coarse_sides[k]) begin
       decide(slice(coarse_sides[k]));
@@ -343,20 +346,60 @@ module tb_loop_filter;
             $sformatf("coarse reading %0d step %0d, expected %0d LSB", k, change(), coarse_steps[k]));
     end
 
-    // shifts are phase-only, last one period, and the two readings after them make none
+    // an exit through slice 5 steps I down until the edge comes back; back on the same side after
+    // two readings or more, I takes the mean of its values at the exit and now, and KC halves
+    start(5'd16, 8'd100);
+    decide(slice(3), 1'b0);
+    held = integral;
+    decide(slice(6));
+    check(gear == COARSE && change() == -16 * LSB && dut.target_stored == held, "exit through slice 5 steps I down");
+    decide(slice(6));
+    decide(slice(5));
+    check(integral == held - 16 * LSB && n == 21 && dut.kc_level == 3'd1, "a turn takes the mean and halves KC");
+    decide(slice(6));
+    decide(slice(6));
+    check(change() == -8 * LSB, "the next stretch steps by the halved KC");
+
+    // back in from the far side after a wrap: I stays where the ramp took it
+    start(5'd16, 8'd100);
+    decide(slice(3), 1'b0);
+    held = integral;
+    decide(slice(6));
+    decide(slice(6));
+    decide(slice(0));
+    decide(slice(0));
+    check(integral == held - 64 * LSB, "the wrap from 6 to 0 keeps the step down");
+    decide(slice(1));
+    check(integral == held - 64 * LSB && n == 19 && dut.kc_level == 3'd0, "entry from the far side keeps I and KC");
+
+    // one reading outside after an exit is no turn
+    start(5'd16, 8'd100);
+    decide(slice(3), 1'b0);
+    held = integral;
+    decide(slice(6));
+    decide(slice(5));
+    check(integral == held - 16 * LSB && dut.kc_level == 3'd0, "one reading outside leaves I and KC");
+
+    // shifts last one period and the two readings after them make none; the first two shifts
+    // one way are phase-only, and the third and later ones step I by 8 LSB the same way
     acq_kp = 4'd6;
     acq_ki = 4'd6;
     start(5'd16, 8'd100);
+    expected = 100;
     foreach (acceleration_slices[k]) begin
       decide(slice(acceleration_slices[k]));
-      check(gear == ACCELERATION && n == 20 + acceleration_shifts[k] && change() == 0
-            && prop == 16 && fine == 100,
+      expected += acceleration_steps[k];
+      check(gear == ACCELERATION && n == 20 + acceleration_shifts[k] && change() == acceleration_steps[k] * LSB
+            && prop == 16 && fine == expected,
             $sformatf("acceleration reading %0d: n %0d, step %0d", k, n, change()));
     end
     start(5'd16, 8'd100);
+    expected = 100;
     foreach (retard_slices[k]) begin
       decide(slice(retard_slices[k]));
-      check(gear == ACCELERATION && n == 20 + retard_shifts[k] && change() == 0 && fine == 100,
+      expected += retard_steps[k];
+      check(gear == ACCELERATION && n == 20 + retard_shifts[k] && change() == retard_steps[k] * LSB
+            && fine == expected,
             $sformatf("postponement reading %0d: n %0d, step %0d", k, n, change()));
     end
 
@@ -425,7 +468,7 @@ module tb_loop_filter;
     check(integral == 100 * LSB && n == 19, "I restored on entry into slice 2, with a shift");
     decide(slice(6));
     decide(slice(3), 1'b1);
-    check(integral == 100 * LSB - 64, "I restored on entry into slice 3, then KI");
+    check(integral == 84 * LSB - 64, "one reading outside after an exit keeps its step, then KI");
 
     start(5'd16, 8'd100);
     lock_in();
@@ -498,7 +541,7 @@ module tb_loop_filter;
     decide(slice(6));
     decide(slice(6));
     decide(slice(3), 1'b0);
-    check(level == 0 && integral == 100 * LSB + 4, "re-entry from 6 restores I and starts the pair");
+    check(level == 0 && integral == 84 * LSB + 12, "re-entry from 6 takes the mean and starts the pair");
     start(5'd16, 8'd100);
     for (int k = 0; k < 12; k++) decide(slice(3), 1'b0);
     check(level == 0 && change() == 4, "twelve readings of one sign keep the tracking integral");
@@ -682,15 +725,15 @@ module tb_loop_filter;
     check(integral == held && n == 21, "entry after a loss of lock restores the I held at the loss");
     decide(slice(6));
     decide(slice(2));
-    check(integral == held && n == 20, "second entry restores the same I");
+    check(integral == held - 16 * LSB && n == 20, "one reading outside after an exit keeps its step");
 
     // loss of lock restarts the coarse gain
     start();
     decide(slice(0));
     decide(slice(6));
-    check(change() == -8 * LSB, "KC halved before lock");
+    check(change() == 16 * LSB, "the wrap keeps the side the release started on");
     decide(slice(1));
-    check(integral == 128 * LSB && n == 19, "entry restores the preset");
+    check(integral == 160 * LSB && n == 19, "entry from the far side keeps I");
     lock_in();
     check(fine_locked, "locked");
     decide(slice(0));
@@ -702,9 +745,9 @@ module tb_loop_filter;
     check(!fine_locked && gear == COARSE && change() == -16 * LSB,
           "two readings of 6 in a row lose lock, KC back to 16 LSB");
     decide(slice(0));
-    check(change() == 8 * LSB, "KC halves again from 16 LSB");
+    check(change() == -16 * LSB, "the wrap after the loss keeps its side");
     decide(slice(2));
-    check(integral == held && n == 19, "entry after the loss restores the I held at the loss");
+    check(integral == held - 32 * LSB && n == 19, "entry from the far side after the loss keeps I");
 
     // DR-1, 1.48 DCO cycles early and late, with the acquisition pair
     kp = 4'd12;
