@@ -13,13 +13,14 @@ BLOCKS = [ROOT / "model" / f"{name}.sv" for name in
           ("gista_model_pkg", "reference", "refrx", "dco", "presc23", "mmd", "window", "bbpd", "fcnt", "drv",
            "gista_analog", "model_checks", "phase_monitor")]
 HARNESS = [ROOT / "model" / "gista_model.sv"]
+LOOP_TOP = [ROOT / "rtl" / "gista_cosim.sv", ROOT / "model" / "gista_model_loop.sv"]
 SOFTWARE = [ROOT / "sw" / "gista_bringup.c", ROOT / "model" / "harness.cpp"]
 
 # warnings of the RTL's width checks and the model's run-time delays are expected; errors stop the build
 WARNINGS = ["-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY"]
 
 
-def verilator(folder, top, sources, binary="model", executable_sources=(), defines=()):
+def verilator(folder, top, sources, binary="model", executable_sources=(), defines=(), flags=()):
     """Build `top` from `sources` into `folder`/`binary` with one build job; returns its path."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -27,7 +28,7 @@ def verilator(folder, top, sources, binary="model", executable_sources=(), defin
     command = ["verilator", "--timing", "--assert", "-O2", "--build", "--build-jobs", "1", *WARNINGS,
                "--top-module", top, "-Mdir", str(objects), "-o", binary,
                "-CFLAGS", f"-O2 -I{ROOT / 'sw'}"]
-    command += [f"-D{define}" for define in defines]
+    command += [f"-D{define}" for define in defines] + list(flags)
     command += ["--cc", "--exe"] if executable_sources else ["--binary"]
     command += [str(path) for path in sources] + [str(path) for path in executable_sources]
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
@@ -41,6 +42,18 @@ def verilator(folder, top, sources, binary="model", executable_sources=(), defin
 def build_harness(folder):
     """The model with the C bring-up code on its harness."""
     return verilator(folder, "gista_model", [*BLOCKS, *RTL, *HARNESS], "gista_harness", SOFTWARE)
+
+
+def build_loop(folder, codes, n_nominal, dco_wait):
+    """The model in the transistor loop's configuration, with the loop's presets as parameters.
+
+    `codes` is (band, fine, kp, ki_shift, acquisition, band_code) as the loop bench chose them.
+    """
+    band, fine, kp, ki_shift, acquisition, band_code = codes
+    parameters = {"BAND": band, "CODE": fine, "KP": kp, "KI_SHIFT": ki_shift, "ACQ_KP": acquisition,
+                  "ACQ_KI": acquisition, "N_NOMINAL": n_nominal, "BAND_CODE": band_code, "DCO_WAIT": dco_wait}
+    defines = [f"-G{name}={value}" for name, value in parameters.items()]
+    return verilator(folder, "gista_model_loop", [*BLOCKS, *RTL, *LOOP_TOP], "gista_loop", flags=defines)
 
 
 def run(binary, folder, arguments, log_name):
@@ -99,3 +112,112 @@ def lock_summary(rows):
         raise MeasureError("no cold start was run")
     worst = None if failed else max(row["lock_s"] for row in rows)
     return worst, failed
+
+
+def read_csv(path, columns):
+    """Rows of a model log as dicts of floats; a missing file, column or number fails."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path} was not written")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+    header = lines[0].split(",")
+    missing = [column for column in columns if column not in header]
+    if missing:
+        raise MeasureError(f"{path} has no column {missing[0]}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        if len(fields) != len(header):
+            raise MeasureError(f"{path} line {number} has {len(fields)} fields, not {len(header)}")
+        try:
+            rows.append({name: float(fields[header.index(name)]) for name in columns})
+        except ValueError as error:
+            raise MeasureError(f"{path} line {number}: {error}") from error
+    return rows
+
+
+def write_edges(path, edges):
+    Path(path).write_text("".join(f"{edge:.9e}\n" for edge in edges))
+
+
+def loop_run(binary, folder, parameters, edges, release, stop):
+    """One model run in the loop's configuration; the decision rows and the phase at every ref rise."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_edges(folder / "edges.txt", edges)
+    run(binary, folder, [f"+params={parameters}", "+ref_edges=edges.txt", f"+release={release:.6e}",
+                         f"+stop={stop:.6e}"], "model.log")
+    decisions = read_csv(folder / "ctrl_log.csv", ["time_ps", "reading", "bb", "integral", "n"])
+    phases = read_csv(folder / "model_phase.csv", ["time_ps", "phase_ps", "found"])
+    return decisions, phases
+
+
+def phase_at(phases, time_s, tolerance_s=0.2e-9):
+    """The phase (s) logged at the ref rise nearest `time_s`; it must exist and have found fbc."""
+    best = min(phases, key=lambda row: abs(row["time_ps"] * 1e-12 - time_s))
+    if abs(best["time_ps"] * 1e-12 - time_s) > tolerance_s:
+        raise MeasureError(f"no model ref rise near {time_s:.4g} s")
+    if best["found"] != 1:
+        raise MeasureError(f"the model found no fbc rise near the ref rise at {time_s:.4g} s")
+    return best["phase_ps"] * 1e-12
+
+
+def error_pct(model_phases, transistor_phases, step):
+    """Largest difference of the two capture phases over the readings, as a share of the step (%)."""
+    if len(model_phases) != len(transistor_phases) or not model_phases:
+        raise MeasureError("the model and the transistor run must give the same number of readings")
+    if step <= 0:
+        raise MeasureError("the phase step must be positive")
+    return 100 * max(abs(m - t) for m, t in zip(model_phases, transistor_phases)) / step
+
+
+def shifted_boundaries(values, shift):
+    """A copy of the parameters with every slice boundary moved by `shift` seconds."""
+    moved = dict(values)
+    for k in range(6):
+        moved[f"window_bound{k}_s"] = values[f"window_bound{k}_s"] + shift
+    return moved
+
+
+def agreement(binary, folder, parameters, reference_edges, release, first_decision_by, t_ref, start_phase,
+              transistor_phases, step):
+    """The model from the transistor run's start: the same presets, and the reference stepped so
+    that the capture phase at the first decision's capture edge equals the transistor run's.
+
+    `reference_edges(step_edge=None, step=0.0)` gives the loop's reference rises. Returns the
+    model's capture phases and readings for as many readings as `transistor_phases` holds, and the
+    error as a share of `step` (%).
+    """
+    folder = Path(folder)
+    edges = reference_edges()
+    decisions, phases = loop_run(binary, folder / "landing", parameters, edges, release,
+                                 edges[first_decision_by] + 0.2e-9)
+    first = decisions[0]["time_ps"] * 1e-12
+    capture = min(range(len(edges)), key=lambda index: abs(edges[index] - (first - t_ref)))
+    if abs(edges[capture] - (first - t_ref)) > 0.2 * t_ref:
+        raise MeasureError(f"the model's first decision at {first:.4g} s lies on no reference edge")
+    landed = phase_at(phases, edges[capture])
+
+    cycles = len(transistor_phases)
+    edges = reference_edges(capture, start_phase - landed)
+    if capture + cycles >= len(edges):
+        raise MeasureError("the reference holds too few edges for the comparison")
+    decisions, phases = loop_run(binary, folder / "run", parameters, edges, release,
+                                 edges[capture + cycles] + 0.2e-9)
+    if len(decisions) < cycles:
+        raise MeasureError(f"the model made {len(decisions)} decisions, not {cycles}")
+    model_phases = [phase_at(phases, edges[capture + k]) for k in range(cycles)]
+    readings = [int(row["reading"]) for row in decisions[:cycles]]
+    return model_phases, readings, error_pct(model_phases, transistor_phases, step), landed
+
+
+SEARCH_N = 26
+
+
+def search_case(binary, folder, parameters):
+    """The bring-up at the highest target the search takes (n = 26, 6.5 GHz): the highest DCO
+    frequency probed while searching (Hz) and the state it ends in."""
+    values = run(binary, folder, [f"+params={parameters}", f"+n={SEARCH_N}"], "search.log")
+    return float(values["highest_search_hz"]), int(values["state"]), int(values["status_error"])

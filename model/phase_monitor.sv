@@ -19,13 +19,15 @@ module phase_monitor (
     return value < 0.0 ? -value : value;
   endfunction
 
-  always @(posedge ref_clock) begin
+  // each edge is looked at 1.9 ns later, so fbc may trail ref by that much, and edges 1 ns apart
+  // each get their own process
+  always @(posedge ref_clock) fork begin
     automatic real at = $realtime;
     automatic real best = 1.0e9;
-    #(2000.0);
+    #(1900.0);
     foreach (fbc_rises[index]) if (magnitude(fbc_rises[index] - at) < magnitude(best)) best = fbc_rises[index] - at;
-    found = magnitude(best) < 2000.0;
+    found = magnitude(best) < 1900.0;
     last_phase_ps = found ? best : 0.0;
-  end
+  end join_none
 
 endmodule
