@@ -14,6 +14,7 @@ BLOCKS = [ROOT / "model" / f"{name}.sv" for name in
            "gista_analog", "model_checks", "phase_monitor")]
 HARNESS = [ROOT / "model" / "gista_model.sv"]
 SOFTWARE = [ROOT / "sw" / "gista_bringup.c", ROOT / "model" / "harness.cpp"]
+LOGIC_BENCH = ROOT / "tests" / "model" / "tb_logic.sv"
 
 # warnings of the RTL's width checks and the model's run-time delays are expected; errors stop the build
 WARNINGS = ["-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY"]
@@ -41,6 +42,11 @@ def verilator(folder, top, sources, binary="model", executable_sources=(), defin
 def build_harness(folder):
     """The model with the C bring-up code on its harness."""
     return verilator(folder, "gista_model", [*BLOCKS, *RTL, *HARNESS], "gista_harness", SOFTWARE)
+
+
+def build_logic_bench(folder):
+    """The self-checking logic bench around the model, one case a run chosen by +case=."""
+    return verilator(folder, "tb_logic", [*BLOCKS, *RTL, *HARNESS, LOGIC_BENCH], "tb_logic")
 
 
 def run(binary, folder, arguments, log_name):

@@ -117,7 +117,8 @@ Both commands first install the Python packages of `requirements.txt` (numpy, py
 `make test` then runs the Python unit tests, the Icarus testbenches of the logic and the Yosys
 check of `gista_ctrl`, and `signoff run signoff/gista.toml`. The project needs the `signoff`
 command, ngspice 45 with XSPICE `d_cosim` and the OSDI BSIM-CMG model of the ASAP7 kit under
-`$PDK_ROOT`, Icarus Verilog and Yosys with `read_slang`. Only a last line of `SIGNOFF PASS` is
+`$PDK_ROOT`, Icarus Verilog, Verilator with g++ (for the model) and Yosys with `read_slang`. Only a
+last line of `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`. After the tests,
 `.ci/run` prints the wall and CPU minutes of every bench (`scripts/bench_minutes.py`).
 
@@ -137,5 +138,5 @@ with its gate closed and prints its power and CPU time, and `make plots` regener
 | `gista/` | Measurements, ngspice runs, the junction rule, and the DCO tuning deck and code search shared by the command benches |
 | `scripts/` | Command benches (`loop.py`, `driver.py`, `fine_bank.py`, `logic.py`), plot generators, the bench minutes |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `tests/` | Python unit tests and the Icarus testbenches of the logic (`tests/rtl/`) |
+| `tests/` | Python unit tests, the Icarus testbenches of the logic (`tests/rtl/`) and the logic bench around the model (`tests/model/`) |
 | `doc/` | Register map, design review table, design failures and plots |
