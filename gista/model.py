@@ -15,6 +15,7 @@ BLOCKS = [ROOT / "model" / f"{name}.sv" for name in
 HARNESS = [ROOT / "model" / "gista_model.sv"]
 LOOP_TOP = [ROOT / "rtl" / "gista_cosim.sv", ROOT / "model" / "gista_model_loop.sv"]
 SOFTWARE = [ROOT / "sw" / "gista_bringup.c", ROOT / "model" / "harness.cpp"]
+LOGIC_BENCH = ROOT / "tests" / "model" / "tb_logic.sv"
 
 # warnings of the RTL's width checks and the model's run-time delays are expected; errors stop the build
 WARNINGS = ["-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY"]
@@ -54,6 +55,11 @@ def build_loop(folder, codes, n_nominal, dco_wait):
                   "ACQ_KI": acquisition, "N_NOMINAL": n_nominal, "BAND_CODE": band_code, "DCO_WAIT": dco_wait}
     defines = [f"-G{name}={value}" for name, value in parameters.items()]
     return verilator(folder, "gista_model_loop", [*BLOCKS, *RTL, *LOOP_TOP], "gista_loop", flags=defines)
+
+
+def build_logic_bench(folder):
+    """The self-checking logic bench around the model, one case a run chosen by +case=."""
+    return verilator(folder, "tb_logic", [*BLOCKS, *RTL, *HARNESS, LOGIC_BENCH], "tb_logic")
 
 
 def run(binary, folder, arguments, log_name):
