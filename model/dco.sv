@@ -54,13 +54,15 @@ module dco
       if (measured[b]) begin
         period_low[b]  = 1.0 / get(table_name(b, 0));
         period_high[b] = 1.0 / get(table_name(b, 255));
-        if (!(period_high[b] < period_low[b])) $fatal(1, "dco: band %0d is not faster at fine 255", b);
+        if (period_high[b] > period_low[b]) $fatal(1, "dco: band %0d is slower at fine 255", b);
       end
       shaped[b] = measured[b];
       for (int k = 1; k < SHAPE_CODES - 1; k++) shaped[b] &= has(table_name(b, CODES[k]));
+      // a bank with no span takes a straight line, which it never uses
       if (shaped[b]) begin
         for (int k = 0; k < SHAPE_CODES; k++)
-          shape[b][k] = (1.0 / get(table_name(b, CODES[k])) - period_low[b]) / (period_high[b] - period_low[b]);
+          shape[b][k] = (period_high[b] == period_low[b]) ? real'(CODES[k]) / 255.0
+                      : (1.0 / get(table_name(b, CODES[k])) - period_low[b]) / (period_high[b] - period_low[b]);
         shape_bands.push_back(b);
       end else begin
         for (int k = 1; k < SHAPE_CODES - 1; k++)
@@ -96,11 +98,16 @@ module dco
     return period_low[b] / period_high[b] - 1.0;
   endfunction
 
+  // the prop unit is scaled with the fine span, so a band with no span takes the unit as measured
+  function automatic real prop_scale(input int b);
+    return (span(prop_band) == 0.0 || span(b) == 0.0) ? 1.0 : span(b) / span(prop_band);
+  endfunction
+
   function automatic real frequency(input int b, input int f, input int p);
     real period;
     if (!measured[b]) $fatal(1, "dco: band %0d is driven but was not measured", b);
     period = period_low[b] + (period_high[b] - period_low[b]) * shape_at(b, real'(f) + code_offset);
-    return drift * (1.0 + prop_unit * span(b) / span(prop_band) * real'(p - 16)) / period;
+    return drift * (1.0 + prop_unit * prop_scale(b) * real'(p - 16)) / period;
   endfunction
 
   // edges are placed on an absolute time, so the rounding of each delay never accumulates

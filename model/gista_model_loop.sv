@@ -73,7 +73,7 @@ module gista_model_loop
 
   always @(posedge ref_clock) fork begin
     automatic real at = $realtime;
-    #(2000.0);
+    #(2100.0);
     $fwrite(phase_file, "%.3f,%.4f,%0d\n", at, phase.last_phase_ps, phase.found);
   end join_none
 

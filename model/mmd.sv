@@ -17,25 +17,28 @@ module mmd
   bit  running = 0;
   longint unsigned frames = 0;
 
+  localparam int RELEASE_CYCLE = 2;
+
   initial begin
     mc = 1'b0;
-    fb = 1'b0;
+    fb = 1'b1;
     delay_ps = get("mmd_delay_s") * 1e12;
   end
 
   always @(posedge rst) begin
     running = 0;
     mc = 1'b0;
-    fork begin #(delay_ps) fb = 1'b0; end join_none
+    fork begin #(delay_ps) fb = 1'b1; end join_none
   end
 
-  // N = 2 P + S is loaded at the terminal count, and the first frame after release raises no fb,
-  // because the counter leaves reset in the middle of its count
+  // N = 2 P + S is loaded at the terminal count; fb rests high in reset, and the counter leaves
+  // reset two prescaler periods into its frame, as the circuit's reset state does, so the first fbc
+  // comes about N DCO periods after the release
   always @(posedge pin) begin
     if (rst !== 1'b1) begin
       if (!running) begin
         running = 1;
-        cycle = 0;
+        cycle = RELEASE_CYCLE;
         load();
       end else begin
         cycle = cycle + 1;

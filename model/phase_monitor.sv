@@ -19,14 +19,14 @@ module phase_monitor (
     return value < 0.0 ? -value : value;
   endfunction
 
-  // each edge is looked at 1.9 ns later, so fbc may trail ref by that much, and edges 1 ns apart
-  // each get their own process
+  // each edge is looked at half a reference period later, so every fbc rise of the period is seen,
+  // and edges 1 ns apart each get their own process
   always @(posedge ref_clock) fork begin
     automatic real at = $realtime;
     automatic real best = 1.0e9;
-    #(1900.0);
+    #(2050.0);
     foreach (fbc_rises[index]) if (magnitude(fbc_rises[index] - at) < magnitude(best)) best = fbc_rises[index] - at;
-    found = magnitude(best) < 1900.0;
+    found = magnitude(best) < 2050.0;
     last_phase_ps = found ? best : 0.0;
   end join_none
 

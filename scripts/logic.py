@@ -74,6 +74,12 @@ CASES = [
     Case("drift_cold_code_low", "drift", plusargs={"drift_rate": DRIFT, "band_code_error": -CODE_ERROR}),
     Case("preset_fast", "preset", plusargs={"preset_error": 1}),
     Case("preset_slow", "preset", plusargs={"preset_error": -1}),
+    Case("preset_fast_trim", "preset", plusargs={"preset_error": 1, "preset_cut": "trim"}),
+    Case("preset_slow_trim", "preset", plusargs={"preset_error": -1, "preset_cut": "trim"}),
+    Case("preset_fast_trim_n24_slow", "preset", n=24, plant={"scale": SLOW},
+         plusargs={"preset_error": 1, "preset_cut": "trim"}),
+    Case("preset_slow_trim_n16_fast", "preset", n=16, plant={"scale": FAST},
+         plusargs={"preset_error": -1, "preset_cut": "trim"}),
 ]
 
 

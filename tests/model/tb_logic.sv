@@ -311,15 +311,24 @@ module tb_logic
   endtask
 
   // codes preset one band step off, as a residual error of the trim
+  // the error is cut where the code the loop needs would leave the fine range, or with +preset_cut=trim
+  // where it would leave 32 to 223, the range the trim keeps a preset in
   task automatic preset_case(input int n, input int direction);
-    int status, size;
+    int status, size, low, high;
+    string cut;
+    low = 0;
+    high = 255;
+    if ($value$plusargs("preset_cut=%s", cut) && cut == "trim") begin
+      low = 32;
+      high = 223;
+    end
     forget();
     fork
       begin
         wait (model.state == 3'(ACQUIRE));
         size = int'(model.ctrl.band_code);
-        if (direction > 0 && size > int'(model.ctrl.fine_preset)) size = int'(model.ctrl.fine_preset);
-        if (direction < 0 && size > 255 - int'(model.ctrl.fine_preset)) size = 255 - int'(model.ctrl.fine_preset);
+        if (direction > 0 && size > int'(model.ctrl.fine_preset) - low) size = int'(model.ctrl.fine_preset) - low;
+        if (direction < 0 && size > high - int'(model.ctrl.fine_preset)) size = high - int'(model.ctrl.fine_preset);
         model.analog.oscillator.code_offset = real'(direction * size);
         $display("preset_offset_codes = %0d", direction * size);
       end

@@ -1,0 +1,133 @@
+Real-number model
+=================
+
+The model in ``model/`` stands in for the analog blocks around the real ``gista_ctrl`` RTL. It is
+event-driven SystemVerilog with real-valued timing (time unit 1 ps, precision 1 fs), built by
+Verilator with ``--timing``. Each analog leaf has one module of the same name with the leaf's
+ports, and ``gista_analog`` wires them as ``spice/gista.sp`` does. Cold starts, calibration and long
+runs are judged on the model, and the loop bench compares it with the transistor loop.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 48 40
+
+   * - Module
+     - Behaviour
+     - Parameters
+   * - refrx
+     - ref follows refp after the receiver delay
+     - ``refrx_delay_s``
+   * - dco
+     - ck and ckb toggle on absolute edge times, so rounding never accumulates. The period comes
+       from the band's frequencies at fine 0 and 255 and the shape of the fine bank, interpolated
+       on the period, and prop moves the frequency by its unit times prop - 16. The prop unit is
+       scaled with the band's fine span. Codes are taken at every half period.
+     - ``dco_hz_bBB_fFFF``, ``dco_prop_unit``, ``dco_prop_band``, ``dco_start_s``
+   * - presc23
+     - Divides ck by 2, or by 3 for one output period when mc is high at the rise that starts it
+     - ``presc_delay_s``
+   * - mmd
+     - Pulse swallow, N = 2P + S, loaded at the terminal count. The first frame after the reset is
+       released raises no fb, because the counter leaves reset in the middle of its count.
+     - ``mmd_delay_s``
+   * - window
+     - Twelve stages take fb on alternate DCO edges (taps 0 to 5.5 cycles). At each ref rise, tap k
+       is read at the ref time less its boundary's measured offset from its ideal place, and the
+       bits come out at the ref fall. fbc is tap 2.5.
+     - ``window_bound0_s`` to ``window_bound5_s``, ``window_period_s``, ``fbc_delay_s``
+   * - bbpd
+     - bb is the level of fbc at the ref rise less the detector offset, out at the ref fall
+     - ``detector_offset_s``
+   * - fcnt
+     - Counts rising edges of the prescaler output while its gate, taken on that clock, is high
+     -
+   * - drv
+     - out follows ck. Its delay is not modelled, because nothing in the loop reads out.
+     -
+
+Every code input is checked for unknown values. ``model_checks`` asserts, at every ref rise after
+reset, that the controller's outputs are known, the gear is legal, prop is 1 or more, I is in range,
+n stays within one of the target while the loop runs, a shift lasts one reference period, and no
+shift is made while fine-locked. An assertion stops the run and fails its bench.
+
+Seeded jitter can be added at two places: a normal deviate on every DCO period (``+dco_jitter=``,
+seconds rms) and on the detector's sampling instant (``+fbc_jitter=``). Each block draws from its own
+stream, seeded by ``+seed=``. The benches run without jitter until the noise budget gives the
+corner's figures, so bandwidth and peaking are not measured yet.
+
+Parameters
+----------
+
+Parameters are read once a run from the text file named by ``+params=``, one name and one number
+a line in SI units, with ``#`` for comments. A missing file, a missing or repeated name, an unknown
+name or a field that is not one number stops the run. The model bench writes the file in its run
+folder from short transistor benches at the bench's own corner (``gista/fit.py``), and the loop
+bench writes its own for the preset band. No parameter file is committed or kept between runs.
+``gista/plant.py`` writes synthetic files for the logic bench and the model's tests, from a plant
+like the one of the ``gista_ctrl`` testbench; those describe no corner.
+
+Tops
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Top
+     - Use
+   * - ``gista_model``
+     - ``gista_ctrl`` and the blocks, a reference source, an APB master and the figures of the run.
+       The C bring-up code reaches it through DPI on its Verilator harness (``model/harness.cpp``),
+       and SystemVerilog testbenches through its tasks ``write``, ``read`` and ``wait_cycles``.
+   * - ``gista_model_loop``
+     - The blocks with the co-simulation wrapper ``gista_cosim``, the reference edges of the
+       transistor run and the same reset, for the comparison in the loop bench
+
+Plusargs of the reference source: ``+ref_first=`` (first rise), ``+ref_edges=`` (a file of rising
+edge times), ``+ref_step=`` with ``+ref_step_edge=`` (every edge from that one moved earlier by the
+step) and ``+ref_modulation=`` with ``+ref_modulation_hz=`` (sine phase modulation). ``+release=``
+sets the reset release and ``+start_phase=`` delays the DCO's first edge by that share of a period.
+
+Model bench
+-----------
+
+The model bench measures the parameters at its corner, builds the harness, and runs the C bring-up
+from reset at N = 16, 20, 21 and 24, each from 16 start phases (the DCO's first edge moved by k/16
+of a period, k = 0 to 15), with no preset error and with a preset error of one band step each way.
+The preset error is applied when the divider is released, as a shift of the DCO's tuning curve by
+band_code fine codes, cut where the code that the loop needs would leave 32 to 223, because the trim
+moves the band for a preset outside that range. Each run continues 200 reference cycles after the
+bring-up returns and must still be locked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Figure
+     - Definition
+   * - ``lock_time_us``
+     - Worst time from reset release to the first lock over the 192 cold starts. It is not printed
+       when a start fails to lock, so the row fails.
+   * - ``bringup_locked``
+     - 1 when the bring-up code returned 0 and the loop held lock in every cold start
+   * - ``bringup_range_error``
+     - 1 when the bring-up code returned ERR_RANGE for n = 4 (1.0 GHz) with STATUS showing
+       ERR_RANGE from the search
+   * - ``search_probe_ghz``
+     - Highest DCO frequency probed by the search for n = 26 (6.5 GHz), the highest target the
+       search takes, against the 7.5 GHz rating of presc23 and fcnt
+
+Agreement with the transistors
+------------------------------
+
+After the transistor run, the loop bench runs ``gista_model_loop`` with the parameters it measured at
+the preset band, the same presets and gains, and the same reference edges and reset. A first model
+run finds where the model's first divider edge lands, and the reference is then stepped so that the
+model's capture phase at the first decision equals the transistor run's (300 ps). Both runs give the
+capture phase (fbc rise minus ref rise) of each of the 40 readings. ``model_error_pct`` is the largest
+difference between the two over those readings, as a share of the 300 ps step. The loop bench prints
+it again with every slice boundary of the model moved 0.1 T later and earlier, and prints both
+runs' readings of edges 0 to 5.
