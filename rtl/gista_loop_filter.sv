@@ -150,8 +150,8 @@ module gista_loop_filter #(
 
   // gear decision
   // a pure phase error needs two shifts at most to reach slice 3, so a third shift the same way
-  // with no fine gear or coarse reading between them means a frequency error that the shifts keep
-  // inside the window, and that shift and each later one step I by KA_STEP as well
+  // with no opposite shift or coarse reading between them means a frequency error that the shifts
+  // keep inside the window, and that shift and each later one step I by KA_STEP as well
   logic do_coarse, do_acceleration, do_pi, do_shift, frequency_shift, restore, restart;
   logic [2:0] kc_level_next;
 
@@ -478,7 +478,7 @@ module gista_loop_filter #(
         else if (shift_run == 2'd1)
           shift_run <= 2'd2;
         shift_run_advanced <= codes_rise;
-      end else if (do_pi || do_coarse || lose_lock) begin
+      end else if (do_coarse || lose_lock || fine_locked) begin
         shift_run <= 2'd0;
       end
       if (do_shift) begin

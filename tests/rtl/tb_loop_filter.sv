@@ -403,6 +403,27 @@ module tb_loop_filter;
             $sformatf("postponement reading %0d: n %0d, step %0d", k, n, change()));
     end
 
+    // fine-gear readings between shifts don't end a run of shifts one way
+    start(5'd16, 8'd100);
+    for (int k = 0; k < 2; k++) begin
+      decide(slice(1));
+      decide(slice(1));
+      decide(slice(1));
+      decide(slice(3), 1'b0);
+    end
+    held = integral;
+    decide(slice(1));
+    check(n == 19 && change() == 8 * LSB, "a third advance with fine gear between the shifts steps I by 8 LSB");
+    start(5'd16, 8'd100);
+    decide(slice(1));
+    decide(slice(1));
+    decide(slice(1));
+    decide(slice(5));
+    decide(slice(5));
+    decide(slice(5));
+    decide(slice(1));
+    check(n == 19 && change() == 0, "an opposite shift ends the run");
+
     // a shift that carries the edge across slice 3 is not undone
     start(5'd16, 8'd100);
     decide(slice(1));
