@@ -315,3 +315,47 @@ Each entry gives the failure as it was seen, its cause and the fix.
      - Every setting of the fine bench is timed over 3.2 ns, which gives 0.25 LSB at ff at cwire.
        At twice cwire the step from fine 15 to 16 still reads 0.55 LSB at ff. Open, and listed in
        signoff/pending.
+   * - Loop filter, coarse gear
+     - In the model with a preset one band step off (176 fine codes), the edge slipped about one
+       DCO cycle a reading and went round the whole reference period. Coarse steps by the reading
+       (up on 0, down on 6) cancelled, KC halved at every wrap, and each entry into the window put I
+       back on the wrong preset, so the bring-up ended in ERR_TIMEOUT. Errors of 40 codes and more
+       failed.
+     - Coarse steps follow the side through which the edge left the window, a wrap keeps the side,
+       and a turn after an exit sets I to the mean of its values at the exit and now and halves KC
+       (doc/loop_filter.rst).
+   * - Loop filter, divider shifts
+     - With a preset error of 40 to 110 codes the shifts held the edge in slices 1, 4 and 5, one
+       shift every three readings, with fine gear running only a few readings in between, so the
+       integral never took up the error and the loop stayed in acceleration (ERR_TIMEOUT).
+     - The count of one-sign readings runs on through shifts, and a third shift the same way steps
+       I by 8 LSB. The run of shifts ends only at an opposite shift, a coarse reading or fine lock.
+   * - Loop filter, fine lock with a frequency error
+     - With a preset error of 20 to 120 codes, four slice-3 readings set fine lock while a
+       frequency error of a few LSB was left, the pair shifted down to the tracking pair, and lock
+       was lost about 100 readings after it was declared.
+     - Twelve readings of one bb sign after the pair has shifted down shift it back up a level.
+       Over 1408 cold starts a corner-like plant (preset errors of 8 to 176 codes each way, N = 16
+       to 24, 8 start phases), none fails and none loses lock in the 200 cycles after it.
+   * - Loop filter, returns after a shift
+     - Two review findings were tried in the model: a return within four readings of a shift taken
+       as no turn, and I put back to its value at the exit after one reading outside. With them,
+       65 to 110 of the 1408 cold starts of each plant scale failed, against none without.
+     - Not taken. The run of shifts ending only at an opposite shift, from the same review, was
+       taken (no start failed with it).
+   * - Model, divider release
+     - The model's mmd held fb low in reset and raised it a whole frame after the first prescaler
+       edge, so the first fbc came 3.2 to 4.8 DCO periods after ref and every start read 0, where
+       the mmd bench holds the circuit's first fbc within 1.5 T.
+     - fb rests high in reset and the counter leaves reset two prescaler periods into its frame, as
+       the circuit's reset state does. The first reading of a cold start now lies in the window.
+   * - Model, dead fine bank
+     - The DCO model stopped when fine 0 and fine 255 gave the same frequency, so the logic bench's
+       calibration case with a dead bank could not run.
+     - A bank with no span is accepted and its shape taken as a straight line.
+   * - Model tests, limit cycle
+     - The noise-free limit cycle read 3 beta peak to peak, not 5 beta, when D was taken as the two
+       reference cycles of the DCO path.
+     - The capture at one edge sets the decision at the next, whose codes first move the capture
+       after that, so D is one reference cycle from a decision to the capture it moves and (2D + 1)
+       beta is 3 beta. The test checks 3 beta within 0.2 beta.

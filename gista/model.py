@@ -101,7 +101,8 @@ def cold_starts(binary, folder, parameters):
                 rows.append({"name": name, "n": n, "error": error, "phase": phase,
                              "result": int(values["result"]), "lock_s": float(values["lock_time_s"]),
                              "held": int(values["held_locked"]), "lost": int(values["held_lost"]),
-                             "probe_hz": float(values["highest_search_hz"])})
+                             "probe_hz": float(values["highest_search_hz"]),
+                             "band_code": int(values["trim"], 16) >> 16 & 0xFF})
     return rows
 
 
@@ -227,3 +228,26 @@ def search_case(binary, folder, parameters):
     frequency probed while searching (Hz) and the state it ends in."""
     values = run(binary, folder, [f"+params={parameters}", f"+n={SEARCH_N}"], "search.log")
     return float(values["highest_search_hz"]), int(values["state"]), int(values["status_error"])
+
+
+SWEEP_STEP = 8
+SWEEP_PHASES = (0, 4, 8, 12)
+
+
+def preset_sweep(binary, folder, parameters, largest):
+    """Cold starts with preset errors from SWEEP_STEP codes to `largest` each way, at every n of
+    COLD_N and four start phases; one row a run, as cold_starts gives them."""
+    rows = []
+    for n in COLD_N:
+        for codes in range(SWEEP_STEP, largest + 1, SWEEP_STEP):
+            for sign in (1, -1):
+                for phase in SWEEP_PHASES:
+                    name = f"sweep_n{n}_c{sign * codes:+04d}_p{phase:02d}"
+                    values = run(binary, folder, [f"+params={parameters}", f"+n={n}", f"+preset_error={sign}",
+                                                  f"+preset_codes={codes}", f"+start_phase={phase / PHASES:.6f}",
+                                                  f"+hold={RUN_HOLD}"], f"{name}.log")
+                    rows.append({"name": name, "n": n, "error": sign * codes, "phase": phase,
+                                 "result": int(values["result"]), "lock_s": float(values["lock_time_s"]),
+                                 "held": int(values["held_locked"]), "lost": int(values["held_lost"]),
+                                 "probe_hz": float(values["highest_search_hz"])})
+    return rows
