@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
 """Closed loop on transistors at one corner, from a 300 ps phase error, with gista_ctrl co-simulated."""
 
+import multiprocessing
 import os
+import resource
+import signal
 import subprocess
 import sys
 from pathlib import Path
@@ -11,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from gista import measure, sim, tuning  # noqa: E402
+from gista import fit, measure, sim, tuning  # noqa: E402
 from gista.measure import MeasureError  # noqa: E402
 
 TARGET_HZ = 5.0e9
@@ -204,6 +207,38 @@ def behavioural_cells(folder, header, netlist, vdd, found, band, step, prop_unit
     return path, parameters
 
 
+def model_fit(folder, header, netlist, vdd, band, fine, guess):
+    """Body of the process that measures the model's parameters for this loop and writes them to
+    loop_model.params, exiting non-zero on a failure."""
+    # the process is daemonic, so a loop that fails stops it at exit; the stop ends the running
+    # ngspice too, because subprocess kills its child when an exception leaves it
+    signal.signal(signal.SIGTERM, lambda *_: sys.exit(1))
+    try:
+        values = fit.loop_parameters(folder / "model_fit", header, netlist, vdd, band, fine, guess)
+        fit.write_parameters(folder / "loop_model.params", values)
+    except (sim.SimulationError, MeasureError, OSError) as error:
+        print(f"model parameters failed: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"model parameter cpu seconds: {used.ru_utime + used.ru_stime:.1f}", flush=True)
+
+
+def start_model_fit(folder, header, netlist, vdd, band, fine, guess):
+    """Run model_fit in a process of its own beside the transistor loop."""
+    sys.stdout.flush()
+    sys.stderr.flush()
+    process = multiprocessing.get_context("fork").Process(
+        target=model_fit, args=(folder, header, netlist, vdd, band, fine, guess), daemon=True)
+    process.start()
+    return process
+
+
+def model_figures(values):
+    """The model's slice boundaries and detector decision point, ref rise minus fbc rise in ps."""
+    lines = [f"model_bound{k}_ps = {values[f'window_bound{k}_s'] * 1e12:.3f}" for k in range(6)]
+    return lines + [f"model_detector_offset_ps = {values['detector_offset_s'] * 1e12:.3f}"]
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
@@ -223,6 +258,7 @@ def main():
     step = band_step(found, band)
     band_code = min(255, max(1, round(step / lsb)))
     codes = (band, fine, kp, ki_shift, acquisition, band_code)
+    fitting = start_model_fit(folder, header, netlist, vdd, band, fine, f_preset)
     if behavioural:
         netlist, fitted = behavioural_cells(folder, header, netlist, vdd, found, band, step, unit)
         for name, value in fitted.items():
@@ -278,6 +314,14 @@ def main():
         print(f"{name} = {value:.3f}")
     bbs = [row["bb"] for row in rows[CYCLES - LAST:CYCLES]]
     print(f"settled = {measure.settled(figures['freq_error_ppm'], step_ppm, bbs)}")
+
+    # the model's parameters, measured beside the loop
+    fitting.join()
+    if fitting.exitcode != 0:
+        raise MeasureError(f"the model parameter process ended with code {fitting.exitcode}")
+    values = fit.read_parameters(folder / "loop_model.params", fit.loop_names(band))
+    for line in model_figures(values):
+        print(line)
 
     sim.print_cpu()
 

@@ -1,0 +1,763 @@
+"""Block measurements at one corner for the real-number model, and the file that carries them."""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from gista import measure, sim, tuning
+from gista.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+LOADS = ROOT / "bench" / "loads.sp"
+
+# parameter names
+TABLE_NAME = re.compile(r"^dco_hz_b(\d\d)_f(\d\d\d)$")
+SINGLE_NAMES = (
+    "dco_prop_unit", "dco_prop_band", "dco_start_s", "presc_delay_s", "mmd_delay_s", "fbc_delay_s",
+    *(f"window_bound{k}_s" for k in range(6)), "detector_offset_s", "refrx_delay_s", "resolution_s",
+)
+INTEGER_NAMES = ("dco_prop_band",)
+
+# dco settings and runs
+BANDS = 32
+FINE_TOP = 255
+PROP_REST = 16
+PROP_PROBE = 12
+SHAPE_BANDS = (0, 15, 31)
+SHAPE_CODES = (32, 64, 96, 128, 160, 192, 224)
+LOOP_CODES = (0, 32, 64, 96, 128, 160, 192, 224, 255)
+PROP_BAND = 15
+PROP_FINE = 128
+STEPS_A_CYCLE = 50
+LOOP_STEP = 4e-12
+EN_AT = 50e-12
+EN_EDGE = 10e-12
+# codes move with 20 ps edges, because 10 ps edges stalled a run at a prop change (timestep too small)
+CODE_EDGE = 20e-12
+START_SKIP = 2
+CHANGE_SKIP = 1
+PERIODS = 2
+PROP_PERIODS = 12
+LOOP_PERIODS = 4
+START_ALLOWANCE = 0.4e-9
+CHANGE_MARGIN = 1.2
+SLACK = 0.93
+COARSE = 1.15
+ATTEMPTS = 3
+FIRST_GUESS = 1.2e9
+SHAPE_STEP = 6e-12
+MAX_STEP = 10e-12
+FINE_SPAN = 1.05
+BAND_STEP = 1.06
+
+# divider path at 5 GHz, the loop's configuration with n = 20
+T_DCO = 200e-12
+N_LOOP = 20
+T_REF = 4e-9
+RELEASE_AT = 0.33e-9
+DIVIDER_REF_AT = 0.3e-9
+DIVIDER_STOP = 4.7e-9
+DIVIDER_FROM = 3.0e-9
+
+# captures of the window and the detector
+FB_AT = 0.265e-9
+HOLD = 2.25e-9
+READ = 2.2e-9
+RESOLUTION = 0.1e-12
+MODEL_RESOLUTION = 0.25e-12
+DETECTOR_STEP = 0.4e-12
+FIRST_STEP = 0.8e-12
+NEXT_STEP = 0.5e-12
+SEARCH_LIMIT = 14
+PROBE_OFFSET = 0.65e-9
+SKEW_SPREAD = 1e-12
+
+
+# parameter file
+
+def known_name(name):
+    return name in SINGLE_NAMES or TABLE_NAME.match(name) is not None
+
+
+def write_parameters(path, values):
+    """Write `values` as one `name value` line each, integers as integers and the rest with 12 digits."""
+    lines = ["# gista block parameters, SI units"]
+    for name, value in values.items():
+        if not known_name(name):
+            raise MeasureError(f"unknown parameter {name}")
+        if not math.isfinite(float(value)):
+            raise MeasureError(f"parameter {name} is not a finite number: {value}")
+        if name in INTEGER_NAMES:
+            if float(value) != int(value):
+                raise MeasureError(f"parameter {name} must be an integer, not {value}")
+            lines.append(f"{name} {int(value)}")
+        else:
+            lines.append(f"{name} {float(value):.12g}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_parameters(path, required):
+    """The parameters of a file written by write_parameters, every name in `required` present."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        body = line.strip()
+        if not body or body.startswith("#"):
+            continue
+        words = body.split()
+        if len(words) != 2 or not known_name(words[0]):
+            raise MeasureError(f"{path}:{number}: not a known 'name value' line: {line!r}")
+        name, word = words
+        if name in values:
+            raise MeasureError(f"{path}:{number}: {name} is given twice")
+        try:
+            value = float(word)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: {name} has no number: {word!r}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}:{number}: {name} is not finite")
+        if name in INTEGER_NAMES:
+            if value != int(value):
+                raise MeasureError(f"{path}:{number}: {name} must be an integer")
+            value = int(value)
+        values[name] = value
+    missing = [name for name in required if name not in values]
+    if missing:
+        raise MeasureError(f"{path} lacks {', '.join(missing)}")
+    return values
+
+
+def table_name(band, fine):
+    return f"dco_hz_b{band:02d}_f{fine:03d}"
+
+
+def model_names():
+    """Every name that the model bench writes."""
+    return [table_name(band, fine) for band, fine in model_codes()] + list(SINGLE_NAMES)
+
+
+def model_codes():
+    codes = []
+    for band in range(BANDS):
+        inner = SHAPE_CODES if band in SHAPE_BANDS else ()
+        codes += [(band, fine) for fine in (0, *inner, FINE_TOP)]
+    return codes
+
+
+# edges
+
+def edges(time, value, level, edge="rise"):
+    """Crossing times of `level`, each refined on a cubic through the two samples either side.
+
+    At the 4 ps step a straight line between samples moves a clock edge by some 0.03 ps from
+    period to period, and the cubic halves that. A crossing whose cubic has no root between its
+    two samples keeps the straight-line time.
+    """
+    time = np.asarray(time, float)
+    value = np.asarray(value, float)
+    found = measure.crossings(time, value, level, edge)
+    above = value >= level
+    index = np.nonzero((~above[:-1] & above[1:]) if edge == "rise" else (above[:-1] & ~above[1:]))[0]
+    refined = found.copy()
+    for number, at in enumerate(index):
+        if at < 1 or at + 2 >= time.size:
+            continue
+        span = time[at - 1:at + 3] - time[at]
+        width = time[at + 1] - time[at]
+        coefficients = np.polyfit(span / width, value[at - 1:at + 3] - level, 3)
+        roots = [root.real for root in np.roots(coefficients) if abs(root.imag) < 1e-9 and 0 <= root.real <= 1]
+        if len(roots) == 1:
+            refined[number] = time[at] + roots[0] * width
+    return refined
+
+
+def rises(time, value, level, after=None):
+    found = edges(time, value, level, "rise")
+    return found if after is None else found[found > after]
+
+
+def delays(causes, effects, longest):
+    """For each effect edge, its time after the latest cause edge before it.
+
+    An effect with no cause before it, or one that trails its cause by more than `longest`,
+    has no cause in this record and fails.
+    """
+    causes = np.sort(np.asarray(causes, float))
+    effects = np.asarray(effects, float)
+    if causes.size == 0 or effects.size == 0:
+        raise MeasureError("no edges to pair")
+    index = np.searchsorted(causes, effects, side="left") - 1
+    if np.any(index < 0):
+        raise MeasureError("an effect edge comes before every cause edge")
+    found = effects - causes[index]
+    if np.any(found > longest):
+        raise MeasureError(f"an effect edge trails its cause by {found.max() * 1e12:.1f} ps, more than {longest * 1e12:.1f} ps")
+    return found
+
+
+def settled_frequency(rise_times, skip, periods):
+    """Frequency over `periods` periods after skipping `skip` rises.
+
+    The prescaler in the clock fanout loads alternate periods differently, so the periods are even
+    in number and the rise times are fitted with a period and an alternating offset. Over two
+    periods the fit is the span of the pair, and over more it weighs every rise, which reads a long
+    window more closely than its two ends do.
+    """
+    if periods < 2 or periods % 2:
+        raise MeasureError(f"{periods} periods: the count must be even and at least 2")
+    rise_times = np.asarray(rise_times, float)
+    if rise_times.size < skip + periods + 1:
+        raise MeasureError(f"{rise_times.size} rising edges, {skip + periods + 1} needed")
+    used = rise_times[skip:skip + periods + 1]
+    count = np.arange(used.size)
+    basis = np.column_stack([np.ones(used.size), count, (-1.0) ** count])
+    (_, period, _), *_ = np.linalg.lstsq(basis, used - used[0], rcond=None)
+    if not period > 0:
+        raise MeasureError("rise times do not increase")
+    return 1 / period
+
+
+def prop_unit(slow, rest, fast, probe=PROP_PROBE):
+    """Relative frequency change per prop code, from prop at rest - probe, at rest and at rest + probe."""
+    unit = (fast - slow) / (2 * probe * rest)
+    if not unit > 0:
+        raise MeasureError(f"the prop bank does not raise the frequency ({slow:.6g}, {rest:.6g}, {fast:.6g} Hz)")
+    return unit
+
+
+# dco runs
+
+def code_wave(name, width, changes, vdd, edge):
+    """PWL sources of a code bus, bit 0 first, stepping at each (time, code) of `changes`."""
+    lines = []
+    for bit in range(width):
+        level = vdd if changes[0][1] >> bit & 1 else 0
+        points = [f"0 {level:g}"]
+        for at, code in changes[1:]:
+            new = vdd if code >> bit & 1 else 0
+            if new != level:
+                points += [f"{at:.6e} {level:g}", f"{at + edge:.6e} {new:g}"]
+                level = new
+        lines.append(f"v{name}{bit} {name}{bit} 0 pwl({' '.join(points)})")
+    return lines
+
+
+def dco_deck(header, netlist, band, changes, step, stop, vdd):
+    """The DCO with the loop's clock fanout, enabled at EN_AT, its fine and prop codes stepping at each
+    (time, fine, prop) of `changes`."""
+    return "\n".join([
+        f"dco band {band} from rest through {len(changes)} settings",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{LOADS}"',
+        "vdd vdd 0 {vdd}",
+        f"ven en 0 pwl(0 0 {EN_AT:.6e} 0 {EN_AT + EN_EDGE:.6e} {{vdd}})",
+        *tuning.code_sources("band", band, 5, vdd),
+        *code_wave("fine", 8, [(at, fine) for at, fine, _ in changes], vdd, CODE_EDGE),
+        *code_wave("prop", 5, [(at, prop) for at, _, prop in changes], vdd, CODE_EDGE),
+        f"xdco en {tuning.dco_ports()} ck ckb vdd 0 dco",
+        "xload ck ckb vdd 0 ck_load",
+        "cw_ck ck 0 {cwire*cscale}",
+        "cw_ckb ckb 0 {cwire*cscale}",
+        ".options minbreak=1e-15",
+        ".control",
+        "save v(ck) v(en)",
+        f"tran {step:.4e} {stop:.6e} 0 {step:.4e} uic",
+        "set wr_singlescale",
+        "wrdata wave.txt v(ck) v(en)",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def plan_segments(segments, guesses, allowance=START_ALLOWANCE):
+    """Times at which each segment's codes are set, and the stop time, from frequency guesses.
+
+    Each segment (fine, prop, periods) gets its skipped and measured rises at SLACK times its
+    guessed frequency, so that a guess 7 % fast still fits, and the first gets `allowance` for
+    the ring to start, the others CHANGE_MARGIN periods for the phase of the code change.
+    """
+    times, at = [], EN_AT
+    for index, ((_, _, periods), guess) in enumerate(zip(segments, guesses)):
+        times.append(at)
+        if index == 0:
+            at += allowance + (START_SKIP + periods) / (SLACK * guess)
+        else:
+            at += (CHANGE_SKIP + periods + CHANGE_MARGIN) / (SLACK * guess)
+    return times, at
+
+
+def segment_frequencies(time, ck, en, vdd, times, stop, segments):
+    """Frequency of each segment, each segment's rough frequency from the rises it has, and the
+    start delay from the en rise to the first ck rise (s).
+
+    A segment with too few rises has None for its frequency, and None for its rough frequency
+    when it has fewer than three.
+    """
+    en_at = rises(time, en, vdd / 2)
+    if en_at.size != 1:
+        raise MeasureError(f"en crosses vdd/2 upwards {en_at.size} times")
+    edges = rises(time, ck, vdd / 2, en_at[0])
+    if edges.size == 0:
+        raise MeasureError("ck never rises after en")
+    found, rough = [], []
+    for index, (start, (_, _, periods)) in enumerate(zip(times, segments)):
+        end = times[index + 1] if index + 1 < len(times) else stop
+        inside = edges[(edges > (start + CODE_EDGE if index else en_at[0])) & (edges < end)]
+        skip = START_SKIP if index == 0 else CHANGE_SKIP
+        rough.append((inside.size - 1) / (inside[-1] - inside[0]) if inside.size > 2 else None)
+        found.append(settled_frequency(inside, skip, periods) if inside.size > skip + periods else None)
+    return found, rough, edges[0] - en_at[0]
+
+
+def dco_run(folder, header, netlist, vdd, band, segments, guesses, step_cap=None, allowance=START_ALLOWANCE):
+    """Frequencies (Hz) of `segments` of one band, run from rest in one deck, and the start delay.
+
+    `segments` are (fine, prop, periods), the first started from rest. The step is 1/50 of the
+    fastest guessed period, at most MAX_STEP (a 20 ps step stalled at the enable edge), or
+    `step_cap` where smaller. When a segment is too short for its rises, or so fast that the step
+    gave it fewer than 50 / COARSE steps a cycle, the deck is run again in a folder of its own with
+    the measured frequencies, up to ATTEMPTS runs.
+    """
+    guesses = list(guesses)
+    name = Path(folder).name
+    for attempt in range(ATTEMPTS):
+        times, stop = plan_segments(segments, guesses, allowance)
+        step = min(1 / (STEPS_A_CYCLE * max(guesses)), MAX_STEP, step_cap or MAX_STEP)
+        changes = [(at, fine, prop) for at, (fine, prop, _) in zip(times, segments)]
+        run = Path(folder).with_name(name + (f"_again{attempt}" if attempt else ""))
+        sim.run_ngspice(dco_deck(header, netlist, band, changes, step, stop, vdd), run)
+        wave = sim.read_wrdata(run / "wave.txt", ["ck", "en"], stop=stop)
+        found, rough, start = segment_frequencies(wave["time"], wave["ck"], wave["en"], vdd, times, stop, segments)
+        coarse = [value is not None and value * step * STEPS_A_CYCLE > COARSE for value in found]
+        if all(value is not None for value in found) and not any(coarse):
+            return found, start
+        guesses = [value or (min(estimate * SLACK, guess * SLACK) if estimate else guess / 2)
+                   for value, estimate, guess in zip(found, rough, guesses)]
+        allowance = START_ALLOWANCE
+    raise MeasureError(f"band {band}: the settings did not fit their windows in {ATTEMPTS} runs")
+
+
+def period_guess(low, high, fine):
+    """Frequency between a band's ends, interpolated on the period as the fine bank removes equal steps."""
+    return 1 / (1 / low + (1 / high - 1 / low) * fine / FINE_TOP)
+
+
+def dco_table(folder, header, netlist, vdd, codes):
+    """Frequency (Hz) of every (band, fine) of `codes` at prop 16.
+
+    Every band starts from rest in a run of its own, as the loop's tuning runs do, because a band
+    switch that opens while the ring runs leaves its node off balance for nanoseconds. A band with
+    two codes takes the second after a change in the same run, at 50 steps a cycle, which reads the
+    slow bands to some 1e-3 and serves their ends. A band with more codes gives the fine bank's
+    shape, so each of its codes runs from rest at SHAPE_STEP or less, which reads it to some 1e-4
+    (at tt a 6 ps step moved band 0 by 1e-4 against 4 ps, and at ss by less).
+    Each band is guessed from the ones below it, band 0 from FIRST_GUESS, and each start is allowed
+    for from the start delay of the run before.
+    """
+    table = {}
+    allowance = START_ALLOWANCE
+    for band in sorted({band for band, _ in codes}):
+        fines = sorted(fine for code_band, fine in codes if code_band == band)
+        if (band - 1, 0) in table:
+            ratio = table[band - 1, 0] / table[band - 2, 0] if (band - 2, 0) in table else BAND_STEP
+            span = table[band - 1, FINE_TOP] / table[band - 1, 0] if (band - 1, FINE_TOP) in table else FINE_SPAN
+            low = table[band - 1, 0] * ratio
+        else:
+            low, span = FIRST_GUESS, FINE_SPAN
+        if len(fines) <= 2:
+            segments = [(fine, PROP_REST, PERIODS) for fine in fines]
+            guesses = [period_guess(low, low * span, fine) for fine in fines]
+            found, start = dco_run(Path(folder) / f"dco_b{band:02d}", header, netlist, vdd, band, segments, guesses,
+                                   None, allowance)
+            table.update({(band, fine): value for fine, value in zip(fines, found)})
+            allowance = min(START_ALLOWANCE, 1.3 * start + 30e-12)
+            continue
+        for fine in sorted(fines, key=lambda code: (code not in (0, FINE_TOP), code)):
+            if (band, 0) in table and (band, FINE_TOP) in table:
+                guess = period_guess(table[band, 0], table[band, FINE_TOP], fine)
+            else:
+                guess = period_guess(low, low * span, fine)
+            found, start = dco_run(Path(folder) / f"dco_b{band:02d}_f{fine:03d}", header, netlist, vdd, band,
+                                   [(fine, PROP_REST, PERIODS)], [guess], SHAPE_STEP, allowance)
+            table[band, fine] = found[0]
+            allowance = min(START_ALLOWANCE, 1.3 * start + 30e-12)
+    for band in {band for band, _ in codes}:
+        if (band, 0) in table and (band, FINE_TOP) in table and not table[band, 0] < table[band, FINE_TOP]:
+            raise MeasureError(f"band {band} does not rise with the fine code")
+    return table
+
+
+def dco_prop(folder, header, netlist, vdd, band, fine, guess):
+    """Prop unit (relative change a code), start delay (s) and frequency (Hz) at `band` and `fine`.
+
+    One run from rest at prop 16, then prop 4 and prop 28 for PROP_PERIODS periods each, at the
+    loop's 4 ps step, because the two differ by only some 5e-4 of the frequency.
+    """
+    segments = [(fine, PROP_REST, PERIODS),
+                (fine, PROP_REST - PROP_PROBE, PROP_PERIODS),
+                (fine, PROP_REST + PROP_PROBE, PROP_PERIODS)]
+    found, start = dco_run(Path(folder) / f"dco_prop_b{band:02d}_f{fine:03d}", header, netlist, vdd, band,
+                           segments, [guess] * 3, LOOP_STEP)
+    rest, slow, fast = found
+    return prop_unit(slow, rest, fast), start, rest
+
+
+def band_codes(folder, header, netlist, vdd, band, fine, guess, codes=LOOP_CODES):
+    """Frequencies (Hz) of `codes` of one band and the prop unit at `fine`, in one run from rest at
+    `fine` at the loop's 4 ps step, so that the settings are timed as the loop runs them."""
+    segments = [(fine, PROP_REST, PERIODS),
+                (fine, PROP_REST - PROP_PROBE, PROP_PERIODS),
+                (fine, PROP_REST + PROP_PROBE, PROP_PERIODS)]
+    segments += [(code, PROP_REST, LOOP_PERIODS) for code in codes]
+    found, start = dco_run(Path(folder) / f"dco_codes_b{band:02d}", header, netlist, vdd, band, segments,
+                           [guess] * len(segments), LOOP_STEP)
+    rest, slow, fast = found[:3]
+    return dict(zip(codes, found[3:])), prop_unit(slow, rest, fast), start
+
+
+# divider path
+
+def divider_deck(header, netlist, stop, vdd):
+    """presc23, mmd at n = 20, fcnt idle and the window with the detector, on the DCO's output buffers
+    at 5 GHz, wired and loaded as in spice/gista.sp, with the loop's reference and its receiver."""
+    code = tuning.code_sources("n", N_LOOP, 5, vdd)
+    return "\n".join([
+        "divider path at 5 GHz, n = 20",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{LOADS}"',
+        "vdd vdd 0 {vdd}",
+        f"xclock ck ckb vdd 0 ck_source period={T_DCO:.6e}",
+        "xpresc23 ck ckb mc q vdd 0 presc23",
+        "xmmd q rstdiv n0 n1 n2 n3 n4 mc fb vdd 0 mmd",
+        "xfcnt q gate rstcnt c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 vdd 0 fcnt",
+        "xdrv ck ckb out vdd 0 drv",
+        "cout out 0 {20f*cscale}",
+        f"xsource refp refn 0 ref_source delay={DIVIDER_REF_AT:.6e} period={T_REF:.6e}",
+        "xrefrx refp refn ref vdd 0 refrx",
+        "xpath ck ckb fb ref rstwin fbc s0 s1 s2 s3 s4 s5 bb vdd vdd 0 ref_load",
+        *code,
+        "vgate gate 0 0",
+        "vrstcnt rstcnt 0 {vdd}",
+        f"vrstdiv rstdiv 0 pwl(0 {{vdd}} {RELEASE_AT:.6e} {{vdd}} {RELEASE_AT + 10e-12:.6e} 0)",
+        f"vrstwin rstwin 0 pwl(0 {{vdd}} {RELEASE_AT:.6e} {{vdd}} {RELEASE_AT + 10e-12:.6e} 0)",
+        "cw_q q 0 {cwire*cscale}",
+        "cw_mc mc 0 {cwire*cscale}",
+        "cw_fb fb 0 {cwire*cscale}",
+        ".options minbreak=1e-15",
+        ".control",
+        "save v(ck) v(q) v(mc) v(fb) v(fbc) v(xpath.xwindow.tap6) v(ref) v(refp) v(refn)",
+        f"tran {LOOP_STEP:.4e} {stop:.6e} 0 {LOOP_STEP:.4e} uic",
+        "set wr_singlescale",
+        "wrdata wave.txt v(ck) v(q) v(mc) v(fb) v(fbc) v(xpath.xwindow.tap6) v(ref) v(refp) v(refn)",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def path_delays(wave, vdd, start):
+    """presc23, mmd, window and receiver delays (s) from the edges after `start` of a divider run."""
+    time = wave["time"]
+    half = vdd / 2
+    if np.max(wave["mc"][time >= start]) > half:
+        raise MeasureError("mc rose, so the prescaler did not divide by 2 throughout")
+    ck_rises = edges(time, wave["ck"], half, "rise")
+    ck_falls = edges(time, wave["ck"], half, "fall")
+    q_rises = rises(time, wave["q"], half, start)
+    fb_rises = rises(time, wave["fb"], half, start)
+    tap_rises = rises(time, wave["tap6"], half, start)
+    fbc_rises = rises(time, wave["fbc"], half, start)
+    if min(fb_rises.size, fbc_rises.size, tap_rises.size) < 1 or q_rises.size < 3:
+        raise MeasureError("too few divider edges after the release")
+    presc = delays(ck_rises, q_rises, T_DCO / 2)
+    mmd = delays(q_rises, fb_rises, 2 * T_DCO)
+
+    # each fbc rise follows the ck fall that opens tap 6 to fb, so the fall is taken before the
+    # tap's own rise, not before fbc, which can trail it by more than half a cycle
+    opening = tap_rises[np.searchsorted(tap_rises, fbc_rises) - 1]
+    if np.any(fbc_rises - opening > T_DCO / 2) or np.any(np.searchsorted(tap_rises, fbc_rises) == 0):
+        raise MeasureError("an fbc rise has no tap 6 rise shortly before it")
+    falls = ck_falls[np.searchsorted(ck_falls, opening) - 1]
+    if np.any(opening - falls > T_DCO / 2):
+        raise MeasureError("a tap 6 rise has no ck fall within half a cycle before it")
+    fbc = fbc_rises - falls
+
+    crossing = rises(time, wave["refp"] - wave["refn"], 0.0, start)
+    ref_rises = rises(time, wave["ref"], half, start)
+    receiver = delays(crossing, ref_rises, T_REF / 4)
+    return {"presc_delay_s": float(np.mean(presc)), "mmd_delay_s": float(np.mean(mmd)),
+            "fbc_delay_s": float(np.mean(fbc)), "refrx_delay_s": float(np.mean(receiver))}
+
+
+def divider_delays(folder, header, netlist, vdd):
+    """presc23's ck-to-q, mmd's pin-to-fb, the window's ck-to-fbc and the receiver's delay (s),
+    from one run of the divider path after its first two reference periods."""
+    run = Path(folder) / "divider"
+    sim.run_ngspice(divider_deck(header, netlist, DIVIDER_STOP, vdd), run)
+    wave = sim.read_wrdata(run / "wave.txt", ["ck", "q", "mc", "fb", "fbc", "tap6", "ref", "refp", "refn"],
+                           stop=DIVIDER_STOP)
+    return path_delays(wave, vdd, DIVIDER_FROM)
+
+
+# window and detector captures
+
+def grid_source(anchor):
+    """Breakpoints every 4 ps from 20 ps before a capture until its decision has settled, because
+    5 ps steps alone move a decision by some tenths of a picosecond."""
+    points = ["0 0"] + [f"{anchor + step * 4e-12:.6e} 0" for step in range(-5, 76)]
+    lines = [f"+ {' '.join(points[start:start + 8])}" for start in range(0, len(points), 8)]
+    return ["vgrid grid 0 pwl(", *lines, "+ )", "rgrid grid 0 1k"]
+
+
+CAPTURE_NETS = ("ref", "fbc", "fb", "s0", "s1", "s2", "s3", "s4", "s5", "bb")
+# the taps of w0..w5 carry fb inverted, so each falls as the fb rise passes
+TAP_NETS = tuple(f"x1.xwindow.tap{2 * k + 1}" for k in range(6))
+
+
+def capture_deck(header, netlist, offset, probes=()):
+    """The window and the detector on the loop's ref load, fb from mmd's output gate at FB_AT and the
+    loop's reference source `offset` later, run from rest to the read after the ref fall.
+
+    Every run starts from uic, because the dynamic latches leave the operating point without a
+    unique solution, and takes 5 ps steps, because at 10 ps the window bench stalled at ff and 0 C.
+    """
+    ref_at = FB_AT + offset
+    nets = " ".join(f"v({net})" for net in (*CAPTURE_NETS, *probes))
+    return "\n".join([
+        "window and detector capture",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{LOADS}"',
+        "vdd vdd 0 {vdd}",
+        "vwin vwin 0 {vdd}",
+        "vpd vpd 0 {vdd}",
+        "vrx vrx 0 {vdd}",
+        "xclock ck ckb vdd 0 ck_source",
+        "xclockload ck ckb vdd 0 ck_load_without_window",
+        f"xfeedback fb vdd 0 fb_source delay={FB_AT:.6e}",
+        f"xsource refp refn 0 ref_source delay={ref_at:.6e} period={T_REF:.6e}",
+        "xrefrx refp refn ref vrx 0 refrx",
+        "vrst rst 0 pwl(0 {vdd} 0.1n {vdd} 0.12n 0)",
+        "x1 ck ckb fb ref rst fbc s0 s1 s2 s3 s4 s5 bb vwin vpd 0 ref_load",
+        *grid_source(ref_at),
+        ".control",
+        f"save {nets}",
+        f"tran 5p {ref_at + HOLD:.6e} 0 5p uic",
+        "set wr_singlescale",
+        f"wrdata wave.txt {nets}",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def capture_reading(wave, vdd, offset):
+    """Skew of ref behind fbc at the window's pins, and the levels of s0..s5 and bb when the
+    controller would read them, 0.2 ns after the ref fall."""
+    time = wave["time"]
+    ref_at = FB_AT + offset
+    fb = rises(time, wave["fb"], vdd / 2, FB_AT - 50e-12)
+    if fb.size == 0:
+        raise MeasureError("fb never rises")
+    fbc = rises(time, wave["fbc"], vdd / 2, fb[0])
+    ref = rises(time, wave["ref"], vdd / 2, ref_at - 50e-12)
+    if fbc.size == 0 or ref.size == 0 or ref[0] > ref_at + 0.3e-9:
+        raise MeasureError("fbc or ref has no rise in the capture run")
+    read = ref_at + READ
+    levels = [float(np.interp(read, time, wave[net])) for net in ("s0", "s1", "s2", "s3", "s4", "s5", "bb")]
+    return ref[0] - fbc[0], levels
+
+
+def crossing_search(evaluate, guess, step, resolution, high, slope=None, limit=SEARCH_LIMIT):
+    """Bracket the offset at which a level rising with the offset crosses high / 2.
+
+    `evaluate(offset)` gives the level in volts. The search steps out from `guess` by `step`,
+    doubling, until two samples straddle the crossing, then narrows the bracket below `resolution`.
+    A level between the rails is a measured distance from the crossing: its logit is close to
+    linear in the offset near the crossing, so a secant on such samples (or `slope`, in logit units
+    a second, with one) lands near it, and the next sample is put just beyond, on the side where
+    the bracket is wider. Where no sample lies between the rails, or the bracket has not halved in
+    two samples, the bracket is halved. Returns (low, high, samples, slope).
+    """
+    samples = []
+
+    def logit(level):
+        share = min(max(level / high, 1e-6), 1 - 1e-6)
+        return math.log(share / (1 - share))
+
+    def sample(offset):
+        level = evaluate(offset)
+        samples.append((offset, level))
+        if len(samples) > limit:
+            raise MeasureError(f"no crossing bracketed to {resolution * 1e12:.2f} ps in {limit} runs near {guess * 1e12:.2f} ps")
+        return level
+
+    sample(guess)
+    widths = []
+    while True:
+        below = [offset for offset, level in samples if level <= high / 2]
+        above = [offset for offset, level in samples if level > high / 2]
+        between = sorted((abs(logit(level)), offset, logit(level)) for offset, level in samples
+                         if 0.002 * high < level < 0.97 * high)
+        estimate = None
+        if len(between) >= 2 and between[0][1] != between[1][1]:
+            (_, first, h_first), (_, second, h_second) = between[:2]
+            if h_first != h_second:
+                slope = (h_second - h_first) / (second - first) if (h_second - h_first) / (second - first) > 0 else slope
+                estimate = first - h_first * (second - first) / (h_second - h_first)
+        elif between and slope:
+            _, first, h_first = between[0]
+            estimate = first - h_first / slope
+
+        if not below or not above:
+            outward = len(samples) - 1
+            if not below:
+                target = min(above) - step * 2 ** outward
+                if estimate is not None and target < estimate < min(above):
+                    target = estimate - 0.45 * resolution
+            else:
+                target = max(below) + step * 2 ** outward
+                if estimate is not None and max(below) < estimate < target:
+                    target = estimate + 0.45 * resolution
+            sample(target)
+            continue
+
+        low, upper = max(below), min(above)
+        if upper < low:
+            raise MeasureError(f"the level falls with the offset between {upper * 1e12:.3f} and {low * 1e12:.3f} ps")
+        width = upper - low
+        if width <= resolution * (1 + 1e-6):
+            return low, upper, samples, slope
+        widths.append(width)
+        stalled = len(widths) >= 3 and widths[-1] > widths[-3] / 2
+        if estimate is None or stalled or not low < estimate < upper:
+            target = (low + upper) / 2
+        elif upper - estimate > estimate - low:
+            target = min(estimate + 0.45 * resolution, (estimate + upper) / 2)
+        else:
+            target = max(estimate - 0.45 * resolution, (estimate + low) / 2)
+        target = min(max(target, low + 0.02 * width), upper - 0.02 * width)
+        sample(target)
+
+
+def thermometer(levels, high, boundary):
+    """Check that s0..s5 read as a reading near `boundary`: bits below it high, above it low.
+    The detector's captures lie between boundaries 2 and 3, so they pass 2.5."""
+    for bit, level in enumerate(levels[:6]):
+        if bit < boundary and not level > high / 2 or bit > boundary and not level <= high / 2:
+            raise MeasureError(f"near boundary {boundary} bit s{bit} reads {level:.3f} V, so the reading is not a run of high bits from s0")
+
+
+def window_edges(folder, header, netlist, vdd, resolution=RESOLUTION):
+    """Slice boundaries, the detector's decision point and the resolution (s), each as ref rise
+    minus fbc rise at the window's pins.
+
+    A probe run near the decision point gives the source-to-pin skew and the tap crossings. The
+    detector's decision point is bracketed first, then boundary 2 from its nominal place, and each
+    other boundary from its tap crossing moved by the latch offset that boundary 2 showed.
+    """
+    folder = Path(folder)
+    runs = []
+
+    def run(offset, item, probes=()):
+        path = folder / f"capture_{len(runs):02d}"
+        sim.run_ngspice(capture_deck(header, netlist, offset, probes), path)
+        wave = sim.read_wrdata(path / "wave.txt", [*CAPTURE_NETS, *(probe.split(".")[-1] for probe in probes)],
+                               stop=FB_AT + offset + HOLD)
+        skew, levels = capture_reading(wave, vdd, offset)
+        runs.append((item, offset, skew, levels))
+        return wave, skew, levels
+
+    # probe
+    wave, skew, _ = run(PROBE_OFFSET, "bb", TAP_NETS)
+    source_to_pin = skew - PROBE_OFFSET
+    fb = rises(wave["time"], wave["fb"], vdd / 2, FB_AT - 50e-12)[0]
+    fbc = rises(wave["time"], wave["fbc"], vdd / 2, fb)[0]
+    taps = []
+    for k, probe in enumerate(TAP_NETS):
+        found = edges(wave["time"], wave[probe.split(".")[-1]], vdd / 2, "fall")
+        found = found[found > fb]
+        if found.size == 0:
+            raise MeasureError(f"tap of boundary {k} never moves in the probe run")
+        taps.append(found[0] - fbc)
+
+    def find(item, guess, step, slope):
+        bit = 6 if item == "bb" else item
+
+        def level(offset):
+            _, _, levels = run(offset, item)
+            thermometer(levels, vdd, 2.5 if item == "bb" else item)
+            return levels[bit]
+
+        low, upper, _, slope = crossing_search(level, guess - source_to_pin, step, resolution, vdd, slope)
+        shifts = [skew - offset for name, offset, skew, _ in runs if name == item]
+        if max(shifts) - min(shifts) > SKEW_SPREAD:
+            raise MeasureError(f"the source-to-pin skew moved by {(max(shifts) - min(shifts)) * 1e12:.2f} ps between runs of {item}")
+        return (low + upper) / 2 + float(np.mean(shifts)), upper - low, slope
+
+    offset, width_bb, _ = find("bb", 0.0, DETECTOR_STEP, None)
+    bounds, widths = {}, [width_bb]
+    bounds[2], width, slope = find(2, -0.5 * T_DCO, FIRST_STEP, None)
+    widths.append(width)
+    latch_offset = bounds[2] - taps[2]
+    for k in (3, 1, 4, 0, 5):
+        bounds[k], width, slope = find(k, taps[k] + latch_offset, NEXT_STEP, slope)
+        widths.append(width)
+    return [bounds[k] for k in range(6)], offset, max(widths), runs
+
+
+# parameter sets
+
+def corner_parameters(folder, header, netlist, vdd, resolution=MODEL_RESOLUTION):
+    """Every parameter of the model bench at this corner, each measurement in a folder of its own.
+
+    The boundaries are taken to MODEL_RESOLUTION, because 0.1 ps would take the bench past its
+    10 CPU minutes at ss; the loop bench takes its own to RESOLUTION.
+    """
+    folder = Path(folder)
+    table = dco_table(folder / "table", header, netlist, vdd, model_codes())
+    unit, start, _ = dco_prop(folder / "prop", header, netlist, vdd, PROP_BAND, PROP_FINE, table[PROP_BAND, PROP_FINE])
+    values = {table_name(band, fine): value for (band, fine), value in table.items()}
+    values.update(dco_prop_unit=unit, dco_prop_band=PROP_BAND, dco_start_s=start)
+    path = divider_delays(folder / "divider", header, netlist, vdd)
+    values.update(presc_delay_s=path["presc_delay_s"], mmd_delay_s=path["mmd_delay_s"], fbc_delay_s=path["fbc_delay_s"])
+    bounds, offset, width, _ = window_edges(folder / "window", header, netlist, vdd, resolution)
+    values.update({f"window_bound{k}_s": bound for k, bound in enumerate(bounds)})
+    values.update(detector_offset_s=offset, refrx_delay_s=path["refrx_delay_s"], resolution_s=width)
+    missing = [name for name in model_names() if name not in values]
+    if missing:
+        raise MeasureError(f"parameters not measured: {', '.join(missing)}")
+    return {name: values[name] for name in model_names()}
+
+
+def loop_names(band):
+    return ([table_name(band, fine) for fine in LOOP_CODES] + ["dco_prop_unit", "dco_prop_band"]
+            + [f"window_bound{k}_s" for k in range(6)] + ["detector_offset_s", "resolution_s"])
+
+
+def loop_parameters(folder, header, netlist, vdd, band, fine, guess=None):
+    """The loop bench's parameters: `band` at LOOP_CODES, the prop unit at `band` and `fine`, and
+    the boundaries and the detector's decision point to RESOLUTION.
+
+    `guess` is the frequency at `band` and `fine` where known (Hz); without it a short run finds it.
+    """
+    folder = Path(folder)
+    if guess is None:
+        found, _ = dco_run(folder / f"dco_b{band:02d}_f{fine:03d}", header, netlist, vdd, band,
+                           [(fine, PROP_REST, PERIODS)], [FIRST_GUESS])
+        guess = found[0]
+    codes, unit, _ = band_codes(folder, header, netlist, vdd, band, fine, guess)
+    values = {table_name(band, code): value for code, value in codes.items()}
+    values.update(dco_prop_unit=unit, dco_prop_band=band)
+    bounds, offset, width, _ = window_edges(folder / "window", header, netlist, vdd, RESOLUTION)
+    values.update({f"window_bound{k}_s": bound for k, bound in enumerate(bounds)})
+    values.update(detector_offset_s=offset, resolution_s=width)
+    return {name: values[name] for name in loop_names(band)}
