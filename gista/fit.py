@@ -17,6 +17,7 @@ TABLE_NAME = re.compile(r"^dco_hz_b(\d\d)_f(\d\d\d)$")
 SINGLE_NAMES = (
     "dco_prop_unit", "dco_prop_band", "dco_start_s", "presc_delay_s", "mmd_delay_s", "fbc_delay_s",
     *(f"window_bound{k}_s" for k in range(6)), "detector_offset_s", "refrx_delay_s", "resolution_s",
+    "window_period_s",
 )
 INTEGER_NAMES = ("dco_prop_band",)
 
@@ -731,7 +732,8 @@ def corner_parameters(folder, header, netlist, vdd, resolution=MODEL_RESOLUTION)
     values.update(presc_delay_s=path["presc_delay_s"], mmd_delay_s=path["mmd_delay_s"], fbc_delay_s=path["fbc_delay_s"])
     bounds, offset, width, _ = window_edges(folder / "window", header, netlist, vdd, resolution)
     values.update({f"window_bound{k}_s": bound for k, bound in enumerate(bounds)})
-    values.update(detector_offset_s=offset, refrx_delay_s=path["refrx_delay_s"], resolution_s=width)
+    values.update(detector_offset_s=offset, refrx_delay_s=path["refrx_delay_s"], resolution_s=width,
+                  window_period_s=T_DCO)
     missing = [name for name in model_names() if name not in values]
     if missing:
         raise MeasureError(f"parameters not measured: {', '.join(missing)}")
@@ -739,8 +741,9 @@ def corner_parameters(folder, header, netlist, vdd, resolution=MODEL_RESOLUTION)
 
 
 def loop_names(band):
-    return ([table_name(band, fine) for fine in LOOP_CODES] + ["dco_prop_unit", "dco_prop_band"]
-            + [f"window_bound{k}_s" for k in range(6)] + ["detector_offset_s", "resolution_s"])
+    return ([table_name(band, fine) for fine in LOOP_CODES] + ["dco_prop_unit", "dco_prop_band", "dco_start_s"]
+            + ["presc_delay_s", "mmd_delay_s", "fbc_delay_s", "refrx_delay_s"]
+            + [f"window_bound{k}_s" for k in range(6)] + ["detector_offset_s", "resolution_s", "window_period_s"])
 
 
 def loop_parameters(folder, header, netlist, vdd, band, fine, guess=None):
@@ -754,10 +757,12 @@ def loop_parameters(folder, header, netlist, vdd, band, fine, guess=None):
         found, _ = dco_run(folder / f"dco_b{band:02d}_f{fine:03d}", header, netlist, vdd, band,
                            [(fine, PROP_REST, PERIODS)], [FIRST_GUESS])
         guess = found[0]
-    codes, unit, _ = band_codes(folder, header, netlist, vdd, band, fine, guess)
+    codes, unit, start = band_codes(folder, header, netlist, vdd, band, fine, guess)
     values = {table_name(band, code): value for code, value in codes.items()}
-    values.update(dco_prop_unit=unit, dco_prop_band=band)
+    values.update(dco_prop_unit=unit, dco_prop_band=band, dco_start_s=start)
+    path = divider_delays(folder / "divider", header, netlist, vdd)
+    values.update({name: path[name] for name in ("presc_delay_s", "mmd_delay_s", "fbc_delay_s", "refrx_delay_s")})
     bounds, offset, width, _ = window_edges(folder / "window", header, netlist, vdd, RESOLUTION)
     values.update({f"window_bound{k}_s": bound for k, bound in enumerate(bounds)})
-    values.update(detector_offset_s=offset, resolution_s=width)
+    values.update(detector_offset_s=offset, resolution_s=width, window_period_s=T_DCO)
     return {name: values[name] for name in loop_names(band)}

@@ -113,7 +113,7 @@ def clock(time, value, level, start):
     return measure.duty_pct(time, value, level, start), measure.frequency(rises)
 
 
-def print_cpu():
+def print_cpu(label="ngspice"):
     """Print the CPU seconds of every simulation this process has run, in a line that is not a figure."""
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice cpu seconds: {used.ru_utime + used.ru_stime:.1f}")
+    print(f"{label} cpu seconds: {used.ru_utime + used.ru_stime:.1f}")

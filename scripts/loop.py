@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from gista import fit, measure, sim, tuning  # noqa: E402
+from gista import fit, measure, model, sim, tuning  # noqa: E402
 from gista.measure import MeasureError  # noqa: E402
 
 TARGET_HZ = 5.0e9
@@ -24,6 +24,10 @@ N_NOMINAL = 20
 PHASE_STEP = 300e-12
 CYCLES = 40
 LAST = 16
+
+# the model's agreement run, and the same with every slice boundary moved this share of a period
+BOUNDARY_MOVE = 0.1
+READINGS_SHOWN = 6
 
 # gains written through the override registers, set from this corner's measured steps as the trim
 # sets them: the acquisition step near 12 ps and the tracking step near 0.96 ps a reference cycle,
@@ -323,7 +327,28 @@ def main():
     for line in model_figures(values):
         print(line)
 
-    sim.print_cpu()
+    # the model from the same start, with its boundaries as measured and moved 0.1 T each way
+    transistor_phases = [phase[first + index] for index in range(CYCLES)]
+    transistor_readings = [row["reading"] for row in rows[:CYCLES]]
+    binary = model.build_loop(folder / "model_build", codes, N_NOMINAL, DCO_WAIT)
+    moves = {"": 0.0, "_later": BOUNDARY_MOVE * period, "_earlier": -BOUNDARY_MOVE * period}
+    for suffix, shift in moves.items():
+        parameters = folder / f"loop_model{suffix}.params"
+        if shift:
+            fit.write_parameters(parameters, model.shifted_boundaries(values, shift))
+        model_phases, readings, error, landed = model.agreement(
+            binary, folder / f"model{suffix}", parameters, reference_edges, REF_FIRST + RELEASE, FIRST_DECISION_BY,
+            T_REF, phase[first], transistor_phases, PHASE_STEP)
+        print(f"model_landing_phase{suffix}_ps = {landed * 1e12:.2f}")
+        print(f"model_error{suffix}_pct = {error:.2f}")
+        print(f"model_readings{suffix} = {' '.join(str(reading) for reading in readings[:READINGS_SHOWN])}")
+        if not suffix:
+            for index in range(CYCLES):
+                print(f"model_phase_e{index:02d}_ps = {model_phases[index] * 1e12:.2f}")
+            print(f"model_reading_mismatches = {sum(a != b for a, b in zip(readings, transistor_readings))}")
+    print(f"transistor_readings = {' '.join(str(reading) for reading in transistor_readings[:READINGS_SHOWN])}")
+
+    sim.print_cpu("simulator")
 
 
 if __name__ == "__main__":

@@ -1,14 +1,16 @@
 #!/usr/bin/env python3
-"""Model bench: the block parameters of the real-number model, measured on transistors at this corner."""
+"""Model bench: the block parameters of the real-number model measured on transistors at this corner,
+and the C bring-up run on the Verilator model with them."""
 
 import os
+import statistics
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from gista import fit, sim  # noqa: E402
+from gista import fit, model, sim  # noqa: E402
 from gista.measure import MeasureError  # noqa: E402
 
 PRINTED_BANDS = (0, 31)
@@ -33,13 +35,46 @@ def measure(folder, header, netlist, vdd):
     return values
 
 
+def model_runs(folder, parameters):
+    """The bring-up on the Verilator model: cold starts, the preset sweep, the range and search
+    cases; prints the model's figures."""
+    runs = folder / "model_runs"
+    runs.mkdir(parents=True, exist_ok=True)
+    binary = model.build_harness(folder / "model_build")
+
+    starts = model.cold_starts(binary, runs, parameters)
+    band_code = max(1, round(statistics.median(row["band_code"] for row in starts)))
+    sweep = model.preset_sweep(binary, runs, parameters, band_code)
+    worst, failed = model.lock_summary(starts + sweep)
+    unheld = [row for row in starts + sweep if row["result"] == 0 and not row["held"]]
+    for row in failed + unheld:
+        print(f"cold start {row['name']} did not lock and hold: result {row['result']}")
+    nominal = [row for row in starts if row["error"] == 0]
+    slowest = max(starts + sweep, key=lambda row: row["lock_s"] if row["result"] == 0 else 1.0)
+    print(f"cold_starts = {len(starts) + len(sweep)}")
+    print(f"cold_start_failures = {len(failed) + len(unheld)}")
+    if worst is not None and not unheld:
+        print(f"lock_time_us = {worst * 1e6:.3f}")
+    print(f"slowest_start = {slowest['name']}")
+    print(f"lock_time_nominal_us = {max(row['lock_s'] for row in nominal if row['result'] == 0) * 1e6:.3f}")
+    print(f"bringup_locked = {int(all(row['result'] == 0 and row['held'] for row in nominal))}")
+
+    result, error, state = model.range_case(binary, runs, parameters)
+    print(f"range_result = {result}")
+    print(f"bringup_range_error = {int(result == 1 and error == 1 and state == 7)}")
+    probe, state, error = model.search_case(binary, runs, parameters)
+    print(f"search_probe_ghz = {probe / 1e9:.4f}")
+    print(f"search_probe_all_ghz = {max(row['probe_hz'] for row in starts + sweep) / 1e9:.4f}")
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
     vdd = float(os.environ["SIGNOFF_VDD"])
     measure(folder, header, netlist, vdd)
-    sim.print_cpu()
+    model_runs(folder, folder / "model.params")
+    sim.print_cpu("simulator")
 
 
 if __name__ == "__main__":

@@ -22,7 +22,7 @@ def some_parameters():
     values = {fit.table_name(band, fine): 2.0e9 + band * 1e8 + fine * 1e5 for band, fine in fit.model_codes()}
     values.update(dco_prop_unit=1.25e-5, dco_prop_band=15, dco_start_s=1.08e-10, presc_delay_s=2.36e-11,
                   mmd_delay_s=2.236e-10, fbc_delay_s=5.12e-11, detector_offset_s=7.3e-14,
-                  refrx_delay_s=5.38e-11, resolution_s=9.3e-14)
+                  refrx_delay_s=5.38e-11, resolution_s=9.3e-14, window_period_s=2e-10)
     values.update({f"window_bound{k}_s": (k - 2.5) * 200e-12 + 1e-13 * k for k in range(6)})
     return values
 
@@ -37,7 +37,7 @@ def test_parameter_file_round_trip(tmp_path):
     for name, value in values.items():
         assert back[name] == pytest.approx(value, rel=1e-11)
     assert isinstance(back["dco_prop_band"], int)
-    assert len(fit.model_names()) == 100
+    assert len(fit.model_names()) == 101
 
 
 def test_parameter_lines_are_name_and_value(tmp_path):
@@ -91,7 +91,7 @@ def test_the_model_table_and_the_loop_set():
     names = fit.loop_names(21)
     assert fit.table_name(21, 0) in names and fit.table_name(21, 255) in names
     assert len([name for name in names if name.startswith("dco_hz")]) == 9
-    assert "detector_offset_s" in names and "dco_start_s" not in names
+    assert "detector_offset_s" in names and "dco_start_s" in names and "window_period_s" in names
 
 
 def test_the_model_bench_prints_the_end_bands_only():
