@@ -5,7 +5,7 @@ CORNER ?= tt
 
 -include rtl.mk
 
-.PHONY: all setup test unit loop loop-behavioural bench fcnt-idle plots clean
+.PHONY: all setup test unit loop loop-behavioural bench fcnt-idle model-sweep plots clean
 
 all: test
 
@@ -48,6 +48,10 @@ fcnt-idle:
 	  printf 'set num_threads=1\nosdi $(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi\n' > .spiceinit && \
 	  /usr/bin/time -f "cpu_s = %U" -o cpu.log ngspice -b run.sp > run.log 2>&1; status=$$?; \
 	  grep "^idle_power_uw\|^error" run.log; grep "^cpu_s" cpu.log; exit $$status
+
+# the cold starts and preset sweep of the model bench on synthetic plants, about 7 CPU minutes
+model-sweep: setup
+	$(PYTHON) scripts/model_sweep.py
 
 plots:
 	$(PYTHON) scripts/plot_tuning.py

@@ -11,7 +11,9 @@ review of the first closed loop on transistors, and rows CP-1 to CP-6 from the r
 that was changed for them. Rows S-1 to S-7 come from a review of the fine-gear pairs and the
 climbing band search, made by a reviewer given only the requirements and the changed plan, who
 worked each case against the register-transfer description. Rows L-1 onward come from the
-project's own runs.
+project's own runs. Rows PC2-1 to PC2-12 come from the review of the plan as changed for the
+model, the frequency-seeking coarse gear and the shift rules, made by a reviewer given only the
+requirements and that plan, who worked each case by hand.
 
 .. list-table::
    :header-rows: 1
@@ -47,8 +49,13 @@ project's own runs.
        and the swing grew until band rescue.
      - Breaks lock
      - KC halves at each change of side from 16 to 1 LSB, and I is preset from the trim counts.
-     - KC halving in the loop filter testbench. The cold starts from 16 phases need the model
-       (key model in signoff/pending).
+       The model then showed that stepping by the reading cancels when a preset error of 40 codes
+       or more carries the edge round the reference period, so the coarse gear now steps towards
+       the side the edge left by and takes the mean at a turn (doc/loop_filter.rst).
+     - Model bench (192 cold starts from 16 phases at N = 16, 20, 21 and 24 with no preset error
+       and one band step each way, cut at the trim's range, and a sweep of preset errors in steps
+       of 8 codes; row lock_time at every corner). Loop filter testbench (coarse stretches, wraps,
+       turns).
    * - DR-5
      - Acceleration steps of 4 LSB left a frequency error that fine gear removed only after the
        phase had left the window.
@@ -62,7 +69,8 @@ project's own runs.
        what 1 dB of peaking needs.
      - Blocks peaking
      - I has 10 fractional bits. The tracking KI is set with KP by the trim.
-     - The bandwidth and peaking rows need the model and are listed in signoff/pending.
+     - The bandwidth and peaking rows need the jitter of the noise budget in the model and are
+       listed in signoff/pending.
    * - DR-7
      - prop = 8 plus or minus KP in 4 bits wraps for KP of 8 and above.
      - Breaks lock
@@ -73,7 +81,9 @@ project's own runs.
      - Blocks bandwidth
      - fcnt counts prescaler periods with a gate synchronised on its clock. ERR_CAL below 8 counts.
      - fcnt bench (row count_past_10_bits at every corner and at 0 and 110 C). Trim counts at
-       every divide ratio in the gista_ctrl testbench.
+       every divide ratio in the gista_ctrl testbench; logic bench (kp within 15 % of the plant's
+       at the slow and fast plant scales). The gate phase stepped through one period is not a logic
+       bench case.
    * - DR-9
      - Measuring every band inside the loop bench took about 37 minutes.
      - Blocks rows by time-out
@@ -84,9 +94,10 @@ project's own runs.
      - The 300 ps start lies on the boundary of slices 1 and 2 at 5.0 GHz, so the branch taken
        depends on tap offsets.
      - Blocks model agreement by chance
-     - The model will carry each boundary's measured offset from fbc.
-     - The loop bench prints every reading and its distance to the nearest slice boundary
-       (margin_eXX_ps). The model run is under key model in signoff/pending.
+     - The model carries each boundary's measured offset from fbc, measured to 0.1 ps by the loop
+       bench beside the transistor run.
+     - Loop bench (readings of edges 0 to 5 of both runs, model_error_pct, and the same with every
+       boundary moved 0.1 T later and earlier; row model_agreement at every corner).
    * - R2-1
      - Nothing aligned the divider to ref at start, so coarse gear could drive I to an end, step the
        band and let the codes drift upwards, while one lucky start phase passed.
@@ -96,7 +107,7 @@ project's own runs.
        ref edge and the lock-time run from 16 phases wait for the sequencer and the model.
      - Loop filter testbench (restore on entry); gista_ctrl testbench (divider reset released on
        a ref edge, starts from several first-edge phases); mmd bench (row first_edge_in_window).
-       The model's 16-phase lock-time run is under key model in signoff/pending.
+       Model bench (cold starts from 16 phases at every corner, row lock_time).
    * - R2-2
      - Four slice-3 readings set fine-locked with up to 4 ps a cycle of frequency error left, so
        lock was declared and lost about 100 cycles later.
@@ -126,8 +137,8 @@ project's own runs.
      - A band step moves I by band_code, measured in the trim, and restarts KI at 1/16 LSB. Band
        steps happen only while fine-locked.
      - Loop filter testbench (band step up and down); gista_ctrl testbench (band_code from a
-       128-cycle count in the neighbour band, drift case forcing a band step). The model case is
-       under key temperature_drift in signoff/pending.
+       128-cycle count in the neighbour band, drift case forcing a band step); logic bench (six
+       drift cases on the model, with band_code written 14 codes off in two of them).
    * - C-1
      - At 4.0 GHz and ff the preset can be 13 LSB off. Holding KI at 1/16 LSB until two sign
        changes takes about 360 readings, past the lock-time limit, and the phase swings past the
@@ -182,8 +193,8 @@ project's own runs.
      - The window bench bisects each boundary to 0.1 ps from the loop's refrx and ref load. The
        loop bench prints each reading's distance to its nearest boundary.
      - window bench (bound0_t to bound5_t, row window_boundaries at every corner and at 0 and
-       110 C); loop bench (margin_eXX_ps). The agreement run with moved boundaries needs the
-       model (key model in signoff/pending).
+       110 C); loop bench (margin_eXX_ps, the model's boundaries to 0.1 ps, and the agreement run
+       with every boundary moved 0.1 T each way).
    * - RV-3
      - No device carried junction areas, so drains had no junction capacitance. Per-fin areas moved
        the detector offset from -0.06 ps to +3.1 ps at tt.
@@ -249,8 +260,10 @@ project's own runs.
      - Noiseless block transients give the model a detector gain set by its dither only, so
        bandwidth and peaking are wrong.
      - Blocks bandwidth and peaking
-     - Seeded jitter at fbc and on the DCO phase in the model bench.
-     - Not built. The model is the next step of the project (key model in signoff/pending).
+     - Seeded jitter at fbc and on the DCO phase in the model (plusargs dco_jitter and fbc_jitter),
+       sized from the corner's noise estimate.
+     - The model carries the jitter. The noise budget that sizes it is not built, so bandwidth and
+       peaking are not measured yet and are listed in signoff/pending.
    * - CP-4
      - band_code from a 64-cycle count is good to about 8 %, so a band step while tracking walked
        the phase out of the window.
@@ -258,7 +271,8 @@ project's own runs.
      - A band step re-enters the acquisition pair, loss of lock is held off until bb has changed
        sign twice, and band_code is corrected by the change in I that the loop settled to.
      - Loop filter testbench (band step re-entering acquisition, hold-off, band code correction);
-       gista_ctrl testbench (drift case). The model case is under key temperature_drift.
+       gista_ctrl testbench (drift case); logic bench (drift cases on the model, band_code 14
+       codes off, one band step, no loss of lock in the hold-off).
    * - CP-5
      - 2^k literal unit copies put about 1,300 devices in the loop.
      - Blocks the runs
@@ -272,8 +286,9 @@ project's own runs.
        probes above 1.07 times the target, and refuses targets above 6.5 GHz. presc23 and fcnt are
        rated for 7.5 GHz.
      - gista_ctrl testbench (1.0 GHz target ends in ERR_RANGE, highest probe at every ratio);
-       rows prescaler_rating and counter_rating. The bring-up case in C is part of the next step (key
-       bringup in signoff/pending).
+       rows prescaler_rating and counter_rating; model bench (bring-up code returns ERR_RANGE for
+       n = 4, row bringup_range_error, and the highest search probe for n = 26 at every corner);
+       logic bench (search cases at the slow and fast plant scales).
    * - S-1
      - A frequency error larger than the acquisition step at entry left the integral idle while
        the phase slewed, so the pair ran down to the tracking pair with the error still there.
@@ -317,7 +332,8 @@ project's own runs.
        one step.
      - Blocks model agreement
      - The tuning deck and the loop both run at 4 ps. The model's fit must use the same runs.
-     - tests/test_tuning.py (step of the tuning deck). The model fit is part of the next step.
+     - tests/test_tuning.py (step of the tuning deck). The loop bench measures the model's table
+       of the preset band at the loop's 4 ps step (gista/fit.py).
    * - L-1
      - In a testbench of the loop filter around an ideal phase model, reversals a reading or two
        apart halved the pair down to the tracking pair before the integral had taken up a
@@ -331,3 +347,91 @@ project's own runs.
        transistor loop settled at every corner).
      - Loop filter testbench (pair table over 40 readings); behavioural loop at tt, ss and ff and
        the transistor loop (row settled).
+   * - PC2-1
+     - For any preset from 32 to 223, one direction of a full band step (about 176 codes) needs a
+       fine code outside 0 to 255, which no coarse gear can reach without a band step, and a test
+       cut at the trim's range of 32 to 223 exercises only about 95 codes for a preset near 128.
+     - Breaks lock (hidden by the cut)
+     - None in the loop filter. A target beyond the fine range is reached by a band step once the
+       loop is fine-locked on the rail. The model bench states its cut and sweeps every error up to
+       it.
+     - Logic bench (preset_fast and preset_slow cut at the fine range, preset cases cut at 32 to
+       223; preset_slow locks with one band step and is listed as a miss of its no-band-step check);
+       model bench (preset sweep).
+   * - PC2-2
+     - The ramp of a turn needs about twice the error plus KC, more than the fine range for a full
+       band step, and the mean at a turn is biased by KC/2 in the ramp's direction.
+     - Minor
+     - I saturates at 0 and 255 (never wraps). The bias is left to the finer KC and the fine gear.
+     - Loop filter testbench (turns); model bench (preset sweep).
+   * - PC2-3
+     - A shift decided at the exit can land after two readings outside, which then counts as a
+       turn, so KC can halve to 1 LSB without a real turn (worked case at ff, N = 16).
+     - Breaks lock
+     - Tried in the model (a return within four readings of a shift is no turn, and one reading
+       outside puts I back to its value at the exit). In scratch sweeps of the synthetic plants, 65
+       to 110 of 1408 cold starts a plant failed with it, against none without, so it was not taken.
+     - make model-sweep (synthetic plants); model bench (preset sweep at every corner).
+   * - PC2-4
+     - Four slice-3 readings set fine lock with a frequency error left that the shifted-down pair
+       cannot hold, and lock is lost (worked case at ss, N = 24, 20 codes).
+     - Breaks lock
+     - Twelve readings of one bb sign after the pair has shifted down shift it back up a level.
+     - Model bench (every cold start must still be locked 200 cycles after the bring-up returns).
+   * - PC2-5
+     - The restore after a loss of lock throws away a coarse ramp, so a loss caused by a frequency
+       error repeats.
+     - Breaks lock
+     - None. A loss while tracking comes from a phase disturbance far more often than from a
+       frequency error, for which the restore is exact, and the shift back up a level (PC2-4)
+       keeps lock from being declared with a frequency error left.
+     - Model bench (no start loses lock in the 200 cycles after the bring-up).
+   * - PC2-6
+     - After a band step with band_code 8 % off, an integral held off for twelve readings and a
+       count cleared outside the window let the edge slip out.
+     - Breaks lock
+     - Already in the design: a band step starts the acquisition integral at once, and the count
+       is cleared only by a coarse reading, a loss or a band step.
+     - Logic bench (drift cases with band_code 14 codes high and low).
+   * - PC2-7
+     - A fine-gear reading between two shifts reset the count of shifts one way, so the third-shift
+       step almost never fired (worked case at ff, N = 16, 95 codes).
+     - Blocks lock time
+     - The run of shifts one way ends only at an opposite shift, a coarse reading or fine lock.
+     - Loop filter testbench (a third advance with fine gear between the shifts, an opposite
+       shift ends the run); model bench (preset sweep).
+   * - PC2-8
+     - With slice 3 narrower than one period a 300 ps step can alternate shifts between slices 2
+       and 4 and never reach fine gear.
+     - Blocks the fine-gear row where it occurs
+     - Already in the design: after a shift has carried the edge across slice 3, readings in
+       slices 2 to 4 run PI (S-3), and an opposite shift ends the run of shifts (PC2-7).
+     - Loop filter testbench (a shift across slice 3 is not undone); window bench (largest
+       boundary error 0.045 T).
+   * - PC2-9
+     - By hand, bb changes sign at most once in the last 16 of the 40 cycles, so the loop would not
+       count as settled.
+     - Blocks a row
+     - None needed. The transistor loop settles at every corner.
+     - Loop bench (row settled at tt, ss and ff).
+   * - PC2-10
+     - The bench's preset errors (none and one band step each way) leave out the intermediate
+       errors at which the worked cases fail.
+     - Blocks a row
+     - The model bench sweeps preset errors from 8 codes to band_code each way in steps of 8, at
+       every N and four start phases, and lock_time_us is the worst over the sweep and the cold
+       starts.
+     - Model bench (preset sweep, row lock_time).
+   * - PC2-11
+     - A sub-picosecond boundary difference can send the model along the other branch (63 % of
+       the step), while a fine gain 1.5 times too large scores only 13 %.
+     - Blocks model agreement
+     - The model carries the boundaries measured to 0.1 ps, the runs are noiseless, and the run is
+       repeated with every boundary moved 0.1 T each way. The definition stays the largest
+       difference over the 40 readings as a share of the 300 ps step.
+     - Loop bench (model_error_pct, the moved-boundary runs, both runs' readings of edges 0 to 5).
+   * - PC2-12
+     - The gears take up to 357 readings in the worked cases, far more than the 92 planned.
+     - Blocks lock time
+     - The lock time is measured on the model at every corner over the cold starts and the sweep.
+     - Model bench (row lock_time).

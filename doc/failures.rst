@@ -335,12 +335,15 @@ Each entry gives the failure as it was seen, its cause and the fix.
        frequency error of a few LSB was left, the pair shifted down to the tracking pair, and lock
        was lost about 100 readings after it was declared.
      - Twelve readings of one bb sign after the pair has shifted down shift it back up a level.
-       Over 1408 cold starts a corner-like plant (preset errors of 8 to 176 codes each way, N = 16
-       to 24, 8 start phases), none fails and none loses lock in the 200 cycles after it.
+       In ``make model-sweep`` (896 cold starts on each of the three synthetic plants, preset errors
+       up to 176 codes each way cut at 32 to 223, N = 16 to 24) no start fails or loses lock in
+       the 200 cycles after the bring-up, and the slowest locks 2.48 us after reset release.
    * - Loop filter, returns after a shift
      - Two review findings were tried in the model: a return within four readings of a shift taken
-       as no turn, and I put back to its value at the exit after one reading outside. With them,
-       65 to 110 of the 1408 cold starts of each plant scale failed, against none without.
+       as no turn, and I put back to its value at the exit after one reading outside. In scratch
+       sweeps like ``make model-sweep`` (1408 cold starts on each synthetic plant, eight start
+       phases, not committed), 65 to 110 starts of each plant failed with them, against none
+       without.
      - Not taken. The run of shifts ending only at an opposite shift, from the same review, was
        taken (no start failed with it).
    * - Model, divider release
