@@ -69,6 +69,78 @@ bench writes its own for the preset band. No parameter file is committed or kept
 ``gista/plant.py`` writes synthetic files for the logic bench and the model's tests, from a plant
 like the one of the ``gista_ctrl`` testbench; those describe no corner.
 
+Measurement of the parameters
+-----------------------------
+
+The real-number model takes its block parameters from short transistor runs at the corner that it
+models. The model bench (``scripts/model.py``) measures them in its run folder and writes
+``model.params`` there. The loop bench measures its own set in a second process, in its own folder,
+while the transistor loop runs, and writes ``loop_model.params``. Neither file is committed or kept
+between runs. The measurements, and the code that writes and reads the file, are in ``gista/fit.py``.
+
+The file holds one ``name value`` line for each parameter, in SI units, and a line that starts with
+``#`` is a comment. A missing, repeated or unknown name, or a value that is not a finite number,
+fails the read. Every edge is taken at vdd/2, and every block is driven and loaded as in the loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Name
+     - Meaning
+   * - ``dco_hz_bBB_fFFF``
+     - ck frequency (Hz) at band BB and fine FFF, prop 16
+   * - ``dco_prop_unit``
+     - relative frequency change for one prop code, from prop 4 and prop 28
+   * - ``dco_prop_band``
+     - band at which ``dco_prop_unit`` was taken
+   * - ``dco_start_s``
+     - rise of en to the first ck rise, band 15, fine 128
+   * - ``presc_delay_s``
+     - ck rise to the presc23 output rise, dividing by 2 at 5 GHz
+   * - ``mmd_delay_s``
+     - presc23 output rise to the fb rise, N = 20 at 5 GHz
+   * - ``fbc_delay_s``
+     - ck fall that opens tap 6 to fb (tap 2.5) to the fbc rise, at 5 GHz
+   * - ``window_bound0_s`` .. ``window_bound5_s``
+     - ref rise minus fbc rise at which the reading changes from k to k + 1, ideally (k - 2.5) T
+   * - ``detector_offset_s``
+     - ref rise minus fbc rise at which bb changes from 0 to 1
+   * - ``refrx_delay_s``
+     - crossing of refp and refn to the ref rise
+   * - ``resolution_s``
+     - widest bracket to which the boundaries and the detector offset were taken
+   * - ``window_period_s``
+     - period of the DCO clock with which the boundaries were taken
+
+
+The model bench's table holds every band at fine 0 and 255, and bands 0, 15 and 31 also at fine 32
+to 224 in steps of 32. The loop bench's holds the preset band at fine 0, 32 to 224 and 255, with
+the prop unit and the start delay at the preset code, and the divider and receiver delays.
+
+Every band starts from rest, as the loop's tuning runs do, and a band with two codes takes its
+second after a change in the same run. These runs take 50 steps a cycle, which reads the bands
+below about 3 GHz to about 1e-3. The codes of bands 0, 15 and 31 give the shape of the fine bank,
+so each of them runs from rest with a step of 6 ps or less, which reads them to about 1e-4. The
+prop unit and the start delay come from one run at the loop's 4 ps step, with 12 periods at each
+probe code. The loop bench times its band in one run at 4 ps, from rest at the preset code, then at
+prop 4 and prop 28, then at each fine code in turn.
+
+The divider and receiver delays come from one run of presc23, mmd, fcnt (idle), the window and
+the detector, wired as in ``spice/gista.sp``, on the DCO's output buffers at 5 GHz. Note that fb
+rises one clocked-inverter stage after a fall of the presc23 output, so ``mmd_delay_s`` holds that
+output's high time (one DCO period while it divides by 2) and scales with the frequency.
+
+The boundaries and the detector offset are found one capture at a time. Each capture starts from
+rest with the window bench's timing, ref held high for 2 ns and the reading taken 0.2 ns after its
+fall. A probe capture gives the skew from the sources to the pins and the crossing of every tap.
+The detector's decision point and boundary 2 are bracketed from their nominal places, and every
+other boundary from its tap crossing, moved by the latch offset that boundary 2 showed. A reading
+level between the rails places the next capture by a secant on its logit, and a level at a rail
+halves the bracket. The model bench stops at 0.25 ps, to stay within its CPU time, and the loop
+bench at 0.1 ps. The loop bench prints its boundaries and detector offset as ``model_bound0_ps`` ..
+``model_bound5_ps`` and ``model_detector_offset_ps``.
+
 Tops
 ----
 
