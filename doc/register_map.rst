@@ -325,7 +325,7 @@ and the trim are skipped and the loop starts from CODES and TRIM as written.
      - Up to 8 counts
    * - Trim at fine 0 and 255, gains, neighbour band for band_code
      - 70 a count
-     - 3 counts of 64 cycles, 2 more if the preset moves the band
+     - 3 counts of 64 cycles, 2 more if the preset moves the band up and 1 more if it moves it down
    * - Divider release on a ref edge, then coarse, acceleration and fine gears
      - 2 to the first decision
      -
@@ -337,7 +337,9 @@ Each count sets the codes and holds fcnt in reset for two cycles, releases it fo
 gate for 8, 16 or 64 cycles and reads the count from the first edge after the gate closes. mmd is in
 reset throughout search and trim. In the testbench plant, with band steps of 4 to 7 % and corner
 scales of 0.65 to 1.5, the search takes 2 to 7 counts (43 to 142 cycles) and lock follows 1.75 to
-2.15 us after the start at N = 16 to 24. A trim that moves the band adds about 180 cycles.
+2.15 us after the start at N = 16 to 24. A trim that moves the band up adds two counts (about 180
+cycles), and one that moves it down adds one count less, because the band it leaves is then the
+neighbour above and its count at fine 0 serves for band_code.
 
 Band search
 -----------
@@ -360,7 +362,9 @@ counted over 8 cycles and steps of 2 and 1 band over 16 cycles, and the climb st
 The climb ends at the first band that is too high. If that band lies more than one band above the
 last band below the target, the two are bisected with 16-cycle counts. Each band of the final pair
 that holds only an 8-cycle count is counted again over 16 cycles, and the band whose count lies
-nearer the target is taken (the upper one on a tie). An upper band that read low is never taken.
+nearer the target is taken (the lower one on a tie, because a target below the upper band's mid
+code lies more codes from it than the same step above the lower band's). An upper band that read
+low is never taken.
 The end bands are checked at their fine ends only.
 
 .. list-table::

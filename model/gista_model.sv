@@ -129,6 +129,18 @@ module gista_model
     end
   end
 
+  // sequencer states as they change, with +states
+  bit show_states = 0;
+  logic [2:0] state_before = 3'd0;
+  initial show_states = $test$plusargs("states");
+  always @(posedge ref_clock) begin
+    if (show_states && rst_n && state != state_before)
+      $display("state %0d at cycle %0d, band %0d, fine %0d", state, cycles, band, fine);
+    if (show_states && rst_n && ctrl.count_done)
+      $display("count %0d at cycle %0d, band %0d, fine %0d", ctrl.count_value, cycles, ctrl.count_band, ctrl.count_fine);
+    state_before <= state;
+  end
+
   // one row a decision, with the capture phase that the decision read
   int log_file = 0;
   initial begin

@@ -42,6 +42,8 @@ static void advance()
     if (preset_error != 0 && !offset_applied && gista_model_state() == GISTA_STATE_ACQUIRE) {
         int preset = gista_model_fine_preset();
         int reach = preset_error > 0 ? preset - 32 : 223 - preset;
+        if (reach < 0)
+            reach = 0;
         int band_code = gista_model_band_code();
         int size = preset_codes > 0 ? preset_codes : band_code;
         applied_offset = preset_error * (size < reach ? size : reach);

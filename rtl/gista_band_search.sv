@@ -231,8 +231,11 @@ module gista_band_search (
             end
           end
 
+          // a tie goes to the lower band, because the fine bank removes capacitance in equal steps,
+          // so a frequency below the upper band's mid code lies more codes from it than the same
+          // step above the lower band's, and the trim would move the band more often
           CHOOSE: begin
-            band  <= (high_failed || low_distance < high_distance) ? low_band : high_band;
+            band  <= (high_failed || low_distance <= high_distance) ? low_band : high_band;
             phase <= FINISH;
           end
 

@@ -47,6 +47,8 @@ module gista_trim #(
   logic [3:0]  phase;
   logic        waiting;
   logic        moved;
+  logic        moved_down;
+  logic [10:0] count_left;
   logic        neighbour_up;
   logic [10:0] count_neighbour;
   logic [10:0] target;
@@ -147,6 +149,8 @@ module gista_trim #(
       phase           <= IDLE;
       waiting         <= 1'b0;
       moved           <= 1'b0;
+      moved_down      <= 1'b0;
+      count_left      <= 11'd0;
       neighbour_up    <= 1'b1;
       count_neighbour <= 11'd0;
       request         <= 1'b0;
@@ -174,6 +178,7 @@ module gista_trim #(
         phase     <= COUNT_LOW;
         waiting   <= 1'b0;
         moved     <= 1'b0;
+        moved_down <= 1'b0;
         error     <= 1'b0;
         band      <= band_start;
         band_code <= band_code_kept;
@@ -226,12 +231,15 @@ module gista_trim #(
             end
           end
 
-          // a preset outside 32 to 223 moves the band once, never past the ceiling
+          // a preset outside 32 to 223 moves the band once, never past the ceiling; after a move
+          // down, the band left is the neighbour above, and its count at fine 0 is already known
           PLACE: begin
             if (code < 8'd32 && band != 5'd0 && !moved) begin
-              band  <= band - 5'd1;
-              moved <= 1'b1;
-              phase <= COUNT_LOW;
+              band       <= band - 5'd1;
+              moved      <= 1'b1;
+              moved_down <= 1'b1;
+              count_left <= count_low;
+              phase      <= COUNT_LOW;
             end else if (code > 8'd223 && band < ceiling && !moved) begin
               band  <= band + 5'd1;
               moved <= 1'b1;
@@ -253,7 +261,11 @@ module gista_trim #(
             acq_ki   <= acq_next;
             ki_shift <= ki_next;
             phase    <= NEIGHBOUR;
-            if (band < ceiling) begin
+            if (band < ceiling && moved_down) begin
+              neighbour_up    <= 1'b1;
+              count_neighbour <= count_left;
+              phase           <= BAND_CODE;
+            end else if (band < ceiling) begin
               neighbour_up <= 1'b1;
               request      <= 1'b1;
               request_band <= band + 5'd1;
