@@ -362,3 +362,15 @@ Each entry gives the failure as it was seen, its cause and the fix.
      - The capture at one edge sets the decision at the next, whose codes first move the capture
        after that, so D is one reference cycle from a decision to the capture it moves and (2D + 1)
        beta is 3 beta. The test checks 3 beta within 0.2 beta.
+   * - Band search and trim, lock time at ff
+     - The first model bench run at ff read a lock time of 3.38 us (N = 16, a start phase whose
+       16-cycle counts put the target exactly between bands 4 and 5). The tie went to the upper
+       band, whose preset came out at 24, so the trim moved the band down and counted it again,
+       and the loop then took up a preset error of 163 codes. The nominal starts at the same
+       corner took up to 2.77 us.
+     - A tie goes to the lower band, because with the fine bank removing capacitance in equal
+       steps the target lies fewer codes from the lower band's mid code. A trim that moves the band
+       down takes band_code from the count of the band it left. The same runs then read 2.71 us at
+       worst, and 2.10 us for the nominal starts. Doubling the third-shift step at each further
+       shift (8, 16, 32 LSB) was tried first: 3.20 us at ff, with 36 of 768 starts failing at ss,
+       so it was not taken.
