@@ -251,3 +251,29 @@ def preset_sweep(binary, folder, parameters, largest):
                                  "held": int(values["held_locked"]), "lost": int(values["held_lost"]),
                                  "probe_hz": float(values["highest_search_hz"])})
     return rows
+
+
+def table_frequency(values, band, code):
+    """Frequency (Hz) of `band` at `code` from a parameter table, interpolated on the period between
+    the nearest measured codes below and above."""
+    measured = sorted(int(name[12:15]) for name in values if name.startswith(f"dco_hz_b{band:02d}_f"))
+    if not measured or not measured[0] <= code <= measured[-1]:
+        raise MeasureError(f"band {band} has no measured codes around {code}")
+    below = max(c for c in measured if c <= code)
+    above = min(c for c in measured if c >= code)
+    period_below = 1 / values[f"dco_hz_b{band:02d}_f{below:03d}"]
+    period_above = 1 / values[f"dco_hz_b{band:02d}_f{above:03d}"]
+    if above == below:
+        return 1 / period_below
+    return 1 / (period_below + (period_above - period_below) * (code - below) / (above - below))
+
+
+def scaled_table(values, band, factor):
+    """A copy of the parameters with every frequency of `band` multiplied by `factor`."""
+    if not factor > 0:
+        raise MeasureError("the table's scale must be positive")
+    scaled = dict(values)
+    for name in values:
+        if name.startswith(f"dco_hz_b{band:02d}_f"):
+            scaled[name] = values[name] * factor
+    return scaled

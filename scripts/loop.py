@@ -25,6 +25,10 @@ PHASE_STEP = 300e-12
 CYCLES = 40
 LAST = 16
 
+# the DCO is enabled at this reference edge, and the landing run times it from DCO_SETTLE later
+DCO_ENABLE_EDGE = 8
+DCO_SETTLE = 2e-9
+
 # the model's agreement run, and the same with every slice boundary moved this share of a period
 BOUNDARY_MOVE = 0.1
 READINGS_SHOWN = 6
@@ -184,6 +188,15 @@ def landing(folder, header, netlist, codes, vdd):
     return capture, phase[nearest_edge(ref, edges[capture])]
 
 
+def landing_frequency(folder, vdd):
+    """The DCO's frequency at the preset codes in the landing run, from DCO_SETTLE after its
+    enable to the run's end."""
+    edges = reference_edges()
+    stop = edges[FIRST_DECISION_BY] + 0.2e-9
+    wave = sim.read_wrdata(folder / "loop_clock.txt", ["ck", "out", "supply"], stop=stop)
+    return tuning.even_frequency(wave["time"], wave["ck"], vdd / 2, edges[DCO_ENABLE_EDGE] + DCO_SETTLE)
+
+
 def waveform_figures(folder, vdd, start, stop):
     """Frequency error, power and reference spur over [start, stop]."""
     wave = sim.read_wrdata(folder / "loop_clock.txt", ["ck", "out", "supply"], stop=stop)
@@ -326,6 +339,15 @@ def main():
     values = fit.read_parameters(folder / "loop_model.params", fit.loop_names(band))
     for line in model_figures(values):
         print(line)
+
+    # the model's table of the preset band is scaled to the DCO's frequency at the preset in the
+    # landing run, because the ring in the loop runs some 600 ppm slower than in its own runs, which
+    # at ss moved the edge across the boundary of slices 2 and 3 before the second shift
+    in_loop = landing_frequency(folder / "landing", vdd)
+    scale = in_loop / model.table_frequency(values, band, fine)
+    values = model.scaled_table(values, band, scale)
+    fit.write_parameters(folder / "loop_model.params", values)
+    print(f"model_dco_scale_ppm = {(scale - 1) * 1e6:.1f}")
 
     # the model from the same start, with its boundaries as measured and moved 0.1 T each way
     transistor_phases = [phase[first + index] for index in range(CYCLES)]

@@ -72,3 +72,23 @@ def test_boundaries_move_together_and_nothing_else():
     assert all(moved[f"window_bound{k}_s"] == pytest.approx(values[f"window_bound{k}_s"] + 20e-12) for k in range(6))
     assert moved["detector_offset_s"] == values["detector_offset_s"]
     assert values["window_bound0_s"] == pytest.approx(-500e-12)
+
+
+def test_table_frequency_interpolates_on_the_period():
+    values = {"dco_hz_b07_f128": 5.0e9, "dco_hz_b07_f160": 1 / 196e-12, "dco_hz_b08_f128": 9.9e9}
+    assert model.table_frequency(values, 7, 128) == pytest.approx(5.0e9)
+    assert model.table_frequency(values, 7, 144) == pytest.approx(1 / 198e-12)
+    assert model.table_frequency(values, 7, 152) == pytest.approx(1 / 197e-12)
+    with pytest.raises(MeasureError):
+        model.table_frequency(values, 7, 200)
+    with pytest.raises(MeasureError):
+        model.table_frequency(values, 9, 128)
+
+
+def test_scaled_table_moves_one_band_only():
+    values = {"dco_hz_b07_f128": 5.0e9, "dco_hz_b08_f128": 6.0e9, "dco_prop_unit": 2e-5}
+    scaled = model.scaled_table(values, 7, 0.9994)
+    assert scaled["dco_hz_b07_f128"] == pytest.approx(4.997e9)
+    assert scaled["dco_hz_b08_f128"] == 6.0e9 and scaled["dco_prop_unit"] == 2e-5
+    with pytest.raises(MeasureError):
+        model.scaled_table(values, 7, 0.0)
