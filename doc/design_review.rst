@@ -95,7 +95,9 @@ requirements and that plan, who worked each case by hand.
        depends on tap offsets.
      - Blocks model agreement by chance
      - The model carries each boundary's measured offset from fbc, measured to 0.1 ps by the loop
-       bench beside the transistor run.
+       bench beside the transistor run, and its preset band is scaled to the DCO's frequency in the
+       transistor landing run, which at ss lay 600 ppm below the band's own runs and moved the edge
+       across the boundary of slices 2 and 3 before the second shift (54 % without the scale).
      - Loop bench (readings of edges 0 to 5 of both runs, model_error_pct, and the same with every
        boundary moved 0.1 T later and earlier; row model_agreement at every corner).
    * - R2-1

@@ -374,3 +374,12 @@ Each entry gives the failure as it was seen, its cause and the fix.
        worst, and 2.10 us for the nominal starts. Doubling the third-shift step at each further
        shift (8, 16, 32 LSB) was tried first: 3.20 us at ff, with 36 of 768 starts failing at ss,
        so it was not taken.
+   * - Loop bench, model agreement
+     - The first agreement runs read 6.3 % at tt but 53.7 % at ss and 42.3 % at ff. In the transistor
+       loop the ring ran 600 ppm slower (ss) and 2050 ppm faster (ff) than the model's table of the
+       same band, so at ss the transistor edge crossed the boundary of slices 2 and 3 before the
+       second shift and the model's did not, and the two runs took different branches.
+     - The model's preset band is scaled to the DCO's frequency at the preset code in the transistor
+       landing run. The same transistor runs then give 4.2, 8.3 and 2.1 %. The model bench's table
+       is not scaled, and why the ring runs faster or slower in the loop than in its own runs is not
+       found yet.

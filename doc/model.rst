@@ -171,8 +171,9 @@ from reset at N = 16, 20, 21 and 24, each from 16 start phases (the DCO's first 
 of a period, k = 0 to 15), with no preset error and with a preset error of one band step each way.
 The preset error is applied when the divider is released, as a shift of the DCO's tuning curve by
 band_code fine codes, cut where the code that the loop needs would leave 32 to 223, because the trim
-moves the band for a preset outside that range. Each run continues 200 reference cycles after the
-bring-up returns and must still be locked.
+moves the band for a preset outside that range. A sweep then runs preset errors from 8 codes to
+band_code each way in steps of 8, at every N and four start phases (0, 4, 8 and 12 sixteenths).
+Each run continues 200 reference cycles after the bring-up returns and must still be locked.
 
 .. list-table::
    :header-rows: 1
@@ -181,8 +182,8 @@ bring-up returns and must still be locked.
    * - Figure
      - Definition
    * - ``lock_time_us``
-     - Worst time from reset release to the first lock over the 192 cold starts. It is not printed
-       when a start fails to lock, so the row fails.
+     - Worst time from reset release to the first lock over the cold starts and the sweep. It is
+       not printed when a start fails to lock or loses lock, so the row fails.
    * - ``bringup_locked``
      - 1 when the bring-up code returned 0 and the loop held lock in every cold start
    * - ``bringup_range_error``
@@ -196,7 +197,12 @@ Agreement with the transistors
 ------------------------------
 
 After the transistor run, the loop bench runs ``gista_model_loop`` with the parameters it measured at
-the preset band, the same presets and gains, and the same reference edges and reset. A first model
+the preset band, the same presets and gains, and the same reference edges and reset. The band's
+frequencies are first scaled by one factor so that the preset code gives the DCO's frequency in the
+transistor landing run (from 2 ns after the DCO is enabled to the first decision), because the ring
+in the loop runs up to some 2000 ppm away from the same codes in its own runs, which moved the edge
+across a slice boundary before the second shift at ss. The factor is printed as
+``model_dco_scale_ppm``. A first model
 run finds where the model's first divider edge lands, and the reference is then stepped so that the
 model's capture phase at the first decision equals the transistor run's (300 ps). Both runs give the
 capture phase (fbc rise minus ref rise) of each of the 40 readings. ``model_error_pct`` is the largest

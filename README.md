@@ -96,14 +96,42 @@ of each is given after a slash. No figure here is a random-jitter estimate.
 | Counter highest frequency at the DCO, 0 / 110 C (GHz) | 7.5 or more | 18.4 / 17.7 | 13.3 / 12.9 | 23.6 / 22.5 | fcnt_rating |
 | Outputs of gista_ctrl unknown after reset | 0 | 0 | | | logic |
 
-The loop starts from the preset codes nearest 5.0 GHz with the reference 300 ps early, which lies on
-the boundary of slices 1 and 2, so its first reading can be either. The boundary distances printed
+The figures below come from the real-number model, with its parameters measured on the schematic
+at each corner by the bench itself. The model bench rows are from `signoff sim
+signoff/gista.toml model` at each corner of commit b71ab4a, the logic bench rows from `signoff sim
+signoff/gista.toml logic` of commit 8519753 (its plants are synthetic, so it has no corner), and the
+agreement rows from the loop bench at each corner, whose transistor runs are those of commit
+8781261 and whose model stage, with the preset band scaled to the DCO's frequency in the landing
+run (commit 8519753), was run on their results with the same code. No figure here is a jitter or
+noise figure: the model runs without jitter.
+
+| Figure | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| Lock time from reset release, worst of the cold starts and the preset sweep (us) | 3 or less | 2.683 | 2.631 | 2.707 | model |
+| Lock time with no preset error, worst of 64 cold starts (us) | | 2.219 | 2.311 | 2.103 | model |
+| Cold starts run, and those that failed to lock or hold lock 200 cycles | | 864, 0 | 768, 0 | 864, 0 | model |
+| The C bring-up locks at N = 16, 20, 21 and 24 from 16 phases | 1 | 1 | 1 | 1 | model |
+| The C bring-up returns ERR_RANGE for 1.0 GHz | 1 | 1 | 1 | 1 | model |
+| Highest search probe for 6.5 GHz, n = 26 (GHz) | below 7.5 | 7.03 | 7.10 | 6.61 | model |
+| Model against transistors, 300 ps step (% of the step) | 20 or less | 4.18 | 8.26 | 2.06 | loop |
+| The same with the boundaries 0.1 T later / earlier (%) | | 4.18 / 58.18 | 8.26 / 58.42 | 62.13 / 2.06 | loop |
+| Model's DCO scaled to the landing run (ppm) | | -95 | -602 | +2051 | loop |
+| Failed checks in the logic bench, cases run | 0, 6 or more | 2, 35 | | | logic |
+
+The transistor loop was run again at every corner with the logic of this landing (commits 844028b
+and 8781261) and gave every figure of the table above unchanged. The loop starts from the preset
+codes nearest 5.0 GHz with the reference 300 ps early, which lies on the boundary of slices 1 and 2,
+so its first reading can be either. The boundary distances printed
 by the loop bench are to the nominal boundaries (k - 2.5 DCO periods from fbc); the window bench
 gives their measured offsets. The transistor loop took 23.6, 24.0 and 30.4 CPU minutes at tt, ss
 and ff in that CI run, with eight simulations sharing the machine, and 20.1, 20.4 and 24.2 minutes
-in single runs on a lightly loaded machine. Lock time, bandwidth, peaking, bring-up, random jitter,
-model agreement, the logic bench and the flow need parts that are not built yet, and are listed in
-`signoff/pending`. The fine-bank DNL at ff and twice cwire (0.55 LSB, at the step from fine 15 to
+in single runs on a lightly loaded machine. With the model's parameters measured beside it, the loop
+bench took 30.3, 32.0 and 39.0 CPU minutes at tt, ss and ff in single runs sharing the machine,
+of which 6.2, 6.1 and 8.4 were the parameter process, which runs on a core of its own. A boundary moved 0.1 T earlier at tt and ss, or later at ff, sends the
+model along the other branch at the first shift, as the review of the plan foresaw, so the moved-
+boundary figures show that branch and are not bound. The logic bench's two misses are listed in
+`signoff/pending` with their cause. Bandwidth, peaking, random jitter and the flow need parts that
+are not built yet, and are listed there too. The fine-bank DNL at ff and twice cwire (0.55 LSB, at the step from fine 15 to
 16) misses its row and is listed there too, as are the loop's 30.4 CPU minutes at ff and the CI
 run's 57.5 minutes on 8 cores (407 CPU minutes of benches), over the 30 minutes aimed at.
 
@@ -119,24 +147,25 @@ minutes on one thread):
 
     make loop
 
-The tests, ending in the sign-off of every row (about 45 minutes on 8 cores):
+The tests, ending in the sign-off of every row (about an hour on 8 cores):
 
     make test
 
 Both commands first install the Python packages of `requirements.txt` (numpy, pytest, matplotlib).
-`make test` then runs the Python unit tests, the Icarus testbenches of the logic and the Yosys
-check of `gista_ctrl`, and `signoff run signoff/gista.toml`. The project needs the `signoff`
+`make test` then runs the Python unit tests (which build the model with Verilator for its own tests),
+the Icarus testbenches of the logic and the Yosys check of `gista_ctrl`, and `signoff run
+signoff/gista.toml`. The project needs the `signoff`
 command, ngspice 45 with XSPICE `d_cosim` and the OSDI BSIM-CMG model of the ASAP7 kit under
-`$PDK_ROOT`, Icarus Verilog, Verilator with g++ (for the model) and Yosys with `read_slang`. Only a
-last line of `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`. After the tests,
+`$PDK_ROOT`, Icarus Verilog, Verilator 5 with g++ (for the model and the bring-up code) and Yosys
+with `read_slang`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`. After the tests,
 `.ci/run` prints the wall and CPU minutes of every bench (`scripts/bench_minutes.py`).
 
 Other targets: `make loop-behavioural` runs the closed loop on behavioural blocks, with the DCO fitted
 to the corner's tuning runs and the same logic and gains, `make bench BENCH=dco
 CORNER=ss` runs one bench at one corner, `make fcnt-idle CORNER=tt` runs the counter for 100 ns
-with its gate closed and prints its power and CPU time, and `make plots` regenerates the plots in
-`doc/plots/`.
+with its gate closed and prints its power and CPU time, `make model-sweep` runs the model bench's
+cold starts and preset sweep on three synthetic plants (about 4 CPU minutes), and `make plots`
+regenerates the plots in `doc/plots/`.
 
 ## Layout of the project
 
@@ -145,8 +174,10 @@ with its gate closed and prints its power and CPU time, and `make plots` regener
 | `spice/` | One leaf subcircuit a file, and `gista.sp`, which wires the leaves |
 | `bench/` | Block benches, the shared sources and loads, the loop body `loop.sp`, the controller bridges and the behavioural blocks |
 | `rtl/` | `gista_ctrl` and its modules, and the co-simulation wrapper |
+| `model/` | Real-number model of the analog blocks, its tops and the Verilator harness of the bring-up code |
+| `sw/` | C bring-up code and its header |
 | `gista/` | Measurements, ngspice runs, the junction rule, the DCO tuning deck and code search shared by the command benches, and the model's block parameters |
-| `scripts/` | Command benches (`loop.py`, `model.py`, `driver.py`, `fine_bank.py`, `logic.py`), plot generators, the bench minutes |
+| `scripts/` | Command benches (`loop.py`, `model.py`, `driver.py`, `fine_bank.py`, `logic.py`), the model sweep, plot generators, the bench minutes |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `tests/` | Python unit tests, the Icarus testbenches of the logic (`tests/rtl/`) and the logic bench around the model (`tests/model/`) |
-| `doc/` | Register map, design review table, design failures and plots |
+| `doc/` | Register map, loop filter, model, bring-up code, design review table, design failures and plots |
