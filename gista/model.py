@@ -3,6 +3,7 @@
 import subprocess
 from pathlib import Path
 
+from gista import fit
 from gista.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -88,22 +89,22 @@ RANGE_N = 4
 RUN_HOLD = 200
 
 
+def cold_start(binary, folder, parameters, name, n, phase, error, plusargs=()):
+    """One C bring-up from reset, held RUN_HOLD cycles after it returns; its row."""
+    values = run(binary, folder, [f"+params={parameters}", f"+n={n}", f"+start_phase={phase / PHASES:.6f}",
+                                  f"+hold={RUN_HOLD}", *plusargs], f"{name}.log")
+    return {"name": name, "n": n, "error": error, "phase": phase,
+            "result": int(values["result"]), "lock_s": float(values["lock_time_s"]),
+            "held": int(values["held_locked"]), "lost": int(values["held_lost"]),
+            "probe_hz": float(values["highest_search_hz"]),
+            "band_code": int(values["trim"], 16) >> 16 & 0xFF}
+
+
 def cold_starts(binary, folder, parameters):
     """The C bring-up from reset at every n, start phase and preset error; one row a run."""
-    rows = []
-    for n in COLD_N:
-        for error in PRESET_ERRORS:
-            for phase in range(PHASES):
-                name = f"n{n}_e{error:+d}_p{phase:02d}"
-                values = run(binary, folder, [f"+params={parameters}", f"+n={n}", f"+preset_error={error}",
-                                              f"+start_phase={phase / PHASES:.6f}", f"+hold={RUN_HOLD}"],
-                             f"{name}.log")
-                rows.append({"name": name, "n": n, "error": error, "phase": phase,
-                             "result": int(values["result"]), "lock_s": float(values["lock_time_s"]),
-                             "held": int(values["held_locked"]), "lost": int(values["held_lost"]),
-                             "probe_hz": float(values["highest_search_hz"]),
-                             "band_code": int(values["trim"], 16) >> 16 & 0xFF})
-    return rows
+    return [cold_start(binary, folder, parameters, f"n{n}_e{error:+d}_p{phase:02d}", n, phase, error,
+                       [f"+preset_error={error}"])
+            for n in COLD_N for error in PRESET_ERRORS for phase in range(PHASES)]
 
 
 def range_case(binary, folder, parameters):
@@ -237,32 +238,28 @@ SWEEP_PHASES = (0, 4, 8, 12)
 def preset_sweep(binary, folder, parameters, largest):
     """Cold starts with preset errors from SWEEP_STEP codes to `largest` each way, at every n of
     COLD_N and four start phases; one row a run, as cold_starts gives them."""
-    rows = []
-    for n in COLD_N:
-        for codes in range(SWEEP_STEP, largest + 1, SWEEP_STEP):
-            for sign in (1, -1):
-                for phase in SWEEP_PHASES:
-                    name = f"sweep_n{n}_c{sign * codes:+04d}_p{phase:02d}"
-                    values = run(binary, folder, [f"+params={parameters}", f"+n={n}", f"+preset_error={sign}",
-                                                  f"+preset_codes={codes}", f"+start_phase={phase / PHASES:.6f}",
-                                                  f"+hold={RUN_HOLD}"], f"{name}.log")
-                    rows.append({"name": name, "n": n, "error": sign * codes, "phase": phase,
-                                 "result": int(values["result"]), "lock_s": float(values["lock_time_s"]),
-                                 "held": int(values["held_locked"]), "lost": int(values["held_lost"]),
-                                 "probe_hz": float(values["highest_search_hz"])})
-    return rows
+    return [cold_start(binary, folder, parameters, f"sweep_n{n}_c{sign * codes:+04d}_p{phase:02d}", n, phase,
+                       sign * codes, [f"+preset_error={sign}", f"+preset_codes={codes}"])
+            for n in COLD_N for codes in range(SWEEP_STEP, largest + 1, SWEEP_STEP) for sign in (1, -1)
+            for phase in SWEEP_PHASES]
+
+
+def band_codes(values, band):
+    """The fine codes of `band` in a parameter table, in order."""
+    found = (fit.TABLE_NAME.match(name) for name in values)
+    return sorted(int(match.group(2)) for match in found if match and int(match.group(1)) == band)
 
 
 def table_frequency(values, band, code):
     """Frequency (Hz) of `band` at `code` from a parameter table, interpolated on the period between
     the nearest measured codes below and above."""
-    measured = sorted(int(name[12:15]) for name in values if name.startswith(f"dco_hz_b{band:02d}_f"))
+    measured = band_codes(values, band)
     if not measured or not measured[0] <= code <= measured[-1]:
         raise MeasureError(f"band {band} has no measured codes around {code}")
     below = max(c for c in measured if c <= code)
     above = min(c for c in measured if c >= code)
-    period_below = 1 / values[f"dco_hz_b{band:02d}_f{below:03d}"]
-    period_above = 1 / values[f"dco_hz_b{band:02d}_f{above:03d}"]
+    period_below = 1 / values[fit.table_name(band, below)]
+    period_above = 1 / values[fit.table_name(band, above)]
     if above == below:
         return 1 / period_below
     return 1 / (period_below + (period_above - period_below) * (code - below) / (above - below))
@@ -273,7 +270,6 @@ def scaled_table(values, band, factor):
     if not factor > 0:
         raise MeasureError("the table's scale must be positive")
     scaled = dict(values)
-    for name in values:
-        if name.startswith(f"dco_hz_b{band:02d}_f"):
-            scaled[name] = values[name] * factor
+    for code in band_codes(values, band):
+        scaled[fit.table_name(band, code)] = values[fit.table_name(band, code)] * factor
     return scaled
