@@ -5,7 +5,7 @@ CORNER ?= tt
 
 -include rtl.mk
 
-.PHONY: all setup test unit loop loop-behavioural bench fcnt-idle model-sweep plots clean
+.PHONY: all setup test unit loop loop-behavioural bench fcnt-idle model-sweep wire-loads plots clean
 
 all: test
 
@@ -28,9 +28,9 @@ bench:
 IDLE_MODEL_tt := 7nm_TT.pm
 IDLE_MODEL_ss := 7nm_SS.pm
 IDLE_MODEL_ff := 7nm_FF.pm
-IDLE_PARAMS_tt := vdd=0.7 cscale=1.0 cwire=0.15f
-IDLE_PARAMS_ss := vdd=0.665 cscale=1.15 cwire=0.15f
-IDLE_PARAMS_ff := vdd=0.735 cscale=0.85 cwire=0.15f
+IDLE_PARAMS_tt := vdd=0.7 cscale=1.0 cwire=0.15f wire_scale=1
+IDLE_PARAMS_ss := vdd=0.665 cscale=1.15 cwire=0.15f wire_scale=1
+IDLE_PARAMS_ff := vdd=0.735 cscale=0.85 cwire=0.15f wire_scale=1
 IDLE_TEMP_tt := 25
 IDLE_TEMP_ss := 110
 IDLE_TEMP_ff := 0
@@ -52,6 +52,16 @@ fcnt-idle:
 # the cold starts and preset sweep of the model bench on synthetic plants, about 7 CPU minutes
 model-sweep: setup
 	$(PYTHON) scripts/model_sweep.py
+
+# the whole sign-off of HEAD with every wire load doubled, in a clone of its own, against the
+# base run that make test left in build/signoff/gista; about 75 minutes on 8 cores
+wire-loads: setup
+	test -f build/signoff/gista/spec/values.csv
+	rm -rf build/wires
+	git clone -q . build/wires
+	cd build/wires && { $(SIGNOFF) run $(CONFIG) -D wires=double > ../wires.log 2>&1; echo "exit $$?" >> ../wires.log; }
+	$(PYTHON) scripts/wire_table.py build/signoff/gista/spec/values.csv build/wires/build/signoff/gista/spec/values.csv \
+	  --base-commit $$(git rev-parse --short HEAD) --log build/wires.log > doc/wire_loads.csv
 
 plots:
 	$(PYTHON) scripts/plot_tuning.py

@@ -129,12 +129,12 @@ At50 t45 dck NULL NULL t50 NULL flop
 * the boundaries cross the same bridges as fbc does on its way to the detector,
 * so slice 3 stays centred on the detector's decision
 Atap [t00 t10 t20 t30 t40 t50 t25] [w0 w1 w2 w3 w4 w5 fbc] bridge_out
-Cw_w0 w0 vss {cwire*cscale}
-Cw_w1 w1 vss {cwire*cscale}
-Cw_w2 w2 vss {cwire*cscale}
-Cw_w3 w3 vss {cwire*cscale}
-Cw_w4 w4 vss {cwire*cscale}
-Cw_w5 w5 vss {cwire*cscale}
+Cw_w0 w0 vss {cwire*wire_scale*cscale}
+Cw_w1 w1 vss {cwire*wire_scale*cscale}
+Cw_w2 w2 vss {cwire*wire_scale*cscale}
+Cw_w3 w3 vss {cwire*wire_scale*cscale}
+Cw_w4 w4 vss {cwire*wire_scale*cscale}
+Cw_w5 w5 vss {cwire*wire_scale*cscale}
 Aw [w0 w1 w2 w3 w4 w5] [dw0 dw1 dw2 dw3 dw4 dw5] bridge_in
 
 * capture at ref rise, retime at ref fall

@@ -19,12 +19,12 @@ Nlp_ck load_ck ck vring vring pmos_rvt l=20n nfin=11 asej=8.019e-15 adej=8.019e-
 Nln_ck load_ck ck 0 0 nmos_rvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=1.296e-06 pdej=1.296e-06
 Nlp_ckb load_ckb ckb vring vring pmos_rvt l=20n nfin=9 asej=6.561e-15 adej=6.561e-15 psej=9.72e-07 pdej=9.72e-07
 Nln_ckb load_ckb ckb 0 0 nmos_rvt l=20n nfin=9 asej=6.561e-15 adej=6.561e-15 psej=9.72e-07 pdej=9.72e-07
-cw_load_ck load_ck 0 {cwire*cscale}
-cw_load_ckb load_ckb 0 {cwire*cscale}
-cw_bufp bufp 0 {cwire*cscale}
-cw_bufn bufn 0 {cwire*cscale}
-cw_ck ck 0 {cwire*cscale}
-cw_ckb ckb 0 {cwire*cscale}
+cw_load_ck load_ck 0 {cwire*wire_scale*cscale}
+cw_load_ckb load_ckb 0 {cwire*wire_scale*cscale}
+cw_bufp bufp 0 {cwire*wire_scale*cscale}
+cw_bufn bufn 0 {cwire*wire_scale*cscale}
+cw_ck ck 0 {cwire*wire_scale*cscale}
+cw_ckb ckb 0 {cwire*wire_scale*cscale}
 
 x1 ck ckb out vdd 0 drv
 cl out 0 {20f*cscale}

@@ -12,16 +12,16 @@ Nbp1 bk srck vbuf vbuf pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=
 Nbn1 bk srck 0 0 nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
 Nbp2 ck bk vbuf vbuf pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=3.24e-07 pdej=3.24e-07
 Nbn2 ck bk 0 0 nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
-cw_bk bk 0 {cwire*cscale}
-cw_ck ck 0 {3*cwire*cscale}
+cw_bk bk 0 {cwire*wire_scale*cscale}
+cw_ck ck 0 {3*cwire*wire_scale*cscale}
 
 * mmd's clock pins
 Nlp1 l1 ck vload vload pmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=6.48e-07 pdej=6.48e-07
 Nln1 l1 ck 0 0 nmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=6.48e-07 pdej=6.48e-07
 Nlp2 l2 ck vload vload pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07
 Nln2 l2 ck 0 0 nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07
-cw_l1 l1 0 {cwire*cscale}
-cw_l2 l2 0 {cwire*cscale}
+cw_l1 l1 0 {cwire*wire_scale*cscale}
+cw_l2 l2 0 {cwire*wire_scale*cscale}
 
 * count 45 (101101), which leaves bits at rest in all four pairings of own and clock level
 .param topen=2.1n tclose={topen+45*400p}
@@ -29,17 +29,17 @@ vgate gate 0 pwl(0 0 {topen} 0 {topen+30p} {vdd} {tclose} {vdd} {tclose+30p} 0)
 vrst rst 0 pwl(0 {vdd} 1n {vdd} 1.03n 0)
 
 x1 ck gate rst c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 vdd 0 fcnt
-cw_c0 c0 0 {cwire*cscale}
-cw_c1 c1 0 {cwire*cscale}
-cw_c2 c2 0 {cwire*cscale}
-cw_c3 c3 0 {cwire*cscale}
-cw_c4 c4 0 {cwire*cscale}
-cw_c5 c5 0 {cwire*cscale}
-cw_c6 c6 0 {cwire*cscale}
-cw_c7 c7 0 {cwire*cscale}
-cw_c8 c8 0 {cwire*cscale}
-cw_c9 c9 0 {cwire*cscale}
-cw_c10 c10 0 {cwire*cscale}
+cw_c0 c0 0 {cwire*wire_scale*cscale}
+cw_c1 c1 0 {cwire*wire_scale*cscale}
+cw_c2 c2 0 {cwire*wire_scale*cscale}
+cw_c3 c3 0 {cwire*wire_scale*cscale}
+cw_c4 c4 0 {cwire*wire_scale*cscale}
+cw_c5 c5 0 {cwire*wire_scale*cscale}
+cw_c6 c6 0 {cwire*wire_scale*cscale}
+cw_c7 c7 0 {cwire*wire_scale*cscale}
+cw_c8 c8 0 {cwire*wire_scale*cscale}
+cw_c9 c9 0 {cwire*wire_scale*cscale}
+cw_c10 c10 0 {cwire*wire_scale*cscale}
 
 .control
 save vdd c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10

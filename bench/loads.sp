@@ -15,10 +15,10 @@ Nqn1 ql1 q vss vss nmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=6.48
 Nqp2 ql2 q vdd vdd pmos_rvt l=20n nfin=7 asej=5.103e-15 adej=5.103e-15 psej=7.56e-07 pdej=7.56e-07
 Nqn2 ql2 q vss vss nmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=6.48e-07 pdej=6.48e-07
 
-Cw_q q vss {3*cwire*cscale}
-Cw_ql1 ql1 vss {cwire*cscale}
-Cw_ql2 ql2 vss {cwire*cscale}
-Cw_fbc fbc vss {cwire*cscale}
+Cw_q q vss {3*cwire*wire_scale*cscale}
+Cw_ql1 ql1 vss {cwire*wire_scale*cscale}
+Cw_ql2 ql2 vss {cwire*wire_scale*cscale}
+Cw_fbc fbc vss {cwire*wire_scale*cscale}
 .ends
 
 * reference path
@@ -38,15 +38,15 @@ rrefn refn_src refn 50
 .subckt ref_load ck ckb fb ref rst fbc s0 s1 s2 s3 s4 s5 bb vwin vpd vss
 xwindow ck ckb fb ref rst fbc s0 s1 s2 s3 s4 s5 vwin vss window
 xbbpd ref fbc bb vpd vss bbpd
-Cw_ref ref vss {cwire*cscale}
-Cw_fbc fbc vss {cwire*cscale}
-Cw_bb bb vss {cwire*cscale}
-Cw_s0 s0 vss {cwire*cscale}
-Cw_s1 s1 vss {cwire*cscale}
-Cw_s2 s2 vss {cwire*cscale}
-Cw_s3 s3 vss {cwire*cscale}
-Cw_s4 s4 vss {cwire*cscale}
-Cw_s5 s5 vss {cwire*cscale}
+Cw_ref ref vss {cwire*wire_scale*cscale}
+Cw_fbc fbc vss {cwire*wire_scale*cscale}
+Cw_bb bb vss {cwire*wire_scale*cscale}
+Cw_s0 s0 vss {cwire*wire_scale*cscale}
+Cw_s1 s1 vss {cwire*wire_scale*cscale}
+Cw_s2 s2 vss {cwire*wire_scale*cscale}
+Cw_s3 s3 vss {cwire*wire_scale*cscale}
+Cw_s4 s4 vss {cwire*wire_scale*cscale}
+Cw_s5 s5 vss {cwire*wire_scale*cscale}
 .ends
 
 * the dco's output buffers with the ck and ckb wires of spice/gista.sp
@@ -58,8 +58,8 @@ Npck ck ringb vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4
 Nnck ck ringb vss vss nmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=6.48e-07 pdej=6.48e-07
 Npckb ckb ringa vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07
 Nnckb ckb ringa vss vss nmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=6.48e-07 pdej=6.48e-07
-Cw_ck ck vss {cwire*cscale}
-Cw_ckb ckb vss {cwire*cscale}
+Cw_ck ck vss {cwire*wire_scale*cscale}
+Cw_ckb ckb vss {cwire*wire_scale*cscale}
 .ends
 
 * ck_load without its window, for benches whose window runs live
@@ -73,9 +73,9 @@ Nqn1 ql1 q vss vss nmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=6.48
 Nqp2 ql2 q vdd vdd pmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=6.48e-07 pdej=6.48e-07
 Nqn2 ql2 q vss vss nmos_rvt l=20n nfin=7 asej=5.103e-15 adej=5.103e-15 psej=7.56e-07 pdej=7.56e-07
 
-Cw_q q vss {3*cwire*cscale}
-Cw_ql1 ql1 vss {cwire*cscale}
-Cw_ql2 ql2 vss {cwire*cscale}
+Cw_q q vss {3*cwire*wire_scale*cscale}
+Cw_ql1 ql1 vss {cwire*wire_scale*cscale}
+Cw_ql2 ql2 vss {cwire*wire_scale*cscale}
 .ends
 
 * mmd's output gate, a nor of halfn and mask with mask low, and the fb wire of spice/gista.sp
@@ -86,6 +86,6 @@ Nfbn1 fb halfn vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=
 Nfbn2 fb vss vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
 Nfbp1 fb halfn fb_p vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
 Nfbp2 fb_p vss vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
-Cw_fb_p fb_p vss {cwire*cscale}
-Cw_fb fb vss {cwire*cscale}
+Cw_fb_p fb_p vss {cwire*wire_scale*cscale}
+Cw_fb fb vss {cwire*wire_scale*cscale}
 .ends

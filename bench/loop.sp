@@ -17,19 +17,19 @@ xctrl rst ref bb s0 s1 s2 s3 s4 s5 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10
 + en rstdiv rstwin gate rstcnt band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
 + prop0 prop1 prop2 prop3 prop4 n0 n1 n2 n3 n4 gear0 gear1 fine_locked locked vdd 0 controller
 
-Cw_ref ref 0 {cwire*cscale}
-Cw_bb bb 0 {cwire*cscale}
-Cw_s0 s0 0 {cwire*cscale}
-Cw_s1 s1 0 {cwire*cscale}
-Cw_s2 s2 0 {cwire*cscale}
-Cw_s3 s3 0 {cwire*cscale}
-Cw_s4 s4 0 {cwire*cscale}
-Cw_s5 s5 0 {cwire*cscale}
-Cw_en en 0 {cwire*cscale}
-Cw_rstdiv rstdiv 0 {cwire*cscale}
-Cw_rstwin rstwin 0 {cwire*cscale}
-Cw_gate gate 0 {cwire*cscale}
-Cw_rstcnt rstcnt 0 {cwire*cscale}
+Cw_ref ref 0 {cwire*wire_scale*cscale}
+Cw_bb bb 0 {cwire*wire_scale*cscale}
+Cw_s0 s0 0 {cwire*wire_scale*cscale}
+Cw_s1 s1 0 {cwire*wire_scale*cscale}
+Cw_s2 s2 0 {cwire*wire_scale*cscale}
+Cw_s3 s3 0 {cwire*wire_scale*cscale}
+Cw_s4 s4 0 {cwire*wire_scale*cscale}
+Cw_s5 s5 0 {cwire*wire_scale*cscale}
+Cw_en en 0 {cwire*wire_scale*cscale}
+Cw_rstdiv rstdiv 0 {cwire*wire_scale*cscale}
+Cw_rstwin rstwin 0 {cwire*wire_scale*cscale}
+Cw_gate gate 0 {cwire*wire_scale*cscale}
+Cw_rstcnt rstcnt 0 {cwire*wire_scale*cscale}
 
 * capture and stop times, read back after the run
 vtcapture tcapture 0 {t_capture}

@@ -61,26 +61,26 @@ vn2 n2 0 pwl(0 {vdd*b2a} {tc1} {vdd*b2a} {tc1+30p} {vdd*b2b} {tc2} {vdd*b2b} {tc
 vn3 n3 0 pwl(0 {vdd*b3a} {tc1} {vdd*b3a} {tc1+30p} {vdd*b3b} {tc2} {vdd*b3b} {tc2+30p} {vdd*b3c} {tc3} {vdd*b3c} {tc3+30p} {vdd*b3d} {tc4} {vdd*b3d} {tc4+30p} {vdd*b3e} {tc5} {vdd*b3e} {tc5+30p} {vdd*b3f} {tc6} {vdd*b3f} {tc6+30p} {vdd*b3g})
 vn4 n4 0 pwl(0 {vdd*b4a} {tc1} {vdd*b4a} {tc1+30p} {vdd*b4b} {tc2} {vdd*b4b} {tc2+30p} {vdd*b4c} {tc3} {vdd*b4c} {tc3+30p} {vdd*b4d} {tc4} {vdd*b4d} {tc4+30p} {vdd*b4e} {tc5} {vdd*b4e} {tc5+30p} {vdd*b4f} {tc6} {vdd*b4f} {tc6+30p} {vdd*b4g})
 
-Cw_ck ck 0 {cwire*cscale}
-Cw_ckb ckb 0 {cwire*cscale}
-Cw_pin pin 0 {cwire*cscale}
-Cw_mc mc 0 {cwire*cscale}
-Cw_fb fb 0 {cwire*cscale}
-Cw_fbc fbc 0 {cwire*cscale}
-Cw_gatex gatex 0 {cwire*cscale}
-Cw_g_mid g_mid 0 {cwire*cscale}
-Cw_ckg ckg 0 {cwire*cscale}
-Cw_ckg_mid ckg_mid 0 {cwire*cscale}
-Cw_ref1 ref1 0 {cwire*cscale}
-Cw_ref ref 0 {cwire*cscale}
-Cw_bbref bbref 0 {cwire*cscale}
-Cw_bbfbc bbfbc 0 {cwire*cscale}
-Cw_s0 s0 0 {cwire*cscale}
-Cw_s1 s1 0 {cwire*cscale}
-Cw_s2 s2 0 {cwire*cscale}
-Cw_s3 s3 0 {cwire*cscale}
-Cw_s4 s4 0 {cwire*cscale}
-Cw_s5 s5 0 {cwire*cscale}
+Cw_ck ck 0 {cwire*wire_scale*cscale}
+Cw_ckb ckb 0 {cwire*wire_scale*cscale}
+Cw_pin pin 0 {cwire*wire_scale*cscale}
+Cw_mc mc 0 {cwire*wire_scale*cscale}
+Cw_fb fb 0 {cwire*wire_scale*cscale}
+Cw_fbc fbc 0 {cwire*wire_scale*cscale}
+Cw_gatex gatex 0 {cwire*wire_scale*cscale}
+Cw_g_mid g_mid 0 {cwire*wire_scale*cscale}
+Cw_ckg ckg 0 {cwire*wire_scale*cscale}
+Cw_ckg_mid ckg_mid 0 {cwire*wire_scale*cscale}
+Cw_ref1 ref1 0 {cwire*wire_scale*cscale}
+Cw_ref ref 0 {cwire*wire_scale*cscale}
+Cw_bbref bbref 0 {cwire*wire_scale*cscale}
+Cw_bbfbc bbfbc 0 {cwire*wire_scale*cscale}
+Cw_s0 s0 0 {cwire*wire_scale*cscale}
+Cw_s1 s1 0 {cwire*wire_scale*cscale}
+Cw_s2 s2 0 {cwire*wire_scale*cscale}
+Cw_s3 s3 0 {cwire*wire_scale*cscale}
+Cw_s4 s4 0 {cwire*wire_scale*cscale}
+Cw_s5 s5 0 {cwire*wire_scale*cscale}
 
 .control
 set num_threads=1

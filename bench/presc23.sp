@@ -15,10 +15,10 @@ Nbp3 bn srcn vbuf vbuf pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=
 Nbn3 bn srcn 0 0 nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07
 Nbp4 ckb bn vbuf vbuf pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07
 Nbn4 ckb bn 0 0 nmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=6.48e-07 pdej=6.48e-07
-cw_bp bp 0 {cwire*cscale}
-cw_bn bn 0 {cwire*cscale}
-cw_ck ck 0 {cwire*cscale}
-cw_ckb ckb 0 {cwire*cscale}
+cw_bp bp 0 {cwire*wire_scale*cscale}
+cw_bn bn 0 {cwire*wire_scale*cscale}
+cw_ck ck 0 {cwire*wire_scale*cscale}
+cw_ckb ckb 0 {cwire*wire_scale*cscale}
 
 * the rest of the loop's ck and ckb fanout, the window's twelve clocked taps and the driver's input,
 * as 7 fins of gate of each type on each clock, on a supply of its own
@@ -27,8 +27,8 @@ Nwp1 wl1 ck vload vload pmos_rvt l=20n nfin=7 asej=5.103e-15 adej=5.103e-15 psej
 Nwn1 wl1 ck 0 0 nmos_rvt l=20n nfin=7 asej=5.103e-15 adej=5.103e-15 psej=7.56e-07 pdej=7.56e-07
 Nwp2 wl2 ckb vload vload pmos_rvt l=20n nfin=7 asej=5.103e-15 adej=5.103e-15 psej=7.56e-07 pdej=7.56e-07
 Nwn2 wl2 ckb 0 0 nmos_rvt l=20n nfin=7 asej=5.103e-15 adej=5.103e-15 psej=7.56e-07 pdej=7.56e-07
-cw_wl1 wl1 0 {cwire*cscale}
-cw_wl2 wl2 0 {cwire*cscale}
+cw_wl1 wl1 0 {cwire*wire_scale*cscale}
+cw_wl2 wl2 0 {cwire*wire_scale*cscale}
 
 * modulus control, low then high
 vmc srcm 0 pwl(0 0 {tmc} 0 {tmc+20p} {vdd})
@@ -36,8 +36,8 @@ Nmp1 mb srcm vbuf vbuf pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.
 Nmn1 mb srcm 0 0 nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
 Nmp2 mc mb vbuf vbuf pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
 Nmn2 mc mb 0 0 nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-cw_mb mb 0 {cwire*cscale}
-cw_mc mc 0 {cwire*cscale}
+cw_mb mb 0 {cwire*wire_scale*cscale}
+cw_mc mc 0 {cwire*wire_scale*cscale}
 
 x1 ck ckb mc q vdd 0 presc23
 
@@ -46,9 +46,9 @@ Nlp1 l1 q vload vload pmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=6
 Nln1 l1 q 0 0 nmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=6.48e-07 pdej=6.48e-07
 Nlp2 l2 q vload vload pmos_rvt l=20n nfin=7 asej=5.103e-15 adej=5.103e-15 psej=7.56e-07 pdej=7.56e-07
 Nln2 l2 q 0 0 nmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=6.48e-07 pdej=6.48e-07
-cw_q q 0 {3*cwire*cscale}
-cw_l1 l1 0 {cwire*cscale}
-cw_l2 l2 0 {cwire*cscale}
+cw_q q 0 {3*cwire*wire_scale*cscale}
+cw_l1 l1 0 {cwire*wire_scale*cscale}
+cw_l2 l2 0 {cwire*wire_scale*cscale}
 
 * source edges of 20 ps, shortened above 7.5 GHz to keep a flat top
 .param fck=7.5e9 tmc=3n tedge={min(20p, 0.15/fck)}

@@ -50,22 +50,22 @@ Nhnd hold_n q vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.0
 Nbp bb bbn vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: drives a logic input
 Nbn bb bbn vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: drives a logic input
 
-Cw_fbca fbca vss {cwire*cscale}
-Cw_fbcs fbcs vss {cwire*cscale}
-Cw_fbcb fbcb vss {cwire*cscale}
-Cw_fbcd fbcd vss {cwire*cscale}
-Cw_refb refb vss {cwire*cscale}
-Cw_clk clk vss {cwire*cscale}
-Cw_tail tail vss {cwire*cscale}
-Cw_dp dp vss {cwire*cscale}
-Cw_dn dn vss {cwire*cscale}
-Cw_outp outp vss {cwire*cscale}
-Cw_outn outn vss {cwire*cscale}
-Cw_q q vss {cwire*cscale}
-Cw_qb qb vss {cwire*cscale}
-Cw_sr_p sr_p vss {cwire*cscale}
-Cw_sr_n sr_n vss {cwire*cscale}
-Cw_hold_p hold_p vss {cwire*cscale}
-Cw_hold_n hold_n vss {cwire*cscale}
-Cw_bbn bbn vss {cwire*cscale}
+Cw_fbca fbca vss {cwire*wire_scale*cscale}
+Cw_fbcs fbcs vss {cwire*wire_scale*cscale}
+Cw_fbcb fbcb vss {cwire*wire_scale*cscale}
+Cw_fbcd fbcd vss {cwire*wire_scale*cscale}
+Cw_refb refb vss {cwire*wire_scale*cscale}
+Cw_clk clk vss {cwire*wire_scale*cscale}
+Cw_tail tail vss {cwire*wire_scale*cscale}
+Cw_dp dp vss {cwire*wire_scale*cscale}
+Cw_dn dn vss {cwire*wire_scale*cscale}
+Cw_outp outp vss {cwire*wire_scale*cscale}
+Cw_outn outn vss {cwire*wire_scale*cscale}
+Cw_q q vss {cwire*wire_scale*cscale}
+Cw_qb qb vss {cwire*wire_scale*cscale}
+Cw_sr_p sr_p vss {cwire*wire_scale*cscale}
+Cw_sr_n sr_n vss {cwire*wire_scale*cscale}
+Cw_hold_p hold_p vss {cwire*wire_scale*cscale}
+Cw_hold_n hold_n vss {cwire*wire_scale*cscale}
+Cw_bbn bbn vss {cwire*wire_scale*cscale}
 .ends

@@ -22,9 +22,9 @@ Np7 z y vdd vdd pmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=6.48e-0
 Nn8 out z vss vss nmos_rvt l=20n nfin=20 asej=1.458e-14 adej=1.458e-14 psej=2.16e-06 pdej=2.16e-06 $ 20 fins: 16 ps slew into 20 fF at tt
 Np8 out z vdd vdd pmos_rvt l=20n nfin=24 asej=1.7496e-14 adej=1.7496e-14 psej=2.592e-06 pdej=2.592e-06 $ 24 fins: pmos is about 15 % weaker than nmos
 
-Cw_x x vss {cwire*cscale}
-Cw_xb xb vss {cwire*cscale}
-Cw_y y vss {cwire*cscale}
-Cw_z z vss {cwire*cscale}
-Cw_dummy dummy vss {cwire*cscale}
+Cw_x x vss {cwire*wire_scale*cscale}
+Cw_xb xb vss {cwire*wire_scale*cscale}
+Cw_y y vss {cwire*wire_scale*cscale}
+Cw_z z vss {cwire*wire_scale*cscale}
+Cw_dummy dummy vss {cwire*wire_scale*cscale}
 .ends

@@ -14,19 +14,19 @@ xbit8 c7 c7_b rst c8 c8_b vdd vss fcnt_toggle
 xbit9 c8 c8_b rst c9 c9_b vdd vss fcnt_toggle
 xbit10 c9 c9_b rst c10 c10_b vdd vss fcnt_toggle
 
-Cw_clock clock vss {cwire*cscale}
-Cw_clock_b clock_b vss {cwire*cscale}
-Cw_c0_b c0_b vss {cwire*cscale}
-Cw_c1_b c1_b vss {cwire*cscale}
-Cw_c2_b c2_b vss {cwire*cscale}
-Cw_c3_b c3_b vss {cwire*cscale}
-Cw_c4_b c4_b vss {cwire*cscale}
-Cw_c5_b c5_b vss {cwire*cscale}
-Cw_c6_b c6_b vss {cwire*cscale}
-Cw_c7_b c7_b vss {cwire*cscale}
-Cw_c8_b c8_b vss {cwire*cscale}
-Cw_c9_b c9_b vss {cwire*cscale}
-Cw_c10_b c10_b vss {cwire*cscale}
+Cw_clock clock vss {cwire*wire_scale*cscale}
+Cw_clock_b clock_b vss {cwire*wire_scale*cscale}
+Cw_c0_b c0_b vss {cwire*wire_scale*cscale}
+Cw_c1_b c1_b vss {cwire*wire_scale*cscale}
+Cw_c2_b c2_b vss {cwire*wire_scale*cscale}
+Cw_c3_b c3_b vss {cwire*wire_scale*cscale}
+Cw_c4_b c4_b vss {cwire*wire_scale*cscale}
+Cw_c5_b c5_b vss {cwire*wire_scale*cscale}
+Cw_c6_b c6_b vss {cwire*wire_scale*cscale}
+Cw_c7_b c7_b vss {cwire*wire_scale*cscale}
+Cw_c8_b c8_b vss {cwire*wire_scale*cscale}
+Cw_c9_b c9_b vss {cwire*wire_scale*cscale}
+Cw_c10_b c10_b vss {cwire*wire_scale*cscale}
 .ends
 
 * gate latch and clock gate
@@ -46,11 +46,11 @@ Nnand_ckn nand_mid ck vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-1
 Nclock_n clock clock_b vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: clock drives 3 fins of switch gate in the first bit
 Nclock_p clock clock_b vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: matches the nmos, because clock has a light load
 
-Cw_sample_top sample_top vss {cwire*cscale}
-Cw_gate_b gate_b vss {cwire*cscale}
-Cw_enable_top enable_top vss {cwire*cscale}
-Cw_enable enable vss {cwire*cscale}
-Cw_nand_mid nand_mid vss {cwire*cscale}
+Cw_sample_top sample_top vss {cwire*wire_scale*cscale}
+Cw_gate_b gate_b vss {cwire*wire_scale*cscale}
+Cw_enable_top enable_top vss {cwire*wire_scale*cscale}
+Cw_enable enable vss {cwire*wire_scale*cscale}
+Cw_nand_mid nand_mid vss {cwire*wire_scale*cscale}
 .ends
 
 * static toggle stage, count changes when clock falls
@@ -72,6 +72,6 @@ Ncount_p count count_b vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16
 Nkeep_count_n count_b count vss vss nmos_rvt l=60n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 60 nm: loses to master_b, yet writes master within half a period at 5.5 GHz and ss
 Nkeep_count_p count_b count vdd vdd pmos_rvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 40 nm: the pmos is weaker per fin, so it is shorter than the nmos
 
-Cw_master master vss {cwire*cscale}
-Cw_master_b master_b vss {cwire*cscale}
+Cw_master master vss {cwire*wire_scale*cscale}
+Cw_master_b master_b vss {cwire*wire_scale*cscale}
 .ends

@@ -22,10 +22,10 @@ xdrv ck ckb out vdd vss drv
 * clock-tree load
 Cout out vss {20f*cscale}
 
-Cw_ck ck vss {cwire*cscale}
-Cw_ckb ckb vss {cwire*cscale}
-Cw_q q vss {cwire*cscale}
-Cw_mc mc vss {cwire*cscale}
-Cw_fb fb vss {cwire*cscale}
-Cw_fbc fbc vss {cwire*cscale}
+Cw_ck ck vss {cwire*wire_scale*cscale}
+Cw_ckb ckb vss {cwire*wire_scale*cscale}
+Cw_q q vss {cwire*wire_scale*cscale}
+Cw_mc mc vss {cwire*wire_scale*cscale}
+Cw_fb fb vss {cwire*wire_scale*cscale}
+Cw_fbc fbc vss {cwire*wire_scale*cscale}
 .ends

@@ -10,9 +10,9 @@ Nevalclk y_mid clk vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 pse
 Nqup q y vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: q drives at most nine fins of gate
 Nqclk q clk q_mid vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: matches the q pull-up
 Nqdown q_mid y vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: lower device of the q pull-down
-Cw_y y vss {cwire*cscale}
-Cw_y_mid y_mid vss {cwire*cscale}
-Cw_q_mid q_mid vss {cwire*cscale}
+Cw_y y vss {cwire*wire_scale*cscale}
+Cw_y_mid y_mid vss {cwire*wire_scale*cscale}
+Cw_q_mid q_mid vss {cwire*wire_scale*cscale}
 .ends
 
 * release flop, q takes d at the rising edge of clk
@@ -33,14 +33,14 @@ Nsl_up sl_u master vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 p
 Nsl_pclk q clk_b sl_u vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: clock next to q, so q shares no charge while held
 Nsl_nclk q clk sl_d vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: pull-down of the slave
 Nsl_dn sl_d master vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: lower device of that stack
-Cw_mi_u mi_u vss {cwire*cscale}
-Cw_mi_d mi_d vss {cwire*cscale}
-Cw_master master vss {cwire*cscale}
-Cw_master_b master_b vss {cwire*cscale}
-Cw_fb_u fb_u vss {cwire*cscale}
-Cw_fb_d fb_d vss {cwire*cscale}
-Cw_sl_u sl_u vss {cwire*cscale}
-Cw_sl_d sl_d vss {cwire*cscale}
+Cw_mi_u mi_u vss {cwire*wire_scale*cscale}
+Cw_mi_d mi_d vss {cwire*wire_scale*cscale}
+Cw_master master vss {cwire*wire_scale*cscale}
+Cw_master_b master_b vss {cwire*wire_scale*cscale}
+Cw_fb_u fb_u vss {cwire*wire_scale*cscale}
+Cw_fb_d fb_d vss {cwire*wire_scale*cscale}
+Cw_sl_u sl_u vss {cwire*wire_scale*cscale}
+Cw_sl_d sl_d vss {cwire*wire_scale*cscale}
 .ends
 
 * clocked inverter holding one ratio bit, q = not d while en is high
@@ -49,8 +49,8 @@ Nup_d up d vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-
 Nup_en q enb up vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: q has a whole dco cycle to follow d
 Ndown_en q en down vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: q is held on its own gate load
 Ndown_d down d vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: pairs with the data pull-up
-Cw_up up vss {cwire*cscale}
-Cw_down down vss {cwire*cscale}
+Cw_up up vss {cwire*wire_scale*cscale}
+Cw_down down vss {cwire*wire_scale*cscale}
 .ends
 
 .subckt mmd_inv2 a y vdd vss
@@ -212,65 +212,65 @@ Nmc_dn_tfb mc_d1 fb_int mc_d2 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e
 Nmc_dn_n0 mc_d1 held0_b mc_d2 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: or n0 low
 Nmc_dn_sw mc_d2 swallow_once_b vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: foot under four devices in series
 
-Cw_pin_b pin_b vss {cwire*cscale}
-Cw_rst_retimed rst_retimed vss {cwire*cscale}
-Cw_released released vss {cwire*cscale}
-Cw_rst_fall rst_fall vss {cwire*cscale}
-Cw_sw_u sw_u vss {cwire*cscale}
-Cw_sw_d sw_d vss {cwire*cscale}
-Cw_swallow_x swallow_x vss {cwire*cscale}
-Cw_swallow_once_b swallow_once_b vss {cwire*cscale}
-Cw_vdd_run vdd_run vss {cwire*cscale}
-Cw_held3_b held3_b vss {cwire*cscale}
-Cw_held2_b held2_b vss {cwire*cscale}
-Cw_held1_b held1_b vss {cwire*cscale}
-Cw_held0_b held0_b vss {cwire*cscale}
-Cw_held2 held2 vss {cwire*cscale}
-Cw_sr_u1 sr_u1 vss {cwire*cscale}
-Cw_sr_u2 sr_u2 vss {cwire*cscale}
-Cw_sample_raw sample_raw vss {cwire*cscale}
-Cw_sample_b sample_b vss {cwire*cscale}
-Cw_sample sample vss {cwire*cscale}
-Cw_c0_u c0_u vss {cwire*cscale}
-Cw_c0_t c0_t vss {cwire*cscale}
-Cw_c0_d c0_d vss {cwire*cscale}
-Cw_count0_x count0_x vss {cwire*cscale}
-Cw_count0 count0 vss {cwire*cscale}
-Cw_c1_q c1_q vss {cwire*cscale}
-Cw_c1_u c1_u vss {cwire*cscale}
-Cw_c1_t c1_t vss {cwire*cscale}
-Cw_c1_d c1_d vss {cwire*cscale}
-Cw_count1_x count1_x vss {cwire*cscale}
-Cw_count1 count1 vss {cwire*cscale}
-Cw_c2_q c2_q vss {cwire*cscale}
-Cw_c2_u c2_u vss {cwire*cscale}
-Cw_c2_t c2_t vss {cwire*cscale}
-Cw_c2_d c2_d vss {cwire*cscale}
-Cw_count2_x count2_x vss {cwire*cscale}
-Cw_count2 count2 vss {cwire*cscale}
-Cw_t_d t_d vss {cwire*cscale}
-Cw_terminal_b terminal_b vss {cwire*cscale}
-Cw_count2_b count2_b vss {cwire*cscale}
-Cw_last_but_two_b last_but_two_b vss {cwire*cscale}
-Cw_last_but_two last_but_two vss {cwire*cscale}
-Cw_l2_d l2_d vss {cwire*cscale}
-Cw_fm_u2 fm_u2 vss {cwire*cscale}
-Cw_fm_u3 fm_u3 vss {cwire*cscale}
-Cw_fb_next_b fb_next_b vss {cwire*cscale}
-Cw_fm_d fm_d vss {cwire*cscale}
-Cw_fm_d1 fm_d1 vss {cwire*cscale}
-Cw_fm_d2 fm_d2 vss {cwire*cscale}
-Cw_fs_u fs_u vss {cwire*cscale}
-Cw_fs_d fs_d vss {cwire*cscale}
-Cw_fb_b fb_b vss {cwire*cscale}
-Cw_fb_int fb_int vss {cwire*cscale}
-Cw_mc_n1 mc_n1 vss {cwire*cscale}
-Cw_mc_l2 mc_l2 vss {cwire*cscale}
-Cw_mc_c0 mc_c0 vss {cwire*cscale}
-Cw_mc_c2 mc_c2 vss {cwire*cscale}
-Cw_mc_t mc_t vss {cwire*cscale}
-Cw_mc_tfb mc_tfb vss {cwire*cscale}
-Cw_mc_d0 mc_d0 vss {cwire*cscale}
-Cw_mc_d1 mc_d1 vss {cwire*cscale}
-Cw_mc_d2 mc_d2 vss {cwire*cscale}
+Cw_pin_b pin_b vss {cwire*wire_scale*cscale}
+Cw_rst_retimed rst_retimed vss {cwire*wire_scale*cscale}
+Cw_released released vss {cwire*wire_scale*cscale}
+Cw_rst_fall rst_fall vss {cwire*wire_scale*cscale}
+Cw_sw_u sw_u vss {cwire*wire_scale*cscale}
+Cw_sw_d sw_d vss {cwire*wire_scale*cscale}
+Cw_swallow_x swallow_x vss {cwire*wire_scale*cscale}
+Cw_swallow_once_b swallow_once_b vss {cwire*wire_scale*cscale}
+Cw_vdd_run vdd_run vss {cwire*wire_scale*cscale}
+Cw_held3_b held3_b vss {cwire*wire_scale*cscale}
+Cw_held2_b held2_b vss {cwire*wire_scale*cscale}
+Cw_held1_b held1_b vss {cwire*wire_scale*cscale}
+Cw_held0_b held0_b vss {cwire*wire_scale*cscale}
+Cw_held2 held2 vss {cwire*wire_scale*cscale}
+Cw_sr_u1 sr_u1 vss {cwire*wire_scale*cscale}
+Cw_sr_u2 sr_u2 vss {cwire*wire_scale*cscale}
+Cw_sample_raw sample_raw vss {cwire*wire_scale*cscale}
+Cw_sample_b sample_b vss {cwire*wire_scale*cscale}
+Cw_sample sample vss {cwire*wire_scale*cscale}
+Cw_c0_u c0_u vss {cwire*wire_scale*cscale}
+Cw_c0_t c0_t vss {cwire*wire_scale*cscale}
+Cw_c0_d c0_d vss {cwire*wire_scale*cscale}
+Cw_count0_x count0_x vss {cwire*wire_scale*cscale}
+Cw_count0 count0 vss {cwire*wire_scale*cscale}
+Cw_c1_q c1_q vss {cwire*wire_scale*cscale}
+Cw_c1_u c1_u vss {cwire*wire_scale*cscale}
+Cw_c1_t c1_t vss {cwire*wire_scale*cscale}
+Cw_c1_d c1_d vss {cwire*wire_scale*cscale}
+Cw_count1_x count1_x vss {cwire*wire_scale*cscale}
+Cw_count1 count1 vss {cwire*wire_scale*cscale}
+Cw_c2_q c2_q vss {cwire*wire_scale*cscale}
+Cw_c2_u c2_u vss {cwire*wire_scale*cscale}
+Cw_c2_t c2_t vss {cwire*wire_scale*cscale}
+Cw_c2_d c2_d vss {cwire*wire_scale*cscale}
+Cw_count2_x count2_x vss {cwire*wire_scale*cscale}
+Cw_count2 count2 vss {cwire*wire_scale*cscale}
+Cw_t_d t_d vss {cwire*wire_scale*cscale}
+Cw_terminal_b terminal_b vss {cwire*wire_scale*cscale}
+Cw_count2_b count2_b vss {cwire*wire_scale*cscale}
+Cw_last_but_two_b last_but_two_b vss {cwire*wire_scale*cscale}
+Cw_last_but_two last_but_two vss {cwire*wire_scale*cscale}
+Cw_l2_d l2_d vss {cwire*wire_scale*cscale}
+Cw_fm_u2 fm_u2 vss {cwire*wire_scale*cscale}
+Cw_fm_u3 fm_u3 vss {cwire*wire_scale*cscale}
+Cw_fb_next_b fb_next_b vss {cwire*wire_scale*cscale}
+Cw_fm_d fm_d vss {cwire*wire_scale*cscale}
+Cw_fm_d1 fm_d1 vss {cwire*wire_scale*cscale}
+Cw_fm_d2 fm_d2 vss {cwire*wire_scale*cscale}
+Cw_fs_u fs_u vss {cwire*wire_scale*cscale}
+Cw_fs_d fs_d vss {cwire*wire_scale*cscale}
+Cw_fb_b fb_b vss {cwire*wire_scale*cscale}
+Cw_fb_int fb_int vss {cwire*wire_scale*cscale}
+Cw_mc_n1 mc_n1 vss {cwire*wire_scale*cscale}
+Cw_mc_l2 mc_l2 vss {cwire*wire_scale*cscale}
+Cw_mc_c0 mc_c0 vss {cwire*wire_scale*cscale}
+Cw_mc_c2 mc_c2 vss {cwire*wire_scale*cscale}
+Cw_mc_t mc_t vss {cwire*wire_scale*cscale}
+Cw_mc_tfb mc_tfb vss {cwire*wire_scale*cscale}
+Cw_mc_d0 mc_d0 vss {cwire*wire_scale*cscale}
+Cw_mc_d1 mc_d1 vss {cwire*wire_scale*cscale}
+Cw_mc_d2 mc_d2 vss {cwire*wire_scale*cscale}
 .ends

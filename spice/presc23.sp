@@ -33,19 +33,19 @@ Nnq q a vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-0
 Npb ckd ckb vdd vdd pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=3.24e-07 pdej=3.24e-07 $ 3 fins: matches the gate load on ck
 Nnb ckd ckb vss vss nmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=3.24e-07 pdej=3.24e-07 $ 3 fins: matches the gate load on ck
 
-Cw_pa1 pa1 vss {cwire*cscale}
-Cw_pa2 pa2 vss {cwire*cscale}
-Cw_xa xa vss {cwire*cscale}
-Cw_na1 na1 vss {cwire*cscale}
-Cw_ya ya vss {cwire*cscale}
-Cw_na2 na2 vss {cwire*cscale}
-Cw_a a vss {cwire*cscale}
-Cw_na3 na3 vss {cwire*cscale}
-Cw_pc1 pc1 vss {cwire*cscale}
-Cw_xc xc vss {cwire*cscale}
-Cw_yc yc vss {cwire*cscale}
-Cw_nc1 nc1 vss {cwire*cscale}
-Cw_c c vss {cwire*cscale}
-Cw_nc2 nc2 vss {cwire*cscale}
-Cw_ckd ckd vss {cwire*cscale}
+Cw_pa1 pa1 vss {cwire*wire_scale*cscale}
+Cw_pa2 pa2 vss {cwire*wire_scale*cscale}
+Cw_xa xa vss {cwire*wire_scale*cscale}
+Cw_na1 na1 vss {cwire*wire_scale*cscale}
+Cw_ya ya vss {cwire*wire_scale*cscale}
+Cw_na2 na2 vss {cwire*wire_scale*cscale}
+Cw_a a vss {cwire*wire_scale*cscale}
+Cw_na3 na3 vss {cwire*wire_scale*cscale}
+Cw_pc1 pc1 vss {cwire*wire_scale*cscale}
+Cw_xc xc vss {cwire*wire_scale*cscale}
+Cw_yc yc vss {cwire*wire_scale*cscale}
+Cw_nc1 nc1 vss {cwire*wire_scale*cscale}
+Cw_c c vss {cwire*wire_scale*cscale}
+Cw_nc2 nc2 vss {cwire*wire_scale*cscale}
+Cw_ckd ckd vss {cwire*wire_scale*cscale}
 .ends

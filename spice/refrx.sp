@@ -16,10 +16,10 @@ Np5 refb ampb vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4
 Nn6 ref refb vss vss nmos_rvt l=20n nfin=10 asej=7.29e-15 adej=7.29e-15 psej=1.08e-06 pdej=1.08e-06 $ 10 fins: drives about 30 fins of window and detector clock inputs
 Np6 ref refb vdd vdd pmos_rvt l=20n nfin=10 asej=7.29e-15 adej=7.29e-15 psej=1.08e-06 pdej=1.08e-06 $ 10 fins: drives about 30 fins of window and detector clock inputs
 
-Cw_bias bias vss {cwire*cscale}
-Cw_amp amp vss {cwire*cscale}
-Cw_tailn tailn vss {cwire*cscale}
-Cw_tailp tailp vss {cwire*cscale}
-Cw_ampb ampb vss {cwire*cscale}
-Cw_refb refb vss {cwire*cscale}
+Cw_bias bias vss {cwire*wire_scale*cscale}
+Cw_amp amp vss {cwire*wire_scale*cscale}
+Cw_tailn tailn vss {cwire*wire_scale*cscale}
+Cw_tailp tailp vss {cwire*wire_scale*cscale}
+Cw_ampb ampb vss {cwire*wire_scale*cscale}
+Cw_refb refb vss {cwire*wire_scale*cscale}
 .ends

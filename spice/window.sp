@@ -166,93 +166,93 @@ Nfbc2p fbc fbc_mid vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 p
 Nfbc2n fbc fbc_mid vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: drives the detector input
 Ctrim fbc_mid vss {0.65f*cscale}
 
-Cw_rstb rstb vss {cwire*cscale}
-Cw_refb refb vss {cwire*cscale}
-Cw_fbn fbn vss {cwire*cscale}
-Cw_gate_n gate_n vss {cwire*cscale}
-Cw_tap0_p tap0_p vss {cwire*cscale}
-Cw_tap0_n tap0_n vss {cwire*cscale}
-Cw_tap0 tap0 vss {cwire*cscale}
-Cw_tap1_p tap1_p vss {cwire*cscale}
-Cw_tap1_n tap1_n vss {cwire*cscale}
-Cw_tap1 tap1 vss {cwire*cscale}
-Cw_tap2_p tap2_p vss {cwire*cscale}
-Cw_tap2_n tap2_n vss {cwire*cscale}
-Cw_tap2 tap2 vss {cwire*cscale}
-Cw_tap3_p tap3_p vss {cwire*cscale}
-Cw_tap3_n tap3_n vss {cwire*cscale}
-Cw_tap3 tap3 vss {cwire*cscale}
-Cw_tap4_p tap4_p vss {cwire*cscale}
-Cw_tap4_n tap4_n vss {cwire*cscale}
-Cw_tap4 tap4 vss {cwire*cscale}
-Cw_tap5_p tap5_p vss {cwire*cscale}
-Cw_tap5_n tap5_n vss {cwire*cscale}
-Cw_tap5 tap5 vss {cwire*cscale}
-Cw_tap6_p tap6_p vss {cwire*cscale}
-Cw_tap6_n tap6_n vss {cwire*cscale}
-Cw_tap6 tap6 vss {cwire*cscale}
-Cw_fbc_mid fbc_mid vss {cwire*cscale}
-Cw_tap7_p tap7_p vss {cwire*cscale}
-Cw_tap7_n tap7_n vss {cwire*cscale}
-Cw_tap7 tap7 vss {cwire*cscale}
-Cw_tap8_p tap8_p vss {cwire*cscale}
-Cw_tap8_n tap8_n vss {cwire*cscale}
-Cw_tap8 tap8 vss {cwire*cscale}
-Cw_tap9_p tap9_p vss {cwire*cscale}
-Cw_tap9_n tap9_n vss {cwire*cscale}
-Cw_tap9 tap9 vss {cwire*cscale}
-Cw_tap10_p tap10_p vss {cwire*cscale}
-Cw_tap10_n tap10_n vss {cwire*cscale}
-Cw_tap10 tap10 vss {cwire*cscale}
-Cw_tap11_p tap11_p vss {cwire*cscale}
-Cw_tap11_n tap11_n vss {cwire*cscale}
-Cw_tap11 tap11 vss {cwire*cscale}
-Cw_sample0_p sample0_p vss {cwire*cscale}
-Cw_sample0_n sample0_n vss {cwire*cscale}
-Cw_sample0 sample0 vss {cwire*cscale}
-Cw_held0_p held0_p vss {cwire*cscale}
-Cw_held0_n held0_n vss {cwire*cscale}
-Cw_held0 held0 vss {cwire*cscale}
-Cw_s0_p s0_p vss {cwire*cscale}
-Cw_s0_n s0_n vss {cwire*cscale}
-Cw_sample1_p sample1_p vss {cwire*cscale}
-Cw_sample1_n sample1_n vss {cwire*cscale}
-Cw_sample1 sample1 vss {cwire*cscale}
-Cw_held1_p held1_p vss {cwire*cscale}
-Cw_held1_n held1_n vss {cwire*cscale}
-Cw_held1 held1 vss {cwire*cscale}
-Cw_s1_p s1_p vss {cwire*cscale}
-Cw_s1_n s1_n vss {cwire*cscale}
-Cw_sample2_p sample2_p vss {cwire*cscale}
-Cw_sample2_n sample2_n vss {cwire*cscale}
-Cw_sample2 sample2 vss {cwire*cscale}
-Cw_held2_p held2_p vss {cwire*cscale}
-Cw_held2_n held2_n vss {cwire*cscale}
-Cw_held2 held2 vss {cwire*cscale}
-Cw_s2_p s2_p vss {cwire*cscale}
-Cw_s2_n s2_n vss {cwire*cscale}
-Cw_sample3_p sample3_p vss {cwire*cscale}
-Cw_sample3_n sample3_n vss {cwire*cscale}
-Cw_sample3 sample3 vss {cwire*cscale}
-Cw_held3_p held3_p vss {cwire*cscale}
-Cw_held3_n held3_n vss {cwire*cscale}
-Cw_held3 held3 vss {cwire*cscale}
-Cw_s3_p s3_p vss {cwire*cscale}
-Cw_s3_n s3_n vss {cwire*cscale}
-Cw_sample4_p sample4_p vss {cwire*cscale}
-Cw_sample4_n sample4_n vss {cwire*cscale}
-Cw_sample4 sample4 vss {cwire*cscale}
-Cw_held4_p held4_p vss {cwire*cscale}
-Cw_held4_n held4_n vss {cwire*cscale}
-Cw_held4 held4 vss {cwire*cscale}
-Cw_s4_p s4_p vss {cwire*cscale}
-Cw_s4_n s4_n vss {cwire*cscale}
-Cw_sample5_p sample5_p vss {cwire*cscale}
-Cw_sample5_n sample5_n vss {cwire*cscale}
-Cw_sample5 sample5 vss {cwire*cscale}
-Cw_held5_p held5_p vss {cwire*cscale}
-Cw_held5_n held5_n vss {cwire*cscale}
-Cw_held5 held5 vss {cwire*cscale}
-Cw_s5_p s5_p vss {cwire*cscale}
-Cw_s5_n s5_n vss {cwire*cscale}
+Cw_rstb rstb vss {cwire*wire_scale*cscale}
+Cw_refb refb vss {cwire*wire_scale*cscale}
+Cw_fbn fbn vss {cwire*wire_scale*cscale}
+Cw_gate_n gate_n vss {cwire*wire_scale*cscale}
+Cw_tap0_p tap0_p vss {cwire*wire_scale*cscale}
+Cw_tap0_n tap0_n vss {cwire*wire_scale*cscale}
+Cw_tap0 tap0 vss {cwire*wire_scale*cscale}
+Cw_tap1_p tap1_p vss {cwire*wire_scale*cscale}
+Cw_tap1_n tap1_n vss {cwire*wire_scale*cscale}
+Cw_tap1 tap1 vss {cwire*wire_scale*cscale}
+Cw_tap2_p tap2_p vss {cwire*wire_scale*cscale}
+Cw_tap2_n tap2_n vss {cwire*wire_scale*cscale}
+Cw_tap2 tap2 vss {cwire*wire_scale*cscale}
+Cw_tap3_p tap3_p vss {cwire*wire_scale*cscale}
+Cw_tap3_n tap3_n vss {cwire*wire_scale*cscale}
+Cw_tap3 tap3 vss {cwire*wire_scale*cscale}
+Cw_tap4_p tap4_p vss {cwire*wire_scale*cscale}
+Cw_tap4_n tap4_n vss {cwire*wire_scale*cscale}
+Cw_tap4 tap4 vss {cwire*wire_scale*cscale}
+Cw_tap5_p tap5_p vss {cwire*wire_scale*cscale}
+Cw_tap5_n tap5_n vss {cwire*wire_scale*cscale}
+Cw_tap5 tap5 vss {cwire*wire_scale*cscale}
+Cw_tap6_p tap6_p vss {cwire*wire_scale*cscale}
+Cw_tap6_n tap6_n vss {cwire*wire_scale*cscale}
+Cw_tap6 tap6 vss {cwire*wire_scale*cscale}
+Cw_fbc_mid fbc_mid vss {cwire*wire_scale*cscale}
+Cw_tap7_p tap7_p vss {cwire*wire_scale*cscale}
+Cw_tap7_n tap7_n vss {cwire*wire_scale*cscale}
+Cw_tap7 tap7 vss {cwire*wire_scale*cscale}
+Cw_tap8_p tap8_p vss {cwire*wire_scale*cscale}
+Cw_tap8_n tap8_n vss {cwire*wire_scale*cscale}
+Cw_tap8 tap8 vss {cwire*wire_scale*cscale}
+Cw_tap9_p tap9_p vss {cwire*wire_scale*cscale}
+Cw_tap9_n tap9_n vss {cwire*wire_scale*cscale}
+Cw_tap9 tap9 vss {cwire*wire_scale*cscale}
+Cw_tap10_p tap10_p vss {cwire*wire_scale*cscale}
+Cw_tap10_n tap10_n vss {cwire*wire_scale*cscale}
+Cw_tap10 tap10 vss {cwire*wire_scale*cscale}
+Cw_tap11_p tap11_p vss {cwire*wire_scale*cscale}
+Cw_tap11_n tap11_n vss {cwire*wire_scale*cscale}
+Cw_tap11 tap11 vss {cwire*wire_scale*cscale}
+Cw_sample0_p sample0_p vss {cwire*wire_scale*cscale}
+Cw_sample0_n sample0_n vss {cwire*wire_scale*cscale}
+Cw_sample0 sample0 vss {cwire*wire_scale*cscale}
+Cw_held0_p held0_p vss {cwire*wire_scale*cscale}
+Cw_held0_n held0_n vss {cwire*wire_scale*cscale}
+Cw_held0 held0 vss {cwire*wire_scale*cscale}
+Cw_s0_p s0_p vss {cwire*wire_scale*cscale}
+Cw_s0_n s0_n vss {cwire*wire_scale*cscale}
+Cw_sample1_p sample1_p vss {cwire*wire_scale*cscale}
+Cw_sample1_n sample1_n vss {cwire*wire_scale*cscale}
+Cw_sample1 sample1 vss {cwire*wire_scale*cscale}
+Cw_held1_p held1_p vss {cwire*wire_scale*cscale}
+Cw_held1_n held1_n vss {cwire*wire_scale*cscale}
+Cw_held1 held1 vss {cwire*wire_scale*cscale}
+Cw_s1_p s1_p vss {cwire*wire_scale*cscale}
+Cw_s1_n s1_n vss {cwire*wire_scale*cscale}
+Cw_sample2_p sample2_p vss {cwire*wire_scale*cscale}
+Cw_sample2_n sample2_n vss {cwire*wire_scale*cscale}
+Cw_sample2 sample2 vss {cwire*wire_scale*cscale}
+Cw_held2_p held2_p vss {cwire*wire_scale*cscale}
+Cw_held2_n held2_n vss {cwire*wire_scale*cscale}
+Cw_held2 held2 vss {cwire*wire_scale*cscale}
+Cw_s2_p s2_p vss {cwire*wire_scale*cscale}
+Cw_s2_n s2_n vss {cwire*wire_scale*cscale}
+Cw_sample3_p sample3_p vss {cwire*wire_scale*cscale}
+Cw_sample3_n sample3_n vss {cwire*wire_scale*cscale}
+Cw_sample3 sample3 vss {cwire*wire_scale*cscale}
+Cw_held3_p held3_p vss {cwire*wire_scale*cscale}
+Cw_held3_n held3_n vss {cwire*wire_scale*cscale}
+Cw_held3 held3 vss {cwire*wire_scale*cscale}
+Cw_s3_p s3_p vss {cwire*wire_scale*cscale}
+Cw_s3_n s3_n vss {cwire*wire_scale*cscale}
+Cw_sample4_p sample4_p vss {cwire*wire_scale*cscale}
+Cw_sample4_n sample4_n vss {cwire*wire_scale*cscale}
+Cw_sample4 sample4 vss {cwire*wire_scale*cscale}
+Cw_held4_p held4_p vss {cwire*wire_scale*cscale}
+Cw_held4_n held4_n vss {cwire*wire_scale*cscale}
+Cw_held4 held4 vss {cwire*wire_scale*cscale}
+Cw_s4_p s4_p vss {cwire*wire_scale*cscale}
+Cw_s4_n s4_n vss {cwire*wire_scale*cscale}
+Cw_sample5_p sample5_p vss {cwire*wire_scale*cscale}
+Cw_sample5_n sample5_n vss {cwire*wire_scale*cscale}
+Cw_sample5 sample5 vss {cwire*wire_scale*cscale}
+Cw_held5_p held5_p vss {cwire*wire_scale*cscale}
+Cw_held5_n held5_n vss {cwire*wire_scale*cscale}
+Cw_held5 held5 vss {cwire*wire_scale*cscale}
+Cw_s5_p s5_p vss {cwire*wire_scale*cscale}
+Cw_s5_n s5_n vss {cwire*wire_scale*cscale}
 .ends

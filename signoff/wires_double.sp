@@ -1,0 +1,2 @@
+* every wire load doubled
+.param wire_scale = 2

@@ -1,0 +1,2 @@
+* wire loads as each corner sets them
+.param wire_scale = 1
