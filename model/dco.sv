@@ -21,6 +21,7 @@ module dco
   real start_phase = 0.0;
 
   real jitter_s;
+  real flicker_hz2;
   real start_s;
   real prop_unit;
   int  prop_band;
@@ -36,9 +37,23 @@ module dco
   real frequency_now;
   longint unsigned rising_edges = 0;
 
+  // flicker fm as a sum of first-order lowpass processes, two corners a decade from 1 kHz to 1 GHz;
+  // equal variances h ln(r) on a grid of ratio r give a frequency noise of h/f between the corners
+  localparam int FLICKER_POLES = 13;
+  localparam real FLICKER_LOWEST_HZ = 1.0e3;
+  localparam real FLICKER_RATIO = 3.1622776601683795;
+  real flicker_state [FLICKER_POLES];
+  real flicker_sigma;
+  longint unsigned flicker_noise;
+
   initial begin
     load_table();
     jitter_s  = plusarg_real("dco_jitter", 0.0);
+    flicker_hz2 = plusarg_real("dco_flicker", 0.0);
+    if (jitter_s < 0.0 || flicker_hz2 < 0.0) $fatal(1, "dco: a noise level is negative");
+    flicker_noise = seed_state(7);
+    flicker_sigma = $sqrt(flicker_hz2 * $ln(FLICKER_RATIO));
+    foreach (flicker_state[k]) flicker_state[k] = flicker_sigma * gaussian(flicker_noise);
     start_s   = get("dco_start_s");
     prop_unit = get("dco_prop_unit");
     prop_band = $rtoi(get("dco_prop_band"));
@@ -110,9 +125,25 @@ module dco
     return drift * (1.0 + prop_unit * prop_scale(b) * real'(p - 16)) / period;
   endfunction
 
+  // frequency deviation in Hz, advanced by one period of about `period_s`
+  function automatic real flicker_step(input real period_s);
+    real corner, decay, sum;
+    if (flicker_hz2 == 0.0) return 0.0;
+    sum = 0.0;
+    corner = FLICKER_LOWEST_HZ;
+    foreach (flicker_state[k]) begin
+      decay = $exp(-6.283185307179586 * corner * period_s);
+      flicker_state[k] = decay * flicker_state[k] + flicker_sigma * $sqrt(1.0 - decay * decay) * gaussian(flicker_noise);
+      sum += flicker_state[k];
+      corner *= FLICKER_RATIO;
+    end
+    return sum;
+  endfunction
+
   // edges are placed on an absolute time, so the rounding of each delay never accumulates
   initial begin
-    real next_edge, half;
+    real next_edge, half, deviation;
+    deviation = 0.0;
     ck = 1'b0;
     ckb = 1'b1;
     forever begin
@@ -124,12 +155,13 @@ module dco
         if (en !== 1'b1) break;
         ck  = ~ck;
         ckb = ~ck;
-        frequency_now = frequency(band, fine, prop);
-        half = 0.5e12 / frequency_now;
         if (ck) begin
+          deviation = flicker_step(1.0 / frequency_now);
           rising_edges++;
-          half += jitter_s * 1e12 * gaussian(noise);
         end
+        frequency_now = frequency(band, fine, prop) + deviation;
+        half = 0.5e12 / frequency_now;
+        if (ck) half += jitter_s * 1e12 * gaussian(noise);
         next_edge += half;
       end
       ck = 1'b0;

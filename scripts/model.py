@@ -2,6 +2,7 @@
 """Model bench: the block parameters of the real-number model measured on transistors at this corner,
 and the C bring-up run on the Verilator model with them."""
 
+import math
 import os
 import statistics
 import sys
@@ -12,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from gista import fit, model, sim  # noqa: E402
 from gista.measure import MeasureError  # noqa: E402
+from gista.noise import budget, loop  # noqa: E402
 
 PRINTED_BANDS = (0, 31)
 
@@ -65,6 +67,21 @@ def model_runs(folder, parameters):
     probe, state, error = model.search_case(binary, runs, parameters)
     print(f"search_probe_ghz = {probe / 1e9:.4f}")
     print(f"search_probe_all_ghz = {max(row['probe_hz'] for row in starts + sweep) / 1e9:.4f}")
+    return binary
+
+
+def jitter_transfer(folder, binary, parameters, noise):
+    """Bandwidth and peaking of fine gear at the tracking pair, with the corner's noise in the model."""
+    runs = folder / "closed_loop"
+    runs.mkdir(parents=True, exist_ok=True)
+    result = loop.closed_loop(binary, runs, parameters, noise.model_noise(), noise.ref_jitter)
+    for frequency, gain in zip(result["frequencies"], result["gains"]):
+        print(f"transfer_{frequency / 1e6:.3f}mhz_db = {20 * math.log10(abs(gain)):.2f}")
+    print(f"tone_rms_ps = {result['amplitude_s'] * (len(result['gains']) / 2) ** 0.5 * 1e12:.4f}")
+    print(f"detector_rms_ps = {result['detector_rms_s'] * 1e12:.4f}")
+    print(f"closed_loop_jitter_ps = {result['jitter_s'] * 1e12:.4f}")
+    print(f"bw_mhz = {result['bandwidth_hz'] / 1e6:.3f}")
+    print(f"peaking_db = {result['peaking_db']:.3f}")
 
 
 def main():
@@ -73,7 +90,13 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
     vdd = float(os.environ["SIGNOFF_VDD"])
     measure(folder, header, netlist, vdd)
-    model_runs(folder, folder / "model.params")
+    binary = model_runs(folder, folder / "model.params")
+    noise = budget.corner_noise(folder / "noise", header, netlist, vdd)
+    print(f"noise_dco_jitter_fs = {noise.oscillator.dco_jitter * 1e15:.3f}")
+    print(f"noise_dco_flicker_hz2 = {noise.oscillator.dco_flicker:.4g}")
+    print(f"noise_sigma_det_fs = {noise.detector.sigma * 1e15:.2f}")
+    print(f"noise_sigma_ref_fs = {noise.receiver.sigma * 1e15:.2f}")
+    jitter_transfer(folder, binary, folder / "model.params", noise)
     sim.print_cpu("simulator")
 
 

@@ -1,0 +1,70 @@
+#!/usr/bin/env python3
+"""Noise bench: the corner's noise budget on transistors, then the real-number model's closed-loop
+jitter with it at the tracking pair. Every figure is an estimate on BSIM-CMG's default noise
+coefficients, because the ASAP7 cards set none of their own."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from gista import fit, model, sim  # noqa: E402
+from gista.measure import MeasureError  # noqa: E402
+from gista.noise import budget, dco, loop  # noqa: E402
+
+OFFSETS = {"1mhz": 1e6, "10mhz": 1e7, "100mhz": 1e8}
+
+
+def print_sources(noise):
+    oscillator = noise.oscillator
+    print(f"f0_ghz = {oscillator.f0 / 1e9:.4f}")
+    print(f"tracking_band = {oscillator.band}")
+    print(f"tracking_fine = {oscillator.fine}")
+    for source in dco.SOURCES + ("total",):
+        for name, offset in OFFSETS.items():
+            print(f"l_{source}_{name}_dbc = {10 * math.log10(oscillator.ssb(source, offset)):.2f}")
+    print(f"dco_jitter_fs = {oscillator.dco_jitter * 1e15:.3f}")
+    print(f"dco_flicker_hz2 = {oscillator.dco_flicker:.4g}")
+    print(f"sigma_det_fs = {noise.detector.sigma * 1e15:.2f}")
+    print(f"sigma_ref_fs = {noise.receiver.sigma * 1e15:.2f}")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    noise = budget.corner_noise(folder / "sources", header, netlist, vdd)
+    print_sources(noise)
+    power = budget.dco_power(folder / "power", header, netlist, noise.oscillator.band, noise.oscillator.fine, vdd)
+    print(f"dco_power_mw = {power * 1e3:.3f}")
+
+    values = fit.corner_parameters(folder / "fit", header, netlist, vdd)
+    fit.write_parameters(folder / "model.params", values)
+    binary = model.build_harness(folder / "model_build")
+    runs = folder / "closed_loop"
+    runs.mkdir(parents=True, exist_ok=True)
+    result = loop.noise_run(binary, runs, folder / "model.params", noise.model_noise(), noise.ref_jitter)
+    jitter = result["jitter_s"]
+    dither = loop.noiseless_jitter(binary, runs, folder / "model.params")
+    frequency, density = loop.time_error_density(result["error"])
+    budget.write_phase_noise(folder / "phase_noise.csv", noise, frequency, density)
+
+    print("estimate: model closed loop with the noise above, 10 kHz to 125 MHz")
+    print(f"rj_ps = {jitter * 1e12:.4f}")
+    print(f"detector_rms_ps = {result['detector_rms_s'] * 1e12:.4f}")
+    print(f"dither_ps = {dither * 1e12:.4f}")
+    print(f"fom_db = {budget.figure_of_merit(jitter, power):.2f}")
+    sim.print_cpu("simulator")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimulationError, MeasureError, KeyError, OSError) as error:
+        print(f"noise bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
