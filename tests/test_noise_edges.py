@@ -147,3 +147,55 @@ def test_every_stage_is_found_in_the_loop(tmp_path):
     assert "x1.Cw_ref" in {element.name for element in ref.elements}
     assert {"xsource.refp_src", "xsource.refn_src"} == set(parts["rx", "pair"].driven)
     assert "xsource.rrefp" in {element.name for element in parts["rx", "pair"].elements}
+
+
+LIBRARY = """
+.subckt buffer a y vdd vss
+Nn1 mid a vss vss nmos_rvt l=20n nfin=1 $ 1 fin
+Np1 mid a vdd vdd pmos_rvt l=20n
++ nfin=2
+Nn2 y mid vss vss nmos_rvt l=20n nfin=3
+Cw_mid mid vss {cwire*cscale}
+.ends
+.subckt pair a y vdd vss params: width=1
+x1 a link vdd vss buffer
+x2 link y vdd vss buffer
+Rtap link vss {width*50}
+.ends
+"""
+
+
+def test_flatten_names_nets_as_ngspice_does():
+    elements = fixture.flatten(LIBRARY, ["xtop in out vdd 0 pair width=3"])
+    by_name = {element.name: element for element in elements}
+    assert by_name["xtop.x1.Nn1"].nets == ("xtop.x1.mid", "in", "0", "0")
+    assert by_name["xtop.x1.Np1"].nets == ("xtop.x1.mid", "in", "vdd", "vdd")
+    assert "nfin=2" in by_name["xtop.x1.Np1"].rest
+    assert by_name["xtop.x2.Nn2"].nets == ("out", "xtop.x2.mid", "0", "0")
+    assert by_name["xtop.x1.Nn2"].nets == ("xtop.link", "xtop.x1.mid", "0", "0")
+    assert by_name["xtop.Rtap"].rest == "{(3)*50}"
+    assert by_name["xtop.x1.Cw_mid"].line() == "C_xtop_x1_Cw_mid xtop.x1.mid 0 {cwire*cscale}"
+
+
+def test_a_cut_holds_the_rest_of_the_circuit():
+    elements = fixture.flatten(LIBRARY, ["xtop in out vdd 0 pair"])
+    part = fixture.cut(elements, ["xtop.x1.mid"], ["in"])
+    assert {element.name for element in part.elements} == {"xtop.x1.Nn1", "xtop.x1.Np1", "xtop.x1.Nn2", "xtop.x1.Cw_mid"}
+    assert part.held == ["vdd", "xtop.link"]
+    deck = fixture.deck("cut", "header.spice", part, {"vdd": 0.7, "xtop.link": 0.01}, ["vprobe in 0 dc 0.35"], ["op"])
+    assert "vheld1 xtop.link 0 dc 0.01" in deck.split("\n")
+    with pytest.raises(fixture.FixtureError):
+        fixture.deck("cut", "header.spice", part, {"vdd": 0.7}, [], ["op"])
+    with pytest.raises(fixture.FixtureError):
+        fixture.cut(elements, ["nowhere"])
+
+
+def test_flatten_refuses_what_it_cannot_read():
+    with pytest.raises(fixture.FixtureError):
+        fixture.flatten(LIBRARY, ["xtop in out vdd pair"])
+    with pytest.raises(fixture.FixtureError):
+        fixture.flatten(LIBRARY, ["xtop in out vdd 0 nothing"])
+    with pytest.raises(fixture.FixtureError):
+        fixture.flatten(LIBRARY.replace("Rtap", "Etap"), ["xtop in out vdd 0 pair"])
+    with pytest.raises(fixture.FixtureError):
+        fixture.flatten(LIBRARY.replace(".ends\n.subckt pair", ".subckt pair"), ["xtop in out vdd 0 pair"])

@@ -33,11 +33,12 @@ BIAS_TOLERANCE = 5e-3
 # the sense amplifier's outputs must stay this close to count as balanced (V)
 BALANCE_TOLERANCE = 20e-3
 
+# bias searches
 SWEEP_STEP = 0.1e-3
 PAIR_SPAN = 0.15
 
 # the loop's reference source starts its first rise at 0.52 ns in the detector bench, so the
-# first run finds the fbc edge and the second moves ref onto it
+# first run finds the first fbc edge after the window leaves reset and the second moves ref onto it
 REF_DELAY = 0.52e-9
 FIRST_STOP = 2.0e-9
 FIRST_STEP = "5p"
