@@ -94,8 +94,8 @@ def main():
     noise = budget.corner_noise(folder / "noise", header, netlist, vdd)
     print(f"noise_dco_jitter_fs = {noise.oscillator.dco_jitter * 1e15:.3f}")
     print(f"noise_dco_flicker_hz2 = {noise.oscillator.dco_flicker:.4g}")
-    print(f"noise_sigma_det_fs = {noise.detector.sigma * 1e15:.2f}")
-    print(f"noise_sigma_ref_fs = {noise.receiver.sigma * 1e15:.2f}")
+    print(f"noise_sigma_det_fs = {noise.detector_jitter * 1e15:.2f}")
+    print(f"noise_sigma_ref_fs = {noise.ref_jitter * 1e15:.2f}")
     jitter_transfer(folder, binary, folder / "model.params", noise)
     sim.print_cpu("simulator")
 

@@ -28,8 +28,8 @@ def print_sources(noise):
             print(f"l_{source}_{name}_dbc = {10 * math.log10(oscillator.ssb(source, offset)):.2f}")
     print(f"dco_jitter_fs = {oscillator.dco_jitter * 1e15:.3f}")
     print(f"dco_flicker_hz2 = {oscillator.dco_flicker:.4g}")
-    print(f"sigma_det_fs = {noise.detector.sigma * 1e15:.2f}")
-    print(f"sigma_ref_fs = {noise.receiver.sigma * 1e15:.2f}")
+    print(f"sigma_det_fs = {noise.detector_jitter * 1e15:.2f}")
+    print(f"sigma_ref_fs = {noise.ref_jitter * 1e15:.2f}")
 
 
 def main():

@@ -22,14 +22,21 @@ class Budget:
     detector: object
     receiver: object
 
-    def model_noise(self):
-        """Levels of the model's plusargs: white fm per DCO period, flicker fm, detector time noise."""
-        return {"dco_jitter": self.oscillator.dco_jitter, "dco_flicker": self.oscillator.dco_flicker,
-                "fbc_jitter": self.detector.sigma}
+    # the edges take their window figures, because a transient with the stage's own noise current
+    # injected on the fbc buffer gave 51 fs against 44 fs for the window figure and 205 fs for the
+    # static one, whose node would integrate noise far longer than a real edge lets it
+    @property
+    def detector_jitter(self):
+        return self.detector.window
 
     @property
     def ref_jitter(self):
-        return self.receiver.sigma
+        return self.receiver.window
+
+    def model_noise(self):
+        """Levels of the model's plusargs: white fm per DCO period, flicker fm, detector time noise."""
+        return {"dco_jitter": self.oscillator.dco_jitter, "dco_flicker": self.oscillator.dco_flicker,
+                "fbc_jitter": self.detector_jitter}
 
     def open_loop(self, offsets=OFFSETS):
         """Single-sideband phase noise (linear, 1/Hz) of each source at the DCO output, no loop.
@@ -40,7 +47,7 @@ class Budget:
         f0 = self.oscillator.f0
         table = {source: np.array([self.oscillator.ssb(source, offset) for offset in offsets])
                  for source in dco.SOURCES}
-        for name, sigma in (("detector", self.detector.sigma), ("reference", self.receiver.sigma)):
+        for name, sigma in (("detector", self.detector_jitter), ("reference", self.ref_jitter)):
             table[name] = np.full(len(offsets), (2 * math.pi * f0 * sigma) ** 2 / loop.REF_HZ)
         return table
 
