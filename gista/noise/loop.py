@@ -20,8 +20,10 @@ TONE_HIGH_HZ = 60e6
 TONE_SHARE = 0.5
 
 
-def tone_bins(record=RECORD_CYCLES, count=TONES, low=TONE_LOW_HZ, high=TONE_HIGH_HZ, rate=REF_HZ):
+def tone_bins(record=None, count=None, low=TONE_LOW_HZ, high=TONE_HIGH_HZ, rate=REF_HZ):
     """Distinct record bins, spaced evenly on a log scale from `low` to `high`."""
+    record = RECORD_CYCLES if record is None else record
+    count = TONES if count is None else count
     wanted = np.geomspace(low, high, count) * record / rate
     bins = sorted({int(round(value)) for value in wanted})
     if len(bins) < count or bins[0] < 1 or bins[-1] >= record // 2:
