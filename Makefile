@@ -66,6 +66,7 @@ wire-loads: setup
 plots:
 	$(PYTHON) scripts/plot_tuning.py
 	$(PYTHON) scripts/plot_lock.py
+	$(PYTHON) scripts/plot_noise.py
 
 test: setup unit rtl-test rtl-synth
 	$(SIGNOFF) run $(CONFIG)

@@ -1,0 +1,58 @@
+"""Phase noise by source at ss from the noise bench's run folder: doc/plots/phase_noise_ss.png."""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+import numpy as np
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+LABELS = {"ring_thermal": "ring, thermal", "ring_flicker": "ring, flicker", "vring_thermal": "header, thermal",
+          "vring_flicker": "header, flicker", "detector": "detector (white, no loop)",
+          "reference": "reference edge (white, no loop)", "open_loop_total": "DCO and edges, no loop"}
+
+
+def read_tables(path):
+    """The open-loop table and the closed-loop table of a phase_noise.csv."""
+    text = [line for line in Path(path).read_text().splitlines() if not line.startswith("#")]
+    blank = text.index("")
+    tables = []
+    for block in (text[:blank], text[blank + 1:]):
+        names = block[0].split(",")
+        values = np.array([[float(cell) for cell in line.split(",")] for line in block[1:]])
+        tables.append({name: values[:, index] for index, name in enumerate(names)})
+    return tables
+
+
+def main():
+    # the run of `make test`, else the run of `make bench BENCH=noise CORNER=ss`
+    runs = [ROOT / "build/signoff/gista/spec/noise/ss/phase_noise.csv",
+            ROOT / "build/signoff/gista.sim.noise/spec/noise/ss/phase_noise.csv"]
+    path = Path(sys.argv[1]) if len(sys.argv) > 1 else next((run for run in runs if run.exists()), runs[0])
+    open_loop, closed = read_tables(path)
+
+    figure, axes = plt.subplots(figsize=(6.4, 4.4), dpi=100)
+    for name, label in LABELS.items():
+        style = "k--" if name == "open_loop_total" else "-"
+        axes.semilogx(open_loop["offset_hz"], open_loop[name], style, label=label, lw=1.2)
+    axes.semilogx(closed["offset_hz"], closed["closed_loop_model"], "k-", lw=1.8, label="closed loop (model)")
+    axes.axvspan(10e3, 125e6, color="0.93", zorder=0)
+    axes.set_xlim(1e3, 1e9)
+    axes.set_ylim(-180, -40)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L (dBc/Hz)")
+    axes.set_title("Phase noise by source at ss, estimate (noise bench, schematic and model)", fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7, loc="lower left")
+    figure.tight_layout()
+    out = ROOT / "doc" / "plots" / "phase_noise_ss.png"
+    figure.savefig(out)
+    print(out)
+
+
+if __name__ == "__main__":
+    main()
