@@ -1,0 +1,143 @@
+#!/usr/bin/env python3
+"""Table of every row's value at the corner's wire loads and at twice them, from the values files
+that two sign-off runs left, with the distance of each doubled value to its limit."""
+
+import argparse
+import csv
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIGS = (ROOT / "signoff" / "gista.limits.toml", ROOT / "signoff" / "gista.toml")
+
+# rows whose allowance is measured from a centre value rather than from zero
+CENTRES = {"duty_low": 50.0, "duty_high": 50.0, "duty_low_ends": 50.0, "duty_high_ends": 50.0}
+LOG_UNITS = ("dB", "dBc")
+THIN = 10.0
+
+
+class TableError(RuntimeError):
+    pass
+
+
+def limits(paths=CONFIGS):
+    """Every [[spec]] row's bounds and unit, by name."""
+    rows = {}
+    for path in paths:
+        with open(path, "rb") as handle:
+            for spec in tomllib.load(handle).get("spec", []):
+                rows[spec["name"]] = {"min": spec.get("min"), "max": spec.get("max"), "unit": spec.get("unit", ""),
+                                      "stretch": bool(spec.get("stretch", False))}
+    return rows
+
+
+def read_values(path):
+    """{(row, where): value} from a values.csv; a missing file, column or number fails."""
+    path = Path(path)
+    if not path.exists():
+        raise TableError(f"{path} does not exist")
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise TableError(f"{path} has no row, where and value columns")
+        values = {}
+        for number, line in enumerate(reader, start=2):
+            text = (line["value"] or "").strip()
+            try:
+                values[line["row"], line["where"]] = float(text) if text else None
+            except ValueError as error:
+                raise TableError(f"{path} line {number}: {text!r} is not a number") from error
+    return values
+
+
+def distance(value, bounds):
+    """Signed distance from the value to its nearer limit, positive inside."""
+    sides = []
+    if bounds["min"] is not None:
+        sides.append(value - bounds["min"])
+    if bounds["max"] is not None:
+        sides.append(bounds["max"] - value)
+    if not sides:
+        raise TableError("a row with no limit")
+    return min(sides)
+
+
+def allowance(name, bounds):
+    """The span a margin is a share of, or None where a share means nothing (a 0/1 or zero limit, dB)."""
+    low, high = bounds["min"], bounds["max"]
+    if bounds["unit"] in LOG_UNITS:
+        return None
+    if low is not None and high is not None:
+        return (high - low) / 2.0
+    limit = low if low is not None else high
+    if name in CENTRES:
+        return abs(limit - CENTRES[name])
+    if limit == 0 or (low == 1 and high is None):
+        return None
+    return abs(limit)
+
+
+def compare(base, doubled, bounds_by_row):
+    """One line a (row, where) of either run, in the order of the base run."""
+    keys = list(base) + [key for key in doubled if key not in base]
+    lines = []
+    for name, where in keys:
+        if name not in bounds_by_row:
+            raise TableError(f"row {name} has no [[spec]] entry")
+        bounds = bounds_by_row[name]
+        before = base.get((name, where))
+        after = doubled.get((name, where))
+        line = {"row": name, "where": where, "unit": bounds["unit"],
+                "min": "" if bounds["min"] is None else bounds["min"],
+                "max": "" if bounds["max"] is None else bounds["max"],
+                "single": "" if before is None else before, "double": "" if after is None else after,
+                "change_pct": "", "distance": "", "margin_pct": "", "status": ""}
+        if after is None:
+            line["status"] = "not measured at twice the wire load"
+        else:
+            gap = distance(after, bounds)
+            span = allowance(name, bounds)
+            line["distance"] = f"{gap:.4g}"
+            if span:
+                line["margin_pct"] = f"{100.0 * gap / span:.1f}"
+            if before not in (None, 0.0):
+                line["change_pct"] = f"{100.0 * (after / before - 1.0):+.2f}"
+            if gap < 0:
+                line["status"] = "missed"
+            elif span and 100.0 * gap / span < THIN:
+                line["status"] = "met, margin under 10 %"
+            else:
+                line["status"] = "met"
+            if bounds["stretch"]:
+                line["status"] += " (stretch)"
+        lines.append(line)
+    return lines
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("single", help="values.csv of the run at the corners' wire loads")
+    parser.add_argument("double", help="values.csv of the run with -D wires=double")
+    parser.add_argument("--base-commit", default="")
+    parser.add_argument("--log", help="the doubled run's log, whose last line is copied")
+    options = parser.parse_args(arguments)
+    lines = compare(read_values(options.single), read_values(options.double), limits())
+    verdict = ""
+    if options.log:
+        text = Path(options.log).read_text().strip().splitlines()
+        verdict = next((line for line in reversed(text) if line.startswith("SIGNOFF")), "no verdict in the log")
+    print("# generated by scripts/wire_table.py (make wire-loads); do not edit")
+    print(f"# commit {options.base_commit}; doubled run: {verdict}")
+    writer = csv.DictWriter(sys.stdout, fieldnames=list(lines[0]), lineterminator="\n")
+    writer.writeheader()
+    writer.writerows(lines)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (TableError, OSError) as error:
+        print(f"wire table failed: {error}", file=sys.stderr)
+        sys.exit(1)
