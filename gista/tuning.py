@@ -87,11 +87,13 @@ def dco_ports():
     return " ".join([f"band{bit}" for bit in range(5)] + [f"fine{bit}" for bit in range(8)] + [f"prop{bit}" for bit in range(5)])
 
 
-def tuning_deck(header, netlist, band, fine, vdd, stop, probes=("ck",), prop=PROP_REST, cwire=None):
+def tuning_deck(header, netlist, band, fine, vdd, stop, probes=("ck",), prop=PROP_REST, cwire=None, step=STEP,
+                sources=()):
     """The DCO at fixed codes, loaded by the loop's clock fanout, from rest to `stop` seconds.
 
     `probes` are the nets written to wave.txt, such as ck or the driver's output xload.out.
-    `cwire`, when given, replaces the corner's wire load on every local net (F).
+    `cwire`, when given, replaces the corner's wire load on every local net (F). `sources` are
+    extra element lines, such as a stimulus on a ring node, and `step` is the time step.
     """
     nets = " ".join(f"v({probe})" for probe in probes)
     wire = [f"alterparam cwire = {cwire:.6g}", "reset"] if cwire is not None else []
@@ -107,10 +109,11 @@ def tuning_deck(header, netlist, band, fine, vdd, stop, probes=("ck",), prop=PRO
         "xload ck ckb vdd 0 ck_load",
         "cw_ck ck 0 {cwire*wire_scale*cscale}",
         "cw_ckb ckb 0 {cwire*wire_scale*cscale}",
+        *sources,
         f".save {nets}",
         ".control",
         *wire,
-        f"tran {STEP} {stop:.4g} 0 {STEP} uic",
+        f"tran {step} {stop:.4g} 0 {step} uic",
         f"wrdata wave.txt {nets}",
         ".endc",
         ".end",
@@ -133,9 +136,10 @@ def even_frequency(time, value, level, start):
     return measure.frequency(rises)
 
 
-def simulate(folder, header, netlist, band, fine, vdd, stop, probes=("ck",), prop=PROP_REST, cwire=None):
+def simulate(folder, header, netlist, band, fine, vdd, stop, probes=("ck",), prop=PROP_REST, cwire=None, step=STEP,
+             sources=()):
     """Run the tuning deck in `folder` and return its waveforms."""
-    sim.run_ngspice(tuning_deck(header, netlist, band, fine, vdd, stop, probes, prop, cwire), folder)
+    sim.run_ngspice(tuning_deck(header, netlist, band, fine, vdd, stop, probes, prop, cwire, step, sources), folder)
     names = [probe.split(".")[-1] for probe in probes]
     return sim.read_wrdata(Path(folder) / "wave.txt", names, stop=stop)
 

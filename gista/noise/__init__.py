@@ -1,0 +1,1 @@
+"""Noise budget: phase noise estimates from simulated impulse sensitivities and device noise."""
