@@ -18,18 +18,34 @@ from gista.noise import budget, dco, loop  # noqa: E402
 OFFSETS = {"1mhz": 1e6, "10mhz": 1e7, "100mhz": 1e8}
 
 
-def print_sources(noise):
-    oscillator = noise.oscillator
-    print(f"f0_ghz = {oscillator.f0 / 1e9:.4f}")
-    print(f"tracking_band = {oscillator.band}")
-    print(f"tracking_fine = {oscillator.fine}")
+def figures(result):
+    """Every printed figure of the DCO's estimate, by name."""
+    values = {"f0_ghz": result.f0 / 1e9, "code_band": result.band, "code_fine": result.fine, "code_prop": result.prop}
     for source in dco.SOURCES + ("total",):
         for name, offset in OFFSETS.items():
-            print(f"l_{source}_{name}_dbc = {10 * math.log10(oscillator.ssb(source, offset)):.2f}")
-    print(f"dco_jitter_fs = {oscillator.dco_jitter * 1e15:.3f}")
-    print(f"dco_flicker_hz2 = {oscillator.dco_flicker:.4g}")
+            values[f"l_{source}_{name}_dbc"] = 10 * math.log10(result.ssb(source, offset))
+    values.update({
+        "dco_jitter_fs": result.dco_jitter * 1e15,
+        "dco_flicker_hz2": result.dco_flicker,
+        "kick_fc": result.kick_charge * 1e15,
+        "kick_share_pct": 100 * result.kick_charge / result.swing_charge,
+        "swing_charge_fc": result.swing_charge * 1e15,
+        "gamma_rms_a1": result.gamma_rms,
+        "isf_linearity_a1_pct": 100 * result.linearity["a1"],
+        "isf_linearity_vring_pct": 100 * result.linearity["vring"],
+        "isf_sign_phase": result.sign[0],
+        "isf_sign_rad_per_fc": result.sign[1] * 1e-15,
+    })
+    return values
+
+
+def print_sources(noise):
+    for name, value in figures(noise.oscillator).items():
+        print(f"{name} = {value:.6g}")
     print(f"sigma_det_fs = {noise.detector_jitter * 1e15:.2f}")
     print(f"sigma_ref_fs = {noise.ref_jitter * 1e15:.2f}")
+    print(f"sigma_det_static_fs = {noise.detector.sigma * 1e15:.2f}")
+    print(f"sigma_ref_static_fs = {noise.receiver.sigma * 1e15:.2f}")
 
 
 def main():

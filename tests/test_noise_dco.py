@@ -332,7 +332,7 @@ def test_the_script_prints_l_in_dbc_and_jitter_in_fs():
     import importlib.util
     from pathlib import Path
 
-    spec = importlib.util.spec_from_file_location("noise_dco", Path(__file__).parent.parent / "scripts" / "noise_dco.py")
+    spec = importlib.util.spec_from_file_location("noise", Path(__file__).parent.parent / "scripts" / "noise.py")
     script = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(script)
 
