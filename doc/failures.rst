@@ -383,3 +383,36 @@ Each entry gives the failure as it was seen, its cause and the fix.
        landing run. The same transistor runs then give 4.2, 8.3 and 2.1 %. The model bench's table
        is not scaled, and why the ring runs faster or slower in the loop than in its own runs is not
        found yet.
+   * - Noise budget, edges
+     - An operating point of the whole detector with clk high, or of the receiver with the live
+       window as its load, did not converge, and gmin and source stepping failed.
+     - Each stage runs on a cut of the flat loop netlist, with every other net held at its voltage
+       at that moment of a noiseless loop transient.
+   * - Noise budget, edges
+     - The sense amplifier's balanced point is unstable, so an operating point found from rest
+       landed decided (outp 0 V, outn 0.7 V).
+     - A first run with outp and outn tied finds the balanced point, which then starts the noise
+       run.
+   * - Noise budget, edges
+     - The static first-order jitter of each stage (its integrated output noise over its slew) read
+       428 fs for the detector at tt, about four times what an edge can gather, because the output
+       pole's time constant (90 to 320 ps) is far longer than the 4 to 13 ps an edge takes to cross
+       the high-gain region.
+     - The budget takes the window figure, in which a stage gathers its white noise current only
+       while its edge travels to mid-supply. A transient with the stage's own noise current injected
+       at fbca gave 51 fs against 44 fs (window) and 205 fs (static).
+   * - Noise budget, DCO
+     - The noise deck's operating point with the loop's clock fanout needed gmin and source
+       stepping, about 8 s for each analysis.
+     - The fanout is left out of the noise deck, because the held ring nodes isolate it. At one ss
+       bias point the spectra with and without it agreed to 6e-11.
+   * - Noise budget, DCO
+     - Straight-line ck crossings between 1 ps samples scattered the edges by a few femtoseconds,
+       so a vring check kick read 10 % off at tt.
+     - Edges are found on a cubic through two samples each side, which brought that check to
+       0.32 %.
+   * - Noise budget, DCO
+     - ``.noise`` stopped with "ac input not found" because no source had an AC value, and after it
+       the current plot held the integrated noise, so the spectrum was missing.
+     - The a1 forcing source carries ``ac 1`` and is the noise input, and the reader runs
+       ``setplot previous`` and fails on a missing or garbled spectrum.
