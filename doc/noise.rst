@@ -64,7 +64,7 @@ and noise, hold the loop at its tracking pair and record the fbc edge's time err
 reference edge. The reference edges come from a file, with the receiver's jitter on each.
 
 Random jitter
-   The time error over 65536 reference cycles after lock, with its straight line removed, is
+   The time error over 262144 reference cycles (1.05 ms) after lock, with its straight line removed, is
    integrated from 10 kHz to 125 MHz on a Hann-windowed periodogram (``rj_ps``). The same loop
    with every noise source off gives ``dither_ps``, the loop's own limit cycle, which is printed
    for comparison and is never a random-jitter figure.
