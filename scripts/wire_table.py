@@ -120,10 +120,20 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("single", help="values.csv of the run at the corners' wire loads")
     parser.add_argument("double", help="values.csv of the run with -D wires=double")
+    parser.add_argument("--extra-single", action="append", default=[],
+                        help="values.csv of a later bench run at the corners' wire loads, which takes precedence")
+    parser.add_argument("--extra-double", action="append", default=[],
+                        help="values.csv of a later bench run with -D wires=double, which takes precedence")
     parser.add_argument("--base-commit", default="")
     parser.add_argument("--log", help="the doubled run's log, whose last line is copied")
     options = parser.parse_args(arguments)
-    lines = compare(read_values(options.single), read_values(options.double), limits())
+    single = read_values(options.single)
+    double = read_values(options.double)
+    for path in options.extra_single:
+        single.update(read_values(path))
+    for path in options.extra_double:
+        double.update(read_values(path))
+    lines = compare(single, double, limits())
     verdict = ""
     if options.log:
         text = Path(options.log).read_text().strip().splitlines()
