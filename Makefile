@@ -61,7 +61,8 @@ wire-loads: setup
 	git clone -q . build/wires
 	cd build/wires && { $(SIGNOFF) run $(CONFIG) -D wires=double > ../wires.log 2>&1; echo "exit $$?" >> ../wires.log; }
 	$(PYTHON) scripts/wire_table.py build/signoff/gista/spec/values.csv build/wires/build/signoff/gista/spec/values.csv \
-	  --base-commit $$(git rev-parse --short HEAD) --log build/wires.log > doc/wire_loads.csv
+	  --single-commit $$(git rev-parse --short HEAD) --double-commit $$(git rev-parse --short HEAD) \
+	  --log build/wires.log > doc/wire_loads.csv
 
 plots:
 	$(PYTHON) scripts/plot_tuning.py
