@@ -416,3 +416,19 @@ Each entry gives the failure as it was seen, its cause and the fix.
        the current plot held the integrated noise, so the spectrum was missing.
      - The a1 forcing source carries ``ac 1`` and is the noise input, and the reader runs
        ``setplot previous`` and fails on a missing or garbled spectrum.
+   * - Loop filter, fine-gear bandwidth
+     - With the corner's noise in the model, the tracking pair gives a bandwidth of 31 to 50 MHz,
+       with up to 3 dB of peaking. The tracking step of about 0.96 ps a reference cycle is as large
+       as the detector's rms error (0.7 to 1.2 ps), so the bang-bang gain, about 0.8 of the step
+       over that error, closes the loop in a few reference cycles.
+     - Not fixed. Three changes were run on the model with each corner's measured parameters and
+       noise (records of 262144 cycles, ``gista/noise/loop.py``), each with the tracking step cut to
+       one or two prop units by the trim's scale: (1) KP_SCALE 20 and one-sign runs of 15 before
+       a back-off gave 5.6, 5.5 and 5.0 MHz at tt, ss and ff but 7.4, 7.0 and 7.0 dB of peaking,
+       because the back-off keeps lifting the pair off the tracking level; (2) KP_SCALE 20 with no
+       back-off at the tracking level gave 2.0, 2.3 and 1.2 MHz with 3.3, 3.1 and 2.8 dB; (3)
+       KP_SCALE 40 with no back-off at the tracking level gave 5.1, 2.3 and 3.8 MHz with 1.1, 3.1
+       and 1.2 dB. At one or two prop units of 20 ppm the integral's smallest step, 2^-10 fine LSB,
+       is too strong for 1 dB, and the prop unit itself is too coarse to set the bandwidth between
+       2 and 8 MHz at every corner. Meeting both rows needs a finer prop unit or at least two more
+       fractional bits in I.
