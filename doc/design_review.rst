@@ -69,8 +69,9 @@ requirements and that plan, who worked each case by hand.
        what 1 dB of peaking needs.
      - Blocks peaking
      - I has 10 fractional bits. The tracking KI is set with KP by the trim.
-     - The bandwidth and peaking rows need the jitter of the noise budget in the model and are
-       listed in signoff/pending.
+     - model bench. At one or two prop units the smallest integral step, 2^-10 LSB, still gives 1.1
+       to 3.3 dB of peaking (doc/failures.rst), so 10 fractional bits are not enough where the
+       bandwidth row is met; listed in signoff/pending.
    * - DR-7
      - prop = 8 plus or minus KP in 4 bits wraps for KP of 8 and above.
      - Breaks lock
@@ -264,8 +265,9 @@ requirements and that plan, who worked each case by hand.
      - Blocks bandwidth and peaking
      - Seeded jitter at fbc and on the DCO phase in the model (plusargs dco_jitter and fbc_jitter),
        sized from the corner's noise estimate.
-     - The model carries the jitter. The noise budget that sizes it is not built, so bandwidth and
-       peaking are not measured yet and are listed in signoff/pending.
+     - model bench (bw_mhz, peaking_db with the corner's noise from ``gista/noise``) and noise bench
+       (rj_ps). The bandwidth is 31 to 50 MHz with the present tracking step and misses its row,
+       which is listed in signoff/pending with three changes tried (doc/failures.rst).
    * - CP-4
      - band_code from a 64-cycle count is good to about 8 %, so a band step while tracking walked
        the phase out of the window.
