@@ -417,8 +417,8 @@ Each entry gives the failure as it was seen, its cause and the fix.
      - The a1 forcing source carries ``ac 1`` and is the noise input, and the reader runs
        ``setplot previous`` and fails on a missing or garbled spectrum.
    * - Loop filter, fine-gear bandwidth
-     - With the corner's noise in the model, the tracking pair gives a bandwidth of 31 to 50 MHz,
-       with up to 3 dB of peaking. The tracking step of about 0.96 ps a reference cycle is as large
+     - With the corner's noise in the model, the tracking pair gives 48.2, 31.0 and 49.8 MHz of
+       bandwidth at tt, ss and ff, with 2.5, 0.6 and 3.0 dB of peaking. The tracking step of about 0.96 ps a reference cycle is as large
        as the detector's rms error (0.7 to 1.2 ps), so the bang-bang gain, about 0.8 of the step
        over that error, closes the loop in a few reference cycles.
      - Not fixed. Three changes were run on the model with each corner's measured parameters and
