@@ -138,3 +138,13 @@ def test_density_of_white_samples_is_flat_at_its_level():
     assert frequency[0] > 0 and frequency[-1] == pytest.approx(RATE / 2)
     with pytest.raises(MeasureError):
         loop.time_error_density(np.zeros(100))
+
+
+def test_a_record_must_hold_fine_lock_throughout():
+    rows = rows_for(np.zeros(64), 100)
+    loop.check_held(rows, 100, 64)
+    rows["fine_locked"][30] = 0
+    with pytest.raises(MeasureError):
+        loop.check_held(rows, 100, 64)
+    with pytest.raises(MeasureError):
+        loop.check_held(rows, 100, 200)

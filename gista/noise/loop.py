@@ -180,12 +180,25 @@ def run(binary, folder, parameters, noise, edges, name, n=20, seed=1):
     return columns(model.read_csv(log, names), names), values
 
 
-def record_start(rows):
-    """The first reference edge of the record: SETTLE_CYCLES after the loop first holds fine lock."""
+def first_lock(rows):
+    """The reference edge at which the loop first reads fine lock."""
     locked = np.flatnonzero(rows["fine_locked"] > 0)
     if len(locked) == 0:
         raise MeasureError("the model never reached fine lock")
-    return int(edge_numbers(rows["time_ps"])[locked[0]]) + SETTLE_CYCLES // 2
+    return int(edge_numbers(rows["time_ps"])[locked[0]])
+
+
+def record_start(rows):
+    """The first reference edge of the record: half of SETTLE_CYCLES after the first fine lock."""
+    return first_lock(rows) + SETTLE_CYCLES // 2
+
+
+def check_held(rows, start, record):
+    """Fails unless the loop reads fine lock at every edge of the record."""
+    edge = edge_numbers(rows["time_ps"])
+    inside = (edge >= start) & (edge < start + record)
+    if np.count_nonzero(inside) < record or not np.all(rows["fine_locked"][inside] > 0):
+        raise MeasureError(f"the model left fine lock within the record from edge {start}")
 
 
 def noise_run(binary, folder, parameters, noise, ref_jitter_s, seed=1):
@@ -195,6 +208,7 @@ def noise_run(binary, folder, parameters, noise, ref_jitter_s, seed=1):
     rows, _ = run(binary, folder, parameters, noise, reference_edges(np.zeros(edges_count), ref_jitter_s, seed),
                   "noise", seed=seed)
     start = record_start(rows)
+    check_held(rows, start, RECORD_CYCLES)
     error = feedback_deviation(rows, start, RECORD_CYCLES)
     edge = edge_numbers(rows["time_ps"])
     detector = rows["phase_ps"][(edge > start) & (edge <= start + RECORD_CYCLES)] * 1e-12
@@ -216,8 +230,10 @@ def closed_loop(binary, folder, parameters, noise, ref_jitter_s, seed=1):
     deviation = stimulus(SETTLE_CYCLES + RECORD_CYCLES + 4096, bins, amplitude, RECORD_CYCLES, start, seed + 1)
     rows, _ = run(binary, folder, parameters, noise, reference_edges(deviation, ref_jitter_s, seed), "transfer",
                   seed=seed)
-    if record_start(rows) > start:
-        raise MeasureError("the driven run reached fine lock later than the record starts")
+    # the tones are laid on the quiet run's record, so the driven run must settle before it starts
+    if first_lock(rows) > start - SETTLE_CYCLES // 4:
+        raise MeasureError("the driven run reached fine lock too late for the record")
+    check_held(rows, start, RECORD_CYCLES)
     response = feedback_deviation(rows, start, RECORD_CYCLES)
     gains = transfer(response, deviation[start:start + RECORD_CYCLES], bins)
     frequencies = bins * REF_HZ / RECORD_CYCLES
