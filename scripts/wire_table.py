@@ -23,14 +23,50 @@ class TableError(RuntimeError):
 
 
 def limits(paths=CONFIGS):
-    """Every [[spec]] row's bounds and unit, by name."""
+    """Every [[spec]] row's bounds, unit, figure, corners and temperature ends, by name."""
     rows = {}
     for path in paths:
         with open(path, "rb") as handle:
             for spec in tomllib.load(handle).get("spec", []):
                 rows[spec["name"]] = {"min": spec.get("min"), "max": spec.get("max"), "unit": spec.get("unit", ""),
-                                      "stretch": bool(spec.get("stretch", False))}
+                                      "stretch": bool(spec.get("stretch", False)), "figure": spec["figure"],
+                                      "corners": spec.get("corners"), "temps": spec.get("at", {}).get("temp")}
     return rows
+
+
+def printed(path):
+    """The `name = number` lines of a bench's log."""
+    figures = {}
+    for line in Path(path).read_text(errors="replace").splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and name.strip().isidentifier():
+            try:
+                figures[name.strip()] = float(value.split()[0])
+            except (ValueError, IndexError):
+                continue
+    return figures
+
+
+def run_values(spec_folder, bounds_by_row):
+    """{(row, where): value} from the logs of every run under a sign-off's spec folder, for the
+    runs whose row gave no value because another run of it failed."""
+    spec_folder = Path(spec_folder)
+    if not spec_folder.is_dir():
+        raise TableError(f"{spec_folder} is not a run folder")
+    values = {}
+    for name, bounds in bounds_by_row.items():
+        bench, _, figure = bounds["figure"].partition(".")
+        for run in sorted((spec_folder / bench).glob("*")):
+            log = next((run / log for log in ("run.log", "command.log") if (run / log).exists()), None)
+            corner, _, temp = run.name.partition("_temp_")
+            if log is None or (bounds["corners"] and corner not in bounds["corners"]):
+                continue
+            if bool(temp) != bool(bounds["temps"]):
+                continue
+            figures = printed(log)
+            if figure in figures:
+                values[name, corner if not temp else f"{corner} temp={temp}"] = figures[figure]
+    return values
 
 
 def read_values(path):
@@ -124,17 +160,23 @@ def main(arguments=None):
                         help="values.csv of a later bench run at the corners' wire loads, which takes precedence")
     parser.add_argument("--extra-double", action="append", default=[],
                         help="values.csv of a later bench run with -D wires=double, which takes precedence")
+    parser.add_argument("--double-runs", help="spec folder of the doubled run, whose logs fill rows it gave no value")
     parser.add_argument("--single-commit", default="", help="the commit of the run at the corners' wire loads")
     parser.add_argument("--double-commit", default="", help="the commit of the doubled run")
     parser.add_argument("--log", help="the doubled run's log, whose last line is copied")
     options = parser.parse_args(arguments)
+    bounds = limits()
     single = read_values(options.single)
     double = read_values(options.double)
+    if options.double_runs:
+        for key, value in run_values(options.double_runs, bounds).items():
+            if double.get(key) is None:
+                double[key] = value
     for path in options.extra_single:
         single.update(read_values(path))
     for path in options.extra_double:
         double.update(read_values(path))
-    lines = compare(single, double, limits())
+    lines = compare(single, double, bounds)
     verdict = ""
     if options.log:
         text = Path(options.log).read_text().strip().splitlines()

@@ -74,3 +74,18 @@ def test_an_unknown_row_fails(tmp_path):
 def test_limits_of_the_project_read():
     rows = wire_table.limits()
     assert rows["dco_high"]["min"] == 6.3 and rows["ref_spur"]["max"] == -35
+
+
+def test_run_logs_fill_a_row_only_at_its_own_corners_and_ends(tmp_path):
+    bounds = {"ends": {"min": None, "max": 0.1, "unit": "T", "stretch": False, "figure": "window.bound_err_t",
+                       "corners": ["ss"], "temps": [0, 110]},
+              "typical": {"min": None, "max": 0.1, "unit": "T", "stretch": False, "figure": "window.bound_err_t",
+                          "corners": ["tt"], "temps": None}}
+    for folder, text in (("ss_temp_110", "bound_err_t = 0.02\n"), ("tt", "bound_err_t = 0.03 T\n"),
+                         ("ff_temp_0", "bound_err_t = 0.04\n"), ("ss_temp_0", "no figure here\n")):
+        (tmp_path / "window" / folder).mkdir(parents=True)
+        (tmp_path / "window" / folder / "run.log").write_text(text)
+    values = wire_table.run_values(tmp_path, bounds)
+    assert values == {("ends", "ss temp=110"): 0.02, ("typical", "tt"): 0.03}
+    with pytest.raises(wire_table.TableError):
+        wire_table.run_values(tmp_path / "absent", bounds)
