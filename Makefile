@@ -61,6 +61,7 @@ wire-loads: setup
 	git clone -q . build/wires
 	cd build/wires && { $(SIGNOFF) run $(CONFIG) -D wires=double > ../wires.log 2>&1; echo "exit $$?" >> ../wires.log; }
 	$(PYTHON) scripts/wire_table.py build/signoff/gista/spec/values.csv build/wires/build/signoff/gista/spec/values.csv \
+	  --single-runs build/signoff/gista/spec --double-runs build/wires/build/signoff/gista/spec \
 	  --single-commit $$(git rev-parse --short HEAD) --double-commit $$(git rev-parse --short HEAD) \
 	  --log build/wires.log > doc/wire_loads.csv
 

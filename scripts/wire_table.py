@@ -17,6 +17,13 @@ CENTRES = {"duty_low": 50.0, "duty_high": 50.0, "duty_low_ends": 50.0, "duty_hig
 LOG_UNITS = ("dB", "dBc")
 THIN = 10.0
 
+# figures with no row of their own whose movement the table also shows: the oscillator's gain and
+# the noise budget
+PRINTED = {"loop.fine_lsb_ppm": "ppm", "loop.prop_unit_ppm": "ppm", "loop.tracking_step_ppm": "ppm",
+           "fine.prop_unit_ppm_w1": "ppm", "noise.f0_ghz": "GHz", "noise.l_total_1mhz_dbc": "dBc/Hz",
+           "noise.dco_jitter_fs": "fs", "noise.sigma_det_fs": "fs", "noise.sigma_ref_fs": "fs",
+           "noise.dither_ps": "ps", "noise.dco_power_mw": "mW", "model.closed_loop_jitter_ps": "ps"}
+
 
 class TableError(RuntimeError):
     pass
@@ -115,6 +122,33 @@ def allowance(name, bounds):
     return abs(limit)
 
 
+def printed_values(spec_folder, names=PRINTED):
+    """{(figure, where): value} of the listed figures from every run's log under a spec folder."""
+    values = {}
+    spec_folder = Path(spec_folder)
+    for name in names:
+        bench, _, figure = name.partition(".")
+        for run in sorted((spec_folder / bench).glob("*")):
+            log = run / "command.log"
+            if log.exists():
+                figures = printed(log)
+                if figure in figures:
+                    values[name, run.name.replace("_temp_", " temp=")] = figures[figure]
+    return values
+
+
+def compare_printed(base, doubled, units=PRINTED):
+    lines = []
+    for name, where in list(base) + [key for key in doubled if key not in base]:
+        before, after = base.get((name, where)), doubled.get((name, where))
+        change = "" if before in (None, 0.0) or after is None else f"{100.0 * (after / before - 1.0):+.2f}"
+        lines.append({"row": name, "where": where, "unit": units[name], "min": "", "max": "",
+                      "single": "" if before is None else before, "double": "" if after is None else after,
+                      "change_pct": change, "distance": "", "margin_pct": "",
+                      "status": "printed, no limit" if after is not None else "not measured at twice the wire load"})
+    return lines
+
+
 def compare(base, doubled, bounds_by_row):
     """One line a (row, where) of either run, in the order of the base run."""
     keys = list(base) + [key for key in doubled if key not in base]
@@ -160,7 +194,10 @@ def main(arguments=None):
                         help="values.csv of a later bench run at the corners' wire loads, which takes precedence")
     parser.add_argument("--extra-double", action="append", default=[],
                         help="values.csv of a later bench run with -D wires=double, which takes precedence")
-    parser.add_argument("--double-runs", help="spec folder of the doubled run, whose logs fill rows it gave no value")
+    parser.add_argument("--double-runs", action="append", default=[],
+                        help="spec folder of a doubled run, whose logs fill rows it gave no value")
+    parser.add_argument("--single-runs", action="append", default=[],
+                        help="spec folder of a run at the corners' wire loads, for the printed figures")
     parser.add_argument("--single-commit", default="", help="the commit of the run at the corners' wire loads")
     parser.add_argument("--double-commit", default="", help="the commit of the doubled run")
     parser.add_argument("--log", help="the doubled run's log, whose last line is copied")
@@ -168,15 +205,19 @@ def main(arguments=None):
     bounds = limits()
     single = read_values(options.single)
     double = read_values(options.double)
-    if options.double_runs:
-        for key, value in run_values(options.double_runs, bounds).items():
+    printed_single, printed_double = {}, {}
+    for folder in options.double_runs:
+        for key, value in run_values(folder, bounds).items():
             if double.get(key) is None:
                 double[key] = value
+        printed_double.update(printed_values(folder))
+    for folder in options.single_runs:
+        printed_single.update(printed_values(folder))
     for path in options.extra_single:
         single.update(read_values(path))
     for path in options.extra_double:
         double.update(read_values(path))
-    lines = compare(single, double, bounds)
+    lines = compare(single, double, bounds) + compare_printed(printed_single, printed_double)
     verdict = ""
     if options.log:
         text = Path(options.log).read_text().strip().splitlines()

@@ -89,3 +89,17 @@ def test_run_logs_fill_a_row_only_at_its_own_corners_and_ends(tmp_path):
     assert values == {("ends", "ss temp=110"): 0.02, ("typical", "tt"): 0.03}
     with pytest.raises(wire_table.TableError):
         wire_table.run_values(tmp_path / "absent", bounds)
+
+
+def test_printed_figures_are_read_per_run_and_compared(tmp_path):
+    for side, value in (("a", "20.0"), ("b", "12.5")):
+        folder = tmp_path / side / "loop" / "ss"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"kp = 5\nprop_unit_ppm = {value}\n")
+    base = wire_table.printed_values(tmp_path / "a", {"loop.prop_unit_ppm": "ppm"})
+    doubled = wire_table.printed_values(tmp_path / "b", {"loop.prop_unit_ppm": "ppm"})
+    assert base == {("loop.prop_unit_ppm", "ss"): 20.0}
+    line = wire_table.compare_printed(base, doubled, {"loop.prop_unit_ppm": "ppm"})[0]
+    assert float(line["change_pct"]) == pytest.approx(-37.5)
+    assert line["status"] == "printed, no limit"
+    assert wire_table.compare_printed(base, {}, {"loop.prop_unit_ppm": "ppm"})[0]["status"].startswith("not measured")
