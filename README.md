@@ -53,6 +53,17 @@ model's Verilator harness. `doc/model.rst` describes the model, its parameters a
 `doc/bringup.rst` the bring-up code and its error codes, `doc/loop_filter.rst` the gears, and
 `doc/register_map.rst` the registers.
 
+## Noise
+
+Random jitter is an estimate, because ngspice has no periodic noise analysis. The noise budget in
+`gista/noise/` takes the DCO's impulse sensitivity from charge kicks in one transient and its device
+noise from `.noise` at the cycle's bias points, the detector's and the reference edge's timing noise
+from `.noise` on each stage, and hands them to the real-number model as white and flicker frequency
+noise on the DCO, time noise at the detector and jitter on every reference edge. The model then
+gives the closed-loop jitter (noise bench) and the jitter transfer of fine gear (model bench).
+`doc/noise.rst` describes the method. The ASAP7 cards set no noise parameters, so every noise
+figure rests on BSIM-CMG's default coefficients.
+
 ## Results
 
 Every figure below is from the schematic (the transistor netlists of `spice/` with ideal capacitors
@@ -130,10 +141,35 @@ bench took 30.3, 32.0 and 39.0 CPU minutes at tt, ss and ff in single runs shari
 of which 6.2, 6.1 and 8.4 were the parameter process, which runs on a core of its own. A boundary moved 0.1 T earlier at tt and ss, or later at ff, sends the
 model along the other branch at the first shift, as the review of the plan foresaw, so the moved-
 boundary figures show that branch and are not bound. The logic bench's two misses are listed in
-`signoff/pending` with their cause. Bandwidth, peaking, random jitter and the flow need parts that
-are not built yet, and are listed there too. The fine-bank DNL at ff and twice cwire (0.55 LSB, at the step from fine 15 to
-16) misses its row and is listed there too, as are the loop's 30.4 CPU minutes at ff and the CI
-run's 57.5 minutes on 8 cores (407 CPU minutes of benches), over the 30 minutes aimed at.
+`signoff/pending` with their cause. The flow is not built yet and is listed there too. The fine-bank
+DNL at ff and twice cwire (0.55 LSB, at the step from fine 15 to 16) misses its row and is listed
+there too, as are the loop's CPU minutes at ff and the CI run's 75.6 minutes on 8 cores, over the
+60 minutes allowed and the 30 aimed at.
+
+The figures below are estimates from the noise budget and the model with its noise, at the DCO's
+tracking code near 5.0 GHz. The ss column of the noise bench comes from `signoff sim
+signoff/gista.toml noise --corner ss` of commit dccc457, and the tt and ff noise figures from the
+same code run at those corners (commits 4b953ae and 7a4ffc7). The bandwidth, peaking and jitter at
+tt and ff come from the model bench's closed-loop code (records of 262144 reference cycles) on the
+parameters of the CI run of c095edf with each corner's noise. The integrated jitter includes the
+loop's own dither, which the same loop with no noise puts at 0.89 ps at ss.
+
+| Figure (estimate) | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| Integrated jitter, 10 kHz to 125 MHz (ps rms) | 5 or less at ss | 0.96 | 1.21 | 0.65 | noise, model |
+| Jitter-power figure of merit, DCO power (dB) | -214 or less (stretch) | | -236.4 | | noise |
+| Fine-gear bandwidth after gain trim (MHz) | 2 to 8 | 48.2 | 31.0 | 49.8 | model |
+| Fine-gear jitter peaking (dB) | 1 or less | 2.5 | 0.6 | 3.0 | model |
+| DCO phase noise at 1 MHz, no loop (dBc/Hz) | | -90.9 | -87.6 | -93.1 | noise |
+| DCO white-FM jitter a period (fs rms) | | 76.6 | 111.8 | 58.5 | noise |
+| Detector timing noise (fs rms) | | 103 | 193 | 76 | noise |
+| Reference edge jitter (fs rms) | | 159 | 230 | 123 | noise |
+
+The bandwidth and peaking miss their rows: the tracking step of about 0.96 ps a reference cycle is
+as large as the detector's rms error, so the bang-bang gain closes the loop within a few cycles.
+Three changes to the tracking pair were tried on the model and none meets both rows at every
+corner (`doc/failures.rst`). `doc/plots/phase_noise_ss.png` shows the phase noise by source at ss
+and the model's closed-loop total (`scripts/plot_noise.py`).
 
 `doc/plots/dco_tuning_tt.png` shows the DCO's bands at tt (dco bench) and `doc/plots/lock_tt.png`
 the lock transient of the transistor loop at tt (loop bench, `signoff sim` at tt of commit
@@ -147,7 +183,7 @@ minutes on one thread):
 
     make loop
 
-The tests, ending in the sign-off of every row (about an hour on 8 cores):
+The tests, ending in the sign-off of every row (about 90 minutes on 8 cores):
 
     make test
 
@@ -167,6 +203,15 @@ with its gate closed and prints its power and CPU time, `make model-sweep` runs 
 cold starts and preset sweep on three synthetic plants (about 4 CPU minutes), and `make plots`
 regenerates the plots in `doc/plots/`.
 
+Two longer runs are make targets whose results are committed. `make wire-loads` runs the whole
+sign-off of HEAD in a clone with every wire load doubled (`signoff run signoff/gista.toml -D
+wires=double`, which sets `wire_scale` to 2 through `signoff/wires_double.sp`) and writes
+`doc/wire_loads.csv` (`scripts/wire_table.py`), each row at both wire loads with the doubled
+value's margin, and the oscillator's gain and the noise figures beside them. `make crossings` runs
+each leaf's shortest bench at the crossings that no corner reaches and writes `doc/crossings.csv`
+(`scripts/crossings.py`). Both tables are summarised in `doc/datasheet.rst`, and every miss in them
+is listed in `signoff/pending`.
+
 ## Layout of the project
 
 | Folder | Contents |
@@ -176,8 +221,8 @@ regenerates the plots in `doc/plots/`.
 | `rtl/` | `gista_ctrl` and its modules, and the co-simulation wrapper |
 | `model/` | Real-number model of the analog blocks, its tops and the Verilator harness of the bring-up code |
 | `sw/` | C bring-up code and its header |
-| `gista/` | Measurements, ngspice runs, the junction rule, the DCO tuning deck and code search shared by the command benches, and the model's block parameters |
-| `scripts/` | Command benches (`loop.py`, `model.py`, `driver.py`, `fine_bank.py`, `logic.py`), the model sweep, plot generators, the bench minutes |
+| `gista/` | Measurements, ngspice runs, the junction rule, the DCO tuning deck and code search shared by the command benches, the model's block parameters, and the noise budget in `gista/noise/` |
+| `scripts/` | Command benches (`loop.py`, `model.py`, `noise.py`, `driver.py`, `fine_bank.py`, `logic.py`), the model sweep, the wire-load and crossing tables, plot generators, the bench minutes |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `tests/` | Python unit tests, the Icarus testbenches of the logic (`tests/rtl/`) and the logic bench around the model (`tests/model/`) |
-| `doc/` | Register map, loop filter, model, bring-up code, design review table, design failures and plots |
+| `doc/` | Datasheet, register map, loop filter, model, bring-up code, noise budget, design review table, design failures, the wire-load and crossing tables, and plots |
