@@ -5,6 +5,7 @@ that two sign-off runs left, with the distance of each doubled value to its limi
 import argparse
 import csv
 import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -72,7 +73,7 @@ def run_values(spec_folder, bounds_by_row):
                 continue
             figures = printed(log)
             if figure in figures:
-                values[name, corner if not temp else f"{corner} temp={temp}"] = figures[figure]
+                values[name, where_name(corner if not temp else f"{corner} temp={temp}")] = figures[figure]
     return values
 
 
@@ -89,10 +90,15 @@ def read_values(path):
         for number, line in enumerate(reader, start=2):
             text = (line["value"] or "").strip()
             try:
-                values[line["row"], line["where"]] = float(text) if text else None
+                values[line["row"], where_name(line["where"])] = float(text) if text else None
             except ValueError as error:
                 raise TableError(f"{path} line {number}: {text!r} is not a number") from error
     return values
+
+
+def where_name(where):
+    """One spelling of a run's conditions: `--at temp=0` writes temp=0.0 where a row's ends write temp=0."""
+    return re.sub(r"=(-?\d+)\.0\b", r"=\1", where.strip())
 
 
 def distance(value, bounds):
@@ -133,7 +139,7 @@ def printed_values(spec_folder, names=PRINTED):
             if log.exists():
                 figures = printed(log)
                 if figure in figures:
-                    values[name, run.name.replace("_temp_", " temp=")] = figures[figure]
+                    values[name, where_name(run.name.replace("_temp_", " temp="))] = figures[figure]
     return values
 
 

@@ -103,3 +103,9 @@ def test_printed_figures_are_read_per_run_and_compared(tmp_path):
     assert float(line["change_pct"]) == pytest.approx(-37.5)
     assert line["status"] == "printed, no limit"
     assert wire_table.compare_printed(base, {}, {"loop.prop_unit_ppm": "ppm"})[0]["status"].startswith("not measured")
+
+
+def test_where_is_spelt_one_way():
+    assert wire_table.where_name("ss temp=0.0") == "ss temp=0"
+    assert wire_table.where_name("ff temp=110.0 vdd=0.665") == "ff temp=110 vdd=0.665"
+    assert wire_table.where_name("tt") == "tt"
