@@ -114,7 +114,8 @@ def distance(value, bounds):
 
 
 def allowance(name, bounds):
-    """The span a margin is a share of, or None where a share means nothing (a 0/1 or zero limit, dB)."""
+    """The span a margin is a share of, or None where a share means nothing: a count or a flag (no
+    unit), a zero limit, or a level in dB."""
     low, high = bounds["min"], bounds["max"]
     if bounds["unit"] in LOG_UNITS:
         return None
@@ -123,7 +124,7 @@ def allowance(name, bounds):
     limit = low if low is not None else high
     if name in CENTRES:
         return abs(limit - CENTRES[name])
-    if limit == 0 or (low == 1 and high is None):
+    if limit == 0 or not bounds["unit"]:
         return None
     return abs(limit)
 
