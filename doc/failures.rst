@@ -432,3 +432,26 @@ Each entry gives the failure as it was seen, its cause and the fix.
        is too strong for 1 dB, and the prop unit itself is too coarse to set the bandwidth between
        2 and 8 MHz at every corner. Meeting both rows needs a finer prop unit or at least two more
        fractional bits in I.
+   * - bbpd, wire loads doubled
+     - With every wire load doubled the detector offset went from 0.12 ps to -3.02 ps at tt and to
+       -5.7 ps at ss, and bb read 0 with fbc 5 ps early at ss. The data path's four light stages
+       (1 and 2 fins, each on a wired net) slow by 8.9 ps at tt while the clock path's two stages
+       slow by 1.4 to 2.2 ps.
+     - Not fixed. Data stages of 2, 4, 4 and 8 fins (from 1, 1, 2 and 7) cut the data path's
+       movement to 3.9 ps, but the path became about 6 ps fast and fbcd was not retrimmed, so the
+       offset read +3.8 to +5.5 ps at tt and the change was not taken. The fix needs gate delay in
+       place of wire delay in the data path, sized so that it moves by about as much as the clock
+       path, and a new trim.
+   * - mmd, wire loads doubled
+     - At ss with every wire load doubled the odd ratios lost their swallowed cycle (N = 15, 21 and 25
+       divided by 16, 20 and 24), the first fbc after release came 2.39 T late at N = 24 and the
+       first reading fell to slice 1. The modulus control reaches the prescaler too late for the
+       divide-by-3 period at the slow corner once its nets carry twice the wire load.
+     - Not mended yet. The tt and ff runs and every ratio at the corners' own wire loads hold.
+   * - dco and loop, wire loads doubled
+     - With every wire load doubled the prop unit fell by 33 to 47 % (22.1 to 11.6 ppm at tt) and the
+       fine LSB by 22 to 28 %, because each bank's switch node carries its wire load in series with
+       the unit capacitor. The trim clamps kp at 15, so the tracking step at ff came to 150 ppm
+       against 225, and the transistor loop at ff ended unsettled (settled 0), though it locked and
+       reached fine gear at every corner.
+     - Not fixed; the band overlap below shares the cause.
