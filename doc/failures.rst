@@ -455,3 +455,12 @@ Each entry gives the failure as it was seen, its cause and the fix.
        against 225, and the transistor loop at ff ended unsettled (settled 0), though it locked and
        reached fine gear at every corner.
      - Not fixed; the band overlap below shares the cause.
+   * - dco, wire loads doubled
+     - With every wire load doubled the least band overlap fell from 32 to 40 % to 9.7 to 17.1 % of
+       the fine span (9.7 % at ff and 0 °C). At twice cwire the 0.296 fF fine unit's step fell by
+       22 %, because its switch node holds about 0.19 fF, mostly wire, while the 20 fF band unit's
+       step fell by 0.7 %.
+     - Tried, not yet taken: a 0.36 fF fine unit with the same 2^k scaling gave 32.9 % at twice
+       cwire and 48.9 % at cwire at ff and 0 °C (dco bench), and 0.19 LSB of DNL at tt at both
+       loads (fine bench). It raises the fine LSB by about 30 %, and the other corners, the loop,
+       the model and the noise budget have not been run with it.
