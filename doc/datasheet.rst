@@ -279,11 +279,57 @@ model's closed-loop total (``scripts/plot_noise.py``).
 Wire loads doubled
 ------------------
 
-``make wire-loads`` runs the whole sign-off with every wire load doubled (``-D wires=double``) and
-writes ``doc/wire_loads.csv`` with each row at both loads and the doubled value's margin. The run
-of commit f71c023 took 113 minutes on a shared machine, and the benches that exceeded their time
-there were run again with ``signoff sim``. Its misses, listed in ``signoff/pending`` under
-``wire_loads``, are the band overlap, the detector offset and the divider at ss.
+Nothing analog is drawn yet, so the design is also judged with every wire load doubled. ``make
+wire-loads`` runs the whole sign-off with ``-D wires=double`` and writes ``doc/wire_loads.csv``
+with each row at both loads, the doubled value's margin to its limit, and the oscillator's gain and
+the noise figures beside them. In the run of commit f71c023 the loop at every corner and the window
+at tt and at ss and 0 °C ran past their minutes on a machine shared with other runs, and were run
+again by ``signoff sim`` with the same variable.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 22 26
+
+   * - Figure, worst case
+     - At cwire
+     - At twice cwire
+     - Cause
+   * - Least band overlap (% of the fine span)
+     - 32.2 (ff, 0 °C)
+     - 9.7 (ff, 0 °C)
+     - Fine unit's switch node
+   * - Detector offset (ps)
+     - -0.56 (ss, 0 °C)
+     - -5.76 (ss, 110 °C)
+     - Light data path
+   * - Divide-ratio error at ss (cycles)
+     - 0
+     - 1 (N = 15, 21, 25)
+     - Modulus control late
+   * - First fbc after release at ss (T)
+     - 1.21
+     - 2.39
+     - Modulus control late
+   * - Prop unit at tt (ppm)
+     - 22.1
+     - 11.6
+     - Prop bank's switch node
+   * - Fine LSB at tt (ppm)
+     - 377
+     - 290
+     - Fine bank's switch node
+   * - Closed loop settled at ff
+     - 1
+     - 0
+     - Tracking step short
+   * - Integrated jitter at ss, estimate (ps)
+     - see ``doc/wire_loads.csv``
+     - 1.13
+     -
+
+Every other row holds at twice the wire load, among them the DCO range, the fine-bank DNL, the
+duty, the spur, the power, the window boundaries, the counter and the model's agreement. The misses
+are listed in ``signoff/pending`` and their causes and the fixes tried in ``doc/failures.rst``.
 
 Crossings
 ---------
