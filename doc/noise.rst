@@ -78,3 +78,12 @@ Jitter transfer
 
 ``fom_db`` is 10 log10((rj / 1 s)^2 (P / 1 mW)) with P the supply power of the DCO and its clock
 fanout at the tracking code, which is most of the loop's power (2.5 of 2.59 mW at tt).
+
+Wire loads
+----------
+
+The noise bench runs in the doubled-wire variant of the sign-off like every other bench, and
+``doc/wire_loads.csv`` (``make wire-loads``) lists its figures at both wire loads beside every row's
+margin and the oscillator's gain. At ss the integrated jitter went from 1.22 to 1.13 ps with the
+wire loads doubled, the DCO's white-FM jitter from 111.8 to 104.3 fs a period and the detector's
+timing noise from 193 to 214 fs (``signoff sim`` of the noise bench at both loads).
