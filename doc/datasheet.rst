@@ -322,6 +322,10 @@ again by ``signoff sim`` with the same variable.
      - 1
      - 0
      - Tracking step short
+   * - Lock time at tt, model (us)
+     - 2.683
+     - 3.679
+     - Prop unit small
    * - Integrated jitter at ss, estimate (ps)
      - see ``doc/wire_loads.csv``
      - 1.13
