@@ -5,7 +5,7 @@ CORNER ?= tt
 
 -include rtl.mk
 
-.PHONY: all setup test unit loop loop-behavioural bench fcnt-idle model-sweep wire-loads plots clean
+.PHONY: all setup test unit loop loop-behavioural bench fcnt-idle model-sweep crossings wire-loads plots clean
 
 all: test
 
@@ -52,6 +52,10 @@ fcnt-idle:
 # the cold starts and preset sweep of the model bench on synthetic plants, about 7 CPU minutes
 model-sweep: setup
 	$(PYTHON) scripts/model_sweep.py
+
+# each leaf's shortest bench at the four crossings into doc/crossings.csv, two runs at a time; about 220 CPU minutes
+crossings: setup
+	$(PYTHON) scripts/crossings.py
 
 # the whole sign-off of HEAD with every wire load doubled, in a clone of its own, against the
 # base run that make test left in build/signoff/gista; about 75 minutes on 8 cores
