@@ -138,7 +138,7 @@ def read_statuses(path):
     return statuses
 
 
-def read_rows(config):
+def read_rows(config, root=ROOT):
     """BENCH.FIGURE to a list of rows (name, about, corners) in a configuration and its includes."""
     rows = {}
     pending = [Path(config)]
@@ -149,7 +149,7 @@ def read_rows(config):
         except (OSError, tomllib.TOMLDecodeError) as error:
             raise CrossingError(f"cannot read {path}: {error}") from None
         include = data.get("include", [])
-        pending += [ROOT / name for name in ([include] if isinstance(include, str) else include)]
+        pending += [root / name for name in ([include] if isinstance(include, str) else include)]
         for spec in data.get("spec", []):
             corners = ",".join(spec.get("corners", [])) or "every"
             rows.setdefault(spec["figure"], []).append((spec["name"], spec.get("about", spec["name"]), corners))
@@ -161,6 +161,8 @@ def run_lines(crossing, bench, leaf, folder, rows):
     console_path = folder.parent / f"{bench}.console"
     if not console_path.exists():
         return [line_of(crossing, bench, leaf, "none", "not run", status="not run")]
+    if not (folder.parent / f"{bench}.json").exists():
+        return [line_of(crossing, bench, leaf, "none", "interrupted", status="interrupted: signoff sim did not return")]
     console = console_path.read_text(errors="replace")
     logs = ""
     for run in sorted((folder / "spec" / bench).glob("*")):
@@ -172,6 +174,9 @@ def run_lines(crossing, bench, leaf, folder, rows):
         state = "timed out" if TIMED_OUT.search(console + logs) else "crashed"
         reason = failure.group(1).strip() if failure else last_words(console)
         return [line_of(crossing, bench, leaf, "none", state, status=f"{state}: {reason}")]
+    for name in ("values.csv", "table.md"):
+        if not (folder / "spec" / name).exists():
+            return [line_of(crossing, bench, leaf, "none", "crashed", status=f"crashed: signoff sim left no {name}")]
 
     values = read_values(folder / "spec" / "values.csv")
     statuses = read_statuses(folder / "spec" / "table.md")
