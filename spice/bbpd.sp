@@ -3,14 +3,16 @@
 * data path
 * the four stages carry fbc as long as the clock buffer and the sampler's aperture take, and fbcd's size
 * is the trim, because a load of gates tracks the clock path over corners where a capacitor does not
+* fbca and fbcs carry mostly wire load, so the offset follows cscale (about 1.6 ps from 1.15 to 0.85 at
+* ss and 110 C) and the trim centres that spread rather than the typical corner
 Nfd1p fbca fbc vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: light load on the fbc buffer
 Nfd1n fbca fbc vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: light load on the fbc buffer
 Nfd2p fbcs fbca vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: part of the delay that matches the clock path
 Nfd2n fbcs fbca vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: part of the delay that matches the clock path
 Nfi1p fbcb fbcs vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: one input gate and the fbcd inverter
 Nfi1n fbcb fbcs vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: one input gate and the fbcd inverter
-Nfi2p fbcd fbcb vdd vdd pmos_rvt l=20n nfin=7 asej=5.103e-15 adej=5.103e-15 psej=7.56e-07 pdej=7.56e-07 $ 7 fins: trimmed for zero offset
-Nfi2n fbcd fbcb vss vss nmos_rvt l=20n nfin=7 asej=5.103e-15 adej=5.103e-15 psej=7.56e-07 pdej=7.56e-07 $ 7 fins: trimmed for zero offset
+Nfi2p fbcd fbcb vdd vdd pmos_rvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=8.64e-07 pdej=8.64e-07 $ 8 fins: the trim, centred between ss at 0 C and ss with capacitors 15 % low
+Nfi2n fbcd fbcb vss vss nmos_rvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=8.64e-07 pdej=8.64e-07 $ 8 fins: the trim, centred between ss at 0 C and ss with capacitors 15 % low
 
 * clock path
 Nri1p refb ref vdd vdd pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=3.24e-07 pdej=3.24e-07 $ 3 fins: drives the clock buffer and the release gate
