@@ -40,7 +40,7 @@ BENCHES = (
     ("drv", "drv"),
 )
 
-COLUMNS = ("crossing", "bench", "leaf", "figure", "value", "row", "row_corners", "limit", "status")
+COLUMNS = ("crossing", "bench", "leaf", "figure", "value", "row", "row_corners", "limit", "status", "commit")
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (.*?)\s*$", re.M)
 RUN_ERROR = re.compile(r"^\s*(error:.*|Error\b.*|.*simulation\(s\) aborted.*|.*Timestep too small.*)$", re.M)
 TIMED_OUT = re.compile(r"time[- ]?out|timed out", re.I)
@@ -161,8 +161,17 @@ def run_lines(crossing, bench, leaf, folder, rows):
     console_path = folder.parent / f"{bench}.console"
     if not console_path.exists():
         return [line_of(crossing, bench, leaf, "none", "not run", status="not run")]
-    if not (folder.parent / f"{bench}.json").exists():
+    record = folder.parent / f"{bench}.json"
+    if not record.exists():
         return [line_of(crossing, bench, leaf, "none", "interrupted", status="interrupted: signoff sim did not return")]
+    try:
+        commit = json.loads(record.read_text())["commit"]
+    except (ValueError, KeyError, TypeError):
+        raise CrossingError(f"{record} holds no commit") from None
+    return [dict(line, commit=commit) for line in judged_lines(crossing, bench, leaf, folder, rows, console_path)]
+
+
+def judged_lines(crossing, bench, leaf, folder, rows, console_path):
     console = console_path.read_text(errors="replace")
     logs = ""
     for run in sorted((folder / "spec" / bench).glob("*")):
@@ -204,7 +213,7 @@ def last_words(console):
 
 def line_of(crossing, bench, leaf, figure, value, row="none", corners="", limit="", status=""):
     text = value if isinstance(value, str) else f"{value:.6g}"
-    return dict(zip(COLUMNS, (crossing, bench, leaf, figure, text, row, corners, limit, status)))
+    return dict(zip(COLUMNS, (crossing, bench, leaf, figure, text, row, corners, limit, status, "")))
 
 
 def commits_of(crossings, benches):
@@ -237,6 +246,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--crossing", action="append", choices=sorted(CROSSINGS), help="run only these crossings")
     parser.add_argument("--bench", action="append", choices=[bench for _, bench in BENCHES], help="run only these benches")
+    parser.add_argument("--workers", type=int, default=WORKERS, choices=(1, 2), help="runs at a time")
     parser.add_argument("--table-only", action="store_true", help="rewrite the table from the runs left in build/crossings")
     arguments = parser.parse_args()
     crossings = arguments.crossing or list(CROSSINGS)
@@ -245,7 +255,7 @@ def main():
     if not arguments.table_only:
         commit = revision()
         jobs = [(bench, crossing) for _, bench in BENCHES if bench in benches for crossing in crossings]
-        with ThreadPoolExecutor(WORKERS) as pool:
+        with ThreadPoolExecutor(arguments.workers) as pool:
             list(pool.map(lambda job: run_one(*job, commit), jobs))
 
     lines = write_table(list(CROSSINGS), TABLE)

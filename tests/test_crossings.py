@@ -108,6 +108,7 @@ def test_run_with_rows(tmp_path):
     assert by_figure["offset_ps"]["status"] == "missed on the schematic"
     assert by_figure["bb_fbc_late"]["status"] == "met on the schematic"
     assert by_figure["power_mw"]["row"] == "none" and by_figure["power_mw"]["status"] == "no row"
+    assert all(line["commit"] == "f71c023" for line in lines)
 
 
 def test_crashed_and_timed_out_runs(tmp_path):
@@ -128,6 +129,10 @@ def test_crashed_and_timed_out_runs(tmp_path):
     folder = make_run(tmp_path / "e", LOG)
     (folder.parent / "bbpd.json").unlink()
     assert lines_of(folder)[0]["value"] == "interrupted"
+
+    (folder.parent / "bbpd.json").write_text("{}\n")
+    with pytest.raises(crossings.CrossingError):
+        lines_of(folder)
 
 
 def test_figures_of_a_failed_run_are_marked(tmp_path):
