@@ -53,7 +53,7 @@ fcnt-idle:
 model-sweep: setup
 	$(PYTHON) scripts/model_sweep.py
 
-# each leaf's shortest bench at the four crossings into doc/crossings.csv, two runs at a time; about 220 CPU minutes
+# each leaf's shortest bench at the four crossings into doc/crossings.csv, two runs at a time; about 190 CPU minutes
 crossings: setup
 	$(PYTHON) scripts/crossings.py
 
