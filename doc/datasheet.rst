@@ -298,7 +298,7 @@ again by ``signoff sim`` with the same variable.
      - 32.2 (ff, 0 °C)
      - 9.7 (ff, 0 °C)
      - Fine unit's switch node
-   * - Detector offset (ps)
+   * - Detector offset, 7-fin trim (ps)
      - -0.56 (ss, 0 °C)
      - -5.76 (ss, 110 °C)
      - Light data path
@@ -339,7 +339,13 @@ Crossings
 ---------
 
 ``make crossings`` runs each leaf's shortest bench once at ss and 0 °C, at ff with 110 °C and
-0.665 V, and with the capacitors crossed against the process, and writes ``doc/crossings.csv``.
+0.665 V, and with the capacitors crossed against the process (ss with cscale 0.85, ff with 1.15),
+and writes ``doc/crossings.csv``. Every row holds there except the driver's slew, 26.0 ps at ss and
+0 °C against the 25 ps that the specification sets at the typical corner. The detector's offset
+followed the capacitor spread (1.28 ps at ss with cscale 0.85 with a 7-fin trim), so the trim became
+8 fins, which gives -0.27 ps at tt, -0.88 ps at ss, 0.07 to 0.39 ps at ff and 0.83, -0.70 and 0.73 ps
+at the three crossings (bbpd bench of ba4a42a), and those three crossings are rows of the
+configuration.
 
 Area
 ----
