@@ -464,3 +464,10 @@ Each entry gives the failure as it was seen, its cause and the fix.
        cwire and 48.9 % at cwire at ff and 0 °C (dco bench), and 0.19 LSB of DNL at tt at both
        loads (fine bench). It raises the fine LSB by about 30 %, and the other corners, the loop,
        the model and the noise budget have not been run with it.
+   * - bbpd, crossings
+     - With slow devices at 110 °C and capacitors 15 % low the detector offset read 1.28 ps, and with
+       fast devices at 110 °C on 0.665 V 1.05 ps, against the 1 ps row. fbca and fbcs carry mostly
+       wire load, so the offset follows cscale by about 1.6 ps from 1.15 to 0.85 at ss.
+     - The fbcd trim went from 7 to 8 fins, which centres that spread: -0.27 ps at tt, -0.88 and
+       -0.87 ps at ss, 0.07 and 0.39 ps at ff, and 0.83, -0.70 and 0.73 ps at the three crossings,
+       which are now rows of the configuration.

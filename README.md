@@ -96,7 +96,7 @@ of each is given after a slash. No figure here is a random-jitter estimate.
 | Driver slew into 20 fF (ps) / power (uW) | 25 or less / 4000 or less | 17.7 / 74 | | | drv |
 | Largest slice boundary error, corner / other end (T) | 0.1 or less | 0.010 | 0.018 / 0.045 | 0.008 / 0.016 | window |
 | Reading with ref 12.5 cycles after the fb rise | 0 | 0 | 0 / 0 | 0 / 0 | window |
-| Detector offset, corner / other end (ps) | -1 to 1 | 0.12 | -0.38 / -0.56 | 0.32 / 0.77 | bbpd |
+| Detector offset, corner / other end (ps), 8-fin trim of ba4a42a | -1 to 1 | -0.27 | -0.87 / -0.88 | 0.07 / 0.39 | bbpd |
 | Reference receiver duty, 0 / 110 C (%) | 45 to 55 | 50.13 / 50.11 | 50.08 / 50.14 | 50.12 / 50.06 | refrx |
 | Reference receiver delay, 0 / 110 C (ps) | | 58.9 / 49.3 | 96.1 / 70.4 | 40.6 / 37.6 | refrx |
 | Divide-ratio error, N = 15 to 25, corner / other end (cycles) | 0 | 0 | 0 / 0 | 0 / 0 | mmd |
