@@ -24,10 +24,11 @@ vprop0 prop0 0 0
 vprop1 prop1 0 0
 vprop2 prop2 0 0
 vprop3 prop3 0 0
-vprop4 prop4 0 {vdd}
+vprop4 prop4 0 0
+vprop5 prop5 0 {vdd}
 
 x1 en band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
-+ prop0 prop1 prop2 prop3 prop4 ck ckb vdd 0 dco
++ prop0 prop1 prop2 prop3 prop4 prop5 ck ckb vdd 0 dco
 xload ck ckb vdd_load 0 ck_load
 Cw_ck ck 0 {cwire*wire_scale*cscale}
 Cw_ckb ckb 0 {cwire*wire_scale*cscale}

@@ -24,7 +24,7 @@ INTEGER_NAMES = ("dco_prop_band",)
 # dco settings and runs
 BANDS = 32
 FINE_TOP = 255
-PROP_REST = 16
+PROP_REST = tuning.PROP_REST
 PROP_PROBE = 12
 SHAPE_BANDS = (0, 15, 31)
 SHAPE_CODES = (32, 64, 96, 128, 160, 192, 224)
@@ -32,7 +32,7 @@ LOOP_CODES = (0, 32, 64, 96, 128, 160, 192, 224, 255)
 PROP_BAND = 15
 PROP_FINE = 128
 STEPS_A_CYCLE = 50
-LOOP_STEP = 4e-12
+LOOP_STEP = tuning.LOOP_STEP
 EN_AT = 50e-12
 EN_EDGE = 10e-12
 # codes move with 20 ps edges, because 10 ps edges stalled a run at a prop change (timestep too small)
@@ -260,7 +260,7 @@ def dco_deck(header, netlist, band, changes, step, stop, vdd):
         f"ven en 0 pwl(0 0 {EN_AT:.6e} 0 {EN_AT + EN_EDGE:.6e} {{vdd}})",
         *tuning.code_sources("band", band, 5, vdd),
         *code_wave("fine", 8, [(at, fine) for at, fine, _ in changes], vdd, CODE_EDGE),
-        *code_wave("prop", 5, [(at, prop) for at, _, prop in changes], vdd, CODE_EDGE),
+        *code_wave("prop", tuning.PROP_BITS, [(at, prop) for at, _, prop in changes], vdd, CODE_EDGE),
         f"xdco en {tuning.dco_ports()} ck ckb vdd 0 dco",
         "xload ck ckb vdd 0 ck_load",
         "cw_ck ck 0 {cwire*wire_scale*cscale}",

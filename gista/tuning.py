@@ -10,15 +10,19 @@ from gista.measure import MeasureError
 ROOT = Path(__file__).resolve().parent.parent
 LOADS = ROOT / "bench" / "loads.sp"
 
-PROP_REST = 16
+PROP_REST = 32
+PROP_BITS = 6
 BANDS = 32
 FINE_TOP = 255
 FINE_MID = 128
 REFINE = 2
 
-# the loop runs at a 4 ps step, 50 steps a cycle at 5 GHz, and the codes are chosen at the same
-# step because a 2 ps step reads the DCO about 2e-4 faster
-STEP = "4p"
+# the loop's largest step, about 52 a cycle at 5 GHz, and the codes are chosen at the same step because
+# the ring's frequency moves with the step (a 2 ps step reads it some 1e-3 faster); a 4 ps step is
+# avoided, because at exactly 50 steps a cycle the ring pulls towards the time grid and its
+# frequency beats by up to 4e-4 with a period of some 20 ns
+LOOP_STEP = 3.83e-12
+STEP = "3.83p"
 SEARCH_STOP = 2.2e-9
 SEARCH_SETTLE = 1.0e-9
 
@@ -79,12 +83,12 @@ def code_sources(name, value, width, vdd):
 
 def dco_codes(band, fine, vdd, prop=PROP_REST):
     """Sources for the DCO's band, fine and prop codes."""
-    return code_sources("band", band, 5, vdd) + code_sources("fine", fine, 8, vdd) + code_sources("prop", prop, 5, vdd)
+    return code_sources("band", band, 5, vdd) + code_sources("fine", fine, 8, vdd) + code_sources("prop", prop, PROP_BITS, vdd)
 
 
 def dco_ports():
     """The DCO's code ports in subcircuit order."""
-    return " ".join([f"band{bit}" for bit in range(5)] + [f"fine{bit}" for bit in range(8)] + [f"prop{bit}" for bit in range(5)])
+    return " ".join([f"band{bit}" for bit in range(5)] + [f"fine{bit}" for bit in range(8)] + [f"prop{bit}" for bit in range(PROP_BITS)])
 
 
 def tuning_deck(header, netlist, band, fine, vdd, stop, probes=("ck",), prop=PROP_REST, cwire=None, step=STEP,

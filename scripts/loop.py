@@ -42,8 +42,8 @@ KI_PRODUCT = 2240
 PROP_PROBE = 12
 DCO_WAIT = 1
 
-# 50 steps a DCO cycle at 5 GHz, for the tuning runs as for the loop
-TMAX = "4p"
+# the tuning runs' step, for the loop as well
+TMAX = tuning.STEP
 
 # reference timing: edge 0 at REF_FIRST and the controller's reset released RELEASE after it
 # the first REF_FAST_EDGES come every nanosecond, because they only clock the wrapper's four APB
@@ -266,8 +266,8 @@ def main():
     # preset codes and the tracking step at them
     found = {}
     band, fine, low, high, f_preset = tuning.search(folder, header, netlist, vdd, TARGET_HZ, found)
-    faster = tuning.frequency_at(folder / "tune_prop_up", header, netlist, band, fine, vdd, prop=16 + PROP_PROBE)
-    slower = tuning.frequency_at(folder / "tune_prop_down", header, netlist, band, fine, vdd, prop=16 - PROP_PROBE)
+    faster = tuning.frequency_at(folder / "tune_prop_up", header, netlist, band, fine, vdd, prop=tuning.PROP_REST + PROP_PROBE)
+    slower = tuning.frequency_at(folder / "tune_prop_down", header, netlist, band, fine, vdd, prop=tuning.PROP_REST - PROP_PROBE)
     unit = (faster - slower) / (2 * PROP_PROBE * f_preset)
     lsb = (high / low - 1) / tuning.FINE_TOP
     kp, ki_shift, acquisition = gains(lsb, unit)

@@ -1,4 +1,4 @@
-.subckt dco en band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop0 prop1 prop2 prop3 prop4 ck ckb vdd vss
+.subckt dco en band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop0 prop1 prop2 prop3 prop4 prop5 ck ckb vdd vss
 
 * enable and header
 * the header gate is enb, which sits at vss while enabled, so a low en also removes the ring supply
@@ -121,125 +121,149 @@ Cband4b2 b2 band4_b2 {320f*cscale}
 Cw_band4_b2 band4_b2 vss {16*cwire*wire_scale*cscale}
 
 * fine bank
-* an open unit keeps 0.12 fF of its 0.30 fF in circuit, because its switch node holds about as much again, so the step is near 0.17 fF
+* an open unit keeps about 0.13 fF of its 0.38 fF in circuit, because its switch node holds about half as much
+* again, so the step is near 0.25 fF; the unit is sized for 25 % band overlap at twice the wire load
 Npfineg0 fine_gate0 fine0 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: drives 2 fins of switch gate
 Nnfineg0 fine_gate0 fine0 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: as Npfineg0
 Nsfine0a1 fine0_a1 fine_gate0 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: smallest switch
-Cfine0a1 a1 fine0_a1 {0.296f*cscale}
+Cfine0a1 a1 fine0_a1 {0.38f*cscale}
 Cw_fine0_a1 fine0_a1 vss {cwire*wire_scale*cscale}
 Nsfine0b1 fine0_b1 fine_gate0 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: matches a1
-Cfine0b1 b1 fine0_b1 {0.296f*cscale}
+Cfine0b1 b1 fine0_b1 {0.38f*cscale}
 Cw_fine0_b1 fine0_b1 vss {cwire*wire_scale*cscale}
 
 Npfineg1 fine_gate1 fine1 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: drives 4 fins of switch gate
 Nnfineg1 fine_gate1 fine1 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: as Npfineg1
 Nsfine1a1 fine1_a1 fine_gate1 vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: two units
-Cfine1a1 a1 fine1_a1 {0.592f*cscale}
+Cfine1a1 a1 fine1_a1 {0.76f*cscale}
 Cw_fine1_a1 fine1_a1 vss {2*cwire*wire_scale*cscale}
 Nsfine1b1 fine1_b1 fine_gate1 vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: matches a1
-Cfine1b1 b1 fine1_b1 {0.592f*cscale}
+Cfine1b1 b1 fine1_b1 {0.76f*cscale}
 Cw_fine1_b1 fine1_b1 vss {2*cwire*wire_scale*cscale}
 
 Npfineg2 fine_gate2 fine2 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: drives 8 fins of switch gate
 Nnfineg2 fine_gate2 fine2 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: as Npfineg2
 Nsfine2a1 fine2_a1 fine_gate2 vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07 $ 4 fins: four units
-Cfine2a1 a1 fine2_a1 {1.184f*cscale}
+Cfine2a1 a1 fine2_a1 {1.52f*cscale}
 Cw_fine2_a1 fine2_a1 vss {4*cwire*wire_scale*cscale}
 Nsfine2b1 fine2_b1 fine_gate2 vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07 $ 4 fins: matches a1
-Cfine2b1 b1 fine2_b1 {1.184f*cscale}
+Cfine2b1 b1 fine2_b1 {1.52f*cscale}
 Cw_fine2_b1 fine2_b1 vss {4*cwire*wire_scale*cscale}
 
 Npfineg3 fine_gate3 fine3 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: drives 16 fins of switch gate
 Nnfineg3 fine_gate3 fine3 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: as Npfineg3
 Nsfine3a1 fine3_a1 fine_gate3 vss vss nmos_rvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=8.64e-07 pdej=8.64e-07 $ 8 fins: eight units
-Cfine3a1 a1 fine3_a1 {2.368f*cscale}
+Cfine3a1 a1 fine3_a1 {3.04f*cscale}
 Cw_fine3_a1 fine3_a1 vss {8*cwire*wire_scale*cscale}
 Nsfine3b1 fine3_b1 fine_gate3 vss vss nmos_rvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=8.64e-07 pdej=8.64e-07 $ 8 fins: matches a1
-Cfine3b1 b1 fine3_b1 {2.368f*cscale}
+Cfine3b1 b1 fine3_b1 {3.04f*cscale}
 Cw_fine3_b1 fine3_b1 vss {8*cwire*wire_scale*cscale}
 
 Npfineg4 fine_gate4 fine4 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: drives 32 fins of switch gate
 Nnfineg4 fine_gate4 fine4 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: as Npfineg4
 Nsfine4a1 fine4_a1 fine_gate4 vss vss nmos_rvt l=20n nfin=16 asej=1.1664e-14 adej=1.1664e-14 psej=1.728e-06 pdej=1.728e-06 $ 16 fins: 16 units
-Cfine4a1 a1 fine4_a1 {4.736f*cscale}
+Cfine4a1 a1 fine4_a1 {6.08f*cscale}
 Cw_fine4_a1 fine4_a1 vss {16*cwire*wire_scale*cscale}
 Nsfine4b1 fine4_b1 fine_gate4 vss vss nmos_rvt l=20n nfin=16 asej=1.1664e-14 adej=1.1664e-14 psej=1.728e-06 pdej=1.728e-06 $ 16 fins: matches a1
-Cfine4b1 b1 fine4_b1 {4.736f*cscale}
+Cfine4b1 b1 fine4_b1 {6.08f*cscale}
 Cw_fine4_b1 fine4_b1 vss {16*cwire*wire_scale*cscale}
 
 Npfineg5 fine_gate5 fine5 vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: switch gates of bit 5 settle within a few hundred ps
 Nnfineg5 fine_gate5 fine5 vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: as Npfineg5
 Nsfine5a1 fine5_a1 fine_gate5 vss vss nmos_rvt l=20n nfin=32 asej=2.3328e-14 adej=2.3328e-14 psej=3.456e-06 pdej=3.456e-06 $ 32 fins: 32 units
-Cfine5a1 a1 fine5_a1 {9.472f*cscale}
+Cfine5a1 a1 fine5_a1 {12.16f*cscale}
 Cw_fine5_a1 fine5_a1 vss {32*cwire*wire_scale*cscale}
 Nsfine5b1 fine5_b1 fine_gate5 vss vss nmos_rvt l=20n nfin=32 asej=2.3328e-14 adej=2.3328e-14 psej=3.456e-06 pdej=3.456e-06 $ 32 fins: matches a1
-Cfine5b1 b1 fine5_b1 {9.472f*cscale}
+Cfine5b1 b1 fine5_b1 {12.16f*cscale}
 Cw_fine5_b1 fine5_b1 vss {32*cwire*wire_scale*cscale}
 
 Npfineg6 fine_gate6 fine6 vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07 $ 4 fins: switch gates of bit 6 settle within a few hundred ps
 Nnfineg6 fine_gate6 fine6 vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07 $ 4 fins: as Npfineg6
 Nsfine6a1 fine6_a1 fine_gate6 vss vss nmos_rvt l=20n nfin=64 asej=4.6656e-14 adej=4.6656e-14 psej=6.912e-06 pdej=6.912e-06 $ 64 fins: 64 units
-Cfine6a1 a1 fine6_a1 {18.944f*cscale}
+Cfine6a1 a1 fine6_a1 {24.32f*cscale}
 Cw_fine6_a1 fine6_a1 vss {64*cwire*wire_scale*cscale}
 Nsfine6b1 fine6_b1 fine_gate6 vss vss nmos_rvt l=20n nfin=64 asej=4.6656e-14 adej=4.6656e-14 psej=6.912e-06 pdej=6.912e-06 $ 64 fins: matches a1
-Cfine6b1 b1 fine6_b1 {18.944f*cscale}
+Cfine6b1 b1 fine6_b1 {24.32f*cscale}
 Cw_fine6_b1 fine6_b1 vss {64*cwire*wire_scale*cscale}
 
 Npfineg7 fine_gate7 fine7 vdd vdd pmos_rvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=8.64e-07 pdej=8.64e-07 $ 8 fins: switch gates of bit 7 settle within a few hundred ps
 Nnfineg7 fine_gate7 fine7 vss vss nmos_rvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=8.64e-07 pdej=8.64e-07 $ 8 fins: as Npfineg7
 Nsfine7a1 fine7_a1 fine_gate7 vss vss nmos_rvt l=20n nfin=128 asej=9.3312e-14 adej=9.3312e-14 psej=1.3824e-05 pdej=1.3824e-05 $ 128 fins: 128 units
-Cfine7a1 a1 fine7_a1 {37.888f*cscale}
+Cfine7a1 a1 fine7_a1 {48.64f*cscale}
 Cw_fine7_a1 fine7_a1 vss {128*cwire*wire_scale*cscale}
 Nsfine7b1 fine7_b1 fine_gate7 vss vss nmos_rvt l=20n nfin=128 asej=9.3312e-14 adej=9.3312e-14 psej=1.3824e-05 pdej=1.3824e-05 $ 128 fins: matches a1
-Cfine7b1 b1 fine7_b1 {37.888f*cscale}
+Cfine7b1 b1 fine7_b1 {48.64f*cscale}
 Cw_fine7_b1 fine7_b1 vss {128*cwire*wire_scale*cscale}
 
 * proportional bank
-* an open unit keeps about 0.04 fF of its 0.052 fF, so the step is near 0.01 fF and follows the wire load closely
+* each unit puts 0.15 fF in series with a switch node that holds a 2 fF ballast, so an open unit keeps
+* 0.14 fF in circuit and its step, cs^2/(cs + cb), hardly moves with the wire load on the node
+* the ballast node swings only about 50 mV, so its junctions stay reverse biased and it settles quickly
 Nppropg0 prop_gate0 prop0 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: 2 fins of switch gate, settles well within a reference cycle
 Nnpropg0 prop_gate0 prop0 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: as Nppropg0
-Nsprop0a2 prop0_a2 prop_gate0 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: smallest switch, unit near 20 ppm
-Cprop0a2 a2 prop0_a2 {0.052f*cscale}
+Nsprop0a2 prop0_a2 prop_gate0 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: smallest switch, about 20 kohm against the 2 fF ballast
+Cprop0a2 a2 prop0_a2 {0.15f*cscale}
+Cballast_prop0_a2 prop0_a2 vss {2f*cscale}
 Cw_prop0_a2 prop0_a2 vss {cwire*wire_scale*cscale}
 Nsprop0b2 prop0_b2 prop_gate0 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: matches a2
-Cprop0b2 b2 prop0_b2 {0.052f*cscale}
+Cprop0b2 b2 prop0_b2 {0.15f*cscale}
+Cballast_prop0_b2 prop0_b2 vss {2f*cscale}
 Cw_prop0_b2 prop0_b2 vss {cwire*wire_scale*cscale}
 
 Nppropg1 prop_gate1 prop1 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: 4 fins of switch gate, settles well within a reference cycle
 Nnpropg1 prop_gate1 prop1 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: as Nppropg1
-Nsprop1a2 prop1_a2 prop_gate1 vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: two units
-Cprop1a2 a2 prop1_a2 {0.104f*cscale}
+Nsprop1a2 prop1_a2 prop_gate1 vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: 2 units
+Cprop1a2 a2 prop1_a2 {0.3f*cscale}
+Cballast_prop1_a2 prop1_a2 vss {4f*cscale}
 Cw_prop1_a2 prop1_a2 vss {2*cwire*wire_scale*cscale}
 Nsprop1b2 prop1_b2 prop_gate1 vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: matches a2
-Cprop1b2 b2 prop1_b2 {0.104f*cscale}
+Cprop1b2 b2 prop1_b2 {0.3f*cscale}
+Cballast_prop1_b2 prop1_b2 vss {4f*cscale}
 Cw_prop1_b2 prop1_b2 vss {2*cwire*wire_scale*cscale}
 
 Nppropg2 prop_gate2 prop2 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: 8 fins of switch gate, settles well within a reference cycle
 Nnpropg2 prop_gate2 prop2 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: as Nppropg2
-Nsprop2a2 prop2_a2 prop_gate2 vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07 $ 4 fins: four units
-Cprop2a2 a2 prop2_a2 {0.208f*cscale}
+Nsprop2a2 prop2_a2 prop_gate2 vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07 $ 4 fins: 4 units
+Cprop2a2 a2 prop2_a2 {0.6f*cscale}
+Cballast_prop2_a2 prop2_a2 vss {8f*cscale}
 Cw_prop2_a2 prop2_a2 vss {4*cwire*wire_scale*cscale}
 Nsprop2b2 prop2_b2 prop_gate2 vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07 $ 4 fins: matches a2
-Cprop2b2 b2 prop2_b2 {0.208f*cscale}
+Cprop2b2 b2 prop2_b2 {0.6f*cscale}
+Cballast_prop2_b2 prop2_b2 vss {8f*cscale}
 Cw_prop2_b2 prop2_b2 vss {4*cwire*wire_scale*cscale}
 
 Nppropg3 prop_gate3 prop3 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: 16 fins of switch gate, settles well within a reference cycle
 Nnpropg3 prop_gate3 prop3 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: as Nppropg3
-Nsprop3a2 prop3_a2 prop_gate3 vss vss nmos_rvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=8.64e-07 pdej=8.64e-07 $ 8 fins: eight units
-Cprop3a2 a2 prop3_a2 {0.416f*cscale}
+Nsprop3a2 prop3_a2 prop_gate3 vss vss nmos_rvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=8.64e-07 pdej=8.64e-07 $ 8 fins: 8 units
+Cprop3a2 a2 prop3_a2 {1.2f*cscale}
+Cballast_prop3_a2 prop3_a2 vss {16f*cscale}
 Cw_prop3_a2 prop3_a2 vss {8*cwire*wire_scale*cscale}
 Nsprop3b2 prop3_b2 prop_gate3 vss vss nmos_rvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=8.64e-07 pdej=8.64e-07 $ 8 fins: matches a2
-Cprop3b2 b2 prop3_b2 {0.416f*cscale}
+Cprop3b2 b2 prop3_b2 {1.2f*cscale}
+Cballast_prop3_b2 prop3_b2 vss {16f*cscale}
 Cw_prop3_b2 prop3_b2 vss {8*cwire*wire_scale*cscale}
 
 Nppropg4 prop_gate4 prop4 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: 32 fins of switch gate, settles well within a reference cycle
 Nnpropg4 prop_gate4 prop4 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: as Nppropg4
 Nsprop4a2 prop4_a2 prop_gate4 vss vss nmos_rvt l=20n nfin=16 asej=1.1664e-14 adej=1.1664e-14 psej=1.728e-06 pdej=1.728e-06 $ 16 fins: 16 units
-Cprop4a2 a2 prop4_a2 {0.832f*cscale}
+Cprop4a2 a2 prop4_a2 {2.4f*cscale}
+Cballast_prop4_a2 prop4_a2 vss {32f*cscale}
 Cw_prop4_a2 prop4_a2 vss {16*cwire*wire_scale*cscale}
 Nsprop4b2 prop4_b2 prop_gate4 vss vss nmos_rvt l=20n nfin=16 asej=1.1664e-14 adej=1.1664e-14 psej=1.728e-06 pdej=1.728e-06 $ 16 fins: matches a2
-Cprop4b2 b2 prop4_b2 {0.832f*cscale}
+Cprop4b2 b2 prop4_b2 {2.4f*cscale}
+Cballast_prop4_b2 prop4_b2 vss {32f*cscale}
 Cw_prop4_b2 prop4_b2 vss {16*cwire*wire_scale*cscale}
+
+Nppropg5 prop_gate5 prop5 vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: 64 fins of switch gate, settles well within a reference cycle
+Nnpropg5 prop_gate5 prop5 vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: as Nppropg5
+Nsprop5a2 prop5_a2 prop_gate5 vss vss nmos_rvt l=20n nfin=32 asej=2.3328e-14 adej=2.3328e-14 psej=3.456e-06 pdej=3.456e-06 $ 32 fins: 32 units
+Cprop5a2 a2 prop5_a2 {4.8f*cscale}
+Cballast_prop5_a2 prop5_a2 vss {64f*cscale}
+Cw_prop5_a2 prop5_a2 vss {32*cwire*wire_scale*cscale}
+Nsprop5b2 prop5_b2 prop_gate5 vss vss nmos_rvt l=20n nfin=32 asej=2.3328e-14 adej=2.3328e-14 psej=3.456e-06 pdej=3.456e-06 $ 32 fins: matches a2
+Cprop5b2 b2 prop5_b2 {4.8f*cscale}
+Cballast_prop5_b2 prop5_b2 vss {64f*cscale}
+Cw_prop5_b2 prop5_b2 vss {32*cwire*wire_scale*cscale}
 
 * wire loads
 Cw_enb enb vss {cwire*wire_scale*cscale}
@@ -268,4 +292,5 @@ Cw_prop_gate1 prop_gate1 vss {cwire*wire_scale*cscale}
 Cw_prop_gate2 prop_gate2 vss {cwire*wire_scale*cscale}
 Cw_prop_gate3 prop_gate3 vss {cwire*wire_scale*cscale}
 Cw_prop_gate4 prop_gate4 vss {cwire*wire_scale*cscale}
+Cw_prop_gate5 prop_gate5 vss {cwire*wire_scale*cscale}
 .ends

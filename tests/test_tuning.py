@@ -69,7 +69,7 @@ def test_code_sources_put_bit_0_first():
     assert lines == ["vband0 band0 0 0.7", "vband1 band1 0 0", "vband2 band2 0 0.7", "vband3 band3 0 0", "vband4 band4 0 0"]
     prop = [line for line in tuning.dco_codes(0, 255, 0.7) if line.startswith("vprop")]
     assert [line.split()[-1] for line in prop] == ["0", "0", "0", "0", "0.7"]
-    assert tuning.dco_ports().split()[0] == "band0" and tuning.dco_ports().split()[-1] == "prop4"
+    assert tuning.dco_ports().split()[0] == "band0" and tuning.dco_ports().split()[-1] == "prop5"
 
 
 def alternating_clock(short, long, cycles):

@@ -118,7 +118,7 @@ def combine(sensitivity, noise):
 
 
 def estimate(folder, header, netlist, vdd):
-    """The DCO's phase noise at the band `tuning.search` finds for 5.0 GHz, fine 128 and prop 16.
+    """The DCO's phase noise at the band `tuning.search` finds for 5.0 GHz, fine 128 and prop at rest.
 
     The kicks are sized from the capacitance that the .noise deck reads at a1, so .noise runs
     between the kick-free steady run and the kick run.
