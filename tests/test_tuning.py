@@ -68,7 +68,7 @@ def test_code_sources_put_bit_0_first():
     lines = tuning.code_sources("band", 5, 5, 0.7)
     assert lines == ["vband0 band0 0 0.7", "vband1 band1 0 0", "vband2 band2 0 0.7", "vband3 band3 0 0", "vband4 band4 0 0"]
     prop = [line for line in tuning.dco_codes(0, 255, 0.7) if line.startswith("vprop")]
-    assert [line.split()[-1] for line in prop] == ["0", "0", "0", "0", "0.7"]
+    assert [line.split()[-1] for line in prop] == ["0", "0", "0", "0", "0", "0.7"]
     assert tuning.dco_ports().split()[0] == "band0" and tuning.dco_ports().split()[-1] == "prop5"
 
 
@@ -102,4 +102,4 @@ def test_tuning_deck_loads_ck_and_writes_the_probes():
     assert f'.include "{tuning.LOADS}"' in deck
     assert "wrdata wave.txt v(ck) v(xload.out)" in deck
     assert "vband0 band0 0 0.7" in deck and "vband2 band2 0 0" in deck
-    assert "tran 4p 2e-09 0 4p uic" in deck
+    assert "tran 3.83p 2e-09 0 3.83p uic" in deck
