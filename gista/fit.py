@@ -14,8 +14,12 @@ LOADS = ROOT / "bench" / "loads.sp"
 
 # parameter names
 TABLE_NAME = re.compile(r"^dco_hz_b(\d\d)_f(\d\d\d)$")
+FINE_BITS = 8
+PROP_BITS = tuning.PROP_BITS
+WEIGHT_NAMES = (*(f"dco_fine_weight{k}" for k in range(FINE_BITS)), *(f"dco_prop_weight{k}" for k in range(PROP_BITS)))
+DCO_NAMES = ("dco_prop_unit", "dco_prop_band", "dco_start_s", *WEIGHT_NAMES)
 SINGLE_NAMES = (
-    "dco_prop_unit", "dco_prop_band", "dco_start_s", "presc_delay_s", "mmd_delay_s", "fbc_delay_s",
+    *DCO_NAMES, "presc_delay_s", "mmd_delay_s", "fbc_delay_s",
     *(f"window_bound{k}_s" for k in range(6)), "detector_offset_s", "refrx_delay_s", "resolution_s",
     "window_period_s",
 )
@@ -25,30 +29,29 @@ INTEGER_NAMES = ("dco_prop_band",)
 BANDS = 32
 FINE_TOP = 255
 PROP_REST = tuning.PROP_REST
-PROP_PROBE = 12
-SHAPE_BANDS = (0, 15, 31)
-SHAPE_CODES = (32, 64, 96, 128, 160, 192, 224)
-LOOP_CODES = (0, 32, 64, 96, 128, 160, 192, 224, 255)
-PROP_BAND = 15
-PROP_FINE = 128
-STEPS_A_CYCLE = 50
+LOOP_TARGET = 5.0e9
+FINE_WEIGHT_CODES = (0, *(1 << k for k in range(FINE_BITS)), FINE_TOP)
+PROP_WEIGHT_CODES = (PROP_REST, *(PROP_REST ^ (1 << k) for k in range(PROP_BITS)))
+
+# the loop's own step is 52.2 a cycle at 5 GHz, and runs of other bands take as many; a whole number
+# is avoided, because there the ring pulls towards the time grid and its frequency beats by up to 4e-4
+STEPS_A_CYCLE = 52.2
 LOOP_STEP = tuning.LOOP_STEP
 EN_AT = 50e-12
 EN_EDGE = 10e-12
 # codes move with 20 ps edges, because 10 ps edges stalled a run at a prop change (timestep too small)
 CODE_EDGE = 20e-12
 START_SKIP = 2
-CHANGE_SKIP = 1
+CHANGE_SKIP = 2
 PERIODS = 2
-PROP_PERIODS = 12
-LOOP_PERIODS = 4
+SETTLE = 10e-9
+HOLD_PERIODS = 40
 START_ALLOWANCE = 0.4e-9
 CHANGE_MARGIN = 1.2
 SLACK = 0.93
 COARSE = 1.15
 ATTEMPTS = 3
 FIRST_GUESS = 1.2e9
-SHAPE_STEP = 6e-12
 MAX_STEP = 10e-12
 FINE_SPAN = 1.05
 BAND_STEP = 1.06
@@ -143,11 +146,7 @@ def model_names():
 
 
 def model_codes():
-    codes = []
-    for band in range(BANDS):
-        inner = SHAPE_CODES if band in SHAPE_BANDS else ()
-        codes += [(band, fine) for fine in (0, *inner, FINE_TOP)]
-    return codes
+    return [(band, fine) for band in range(BANDS) for fine in (0, FINE_TOP)]
 
 
 # edges
@@ -223,12 +222,34 @@ def settled_frequency(rise_times, skip, periods):
     return 1 / period
 
 
-def prop_unit(slow, rest, fast, probe=PROP_PROBE):
-    """Relative frequency change per prop code, from prop at rest - probe, at rest and at rest + probe."""
-    unit = (fast - slow) / (2 * probe * rest)
-    if not unit > 0:
-        raise MeasureError(f"the prop bank does not raise the frequency ({slow:.6g}, {rest:.6g}, {fast:.6g} Hz)")
-    return unit
+def fine_weights(frequency):
+    """Share of the fine span that each fine bit takes off the period, bit 0 first, from {code: Hz}
+    at codes 0, 255 and every single bit."""
+    span = 1 / frequency[0] - 1 / frequency[FINE_TOP]
+    if not span > 0:
+        raise MeasureError(f"the fine bank does not raise the frequency ({frequency[0]:.6g} to {frequency[FINE_TOP]:.6g} Hz)")
+    weights = [(1 / frequency[0] - 1 / frequency[1 << bit]) / span for bit in range(FINE_BITS)]
+    if not all(weight > 0 for weight in weights):
+        raise MeasureError(f"a fine bit does not raise the frequency: weights {weights}")
+    return weights
+
+
+def prop_weights(frequency):
+    """Relative frequency step of each prop bit about the rest code, bit 0 first, from {prop: Hz} at
+    the rest code and at the rest code with each bit toggled."""
+    rest = frequency[PROP_REST]
+    weights = []
+    for bit in range(PROP_BITS):
+        toggled = frequency[PROP_REST ^ (1 << bit)]
+        weights.append((toggled - rest) / rest if not PROP_REST >> bit & 1 else (rest - toggled) / rest)
+    if not all(weight > 0 for weight in weights):
+        raise MeasureError(f"a prop bit does not raise the frequency: weights {weights}")
+    return weights
+
+
+def prop_unit(weights):
+    """Mean relative step of one prop code over the whole bank."""
+    return sum(weights) / (2 ** len(weights) - 1)
 
 
 # dco runs
@@ -248,9 +269,10 @@ def code_wave(name, width, changes, vdd, edge):
     return lines
 
 
-def dco_deck(header, netlist, band, changes, step, stop, vdd):
+def dco_deck(header, netlist, band, changes, step, stop, vdd, cwire=None):
     """The DCO with the loop's clock fanout, enabled at EN_AT, its fine and prop codes stepping at each
-    (time, fine, prop) of `changes`."""
+    (time, fine, prop) of `changes`, and every local net at `cwire` (F) where given."""
+    wire = [f"alterparam cwire = {cwire:.6g}", "reset"] if cwire is not None else []
     return "\n".join([
         f"dco band {band} from rest through {len(changes)} settings",
         f'.include "{header}"',
@@ -259,8 +281,8 @@ def dco_deck(header, netlist, band, changes, step, stop, vdd):
         "vdd vdd 0 {vdd}",
         f"ven en 0 pwl(0 0 {EN_AT:.6e} 0 {EN_AT + EN_EDGE:.6e} {{vdd}})",
         *tuning.code_sources("band", band, 5, vdd),
-        *code_wave("fine", 8, [(at, fine) for at, fine, _ in changes], vdd, CODE_EDGE),
-        *code_wave("prop", tuning.PROP_BITS, [(at, prop) for at, _, prop in changes], vdd, CODE_EDGE),
+        *code_wave("fine", FINE_BITS, [(at, fine) for at, fine, _ in changes], vdd, CODE_EDGE),
+        *code_wave("prop", PROP_BITS, [(at, prop) for at, _, prop in changes], vdd, CODE_EDGE),
         f"xdco en {tuning.dco_ports()} ck ckb vdd 0 dco",
         "xload ck ckb vdd 0 ck_load",
         "cw_ck ck 0 {cwire*wire_scale*cscale}",
@@ -268,6 +290,7 @@ def dco_deck(header, netlist, band, changes, step, stop, vdd):
         ".options minbreak=1e-15",
         ".control",
         "save v(ck) v(en)",
+        *wire,
         f"tran {step:.4e} {stop:.6e} 0 {step:.4e} uic",
         "set wr_singlescale",
         "wrdata wave.txt v(ck) v(en)",
@@ -277,29 +300,30 @@ def dco_deck(header, netlist, band, changes, step, stop, vdd):
     ])
 
 
-def plan_segments(segments, guesses, allowance=START_ALLOWANCE):
+def plan_segments(segments, guesses, allowance=START_ALLOWANCE, settle=0.0):
     """Times at which each segment's codes are set, and the stop time, from frequency guesses.
 
     Each segment (fine, prop, periods) gets its skipped and measured rises at SLACK times its
     guessed frequency, so that a guess 7 % fast still fits, and the first gets `allowance` for
-    the ring to start, the others CHANGE_MARGIN periods for the phase of the code change.
+    the ring to start and `settle` for it to run before it is timed, the others CHANGE_MARGIN periods
+    for the phase of the code change.
     """
     times, at = [], EN_AT
     for index, ((_, _, periods), guess) in enumerate(zip(segments, guesses)):
         times.append(at)
         if index == 0:
-            at += allowance + (START_SKIP + periods) / (SLACK * guess)
+            at += allowance + settle + (START_SKIP + periods) / (SLACK * guess)
         else:
             at += (CHANGE_SKIP + periods + CHANGE_MARGIN) / (SLACK * guess)
     return times, at
 
 
-def segment_frequencies(time, ck, en, vdd, times, stop, segments):
+def segment_frequencies(time, ck, en, vdd, times, stop, segments, settle=0.0):
     """Frequency of each segment, each segment's rough frequency from the rises it has, and the
     start delay from the en rise to the first ck rise (s).
 
-    A segment with too few rises has None for its frequency, and None for its rough frequency
-    when it has fewer than three.
+    The first segment is timed from `settle` after the en rise. A segment with too few rises has
+    None for its frequency, and None for its rough frequency when it has fewer than three.
     """
     en_at = rises(time, en, vdd / 2)
     if en_at.size != 1:
@@ -310,33 +334,35 @@ def segment_frequencies(time, ck, en, vdd, times, stop, segments):
     found, rough = [], []
     for index, (start, (_, _, periods)) in enumerate(zip(times, segments)):
         end = times[index + 1] if index + 1 < len(times) else stop
-        inside = edges[(edges > (start + CODE_EDGE if index else en_at[0])) & (edges < end)]
+        inside = edges[(edges > (start + CODE_EDGE if index else en_at[0] + settle)) & (edges < end)]
         skip = START_SKIP if index == 0 else CHANGE_SKIP
         rough.append((inside.size - 1) / (inside[-1] - inside[0]) if inside.size > 2 else None)
         found.append(settled_frequency(inside, skip, periods) if inside.size > skip + periods else None)
     return found, rough, edges[0] - en_at[0]
 
 
-def dco_run(folder, header, netlist, vdd, band, segments, guesses, step_cap=None, allowance=START_ALLOWANCE):
+def dco_run(folder, header, netlist, vdd, band, segments, guesses, step=None, allowance=START_ALLOWANCE, settle=0.0,
+            cwire=None):
     """Frequencies (Hz) of `segments` of one band, run from rest in one deck, and the start delay.
 
-    `segments` are (fine, prop, periods), the first started from rest. The step is 1/50 of the
-    fastest guessed period, at most MAX_STEP (a 20 ps step stalled at the enable edge), or
-    `step_cap` where smaller. When a segment is too short for its rises, or so fast that the step
-    gave it fewer than 50 / COARSE steps a cycle, the deck is run again in a folder of its own with
-    the measured frequencies, up to ATTEMPTS runs.
+    `segments` are (fine, prop, periods), the first started from rest and timed from `settle`. The
+    step is `step` where given, else 1/STEPS_A_CYCLE of the fastest guessed period, at most MAX_STEP
+    (a 20 ps step stalled at the enable edge). When a segment is too short for its rises, or, with
+    no step given, so fast that it got fewer than STEPS_A_CYCLE / COARSE steps a cycle, the deck is run
+    again in a folder of its own with the measured frequencies, up to ATTEMPTS runs.
     """
     guesses = list(guesses)
     name = Path(folder).name
     for attempt in range(ATTEMPTS):
-        times, stop = plan_segments(segments, guesses, allowance)
-        step = min(1 / (STEPS_A_CYCLE * max(guesses)), MAX_STEP, step_cap or MAX_STEP)
+        times, stop = plan_segments(segments, guesses, allowance, settle)
+        run_step = step or min(1 / (STEPS_A_CYCLE * max(guesses)), MAX_STEP)
         changes = [(at, fine, prop) for at, (fine, prop, _) in zip(times, segments)]
         run = Path(folder).with_name(name + (f"_again{attempt}" if attempt else ""))
-        sim.run_ngspice(dco_deck(header, netlist, band, changes, step, stop, vdd), run)
+        sim.run_ngspice(dco_deck(header, netlist, band, changes, run_step, stop, vdd, cwire), run)
         wave = sim.read_wrdata(run / "wave.txt", ["ck", "en"], stop=stop)
-        found, rough, start = segment_frequencies(wave["time"], wave["ck"], wave["en"], vdd, times, stop, segments)
-        coarse = [value is not None and value * step * STEPS_A_CYCLE > COARSE for value in found]
+        found, rough, start = segment_frequencies(wave["time"], wave["ck"], wave["en"], vdd, times, stop, segments,
+                                                  settle)
+        coarse = [step is None and value is not None and value * run_step * STEPS_A_CYCLE > COARSE for value in found]
         if all(value is not None for value in found) and not any(coarse):
             return found, start
         guesses = [value or (min(estimate * SLACK, guess * SLACK) if estimate else guess / 2)
@@ -345,20 +371,30 @@ def dco_run(folder, header, netlist, vdd, band, segments, guesses, step_cap=None
     raise MeasureError(f"band {band}: the settings did not fit their windows in {ATTEMPTS} runs")
 
 
+def settled_run(folder, header, netlist, vdd, band, codes, guesses, cwire=None):
+    """Frequencies (Hz) of each (fine, prop) of `codes` of one band, from one run, and the start delay.
+
+    The ring runs SETTLE at the first code before it is timed, and every code is held for
+    HOLD_PERIODS periods after CHANGE_SKIP, timed over that even count at the loop's step with the
+    loop's clock fanout. Settings run from rest and timed over a few periods read the prop unit
+    8.6 ppm in one bench and 15.0 ppm in another.
+    """
+    segments = [(fine, prop, HOLD_PERIODS) for fine, prop in codes]
+    return dco_run(folder, header, netlist, vdd, band, segments, guesses, LOOP_STEP, START_ALLOWANCE, SETTLE, cwire)
+
+
 def period_guess(low, high, fine):
     """Frequency between a band's ends, interpolated on the period as the fine bank removes equal steps."""
     return 1 / (1 / low + (1 / high - 1 / low) * fine / FINE_TOP)
 
 
 def dco_table(folder, header, netlist, vdd, codes):
-    """Frequency (Hz) of every (band, fine) of `codes` at prop 16.
+    """Frequency (Hz) of every (band, fine) of `codes` at prop rest, at most two codes a band.
 
     Every band starts from rest in a run of its own, as the loop's tuning runs do, because a band
-    switch that opens while the ring runs leaves its node off balance for nanoseconds. A band with
-    two codes takes the second after a change in the same run, at 50 steps a cycle, which reads the
-    slow bands to some 1e-3 and serves their ends. A band with more codes gives the fine bank's
-    shape, so each of its codes runs from rest at SHAPE_STEP or less, which reads it to some 1e-4
-    (at tt a 6 ps step moved band 0 by 1e-4 against 4 ps, and at ss by less).
+    switch that opens while the ring runs leaves its node off balance for nanoseconds, and takes its
+    second code after a change in the same run. Timed over two periods, this reads a band to some
+    1e-3, which serves the band search and the trim; the band the loop uses is measured settled.
     Each band is guessed from the ones below it, band 0 from FIRST_GUESS, and each start is allowed
     for from the start delay of the run before.
     """
@@ -366,61 +402,69 @@ def dco_table(folder, header, netlist, vdd, codes):
     allowance = START_ALLOWANCE
     for band in sorted({band for band, _ in codes}):
         fines = sorted(fine for code_band, fine in codes if code_band == band)
+        if len(fines) > 2:
+            raise MeasureError(f"band {band}: {len(fines)} codes, and a table run takes two")
         if (band - 1, 0) in table:
             ratio = table[band - 1, 0] / table[band - 2, 0] if (band - 2, 0) in table else BAND_STEP
             span = table[band - 1, FINE_TOP] / table[band - 1, 0] if (band - 1, FINE_TOP) in table else FINE_SPAN
             low = table[band - 1, 0] * ratio
         else:
             low, span = FIRST_GUESS, FINE_SPAN
-        if len(fines) <= 2:
-            segments = [(fine, PROP_REST, PERIODS) for fine in fines]
-            guesses = [period_guess(low, low * span, fine) for fine in fines]
-            found, start = dco_run(Path(folder) / f"dco_b{band:02d}", header, netlist, vdd, band, segments, guesses,
-                                   None, allowance)
-            table.update({(band, fine): value for fine, value in zip(fines, found)})
-            allowance = min(START_ALLOWANCE, 1.3 * start + 30e-12)
-            continue
-        for fine in sorted(fines, key=lambda code: (code not in (0, FINE_TOP), code)):
-            if (band, 0) in table and (band, FINE_TOP) in table:
-                guess = period_guess(table[band, 0], table[band, FINE_TOP], fine)
-            else:
-                guess = period_guess(low, low * span, fine)
-            found, start = dco_run(Path(folder) / f"dco_b{band:02d}_f{fine:03d}", header, netlist, vdd, band,
-                                   [(fine, PROP_REST, PERIODS)], [guess], SHAPE_STEP, allowance)
-            table[band, fine] = found[0]
-            allowance = min(START_ALLOWANCE, 1.3 * start + 30e-12)
+        segments = [(fine, PROP_REST, PERIODS) for fine in fines]
+        guesses = [period_guess(low, low * span, fine) for fine in fines]
+        found, start = dco_run(Path(folder) / f"dco_b{band:02d}", header, netlist, vdd, band, segments, guesses,
+                               allowance=allowance)
+        table.update({(band, fine): value for fine, value in zip(fines, found)})
+        allowance = min(START_ALLOWANCE, 1.3 * start + 30e-12)
     for band in {band for band, _ in codes}:
         if (band, 0) in table and (band, FINE_TOP) in table and not table[band, 0] < table[band, FINE_TOP]:
             raise MeasureError(f"band {band} does not rise with the fine code")
     return table
 
 
-def dco_prop(folder, header, netlist, vdd, band, fine, guess):
-    """Prop unit (relative change a code), start delay (s) and frequency (Hz) at `band` and `fine`.
-
-    One run from rest at prop 16, then prop 4 and prop 28 for PROP_PERIODS periods each, at the
-    loop's 4 ps step, because the two differ by only some 5e-4 of the frequency.
-    """
-    segments = [(fine, PROP_REST, PERIODS),
-                (fine, PROP_REST - PROP_PROBE, PROP_PERIODS),
-                (fine, PROP_REST + PROP_PROBE, PROP_PERIODS)]
-    found, start = dco_run(Path(folder) / f"dco_prop_b{band:02d}_f{fine:03d}", header, netlist, vdd, band,
-                           segments, [guess] * 3, LOOP_STEP)
-    rest, slow, fast = found
-    return prop_unit(slow, rest, fast), start, rest
+def weight_codes(fine):
+    """(fine, prop) of a weight run: prop at rest and with each bit toggled at `fine`, then the fine
+    ends and every fine bit alone at prop rest. The ring settles at the first."""
+    return [(fine, prop) for prop in PROP_WEIGHT_CODES] + [(code, PROP_REST) for code in FINE_WEIGHT_CODES]
 
 
-def band_codes(folder, header, netlist, vdd, band, fine, guess, codes=LOOP_CODES):
-    """Frequencies (Hz) of `codes` of one band and the prop unit at `fine`, in one run from rest at
-    `fine` at the loop's 4 ps step, so that the settings are timed as the loop runs them."""
-    segments = [(fine, PROP_REST, PERIODS),
-                (fine, PROP_REST - PROP_PROBE, PROP_PERIODS),
-                (fine, PROP_REST + PROP_PROBE, PROP_PERIODS)]
-    segments += [(code, PROP_REST, LOOP_PERIODS) for code in codes]
-    found, start = dco_run(Path(folder) / f"dco_codes_b{band:02d}", header, netlist, vdd, band, segments,
-                           [guess] * len(segments), LOOP_STEP)
-    rest, slow, fast = found[:3]
-    return dict(zip(codes, found[3:])), prop_unit(slow, rest, fast), start
+def weight_guesses(codes, low, high):
+    return [period_guess(low, high, fine) for fine, _ in codes]
+
+
+def dco_weights(codes, frequencies):
+    """The band's ends, the fine and prop bits' weights and the prop unit from a weight run's
+    frequencies, as model parameters less the band's table names."""
+    if len(codes) != len(frequencies):
+        raise MeasureError(f"{len(frequencies)} frequencies for {len(codes)} codes")
+    found = dict(zip(codes, frequencies))
+    fine = codes[0][0]
+    prop = prop_weights({code: found[fine, code] for code in PROP_WEIGHT_CODES})
+    bits = fine_weights({code: found[code, PROP_REST] for code in FINE_WEIGHT_CODES})
+    values = {f"dco_fine_weight{bit}": weight for bit, weight in enumerate(bits)}
+    values.update({f"dco_prop_weight{bit}": weight for bit, weight in enumerate(prop)})
+    values["dco_prop_unit"] = prop_unit(prop)
+    return found[0, PROP_REST], found[FINE_TOP, PROP_REST], values
+
+
+def band_weights(folder, header, netlist, vdd, band, fine, low, high):
+    """Model parameters of `band` from one weight run at `fine`: its table at fine 0 and 255, the
+    bits' weights, the prop unit and band, the start delay, and the frequency at `fine` (Hz)."""
+    codes = weight_codes(fine)
+    found, start = settled_run(Path(folder) / f"dco_weights_b{band:02d}", header, netlist, vdd, band, codes,
+                               weight_guesses(codes, low, high))
+    bottom, top, values = dco_weights(codes, found)
+    values.update({table_name(band, 0): bottom, table_name(band, FINE_TOP): top, "dco_prop_band": band,
+                   "dco_start_s": start})
+    return values, found[0]
+
+
+def table_band(table, target=LOOP_TARGET):
+    """Band and fine code nearest `target` in a table of band ends, as the loop's code search finds them."""
+    def frequency(band, fine):
+        return period_guess(table[band, 0], table[band, FINE_TOP], fine)
+    band, fine, _, _ = tuning.preset_code(frequency, target)
+    return band, fine
 
 
 # divider path
@@ -720,14 +764,17 @@ def window_edges(folder, header, netlist, vdd, resolution=RESOLUTION):
 def corner_parameters(folder, header, netlist, vdd, resolution=MODEL_RESOLUTION):
     """Every parameter of the model bench at this corner, each measurement in a folder of its own.
 
-    The boundaries are taken to MODEL_RESOLUTION, because 0.1 ps would take the bench past its
-    10 CPU minutes at ss; the loop bench takes its own to RESOLUTION.
+    Every band's fine ends come from the table, and the band nearest 5.0 GHz, which the loop uses, is
+    measured again settled with every bit's weight, its settled ends replacing the table's. The
+    boundaries are taken to MODEL_RESOLUTION, because 0.1 ps would take the bench past its 10 CPU
+    minutes at ss; the loop bench takes its own to RESOLUTION.
     """
     folder = Path(folder)
     table = dco_table(folder / "table", header, netlist, vdd, model_codes())
-    unit, start, _ = dco_prop(folder / "prop", header, netlist, vdd, PROP_BAND, PROP_FINE, table[PROP_BAND, PROP_FINE])
     values = {table_name(band, fine): value for (band, fine), value in table.items()}
-    values.update(dco_prop_unit=unit, dco_prop_band=PROP_BAND, dco_start_s=start)
+    band, fine = table_band(table)
+    weights, _ = band_weights(folder / "weights", header, netlist, vdd, band, fine, table[band, 0], table[band, FINE_TOP])
+    values.update(weights)
     path = divider_delays(folder / "divider", header, netlist, vdd)
     values.update(presc_delay_s=path["presc_delay_s"], mmd_delay_s=path["mmd_delay_s"], fbc_delay_s=path["fbc_delay_s"])
     bounds, offset, width, _ = window_edges(folder / "window", header, netlist, vdd, resolution)
@@ -741,28 +788,20 @@ def corner_parameters(folder, header, netlist, vdd, resolution=MODEL_RESOLUTION)
 
 
 def loop_names(band):
-    return ([table_name(band, fine) for fine in LOOP_CODES] + ["dco_prop_unit", "dco_prop_band", "dco_start_s"]
+    return ([table_name(band, 0), table_name(band, FINE_TOP), *DCO_NAMES]
             + ["presc_delay_s", "mmd_delay_s", "fbc_delay_s", "refrx_delay_s"]
             + [f"window_bound{k}_s" for k in range(6)] + ["detector_offset_s", "resolution_s", "window_period_s"])
 
 
-def loop_parameters(folder, header, netlist, vdd, band, fine, guess=None):
-    """The loop bench's parameters: `band` at LOOP_CODES, the prop unit at `band` and `fine`, and
-    the boundaries and the detector's decision point to RESOLUTION.
-
-    `guess` is the frequency at `band` and `fine` where known (Hz); without it a short run finds it.
-    """
+def loop_parameters(folder, header, netlist, vdd, band, fine, low, high):
+    """The loop bench's parameters and the settled frequency at `band` and `fine` (Hz): `band` from one
+    weight run at `fine`, whose ends the code search read as `low` and `high` (Hz), and the boundaries
+    and the detector's decision point to RESOLUTION."""
     folder = Path(folder)
-    if guess is None:
-        found, _ = dco_run(folder / f"dco_b{band:02d}_f{fine:03d}", header, netlist, vdd, band,
-                           [(fine, PROP_REST, PERIODS)], [FIRST_GUESS])
-        guess = found[0]
-    codes, unit, start = band_codes(folder, header, netlist, vdd, band, fine, guess)
-    values = {table_name(band, code): value for code, value in codes.items()}
-    values.update(dco_prop_unit=unit, dco_prop_band=band, dco_start_s=start)
+    values, at_code = band_weights(folder, header, netlist, vdd, band, fine, low, high)
     path = divider_delays(folder / "divider", header, netlist, vdd)
     values.update({name: path[name] for name in ("presc_delay_s", "mmd_delay_s", "fbc_delay_s", "refrx_delay_s")})
     bounds, offset, width, _ = window_edges(folder / "window", header, netlist, vdd, RESOLUTION)
     values.update({f"window_bound{k}_s": bound for k, bound in enumerate(bounds)})
     values.update(detector_offset_s=offset, resolution_s=width, window_period_s=T_DCO)
-    return {name: values[name] for name in loop_names(band)}
+    return {name: values[name] for name in loop_names(band)}, at_code

@@ -244,32 +244,22 @@ def preset_sweep(binary, folder, parameters, largest):
             for phase in SWEEP_PHASES]
 
 
-def band_codes(values, band):
-    """The fine codes of `band` in a parameter table, in order."""
-    found = (fit.TABLE_NAME.match(name) for name in values)
-    return sorted(int(match.group(2)) for match in found if match and int(match.group(1)) == band)
-
-
-def table_frequency(values, band, code):
-    """Frequency (Hz) of `band` at `code` from a parameter table, interpolated on the period between
-    the nearest measured codes below and above."""
-    measured = band_codes(values, band)
-    if not measured or not measured[0] <= code <= measured[-1]:
-        raise MeasureError(f"band {band} has no measured codes around {code}")
-    below = max(c for c in measured if c <= code)
-    above = min(c for c in measured if c >= code)
-    period_below = 1 / values[fit.table_name(band, below)]
-    period_above = 1 / values[fit.table_name(band, above)]
-    if above == below:
-        return 1 / period_below
-    return 1 / (period_below + (period_above - period_below) * (code - below) / (above - below))
-
-
-def scaled_table(values, band, factor):
-    """A copy of the parameters with every frequency of `band` multiplied by `factor`."""
-    if not factor > 0:
-        raise MeasureError("the table's scale must be positive")
-    scaled = dict(values)
-    for code in band_codes(values, band):
-        scaled[fit.table_name(band, code)] = values[fit.table_name(band, code)] * factor
-    return scaled
+def dco_frequency(values, band, fine, prop=fit.PROP_REST):
+    """Frequency (Hz) of the model's DCO at whole codes, from its parameters as model/dco.sv takes them:
+    the band's period ends, the fine bits' weights scaled to the band's span, and the prop bits'
+    relative weights scaled with the span against the weight band's."""
+    try:
+        low = 1 / values[fit.table_name(band, 0)]
+        high = 1 / values[fit.table_name(band, fit.FINE_TOP)]
+        weights = [values[f"dco_fine_weight{bit}"] for bit in range(fit.FINE_BITS)]
+        steps = [values[f"dco_prop_weight{bit}"] for bit in range(fit.PROP_BITS)]
+        weight_band = int(values["dco_prop_band"])
+        weight_span = values[fit.table_name(weight_band, 0)] / values[fit.table_name(weight_band, fit.FINE_TOP)]
+    except KeyError as error:
+        raise MeasureError(f"the model's parameters lack {error.args[0]}") from None
+    if not 0 <= fine <= fit.FINE_TOP or not 0 <= prop < 2 ** fit.PROP_BITS:
+        raise MeasureError(f"codes fine {fine}, prop {prop} are out of range")
+    share = sum(weight for bit, weight in enumerate(weights) if fine >> bit & 1) / sum(weights)
+    scale = (low / high - 1) / (1 / weight_span - 1) if weight_span != 1 and low != high else 1.0
+    factor = 1 + scale * sum(step * ((prop >> bit & 1) - (fit.PROP_REST >> bit & 1)) for bit, step in enumerate(steps))
+    return factor / (low + (high - low) * share)

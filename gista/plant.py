@@ -6,8 +6,8 @@ fit: the model bench measures those.
 """
 
 T_DCO_BENCH = 200e-12
-FINE_CODES = (0, 32, 64, 96, 128, 160, 192, 224, 255)
-SHAPE_BANDS = (0, 15, 31)
+FINE_BITS = 8
+PROP_BITS = 6
 
 
 def band_frequency(band, scale=1.0, bottom=2.5e9, step_low=1.04, step_high=1.07):
@@ -24,10 +24,11 @@ def parameters(scale=1.0, fine_span=1.45, prop_unit=2.0e-5, bound_errors=(0,) * 
     for band in range(32):
         low = 1 / band_frequency(band, scale, step_low=step_low, step_high=step_high)
         next_low = 1 / band_frequency(band + 1, scale, step_low=step_low, step_high=step_high)
-        codes = FINE_CODES if band in SHAPE_BANDS else (0, 255)
-        for code in codes:
+        for code in (0, 255):
             period = low - code / 255 * fine_span * (low - next_low)
             values[f"dco_hz_b{band:02d}_f{code:03d}"] = 1 / period
+    values.update({f"dco_fine_weight{bit}": 2 ** bit / 255 for bit in range(FINE_BITS)})
+    values.update({f"dco_prop_weight{bit}": prop_unit * 2 ** bit for bit in range(PROP_BITS)})
     values.update({
         "dco_prop_unit": prop_unit,
         "dco_prop_band": 15,

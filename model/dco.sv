@@ -11,8 +11,9 @@ module dco
   output logic       ckb
 );
 
-  localparam int SHAPE_CODES = 9;
-  localparam int CODES [SHAPE_CODES] = '{0, 32, 64, 96, 128, 160, 192, 224, 255};
+  localparam int FINE_BITS = 8;
+  localparam int PROP_BITS = 6;
+  localparam int PROP_REST = 32;
 
   // environment, set by a testbench: a fine code error, a slow temperature drift (a factor on the
   // frequency) and the phase of the first edge in periods
@@ -23,16 +24,15 @@ module dco
   real jitter_s;
   real flicker_hz2;
   real start_s;
-  real prop_unit;
   int  prop_band;
   longint unsigned noise;
 
   real period_low [32];
   real period_high [32];
   bit  measured [32];
-  real shape [32][SHAPE_CODES];
-  bit  shaped [32];
-  int  shape_bands [$];
+  real fine_weight [FINE_BITS];
+  real fine_total;
+  real prop_weight [PROP_BITS];
 
   real frequency_now;
   longint unsigned rising_edges = 0;
@@ -55,12 +55,10 @@ module dco
     flicker_sigma = $sqrt(flicker_hz2 * $ln(FLICKER_RATIO));
     foreach (flicker_state[k]) flicker_state[k] = flicker_sigma * gaussian(flicker_noise);
     start_s   = get("dco_start_s");
-    prop_unit = get("dco_prop_unit");
     prop_band = $rtoi(get("dco_prop_band"));
     noise     = seed_state(1);
     start_phase = plusarg_real("start_phase", 0.0);
-    if (!measured[prop_band]) $fatal(1, "dco: the prop band %0d has no table", prop_band);
-    if (prop_unit <= 0.0) $fatal(1, "dco: the prop unit must be positive");
+    if (!measured[prop_band]) $fatal(1, "dco: the weight band %0d has no table", prop_band);
   end
 
   function automatic void load_table();
@@ -71,58 +69,59 @@ module dco
         period_high[b] = 1.0 / get(table_name(b, 255));
         if (period_high[b] > period_low[b]) $fatal(1, "dco: band %0d is slower at fine 255", b);
       end
-      shaped[b] = measured[b];
-      for (int k = 1; k < SHAPE_CODES - 1; k++) shaped[b] &= has(table_name(b, CODES[k]));
-      // a bank with no span takes a straight line, which it never uses
-      if (shaped[b]) begin
-        for (int k = 0; k < SHAPE_CODES; k++)
-          shape[b][k] = (period_high[b] == period_low[b]) ? real'(CODES[k]) / 255.0
-                      : (1.0 / get(table_name(b, CODES[k])) - period_low[b]) / (period_high[b] - period_low[b]);
-        shape_bands.push_back(b);
-      end else begin
-        for (int k = 1; k < SHAPE_CODES - 1; k++)
-          if (has(table_name(b, CODES[k]))) $fatal(1, "dco: band %0d has only some inner codes", b);
-      end
     end
-    if (shape_bands.size() == 0) $fatal(1, "dco: no band has the inner fine codes");
+    fine_total = 0.0;
+    foreach (fine_weight[k]) begin
+      fine_weight[k] = get($sformatf("dco_fine_weight%0d", k));
+      if (fine_weight[k] <= 0.0) $fatal(1, "dco: fine bit %0d has no positive weight", k);
+      fine_total += fine_weight[k];
+    end
+    foreach (prop_weight[k]) begin
+      prop_weight[k] = get($sformatf("dco_prop_weight%0d", k));
+      if (prop_weight[k] <= 0.0) $fatal(1, "dco: prop bit %0d has no positive weight", k);
+    end
   endfunction
 
-  // share of the fine span at a code, on the period, from the measured band nearest below and above
-  function automatic real shape_at(input int b, input real code);
-    int below = -1, above = -1;
-    real weight;
-    foreach (shape_bands[index]) begin
-      if (shape_bands[index] <= b) below = shape_bands[index];
-      if (shape_bands[index] >= b && above < 0) above = shape_bands[index];
-    end
-    if (below < 0) below = above;
-    if (above < 0) above = below;
-    weight = (above == below) ? 0.0 : real'(b - below) / real'(above - below);
-    return (1.0 - weight) * curve(below, code) + weight * curve(above, code);
+  // share of the fine span that a whole code takes off the period, from the bits' weights, which
+  // are scaled so that code 255 takes exactly the band's measured span
+  function automatic real bits_share(input int code);
+    real share = 0.0;
+    for (int k = 0; k < FINE_BITS; k++) if (code[k]) share += fine_weight[k];
+    return share / fine_total;
   endfunction
 
-  // piecewise linear, extended past the ends along the end segments
-  function automatic real curve(input int b, input real code);
-    int k;
-    k = 0;
-    while (k < SHAPE_CODES - 2 && code > real'(CODES[k + 1])) k++;
-    return shape[b][k] + (shape[b][k + 1] - shape[b][k]) * (code - real'(CODES[k])) / real'(CODES[k + 1] - CODES[k]);
+  // a code with its error is taken between the whole codes either side, and past the ends along the
+  // bank's mean step
+  function automatic real shape_at(input real code);
+    int below;
+    real part;
+    if (code <= 0.0) return code / 255.0;
+    if (code >= 255.0) return 1.0 + (code - 255.0) / 255.0;
+    below = $floor(code);
+    part = code - real'(below);
+    return (part == 0.0) ? bits_share(below) : (1.0 - part) * bits_share(below) + part * bits_share(below + 1);
   endfunction
 
   function automatic real span(input int b);
     return period_low[b] / period_high[b] - 1.0;
   endfunction
 
-  // the prop unit is scaled with the fine span, so a band with no span takes the unit as measured
+  // the prop weights are scaled with the fine span, so a band with no span takes them as measured
   function automatic real prop_scale(input int b);
     return (span(prop_band) == 0.0 || span(b) == 0.0) ? 1.0 : span(b) / span(prop_band);
+  endfunction
+
+  function automatic real prop_factor(input int b, input int p);
+    real step = 0.0;
+    for (int k = 0; k < PROP_BITS; k++) step += prop_weight[k] * (real'(p[k]) - real'(PROP_REST[k]));
+    return 1.0 + prop_scale(b) * step;
   endfunction
 
   function automatic real frequency(input int b, input int f, input int p);
     real period;
     if (!measured[b]) $fatal(1, "dco: band %0d is driven but was not measured", b);
-    period = period_low[b] + (period_high[b] - period_low[b]) * shape_at(b, real'(f) + code_offset);
-    return drift * (1.0 + prop_unit * prop_scale(b) * real'(p - 16)) / period;
+    period = period_low[b] + (period_high[b] - period_low[b]) * shape_at(real'(f) + code_offset);
+    return drift * prop_factor(b, p) / period;
   endfunction
 
   // frequency deviation in Hz, advanced by one period of about `period_s`

@@ -13,6 +13,8 @@ package gista_model_pkg;
                            "resolution_s", "window_period_s"};
     int band, code;
     foreach (scalars[index]) if (name == scalars[index]) return 1;
+    if (name.len() == 16 && name.substr(0, 14) == "dco_fine_weight") return name[15] >= "0" && name[15] <= "7";
+    if (name.len() == 16 && name.substr(0, 14) == "dco_prop_weight") return name[15] >= "0" && name[15] <= "5";
     if (name.len() == 15 && name.substr(0, 7) == "dco_hz_b" && name.substr(10, 11) == "_f") begin
       band = name.substr(8, 9).atoi();
       code = name.substr(12, 14).atoi();

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Fine bank linearity and prop steps near 5.0 GHz, at the corner's wire load and at twice it."""
+"""Fine bank linearity and the fine and prop bits' weights near 5.0 GHz, at the corner's wire load and at twice it."""
 
 import math
 import os
@@ -9,19 +9,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from gista import sim, tuning  # noqa: E402
+from gista import fit, sim, tuning  # noqa: E402
 from gista.measure import MeasureError  # noqa: E402
 
 TARGET_HZ = 5.0e9
 WIRE_FACTORS = (1, 2)
-FINE_BITS = 8
+FINE_BITS = fit.FINE_BITS
 FINE_MID = 128
-PROP_STEP = 12
-PROP_UNIT = 2e-5
-
-# the search's 1.2 ns window resolves about 80 ppm, 0.4 LSB at ff, so every setting here is timed
-# over 3.2 ns
-LINEARITY_STOP = 4.2e-9
 
 
 def carries():
@@ -29,18 +23,11 @@ def carries():
     return [(2 ** bit - 1, 2 ** bit) for bit in range(FINE_BITS)]
 
 
-def settings(band):
-    """(band, fine, prop) of every measured setting: the carries, the ends, the prop steps and the next band."""
-    codes = [(band, 0, tuning.PROP_REST)]
-    for below, above in carries():
-        for fine in (below, above):
-            if (band, fine, tuning.PROP_REST) not in codes:
-                codes.append((band, fine, tuning.PROP_REST))
-    codes.append((band, 2 ** FINE_BITS - 1, tuning.PROP_REST))
-    for prop in (tuning.PROP_REST - PROP_STEP, tuning.PROP_REST + PROP_STEP):
-        codes.append((band, FINE_MID, prop))
-    codes.append((band + 1, 0, tuning.PROP_REST))
-    return codes
+def settings():
+    """(fine, prop) of the settled run: prop at rest and each prop bit toggled at mid fine, where the
+    ring settles first, then both sides of every carry and the ends at prop rest."""
+    fine = sorted({0, 2 ** FINE_BITS - 1, *(code for pair in carries() for code in pair)})
+    return [(FINE_MID, prop) for prop in fit.PROP_WEIGHT_CODES] + [(code, fit.PROP_REST) for code in fine]
 
 
 def linearity(frequency):
@@ -52,39 +39,27 @@ def linearity(frequency):
     return lsb, {above: (frequency[above] - frequency[below]) / lsb - 1 for below, above in carries()}
 
 
-def prop_steps_ppm(low, rest, high):
-    """Steps from prop at rest to rest + 12 and to rest - 12, in ppm of the frequency at rest."""
-    return 1e6 * (high - rest) / rest, 1e6 * (rest - low) / rest
-
-
 def figures(codes, frequencies, factor):
-    """Figures at `factor` times the wire load, from the settings and their frequencies."""
+    """Figures at `factor` times the wire load, from the settings of `settings()` and their frequencies."""
     if len(frequencies) != len(codes):
         raise MeasureError(f"{len(frequencies)} frequencies for {len(codes)} settings")
     if not all(math.isfinite(value) and value > 0 for value in frequencies):
         raise MeasureError("a setting has no valid frequency")
-    by_code = dict(zip(codes, frequencies))
-    band = codes[0][0]
-    fine = {code[1]: value for code, value in by_code.items() if code[0] == band and code[2] == tuning.PROP_REST}
+    count = len(fit.PROP_WEIGHT_CODES)
+    prop = fit.prop_weights({code: value for (_, code), value in zip(codes[:count], frequencies[:count])})
+    fine = {code: value for (code, _), value in zip(codes[count:], frequencies[count:])}
     lsb, dnl = linearity(fine)
     rest = fine[FINE_MID]
-    low = by_code[band, FINE_MID, tuning.PROP_REST - PROP_STEP]
-    high = by_code[band, FINE_MID, tuning.PROP_REST + PROP_STEP]
-    up, down = prop_steps_ppm(low, rest, high)
+    bits = fit.fine_weights({code: fine[code] for code in fit.FINE_WEIGHT_CODES})
     span = fine[2 ** FINE_BITS - 1] - fine[0]
-    overlap = 100 * (fine[2 ** FINE_BITS - 1] - by_code[band + 1, 0, tuning.PROP_REST]) / span
-    ideal = 1e6 * PROP_STEP * PROP_UNIT
     return {
         f"dnl_max_lsb_w{factor}": max(abs(value) for value in dnl.values()),
         **{f"dnl_{code}_lsb_w{factor}": value for code, value in dnl.items()},
         f"lsb_ppm_w{factor}": 1e6 * lsb / rest,
         f"span_ppm_w{factor}": 1e6 * span / rest,
-        f"overlap_pct_w{factor}": overlap,
-        f"prop_up_ppm_w{factor}": up,
-        f"prop_down_ppm_w{factor}": down,
-        f"prop_unit_ppm_w{factor}": (up + down) / (2 * PROP_STEP),
-        f"prop_up_of_ideal_w{factor}": up / ideal,
-        f"prop_down_of_ideal_w{factor}": down / ideal,
+        f"prop_unit_ppm_w{factor}": 1e6 * fit.prop_unit(prop),
+        **{f"prop_weight{bit}_ppm_w{factor}": 1e6 * weight for bit, weight in enumerate(prop)},
+        **{f"fine_weight{bit}_lsb_w{factor}": 255 * weight for bit, weight in enumerate(bits)},
     }
 
 
@@ -95,26 +70,22 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     cwire = float(os.environ["SIGNOFF_CWIRE"])
 
-    # the loop's band, then every setting from rest in a run of its own
-    found = {}
-    band, _, _, _, _ = tuning.search(folder, header, netlist, vdd, TARGET_HZ, found)
-    band = min(band, tuning.BANDS - 2)
-    codes = settings(band)
+    # the loop's band, then one settled run of every setting at each wire load
+    band, _, low, high, _ = tuning.search(folder, header, netlist, vdd, TARGET_HZ)
+    codes = settings()
+    guesses = [fit.period_guess(low, high, fine) for fine, _ in codes]
     print(f"band = {band}")
 
-    worst = []
+    found = {}
     for factor in WIRE_FACTORS:
-        frequencies = []
-        for code in codes:
-            run = folder / f"w{factor}_b{code[0]:02d}_f{code[1]:03d}_p{code[2]:02d}"
-            frequencies.append(tuning.frequency_at(run, header, netlist, *code[:2], vdd, code[2],
-                                                   None if factor == 1 else factor * cwire,
-                                                   LINEARITY_STOP))
-        figures_here = figures(codes, frequencies, factor)
-        for name, value in figures_here.items():
+        frequencies, _ = fit.settled_run(folder / f"w{factor}_b{band:02d}", header, netlist, vdd, band, codes, guesses,
+                                         None if factor == 1 else factor * cwire)
+        found[factor] = figures(codes, frequencies, factor)
+        for name, value in found[factor].items():
             print(f"{name} = {value:.4f}")
-        worst.append(figures_here[f"dnl_max_lsb_w{factor}"])
-    print(f"dnl_max_lsb = {max(worst):.4f}")
+    units = [found[factor][f"prop_unit_ppm_w{factor}"] for factor in WIRE_FACTORS]
+    print(f"prop_unit_change_pct = {100 * abs(units[1] / units[0] - 1):.3f}")
+    print(f"dnl_max_lsb = {max(found[factor][f'dnl_max_lsb_w{factor}'] for factor in WIRE_FACTORS):.4f}")
     sim.print_cpu()
 
 

@@ -39,7 +39,7 @@ READINGS_SHOWN = 6
 ACQ_STEP_PS = 12.0
 TRACK_STEP_PS = 0.96
 KI_PRODUCT = 2240
-PROP_PROBE = 12
+PROP_PROBE = 24
 DCO_WAIT = 1
 
 # the tuning runs' step, for the loop as well
@@ -224,15 +224,17 @@ def behavioural_cells(folder, header, netlist, vdd, found, band, step, prop_unit
     return path, parameters
 
 
-def model_fit(folder, header, netlist, vdd, band, fine, guess):
+def model_fit(folder, header, netlist, vdd, band, fine, low, high):
     """Body of the process that measures the model's parameters for this loop and writes them to
-    loop_model.params, exiting non-zero on a failure."""
+    loop_model.params, and the settled frequency at the preset to preset_frequency.txt, exiting
+    non-zero on a failure."""
     # the process is daemonic, so a loop that fails stops it at exit; the stop ends the running
     # ngspice too, because subprocess kills its child when an exception leaves it
     signal.signal(signal.SIGTERM, lambda *_: sys.exit(1))
     try:
-        values = fit.loop_parameters(folder / "model_fit", header, netlist, vdd, band, fine, guess)
+        values, at_preset = fit.loop_parameters(folder / "model_fit", header, netlist, vdd, band, fine, low, high)
         fit.write_parameters(folder / "loop_model.params", values)
+        (folder / "preset_frequency.txt").write_text(f"{at_preset:.12g}\n")
     except (sim.SimulationError, MeasureError, OSError) as error:
         print(f"model parameters failed: {error}", file=sys.stderr, flush=True)
         sys.exit(1)
@@ -240,12 +242,12 @@ def model_fit(folder, header, netlist, vdd, band, fine, guess):
     print(f"model parameter cpu seconds: {used.ru_utime + used.ru_stime:.1f}", flush=True)
 
 
-def start_model_fit(folder, header, netlist, vdd, band, fine, guess):
+def start_model_fit(folder, header, netlist, vdd, band, fine, low, high):
     """Run model_fit in a process of its own beside the transistor loop."""
     sys.stdout.flush()
     sys.stderr.flush()
     process = multiprocessing.get_context("fork").Process(
-        target=model_fit, args=(folder, header, netlist, vdd, band, fine, guess), daemon=True)
+        target=model_fit, args=(folder, header, netlist, vdd, band, fine, low, high), daemon=True)
     process.start()
     return process
 
@@ -275,7 +277,7 @@ def main():
     step = band_step(found, band)
     band_code = min(255, max(1, round(step / lsb)))
     codes = (band, fine, kp, ki_shift, acquisition, band_code)
-    fitting = start_model_fit(folder, header, netlist, vdd, band, fine, f_preset)
+    fitting = start_model_fit(folder, header, netlist, vdd, band, fine, low, high)
     if behavioural:
         netlist, fitted = behavioural_cells(folder, header, netlist, vdd, found, band, step, unit)
         for name, value in fitted.items():
@@ -339,15 +341,18 @@ def main():
     values = fit.read_parameters(folder / "loop_model.params", fit.loop_names(band))
     for line in model_figures(values):
         print(line)
+    print(f"model_prop_unit_ppm = {1e6 * values['dco_prop_unit']:.2f}")
 
-    # the model's table of the preset band is scaled to the DCO's frequency at the preset in the
-    # landing run, because the ring in the loop runs some 600 ppm slower than in its own runs, which
-    # at ss moved the edge across the boundary of slices 2 and 3 before the second shift
+    # the DCO at the preset codes: the model fitted from the block runs, the settled block run
+    # itself, and the transistor loop's landing run, with nothing scaled between them
+    in_model = model.dco_frequency(values, band, fine)
+    in_bench = float((folder / "preset_frequency.txt").read_text())
     in_loop = landing_frequency(folder / "landing", vdd)
-    scale = in_loop / model.table_frequency(values, band, fine)
-    values = model.scaled_table(values, band, scale)
-    fit.write_parameters(folder / "loop_model.params", values)
-    print(f"model_dco_scale_ppm = {(scale - 1) * 1e6:.1f}")
+    for name, value in (("model", in_model), ("bench", in_bench), ("loop", in_loop)):
+        print(f"{name}_dco_preset_ghz = {value / 1e9:.6f}")
+    print(f"model_against_loop_ppm = {1e6 * (in_model / in_loop - 1):.1f}")
+    print(f"bench_against_loop_ppm = {1e6 * (in_bench / in_loop - 1):.1f}")
+    print(f"model_against_bench_ppm = {1e6 * (in_model / in_bench - 1):.1f}")
 
     # the model from the same start, with its boundaries as measured and moved 0.1 T each way
     transistor_phases = [phase[first + index] for index in range(CYCLES)]

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from gista import tuning
+from gista import fit, tuning
 from gista.measure import MeasureError
 
 spec = importlib.util.spec_from_file_location("fine_bank", Path(__file__).parent.parent / "scripts" / "fine_bank.py")
@@ -47,47 +47,45 @@ def test_a_bank_that_falls_fails():
         fine_bank.linearity(falling)
 
 
-def test_prop_steps_have_their_signs():
-    up, down = fine_bank.prop_steps_ppm(5e9 * (1 - 240e-6), 5e9, 5e9 * (1 + 120e-6))
-    assert up == pytest.approx(120, rel=1e-6)
-    assert down == pytest.approx(240, rel=1e-6)
-
-
-def test_settings_cover_every_carry_the_ends_prop_and_the_next_band():
-    codes = fine_bank.settings(BAND)
-    fine = [code[1] for code in codes if code[0] == BAND and code[2] == tuning.PROP_REST]
-    assert fine[0] == 0 and fine[-1] == 255
+def test_settings_cover_every_carry_the_ends_and_each_prop_bit():
+    codes = fine_bank.settings()
+    assert codes[0] == (128, tuning.PROP_REST)
+    props = [prop for fine, prop in codes[:7]]
+    assert props == list(fit.PROP_WEIGHT_CODES) and all(fine == 128 for fine, _ in codes[:7])
+    fine = [code for code, prop in codes[7:]]
+    assert all(prop == tuning.PROP_REST for _, prop in codes[7:])
+    assert fine[0] == 0 and fine[-1] == 255 and fine == sorted(set(fine))
     for below, above in fine_bank.carries():
         assert fine.index(below) + 1 == fine.index(above)
-    assert (BAND, 128, 4) in codes and (BAND, 128, 28) in codes
-    assert (BAND + 1, 0, tuning.PROP_REST) in codes
-    assert len(set(codes)) == len(codes)
 
 
-def frequencies_of(codes):
+def frequencies_of(codes, unit=20e-6, errors=None):
+    """A linear bank, with (code from, LSB) steps of `errors` added, and a binary prop bank of `unit`."""
     linear = bank()
     values = []
-    for band, fine, prop in codes:
-        value = linear[fine] if band == BAND else F0 + 200 * LSB
-        values.append(value * (1 + 20e-6 * (prop - 16)))
+    for fine, prop in codes:
+        value = linear[fine] + sum(size * LSB for start, size in (errors or ()) if fine >= start)
+        values.append(value * (1 + unit * (prop - tuning.PROP_REST)))
     return values
 
 
 def test_figures_of_a_linear_bank():
-    codes = fine_bank.settings(BAND)
+    codes = fine_bank.settings()
     found = fine_bank.figures(codes, frequencies_of(codes), 2)
     assert found["dnl_max_lsb_w2"] == pytest.approx(0.0, abs=1e-6)
     rest = F0 + 128 * LSB
     assert found["lsb_ppm_w2"] == pytest.approx(1e6 * LSB / rest, rel=1e-6)
-    assert found["overlap_pct_w2"] == pytest.approx(100 * (255 - 200) / 255, rel=1e-6)
-    assert found["prop_up_ppm_w2"] == pytest.approx(240, rel=1e-3)
-    assert found["prop_down_ppm_w2"] == pytest.approx(240, rel=1e-3)
-    assert found["prop_up_of_ideal_w2"] == pytest.approx(1.0, rel=1e-3)
-    assert found["prop_unit_ppm_w2"] == pytest.approx(20, rel=1e-3)
+    assert found["span_ppm_w2"] == pytest.approx(255e6 * LSB / rest, rel=1e-6)
+    assert found["prop_unit_ppm_w2"] == pytest.approx(20, rel=1e-9)
+    assert found["prop_weight5_ppm_w2"] == pytest.approx(640, rel=1e-9)
+    assert found["prop_weight0_ppm_w2"] == pytest.approx(20, rel=1e-9)
+    # on the period a linear bank in frequency gives the low bits a little more than their share
+    assert found["fine_weight7_lsb_w2"] == pytest.approx(128, rel=0.1)
+    assert found["fine_weight0_lsb_w2"] == pytest.approx(1, rel=0.2)
 
 
 def test_a_missing_or_garbled_setting_fails():
-    codes = fine_bank.settings(BAND)
+    codes = fine_bank.settings()
     values = frequencies_of(codes)
     with pytest.raises(MeasureError):
         fine_bank.figures(codes, values[:-1], 1)
@@ -95,16 +93,13 @@ def test_a_missing_or_garbled_setting_fails():
         fine_bank.figures(codes, values[:5] + [float("nan")] + values[6:], 1)
     with pytest.raises(MeasureError):
         fine_bank.figures(codes, values[:5] + [0.0] + values[6:], 1)
+    with pytest.raises(MeasureError):
+        fine_bank.figures(codes, frequencies_of(codes, unit=-20e-6), 1)
 
 
 def test_the_worst_dnl_is_found_in_either_order():
-    codes = fine_bank.settings(BAND)
+    codes = fine_bank.settings()
     for wide, narrow in ((64, 8), (8, 64)):
-        linear = bank()
-        values = []
-        for band, fine, prop in codes:
-            value = linear[fine] + (0.45 * LSB if fine >= wide else 0.0) - (0.2 * LSB if fine >= narrow else 0.0)
-            values.append(value if band == BAND else F0 + 200 * LSB)
-        found = fine_bank.figures(codes, values, 1)
+        found = fine_bank.figures(codes, frequencies_of(codes, errors=[(wide, 0.45), (narrow, -0.2)]), 1)
         assert found["dnl_max_lsb_w1"] == pytest.approx(found[f"dnl_{wide}_lsb_w1"])
         assert found[f"dnl_{wide}_lsb_w1"] > 0.4 and found[f"dnl_{narrow}_lsb_w1"] < -0.15

@@ -20,6 +20,8 @@ def load_script(name):
 
 def some_parameters():
     values = {fit.table_name(band, fine): 2.0e9 + band * 1e8 + fine * 1e5 for band, fine in fit.model_codes()}
+    values.update({f"dco_fine_weight{bit}": 2 ** bit / 255 for bit in range(8)})
+    values.update({f"dco_prop_weight{bit}": 1.25e-5 * 2 ** bit for bit in range(6)})
     values.update(dco_prop_unit=1.25e-5, dco_prop_band=15, dco_start_s=1.08e-10, presc_delay_s=2.36e-11,
                   mmd_delay_s=2.236e-10, fbc_delay_s=5.12e-11, detector_offset_s=7.3e-14,
                   refrx_delay_s=5.38e-11, resolution_s=9.3e-14, window_period_s=2e-10)
@@ -37,7 +39,7 @@ def test_parameter_file_round_trip(tmp_path):
     for name, value in values.items():
         assert back[name] == pytest.approx(value, rel=1e-11)
     assert isinstance(back["dco_prop_band"], int)
-    assert len(fit.model_names()) == 101
+    assert len(fit.model_names()) == 32 * 2 + 14 + 16
 
 
 def test_parameter_lines_are_name_and_value(tmp_path):
@@ -86,20 +88,21 @@ def test_writing_refuses_unknown_names_and_non_numbers(tmp_path):
 
 def test_the_model_table_and_the_loop_set():
     codes = fit.model_codes()
-    assert len(codes) == len(set(codes)) == 32 * 2 + 3 * 7
-    assert (15, 128) in codes and (14, 128) not in codes and (31, 255) in codes
+    assert len(codes) == len(set(codes)) == 32 * 2
+    assert (15, 128) not in codes and (0, 0) in codes and (31, 255) in codes
     names = fit.loop_names(21)
     assert fit.table_name(21, 0) in names and fit.table_name(21, 255) in names
-    assert len([name for name in names if name.startswith("dco_hz")]) == 9
+    assert len([name for name in names if name.startswith("dco_hz")]) == 2
+    assert "dco_fine_weight7" in names and "dco_prop_weight5" in names and "dco_fine_weight8" not in names
     assert "detector_offset_s" in names and "dco_start_s" in names and "window_period_s" in names
 
 
 def test_the_model_bench_prints_the_end_bands_only():
     model = load_script("model")
     assert model.printed("dco_hz_b00_f000") and model.printed("dco_hz_b31_f255")
-    assert not model.printed("dco_hz_b15_f128")
-    assert not model.printed("dco_hz_b00_f128")
-    assert model.printed("window_bound0_s") and model.printed("dco_prop_band")
+    assert not model.printed("dco_hz_b15_f000")
+    assert not model.printed("dco_hz_b15_f255")
+    assert model.printed("window_bound0_s") and model.printed("dco_prop_band") and model.printed("dco_fine_weight3")
 
 
 def test_the_loop_prints_the_boundaries_in_ps():
@@ -159,21 +162,58 @@ def test_settled_frequency_skips_the_start_and_evens_out_alternate_periods():
         fit.settled_frequency(rise_times[:5], 2, 4)
 
 
-def test_prop_unit_of_a_known_bank():
-    rest = 3.6e9
-    unit = fit.prop_unit(rest * (1 - 12 * 1.3e-5), rest, rest * (1 + 12 * 1.3e-5))
-    assert unit == pytest.approx(1.3e-5, rel=1e-9)
+def binary_bank(rest=5.0e9, unit=1.9e-5, lsb=5.4e-4, errors=None):
+    """Frequencies of a weight run's codes for a bank with binary weights, prop bit 2 off by `errors`."""
+    found = {}
+    for prop in fit.PROP_WEIGHT_CODES:
+        steps = sum(((prop >> bit & 1) - (fit.PROP_REST >> bit & 1)) * 2 ** bit for bit in range(6))
+        extra = (errors or 0.0) * ((prop >> 2 & 1) - (fit.PROP_REST >> 2 & 1))
+        found[128, prop] = rest * (1 + unit * steps + extra)
+    period_zero = 1 / (rest * (1 - 128 * lsb))
+    for code in fit.FINE_WEIGHT_CODES:
+        found[code, fit.PROP_REST] = 1 / (period_zero * (1 - lsb * code))
+    return found
+
+
+def test_bit_weights_of_a_binary_bank():
+    found = binary_bank()
+    codes = fit.weight_codes(128)
+    assert codes[0] == (128, fit.PROP_REST) and len(codes) == 7 + 10
+    bottom, top, values = fit.dco_weights(codes, [found[code] for code in codes])
+    assert [values[f"dco_fine_weight{bit}"] for bit in range(8)] == pytest.approx([2 ** bit / 255 for bit in range(8)])
+    assert [values[f"dco_prop_weight{bit}"] for bit in range(6)] == pytest.approx([1.9e-5 * 2 ** bit for bit in range(6)],
+                                                                                  rel=1e-9)
+    assert values["dco_prop_unit"] == pytest.approx(1.9e-5, rel=1e-9)
+    assert bottom == found[0, fit.PROP_REST] and top == found[255, fit.PROP_REST]
+
+    # bit 2 of the prop bank 4 ppm strong shows in its own weight alone
+    skewed = binary_bank(errors=4e-6)
+    _, _, values = fit.dco_weights(codes, [skewed[code] for code in codes])
+    assert values["dco_prop_weight2"] == pytest.approx(4 * 1.9e-5 + 4e-6, rel=1e-9)
+    assert values["dco_prop_weight1"] == pytest.approx(2 * 1.9e-5, rel=1e-9)
+
+
+def test_a_bank_that_falls_or_a_short_list_fails():
+    found = binary_bank(unit=-1.9e-5)
+    codes = fit.weight_codes(128)
+    with pytest.raises(MeasureError, match="prop bit"):
+        fit.dco_weights(codes, [found[code] for code in codes])
+    falling = binary_bank(lsb=-5.4e-4)
+    with pytest.raises(MeasureError, match="fine bank"):
+        fit.dco_weights(codes, [falling[code] for code in codes])
     with pytest.raises(MeasureError):
-        fit.prop_unit(rest * (1 + 12 * 1.3e-5), rest, rest * (1 - 12 * 1.3e-5))
+        fit.dco_weights(codes, [1e9] * 3)
 
 
 def test_segments_are_planned_from_their_guesses():
-    segments = [(128, 16, 2), (128, 4, 12), (0, 16, 2)]
+    segments = [(128, 32, 2), (128, 4, 12), (0, 32, 2)]
     times, stop = fit.plan_segments(segments, [5e9, 5e9, 4.8e9], allowance=0.2e-9)
     assert times[0] == fit.EN_AT
     assert times[1] - times[0] == pytest.approx(0.2e-9 + 4 / (fit.SLACK * 5e9))
-    assert times[2] - times[1] == pytest.approx((1 + 12 + fit.CHANGE_MARGIN) / (fit.SLACK * 5e9))
-    assert stop - times[2] == pytest.approx((1 + 2 + fit.CHANGE_MARGIN) / (fit.SLACK * 4.8e9))
+    assert times[2] - times[1] == pytest.approx((2 + 12 + fit.CHANGE_MARGIN) / (fit.SLACK * 5e9))
+    assert stop - times[2] == pytest.approx((2 + 2 + fit.CHANGE_MARGIN) / (fit.SLACK * 4.8e9))
+    settled, _ = fit.plan_segments(segments, [5e9, 5e9, 4.8e9], allowance=0.2e-9, settle=10e-9)
+    assert settled[1] - settled[0] == pytest.approx(times[1] - times[0] + 10e-9)
 
 
 def ring(changes, stop, start_delay, step=2e-12):
@@ -215,6 +255,65 @@ def test_segment_frequencies_of_a_known_ring():
     short = [(0, 16, 2), (255, 16, 12)]
     found, rough, _ = fit.segment_frequencies(time, ck, en, 0.7, [fit.EN_AT, 2.0e-9], 3.0e-9, short)
     assert found[1] is None and rough[1] == pytest.approx(5e9, rel=1e-3)
+
+
+def smooth_ring(periods, step, stop, start_delay=120e-12, edge=30e-12):
+    """en rising at EN_AT and a clock with smooth edges whose period is each (time, period) of
+    `periods` from that time on, its mid-level rises at whole cycles of its phase."""
+    time = np.arange(0, stop, step)
+    en = np.interp(time, [0, fit.EN_AT, fit.EN_AT + fit.EN_EDGE, stop], [0, 0, 0.7, 0.7])
+    first = fit.EN_AT + fit.EN_EDGE / 2 + start_delay
+    bounds = [first] + [at for at, _ in periods[1:]] + [stop]
+    phase = np.zeros_like(time)
+    cycles = 0.0
+    for (lower, upper), (_, period) in zip(zip(bounds, bounds[1:]), periods):
+        inside = (time >= lower) & (time < upper)
+        phase[inside] = cycles + (time[inside] - lower) / period
+        cycles += (upper - lower) / period
+    phase[time < first] = 0.0
+    ck = 0.35 + 0.35 * np.tanh(np.sin(2 * math.pi * phase) * 200e-12 / (2 * math.pi * edge) * 2.2)
+    ck[time < first] = 0.0
+    return time, ck, en
+
+
+def test_a_settled_run_reads_both_periods_and_the_step_to_1_ppm():
+    segments = [(128, 32, fit.HOLD_PERIODS), (128, 33, fit.HOLD_PERIODS)]
+    first, second = 200.0e-12, 200.0e-12 / (1 + 19e-6)
+    times, stop = fit.plan_segments(segments, [5e9, 5e9], settle=fit.SETTLE)
+    # the code change reaches the ring one edge time after the plan sets it
+    time, ck, en = smooth_ring([(0, first), (times[1] + fit.CODE_EDGE, second)], fit.LOOP_STEP, stop)
+    found, _, start = fit.segment_frequencies(time, ck, en, 0.7, times, stop, segments, fit.SETTLE)
+    assert start == pytest.approx(120e-12, abs=fit.LOOP_STEP)
+    assert 1 / found[0] == pytest.approx(first, rel=1e-6)
+    assert 1 / found[1] == pytest.approx(second, rel=1e-6)
+    assert found[1] / found[0] - 1 == pytest.approx(19e-6, abs=1e-6)
+
+    # the first segment is timed only after the settling time: a ring 1e-3 slow before it reads the same
+    early = fit.EN_AT + fit.SETTLE / 2
+    time, ck, en = smooth_ring([(0, first * 1.001), (early, first), (times[1] + fit.CODE_EDGE, second)],
+                               fit.LOOP_STEP, stop)
+    found, _, _ = fit.segment_frequencies(time, ck, en, 0.7, times, stop, segments, fit.SETTLE)
+    assert 1 / found[0] == pytest.approx(first, rel=1e-6)
+
+
+def test_a_run_too_short_for_its_periods_fails(tmp_path, monkeypatch):
+    segments = [(128, 32, fit.HOLD_PERIODS), (0, 32, fit.HOLD_PERIODS)]
+    _, planned = fit.plan_segments(segments, [5e9, 5e9], settle=fit.SETTLE)
+
+    # the ring stops 10.5 ns after its start, before the second code has its periods
+    def wave(path, names, stop=None):
+        time, ck, en = smooth_ring([(0, 200e-12)], fit.LOOP_STEP, stop)
+        ck[time > fit.EN_AT + 10.5e-9] = 0.0
+        return {"time": time, "ck": ck, "en": en}
+
+    runs = []
+    monkeypatch.setattr(fit.sim, "run_ngspice", lambda deck, folder: runs.append(deck) or "")
+    monkeypatch.setattr(fit.sim, "read_wrdata", wave)
+    with pytest.raises(MeasureError, match="did not fit"):
+        fit.settled_run(tmp_path / "w", "h.spice", "n.spice", 0.7, 20, [(128, 32), (0, 32)], [5e9, 5e9])
+    assert len(runs) == fit.ATTEMPTS
+    assert f"tran {fit.LOOP_STEP:.4e}" in runs[0]
+    assert planned > fit.SETTLE + 80 * 200e-12
 
 
 def test_the_period_guess_is_straight_in_the_period():

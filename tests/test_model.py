@@ -162,7 +162,8 @@ def parameter_lines():
 
 
 @pytest.mark.parametrize("lines, message", [
-    ([line for line in parameter_lines() if not line.startswith("dco_prop_unit ")], "has no dco_prop_unit"),
+    ([line for line in parameter_lines() if not line.startswith("dco_prop_weight3 ")], "has no dco_prop_weight3"),
+    ([line for line in parameter_lines() if not line.startswith("dco_fine_weight0 ")], "has no dco_fine_weight0"),
     (parameter_lines() + ["detector_offset_s 1e-12"], "gives detector_offset_s twice"),
     (parameter_lines() + ["detector_gain 1"], "names no model parameter: detector_gain"),
     ([line if not line.startswith("fbc_delay_s ") else "fbc_delay_s 15e-12x" for line in parameter_lines()],

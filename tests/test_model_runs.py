@@ -74,21 +74,46 @@ def test_boundaries_move_together_and_nothing_else():
     assert values["window_bound0_s"] == pytest.approx(-500e-12)
 
 
-def test_table_frequency_interpolates_on_the_period():
-    values = {"dco_hz_b07_f128": 5.0e9, "dco_hz_b07_f160": 1 / 196e-12, "dco_hz_b08_f128": 9.9e9}
-    assert model.table_frequency(values, 7, 128) == pytest.approx(5.0e9)
-    assert model.table_frequency(values, 7, 144) == pytest.approx(1 / 198e-12)
-    assert model.table_frequency(values, 7, 152) == pytest.approx(1 / 197e-12)
-    with pytest.raises(MeasureError):
-        model.table_frequency(values, 7, 200)
-    with pytest.raises(MeasureError):
-        model.table_frequency(values, 9, 128)
+def weighted(fine_weights=None, prop_unit=2e-5):
+    values = {"dco_hz_b07_f000": 1 / 210e-12, "dco_hz_b07_f255": 1 / 185e-12,
+              "dco_hz_b08_f000": 1 / 199e-12, "dco_hz_b08_f255": 1 / 174e-12, "dco_prop_band": 7}
+    weights = fine_weights or [2 ** bit / 255 for bit in range(8)]
+    values.update({f"dco_fine_weight{bit}": weight for bit, weight in enumerate(weights)})
+    values.update({f"dco_prop_weight{bit}": prop_unit * 2 ** bit for bit in range(6)})
+    return values
 
 
-def test_scaled_table_moves_one_band_only():
-    values = {"dco_hz_b07_f128": 5.0e9, "dco_hz_b08_f128": 6.0e9, "dco_prop_unit": 2e-5}
-    scaled = model.scaled_table(values, 7, 0.9994)
-    assert scaled["dco_hz_b07_f128"] == pytest.approx(4.997e9)
-    assert scaled["dco_hz_b08_f128"] == 6.0e9 and scaled["dco_prop_unit"] == 2e-5
+def test_the_dco_frequency_follows_the_bits_weights():
+    values = weighted()
+    assert model.dco_frequency(values, 7, 0) == pytest.approx(1 / 210e-12)
+    assert model.dco_frequency(values, 7, 255) == pytest.approx(1 / 185e-12)
+    assert model.dco_frequency(values, 7, 51) == pytest.approx(1 / (210e-12 - 25e-12 * 51 / 255))
+
+    # bit 7 with twice its binary weight takes 256 of 383 parts of the span
+    heavy = weighted([2 ** bit / 255 for bit in range(7)] + [256 / 255])
+    assert model.dco_frequency(heavy, 7, 128) == pytest.approx(1 / (210e-12 - 25e-12 * 256 / 383))
+    assert model.dco_frequency(heavy, 7, 127) == pytest.approx(1 / (210e-12 - 25e-12 * 127 / 383))
+
+
+def test_the_prop_bits_step_about_the_rest_code_and_scale_with_the_span():
+    values = weighted()
+    rest = model.dco_frequency(values, 7, 128)
+    assert model.dco_frequency(values, 7, 128, 40) / rest - 1 == pytest.approx(8 * 2e-5)
+    assert model.dco_frequency(values, 7, 128, 0) / rest - 1 == pytest.approx(-32 * 2e-5)
+    # band 8's span is 210/185 against 199/174 of the weight band
+    scale = (199 / 174 - 1) / (210 / 185 - 1)
+    rest = model.dco_frequency(values, 8, 128)
+    assert model.dco_frequency(values, 8, 128, 36) / rest - 1 == pytest.approx(4 * 2e-5 * scale)
+
+
+def test_a_dco_frequency_without_its_parameters_or_codes_fails():
+    values = weighted()
     with pytest.raises(MeasureError):
-        model.scaled_table(values, 7, 0.0)
+        model.dco_frequency(values, 9, 128)
+    with pytest.raises(MeasureError):
+        model.dco_frequency(values, 7, 256)
+    with pytest.raises(MeasureError):
+        model.dco_frequency(values, 7, 128, 64)
+    del values["dco_prop_weight3"]
+    with pytest.raises(MeasureError):
+        model.dco_frequency(values, 7, 128)
