@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Fine bank linearity and the fine and prop bits' weights near 5.0 GHz, at the corner's wire load and at twice it."""
+"""Fine bank linearity, the fine bits' weights and the prop unit near 5.0 GHz, at the corner's wire load and at twice it."""
 
 import math
 import os
@@ -16,6 +16,7 @@ TARGET_HZ = 5.0e9
 WIRE_FACTORS = (1, 2)
 FINE_BITS = fit.FINE_BITS
 FINE_MID = 128
+PROP_CODES = (fit.PROP_REST, 0, 2 ** fit.PROP_BITS - 1)
 
 
 def carries():
@@ -24,10 +25,10 @@ def carries():
 
 
 def settings():
-    """(fine, prop) of the settled run: prop at rest and each prop bit toggled at mid fine, where the
-    ring settles first, then both sides of every carry and the ends at prop rest."""
+    """(fine, prop) of the settled run: prop at rest and at both ends at mid fine, where the ring
+    settles first, then both sides of every carry and the ends at prop rest."""
     fine = sorted({0, 2 ** FINE_BITS - 1, *(code for pair in carries() for code in pair)})
-    return [(FINE_MID, prop) for prop in fit.PROP_WEIGHT_CODES] + [(code, fit.PROP_REST) for code in fine]
+    return [(FINE_MID, prop) for prop in PROP_CODES] + [(code, fit.PROP_REST) for code in fine]
 
 
 def linearity(frequency):
@@ -45,8 +46,11 @@ def figures(codes, frequencies, factor):
         raise MeasureError(f"{len(frequencies)} frequencies for {len(codes)} settings")
     if not all(math.isfinite(value) and value > 0 for value in frequencies):
         raise MeasureError("a setting has no valid frequency")
-    count = len(fit.PROP_WEIGHT_CODES)
-    prop = fit.prop_weights({code: value for (_, code), value in zip(codes[:count], frequencies[:count])})
+    count = len(PROP_CODES)
+    rest, bottom, top = frequencies[:count]
+    unit = (top - bottom) / ((2 ** fit.PROP_BITS - 1) * rest)
+    if not unit > 0:
+        raise MeasureError(f"the prop bank does not raise the frequency ({bottom:.6g} to {top:.6g} Hz)")
     fine = {code: value for (code, _), value in zip(codes[count:], frequencies[count:])}
     lsb, dnl = linearity(fine)
     rest = fine[FINE_MID]
@@ -57,8 +61,7 @@ def figures(codes, frequencies, factor):
         **{f"dnl_{code}_lsb_w{factor}": value for code, value in dnl.items()},
         f"lsb_ppm_w{factor}": 1e6 * lsb / rest,
         f"span_ppm_w{factor}": 1e6 * span / rest,
-        f"prop_unit_ppm_w{factor}": 1e6 * fit.prop_unit(prop),
-        **{f"prop_weight{bit}_ppm_w{factor}": 1e6 * weight for bit, weight in enumerate(prop)},
+        f"prop_unit_ppm_w{factor}": 1e6 * unit,
         **{f"fine_weight{bit}_lsb_w{factor}": 255 * weight for bit, weight in enumerate(bits)},
     }
 

@@ -50,10 +50,9 @@ def test_a_bank_that_falls_fails():
 def test_settings_cover_every_carry_the_ends_and_each_prop_bit():
     codes = fine_bank.settings()
     assert codes[0] == (128, tuning.PROP_REST)
-    props = [prop for fine, prop in codes[:7]]
-    assert props == list(fit.PROP_WEIGHT_CODES) and all(fine == 128 for fine, _ in codes[:7])
-    fine = [code for code, prop in codes[7:]]
-    assert all(prop == tuning.PROP_REST for _, prop in codes[7:])
+    assert codes[:3] == [(128, tuning.PROP_REST), (128, 0), (128, 63)]
+    fine = [code for code, prop in codes[3:]]
+    assert all(prop == tuning.PROP_REST for _, prop in codes[3:])
     assert fine[0] == 0 and fine[-1] == 255 and fine == sorted(set(fine))
     for below, above in fine_bank.carries():
         assert fine.index(below) + 1 == fine.index(above)
@@ -77,8 +76,7 @@ def test_figures_of_a_linear_bank():
     assert found["lsb_ppm_w2"] == pytest.approx(1e6 * LSB / rest, rel=1e-6)
     assert found["span_ppm_w2"] == pytest.approx(255e6 * LSB / rest, rel=1e-6)
     assert found["prop_unit_ppm_w2"] == pytest.approx(20, rel=1e-9)
-    assert found["prop_weight5_ppm_w2"] == pytest.approx(640, rel=1e-9)
-    assert found["prop_weight0_ppm_w2"] == pytest.approx(20, rel=1e-9)
+    assert fine_bank.figures(codes, frequencies_of(codes, unit=13e-6), 1)["prop_unit_ppm_w1"] == pytest.approx(13)
     # on the period a linear bank in frequency gives the low bits a little more than their share
     assert found["fine_weight7_lsb_w2"] == pytest.approx(128, rel=0.1)
     assert found["fine_weight0_lsb_w2"] == pytest.approx(1, rel=0.2)
