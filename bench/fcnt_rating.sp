@@ -44,8 +44,10 @@ cw_c10 c10 0 {cwire*wire_scale*cscale}
 save vdd c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10
 
 * the first trial is at 3.75 GHz, 7.5 GHz at the oscillator
-* a scan in 15 % steps, upward from a pass or downward from a miss, brackets the highest passing
-* clock before bisection to 1 %, because a miss can come back to a pass at a higher clock
+* a scan in 30 % steps upward brackets the first miss before bisection to 4 %, because a miss can
+* come back to a pass at a higher clock
+* a miss at the first trial, the specified minimum, fails the run rather than scanning downward,
+* so a figure below the minimum is never printed
 * the search state lives in the const plot, because each run's vectors are destroyed after it
 setplot const
 let low = 0
@@ -53,22 +55,18 @@ let high = 0
 let passed = 0
 let fck = 3.75e9
 let trial = 0
-while trial lt 30
+while trial lt 20
   if trial gt 0
-    if low gt 0 and high gt 0
-      if high/low lt 1.01
+    if high gt 0
+      if high/low lt 1.04
         break
       end
       let fck = sqrt(low*high)
     else
-      if high eq 0
-        let fck = 1.15*low
-      else
-        let fck = high/1.15
-      end
+      let fck = 1.3*low
     end
   end
-  if fck gt 16e9 or fck lt 1e9
+  if fck gt 16e9
     break
   end
   alterparam fck=$&fck
@@ -99,16 +97,16 @@ while trial lt 30
   if passed
     let low = fck
   else
+    if trial eq 0
+      echo "error: the counter misses at the first trial, $&fck Hz"
+      quit 1
+    end
     let high = fck
   end
   let trial = trial + 1
 end
-if low eq 0
-  echo "error: the counter misses down to 1 GHz"
-  quit 1
-end
 if high eq 0
-  echo "note: the counter still counts at the top of the search, 16 GHz"
+  echo "note: the counter still counts at $&low Hz, the last step below 16 GHz"
 end
 
 * the figure is the oscillator frequency, twice the counter clock

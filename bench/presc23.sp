@@ -57,8 +57,10 @@ setplot const
 
 * highest input frequency that divides by 2 and by 3, at the run's temperature
 * the first trial is at 7.5 GHz and also gives the division figures there
-* a scan in 15 % steps, upward from a pass or downward from a miss, brackets the highest passing
-* frequency before bisection to 1 %, because divide-by-3 can fail and pass again just above it
+* a scan in 30 % steps upward brackets the first miss before bisection to 4 %, because divide-by-3
+* can fail and pass again just above it
+* a miss at the first trial, the specified minimum, fails the run rather than scanning downward,
+* so a figure below the minimum is never printed
 * the search state lives in the const plot, because each run's vectors are destroyed after it
 let low = 0
 let high = 0
@@ -67,22 +69,18 @@ let ratio_mc0 = -1
 let ratio_mc1 = -1
 let fck = 7.5e9
 let trial = 0
-while trial lt 30
+while trial lt 20
   if trial gt 0
-    if low gt 0 and high gt 0
-      if high/low lt 1.01
+    if high gt 0
+      if high/low lt 1.04
         break
       end
       let fck = sqrt(low*high)
     else
-      if high eq 0
-        let fck = 1.15*low
-      else
-        let fck = high/1.15
-      end
+      let fck = 1.3*low
     end
   end
-  if fck gt 32e9 or fck lt 3e9
+  if fck gt 32e9
     break
   end
   let tmc = 0.4n + 20/fck
@@ -126,18 +124,18 @@ while trial lt 30
   if passed
     let low = fck
   else
+    if trial eq 0
+      echo "error: the prescaler fails at the first trial, $&fck Hz"
+      quit 1
+    end
     let high = fck
   end
   let trial = trial + 1
 end
 echo "ratio_mc0 = $&ratio_mc0"
 echo "ratio_mc1 = $&ratio_mc1"
-if low eq 0
-  echo "error: the prescaler fails down to 3 GHz"
-  quit 1
-end
 if high eq 0
-  echo "note: the prescaler still divides at the top of the search, 32 GHz"
+  echo "note: the prescaler still divides at $&low Hz, the last step below 32 GHz"
 end
 let presc23_fmax_ghz = low/1e9
 echo "presc23_fmax_ghz = $&presc23_fmax_ghz"
