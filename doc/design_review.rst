@@ -13,7 +13,12 @@ climbing band search, made by a reviewer given only the requirements and the cha
 worked each case against the register-transfer description. Rows L-1 onward come from the
 project's own runs. Rows PC2-1 to PC2-12 come from the review of the plan as changed for the
 model, the frequency-seeking coarse gear and the shift rules, made by a reviewer given only the
-requirements and that plan, who worked each case by hand.
+requirements and that plan, who worked each case by hand. Rows RV3-1 to RV3-11 come from the
+review of the landed design with wire loads doubled, the crossings and the noise budget, whose
+reviewers worked cases by reading and by small per-cycle simulations of their own, and rows CP3-1 to
+CP3-6 from the review of the plan as changed after it for tracking on the prop bank, made by one
+reviewer given only the requirements and that plan. A row whose fix belongs to a later step of
+the plan's order of work names that step in its last column.
 
 .. list-table::
    :header-rows: 1
@@ -439,3 +444,119 @@ requirements and that plan, who worked each case by hand.
      - Blocks lock time
      - The lock time is measured on the model at every corner over the cold starts and the sweep.
      - Model bench (row lock_time).
+   * - RV3-1
+     - Bandwidth of 48, 31 and 50 MHz and peaking of 2.5, 0.6 and 3.0 dB at tt, ss and ff. A
+       tracking step of about 0.96 ps against an rms detector error of 1.1 to 1.5 ps gives a loop
+       gain of 0.5 to 0.7 a cycle. About 4 MHz needs a step of 95 to 200 fs, and an integral ratio
+       of 512 or more where 10 fractional bits allow 69 to 143.
+     - Blocks bandwidth and peaking
+     - Tracking on the prop bank with kp in eighths through its own modulator, T with 12
+       fractional bits, R of 512 or more, and a bandwidth trim that measures the loop gain.
+     - Step 5 of the order of work (the tracking pair and the bandwidth trim). The six-bit
+       ballasted prop bank it runs on is built (fine bench).
+   * - RV3-2
+     - The fine bank's modulator at 250 MHz puts up to one fine LSB a cycle on the phase (0.44 to
+       0.75 ps rms) in a pattern set by I's fraction, more than the detector and reference noise
+       together.
+     - Degrades jitter and spur, blocks the trim
+     - Fine is frozen while tracking, and the prop bank's own modulator dithers under one unit.
+     - Step 5 of the order of work.
+   * - RV3-3
+     - The jitter-transfer estimate reads 1.0 to 1.3 dB of peaking on 262144-cycle records for loops
+       whose peaking is 0.3 to 0.5 dB.
+     - Blocks peaking by estimator noise
+     - Peaking is the difference between a driven run and a quiet run with the same seed, after
+       the trim has settled.
+     - Step 5 of the order of work.
+   * - RV3-4
+     - The band overlap fell from 32 to 40 % to 9.7 to 17.1 % at twice cwire, because an open fine
+       unit's switch node is mostly wire while the 20 fF band unit hardly moves.
+     - Breaks band coverage after layout
+     - Fine unit of 0.38 fF or more, sized for 25 % at twice cwire at every corner and both
+       temperature ends.
+     - dco bench (row band_overlap_double_wire at every corner and both temperature ends);
+       fine bench (row fine_dnl at both wire loads).
+   * - RV3-5
+     - The 0.052 fF prop unit against about 0.19 fF of switch node fell by 33 to 47 % at twice
+       cwire, kp clamped at 15, ff ended unsettled and the model's lock time at tt reached 3.68 us.
+     - Breaks the gain trim and lock time under wire loads
+     - Six-bit prop bank of ballasted cells (a small series capacitor onto a switch node that
+       carries a 2 fF ballast), resting at 32.
+     - Fine bench (row prop_unit_wire_load at every corner, from settled runs at both wire loads).
+   * - RV3-6
+     - The DCO was fitted from settings run from rest and timed over 1.2 ns, the prop unit read
+       8.6 and 15.0 ppm in two benches at ff, and the model's ring ran 602 ppm slow at ss and
+       2051 ppm fast at ff against the loop's, which the loop bench scaled away.
+     - Voids model agreement
+     - One settled run a band (10 ns of running, 40 periods a code, even counts, the loop's loads
+       and step), every fine and prop bit's weight in the model, and no scaling. The loop's step
+       moved from 4 ps to 3.83 ps, because at exactly 50 steps a cycle the ring pulls towards the
+       time grid (doc/failures.rst).
+     - Loop bench (row model_agreement, and the model's, the block run's and the loop's DCO
+       frequency at the preset codes side by side); tests/test_fit.py (a settled waveform with a
+       code step reads both periods and the step to 1 ppm, and a run too short fails).
+   * - RV3-7
+     - At ss and twice cwire odd ratios lose the swallow and the first edge lands 2.39 T out.
+     - Breaks divider shifts after layout
+     - Decode each swallow one prescaler period early and register it; larger prescaler devices.
+     - Step 7 of the order of work (margins under doubled wire loads).
+   * - RV3-8
+     - The DCO's top at ss and 110 °C is 7.09 GHz at twice cwire, 6.23 GHz at 0.8 of its schematic.
+     - Breaks range after layout
+     - Top at ss of 7.9 GHz or more at twice cwire from lighter band switches and fewer fixed fins.
+     - Step 7 of the order of work; the dco bench prints the top at twice cwire meanwhile.
+   * - RV3-9
+     - CI took 77.8 minutes on 8 cores (559 CPU minutes) before the flow and the faults.
+     - Blocks landings as the sign-off grows
+     - The dco bench at about 50 points a cycle, the window bench bisecting near each boundary
+       only, rating benches in 30 % steps to 4 %, the driver's temperature ends not run twice, the
+       noise bench measuring only what its rows use.
+     - scripts/bench_minutes.py (each bench's CPU minutes against its budget, and the total against
+       60 minutes on 8 cores, printed by CI).
+   * - RV3-10
+     - The logic bench fails two listed cases, dr1_late and preset_slow.
+     - Blocks a binding row
+     - The loop filter's rework must pass them as written, or they stay listed with their analysis.
+     - Step 5 of the order of work; logic bench (both stay listed in signoff/pending).
+   * - RV3-11
+     - The figure of merit is computed with the DCO's power, where the field uses the whole loop's.
+     - Minor
+     - The whole loop's power at ss.
+     - Step 6 of the order of work (the release).
+   * - CP3-1
+     - From 100 ps off at fine-gear entry the hand-over at 2 fine LSB would put kp/8 at 34 prop units
+       against 31 of headroom, and the word would clip.
+     - Blocks settling
+     - Hand over at 8 prop units or less, with fine frozen at I rounded, so the word stays within 11
+       to 53; settling judged on the two-run form.
+     - Step 5 of the order of work (loop filter cases at I's fraction 0, 0.5 and 0.99 and r of 16,
+       20 and 25).
+   * - CP3-2
+     - A carry every 0.4 to 0.7 °C lands on a new code transition, and a 0.4 LSB step error at
+       127/128 at ss runs the phase 914 ps with a single r.
+     - Breaks lock while drifting
+     - r kept for each of the 8 carry positions, the first carry through a position re-entering
+       acquisition. The model's DCO carries each bank bit's measured weight.
+     - Step 5 of the order of work. The bits' weights are measured and carried by the model (loop
+       and model benches).
+   * - CP3-3
+     - A band step while tracking with band_code 14 codes off ran the phase to a median 1.7 ns at ss.
+     - Breaks lock
+     - Acquisition re-entered at 4 fine LSB and not halved for 8 readings.
+     - Step 5 of the order of work.
+   * - CP3-4
+     - Holding the rate of bb sign changes holds the ratio of detector noise to oscillator wander,
+       not the loop gain.
+     - Blocks bandwidth
+     - The trim correlates bb with a pseudo-random dither through the prop word.
+     - Step 5 of the order of work (model bench rows with each noise scaled alone).
+   * - CP3-5
+     - The limit cycle of (2D + 1)β disagreed with the loop's own latency, which gives 3β.
+     - Minor
+     - Stated as 3β with the integral off.
+     - tests/test_model.py (noiseless limit cycle).
+   * - CP3-6
+     - With r of 18 to 25 a carry at ±12 units would leave T past the opposite limit.
+     - Breaks tracking
+     - Carry at ±3r/4, leaving T at ∓r/4.
+     - Step 5 of the order of work.

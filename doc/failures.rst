@@ -471,3 +471,16 @@ Each entry gives the failure as it was seen, its cause and the fix.
      - The fbcd trim went from 7 to 8 fins, which centres that spread: -0.27 ps at tt, -0.88 and
        -0.87 ps at ss, 0.07 and 0.39 ps at ff, and 0.83, -0.70 and 0.73 ps at the three crossings,
        which are now rows of the configuration.
+   * - dco, model fit
+     - The model's DCO read 602 ppm slow at ss and 2051 ppm fast at ff against the transistor loop at
+       the preset codes. At a 4 ps step the ring near 5.0 GHz takes exactly 50 steps a cycle, and
+       there it pulls towards the time grid. At ff (band 11, fine 180) its frequency beat by about
+       4e-4 with a period of some 20 ns, while at 2 ps and 1 ps it held within 2e-6. The block runs
+       timed each band at exactly 50 steps of its own frequency, where the pull is strongest, over two
+       periods from rest. The step also sets the frequency itself (1 ps, 2 ps and 3.8 ps read
+       5.00519, 5.00373 and 4.99906 GHz at that setting).
+     - The loop's step is 3.83 ps, 52.2 a cycle at 5.0 GHz, where the beat fell to about 1e-5, and
+       every DCO run of the fit and the benches takes the same number of steps a cycle. The loop's
+       band is measured in one settled run at the loop's step (10 ns of running, then 40 periods a
+       code). Scratch runs of the tuning deck from rest for 30 ns at steps of 1, 2, 3.8, 3.83, 4,
+       4.2 and 4.4 ps at tt, ss and ff.
