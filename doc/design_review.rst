@@ -101,9 +101,9 @@ the plan's order of work names that step in its last column.
        depends on tap offsets.
      - Blocks model agreement by chance
      - The model carries each boundary's measured offset from fbc, measured to 0.1 ps by the loop
-       bench beside the transistor run, and its preset band is scaled to the DCO's frequency in the
-       transistor landing run, which at ss lay 600 ppm below the band's own runs and moved the edge
-       across the boundary of slices 2 and 3 before the second shift (54 % without the scale).
+       bench beside the transistor run. Its DCO was for a time scaled to the transistor landing run,
+       which at ss lay 600 ppm below the band's own runs; it now comes from settled block runs at the
+       loop's step with no scaling (RV3-6).
      - Loop bench (readings of edges 0 to 5 of both runs, model_error_pct, and the same with every
        boundary moved 0.1 T later and earlier; row model_agreement at every corner).
    * - R2-1
@@ -340,9 +340,10 @@ the plan's order of work names that step in its last column.
        4.9922 GHz at 4 ps, 4.9979 GHz at 2 ps, 4.9993 GHz at 1 ps), so a fit and the loop must use
        one step.
      - Blocks model agreement
-     - The tuning deck and the loop both run at 4 ps. The model's fit must use the same runs.
-     - tests/test_tuning.py (step of the tuning deck). The loop bench measures the model's table
-       of the preset band at the loop's 4 ps step (gista/fit.py).
+     - The tuning deck, the fit's DCO runs and the loop all run at one step, now 3.83 ps, because
+       at 4 ps the ring pulls towards the time grid (RV3-6).
+     - tests/test_tuning.py (step of the tuning deck), tests/test_fit.py (the settled run's step).
+       The loop bench measures the model's preset band at the loop's step (gista/fit.py).
    * - L-1
      - In a testbench of the loop filter around an ideal phase model, reversals a reading or two
        apart halved the pair down to the tracking pair before the integral had taken up a
