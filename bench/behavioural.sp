@@ -8,7 +8,7 @@ Bout ref vss V = v(vdd)*0.5*(1 + tanh(60*(v(dly) - 0.5*v(vdd))))
 .ends
 
 .subckt dco en band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
-+ prop0 prop1 prop2 prop3 prop4 ck ckb vdd vss
++ prop0 prop1 prop2 prop3 prop4 prop5 ck ckb vdd vss
 * fitted by the caller: the period at fine 0, 64, 128, 192 and 255 of band dco_band, the relative
 * step of one band, and the relative step of one prop unit
 
@@ -16,11 +16,12 @@ Bout ref vss V = v(vdd)*0.5*(1 + tanh(60*(v(dly) - 0.5*v(vdd))))
 Bband band vss V = (v(band0) + 2*v(band1) + 4*v(band2) + 8*v(band3) + 16*v(band4))/{vdd}
 Bfine fine vss V = (v(fine0) + 2*v(fine1) + 4*v(fine2) + 8*v(fine3) + 16*v(fine4)
 + + 32*v(fine5) + 64*v(fine6) + 128*v(fine7))/{vdd}
-Bprop prop vss V = (v(prop0) + 2*v(prop1) + 4*v(prop2) + 8*v(prop3) + 16*v(prop4))/{vdd}
+Bprop prop vss V = (v(prop0) + 2*v(prop1) + 4*v(prop2) + 8*v(prop3) + 16*v(prop4)
++ + 32*v(prop5))/{vdd}
 
 * the fine bank removes equal capacitors, so the period is interpolated, not the frequency
 Bperiod period vss V = 1e12*pwl(v(fine), 0, {dco_t0}, 64, {dco_t64}, 128, {dco_t128}, 192, {dco_t192}, 255, {dco_t255})
-Bfreq freq vss V = 1e12/v(period)*(1 + {dco_band_step}*(v(band) - {dco_band}))*(1 + {dco_prop_unit}*(v(prop) - 16))
+Bfreq freq vss V = 1e12/v(period)*(1 + {dco_band_step}*(v(band) - {dco_band}))*(1 + {dco_prop_unit}*(v(prop) - 32))
 
 * phase in cycles
 * the leak only gives the operating point a dc path, and costs under 10 Hz over 2 us

@@ -15,7 +15,7 @@ xgista refp refn en band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 
 
 xctrl rst ref bb s0 s1 s2 s3 s4 s5 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10
 + en rstdiv rstwin gate rstcnt band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
-+ prop0 prop1 prop2 prop3 prop4 prop5 n0 n1 n2 n3 n4 gear0 gear1 fine_locked locked vdd 0 controller
++ prop0 prop1 prop2 prop3 prop4 prop5 n0 n1 n2 n3 n4 gear0 gear1 fine_locked vdd 0 controller
 
 Cw_ref ref 0 {cwire*wire_scale*cscale}
 Cw_bb bb 0 {cwire*wire_scale*cscale}

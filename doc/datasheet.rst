@@ -36,9 +36,9 @@ The analog macro (``spice/gista.sp``) and the controller meet at the codes and t
    * - en
      - in
      - DCO enable (ring supply and restart)
-   * - band[4:0], fine[7:0], prop[4:0]
+   * - band[4:0], fine[7:0], prop[5:0]
      - in
-     - DCO codes from the loop filter (prop rests at 16)
+     - DCO codes from the loop filter (prop rests at 32)
    * - n[4:0], rstdiv
      - in
      - Divide ratio (15 to 25) and divider reset

@@ -75,7 +75,7 @@ requirements and that plan, who worked each case by hand.
    * - DR-7
      - prop = 8 plus or minus KP in 4 bits wraps for KP of 8 and above.
      - Breaks lock
-     - prop has 5 bits and rests at 16, KP is clamped to 1..15, and every code is range-checked.
+     - prop has 6 bits and rests at 32, KP is clamped to 1..15, and every code is range-checked.
      - Loop filter testbench (KP 0..15 with both bb values); assertions in the RTL.
    * - DR-8
      - Counting fb edges over 64 cycles resolves 1.56 %, so the trim could read zero counts at ff.

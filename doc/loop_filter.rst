@@ -76,7 +76,7 @@ Fine gear
 Fine gear enters with an acquisition pair, a proportional step of acq_kp fine LSB added at the
 modulator input and kept out of I, and an integral step of acq_ki / 8 LSB. Both halve at each
 reversal of bb, with at least five readings between halvings, until the proportional step falls to
-the prop bank's step (prop = 16 ± kp) and the integral step to 2^-ki LSB. The reading of a
+the prop bank's step (prop = 32 ± kp) and the integral step to 2^-ki LSB. The reading of a
 reversal applies the step it leaves as well as the step it takes, and the integral rests on that
 reading and the next.
 

@@ -23,7 +23,7 @@ Blocks
    * - dco
      - ck and ckb toggle on absolute edge times, so rounding never accumulates. The period comes
        from the band's frequencies at fine 0 and 255 and the shape of the fine bank, interpolated
-       on the period, and prop moves the frequency by its unit times prop - 16. The prop unit is
+       on the period, and prop moves the frequency by its unit times prop - 32. The prop unit is
        scaled with the band's fine span. Codes are taken at every half period.
      - ``dco_hz_bBB_fFFF``, ``dco_prop_unit``, ``dco_prop_band``, ``dco_start_s``
    * - presc23
@@ -49,7 +49,7 @@ Blocks
      -
 
 Every code input is checked for unknown values. ``model_checks`` asserts, at every ref rise after
-reset, that the controller's outputs are known, the gear is legal, prop is 1 or more, I is in range,
+reset, that the controller's outputs are known, the gear is legal, prop is 1 to 62, I is in range,
 n stays within one of the target while the loop runs, a shift lasts one reference period, and no
 shift is made while fine-locked. An assertion stops the run and fails its bench.
 
@@ -89,9 +89,9 @@ fails the read. Every edge is taken at vdd/2, and every block is driven and load
    * - Name
      - Meaning
    * - ``dco_hz_bBB_fFFF``
-     - ck frequency (Hz) at band BB and fine FFF, prop 16
+     - ck frequency (Hz) at band BB and fine FFF, prop 32
    * - ``dco_prop_unit``
-     - relative frequency change for one prop code, from prop 4 and prop 28
+     - relative frequency change for one prop code, from prop 20 and prop 44
    * - ``dco_prop_band``
      - band at which ``dco_prop_unit`` was taken
    * - ``dco_start_s``
@@ -124,7 +124,7 @@ below about 3 GHz to about 1e-3. The codes of bands 0, 15 and 31 give the shape 
 so each of them runs from rest with a step of 6 ps or less, which reads them to about 1e-4. The
 prop unit and the start delay come from one run at the loop's 4 ps step, with 12 periods at each
 probe code. The loop bench times its band in one run at 4 ps, from rest at the preset code, then at
-prop 4 and prop 28, then at each fine code in turn.
+prop 20 and prop 44, then at each fine code in turn.
 
 The divider and receiver delays come from one run of presc23, mmd, fcnt (idle), the window and
 the detector, wired as in ``spice/gista.sp``, on the DCO's output buffers at 5 GHz. Note that fb

@@ -12,7 +12,7 @@ DCO
 ---
 
 The DCO runs at the loop's tracking point, the band that the tuning search finds for 5.0 GHz at
-fine 128 and prop 16, with the loop's clock fanout.
+fine 128 and prop 32, with the loop's clock fanout.
 
 Impulse sensitivity
    One trap transient at 1 ps steps (about 200 a cycle) carries 20 charge kicks on ring node a1,

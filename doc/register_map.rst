@@ -198,11 +198,11 @@ CODES (0x08)
      - 128
      - Reads the fine code driven to the DCO. A write sets the preset fine code, which is also
        the first integral value.
-   * - 20:16
+   * - 21:16
      - prop
      - R
-     - 16
-     - Proportional bank code, 16 at rest.
+     - 32
+     - Proportional bank code, 32 at rest.
 
 The trim writes the preset band and fine code when it finishes. Reads always return the codes in
 use, so a value written under override is seen only while the loop is held.
@@ -223,7 +223,7 @@ TRIM (0x0C)
      - kp
      - R, W under override
      - 12
-     - Tracking proportional step, prop = 16 ± kp (0 acts as 1).
+     - Tracking proportional step, prop = 32 ± kp (0 acts as 1).
    * - 7:4
      - ki
      - R, W under override
@@ -409,9 +409,10 @@ Co-simulation wrapper
 
 ``rtl/gista_cosim.sv`` is the top that ngspice's d_cosim runs in Icarus. It has one input vector
 and one output vector, and its parameters take the presets. The Icarus shim of ngspice 45 keeps
-each port in one 32-bit word, and a 33-bit output port stalled ngspice in a scratch run, so the
-output vector stops at 32 bits. The reading is left off it, because it is the decode of s0 to s5,
-which the deck holds, and the log records it for every decision.
+each port in one 32-bit word. A 33-bit output port stalled ngspice in one scratch run and moved
+the lowest bit to the top of the vector in another, so the output vector stops at 32 bits. The
+reading is left off it, because it is the decode of s0 to s5, which the deck holds, and so is
+locked. The log records both for every decision.
 
 .. list-table::
    :header-rows: 1
@@ -422,8 +423,8 @@ which the deck holds, and the log records it for every decision.
    * - din[19:0]
      - rst, ref, bb, s5 .. s0, c10 .. c0
    * - dout[31:0]
-     - en, rstdiv, rstwin, gate, rstcnt, band[4:0], fine[7:0], prop[4:0], n[4:0], gear[1:0],
-       fine_locked, locked
+     - en, rstdiv, rstwin, gate, rstcnt, band[4:0], fine[7:0], prop[5:0], n[4:0], gear[1:0],
+       fine_locked
 
 .. list-table::
    :header-rows: 1

@@ -6,7 +6,7 @@ module dco
   input  logic       en,
   input  logic [4:0] band,
   input  logic [7:0] fine,
-  input  logic [4:0] prop,
+  input  logic [5:0] prop,
   output logic       ck,
   output logic       ckb
 );
@@ -122,7 +122,7 @@ module dco
     real period;
     if (!measured[b]) $fatal(1, "dco: band %0d is driven but was not measured", b);
     period = period_low[b] + (period_high[b] - period_low[b]) * shape_at(b, real'(f) + code_offset);
-    return drift * (1.0 + prop_unit * prop_scale(b) * real'(p - 16)) / period;
+    return drift * (1.0 + prop_unit * prop_scale(b) * real'(p - 32)) / period;
   endfunction
 
   // frequency deviation in Hz, advanced by one period of about `period_s`

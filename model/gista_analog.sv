@@ -6,7 +6,7 @@ module gista_analog (
   input  logic        en,
   input  logic [4:0]  band,
   input  logic [7:0]  fine,
-  input  logic [4:0]  prop,
+  input  logic [5:0]  prop,
   input  logic [4:0]  n,
   input  logic        rstdiv,
   input  logic        rstwin,

@@ -13,7 +13,8 @@ module gista_model
   logic        bb;
   logic [10:0] count;
   logic        en, rstdiv, rstwin, gate, rstcnt;
-  logic [4:0]  band, prop, n;
+  logic [4:0]  band, n;
+  logic [5:0]  prop;
   logic [7:0]  fine;
   logic [1:0]  gear;
   logic        fine_locked, locked, decided;

@@ -23,13 +23,14 @@ module gista_model_loop
   logic [19:0] din;
   logic [31:0] dout;
   logic        en, rstdiv, rstwin, gate, rstcnt;
-  logic [4:0]  band, prop, n;
+  logic [4:0]  band, n;
+  logic [5:0]  prop;
   logic [7:0]  fine;
 
   reference source (.refp(refp), .refn(refn));
 
   assign din = {rst, ref_clock, bb, s, count};
-  assign {en, rstdiv, rstwin, gate, rstcnt, band, fine, prop, n} = dout[31:4];
+  assign {en, rstdiv, rstwin, gate, rstcnt, band, fine, prop, n} = dout[31:3];
 
   gista_cosim #(
     .BAND(BAND), .CODE(CODE), .KP(KP), .KI_SHIFT(KI_SHIFT), .ACQ_KP(ACQ_KP), .ACQ_KI(ACQ_KI),

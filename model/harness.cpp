@@ -103,8 +103,9 @@ int main(int argc, char **argv)
     std::printf("status_error = %u\n", GISTA_STATUS_ERROR(status));
     std::printf("lock_time_s = %.6e\n", gista_model_lock_time());
     std::printf("highest_search_hz = %.6e\n", gista_model_highest_search());
-    std::printf("band = %u\n", codes & 0x1Fu);
-    std::printf("fine = %u\n", (codes >> 8) & 0xFFu);
+    std::printf("band = %u\n", GISTA_CODES_BAND(codes));
+    std::printf("fine = %u\n", GISTA_CODES_FINE(codes));
+    std::printf("prop = %u\n", GISTA_CODES_PROP(codes));
     std::printf("trim = 0x%08x\n", trim);
     std::printf("preset_offset = %.0f\n", applied_offset);
 

@@ -11,7 +11,7 @@ module model_checks (
   input logic [4:0]  n,
   input logic [4:0]  band,
   input logic [7:0]  fine,
-  input logic [4:0]  prop,
+  input logic [5:0]  prop,
   input logic [17:0] integral
 );
 
@@ -27,7 +27,7 @@ module model_checks (
       assert (!$isunknown({state, gear, fine_locked, n, band, fine, prop, integral}))
         else $error("model: unknown controller output at %t", $realtime);
       assert (gear != 2'd3) else $error("model: gear 3 at %t", $realtime);
-      assert (prop >= 5'd1) else $error("model: prop %0d at %t", prop, $realtime);
+      assert (prop >= 6'd1 && prop <= 6'd62) else $error("model: prop %0d at %t", prop, $realtime);
       assert (integral <= {8'd255, 10'h3ff}) else $error("model: integral %0d at %t", integral, $realtime);
 
       // a divider shift lasts one reference period and moves n by one

@@ -30,7 +30,7 @@ module gista_apb (
 
   input  logic [4:0]  band,
   input  logic [7:0]  fine,
-  input  logic [4:0]  prop,
+  input  logic [5:0]  prop,
   output logic [4:0]  band_preset,
   output logic [7:0]  fine_preset,
 
@@ -143,7 +143,7 @@ module gista_apb (
       case (word)
         CTRL:    prdata = {16'd0, dco_wait, target_n, override, 1'b0, enable};
         STATUS:  prdata = {21'd0, finished, gear, fine_locked, error, lost, locked, state};
-        CODES:   prdata = {11'd0, prop, fine, 3'd0, band};
+        CODES:   prdata = {10'd0, prop, fine, 3'd0, band};
         TRIM:    prdata = {8'd0, band_code, acq_ki, acq_kp, ki_shift, kp};
         COUNTS:  prdata = {5'd0, count_high, 5'd0, count_low};
         LOCKCFG: prdata = {16'd0, loss_count, lock_count};

@@ -69,7 +69,8 @@ module gista_cosim #(
   assign pwdata  = psel ? values[transfer[1:0]] : 32'd0;
 
   logic        en, rstdiv, rstwin, gate, rstcnt;
-  logic [4:0]  band, prop, n;
+  logic [4:0]  band, n;
+  logic [5:0]  prop;
   logic [7:0]  fine;
   logic [1:0]  gear;
   logic        fine_locked, locked;
@@ -112,9 +113,10 @@ module gista_cosim #(
     .level       (level)
   );
 
-  // the Icarus shim of d_cosim keeps a port in one 32-bit word and stalls on a wider one, so
-  // reading, which is the decode of s0..s5 and is in the log, stays off the output vector
-  assign dout = {en, rstdiv, rstwin, gate, rstcnt, band, fine, prop, n, gear, fine_locked, locked};
+  // the Icarus shim of d_cosim keeps a port in one 32-bit word, and a wider one stalls or puts its
+  // bits in the wrong places, so reading (the decode of s0..s5) and locked stay off the vector;
+  // the log records both
+  assign dout = {en, rstdiv, rstwin, gate, rstcnt, band, fine, prop, n, gear, fine_locked};
 
   // per-decision log
   integer log_file;

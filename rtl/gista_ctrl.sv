@@ -28,7 +28,7 @@ module gista_ctrl #(
   output logic        rstcnt,
   output logic [4:0]  band,
   output logic [7:0]  fine,
-  output logic [4:0]  prop,
+  output logic [5:0]  prop,
   output logic [4:0]  n,
 
   output logic [1:0]  gear,
@@ -74,7 +74,8 @@ module gista_ctrl #(
   logic [10:0] count_low, count_high;
 
   // loop
-  logic [4:0]  loop_band, loop_prop;
+  logic [4:0]  loop_band;
+  logic [5:0]  loop_prop;
   logic [7:0]  loop_fine;
   logic        decided_bb, tracking, loss_hold, band_stepped, band_code_valid;
   logic [7:0]  band_code_measured;
@@ -277,13 +278,13 @@ module gista_ctrl #(
   // DCO codes
   assign band = calibrating ? count_band : loop_band;
   assign fine = calibrating ? count_fine : loop_fine;
-  assign prop = calibrating ? 5'd16 : loop_prop;
+  assign prop = calibrating ? 6'd32 : loop_prop;
 
 `ifndef SYNTHESIS
   always @(posedge clk) begin
     if (rst_n) begin
       assert (rstdiv || (n >= 5'd15 && n <= 5'd25)) else $error("divider runs at n %0d", n);
-      assert (prop >= 5'd1) else $error("prop at 0");
+      assert (prop >= 6'd1 && prop <= 6'd62) else $error("prop at %0d", prop);
     end
   end
 `endif

@@ -17,7 +17,7 @@ module gista_loop_filter #(
   input  logic [7:0]  band_code,
   output logic [4:0]  band,
   output logic [7:0]  fine,
-  output logic [4:0]  prop,
+  output logic [5:0]  prop,
   output logic [4:0]  n,
   output logic [1:0]  gear,
   output logic        fine_locked,
@@ -37,7 +37,7 @@ module gista_loop_filter #(
   localparam logic [1:0] ACCELERATION = 2'd1;
   localparam logic [1:0] FINE         = 2'd2;
 
-  localparam logic [4:0]  PROP_REST    = 5'd16;
+  localparam logic [5:0]  PROP_REST    = 6'd32;
   localparam logic [17:0] INTEGRAL_TOP = 18'h3ffff;
   localparam logic [3:0]  LEVEL_TOP    = 4'd15;
   localparam logic [3:0]  ONE_SIGN_LIMIT = 4'd12;
@@ -230,7 +230,7 @@ module gista_loop_filter #(
   logic signed [19:0] step;
   logic signed [19:0] fine_offset;
   logic [1:0]  gear_next;
-  logic [4:0]  prop_next;
+  logic [5:0]  prop_next;
 
   always_comb begin
     step        = '0;
@@ -249,7 +249,7 @@ module gista_loop_filter #(
         fine_offset = reversal ? 20'($unsigned(left_prop_step)) + 20'($unsigned(acq_prop_step))
                                : 20'($unsigned(acq_prop_step));
       else
-        prop_next = codes_rise ? PROP_REST + {1'b0, kp_used} : PROP_REST - {1'b0, kp_used};
+        prop_next = codes_rise ? PROP_REST + {2'b0, kp_used} : PROP_REST - {2'b0, kp_used};
     end
     if (do_coarse ? side_high : !codes_rise) begin
       step        = -step;
@@ -549,7 +549,7 @@ module gista_loop_filter #(
 
   always @(posedge clk or negedge rst_n) begin
     if (rst_n && !hold) begin
-      assert (prop != 5'd0) else $error("prop out of range");
+      assert (prop != 6'd0 && prop != 6'd63) else $error("prop %0d out of range", prop);
       assert (n >= 5'd15 && n <= 5'd25) else $error("n %0d out of range", n);
       assert (gear != 2'd3) else $error("illegal gear");
       assert (!(advance && retard)) else $error("advance and retard together");

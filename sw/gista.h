@@ -30,6 +30,11 @@ extern "C" {
 #define GISTA_STATUS_FINE_LOCKED (1u << 7)
 #define GISTA_STATUS_DONE        (1u << 10)
 
+/* CODES */
+#define GISTA_CODES_BAND(v)      ((v) & 0x1Fu)
+#define GISTA_CODES_FINE(v)      (((v) >> 8) & 0xFFu)
+#define GISTA_CODES_PROP(v)      (((v) >> 16) & 0x3Fu)
+
 /* sequencer states */
 #define GISTA_STATE_IDLE     0u
 #define GISTA_STATE_DCO_WAIT 1u

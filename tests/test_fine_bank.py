@@ -59,7 +59,7 @@ def test_settings_cover_every_carry_the_ends_prop_and_the_next_band():
     assert fine[0] == 0 and fine[-1] == 255
     for below, above in fine_bank.carries():
         assert fine.index(below) + 1 == fine.index(above)
-    assert (BAND, 128, 4) in codes and (BAND, 128, 28) in codes
+    assert (BAND, 128, tuning.PROP_REST - 12) in codes and (BAND, 128, tuning.PROP_REST + 12) in codes
     assert (BAND + 1, 0, tuning.PROP_REST) in codes
     assert len(set(codes)) == len(codes)
 
@@ -69,7 +69,7 @@ def frequencies_of(codes):
     values = []
     for band, fine, prop in codes:
         value = linear[fine] if band == BAND else F0 + 200 * LSB
-        values.append(value * (1 + 20e-6 * (prop - 16)))
+        values.append(value * (1 + 20e-6 * (prop - tuning.PROP_REST)))
     return values
 
 

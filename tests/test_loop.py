@@ -74,3 +74,65 @@ def test_gains_follow_the_measured_steps():
         loop.gains(-250e-6, 20e-6)
     with pytest.raises(measure.MeasureError):
         loop.gains(250e-6, 0.0)
+
+
+ROOT = Path(__file__).parent.parent
+
+
+def joined(path):
+    """A deck's lines with their continuations joined."""
+    lines = []
+    for line in (ROOT / path).read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def widths_in(text):
+    widths = {}
+    for high, names in re.findall(r"^\s*logic\s+(?:\[(\d+):0\])?\s*([\w ,]+);", text, re.M):
+        for name in names.split(","):
+            widths[name.strip()] = int(high) + 1 if high else 1
+    return widths
+
+
+def wrapper_fields():
+    """The fields of the wrapper's output vector, most significant first, with their widths."""
+    text = (ROOT / "rtl" / "gista_cosim.sv").read_text()
+    widths = widths_in(text)
+    names = [name.strip() for name in re.search(r"assign dout = \{([^}]*)\};", text).group(1).split(",")]
+    return [(name, widths[name]) for name in names]
+
+
+def bits_of(fields):
+    return [f"{name}{bit}" if width > 1 else name for name, width in fields for bit in reversed(range(width))]
+
+
+def test_the_controller_bridges_follow_the_wrapper_vector():
+    fields = wrapper_fields()
+    bits = bits_of(fields)
+    assert len(bits) == 32, "the Icarus shim carries 32 bits on a port"
+    assert ("prop", 6) in fields
+    lines = joined("bench/controller.sp")
+    actrl = next(line for line in lines if line.startswith("Actrl "))
+    aout = next(line for line in lines if line.startswith("Aout "))
+    ports = next(line for line in lines if line.startswith(".subckt controller")).split()
+    cosim_out = re.findall(r"\[([^\]]*)\]", actrl)[1].split()
+    bridge_in, bridge_out = (group.split() for group in re.findall(r"\[([^\]]*)\]", aout))
+    assert cosim_out == [f"d{bit}" for bit in bits]
+    assert bridge_in == cosim_out and bridge_out == bits
+    assert sorted(ports[-len(bits) - 2:-2]) == sorted(bits)
+    xctrl = next(line for line in joined("bench/loop.sp") if line.startswith("xctrl "))
+    assert xctrl.split()[1:-1] == ports[2:-2] + ["vdd", "0"]
+
+
+def test_the_model_loop_slices_the_wrapper_vector():
+    text = (ROOT / "model" / "gista_model_loop.sv").read_text()
+    names, low = re.search(r"assign \{([^}]*)\} = dout\[31:(\d+)\];", text).groups()
+    names = [name.strip() for name in names.split(",")]
+    widths = widths_in(text)
+    leading = wrapper_fields()[:len(names)]
+    assert leading == [(name, widths[name]) for name in names]
+    assert int(low) == 32 - sum(width for _, width in leading)

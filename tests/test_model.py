@@ -94,7 +94,7 @@ def test_noise_free_limit_cycle(harness, tmp_path):
 
     kp = int(figures["trim"], 16) & 0xF
     beta = kp * prop_unit_at(values, int(figures["band"])) * T_REF_PS
-    assert all(int(row["prop"]) in (16 - kp, 16 + kp) for row in stretch), "not at the tracking pair"
+    assert all(int(row["prop"]) in (32 - kp, 32 + kp) for row in stretch), "not at the tracking pair"
     assert all(row["locked"] == "1" for row in stretch)
 
     runs = bb_runs(stretch)
@@ -127,7 +127,7 @@ def test_phase_step_while_locked(harness, tmp_path, step_ps):
     level = np.mean([float(row["phase_ps"]) for row in before])
     assert float(after[0]["phase_ps"]) - level == pytest.approx(step_ps, abs=5.0)
     assert int(after[0]["bb"]) == (0 if rises else 1)
-    assert int(after[0]["prop"]) == (16 + kp if rises else 16 - kp)
+    assert int(after[0]["prop"]) == (32 + kp if rises else 32 - kp)
 
     integral = [int(row["integral"]) for row in after[:100]]
     moved = (max(integral) if rises else min(integral)) - int(rows[index - 1]["integral"])

@@ -10,7 +10,7 @@ module tb_dco_noise;
   int   wanted = 200000;
   string path;
 
-  dco oscillator (.en(en), .band(5'd15), .fine(8'd128), .prop(5'd16), .ck(ck), .ckb(ckb));
+  dco oscillator (.en(en), .band(5'd15), .fine(8'd128), .prop(6'd32), .ck(ck), .ckb(ckb));
 
   initial begin
     void'($value$plusargs("count=%d", wanted));

@@ -129,7 +129,7 @@ module tb_logic
   endtask
 
   function automatic real frequency(input int band, input int code);
-    return model.analog.oscillator.frequency(band, code, 16);
+    return model.analog.oscillator.frequency(band, code, 32);
   endfunction
 
   // fine code (with fraction) at which `band` runs at `hz`
@@ -173,7 +173,7 @@ module tb_logic
     low = 64.0 * frequency(int'(model.ctrl.band_preset), 0) / F_REF_HZ / 2.0;
     high = 64.0 * frequency(int'(model.ctrl.band_preset), 255) / F_REF_HZ / 2.0;
     q = 16.0 * 32.0 * real'(n) / (high - low);
-    kp_plant = q * 196.0 / 4096.0;
+    kp_plant = q * real'(model.ctrl.KP_SCALE) / 4096.0;
     if (kp_plant > 15.0) kp_plant = 15.0;
     if (kp_plant < 1.0) kp_plant = 1.0;
     check(magnitude(real'(trim & 'hf) - kp_plant) <= 0.15 * kp_plant,

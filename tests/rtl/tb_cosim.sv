@@ -34,13 +34,15 @@ module tb_cosim;
   endtask
 
   logic       en, rstdiv, rstwin, gate, rstcnt, fine_locked, locked;
-  logic [4:0] band, prop, n;
+  logic [4:0] band, n;
+  logic [5:0] prop;
   logic [7:0] fine;
   logic [1:0] gear;
   logic [2:0] reading;
 
-  assign {en, rstdiv, rstwin, gate, rstcnt, band, fine, prop, n, gear, fine_locked, locked} = dout;
+  assign {en, rstdiv, rstwin, gate, rstcnt, band, fine, prop, n, gear, fine_locked} = dout;
   assign reading = wrapper.ctrl.reading;
+  assign locked = wrapper.ctrl.locked;
 
   int edge_count = 0;
   int en_edge = -1;
@@ -58,9 +60,25 @@ module tb_cosim;
     end
   end
 
+  // prop on its bits of the vector: at rest until fine gear, then 32 +- KP
+  int prop_errors = 0;
+  int prop_highest = 0;
+  int prop_lowest = 63;
+
+  always @(posedge clk) begin
+    #1;
+    if (!rst) begin
+      if (dout[13:8] != wrapper.ctrl.prop) prop_errors++;
+      if (gear != 2'd2 && prop != 6'd32) prop_errors++;
+      if (gear == 2'd2 && prop != 6'd32 && prop != 6'd43 && prop != 6'd21) prop_errors++;
+      if (int'(prop) > prop_highest) prop_highest = prop;
+      if (int'(prop) < prop_lowest) prop_lowest = prop;
+    end
+  end
+
   // the output vector must follow the controller bit for bit, and stay within the 32 bits that
   // the Icarus shim of d_cosim can carry on one port
-  initial check($bits(dout) <= 32, "output vector within 32 bits");
+  initial check($bits(wrapper.dout) == 32, "output vector of 32 bits");
 
   int packing_errors = 0;
 
@@ -70,7 +88,6 @@ module tb_cosim;
         || gate != wrapper.ctrl.gate || rstcnt != wrapper.ctrl.rstcnt || band != wrapper.ctrl.band
         || fine != wrapper.ctrl.fine || prop != wrapper.ctrl.prop || n != wrapper.ctrl.n
         || gear != wrapper.ctrl.gear || fine_locked != wrapper.ctrl.fine_locked
-        || locked != wrapper.ctrl.locked
         || window != wrapper.ctrl.s || bb != wrapper.ctrl.bb || count != wrapper.ctrl.count))
       packing_errors++;
   end
@@ -109,6 +126,8 @@ module tb_cosim;
     check(wrapper.ctrl.state == 3'd5, "sequencer in LOCKED");
     check(!gate && rstcnt && en && !rstdiv && !rstwin, "counter idle while the loop runs");
     check(packing_errors == 0, $sformatf("%0d packing errors", packing_errors));
+    check(prop_errors == 0 && prop_highest == 43 && prop_lowest == 21,
+          $sformatf("prop in bits 13:8, at 32 outside fine gear and %0d to %0d in it", prop_lowest, prop_highest));
 
     // the log holds one row per decision with the old columns first
     $fflush();

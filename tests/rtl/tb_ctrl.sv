@@ -20,7 +20,8 @@ module tb_ctrl;
   logic        bb = 1'b0;
   logic [10:0] count = '0;
   logic        en, rstdiv, rstwin, gate, rstcnt;
-  logic [4:0]  band, prop, n;
+  logic [4:0]  band, n;
+  logic [5:0]  prop;
   logic [7:0]  fine;
   logic [1:0]  gear;
   logic        fine_locked, locked;
@@ -94,6 +95,7 @@ module tb_ctrl;
   bit    counter_free = 0;        // fcnt ignores its gate, so a count never completes
   bit    window_dead = 0;         // no fb ever reaches the window
   real   rating = 7.5e9;          // presc23 reads low above it
+  real   fine_span = 1.45;        // in band steps
 
   // band steps rise from step_low at band 0 to step_high at band 30
   real   band_zero = 2.5e9;
@@ -129,13 +131,13 @@ module tb_ctrl;
     real low, next;
     low  = 1.0 / band_base(b);
     next = 1.0 / band_base(b + 1);
-    return low - code / 255.0 * 1.45 * (low - next);
+    return low - code / 255.0 * fine_span * (low - next);
   endfunction
 
   function automatic real dco(input int b, input int code, input int p);
     real f;
     f = 1.0 / period_tt(b, fine_dead ? 128.0 : real'(code));
-    return f * corner * drift * (1.0 + 20e-6 * (p - 16));
+    return f * corner * drift * (1.0 + 20e-6 * (p - 32));
   endfunction
 
   // ideal trim results for a band and a target
@@ -335,8 +337,8 @@ module tb_ctrl;
     reset_all();
     corner = scale;
     cases++;
-    reachable = (target * 250e6 <= 6.5e9) && (target * 250e6 >= dco(0, 0, 16))
-                && (target * 250e6 <= dco(31, 255, 16));
+    reachable = (target * 250e6 <= 6.5e9) && (target * 250e6 >= dco(0, 0, 32))
+                && (target * 250e6 <= dco(31, 255, 32));
     apb_write(CTRL, ctrl_word(target, 1));
     wait_end(3000);
     $display("  %s: state %0d, error %0d, search %0d probes in %0d cycles, highest probe %.2f GHz (search %.2f GHz)",
@@ -353,6 +355,50 @@ module tb_ctrl;
     check(highest_probe <= rating && gate_divider_errors == 0,
           $sformatf("%s: probes within the prescaler rating with mmd in reset", name));
   endtask
+
+  function automatic int clamp_gain(input real value);
+    int rounded = int'($floor(value + 0.5));
+    return (rounded < 1) ? 1 : (rounded > 15) ? 15 : rounded;
+  endfunction
+
+  function automatic int smallest_ki(input int gain);
+    for (int shift = 4; shift <= 10; shift++)
+      if ((gain << shift) >= dut.KI_PRODUCT) return shift;
+    return 10;
+  endfunction
+
+  // prop rests at 32 while counting and outside fine gear, and takes 32 +- kp in fine gear
+  int  prop_errors = 0;
+  int  prop_counting = 0;
+  int  prop_fine = 0;
+  int  prop_highest = 0;
+  int  prop_lowest = 63;
+
+  always @(posedge clk) begin
+    int step;
+    #3;
+    if (rst_n === 1'b1) begin
+      step = (dut.kp == 0) ? 1 : int'(dut.kp);
+      if (prop == 6'd0 || prop == 6'd63) prop_errors++;
+      if (dut.calibrating) begin
+        prop_counting++;
+        if (prop != 6'd32) prop_errors++;
+      end else if (gear != 2'd2) begin
+        if (prop != 6'd32) prop_errors++;
+      end else begin
+        prop_fine++;
+        if (prop != 6'd32 && int'(prop) != 32 + step && int'(prop) != 32 - step) prop_errors++;
+        if (int'(prop) > prop_highest) prop_highest = prop;
+        if (int'(prop) < prop_lowest) prop_lowest = prop;
+      end
+      if (prop_errors == 1 && prop != 6'd32)
+        $display("  prop %0d with kp %0d, gear %0d, calibrating %0d at %0d ns", prop, dut.kp, gear,
+                 dut.calibrating, $time / 1000);
+    end
+  end
+
+  int kp_ends [2] = '{1, 15};
+  int ki_ends [2] = '{10, 9};
 
   bit ok;
   int expected_kp;
@@ -395,7 +441,7 @@ module tb_ctrl;
     apb_read(STATUS, value, bus_error);
     check(value == 32'h0, $sformatf("STATUS reset value %h", value));
     apb_read(CODES, value, bus_error);
-    check(value == {11'd0, 5'd16, 8'd128, 3'd0, 5'd15}, $sformatf("CODES reset value %h", value));
+    check(value == {10'd0, 6'd32, 8'd128, 3'd0, 5'd15}, $sformatf("CODES reset value %h", value));
     apb_read(TRIM, value, bus_error);
     check(value == 32'h00b0668c, $sformatf("TRIM reset value %h", value));
     apb_read(LOCKCFG, value, bus_error);
@@ -424,12 +470,28 @@ module tb_ctrl;
     // bring-up at each divide ratio, odd ratios counted at divide by 2
     bring_up(20, 1.0, "n 20 tt");
     q = 16.0 * 640.0 / (dut.count_high - dut.count_low);
-    expected_kp = int'($floor(q * 196.0 / 4096.0 + 0.5));
+    expected_kp = clamp_gain(q * real'(dut.KP_SCALE) / 4096.0);
     check(dut.kp == expected_kp, $sformatf("kp %0d from the measured gain, expected %0d", dut.kp,
           expected_kp));
+    expected_kp = clamp_gain(q * real'(dut.ACQ_SCALE) / 4096.0);
+    check(dut.acq_kp == expected_kp && dut.acq_ki == expected_kp,
+          $sformatf("acq_kp %0d and acq_ki %0d from the measured gain, expected %0d", dut.acq_kp, dut.acq_ki,
+                    expected_kp));
+    check(dut.ki_shift == smallest_ki(dut.kp), $sformatf("ki %0d for kp %0d", dut.ki_shift, dut.kp));
     apb_read(COUNTS, value, bus_error);
     check(value[10:0] == dut.count_low && value[26:16] == dut.count_high
           && value[26:16] > value[10:0] + 30, $sformatf("COUNTS %0d and %0d", value[10:0], value[26:16]));
+
+    // a fine span of 2.5 band steps gives a fine LSB near 530 ppm, where kp lies inside 1 to 15
+    fine_span = 2.5;
+    bring_up(20, 1.0, "n 20 tt wide fine span");
+    q = 16.0 * 640.0 / (dut.count_high - dut.count_low);
+    expected_kp = clamp_gain(q * real'(dut.KP_SCALE) / 4096.0);
+    check(dut.kp == expected_kp && dut.kp > 1 && dut.kp < 15,
+          $sformatf("kp %0d from a wide fine span, expected %0d", dut.kp, expected_kp));
+    check(dut.ki_shift == smallest_ki(dut.kp), $sformatf("ki %0d for kp %0d", dut.ki_shift, dut.kp));
+    fine_span = 1.45;
+
     bring_up(16, 1.0, "n 16 tt");
     bring_up(21, 1.0, "n 21 tt");
     bring_up(24, 1.0, "n 24 tt");
@@ -498,7 +560,7 @@ module tb_ctrl;
     wait_state(TRIMMING, 3000);
     check(dut.search.high_failed, $sformatf("a band read below a lower one is marked failing, after %0d probes",
                                             probes));
-    check(dco(dut.search.high_band, 128, 16) > rating && dut.search_band == dut.search.high_band - 1,
+    check(dco(dut.search.high_band, 128, 32) > rating && dut.search_band == dut.search.high_band - 1,
           $sformatf("search keeps band %0d below the failing band %0d", dut.search_band, dut.search.high_band));
     check(highest_search < 1.07 * 5.0e9, $sformatf("failing prescaler: highest search probe %.2f GHz",
                                                   highest_search * 1e-9));
@@ -572,6 +634,22 @@ module tb_ctrl;
     check(ok && band == 14, "override holds lock in band 14");
     cases++;
 
+    // prop reaches 32 +- kp in fine gear at both ends of kp
+    foreach (kp_ends[e]) begin
+      reset_all();
+      apb_write(CTRL, ctrl_word(20, 0, 1, 4));
+      apb_write(CODES, {16'd0, 8'd160, 3'd0, 5'd14});
+      apb_write(TRIM, {8'd0, 8'd176, 4'd10, 4'd10, 4'(ki_ends[e]), 4'(kp_ends[e])});
+      prop_highest = 0;
+      prop_lowest = 63;
+      apb_write(CTRL, ctrl_word(20, 1, 1, 4));
+      wait_end(3000);
+      hold_lock(300, ok);
+      check(ok && prop_highest == 32 + kp_ends[e] && prop_lowest == 32 - kp_ends[e],
+            $sformatf("kp %0d: lock held, prop %0d to %0d in fine gear", kp_ends[e], prop_lowest, prop_highest));
+      cases++;
+    end
+
     // enable dropped in the middle of the search
     reset_all();
     apb_write(CTRL, ctrl_word(20, 1));
@@ -640,6 +718,10 @@ module tb_ctrl;
                       ideal_band_code(band_start), kept_code));
     end
     cases++;
+
+    check(prop_errors == 0 && prop_counting > 0 && prop_fine > 0,
+          $sformatf("prop at rest over %0d counting cycles, and at 32 +- kp over %0d fine-gear cycles, never 0 or 63",
+                    prop_counting, prop_fine));
 
     $display("cases = %0d", cases);
     $display("%0d passed, %0d failed", passed, failed);

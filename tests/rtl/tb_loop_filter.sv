@@ -23,7 +23,7 @@ module tb_loop_filter;
   logic [7:0]  band_code = 8'd176;
   logic [4:0]  band;
   logic [7:0]  fine;
-  logic [4:0]  prop;
+  logic [5:0]  prop;
   logic [4:0]  n;
   logic [1:0]  gear;
   logic        fine_locked;
@@ -137,7 +137,7 @@ module tb_loop_filter;
         monitor_errors++;
         $display("FAIL at %0d ns: unknown output", $time);
       end
-      if (prop < 1 || prop > 31 || n < 15 || n > 25 || gear == 2'd3) begin
+      if (prop < 1 || prop > 62 || n < 15 || n > 25 || gear == 2'd3) begin
         monitor_errors++;
         $display("FAIL at %0d ns: prop %0d, n %0d, gear %0d", $time, prop, n, gear);
       end
@@ -183,7 +183,7 @@ module tb_loop_filter;
       #1.5;
       modulator_used = dut.modulator_in;
       @(posedge clk);
-      phase += RATIO + FINE_GAIN * (real'(fine) - 128.0 + offset) + PROP_GAIN * (real'(prop) - 16.0)
+      phase += RATIO + FINE_GAIN * (real'(fine) - 128.0 + offset) + PROP_GAIN * (real'(prop) - 32.0)
               - real'(n_loaded);
       n_loaded = n;
       #0.5;
@@ -272,7 +272,7 @@ module tb_loop_filter;
     rst_n = 1'b0;
     #0.4;
     check(outputs_known(), "unknown output in reset");
-    check(band == 16 && fine == 128 && integral == 128 * LSB && prop == 16 && n == 20
+    check(band == 16 && fine == 128 && integral == 128 * LSB && prop == 32 && n == 20
           && gear == COARSE && !fine_locked && reading == 0 && !decided && level == 0
           && !loss_hold, "reset values");
 
@@ -284,7 +284,7 @@ module tb_loop_filter;
     rst_n = 1'b0;
     #0.1;
     check(outputs_known()
-          && integral == 128 * LSB && fine == 128 && prop == 16 && n == 20 && gear == COARSE,
+          && integral == 128 * LSB && fine == 128 && prop == 32 && n == 20 && gear == COARSE,
           "asynchronous reset");
 
     // hold loads the presets and makes no decision
@@ -298,7 +298,7 @@ module tb_loop_filter;
     check(integral == 70 * LSB && fine == 70 && band == 12, "hold shows the presets at once");
     decide(slice(0));
     decide(slice(6));
-    check(integral == 70 * LSB && fine == 70 && gear == COARSE && !decided && prop == 16
+    check(integral == 70 * LSB && fine == 70 && gear == COARSE && !decided && prop == 32
           && n == 20, "no decision under hold");
     hold = 1'b0;
     decide(slice(0));
@@ -328,15 +328,15 @@ module tb_loop_filter;
       kp = 4'(k);
       for (int b = 0; b < 2; b++) begin
         decide(slice(3), 1'(b));
-        expected = b ? 16 - (k == 0 ? 1 : k) : 16 + (k == 0 ? 1 : k);
-        check(prop == expected && prop >= 1 && prop <= 31 && gear == FINE,
+        expected = b ? 32 - (k == 0 ? 1 : k) : 32 + (k == 0 ? 1 : k);
+        check(prop == expected && prop >= 17 && prop <= 47 && gear == FINE,
               $sformatf("kp %0d bb %0d gives prop %0d", k, b, prop));
         check(b ? change() < 0 : change() > 0, $sformatf("kp %0d bb %0d integral sign", k, b));
       end
     end
     kp = 4'd8;
     decide(slice(0));
-    check(prop == 16, "prop rests at 16 outside PI");
+    check(prop == 32, "prop rests at 32 outside PI");
 
     // coarse steps keep the side the stretch started on
     start();
@@ -390,7 +390,7 @@ module tb_loop_filter;
       decide(slice(acceleration_slices[k]));
       expected += acceleration_steps[k];
       check(gear == ACCELERATION && n == 20 + acceleration_shifts[k] && change() == acceleration_steps[k] * LSB
-            && prop == 16 && fine == expected,
+            && prop == 32 && fine == expected,
             $sformatf("acceleration reading %0d: n %0d, step %0d", k, n, change()));
     end
     start(5'd16, 8'd100);
@@ -465,9 +465,9 @@ module tb_loop_filter;
     start();
     decide(slice(2));
     decide(slice(3), 1'b1);
-    check(n == 20 && prop == 8 && change() == -64, "blanked slice-3 reading runs PI");
+    check(n == 20 && prop == 24 && change() == -64, "blanked slice-3 reading runs PI");
     decide(slice(3), 1'b0);
-    check(n == 20 && prop == 24 && change() == 64, "second blanked slice-3 reading runs PI");
+    check(n == 20 && prop == 40 && change() == 64, "second blanked slice-3 reading runs PI");
     decide(slice(2), 1'b0);
     check(n == 20 && gear == FINE, "slice 2 after fine gear has run stays in PI");
     decide(slice(1));
@@ -495,7 +495,7 @@ module tb_loop_filter;
     lock_in();
     check(fine_locked, "locked before window entry case");
     decide(slice(6));
-    check(fine_locked && gear == FINE && change() == 0 && prop == 16,
+    check(fine_locked && gear == FINE && change() == 0 && prop == 32,
           "one reading of 6 while locked holds");
     decide(slice(3), 1'b0);
     check(fine_locked && integral == 100 * LSB + 5 * 64, "no restore while fine-locked");
@@ -510,9 +510,9 @@ module tb_loop_filter;
     lock_in(1);
     check(fine_locked && gear == FINE, "four slice-3 readings in a row lock");
     decide(slice(1), 1'b0);
-    check(gear == FINE && n == 20 && prop == 24, "slice 1 runs PI once locked");
+    check(gear == FINE && n == 20 && prop == 40, "slice 1 runs PI once locked");
     decide(slice(5), 1'b1);
-    check(gear == FINE && n == 20 && prop == 8, "slice 5 runs PI once locked");
+    check(gear == FINE && n == 20 && prop == 24, "slice 5 runs PI once locked");
 
     // tracking KI clamps
     ki_shift = 4'd0;
@@ -536,7 +536,7 @@ module tb_loop_filter;
       decide(slice(3), 1'(k % 2));
       ok &= (level == pair_level[k]);
       ok &= (change() == sign * pair_integral[k]);
-      ok &= (prop == 16 + sign * pair_prop[k]);
+      ok &= (prop == 32 + sign * pair_prop[k]);
       ok &= (modulator_used == integral + sign * pair_fine[k]);
       if (!ok) begin
         $display("  reversal %0d: level %0d, step %0d, prop %0d, modulator %0d, I %0d", k, level,
@@ -584,7 +584,7 @@ module tb_loop_filter;
     acq_ki = 4'd0;
     start();
     decide(slice(3), 1'b0);
-    check(prop == 29 && modulator_used == integral && change() == 4 && tracking,
+    check(prop == 45 && modulator_used == integral && change() == 4 && tracking,
           "a small acquisition pair is the tracking pair");
 
     // band step at the top
