@@ -1,5 +1,6 @@
 module gista_loop_filter #(
-  parameter int PROP_UNIT = 82,
+  // prop unit in 2^-10 fine LSB
+  parameter int PROP_UNIT = 37,
   parameter int HOLD_LIMIT = 128
 ) (
   input  logic        clk,

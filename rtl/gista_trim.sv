@@ -1,7 +1,7 @@
 module gista_trim #(
-  parameter int KP_SCALE   = 196,
+  parameter int KP_SCALE   = 437,
   parameter int ACQ_SCALE  = 196,
-  parameter int KI_PRODUCT = 2240
+  parameter int KI_PRODUCT = 5004
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -121,7 +121,8 @@ module gista_trim #(
     end
   end
 
-  // gains from q = 16 c / span, the inverse of the fine bank's relative gain
+  // gains from q = 16 c / span, the inverse of the fine bank's relative gain, so q is 16 over
+  // 255 fine LSB (gista_ctrl gives the scales)
   logic        gain_overflow;
   logic [20:0] kp_product, acq_product;
   logic [8:0]  kp_rounded, acq_rounded;

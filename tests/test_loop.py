@@ -64,11 +64,11 @@ def test_overlapping_reference_edges_fail():
 
 def test_gains_follow_the_measured_steps():
     # 250 ppm a fine LSB is 1 ps a reference cycle, 20 ppm a prop unit 0.08 ps
-    assert loop.gains(250e-6, 20e-6) == (12, 8, 12)
+    assert loop.gains(250e-6, 20e-6) == (12, 9, 12)
     # twice the gain halves every step, and the smaller KP takes a smaller KI
-    assert loop.gains(500e-6, 40e-6) == (6, 9, 6)
+    assert loop.gains(500e-6, 40e-6) == (6, 10, 6)
     # steps clamp to their fields
-    assert loop.gains(50e-6, 2e-6) == (15, 8, 15)
+    assert loop.gains(50e-6, 2e-6) == (15, 9, 15)
     assert loop.gains(5e-3, 1e-3) == (1, 10, 1)
     with pytest.raises(measure.MeasureError):
         loop.gains(-250e-6, 20e-6)

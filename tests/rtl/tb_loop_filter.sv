@@ -146,7 +146,7 @@ module tb_loop_filter;
 
   // phase model of the loop around the filter
   localparam real FINE_GAIN = 0.005;    // DCO cycles per reference period per fine LSB
-  localparam real PROP_GAIN = 0.0004;   // DCO cycles per reference period per prop unit
+  localparam real PROP_GAIN = FINE_GAIN * 37.0 / 1024.0;   // the filter's PROP_UNIT
   localparam real RATIO = 20.0;
 
   int   trace_reading [$];
@@ -248,16 +248,17 @@ module tb_loop_filter;
   // acquisition pair from 6 LSB and 6/8 LSB with KP 12 and KI 2^-8, bb reversing at every reading:
   // level (kept for six readings), fine-bank step in 2^-10 LSB (the step left plus the step taken
   // on a reversal), prop offset and integral step (none on a reversal and the reading after it,
-  // and the tracking step once the proportional step is on the prop bank)
-  int pair_level    [40] = '{0, 1, 1, 1, 1, 1, 1, 2, 2, 2, 2, 2, 2, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3,
-                             3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3};
+  // and the tracking step once the proportional step is on the prop bank); KP 12 is 444 in
+  // 2^-10 LSB, so the pair reaches the prop bank at level 4 (384)
+  int pair_level    [40] = '{0, 1, 1, 1, 1, 1, 1, 2, 2, 2, 2, 2, 2, 3, 3, 3, 3, 3, 3, 4, 4, 4, 4,
+                             4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4};
   int pair_fine     [40] = '{6144, 9216, 6144, 6144, 6144, 6144, 6144, 4608, 3072, 3072, 3072,
-                             3072, 3072, 2304, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0,
-                             0, 0, 0, 0, 0, 0, 0, 0, 0};
-  int pair_prop     [40] = '{0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 12, 12, 12, 12, 12, 12, 12,
+                             3072, 3072, 2304, 1536, 1536, 1536, 1536, 1536, 1152, 0, 0, 0, 0, 0,
+                             0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0};
+  int pair_prop     [40] = '{0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 12, 12,
                              12, 12, 12, 12, 12, 12, 12, 12, 12, 12, 12, 12, 12, 12, 12, 12, 12,
-                             12, 12};
-  int pair_integral [40] = '{4, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 4, 4, 4, 4, 4, 4, 4, 4,
+                             12};
+  int pair_integral [40] = '{4, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 4, 4,
                              4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4};
 
   int expected;
@@ -578,14 +579,21 @@ module tb_loop_filter;
     check(level == 1 && change() == -384 && modulator_used == integral - 3072,
           "then the acquisition integral steps at half of 6/8 LSB");
 
-    // acq_kp at or below the tracking step leaves the proportional path on the prop bank
+    // acq_kp at or below the tracking step leaves the proportional path on the prop bank; one fine
+    // LSB lies above every tracking step (15 x 37 in 2^-10 LSB), so only acq_kp 0 does
     kp = 4'd13;
-    acq_kp = 4'd1;
+    acq_kp = 4'd0;
     acq_ki = 4'd0;
     start();
     decide(slice(3), 1'b0);
     check(prop == 45 && modulator_used == integral && change() == 4 && tracking,
-          "a small acquisition pair is the tracking pair");
+          "a zero acquisition pair is the tracking pair");
+    kp = 4'd15;
+    acq_kp = 4'd1;
+    start();
+    decide(slice(3), 1'b0);
+    check(prop == 32 && modulator_used == integral + 1024 && change() == 4 && !tracking,
+          "an acquisition step of one fine LSB stays on the fine bank at KP 15");
 
     // band step at the top
     kp = 4'd8;
@@ -672,7 +680,7 @@ module tb_loop_filter;
     start(5'd10, 8'd250);
     lock_in();
     for (int k = 0; k < 40; k++) decide(slice(3), 1'(k % 2));
-    check(tracking && level == 3, "tracking before the band step");
+    check(tracking && level == 4, "tracking before the band step");
     for (int k = 0; k < 2000 && band == 10; k++) decide(slice(3), 1'b0);
     check(band == 11 && integral == TOP - 176 * LSB && level == 0 && loss_hold,
           "band step re-enters the acquisition pair");
