@@ -80,7 +80,7 @@ the plan's order of work names that step in its last column.
    * - DR-7
      - prop = 8 plus or minus KP in 4 bits wraps for KP of 8 and above.
      - Breaks lock
-     - prop has 5 bits and rests at 16, KP is clamped to 1..15, and every code is range-checked.
+     - prop has 6 bits and rests at 32, KP is clamped to 1..15, and every code is range-checked.
      - Loop filter testbench (KP 0..15 with both bb values); assertions in the RTL.
    * - DR-8
      - Counting fb edges over 64 cycles resolves 1.56 %, so the trim could read zero counts at ff.

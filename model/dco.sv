@@ -6,7 +6,7 @@ module dco
   input  logic       en,
   input  logic [4:0] band,
   input  logic [7:0] fine,
-  input  logic [4:0] prop,
+  input  logic [5:0] prop,
   output logic       ck,
   output logic       ckb
 );

@@ -1,9 +1,13 @@
 module gista_ctrl #(
   parameter int LOCK_TIMEOUT = 750,
-  parameter int PROP_UNIT    = 82,
-  parameter int KP_SCALE     = 196,
+  // prop unit in 2^-10 fine LSB, 1024 u / L for the prop unit u and the fine LSB L at tt
+  parameter int PROP_UNIT    = 37,
+  // kp = q KP_SCALE / 4096 for a 0.96 ps step, 15.67 L / u, because q measures L and not u
+  parameter int KP_SCALE     = 437,
+  // acq_kp = q ACQ_SCALE / 4096 fine LSB for a 12 ps step, 65280 x 3e-3 at any L
   parameter int ACQ_SCALE    = 196,
-  parameter int KI_PRODUCT   = 2240
+  // least kp 2^ki, 179.4 L / u, which keeps the proportional step 179 times the integral step
+  parameter int KI_PRODUCT   = 5004
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -28,7 +32,7 @@ module gista_ctrl #(
   output logic        rstcnt,
   output logic [4:0]  band,
   output logic [7:0]  fine,
-  output logic [4:0]  prop,
+  output logic [5:0]  prop,
   output logic [4:0]  n,
 
   output logic [1:0]  gear,
@@ -74,7 +78,8 @@ module gista_ctrl #(
   logic [10:0] count_low, count_high;
 
   // loop
-  logic [4:0]  loop_band, loop_prop;
+  logic [4:0]  loop_band;
+  logic [5:0]  loop_prop;
   logic [7:0]  loop_fine;
   logic        decided_bb, tracking, loss_hold, band_stepped, band_code_valid;
   logic [7:0]  band_code_measured;
@@ -277,13 +282,13 @@ module gista_ctrl #(
   // DCO codes
   assign band = calibrating ? count_band : loop_band;
   assign fine = calibrating ? count_fine : loop_fine;
-  assign prop = calibrating ? 5'd16 : loop_prop;
+  assign prop = calibrating ? 6'd32 : loop_prop;
 
 `ifndef SYNTHESIS
   always @(posedge clk) begin
     if (rst_n) begin
       assert (rstdiv || (n >= 5'd15 && n <= 5'd25)) else $error("divider runs at n %0d", n);
-      assert (prop >= 5'd1) else $error("prop at 0");
+      assert (prop >= 6'd1 && prop <= 6'd62) else $error("prop at %0d", prop);
     end
   end
 `endif
