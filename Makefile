@@ -5,7 +5,7 @@ CORNER ?= tt
 
 -include rtl.mk
 
-.PHONY: all setup test unit loop loop-behavioural bench fcnt-idle model-sweep crossings wire-loads plots clean
+.PHONY: all setup test unit loop loop-behavioural bench fcnt-idle model-sweep phase-noise crossings wire-loads plots clean
 
 all: test
 
@@ -53,6 +53,14 @@ fcnt-idle:
 model-sweep: setup
 	$(PYTHON) scripts/model_sweep.py
 
+# phase noise by source and the noiseless loop's dither, which no row reads, from a noise bench run
+# of its own into build/phase_noise/CORNER and doc/plots/phase_noise_CORNER.png
+phase-noise: setup
+	rm -rf build/phase_noise/$(CORNER)
+	$(SIGNOFF) sim $(CONFIG) noise --corner $(CORNER) -j 1 --out build/phase_noise/$(CORNER)/bench
+	$(PYTHON) scripts/phase_noise.py build/phase_noise/$(CORNER)/bench/spec/noise/$(CORNER) build/phase_noise/$(CORNER)
+	$(PYTHON) scripts/plot_noise.py --corner $(CORNER)
+
 # each leaf's shortest bench at the four crossings into doc/crossings.csv, two runs at a time; about 190 CPU minutes
 crossings: setup
 	$(PYTHON) scripts/crossings.py
@@ -72,7 +80,7 @@ wire-loads: setup
 plots:
 	$(PYTHON) scripts/plot_tuning.py
 	$(PYTHON) scripts/plot_lock.py
-	$(PYTHON) scripts/plot_noise.py
+	$(PYTHON) scripts/plot_noise.py --corner ss
 
 test: setup unit rtl-test rtl-synth
 	$(SIGNOFF) run $(CONFIG)

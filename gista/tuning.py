@@ -27,12 +27,11 @@ SEARCH_STOP = 2.2e-9
 SEARCH_SETTLE = 1.0e-9
 
 
-def preset_code(frequency, target):
-    """Band and fine code nearest `target`, with the band's frequencies at fine 0 and 255.
+def preset_band(frequency, target):
+    """Band whose fine range holds `target`, with its frequencies at fine 0 and 255.
 
     `frequency(band, fine)` simulates one setting. The band comes from a binary search at mid
-    fine, moved to a neighbour when its fine range misses the target, and the fine code is
-    interpolated on the period between the band's ends and refined twice.
+    fine, moved to a neighbour when its fine range misses the target.
     """
     bottom, top = 0, BANDS - 1
     while bottom < top:
@@ -55,6 +54,16 @@ def preset_code(frequency, target):
     low, high = frequency(band, 0), frequency(band, FINE_TOP)
     if not low <= target <= high:
         raise MeasureError(f"no band reaches {target / 1e9:.4f} GHz: band {band} spans {low / 1e9:.4f} to {high / 1e9:.4f} GHz")
+    return band, low, high
+
+
+def preset_code(frequency, target):
+    """Band and fine code nearest `target`, with the band's frequencies at fine 0 and 255.
+
+    The band is `preset_band`'s, and the fine code is interpolated on the period between the
+    band's ends and refined twice.
+    """
+    band, low, high = preset_band(frequency, target)
 
     # the fine bank removes capacitance in equal steps, so the period, not the frequency, is
     # close to linear in the code; two secant steps on the period follow the first guess
@@ -154,18 +163,26 @@ def frequency_at(folder, header, netlist, band, fine, vdd, prop=PROP_REST, cwire
     return even_frequency(wave["time"], wave["ck"], vdd / 2, SEARCH_SETTLE)
 
 
+def _settings(folder, header, netlist, vdd, found):
+    def frequency(band, fine):
+        if (band, fine) not in found:
+            found[band, fine] = frequency_at(Path(folder) / f"tune_b{band:02d}_f{fine:03d}", header, netlist, band, fine, vdd)
+        return found[band, fine]
+
+    return frequency
+
+
 def search(folder, header, netlist, vdd, target, found=None):
     """Band and fine code nearest `target`, the band's ends and the frequency at the code (Hz).
 
     Each setting is simulated once, in its own folder under `folder`, and kept in `found`
     under (band, fine) when a dictionary is given.
     """
-    found = {} if found is None else found
-
-    def frequency(band, fine):
-        if (band, fine) not in found:
-            found[band, fine] = frequency_at(Path(folder) / f"tune_b{band:02d}_f{fine:03d}", header, netlist, band, fine, vdd)
-        return found[band, fine]
-
+    frequency = _settings(folder, header, netlist, vdd, {} if found is None else found)
     band, fine, low, high = preset_code(frequency, target)
     return band, fine, low, high, frequency(band, fine)
+
+
+def search_band(folder, header, netlist, vdd, target):
+    """The band of `search`, from its runs without those that refine the fine code."""
+    return preset_band(_settings(folder, header, netlist, vdd, {}), target)[0]

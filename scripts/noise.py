@@ -31,8 +31,6 @@ def figures(result):
         "kick_share_pct": 100 * result.kick_charge / result.swing_charge,
         "swing_charge_fc": result.swing_charge * 1e15,
         "gamma_rms_a1": result.gamma_rms,
-        "isf_linearity_a1_pct": 100 * result.linearity["a1"],
-        "isf_linearity_vring_pct": 100 * result.linearity["vring"],
         "isf_sign_phase": result.sign[0],
         "isf_sign_rad_per_fc": result.sign[1] * 1e-15,
     })
@@ -56,6 +54,8 @@ def main():
 
     noise = budget.corner_noise(folder / "sources", header, netlist, vdd)
     print_sources(noise)
+    # levels for make phase-noise, which plots them beside the closed loop
+    budget.write_open_loop(folder / "open_loop.json", noise.open_loop())
     power = budget.dco_power(folder / "power", header, netlist, noise.oscillator.band, noise.oscillator.fine, vdd)
     print(f"dco_power_mw = {power * 1e3:.3f}")
 
@@ -66,14 +66,10 @@ def main():
     runs.mkdir(parents=True, exist_ok=True)
     result = loop.noise_run(binary, runs, folder / "model.params", noise.model_noise(), noise.ref_jitter)
     jitter = result["jitter_s"]
-    dither = loop.noiseless_jitter(binary, runs, folder / "model.params")
-    frequency, density = loop.time_error_density(result["error"])
-    budget.write_phase_noise(folder / "phase_noise.csv", noise, frequency, density)
 
     print("estimate: model closed loop with the noise above, 10 kHz to 125 MHz")
     print(f"rj_ps = {jitter * 1e12:.4f}")
     print(f"detector_rms_ps = {result['detector_rms_s'] * 1e12:.4f}")
-    print(f"dither_ps = {dither * 1e12:.4f}")
     print(f"fom_db = {budget.figure_of_merit(jitter, power):.2f}")
     sim.print_cpu("simulator")
 

@@ -1,6 +1,6 @@
-"""Phase noise by source at ss from the noise bench's run folder: doc/plots/phase_noise_ss.png."""
+"""Phase noise by source and the model's closed loop from make phase-noise: doc/plots/phase_noise_CORNER.png."""
 
-import sys
+import argparse
 from pathlib import Path
 
 import matplotlib
@@ -29,10 +29,11 @@ def read_tables(path):
 
 
 def main():
-    # the run of `make test`, else the run of `make bench BENCH=noise CORNER=ss`
-    runs = [ROOT / "build/signoff/gista/spec/noise/ss/phase_noise.csv",
-            ROOT / "build/signoff/gista.sim.noise/spec/noise/ss/phase_noise.csv"]
-    path = Path(sys.argv[1]) if len(sys.argv) > 1 else next((run for run in runs if run.exists()), runs[0])
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="ss")
+    parser.add_argument("table", nargs="?", help="phase_noise.csv (default build/phase_noise/CORNER/phase_noise.csv)")
+    options = parser.parse_args()
+    path = Path(options.table) if options.table else ROOT / "build" / "phase_noise" / options.corner / "phase_noise.csv"
     open_loop, closed = read_tables(path)
 
     figure, axes = plt.subplots(figsize=(6.4, 4.4), dpi=100)
@@ -45,11 +46,11 @@ def main():
     axes.set_ylim(-180, -40)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L (dBc/Hz)")
-    axes.set_title("Phase noise by source at ss, estimate (noise bench, schematic and model)", fontsize=9)
+    axes.set_title(f"Phase noise by source at {options.corner}, estimate (noise bench, schematic and model)", fontsize=9)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7, loc="lower left")
     figure.tight_layout()
-    out = ROOT / "doc" / "plots" / "phase_noise_ss.png"
+    out = ROOT / "doc" / "plots" / f"phase_noise_{options.corner}.png"
     figure.savefig(out)
     print(out)
 

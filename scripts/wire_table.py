@@ -14,7 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = (ROOT / "signoff" / "gista.limits.toml", ROOT / "signoff" / "gista.toml")
 
 # rows whose allowance is measured from a centre value rather than from zero
-CENTRES = {"duty_low": 50.0, "duty_high": 50.0, "duty_low_ends": 50.0, "duty_high_ends": 50.0}
+CENTRES = {name: 50.0 for name in ("duty_low", "duty_high", "duty_low_slow_cold", "duty_low_fast_hot",
+                                   "duty_high_slow_cold", "duty_high_fast_hot")}
 LOG_UNITS = ("dB", "dBc")
 THIN = 10.0
 
@@ -23,7 +24,7 @@ THIN = 10.0
 PRINTED = {"loop.fine_lsb_ppm": "ppm", "loop.prop_unit_ppm": "ppm", "loop.tracking_step_ppm": "ppm",
            "fine.prop_unit_ppm_w1": "ppm", "noise.f0_ghz": "GHz", "noise.l_total_1mhz_dbc": "dBc/Hz",
            "noise.dco_jitter_fs": "fs", "noise.sigma_det_fs": "fs", "noise.sigma_ref_fs": "fs",
-           "noise.dither_ps": "ps", "noise.dco_power_mw": "mW", "model.closed_loop_jitter_ps": "ps"}
+           "noise.dco_power_mw": "mW", "model.closed_loop_jitter_ps": "ps"}
 
 
 class TableError(RuntimeError):

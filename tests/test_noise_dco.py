@@ -68,8 +68,8 @@ def test_the_plan_leaves_room_for_every_read_out():
     steady = isf.Steady(PERIOD, 1e-9, np.zeros(0), {})
     kicks = isf.plan(1e-15)
     centres = isf.kick_times(kicks, steady)
-    assert len(kicks) == isf.A1_KICKS + len(isf.A1_CHECKS) + isf.VRING_KICKS + len(isf.VRING_CHECKS)
-    assert [kick.charge for kick in kicks if kick.check] == pytest.approx([2e-15] * 3)
+    assert [kick.node for kick in kicks] == ["a1"] * isf.A1_KICKS + ["vring"] * isf.VRING_KICKS
+    assert [kick.charge for kick in kicks] == pytest.approx([1e-15] * len(kicks))
     edges = edge_train(centres, np.zeros(len(kicks)), isf.FIRST_CYCLE + isf.KICK_CYCLES * len(kicks) + 4)
     found, shifts = isf.phase_shifts(edges, centres, ALTERNATION)
     assert found == pytest.approx([kick.phase for kick in kicks], abs=2e-4)
@@ -93,7 +93,7 @@ def area(time, current):
 
 
 def test_each_kick_carries_its_charge_into_its_node():
-    kicks = [isf.Kick("a1", 0.2, 1.5e-15), isf.Kick("vring", 0.7, 0.8e-15), isf.Kick("a1", 0.9, 3e-15, True)]
+    kicks = [isf.Kick("a1", 0.2, 1.5e-15), isf.Kick("vring", 0.7, 0.8e-15), isf.Kick("a1", 0.9, 3e-15)]
     centres = [2e-9, 3e-9, 4e-9]
     lines = isf.kick_sources(kicks, centres)
     assert lines[0] == "ikick_a1 0 xdco.a1 pwl("
@@ -115,18 +115,6 @@ def test_sine_sensitivity_has_its_known_gamma_rms():
     assert isf.gamma_rms(sensitivity, swing) == pytest.approx(1 / math.sqrt(2), rel=0.01)
     assert isf.gamma_rms(isf.Sensitivity(phases, 3 * np.sin(2 * math.pi * phases) / swing), swing) == pytest.approx(
         3 / math.sqrt(2), rel=0.01)
-
-
-def test_linearity_compares_checks_with_the_main_kicks():
-    phases = np.arange(20) / 20 + 0.01
-    values = np.sin(2 * math.pi * phases)
-    exact = isf.Sensitivity(phases, values, phases[[3, 9]], values[[3, 9]])
-    assert isf.linearity(exact) == pytest.approx(0.0, abs=1e-12)
-    for errors in ([0.02, -0.05], [-0.05, 0.02]):
-        off = isf.Sensitivity(phases, values, phases[[3, 9]], values[[3, 9]] + errors)
-        assert isf.linearity(off) == pytest.approx(0.05 / np.max(np.abs(values)), rel=1e-9)
-    with pytest.raises(MeasureError):
-        isf.linearity(isf.Sensitivity(phases, values))
 
 
 def test_charge_early_in_a_rise_must_advance_the_phase():
@@ -345,7 +333,7 @@ def test_the_script_prints_l_in_dbc_and_jitter_in_fs():
     flicker["vring_flicker"] = 2e8
     result = dco.DcoNoise(
         f0=5e9, band=21, fine=128, prop=16, white=white, flicker=flicker, dco_jitter=30e-15, dco_flicker=2e8,
-        kick_charge=1.5e-15, swing_charge=100e-15, linearity={"a1": 0.01, "vring": 0.02}, sign=(0.5, 1e13),
+        kick_charge=1.5e-15, swing_charge=100e-15, sign=(0.5, 1e13),
         gamma_rms=0.9, sensitivity={}, noise=None, frequency=phases, levels={})
     values = script.figures(result)
     assert values["l_ring_thermal_1mhz_dbc"] == pytest.approx(-100.0, abs=1e-9)
@@ -355,7 +343,7 @@ def test_the_script_prints_l_in_dbc_and_jitter_in_fs():
     assert values["l_total_1mhz_dbc"] == pytest.approx(10 * math.log10(1e-10 + 1e-12 + 1e-12 + 1e-10), abs=1e-9)
     assert values["dco_jitter_fs"] == pytest.approx(30.0)
     assert values["kick_share_pct"] == pytest.approx(1.5)
-    assert values["isf_linearity_vring_pct"] == pytest.approx(2.0)
+    assert not any("linearity" in name for name in values)
 
 
 def test_rising_edges_follow_a_curved_edge():

@@ -148,3 +148,34 @@ def test_a_record_must_hold_fine_lock_throughout():
         loop.check_held(rows, 100, 64)
     with pytest.raises(MeasureError):
         loop.check_held(rows, 100, 200)
+
+
+def write_log(path, rows):
+    names = list(rows)
+    lines = [",".join(names)] + [",".join(f"{rows[name][k]:.6f}" for name in names) for k in range(len(rows["cycle"]))]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_the_record_is_read_back_from_a_model_log(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "SETTLE_CYCLES", 8)
+    monkeypatch.setattr(loop, "RECORD_CYCLES", 32)
+    errors = 1e-12 * np.cos(np.arange(48) / 2.0)
+    rows = rows_for(errors, 100)
+    rows["fine_locked"][:5] = 0
+    write_log(tmp_path / "noise.csv", rows)
+
+    # rows start at edge 98, so edge 103 carries the first fine lock and the record starts 4 edges later
+    start, measured = loop.held_record(loop.read_log(tmp_path / "noise.csv"))
+    assert start == 107
+    assert measured == pytest.approx(loop.detrend(errors[7:39]), abs=2e-17)
+    assert measured != pytest.approx(loop.detrend(errors[5:37]), abs=2e-17)
+
+    rows["fine_locked"][20] = 0
+    write_log(tmp_path / "lost.csv", rows)
+    with pytest.raises(MeasureError):
+        loop.held_record(loop.read_log(tmp_path / "lost.csv"))
+    (tmp_path / "garbled.csv").write_text("cycle,time_ps,phase_ps\n1,2,3\n")
+    with pytest.raises(MeasureError):
+        loop.read_log(tmp_path / "garbled.csv")
+    with pytest.raises(MeasureError):
+        loop.read_log(tmp_path / "missing.csv")

@@ -41,6 +41,28 @@ def test_runs_are_few():
     assert len(set(calls)) <= 11
 
 
+def test_the_band_alone_needs_no_fine_refinement(monkeypatch, tmp_path):
+    for target in (4.0e9, 5.0e9, 6.0e9):
+        runs = []
+
+        def simulated(folder, header, netlist, band, fine, vdd):
+            runs.append((band, fine))
+            return bowed(band, fine)
+
+        monkeypatch.setattr(tuning, "frequency_at", simulated)
+        band = tuning.search_band(tmp_path, "header", "netlist", 0.7, target)
+        assert band == tuning.preset_code(bowed, target)[0]
+        assert len(runs) == len(set(runs))
+        assert all(fine in (0, tuning.FINE_MID, tuning.FINE_TOP) for _, fine in runs)
+
+        searched = []
+        monkeypatch.setattr(tuning, "frequency_at", lambda *args: searched.append(args[3:5]) or bowed(*args[3:5]))
+        assert tuning.search(tmp_path, "header", "netlist", 0.7, target)[0] == band
+        assert set(runs) < set(searched)
+    with pytest.raises(MeasureError):
+        tuning.search_band(tmp_path, "header", "netlist", 0.7, 20e9)
+
+
 def capacitive(band, fine):
     """A ring whose fine bank removes equal capacitors, so its period falls linearly with the code."""
     return 1 / (1 / (2.5e9 * 1.04 ** band) - 0.055 / (2.5e9 * 1.04 ** band) * fine / 255)

@@ -1,6 +1,7 @@
 """The corner's noise budget: the DCO's phase noise by source, the detector's and the reference
 edge's timing noise, and the levels that the real-number model carries for them."""
 
+import json
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -38,18 +39,55 @@ class Budget:
         return {"dco_jitter": self.oscillator.dco_jitter, "dco_flicker": self.oscillator.dco_flicker,
                 "fbc_jitter": self.detector_jitter}
 
-    def open_loop(self, offsets=OFFSETS):
-        """Single-sideband phase noise (linear, 1/Hz) of each source at the DCO output, no loop.
+    def open_loop(self):
+        return OpenLoop(self.oscillator.f0, dict(self.oscillator.white), dict(self.oscillator.flicker),
+                        self.detector_jitter, self.ref_jitter)
+
+
+@dataclass
+class OpenLoop:
+    """The levels of every source at the DCO output with no loop: the DCO's phase-noise coefficients
+    by source (as in gista.noise.dco) and the detector's and reference edge's timing noise (s rms)."""
+    f0: float
+    white: dict
+    flicker: dict
+    detector_jitter: float
+    ref_jitter: float
+
+    def table(self, offsets=OFFSETS):
+        """Single-sideband phase noise (linear, 1/Hz) of each source at `offsets`.
 
         The detector and the reference edges are white in phase at the reference rate, so each
         gives (2 pi f0 sigma)^2 / f_ref at every offset.
         """
-        f0 = self.oscillator.f0
-        table = {source: np.array([self.oscillator.ssb(source, offset) for offset in offsets])
+        offsets = np.asarray(offsets, float)
+        table = {source: dco.single_sideband(self.white[source], self.flicker[source], offsets)
                  for source in dco.SOURCES}
         for name, sigma in (("detector", self.detector_jitter), ("reference", self.ref_jitter)):
-            table[name] = np.full(len(offsets), (2 * math.pi * f0 * sigma) ** 2 / loop.REF_HZ)
+            table[name] = np.full(len(offsets), (2 * math.pi * self.f0 * sigma) ** 2 / loop.REF_HZ)
         return table
+
+
+def write_open_loop(path, levels):
+    with open(path, "w") as handle:
+        json.dump({"f0_hz": levels.f0, "white": levels.white, "flicker": levels.flicker,
+                   "detector_jitter_s": levels.detector_jitter, "ref_jitter_s": levels.ref_jitter}, handle, indent=1)
+
+
+def read_open_loop(path):
+    """The levels that `write_open_loop` wrote; a missing file, entry or source fails."""
+    try:
+        data = json.loads(Path(path).read_text())
+        levels = OpenLoop(float(data["f0_hz"]),
+                          {source: float(data["white"][source]) for source in dco.SOURCES},
+                          {source: float(data["flicker"][source]) for source in dco.SOURCES},
+                          float(data["detector_jitter_s"]), float(data["ref_jitter_s"]))
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise MeasureError(f"{path} holds no noise levels: {error!r}") from None
+    values = [levels.f0, levels.detector_jitter, levels.ref_jitter, *levels.white.values(), *levels.flicker.values()]
+    if not all(math.isfinite(value) and value >= 0 for value in values) or not levels.f0 > 0:
+        raise MeasureError(f"{path} holds a level that is negative or not finite")
+    return levels
 
 
 def corner_noise(folder, header, netlist, vdd):
@@ -97,10 +135,10 @@ def figure_of_merit(jitter_s, power_w):
     return 10.0 * math.log10(jitter_s ** 2 * power_w / 1e-3)
 
 
-def write_phase_noise(path, budget, frequency, density, offsets=OFFSETS):
-    """Phase noise by source with no loop, and the model's closed-loop total, in dBc/Hz."""
-    table = budget.open_loop(offsets)
-    closed = (2 * math.pi * budget.oscillator.f0) ** 2 * np.asarray(density) / 2
+def write_phase_noise(path, levels, frequency, density, offsets=OFFSETS):
+    """Phase noise by source with no loop (an OpenLoop), and the model's closed-loop total, in dBc/Hz."""
+    table = levels.table(offsets)
+    closed = (2 * math.pi * levels.f0) ** 2 * np.asarray(density) / 2
     with open(path, "w") as handle:
         handle.write("# single-sideband phase noise in dBc/Hz, estimates on BSIM-CMG's default noise coefficients\n")
         handle.write("offset_hz," + ",".join(table) + ",open_loop_total\n")

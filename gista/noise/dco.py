@@ -20,7 +20,7 @@ TARGET_HZ = 5.0e9
 FINE = tuning.FINE_MID
 PROP = tuning.PROP_REST
 
-# kicks of 1.5 % of a1's swing charge, and twice that for the linearity check
+# kicks of 1.5 % of a1's swing charge
 KICK_SHARE = 0.015
 
 # a1..a3 and b1..b3 are taken as six equal nodes by symmetry, so a1's noise counts six times.
@@ -45,7 +45,6 @@ class DcoNoise:
     dco_flicker: float
     kick_charge: float
     swing_charge: float
-    linearity: dict
     sign: tuple
     gamma_rms: float
     sensitivity: dict
@@ -118,13 +117,13 @@ def combine(sensitivity, noise):
 
 
 def estimate(folder, header, netlist, vdd):
-    """The DCO's phase noise at the band `tuning.search` finds for 5.0 GHz, fine 128 and prop at rest.
+    """The DCO's phase noise at the band `tuning.search_band` finds for 5.0 GHz, fine 128 and prop at rest.
 
     The kicks are sized from the capacitance that the .noise deck reads at a1, so .noise runs
     between the kick-free steady run and the kick run.
     """
     folder = Path(folder)
-    band, _, _, _, _ = tuning.search(folder, header, netlist, vdd, TARGET_HZ)
+    band = tuning.search_band(folder, header, netlist, vdd, TARGET_HZ)
     steady = isf.steady_run(folder / "steady", header, netlist, band, FINE, vdd, PROP)
 
     # white and flicker are split up to the carrier, above which the noise at a1 is no longer white
@@ -134,7 +133,6 @@ def estimate(folder, header, netlist, vdd):
 
     sensitivity, period = isf.kick_run(folder / "kicks", header, netlist, band, FINE, vdd, steady, charge, PROP)
     sign = isf.check_sign(sensitivity["a1"], steady.phases, steady.bias["a1"])
-    linearity = {node: isf.linearity(value) for node, value in sensitivity.items()}
     white, flicker = combine(sensitivity, noise)
 
     f0 = 1 / period
@@ -145,7 +143,7 @@ def estimate(folder, header, netlist, vdd):
         f0=f0, band=band, fine=FINE, prop=PROP, white=white, flicker=flicker,
         dco_jitter=jitter_from_white(single_sideband(total_white, 0.0, 1e6), 1e6, f0),
         dco_flicker=sum(flicker.values()),
-        kick_charge=charge, swing_charge=swing, linearity=linearity, sign=sign,
+        kick_charge=charge, swing_charge=swing, sign=sign,
         gamma_rms=isf.gamma_rms(sensitivity["a1"], swing), sensitivity=sensitivity, noise=noise,
         frequency=FREQUENCY,
         levels={name: single_sideband(white[name], flicker[name], FREQUENCY) for name in SOURCES})

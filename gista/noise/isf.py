@@ -5,7 +5,7 @@ fitted through the edges, and a phase shift is positive when the edges come earl
 """
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -37,9 +37,6 @@ FIRST_CYCLE = 3
 
 A1_KICKS = 20
 VRING_KICKS = 6
-A1_CHECKS = (5, 12)
-VRING_CHECKS = (2,)
-CHECK_FACTOR = 2.0
 
 
 @dataclass
@@ -56,16 +53,13 @@ class Kick:
     node: str
     phase: float
     charge: float
-    check: bool = False
 
 
 @dataclass
 class Sensitivity:
-    """Phase per charge (rad/C) of one node at the phases of its kicks, and its check kicks."""
+    """Phase per charge (rad/C) of one node at the phases of its kicks."""
     phases: np.ndarray
     values: np.ndarray
-    check_phases: np.ndarray = field(default_factory=lambda: np.zeros(0))
-    check_values: np.ndarray = field(default_factory=lambda: np.zeros(0))
 
 
 def edge_line(edges):
@@ -168,12 +162,9 @@ def steady_run(folder, header, netlist, band, fine, vdd, prop=tuning.PROP_REST, 
 
 
 def plan(charge):
-    """The kicks in order: a1 at its phases, its checks, then vring and its checks."""
+    """The kicks in order: a1 at its phases, then vring at its own."""
     kicks = [Kick("a1", (index + 0.5) / A1_KICKS, charge) for index in range(A1_KICKS)]
-    kicks += [Kick("a1", kicks[index].phase, CHECK_FACTOR * charge, True) for index in A1_CHECKS]
-    vring = [Kick("vring", (index + 0.5) / VRING_KICKS, charge) for index in range(VRING_KICKS)]
-    vring += [Kick("vring", vring[index].phase, CHECK_FACTOR * charge, True) for index in VRING_CHECKS]
-    return kicks + vring
+    return kicks + [Kick("vring", (index + 0.5) / VRING_KICKS, charge) for index in range(VRING_KICKS)]
 
 
 def kick_times(kicks, steady):
@@ -204,11 +195,8 @@ def sensitivities(kicks, phases, shifts):
     """Sensitivity of each node from the kicks' phases and shifts."""
     result = {}
     for node in dict.fromkeys(kick.node for kick in kicks):
-        main = [index for index, kick in enumerate(kicks) if kick.node == node and not kick.check]
-        checks = [index for index, kick in enumerate(kicks) if kick.node == node and kick.check]
-        result[node] = Sensitivity(
-            phases[main], shifts[main] / np.array([kicks[index].charge for index in main]),
-            phases[checks], shifts[checks] / np.array([kicks[index].charge for index in checks]))
+        own = [index for index, kick in enumerate(kicks) if kick.node == node]
+        result[node] = Sensitivity(phases[own], shifts[own] / np.array([kicks[index].charge for index in own]))
     return result
 
 
@@ -224,17 +212,6 @@ def kick_run(folder, header, netlist, band, fine, vdd, steady, charge, prop=tuni
     _, period, alternation = edge_line(edges[edges < centres[0] - KICK_HALF_WIDTH])
     phases, shifts = phase_shifts(edges, centres, alternation)
     return sensitivities(kicks, phases, shifts), period
-
-
-def linearity(sensitivity):
-    """Largest difference of a check kick from the main kicks at its phase, as a share of the peak."""
-    if sensitivity.check_phases.size == 0:
-        raise MeasureError("no check kick to judge linearity")
-    peak = np.max(np.abs(sensitivity.values))
-    if not peak > 0:
-        raise MeasureError("the kicks shift no phase")
-    expected = periodic_interp(sensitivity.phases, sensitivity.values, sensitivity.check_phases)
-    return float(np.max(np.abs(sensitivity.check_values - expected)) / peak)
 
 
 def rising_phase(phases, voltages, share=0.25):

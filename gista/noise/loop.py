@@ -176,8 +176,13 @@ def run(binary, folder, parameters, noise, edges, name, n=20, seed=1):
                        f"{name}.log")
     if int(values["result"]) != 0 or int(values["held_locked"]) != 1:
         raise MeasureError(f"the model did not lock and hold in {name}: result {values['result']}")
+    return read_log(log), values
+
+
+def read_log(path):
+    """The columns of a model log that the record needs."""
     names = ["cycle", "time_ps", "phase_ps", "fine_locked"]
-    return columns(model.read_csv(log, names), names), values
+    return columns(model.read_csv(path, names), names)
 
 
 def first_lock(rows):
@@ -201,15 +206,20 @@ def check_held(rows, start, record):
         raise MeasureError(f"the model left fine lock within the record from edge {start}")
 
 
+def held_record(rows):
+    """The record's first edge and its time error, from a run that holds fine lock through it."""
+    start = record_start(rows)
+    check_held(rows, start, RECORD_CYCLES)
+    return start, feedback_deviation(rows, start, RECORD_CYCLES)
+
+
 def noise_run(binary, folder, parameters, noise, ref_jitter_s, seed=1):
     """The model with the corner's noise: its integrated jitter, its time-error record, the
     detector's rms error (which sets the bang-bang gain) and the record's first edge."""
     edges_count = SETTLE_CYCLES + RECORD_CYCLES + 4096
     rows, _ = run(binary, folder, parameters, noise, reference_edges(np.zeros(edges_count), ref_jitter_s, seed),
                   "noise", seed=seed)
-    start = record_start(rows)
-    check_held(rows, start, RECORD_CYCLES)
-    error = feedback_deviation(rows, start, RECORD_CYCLES)
+    start, error = held_record(rows)
     edge = edge_numbers(rows["time_ps"])
     detector = rows["phase_ps"][(edge > start) & (edge <= start + RECORD_CYCLES)] * 1e-12
     return {"jitter_s": integrated_jitter(error), "error": error, "detector_rms_s": float(np.std(detector)),
