@@ -19,9 +19,10 @@ Impulse sensitivity
    three cycles apart and spread over one cycle, and six on the ring supply vring. Each kick is
    1.5 % of a1's swing charge, a triangular current pulse of 3 ps. The phase shift of each kick
    is read from the ck rising edges, with a line fitted on the two edges before the kick and two
-   edges compared a cycle after it, so no kick-free run is needed. Two a1 kicks and one vring kick
-   are repeated at twice the charge as a linearity check, and a kick a quarter of the way up a1's
-   rise must advance the phase.
+   edges compared a cycle after it, so no kick-free run is needed. A kick a quarter of the way up
+   a1's rise must advance the phase. Two a1 kicks and one vring kick repeated at twice the charge
+   differed from the sensitivity at their phase by 0.83 % (a1) and 0.11 % (vring) of its peak at ss
+   (commit 0685bd2). That linearity check is no longer run, because no row reads it.
 
 Sources
    A kick-free run gives the ring's node voltages at 20 points over one cycle. At each point the
@@ -65,9 +66,11 @@ reference edge. The reference edges come from a file, with the receiver's jitter
 
 Random jitter
    The time error over 262144 reference cycles (1.05 ms) after lock, with its straight line removed, is
-   integrated from 10 kHz to 125 MHz on a Hann-windowed periodogram (``rj_ps``). The same loop
-   with every noise source off gives ``dither_ps``, the loop's own limit cycle, which is printed
-   for comparison and is never a random-jitter figure.
+   integrated from 10 kHz to 125 MHz on a Hann-windowed periodogram (``rj_ps``).
+   ``make phase-noise CORNER=ss`` runs the noise bench and then, from its run folder, the same loop
+   with every noise source off. It prints ``dither_ps``, the loop's own limit cycle, which is never
+   a random-jitter figure, and writes the phase noise by source and the closed-loop total to
+   ``build/phase_noise/ss/phase_noise.csv`` and ``doc/plots/phase_noise_ss.png``.
 
 Jitter transfer
    A second run adds 16 tones to the reference edges, on bins of the record spaced evenly on a log
