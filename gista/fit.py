@@ -16,7 +16,8 @@ LOADS = ROOT / "bench" / "loads.sp"
 TABLE_NAME = re.compile(r"^dco_hz_b(\d\d)_f(\d\d\d)$")
 FINE_BITS = 8
 PROP_BITS = tuning.PROP_BITS
-WEIGHT_NAMES = (*(f"dco_fine_weight{k}" for k in range(FINE_BITS)), *(f"dco_prop_weight{k}" for k in range(PROP_BITS)))
+WEIGHT_NAMES = (*(f"dco_fine_weight{k}" for k in range(FINE_BITS)), "dco_fine_bow",
+                *(f"dco_prop_weight{k}" for k in range(PROP_BITS)))
 DCO_NAMES = ("dco_prop_unit", "dco_prop_band", "dco_start_s", *WEIGHT_NAMES)
 SINGLE_NAMES = (
     *DCO_NAMES, "presc_delay_s", "mmd_delay_s", "fbc_delay_s",
@@ -223,15 +224,34 @@ def settled_frequency(rise_times, skip, periods):
 
 
 def fine_weights(frequency):
-    """Share of the fine span that each fine bit takes off the period, bit 0 first, from {code: Hz}
-    at codes 0, 255 and every single bit."""
+    """Weights of the fine bits, bit 0 first and summing to 1, and the bank's bow, from {code: Hz} at
+    codes 0, 255 and every single bit.
+
+    A code takes (x + bow x^2) / (1 + bow) of the band's span off the period, where x is the sum of
+    its bits' weights. The bits measured one at a time add up to some 3 % less than the whole bank
+    (tt, band 22), so a plain sum would put a code near mid span some 7e-4 fast; the bow is the one
+    value that makes the single bits and the whole bank agree.
+    """
     span = 1 / frequency[0] - 1 / frequency[FINE_TOP]
     if not span > 0:
         raise MeasureError(f"the fine bank does not raise the frequency ({frequency[0]:.6g} to {frequency[FINE_TOP]:.6g} Hz)")
-    weights = [(1 / frequency[0] - 1 / frequency[1 << bit]) / span for bit in range(FINE_BITS)]
-    if not all(weight > 0 for weight in weights):
-        raise MeasureError(f"a fine bit does not raise the frequency: weights {weights}")
-    return weights
+    shares = [(1 / frequency[0] - 1 / frequency[1 << bit]) / span for bit in range(FINE_BITS)]
+    if not all(share > 0 for share in shares):
+        raise MeasureError(f"a fine bit does not raise the frequency: shares {shares}")
+
+    # the root of x + bow x^2 = (1 + bow) share, in the form that stays exact as the bow goes to 0
+    def weights(bow):
+        return [2 * (1 + bow) * share / (1 + math.sqrt(1 + 4 * bow * (1 + bow) * share)) for share in shares]
+
+    # the weights' sum rises with the bow, so the bow that brings it to 1 is bisected
+    low, high = -0.45, 1.0
+    if not sum(weights(low)) <= 1 <= sum(weights(high)):
+        raise MeasureError(f"the single fine bits add up to {sum(shares):.4f} of the bank, too far from 1 for a bow")
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (low, middle) if sum(weights(middle)) > 1 else (middle, high)
+    bow = (low + high) / 2
+    return weights(bow), bow
 
 
 def prop_weights(frequency):
@@ -435,13 +455,14 @@ def weight_guesses(codes, low, high):
 def dco_weights(codes, frequencies):
     """The band's ends, the fine and prop bits' weights and the prop unit from a weight run's
     frequencies, as model parameters less the band's table names."""
-    if len(codes) != len(frequencies):
-        raise MeasureError(f"{len(frequencies)} frequencies for {len(codes)} codes")
-    found = dict(zip(codes, frequencies))
-    fine = codes[0][0]
-    prop = prop_weights({code: found[fine, code] for code in PROP_WEIGHT_CODES})
-    bits = fine_weights({code: found[code, PROP_REST] for code in FINE_WEIGHT_CODES})
+    if len(codes) != len(frequencies) or len(codes) != len(weight_codes(codes[0][0])):
+        raise MeasureError(f"{len(frequencies)} frequencies for {len(codes)} codes of a weight run")
+    count = len(PROP_WEIGHT_CODES)
+    prop = prop_weights({code: value for (_, code), value in zip(codes[:count], frequencies[:count])})
+    found = dict(zip(codes[count:], frequencies[count:]))
+    bits, bow = fine_weights({code: found[code, PROP_REST] for code in FINE_WEIGHT_CODES})
     values = {f"dco_fine_weight{bit}": weight for bit, weight in enumerate(bits)}
+    values["dco_fine_bow"] = bow
     values.update({f"dco_prop_weight{bit}": weight for bit, weight in enumerate(prop)})
     values["dco_prop_unit"] = prop_unit(prop)
     return found[0, PROP_REST], found[FINE_TOP, PROP_REST], values

@@ -32,6 +32,7 @@ module dco
   bit  measured [32];
   real fine_weight [FINE_BITS];
   real fine_total;
+  real fine_bow;
   real prop_weight [PROP_BITS];
 
   real frequency_now;
@@ -70,6 +71,8 @@ module dco
         if (period_high[b] > period_low[b]) $fatal(1, "dco: band %0d is slower at fine 255", b);
       end
     end
+    fine_bow = get("dco_fine_bow");
+    if (fine_bow <= -0.5) $fatal(1, "dco: the fine bank's bow %f turns the bank back", fine_bow);
     fine_total = 0.0;
     foreach (fine_weight[k]) begin
       fine_weight[k] = get($sformatf("dco_fine_weight%0d", k));
@@ -82,12 +85,13 @@ module dco
     end
   endfunction
 
-  // share of the fine span that a whole code takes off the period, from the bits' weights, which
-  // are scaled so that code 255 takes exactly the band's measured span
+  // share of the fine span that a whole code takes off the period, from its bits' weights and the
+  // bank's bow, scaled so that code 255 takes exactly the band's measured span
   function automatic real bits_share(input int code);
-    real share = 0.0;
-    for (int k = 0; k < FINE_BITS; k++) if (code[k]) share += fine_weight[k];
-    return share / fine_total;
+    real part = 0.0;
+    for (int k = 0; k < FINE_BITS; k++) if (code[k]) part += fine_weight[k];
+    part = part / fine_total;
+    return (part + fine_bow * part * part) / (1.0 + fine_bow);
   endfunction
 
   // a code with its error is taken between the whole codes either side, and past the ends along the

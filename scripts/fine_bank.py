@@ -54,7 +54,7 @@ def figures(codes, frequencies, factor):
     fine = {code: value for (code, _), value in zip(codes[count:], frequencies[count:])}
     lsb, dnl = linearity(fine)
     rest = fine[FINE_MID]
-    bits = fit.fine_weights({code: fine[code] for code in fit.FINE_WEIGHT_CODES})
+    bits, bow = fit.fine_weights({code: fine[code] for code in fit.FINE_WEIGHT_CODES})
     span = fine[2 ** FINE_BITS - 1] - fine[0]
     return {
         f"dnl_max_lsb_w{factor}": max(abs(value) for value in dnl.values()),
@@ -63,6 +63,7 @@ def figures(codes, frequencies, factor):
         f"span_ppm_w{factor}": 1e6 * span / rest,
         f"prop_unit_ppm_w{factor}": 1e6 * unit,
         **{f"fine_weight{bit}_lsb_w{factor}": 255 * weight for bit, weight in enumerate(bits)},
+        f"fine_bow_w{factor}": bow,
     }
 
 

@@ -20,7 +20,7 @@ def load_script(name):
 
 def some_parameters():
     values = {fit.table_name(band, fine): 2.0e9 + band * 1e8 + fine * 1e5 for band, fine in fit.model_codes()}
-    values.update({f"dco_fine_weight{bit}": 2 ** bit / 255 for bit in range(8)})
+    values.update({f"dco_fine_weight{bit}": 2 ** bit / 255 for bit in range(8)}, dco_fine_bow=0.04)
     values.update({f"dco_prop_weight{bit}": 1.25e-5 * 2 ** bit for bit in range(6)})
     values.update(dco_prop_unit=1.25e-5, dco_prop_band=15, dco_start_s=1.08e-10, presc_delay_s=2.36e-11,
                   mmd_delay_s=2.236e-10, fbc_delay_s=5.12e-11, detector_offset_s=7.3e-14,
@@ -39,7 +39,7 @@ def test_parameter_file_round_trip(tmp_path):
     for name, value in values.items():
         assert back[name] == pytest.approx(value, rel=1e-11)
     assert isinstance(back["dco_prop_band"], int)
-    assert len(fit.model_names()) == 32 * 2 + 14 + 16
+    assert len(fit.model_names()) == 32 * 2 + 15 + 16
 
 
 def test_parameter_lines_are_name_and_value(tmp_path):
@@ -162,33 +162,47 @@ def test_settled_frequency_skips_the_start_and_evens_out_alternate_periods():
         fit.settled_frequency(rise_times[:5], 2, 4)
 
 
-def binary_bank(rest=5.0e9, unit=1.9e-5, lsb=5.4e-4, errors=None):
-    """Frequencies of a weight run's codes for a bank with binary weights, prop bit 2 off by `errors`."""
-    found = {}
-    for prop in fit.PROP_WEIGHT_CODES:
-        steps = sum(((prop >> bit & 1) - (fit.PROP_REST >> bit & 1)) * 2 ** bit for bit in range(6))
-        extra = (errors or 0.0) * ((prop >> 2 & 1) - (fit.PROP_REST >> 2 & 1))
-        found[128, prop] = rest * (1 + unit * steps + extra)
+def binary_bank(rest=5.0e9, unit=1.9e-5, lsb=5.4e-4, errors=None, bow=0.0):
+    """Frequencies of a weight run's codes for a bank with binary weights and a bow, prop bit 2 off by
+    `errors`."""
+    fine = {}
     period_zero = 1 / (rest * (1 - 128 * lsb))
     for code in fit.FINE_WEIGHT_CODES:
-        found[code, fit.PROP_REST] = 1 / (period_zero * (1 - lsb * code))
-    return found
+        share = (code / 255 + bow * (code / 255) ** 2) / (1 + bow)
+        fine[code] = 1 / (period_zero * (1 - 255 * lsb * share))
+    prop = {}
+    for code in fit.PROP_WEIGHT_CODES:
+        steps = sum(((code >> bit & 1) - (fit.PROP_REST >> bit & 1)) * 2 ** bit for bit in range(6))
+        extra = (errors or 0.0) * ((code >> 2 & 1) - (fit.PROP_REST >> 2 & 1))
+        prop[code] = fine[128] * (1 + unit * steps + extra)
+    return [prop[code] for code in fit.PROP_WEIGHT_CODES] + [fine[code] for code in fit.FINE_WEIGHT_CODES]
 
 
 def test_bit_weights_of_a_binary_bank():
     found = binary_bank()
     codes = fit.weight_codes(128)
     assert codes[0] == (128, fit.PROP_REST) and len(codes) == 7 + 10
-    bottom, top, values = fit.dco_weights(codes, [found[code] for code in codes])
+    bottom, top, values = fit.dco_weights(codes, found)
     assert [values[f"dco_fine_weight{bit}"] for bit in range(8)] == pytest.approx([2 ** bit / 255 for bit in range(8)])
     assert [values[f"dco_prop_weight{bit}"] for bit in range(6)] == pytest.approx([1.9e-5 * 2 ** bit for bit in range(6)],
                                                                                   rel=1e-9)
     assert values["dco_prop_unit"] == pytest.approx(1.9e-5, rel=1e-9)
-    assert bottom == found[0, fit.PROP_REST] and top == found[255, fit.PROP_REST]
+    assert values["dco_fine_bow"] == pytest.approx(0.0, abs=1e-12)
+    assert bottom == found[7] and top == found[-1]
+
+    # a bank bowed so that its single bits add up to 3 % short gives the bow back and binary weights
+    bowed = binary_bank(bow=0.043)
+    _, _, values = fit.dco_weights(codes, bowed)
+    assert values["dco_fine_bow"] == pytest.approx(0.043, rel=1e-6)
+    assert [values[f"dco_fine_weight{bit}"] for bit in range(8)] == pytest.approx([2 ** bit / 255 for bit in range(8)],
+                                                                                  rel=1e-6)
+    bent = binary_bank(bow=-0.03)
+    _, _, values = fit.dco_weights(codes, bent)
+    assert values["dco_fine_bow"] == pytest.approx(-0.03, rel=1e-6)
 
     # bit 2 of the prop bank 4 ppm strong shows in its own weight alone
     skewed = binary_bank(errors=4e-6)
-    _, _, values = fit.dco_weights(codes, [skewed[code] for code in codes])
+    _, _, values = fit.dco_weights(codes, skewed)
     assert values["dco_prop_weight2"] == pytest.approx(4 * 1.9e-5 + 4e-6, rel=1e-9)
     assert values["dco_prop_weight1"] == pytest.approx(2 * 1.9e-5, rel=1e-9)
 
@@ -197,10 +211,10 @@ def test_a_bank_that_falls_or_a_short_list_fails():
     found = binary_bank(unit=-1.9e-5)
     codes = fit.weight_codes(128)
     with pytest.raises(MeasureError, match="prop bit"):
-        fit.dco_weights(codes, [found[code] for code in codes])
+        fit.dco_weights(codes, found)
     falling = binary_bank(lsb=-5.4e-4)
     with pytest.raises(MeasureError, match="fine bank"):
-        fit.dco_weights(codes, [falling[code] for code in codes])
+        fit.dco_weights(codes, falling)
     with pytest.raises(MeasureError):
         fit.dco_weights(codes, [1e9] * 3)
 

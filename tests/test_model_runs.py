@@ -74,11 +74,11 @@ def test_boundaries_move_together_and_nothing_else():
     assert values["window_bound0_s"] == pytest.approx(-500e-12)
 
 
-def weighted(fine_weights=None, prop_unit=2e-5):
+def weighted(fine_weights=None, prop_unit=2e-5, bow=0.0):
     values = {"dco_hz_b07_f000": 1 / 210e-12, "dco_hz_b07_f255": 1 / 185e-12,
               "dco_hz_b08_f000": 1 / 199e-12, "dco_hz_b08_f255": 1 / 174e-12, "dco_prop_band": 7}
     weights = fine_weights or [2 ** bit / 255 for bit in range(8)]
-    values.update({f"dco_fine_weight{bit}": weight for bit, weight in enumerate(weights)})
+    values.update({f"dco_fine_weight{bit}": weight for bit, weight in enumerate(weights)}, dco_fine_bow=bow)
     values.update({f"dco_prop_weight{bit}": prop_unit * 2 ** bit for bit in range(6)})
     return values
 
@@ -93,6 +93,12 @@ def test_the_dco_frequency_follows_the_bits_weights():
     heavy = weighted([2 ** bit / 255 for bit in range(7)] + [256 / 255])
     assert model.dco_frequency(heavy, 7, 128) == pytest.approx(1 / (210e-12 - 25e-12 * 256 / 383))
     assert model.dco_frequency(heavy, 7, 127) == pytest.approx(1 / (210e-12 - 25e-12 * 127 / 383))
+
+    # a bow takes (x + b x^2) / (1 + b) of the span at x = 128/255
+    bowed = weighted(bow=0.04)
+    x = 128 / 255
+    assert model.dco_frequency(bowed, 7, 128) == pytest.approx(1 / (210e-12 - 25e-12 * (x + 0.04 * x * x) / 1.04))
+    assert model.dco_frequency(bowed, 7, 255) == pytest.approx(1 / 185e-12)
 
 
 def test_the_prop_bits_step_about_the_rest_code_and_scale_with_the_span():
