@@ -38,7 +38,10 @@ rgrid grid 0 1k
 
 .control
 set num_threads=1
-save v(vdd) v(fb) v(ref) v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(bb) i(vwin)
+save v(vdd) v(fb) v(ref) v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(bb) i(vwin) v(fbc)
+save v(x1.xwindow.tap1) v(x1.xwindow.tap3) v(x1.xwindow.tap5) v(x1.xwindow.tap7) v(x1.xwindow.tap9)
+save v(x1.xwindow.tap11) v(x1.xwindow.sample0) v(x1.xwindow.sample1) v(x1.xwindow.sample2)
+save v(x1.xwindow.sample3) v(x1.xwindow.sample4) v(x1.xwindow.sample5)
 
 * sweep
 * ref runs 200 ps a period slower than fb, so capture k lands k - 0.5 cycles after the fb rise at the
@@ -54,6 +57,10 @@ let skew_ps = 0
 let power_mw = 0
 let late = -1
 let first = vector(7)*0 - 1
+let cross = vector(7)*0
+let capture = vector(6)*0
+let receiver = 0
+let arrival = 0
 let high = 0
 let tstop = tran1.time[length(tran1.time) - 1]
 if tstop lt 84.99n
@@ -73,6 +80,7 @@ if tfb_pin lt 0 or tref_pin lt 0 or supply gt 0
 end
 let const.skew_ps = (tref_pin - tfb_pin)*1e12 + 100
 let const.power_mw = -supply*vd*1e3
+let const.receiver = tref_pin - 0.913n
 
 * first capture at which each bit reads high: s0..s5, then bb
 let step = 0
@@ -118,134 +126,201 @@ while step lt 20
   end
   let step = step + 1
 end
-destroy all
-setplot const
 let bit = 0
 while bit lt 7
-  if first[bit] lt 1
+  if const.first[bit] lt 1
     echo "error: bit $&bit has no low-to-high step in the rising part of the sweep"
     quit 1
   end
   let bit = bit + 1
 end
 
+* tap crossings from the fb source edge, and each capture stage's delay from its tap, in the fb pulse
+* of the bit's first high capture, where the tap falls while ref is low
+let bit = 0
+while bit lt 6
+  let tpulse = 1.065n + const.first[bit]*4n
+  let tap = 2*bit + 1
+  let tap_fall = -1
+  let sample_rise = -1
+  meas tran tap_fall when v(x1.xwindow.tap$&tap)=$&half fall=1 td=$&tpulse > /dev/null
+  meas tran sample_rise when v(x1.xwindow.sample$&bit)=$&half rise=1 td=$&tpulse > /dev/null
+  let const.cross[bit] = tap_fall - tpulse
+  let const.capture[bit] = sample_rise - tap_fall
+  if tap_fall lt 0 or sample_rise lt 0 or const.capture[bit] lt 0 or const.capture[bit] gt 100p
+    echo "error: the tap or capture crossing of bit $&bit could not be measured"
+    quit 1
+  end
+  let bit = bit + 1
+end
+let fbc_rise = -1
+meas tran fbc_rise when v(fbc)=$&half rise=1 td=1.065n > /dev/null
+if fbc_rise lt 0
+  echo "error: the fbc crossing could not be measured"
+  quit 1
+end
+let const.cross[6] = fbc_rise - 1.065n
+destroy all
+setplot const
+
 * bisection
 * offsets are ref source delays from the fb source delay, and each run holds ref high for 2 ns as the
 * loop does and reads the bits 0.2 ns after the ref fall
-* s0 starts from its sweep bracket widened by 0.6 ps, and each later tap from 6.4 ps around the
-* boundary before it moved by a cycle, because every tap repeats the one before it a cycle later
-* s5 gets 12.8 ps, because the last tap drives no next stage and runs 2 to 3 ps early
-* bb starts from 12.8 ps around the midpoint of the s2 and s3 boundaries
-* the taps are bisected one after another, because at ss and 0 C tap 4 trails tap 0 by 5.6 ps more
-* than four cycles
-* a bit that reads the same in every run of a bracket gets the next wider one: its sweep bracket, then
-* that bracket moved by one sweep step, because a capture at a sweep step can fall on the wrong side
-let sweep_lo = (first - 1)*200p - 152p - 0.6p
-let sweep_hi = first*200p - 152p + 0.6p
-let lo = sweep_lo
-let hi = sweep_hi
-let left = vector(7)*0
-let left[0] = 11
-let stage = vector(7)*0 + 1
-let ups = vector(7)*0
-let downs = vector(7)*0
+* each boundary is bisected to 0.8 ps (0.004 T) from a start read off the sweep: s0 at its tap
+* crossing less the receiver delay plus its capture delay and 4.5 ps, each later tap at the boundary
+* before it moved by the change in tap crossing and capture delay, and bb at the fbc crossing less the
+* receiver delay plus 1.4 ps (the offsets fitted at tt and at ss and 0 C)
+* the taps are bisected one after another, because at ss and 0 C the s4 boundary trails s0's by 5.7 ps
+* more than four cycles, 4 ps of it from the receiver settling, and the last tap drives no next stage
+* and runs 2 to 3 ps early
+* the receiver settles for about a nanosecond after uic (at ss and 0 C its delay is 98.4 ps for an edge
+* at 0.4 ns and within 0.3 ps of 94.4 ps from 0.9 ns), so each bit's first run measures it and moves
+* the bracket by its change
+* a bracket end is read before it is trusted, and an end that reads the wrong way becomes the near
+* end of a bracket twice as wide
+let resolution = 0.8p
+let lo = vector(7)*0
+let hi = vector(7)*0
+let runs = vector(7)*0
+let delay = vector(7)*0
 alterparam tfb = 0.265n
 alterparam refperiod = 4n
-let busy = 2
-while busy gt 0.5
-  let bit = 0
-  while bit lt 7
-    if left[bit] gt 0.5
-      let mid = (lo[bit] + hi[bit])/2
-      let edge = 0.265n + mid
-      let tstop = edge + 2.25n
-      let tread = edge + 2.2n
-      if bit eq 6
-        set probe = "bb"
+let bit = 0
+while bit lt 7
+  let previous = receiver
+  if bit eq 0
+    let start = cross[0] - receiver + capture[0] + 4.5p
+  end
+  if bit gt 0 and bit lt 6
+    let previous = delay[bit - 1]
+    let start = (lo[bit - 1] + hi[bit - 1])/2 + cross[bit] - cross[bit - 1] + capture[bit] - capture[bit - 1]
+  end
+  if bit eq 6
+    let start = cross[6] - receiver + 1.4p
+  end
+  let width = 2*resolution
+  let low = start - resolution
+  let top = start + resolution
+  let low_read = 0
+  let top_read = 0
+  let busy = 1
+  while busy gt 0.5
+    let side = 0
+    let offset = (low + top)/2
+    if top - low lt 1.01*resolution
+      if low_read lt 0.5
+        let side = -1
+        let offset = low
       else
-        set probe = "s$&bit"
-      end
-      alterparam tref = $&edge
-      alterparam tgrid = $&edge
-      rusage time
-      reset
-      tran 5p $&tstop 0 5p uic
-      let tlast = time[length(time) - 1]
-      if tlast lt tstop - 1p
-        echo "error: a bisection run stopped at $&tlast s"
-        quit 1
-      end
-      meas tran level find v($probe) at=$&tread > /dev/null
-      let const.high = level gt half
-      destroy all
-      setplot const
-      if high
-        let hi[bit] = mid
-        let ups[bit] = ups[bit] + 1
-      else
-        let lo[bit] = mid
-        let downs[bit] = downs[bit] + 1
-      end
-      let left[bit] = left[bit] - 1
-
-      * a finished bracket is checked, and a finished tap starts the next
-      if left[bit] lt 0.5
-        if ups[bit] gt 0.5 and downs[bit] gt 0.5
-          if bit lt 4
-            let next = bit + 1
-            let lo[next] = (lo[bit] + hi[bit])/2 + 200p - 3.2p
-            let hi[next] = lo[next] + 6.4p
-            let left[next] = 6
-            let stage[next] = 0
-          end
-          if bit eq 4
-            let lo[5] = (lo[4] + hi[4])/2 + 200p - 6.4p
-            let hi[5] = lo[5] + 12.8p
-            let left[5] = 7
-            let stage[5] = 0
-          end
-          if bit eq 3
-            let lo[6] = (lo[2] + hi[2] + lo[3] + hi[3])/4 - 6.4p
-            let hi[6] = lo[6] + 12.8p
-            let left[6] = 7
-            let stage[6] = 0
-          end
-        else
-          if stage[bit] gt 1.5
-            echo "error: bit $&bit has no boundary in its brackets"
-            quit 1
-          end
-          if stage[bit] lt 0.5
-            let lo[bit] = sweep_lo[bit]
-            let hi[bit] = sweep_hi[bit]
-          else
-            if ups[bit] lt 0.5
-              let lo[bit] = sweep_hi[bit] - 1.2p
-              let hi[bit] = lo[bit] + 201.2p
-            else
-              let hi[bit] = sweep_lo[bit] + 1.2p
-              let lo[bit] = hi[bit] - 201.2p
-            end
-          end
-          let stage[bit] = stage[bit] + 1
-          let left[bit] = 11
-          let ups[bit] = 0
-          let downs[bit] = 0
-        end
+        let side = 1
+        let offset = top
       end
     end
-    let bit = bit + 1
+    let edge = 0.265n + offset
+    let tstop = edge + 2.25n
+    let tread = edge + 2.2n
+    if bit eq 6
+      set probe = "bb"
+    else
+      set probe = "s$&bit"
+    end
+    alterparam tref = $&edge
+    alterparam tgrid = $&edge
+    rusage time
+    reset
+    tran 5p $&tstop 0 5p uic
+    let tlast = time[length(time) - 1]
+    if tlast lt tstop - 1p
+      echo "error: a bisection run stopped at $&tlast s"
+      quit 1
+    end
+    let level = -10
+    let ref_rise = -1
+    meas tran level find v($probe) at=$&tread > /dev/null
+    meas tran ref_rise when v(ref)=$&half rise=1 td=$&edge > /dev/null
+    if level lt -1 or ref_rise lt 0
+      echo "error: a measure of a bisection run failed"
+      quit 1
+    end
+    let const.high = level gt half
+    let const.arrival = ref_rise - edge
+    destroy all
+    setplot const
+    let runs[bit] = runs[bit] + 1
+
+    if high
+      if side lt -0.5
+        let width = 2*width
+        let low = offset - width
+      end
+      let top = offset
+      let top_read = 1
+    else
+      if side gt 0.5
+        let width = 2*width
+        let top = offset + width
+      end
+      let low = offset
+      let low_read = 1
+    end
+
+    * after the first run the bracket is centred again for the receiver delay at this bit's edge, and
+    * keeps the reading when it still lies inside or contradicts the move
+    if runs[bit] lt 1.5
+      let delay[bit] = arrival
+      let centre = start + previous - arrival
+      if high and offset gt centre - resolution
+        let low = centre - resolution
+        if offset gt centre + resolution
+          let top = centre + resolution
+          let top_read = 0
+        end
+      end
+      if high and offset le centre - resolution
+        let low = offset - width
+      end
+      if not high and offset lt centre + resolution
+        let top = centre + resolution
+        if offset lt centre - resolution
+          let low = centre - resolution
+          let low_read = 0
+        end
+      end
+      if not high and offset ge centre + resolution
+        let top = offset + width
+      end
+    end
+
+    if low_read gt 0.5 and top_read gt 0.5 and top - low lt 1.01*resolution
+      let busy = 0
+    end
+    if busy gt 0.5 and runs[bit] gt 15.5
+      echo "error: bit $&bit has no boundary within 16 runs of its start"
+      quit 1
+    end
   end
-  let busy = mean(left)*7
+  let lo[bit] = low
+  let hi[bit] = top
+  let low_ps = low*1e12
+  let top_ps = top*1e12
+  let count = runs[bit]
+  echo "bit $&bit boundary from $&low_ps to $&top_ps ps after fb, $&count runs"
+  let bit = bit + 1
 end
 
 * offsets from the detector's decision point in dco cycles
+* each error is the worst over the ends of the boundary's bracket and of the decision's
 let decision = (lo[6] + hi[6])/2
 let bounds = ((lo + hi)/2 - decision)/200p
 let error = 0
 let bit = 0
 while bit lt 6
-  let miss = abs(bounds[bit] - bit + 2.5)
+  let nominal = (bit - 2.5)*200p
+  let miss = abs(lo[bit] - hi[6] - nominal)/200p
+  if miss gt error
+    let error = miss
+  end
+  let miss = abs(hi[bit] - lo[6] - nominal)/200p
   if miss gt error
     let error = miss
   end
@@ -263,7 +338,7 @@ let bound = bounds[4]
 echo "bound4_t = $&bound"
 let bound = bounds[5]
 echo "bound5_t = $&bound"
-let bracket_ps = (hi[6] - lo[6])*1e12
+let bracket_ps = vecmax(hi - lo)*1e12
 echo "bound_err_t = $&error"
 echo "bisect_ps = $&bracket_ps"
 echo "s_late_12p5 = $&late"
