@@ -47,6 +47,16 @@ CHANGE_SKIP = 2
 PERIODS = 2
 SETTLE = 10e-9
 HOLD_PERIODS = 40
+
+# a settled run starts as the loop bench's transistor loop does: the codes at their reset values
+# (CODES reads band 15 and fine 128 after reset, prop rests at 32), the run's first codes written
+# with the ring stopped, and the ring enabled four reference edges later, because a band switch
+# that opens on a stopped ring keeps its node's charge, and a run that started at its codes read
+# the loop's ring some 400 ppm fast at tt
+RESET_BAND = 15
+RESET_FINE = 128
+WRITTEN_AT = 5.06e-9
+ENABLED_AT = 9.06e-9
 START_ALLOWANCE = 0.4e-9
 CHANGE_MARGIN = 1.2
 SLACK = 0.93
@@ -289,20 +299,30 @@ def code_wave(name, width, changes, vdd, edge):
     return lines
 
 
-def dco_deck(header, netlist, band, changes, step, stop, vdd, cwire=None):
-    """The DCO with the loop's clock fanout, enabled at EN_AT, its fine and prop codes stepping at each
-    (time, fine, prop) of `changes`, and every local net at `cwire` (F) where given."""
+def dco_deck(header, netlist, band, changes, step, stop, vdd, cwire=None, written=False):
+    """The DCO with the loop's clock fanout, its fine and prop codes stepping at each (time, fine,
+    prop) of `changes`, and every local net at `cwire` (F) where given.
+
+    The ring is enabled at EN_AT with every code from the start, or, where `written`, at ENABLED_AT
+    with the codes at their reset values until WRITTEN_AT.
+    """
     wire = [f"alterparam cwire = {cwire:.6g}", "reset"] if cwire is not None else []
+    en_at = ENABLED_AT if written else EN_AT
+    if written:
+        first = [(0.0, RESET_BAND, RESET_FINE, PROP_REST), (WRITTEN_AT, band, changes[0][1], changes[0][2])]
+    else:
+        first = [(0.0, band, changes[0][1], changes[0][2])]
+    steps = first + [(at, band, fine, prop) for at, fine, prop in changes[1:]]
     return "\n".join([
         f"dco band {band} from rest through {len(changes)} settings",
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{LOADS}"',
         "vdd vdd 0 {vdd}",
-        f"ven en 0 pwl(0 0 {EN_AT:.6e} 0 {EN_AT + EN_EDGE:.6e} {{vdd}})",
-        *tuning.code_sources("band", band, 5, vdd),
-        *code_wave("fine", FINE_BITS, [(at, fine) for at, fine, _ in changes], vdd, CODE_EDGE),
-        *code_wave("prop", PROP_BITS, [(at, prop) for at, _, prop in changes], vdd, CODE_EDGE),
+        f"ven en 0 pwl(0 0 {en_at:.6e} 0 {en_at + EN_EDGE:.6e} {{vdd}})",
+        *code_wave("band", 5, [(at, code) for at, code, _, _ in steps], vdd, CODE_EDGE),
+        *code_wave("fine", FINE_BITS, [(at, code) for at, _, code, _ in steps], vdd, CODE_EDGE),
+        *code_wave("prop", PROP_BITS, [(at, code) for at, _, _, code in steps], vdd, CODE_EDGE),
         f"xdco en {tuning.dco_ports()} ck ckb vdd 0 dco",
         "xload ck ckb vdd 0 ck_load",
         "cw_ck ck 0 {cwire*wire_scale*cscale}",
@@ -320,15 +340,15 @@ def dco_deck(header, netlist, band, changes, step, stop, vdd, cwire=None):
     ])
 
 
-def plan_segments(segments, guesses, allowance=START_ALLOWANCE, settle=0.0):
+def plan_segments(segments, guesses, allowance=START_ALLOWANCE, settle=0.0, en_at=EN_AT):
     """Times at which each segment's codes are set, and the stop time, from frequency guesses.
 
     Each segment (fine, prop, periods) gets its skipped and measured rises at SLACK times its
     guessed frequency, so that a guess 7 % fast still fits, and the first gets `allowance` for
     the ring to start and `settle` for it to run before it is timed, the others CHANGE_MARGIN periods
-    for the phase of the code change.
+    for the phase of the code change. The first segment starts as the ring is enabled at `en_at`.
     """
-    times, at = [], EN_AT
+    times, at = [], en_at
     for index, ((_, _, periods), guess) in enumerate(zip(segments, guesses)):
         times.append(at)
         if index == 0:
@@ -362,10 +382,11 @@ def segment_frequencies(time, ck, en, vdd, times, stop, segments, settle=0.0):
 
 
 def dco_run(folder, header, netlist, vdd, band, segments, guesses, step=None, allowance=START_ALLOWANCE, settle=0.0,
-            cwire=None):
+            cwire=None, written=False):
     """Frequencies (Hz) of `segments` of one band, run from rest in one deck, and the start delay.
 
-    `segments` are (fine, prop, periods), the first started from rest and timed from `settle`. The
+    `segments` are (fine, prop, periods), the first started from rest and timed from `settle`, and
+    `written` starts the run as dco_deck describes. The
     step is `step` where given, else 1/STEPS_A_CYCLE of the fastest guessed period, at most MAX_STEP
     (a 20 ps step stalled at the enable edge). When a segment is too short for its rises, or, with
     no step given, so fast that it got fewer than STEPS_A_CYCLE / COARSE steps a cycle, the deck is run
@@ -374,11 +395,11 @@ def dco_run(folder, header, netlist, vdd, band, segments, guesses, step=None, al
     guesses = list(guesses)
     name = Path(folder).name
     for attempt in range(ATTEMPTS):
-        times, stop = plan_segments(segments, guesses, allowance, settle)
+        times, stop = plan_segments(segments, guesses, allowance, settle, ENABLED_AT if written else EN_AT)
         run_step = step or min(1 / (STEPS_A_CYCLE * max(guesses)), MAX_STEP)
         changes = [(at, fine, prop) for at, (fine, prop, _) in zip(times, segments)]
         run = Path(folder).with_name(name + (f"_again{attempt}" if attempt else ""))
-        sim.run_ngspice(dco_deck(header, netlist, band, changes, run_step, stop, vdd, cwire), run)
+        sim.run_ngspice(dco_deck(header, netlist, band, changes, run_step, stop, vdd, cwire, written), run)
         wave = sim.read_wrdata(run / "wave.txt", ["ck", "en"], stop=stop)
         found, rough, start = segment_frequencies(wave["time"], wave["ck"], wave["en"], vdd, times, stop, segments,
                                                   settle)
@@ -394,13 +415,14 @@ def dco_run(folder, header, netlist, vdd, band, segments, guesses, step=None, al
 def settled_run(folder, header, netlist, vdd, band, codes, guesses, cwire=None):
     """Frequencies (Hz) of each (fine, prop) of `codes` of one band, from one run, and the start delay.
 
-    The ring runs SETTLE at the first code before it is timed, and every code is held for
-    HOLD_PERIODS periods after CHANGE_SKIP, timed over that even count at the loop's step with the
-    loop's clock fanout. Settings run from rest and timed over a few periods read the prop unit
-    8.6 ppm in one bench and 15.0 ppm in another.
+    The run starts as the loop does (RESET_BAND), the ring runs SETTLE at the first code before it is
+    timed, and every code is held for HOLD_PERIODS periods after CHANGE_SKIP, timed over that even
+    count at the loop's step with the loop's clock fanout. Settings run from rest and timed over a
+    few periods read the prop unit 8.6 ppm in one bench and 15.0 ppm in another.
     """
     segments = [(fine, prop, HOLD_PERIODS) for fine, prop in codes]
-    return dco_run(folder, header, netlist, vdd, band, segments, guesses, LOOP_STEP, START_ALLOWANCE, SETTLE, cwire)
+    return dco_run(folder, header, netlist, vdd, band, segments, guesses, LOOP_STEP, START_ALLOWANCE, SETTLE, cwire,
+                   written=True)
 
 
 def period_guess(low, high, fine):

@@ -197,6 +197,17 @@ def landing_frequency(folder, vdd):
     return tuning.even_frequency(wave["time"], wave["ck"], vdd / 2, edges[DCO_ENABLE_EDGE] + DCO_SETTLE)
 
 
+def enable_time(folder, vdd):
+    """The rise of the DCO's en in the landing run, which the fit's settled runs copy (fit.ENABLED_AT)."""
+    edges = reference_edges()
+    wave = sim.read_wrdata(folder / "loop_phase.txt", ["ref", "fb", "fbc", "bb", "en", "rstdiv"],
+                           stop=edges[FIRST_DECISION_BY] + 0.2e-9)
+    rises = measure.crossings(wave["time"], wave["en"], vdd / 2, "rise")
+    if rises.size != 1:
+        raise MeasureError(f"en rises {rises.size} times in the landing run")
+    return rises[0]
+
+
 def waveform_figures(folder, vdd, start, stop):
     """Frequency error, power and reference spur over [start, stop]."""
     wave = sim.read_wrdata(folder / "loop_clock.txt", ["ck", "out", "supply"], stop=stop)
@@ -299,6 +310,11 @@ def main():
     capture, landed = landing(folder / "landing", header, netlist, codes, vdd)
     print(f"landing_edge = {capture}")
     print(f"landing_phase_ps = {landed * 1e12:.2f}")
+    enabled = enable_time(folder / "landing", vdd)
+    print(f"landing_enable_ns = {enabled * 1e9:.3f}")
+    if abs(enabled - fit.ENABLED_AT) > 0.1e-9:
+        raise MeasureError(f"the loop enables its DCO at {enabled * 1e9:.3f} ns, and the fit's settled runs at "
+                           f"{fit.ENABLED_AT * 1e9:.3f} ns")
 
     # the reference steps early there, so that fbc trails ref by PHASE_STEP
     step = PHASE_STEP - landed

@@ -271,12 +271,12 @@ def test_segment_frequencies_of_a_known_ring():
     assert found[1] is None and rough[1] == pytest.approx(5e9, rel=1e-3)
 
 
-def smooth_ring(periods, step, stop, start_delay=120e-12, edge=30e-12):
-    """en rising at EN_AT and a clock with smooth edges whose period is each (time, period) of
+def smooth_ring(periods, step, stop, start_delay=120e-12, edge=30e-12, en_at=fit.EN_AT):
+    """en rising at `en_at` and a clock with smooth edges whose period is each (time, period) of
     `periods` from that time on, its mid-level rises at whole cycles of its phase."""
     time = np.arange(0, stop, step)
-    en = np.interp(time, [0, fit.EN_AT, fit.EN_AT + fit.EN_EDGE, stop], [0, 0, 0.7, 0.7])
-    first = fit.EN_AT + fit.EN_EDGE / 2 + start_delay
+    en = np.interp(time, [0, en_at, en_at + fit.EN_EDGE, stop], [0, 0, 0.7, 0.7])
+    first = en_at + fit.EN_EDGE / 2 + start_delay
     bounds = [first] + [at for at, _ in periods[1:]] + [stop]
     phase = np.zeros_like(time)
     cycles = 0.0
@@ -312,12 +312,12 @@ def test_a_settled_run_reads_both_periods_and_the_step_to_1_ppm():
 
 def test_a_run_too_short_for_its_periods_fails(tmp_path, monkeypatch):
     segments = [(128, 32, fit.HOLD_PERIODS), (0, 32, fit.HOLD_PERIODS)]
-    _, planned = fit.plan_segments(segments, [5e9, 5e9], settle=fit.SETTLE)
+    _, planned = fit.plan_segments(segments, [5e9, 5e9], settle=fit.SETTLE, en_at=fit.ENABLED_AT)
 
     # the ring stops 10.5 ns after its start, before the second code has its periods
     def wave(path, names, stop=None):
-        time, ck, en = smooth_ring([(0, 200e-12)], fit.LOOP_STEP, stop)
-        ck[time > fit.EN_AT + 10.5e-9] = 0.0
+        time, ck, en = smooth_ring([(0, 200e-12)], fit.LOOP_STEP, stop, en_at=fit.ENABLED_AT)
+        ck[time > fit.ENABLED_AT + 10.5e-9] = 0.0
         return {"time": time, "ck": ck, "en": en}
 
     runs = []
@@ -327,7 +327,35 @@ def test_a_run_too_short_for_its_periods_fails(tmp_path, monkeypatch):
         fit.settled_run(tmp_path / "w", "h.spice", "n.spice", 0.7, 20, [(128, 32), (0, 32)], [5e9, 5e9])
     assert len(runs) == fit.ATTEMPTS
     assert f"tran {fit.LOOP_STEP:.4e}" in runs[0]
-    assert planned > fit.SETTLE + 80 * 200e-12
+    assert planned > fit.ENABLED_AT + fit.SETTLE + 80 * 200e-12
+
+    # the same ring that runs on to the end of its plan gives both codes
+    def running(path, names, stop=None):
+        time, ck, en = smooth_ring([(0, 200e-12)], fit.LOOP_STEP, stop, en_at=fit.ENABLED_AT)
+        return {"time": time, "ck": ck, "en": en}
+
+    monkeypatch.setattr(fit.sim, "read_wrdata", running)
+    found, _ = fit.settled_run(tmp_path / "v", "h.spice", "n.spice", 0.7, 20, [(128, 32), (0, 32)], [5e9, 5e9])
+    assert found == pytest.approx([5e9, 5e9], rel=1e-6)
+
+
+def test_a_settled_run_starts_as_the_loop_writes_its_codes():
+    deck = fit.dco_deck("h.spice", "n.spice", 22, [(fit.ENABLED_AT, 124, 32), (20e-9, 0, 40)], fit.LOOP_STEP, 30e-9,
+                        0.7, written=True)
+    lines = {line.split()[0]: line for line in deck.splitlines() if line[:1] == "v"}
+    written = f"{fit.WRITTEN_AT:.6e}"
+    # band 15 (01111) becomes 22 (10110) at the write, fine 128 becomes 124, prop holds 32
+    assert lines["vband0"].startswith("vband0 band0 0 pwl(0 0.7 " + written)
+    assert lines["vband4"].startswith("vband4 band4 0 pwl(0 0 " + written)
+    assert lines["vband1"] == "vband1 band1 0 pwl(0 0.7)"
+    assert lines["vfine7"].startswith("vfine7 fine7 0 pwl(0 0.7 " + written)
+    assert lines["vfine2"].startswith("vfine2 fine2 0 pwl(0 0 " + written)
+    assert lines["vprop5"] == "vprop5 prop5 0 pwl(0 0.7)"
+    assert lines["vprop3"].startswith("vprop3 prop3 0 pwl(0 0 2.000000e-08 0")
+    assert lines["ven"] == f"ven en 0 pwl(0 0 {fit.ENABLED_AT:.6e} 0 {fit.ENABLED_AT + fit.EN_EDGE:.6e} {{vdd}})"
+    assert fit.WRITTEN_AT < fit.ENABLED_AT
+    plain = fit.dco_deck("h.spice", "n.spice", 22, [(fit.EN_AT, 124, 32)], fit.LOOP_STEP, 3e-9, 0.7)
+    assert "vband1 band1 0 pwl(0 0.7)" in plain and "vband0 band0 0 pwl(0 0)" in plain
 
 
 def test_the_period_guess_is_straight_in_the_period():
