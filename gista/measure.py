@@ -91,6 +91,21 @@ def frequency(edges):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def whole_cycle_frequency(time, clock, cycle_time, cycle, level, start):
+    """Mean frequency of `clock` over the whole periods of `cycle`, a signal divided down from it such
+    as fb, that begin at or after `start`: the clock rises from the first rise of `cycle` up to its
+    last, over the time between them."""
+    bounds = crossings(cycle_time, cycle, level, "rise")
+    bounds = bounds[bounds >= start]
+    if bounds.size < 2:
+        raise MeasureError(f"{bounds.size} rises of the cycle after {start:.4g} s, two needed")
+    edges = crossings(time, clock, level, "rise")
+    count = np.count_nonzero((edges >= bounds[0]) & (edges < bounds[-1]))
+    if count < 2:
+        raise MeasureError("fewer than two clock rises inside the whole cycles")
+    return count / (bounds[-1] - bounds[0])
+
+
 def last_edges(edges, count, stop):
     """The last `count` edges at or before `stop`."""
     edges = np.asarray(edges, float)

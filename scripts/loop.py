@@ -189,12 +189,19 @@ def landing(folder, header, netlist, codes, vdd):
 
 
 def landing_frequency(folder, vdd):
-    """The DCO's frequency at the preset codes in the landing run, from DCO_SETTLE after its
-    enable to the run's end."""
+    """The DCO's frequency at the preset codes in the landing run, over the whole fb periods that
+    start DCO_SETTLE or more after its enable.
+
+    The ring's period moves by some 0.15 % with fb's level, which loads ck through the window and
+    the divider, so it is timed over whole fb periods, as the block runs, which have no fb, cannot
+    show that movement.
+    """
     edges = reference_edges()
     stop = edges[FIRST_DECISION_BY] + 0.2e-9
-    wave = sim.read_wrdata(folder / "loop_clock.txt", ["ck", "out", "supply"], stop=stop)
-    return tuning.even_frequency(wave["time"], wave["ck"], vdd / 2, edges[DCO_ENABLE_EDGE] + DCO_SETTLE)
+    clock = sim.read_wrdata(folder / "loop_clock.txt", ["ck", "out", "supply"], stop=stop)
+    phase = sim.read_wrdata(folder / "loop_phase.txt", ["ref", "fb", "fbc", "bb", "en", "rstdiv"], stop=stop)
+    return measure.whole_cycle_frequency(clock["time"], clock["ck"], phase["time"], phase["fb"], vdd / 2,
+                                         edges[DCO_ENABLE_EDGE] + DCO_SETTLE)
 
 
 def enable_time(folder, vdd):

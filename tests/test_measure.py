@@ -223,3 +223,27 @@ def test_settled_needs_both_a_small_error_and_reversals():
         measure.settled(10.0, 240.0, [0, 2, 1])
     with pytest.raises(measure.MeasureError):
         measure.settled(10.0, 0.0, dither)
+
+
+def pulses(time, starts, widths, ramp=4e-12):
+    """0 to 0.7 V pulses with straight ramps, so that their mid-level crossings are exact."""
+    points_t, points_v = [time[0]], [0.0]
+    for start, width in zip(starts, widths):
+        points_t += [start - ramp / 2, start + ramp / 2, start + width - ramp / 2, start + width + ramp / 2]
+        points_v += [0.0, 0.7, 0.7, 0.0]
+    return np.interp(time, points_t + [time[-1]], points_v + [0.0])
+
+
+def test_whole_cycle_frequency_takes_whole_divider_periods():
+    # a 5 GHz clock whose period moves by 0.2 % with the level of its divide-by-20 output
+    periods = np.array([200.2e-12 if (index // 10) % 2 else 199.8e-12 for index in range(200)])
+    rises = 0.1e-9 + np.concatenate([[0.0], np.cumsum(periods)])
+    time = np.arange(0, rises[-1] + 0.2e-9, 1e-12)
+    clock = pulses(time, rises[:-1], periods / 2)
+    divided = pulses(time, rises[5:-20:20] + 30e-12, rises[15:-10:20] - rises[5:-20:20])
+    found = measure.whole_cycle_frequency(time, clock, time, divided, 0.35, 2e-9)
+    assert found == pytest.approx(1 / 200e-12, rel=1e-6)
+    # part of a divider period reads the level it happens to cover
+    assert measure.frequency(measure.crossings(time, clock, 0.35)[40:50]) == pytest.approx(1 / 199.8e-12, rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.whole_cycle_frequency(time, clock, time, divided, 0.35, rises[-30])
