@@ -16,15 +16,15 @@ LOADS = ROOT / "bench" / "loads.sp"
 TABLE_NAME = re.compile(r"^dco_hz_b(\d\d)_f(\d\d\d)$")
 FINE_BITS = 8
 PROP_BITS = tuning.PROP_BITS
-WEIGHT_NAMES = (*(f"dco_fine_weight{k}" for k in range(FINE_BITS)), "dco_fine_bow",
-                *(f"dco_prop_weight{k}" for k in range(PROP_BITS)))
+WEIGHT_NAMES = (*(f"dco_fine_weight{k}" for k in range(FINE_BITS)), "dco_fine_bow", "dco_fine_anchor",
+                "dco_fine_anchor_offset", *(f"dco_prop_weight{k}" for k in range(PROP_BITS)))
 DCO_NAMES = ("dco_prop_unit", "dco_prop_band", "dco_start_s", *WEIGHT_NAMES)
 SINGLE_NAMES = (
     *DCO_NAMES, "presc_delay_s", "mmd_delay_s", "fbc_delay_s",
     *(f"window_bound{k}_s" for k in range(6)), "detector_offset_s", "refrx_delay_s", "resolution_s",
     "window_period_s",
 )
-INTEGER_NAMES = ("dco_prop_band",)
+INTEGER_NAMES = ("dco_prop_band", "dco_fine_anchor")
 
 # dco settings and runs
 BANDS = 32
@@ -264,6 +264,20 @@ def fine_weights(frequency):
     return weights(bow), bow
 
 
+def fine_share(weights, bow, code):
+    """Share of the band's span that `code` takes off the period, from the bits' weights and the bow."""
+    part = sum(weight for bit, weight in enumerate(weights) if code >> bit & 1) / sum(weights)
+    return (part + bow * part ** 2) / (1 + bow)
+
+
+def tent(anchor, code):
+    """Weight of the model's anchor correction at `code`: 1 at the anchor, falling straight to 0 at
+    codes 0 and 255."""
+    if not 0 < anchor < FINE_TOP:
+        return 0.0
+    return code / anchor if code <= anchor else (FINE_TOP - code) / (FINE_TOP - anchor)
+
+
 def prop_weights(frequency):
     """Relative frequency step of each prop bit about the rest code, bit 0 first, from {prop: Hz} at
     the rest code and at the rest code with each bit toggled."""
@@ -359,8 +373,8 @@ def plan_segments(segments, guesses, allowance=START_ALLOWANCE, settle=0.0, en_a
 
 
 def segment_frequencies(time, ck, en, vdd, times, stop, segments, settle=0.0):
-    """Frequency of each segment, each segment's rough frequency from the rises it has, and the
-    start delay from the en rise to the first ck rise (s).
+    """Frequency of each segment, each segment's rough frequency from the rises it has, the start
+    delay from the en rise to the first ck rise (s), and the mean time of each segment's timed rises.
 
     The first segment is timed from `settle` after the en rise. A segment with too few rises has
     None for its frequency, and None for its rough frequency when it has fewer than three.
@@ -371,19 +385,22 @@ def segment_frequencies(time, ck, en, vdd, times, stop, segments, settle=0.0):
     edges = rises(time, ck, vdd / 2, en_at[0])
     if edges.size == 0:
         raise MeasureError("ck never rises after en")
-    found, rough = [], []
+    found, rough, centres = [], [], []
     for index, (start, (_, _, periods)) in enumerate(zip(times, segments)):
         end = times[index + 1] if index + 1 < len(times) else stop
         inside = edges[(edges > (start + CODE_EDGE if index else en_at[0] + settle)) & (edges < end)]
         skip = START_SKIP if index == 0 else CHANGE_SKIP
         rough.append((inside.size - 1) / (inside[-1] - inside[0]) if inside.size > 2 else None)
-        found.append(settled_frequency(inside, skip, periods) if inside.size > skip + periods else None)
-    return found, rough, edges[0] - en_at[0]
+        timed = inside.size > skip + periods
+        found.append(settled_frequency(inside, skip, periods) if timed else None)
+        centres.append(float(np.mean(inside[skip:skip + periods + 1])) if timed else None)
+    return found, rough, edges[0] - en_at[0], centres
 
 
 def dco_run(folder, header, netlist, vdd, band, segments, guesses, step=None, allowance=START_ALLOWANCE, settle=0.0,
             cwire=None, written=False):
-    """Frequencies (Hz) of `segments` of one band, run from rest in one deck, and the start delay.
+    """Frequencies (Hz) of `segments` of one band, run from rest in one deck, the start delay and the
+    mean time of each segment's timed rises.
 
     `segments` are (fine, prop, periods), the first started from rest and timed from `settle`, and
     `written` starts the run as dco_deck describes. The
@@ -401,11 +418,11 @@ def dco_run(folder, header, netlist, vdd, band, segments, guesses, step=None, al
         run = Path(folder).with_name(name + (f"_again{attempt}" if attempt else ""))
         sim.run_ngspice(dco_deck(header, netlist, band, changes, run_step, stop, vdd, cwire, written), run)
         wave = sim.read_wrdata(run / "wave.txt", ["ck", "en"], stop=stop)
-        found, rough, start = segment_frequencies(wave["time"], wave["ck"], wave["en"], vdd, times, stop, segments,
-                                                  settle)
+        found, rough, start, centres = segment_frequencies(wave["time"], wave["ck"], wave["en"], vdd, times, stop,
+                                                           segments, settle)
         coarse = [step is None and value is not None and value * run_step * STEPS_A_CYCLE > COARSE for value in found]
         if all(value is not None for value in found) and not any(coarse):
-            return found, start
+            return found, start, centres
         guesses = [value or (min(estimate * SLACK, guess * SLACK) if estimate else guess / 2)
                    for value, estimate, guess in zip(found, rough, guesses)]
         allowance = START_ALLOWANCE
@@ -413,16 +430,31 @@ def dco_run(folder, header, netlist, vdd, band, segments, guesses, step=None, al
 
 
 def settled_run(folder, header, netlist, vdd, band, codes, guesses, cwire=None):
-    """Frequencies (Hz) of each (fine, prop) of `codes` of one band, from one run, and the start delay.
+    """Frequencies (Hz) of each (fine, prop) of `codes` of one band, from one run, taken back to the
+    time of the first, the start delay and the ring's drift (relative change a second).
 
     The run starts as the loop does (RESET_BAND), the ring runs SETTLE at the first code before it is
     timed, and every code is held for HOLD_PERIODS periods after CHANGE_SKIP, timed over that even
     count at the loop's step with the loop's clock fanout. Settings run from rest and timed over a
-    few periods read the prop unit 8.6 ppm in one bench and 15.0 ppm in another.
+    few periods read the prop unit 8.6 ppm in one bench and 15.0 ppm in another. The first code is
+    timed again at the end, because at ss and 110 C the ring slows by about 1.3 ppm a nanosecond for
+    hundreds of nanoseconds (its open switch nodes leak), which moved each prop bit by some 11 ppm a
+    code held; every code is corrected along that straight line.
     """
-    segments = [(fine, prop, HOLD_PERIODS) for fine, prop in codes]
-    return dco_run(folder, header, netlist, vdd, band, segments, guesses, LOOP_STEP, START_ALLOWANCE, SETTLE, cwire,
-                   written=True)
+    segments = [(fine, prop, HOLD_PERIODS) for fine, prop in [*codes, codes[0]]]
+    found, start, centres = dco_run(folder, header, netlist, vdd, band, segments, [*guesses, guesses[0]], LOOP_STEP,
+                                    START_ALLOWANCE, SETTLE, cwire, written=True)
+    return drift_corrected(found, centres) + (start,)
+
+
+def drift_corrected(found, centres):
+    """Frequencies of all but the last segment taken back to the time of the first, and the drift
+    (relative change a second), where the last segment repeats the first's code."""
+    if len(found) < 3 or len(found) != len(centres):
+        raise MeasureError("a drift needs the first code again after at least one other")
+    drift = (found[-1] / found[0] - 1) / (centres[-1] - centres[0])
+    corrected = [value / (1 + drift * (centre - centres[0])) for value, centre in zip(found[:-1], centres[:-1])]
+    return corrected, drift
 
 
 def period_guess(low, high, fine):
@@ -454,8 +486,8 @@ def dco_table(folder, header, netlist, vdd, codes):
             low, span = FIRST_GUESS, FINE_SPAN
         segments = [(fine, PROP_REST, PERIODS) for fine in fines]
         guesses = [period_guess(low, low * span, fine) for fine in fines]
-        found, start = dco_run(Path(folder) / f"dco_b{band:02d}", header, netlist, vdd, band, segments, guesses,
-                               allowance=allowance)
+        found, start, _ = dco_run(Path(folder) / f"dco_b{band:02d}", header, netlist, vdd, band, segments, guesses,
+                                  allowance=allowance)
         table.update({(band, fine): value for fine, value in zip(fines, found)})
         allowance = min(START_ALLOWANCE, 1.3 * start + 30e-12)
     for band in {band for band, _ in codes}:
@@ -484,22 +516,30 @@ def dco_weights(codes, frequencies):
     found = dict(zip(codes[count:], frequencies[count:]))
     bits, bow = fine_weights({code: found[code, PROP_REST] for code in FINE_WEIGHT_CODES})
     values = {f"dco_fine_weight{bit}": weight for bit, weight in enumerate(bits)}
-    values["dco_fine_bow"] = bow
+
+    # the first code, where the ring settled, is the loop's own, and the curve is made to pass
+    # through it, because the bits and the bow alone left it some 2e-4 off at tt
+    anchor = codes[0][0]
+    bottom, top = found[0, PROP_REST], found[FINE_TOP, PROP_REST]
+    measured = (1 / bottom - 1 / frequencies[0]) / (1 / bottom - 1 / top)
+    offset = measured - fine_share(bits, bow, anchor) if 0 < anchor < FINE_TOP else 0.0
+    values.update(dco_fine_bow=bow, dco_fine_anchor=anchor, dco_fine_anchor_offset=offset)
     values.update({f"dco_prop_weight{bit}": weight for bit, weight in enumerate(prop)})
     values["dco_prop_unit"] = prop_unit(prop)
     return found[0, PROP_REST], found[FINE_TOP, PROP_REST], values
 
 
 def band_weights(folder, header, netlist, vdd, band, fine, low, high):
-    """Model parameters of `band` from one weight run at `fine`: its table at fine 0 and 255, the
-    bits' weights, the prop unit and band, the start delay, and the frequency at `fine` (Hz)."""
+    """Model parameters of `band` from one weight run at `fine` (its table at fine 0 and 255, the
+    bits' weights, the prop unit and band, the start delay), the frequency at `fine` (Hz) and the
+    ring's drift (relative change a second)."""
     codes = weight_codes(fine)
-    found, start = settled_run(Path(folder) / f"dco_weights_b{band:02d}", header, netlist, vdd, band, codes,
-                               weight_guesses(codes, low, high))
+    found, drift, start = settled_run(Path(folder) / f"dco_weights_b{band:02d}", header, netlist, vdd, band, codes,
+                                      weight_guesses(codes, low, high))
     bottom, top, values = dco_weights(codes, found)
     values.update({table_name(band, 0): bottom, table_name(band, FINE_TOP): top, "dco_prop_band": band,
                    "dco_start_s": start})
-    return values, found[0]
+    return values, found[0], drift
 
 
 def table_band(table, target=LOOP_TARGET):
@@ -816,7 +856,8 @@ def corner_parameters(folder, header, netlist, vdd, resolution=MODEL_RESOLUTION)
     table = dco_table(folder / "table", header, netlist, vdd, model_codes())
     values = {table_name(band, fine): value for (band, fine), value in table.items()}
     band, fine = table_band(table)
-    weights, _ = band_weights(folder / "weights", header, netlist, vdd, band, fine, table[band, 0], table[band, FINE_TOP])
+    weights, _, _ = band_weights(folder / "weights", header, netlist, vdd, band, fine, table[band, 0],
+                                 table[band, FINE_TOP])
     values.update(weights)
     path = divider_delays(folder / "divider", header, netlist, vdd)
     values.update(presc_delay_s=path["presc_delay_s"], mmd_delay_s=path["mmd_delay_s"], fbc_delay_s=path["fbc_delay_s"])
@@ -837,14 +878,14 @@ def loop_names(band):
 
 
 def loop_parameters(folder, header, netlist, vdd, band, fine, low, high):
-    """The loop bench's parameters and the settled frequency at `band` and `fine` (Hz): `band` from one
-    weight run at `fine`, whose ends the code search read as `low` and `high` (Hz), and the boundaries
-    and the detector's decision point to RESOLUTION."""
+    """The loop bench's parameters, the settled frequency at `band` and `fine` (Hz) and the ring's
+    drift: `band` from one weight run at `fine`, whose ends the code search read as `low` and `high`
+    (Hz), and the boundaries and the detector's decision point to RESOLUTION."""
     folder = Path(folder)
-    values, at_code = band_weights(folder, header, netlist, vdd, band, fine, low, high)
+    values, at_code, drift = band_weights(folder, header, netlist, vdd, band, fine, low, high)
     path = divider_delays(folder / "divider", header, netlist, vdd)
     values.update({name: path[name] for name in ("presc_delay_s", "mmd_delay_s", "fbc_delay_s", "refrx_delay_s")})
     bounds, offset, width, _ = window_edges(folder / "window", header, netlist, vdd, RESOLUTION)
     values.update({f"window_bound{k}_s": bound for k, bound in enumerate(bounds)})
     values.update(detector_offset_s=offset, resolution_s=width, window_period_s=T_DCO)
-    return {name: values[name] for name in loop_names(band)}, at_code
+    return {name: values[name] for name in loop_names(band)}, at_code, drift

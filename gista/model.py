@@ -246,13 +246,15 @@ def preset_sweep(binary, folder, parameters, largest):
 
 def dco_frequency(values, band, fine, prop=fit.PROP_REST):
     """Frequency (Hz) of the model's DCO at whole codes, from its parameters as model/dco.sv takes them:
-    the band's period ends, the fine bits' weights and the bank's bow scaled to the band's span, and
+    the band's period ends, the fine bits' weights, the bank's bow and the anchor's tent scaled to
+    the band's span, and
     the prop bits' relative weights scaled with the span against the weight band's."""
     try:
         low = 1 / values[fit.table_name(band, 0)]
         high = 1 / values[fit.table_name(band, fit.FINE_TOP)]
         weights = [values[f"dco_fine_weight{bit}"] for bit in range(fit.FINE_BITS)]
         bow = values["dco_fine_bow"]
+        anchor, offset = int(values["dco_fine_anchor"]), values["dco_fine_anchor_offset"]
         steps = [values[f"dco_prop_weight{bit}"] for bit in range(fit.PROP_BITS)]
         weight_band = int(values["dco_prop_band"])
         weight_span = values[fit.table_name(weight_band, 0)] / values[fit.table_name(weight_band, fit.FINE_TOP)]
@@ -260,8 +262,7 @@ def dco_frequency(values, band, fine, prop=fit.PROP_REST):
         raise MeasureError(f"the model's parameters lack {error.args[0]}") from None
     if not 0 <= fine <= fit.FINE_TOP or not 0 <= prop < 2 ** fit.PROP_BITS:
         raise MeasureError(f"codes fine {fine}, prop {prop} are out of range")
-    part = sum(weight for bit, weight in enumerate(weights) if fine >> bit & 1) / sum(weights)
-    share = (part + bow * part ** 2) / (1 + bow)
+    share = fit.fine_share(weights, bow, fine) + offset * fit.tent(anchor, fine)
     scale = (low / high - 1) / (1 / weight_span - 1) if weight_span != 1 and low != high else 1.0
     factor = 1 + scale * sum(step * ((prop >> bit & 1) - (fit.PROP_REST >> bit & 1)) for bit, step in enumerate(steps))
     return factor / (low + (high - low) * share)

@@ -27,7 +27,8 @@ def parameters(scale=1.0, fine_span=1.45, prop_unit=2.0e-5, bound_errors=(0,) * 
         for code in (0, 255):
             period = low - code / 255 * fine_span * (low - next_low)
             values[f"dco_hz_b{band:02d}_f{code:03d}"] = 1 / period
-    values.update({f"dco_fine_weight{bit}": 2 ** bit / 255 for bit in range(FINE_BITS)}, dco_fine_bow=0.0)
+    values.update({f"dco_fine_weight{bit}": 2 ** bit / 255 for bit in range(FINE_BITS)}, dco_fine_bow=0.0,
+                  dco_fine_anchor=128, dco_fine_anchor_offset=0.0)
     values.update({f"dco_prop_weight{bit}": prop_unit * 2 ** bit for bit in range(PROP_BITS)})
     values.update({
         "dco_prop_unit": prop_unit,

@@ -33,6 +33,8 @@ module dco
   real fine_weight [FINE_BITS];
   real fine_total;
   real fine_bow;
+  int  fine_anchor;
+  real fine_anchor_offset;
   real prop_weight [PROP_BITS];
 
   real frequency_now;
@@ -72,6 +74,9 @@ module dco
       end
     end
     fine_bow = get("dco_fine_bow");
+    fine_anchor = $rtoi(get("dco_fine_anchor"));
+    fine_anchor_offset = get("dco_fine_anchor_offset");
+    if (fine_anchor < 0 || fine_anchor > 255) $fatal(1, "dco: the fine anchor %0d is no code", fine_anchor);
     if (fine_bow <= -0.5) $fatal(1, "dco: the fine bank's bow %f turns the bank back", fine_bow);
     fine_total = 0.0;
     foreach (fine_weight[k]) begin
@@ -86,12 +91,17 @@ module dco
   endfunction
 
   // share of the fine span that a whole code takes off the period, from its bits' weights and the
-  // bank's bow, scaled so that code 255 takes exactly the band's measured span
+  // bank's bow, scaled so that code 255 takes exactly the band's measured span, and moved by a tent
+  // that passes it through the code measured where the ring settled
   function automatic real bits_share(input int code);
     real part = 0.0;
+    real tent = 0.0;
     for (int k = 0; k < FINE_BITS; k++) if (code[k]) part += fine_weight[k];
     part = part / fine_total;
-    return (part + fine_bow * part * part) / (1.0 + fine_bow);
+    if (fine_anchor > 0 && fine_anchor < 255)
+      tent = (code <= fine_anchor) ? real'(code) / real'(fine_anchor)
+                                   : real'(255 - code) / real'(255 - fine_anchor);
+    return (part + fine_bow * part * part) / (1.0 + fine_bow) + fine_anchor_offset * tent;
   endfunction
 
   // a code with its error is taken between the whole codes either side, and past the ends along the

@@ -8,7 +8,8 @@ package gista_model_pkg;
   string  source = "";
 
   function automatic bit known(input string name);
-    string scalars [$] = '{"dco_prop_unit", "dco_prop_band", "dco_start_s", "dco_fine_bow", "presc_delay_s",
+    string scalars [$] = '{"dco_prop_unit", "dco_prop_band", "dco_start_s", "dco_fine_bow", "dco_fine_anchor",
+                           "dco_fine_anchor_offset", "presc_delay_s",
                            "mmd_delay_s", "fbc_delay_s", "detector_offset_s", "refrx_delay_s",
                            "resolution_s", "window_period_s"};
     int band, code;

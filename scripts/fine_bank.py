@@ -82,9 +82,10 @@ def main():
 
     found = {}
     for factor in WIRE_FACTORS:
-        frequencies, _ = fit.settled_run(folder / f"w{factor}_b{band:02d}", header, netlist, vdd, band, codes, guesses,
-                                         None if factor == 1 else factor * cwire)
+        frequencies, drift, _ = fit.settled_run(folder / f"w{factor}_b{band:02d}", header, netlist, vdd, band, codes,
+                                                guesses, None if factor == 1 else factor * cwire)
         found[factor] = figures(codes, frequencies, factor)
+        found[factor][f"drift_ppm_per_ns_w{factor}"] = drift * 1e-3
         for name, value in found[factor].items():
             print(f"{name} = {value:.4f}")
     units = [found[factor][f"prop_unit_ppm_w{factor}"] for factor in WIRE_FACTORS]

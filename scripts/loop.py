@@ -250,9 +250,9 @@ def model_fit(folder, header, netlist, vdd, band, fine, low, high):
     # ngspice too, because subprocess kills its child when an exception leaves it
     signal.signal(signal.SIGTERM, lambda *_: sys.exit(1))
     try:
-        values, at_preset = fit.loop_parameters(folder / "model_fit", header, netlist, vdd, band, fine, low, high)
+        values, at_preset, drift = fit.loop_parameters(folder / "model_fit", header, netlist, vdd, band, fine, low, high)
         fit.write_parameters(folder / "loop_model.params", values)
-        (folder / "preset_frequency.txt").write_text(f"{at_preset:.12g}\n")
+        (folder / "preset_frequency.txt").write_text(f"{at_preset:.12g} {drift:.6g}\n")
     except (sim.SimulationError, MeasureError, OSError) as error:
         print(f"model parameters failed: {error}", file=sys.stderr, flush=True)
         sys.exit(1)
@@ -369,7 +369,8 @@ def main():
     # the DCO at the preset codes: the model fitted from the block runs, the settled block run
     # itself, and the transistor loop's landing run, with nothing scaled between them
     in_model = model.dco_frequency(values, band, fine)
-    in_bench = float((folder / "preset_frequency.txt").read_text())
+    in_bench, drift = (float(word) for word in (folder / "preset_frequency.txt").read_text().split())
+    print(f"bench_drift_ppm_per_ns = {drift * 1e-3:.4f}")
     in_loop = landing_frequency(folder / "landing", vdd)
     for name, value in (("model", in_model), ("bench", in_bench), ("loop", in_loop)):
         print(f"{name}_dco_preset_ghz = {value / 1e9:.6f}")

@@ -20,7 +20,8 @@ def load_script(name):
 
 def some_parameters():
     values = {fit.table_name(band, fine): 2.0e9 + band * 1e8 + fine * 1e5 for band, fine in fit.model_codes()}
-    values.update({f"dco_fine_weight{bit}": 2 ** bit / 255 for bit in range(8)}, dco_fine_bow=0.04)
+    values.update({f"dco_fine_weight{bit}": 2 ** bit / 255 for bit in range(8)}, dco_fine_bow=0.04,
+                  dco_fine_anchor=128, dco_fine_anchor_offset=1e-3)
     values.update({f"dco_prop_weight{bit}": 1.25e-5 * 2 ** bit for bit in range(6)})
     values.update(dco_prop_unit=1.25e-5, dco_prop_band=15, dco_start_s=1.08e-10, presc_delay_s=2.36e-11,
                   mmd_delay_s=2.236e-10, fbc_delay_s=5.12e-11, detector_offset_s=7.3e-14,
@@ -39,7 +40,7 @@ def test_parameter_file_round_trip(tmp_path):
     for name, value in values.items():
         assert back[name] == pytest.approx(value, rel=1e-11)
     assert isinstance(back["dco_prop_band"], int)
-    assert len(fit.model_names()) == 32 * 2 + 15 + 16
+    assert len(fit.model_names()) == 32 * 2 + 17 + 16
 
 
 def test_parameter_lines_are_name_and_value(tmp_path):
@@ -188,6 +189,7 @@ def test_bit_weights_of_a_binary_bank():
                                                                                   rel=1e-9)
     assert values["dco_prop_unit"] == pytest.approx(1.9e-5, rel=1e-9)
     assert values["dco_fine_bow"] == pytest.approx(0.0, abs=1e-12)
+    assert values["dco_fine_anchor"] == 128 and values["dco_fine_anchor_offset"] == pytest.approx(0.0, abs=1e-12)
     assert bottom == found[7] and top == found[-1]
 
     # a bank bowed so that its single bits add up to 3 % short gives the bow back and binary weights
@@ -196,6 +198,16 @@ def test_bit_weights_of_a_binary_bank():
     assert values["dco_fine_bow"] == pytest.approx(0.043, rel=1e-6)
     assert [values[f"dco_fine_weight{bit}"] for bit in range(8)] == pytest.approx([2 ** bit / 255 for bit in range(8)],
                                                                                   rel=1e-6)
+    assert values["dco_fine_anchor_offset"] == pytest.approx(0.0, abs=1e-9)
+
+    # a first code 2e-3 of the span off the bits and the bow is carried as the anchor's offset
+    shifted = list(bowed)
+    share = (128 / 255 + 0.043 * (128 / 255) ** 2) / 1.043 + 2e-3
+    low, high = 1 / shifted[7], 1 / shifted[-1]
+    factor = 1 / (low - share * (low - high)) / shifted[0]
+    shifted[:7] = [value * factor for value in shifted[:7]]
+    _, _, values = fit.dco_weights(codes, shifted)
+    assert values["dco_fine_anchor_offset"] == pytest.approx(2e-3, rel=1e-6)
     bent = binary_bank(bow=-0.03)
     _, _, values = fit.dco_weights(codes, bent)
     assert values["dco_fine_bow"] == pytest.approx(-0.03, rel=1e-6)
@@ -259,7 +271,7 @@ def test_segment_frequencies_of_a_known_ring():
     times = [fit.EN_AT, 2.0e-9, 4.0e-9]
     segments = [(0, 16, 2), (255, 16, 4), (128, 16, 2)]
     time, ck, en = ring([(0, 250e-12), (2.0e-9, 200e-12), (4.0e-9, 225e-12)], 5.5e-9, 120e-12)
-    found, rough, start = fit.segment_frequencies(time, ck, en, 0.7, times, 5.5e-9, segments)
+    found, rough, start, _ = fit.segment_frequencies(time, ck, en, 0.7, times, 5.5e-9, segments)
     assert start == pytest.approx(120e-12, abs=0.2e-12)
     assert found[0] == pytest.approx(4e9, rel=1e-6)
     assert found[1] == pytest.approx(5e9, rel=1e-6)
@@ -267,7 +279,7 @@ def test_segment_frequencies_of_a_known_ring():
 
     # a window too short for its rises reads None with a rough frequency
     short = [(0, 16, 2), (255, 16, 12)]
-    found, rough, _ = fit.segment_frequencies(time, ck, en, 0.7, [fit.EN_AT, 2.0e-9], 3.0e-9, short)
+    found, rough, _, _ = fit.segment_frequencies(time, ck, en, 0.7, [fit.EN_AT, 2.0e-9], 3.0e-9, short)
     assert found[1] is None and rough[1] == pytest.approx(5e9, rel=1e-3)
 
 
@@ -296,7 +308,7 @@ def test_a_settled_run_reads_both_periods_and_the_step_to_1_ppm():
     times, stop = fit.plan_segments(segments, [5e9, 5e9], settle=fit.SETTLE)
     # the code change reaches the ring one edge time after the plan sets it
     time, ck, en = smooth_ring([(0, first), (times[1] + fit.CODE_EDGE, second)], fit.LOOP_STEP, stop)
-    found, _, start = fit.segment_frequencies(time, ck, en, 0.7, times, stop, segments, fit.SETTLE)
+    found, _, start, _ = fit.segment_frequencies(time, ck, en, 0.7, times, stop, segments, fit.SETTLE)
     assert start == pytest.approx(120e-12, abs=fit.LOOP_STEP)
     assert 1 / found[0] == pytest.approx(first, rel=1e-6)
     assert 1 / found[1] == pytest.approx(second, rel=1e-6)
@@ -306,7 +318,7 @@ def test_a_settled_run_reads_both_periods_and_the_step_to_1_ppm():
     early = fit.EN_AT + fit.SETTLE / 2
     time, ck, en = smooth_ring([(0, first * 1.001), (early, first), (times[1] + fit.CODE_EDGE, second)],
                                fit.LOOP_STEP, stop)
-    found, _, _ = fit.segment_frequencies(time, ck, en, 0.7, times, stop, segments, fit.SETTLE)
+    found, _, _, _ = fit.segment_frequencies(time, ck, en, 0.7, times, stop, segments, fit.SETTLE)
     assert 1 / found[0] == pytest.approx(first, rel=1e-6)
 
 
@@ -335,8 +347,24 @@ def test_a_run_too_short_for_its_periods_fails(tmp_path, monkeypatch):
         return {"time": time, "ck": ck, "en": en}
 
     monkeypatch.setattr(fit.sim, "read_wrdata", running)
-    found, _ = fit.settled_run(tmp_path / "v", "h.spice", "n.spice", 0.7, 20, [(128, 32), (0, 32)], [5e9, 5e9])
+    found, drift, _ = fit.settled_run(tmp_path / "v", "h.spice", "n.spice", 0.7, 20, [(128, 32), (0, 32)], [5e9, 5e9])
     assert found == pytest.approx([5e9, 5e9], rel=1e-6)
+    assert drift == pytest.approx(0.0, abs=0.01e-6 / 1e-9)
+
+
+def test_a_drifting_ring_is_taken_back_to_the_first_code():
+    # two codes 100 ppm apart on a ring that slows 1.3 ppm a nanosecond; the repeat of the first
+    # code measures the drift, and the second code reads 100 ppm above the first at the first's time
+    centres = [20e-9, 30e-9, 40e-9]
+    drift = -1.3e-6 / 1e-9
+    found = [5e9 * (1 + drift * (centre - 20e-9)) * factor for centre, factor in zip(centres, (1, 1 + 100e-6, 1))]
+    corrected, measured = fit.drift_corrected(found, centres)
+    assert measured == pytest.approx(drift, rel=1e-6)
+    assert corrected[1] / corrected[0] - 1 == pytest.approx(100e-6, abs=1e-9)
+    # read without the correction, the step would be 13 ppm short
+    assert found[1] / found[0] - 1 == pytest.approx(100e-6 - 13e-6, abs=0.1e-6)
+    with pytest.raises(MeasureError):
+        fit.drift_corrected(found[:2], centres[:2])
 
 
 def test_a_settled_run_starts_as_the_loop_writes_its_codes():

@@ -74,11 +74,12 @@ def test_boundaries_move_together_and_nothing_else():
     assert values["window_bound0_s"] == pytest.approx(-500e-12)
 
 
-def weighted(fine_weights=None, prop_unit=2e-5, bow=0.0):
+def weighted(fine_weights=None, prop_unit=2e-5, bow=0.0, anchor=100, offset=0.0):
     values = {"dco_hz_b07_f000": 1 / 210e-12, "dco_hz_b07_f255": 1 / 185e-12,
               "dco_hz_b08_f000": 1 / 199e-12, "dco_hz_b08_f255": 1 / 174e-12, "dco_prop_band": 7}
     weights = fine_weights or [2 ** bit / 255 for bit in range(8)]
-    values.update({f"dco_fine_weight{bit}": weight for bit, weight in enumerate(weights)}, dco_fine_bow=bow)
+    values.update({f"dco_fine_weight{bit}": weight for bit, weight in enumerate(weights)}, dco_fine_bow=bow,
+                  dco_fine_anchor=anchor, dco_fine_anchor_offset=offset)
     values.update({f"dco_prop_weight{bit}": prop_unit * 2 ** bit for bit in range(6)})
     return values
 
@@ -99,6 +100,13 @@ def test_the_dco_frequency_follows_the_bits_weights():
     x = 128 / 255
     assert model.dco_frequency(bowed, 7, 128) == pytest.approx(1 / (210e-12 - 25e-12 * (x + 0.04 * x * x) / 1.04))
     assert model.dco_frequency(bowed, 7, 255) == pytest.approx(1 / 185e-12)
+
+    # the anchor's tent adds its offset at the anchor, half of it halfway to either end, none at the ends
+    anchored = weighted(anchor=100, offset=0.002)
+    assert model.dco_frequency(anchored, 7, 100) == pytest.approx(1 / (210e-12 - 25e-12 * (100 / 255 + 0.002)))
+    assert model.dco_frequency(anchored, 7, 50) == pytest.approx(1 / (210e-12 - 25e-12 * (50 / 255 + 0.001)))
+    assert model.dco_frequency(anchored, 7, 255) == pytest.approx(1 / 185e-12)
+    assert model.dco_frequency(anchored, 7, 0) == pytest.approx(1 / 210e-12)
 
 
 def test_the_prop_bits_step_about_the_rest_code_and_scale_with_the_span():
