@@ -48,6 +48,9 @@ let supply = vector(64)*0
 * (those nodes settle within a period) and is timed from the second to the fourth rise after it
 * periods are timed in pairs, because the prescaler in the load makes alternate periods differ by
 * about 0.1 %
+* the step is 1/52.25 of the period at the band's top, extrapolated from the two bands below,
+* because trap reads a ring slow by about (2 pi/points)^2/12 and exactly 50 steps a period can pull
+* the ring onto the time grid
 let guess = 1.2e9
 let band = 0
 while band < 32
@@ -73,7 +76,11 @@ while band < 32
       let start = 40p
       let first = 4
       let until = start + (first + 2.5)/(0.9*guess)
-      let tmax = 1/(100*guess)
+      let top = guess
+      if band > 1
+        let top = guess*guess/freq[2*band - 3]
+      end
+      let tmax = 1/(52.25*top)
       if tmax > 5p
         let tmax = 5p
       end
