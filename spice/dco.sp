@@ -196,73 +196,73 @@ Cfine7b1 b1 fine7_b1 {48.64f*cscale}
 Cw_fine7_b1 fine7_b1 vss {128*cwire*wire_scale*cscale}
 
 * proportional bank
-* each unit puts 0.2 fF in series with a switch node that holds a 2 fF ballast, so an open unit keeps
-* 0.18 fF in circuit and its step, cs^2/(cs + cb), hardly moves with the wire load on the node
-* the series capacitor is 0.2 fF because 0.15 fF gave 1.2e-5 a unit at tt, against about 2e-5 wanted
-* the ballast node swings only about 60 mV, so its junctions stay reverse biased and it settles quickly
-Nppropg0 prop_gate0 prop0 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: 2 fins of switch gate, settles well within a reference cycle
+* each unit puts 0.165 fF in series with a switch node that holds a 2 fF ballast, so an open unit keeps
+* 0.15 fF in circuit and its step, cs^2/(cs + cb), hardly moves with the wire load on the node
+* the switches are 4 fins a unit because with 1 fin the on state left the ballast partly floating,
+* which made the unit follow the switch resistance and fall 12 % at ss with twice the wire load
+Nppropg0 prop_gate0 prop0 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: 8 fins of switch gate, settles well within a reference cycle
 Nnpropg0 prop_gate0 prop0 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: as Nppropg0
-Nsprop0a2 prop0_a2 prop_gate0 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: smallest switch, about 20 kohm against the 2 fF ballast
-Cprop0a2 a2 prop0_a2 {0.2f*cscale}
+Nsprop0a2 prop0_a2 prop_gate0 vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07 $ 4 fins: about 1.5 kohm at tt, so the on state holds the ballast at ground within the period
+Cprop0a2 a2 prop0_a2 {0.165f*cscale}
 Cballast_prop0_a2 prop0_a2 vss {2f*cscale}
 Cw_prop0_a2 prop0_a2 vss {cwire*wire_scale*cscale}
-Nsprop0b2 prop0_b2 prop_gate0 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: matches a2
-Cprop0b2 b2 prop0_b2 {0.2f*cscale}
+Nsprop0b2 prop0_b2 prop_gate0 vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07 $ 4 fins: matches a2
+Cprop0b2 b2 prop0_b2 {0.165f*cscale}
 Cballast_prop0_b2 prop0_b2 vss {2f*cscale}
 Cw_prop0_b2 prop0_b2 vss {cwire*wire_scale*cscale}
 
-Nppropg1 prop_gate1 prop1 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: 4 fins of switch gate, settles well within a reference cycle
+Nppropg1 prop_gate1 prop1 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: 16 fins of switch gate, settles well within a reference cycle
 Nnpropg1 prop_gate1 prop1 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: as Nppropg1
-Nsprop1a2 prop1_a2 prop_gate1 vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: 2 units
-Cprop1a2 a2 prop1_a2 {0.4f*cscale}
+Nsprop1a2 prop1_a2 prop_gate1 vss vss nmos_rvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=8.64e-07 pdej=8.64e-07 $ 8 fins: 2 units
+Cprop1a2 a2 prop1_a2 {0.33f*cscale}
 Cballast_prop1_a2 prop1_a2 vss {4f*cscale}
 Cw_prop1_a2 prop1_a2 vss {2*cwire*wire_scale*cscale}
-Nsprop1b2 prop1_b2 prop_gate1 vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: matches a2
-Cprop1b2 b2 prop1_b2 {0.4f*cscale}
+Nsprop1b2 prop1_b2 prop_gate1 vss vss nmos_rvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=8.64e-07 pdej=8.64e-07 $ 8 fins: matches a2
+Cprop1b2 b2 prop1_b2 {0.33f*cscale}
 Cballast_prop1_b2 prop1_b2 vss {4f*cscale}
 Cw_prop1_b2 prop1_b2 vss {2*cwire*wire_scale*cscale}
 
-Nppropg2 prop_gate2 prop2 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: 8 fins of switch gate, settles well within a reference cycle
+Nppropg2 prop_gate2 prop2 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: 32 fins of switch gate, settles well within a reference cycle
 Nnpropg2 prop_gate2 prop2 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: as Nppropg2
-Nsprop2a2 prop2_a2 prop_gate2 vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07 $ 4 fins: 4 units
-Cprop2a2 a2 prop2_a2 {0.8f*cscale}
+Nsprop2a2 prop2_a2 prop_gate2 vss vss nmos_rvt l=20n nfin=16 asej=1.1664e-14 adej=1.1664e-14 psej=1.728e-06 pdej=1.728e-06 $ 16 fins: 4 units
+Cprop2a2 a2 prop2_a2 {0.66f*cscale}
 Cballast_prop2_a2 prop2_a2 vss {8f*cscale}
 Cw_prop2_a2 prop2_a2 vss {4*cwire*wire_scale*cscale}
-Nsprop2b2 prop2_b2 prop_gate2 vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07 $ 4 fins: matches a2
-Cprop2b2 b2 prop2_b2 {0.8f*cscale}
+Nsprop2b2 prop2_b2 prop_gate2 vss vss nmos_rvt l=20n nfin=16 asej=1.1664e-14 adej=1.1664e-14 psej=1.728e-06 pdej=1.728e-06 $ 16 fins: matches a2
+Cprop2b2 b2 prop2_b2 {0.66f*cscale}
 Cballast_prop2_b2 prop2_b2 vss {8f*cscale}
 Cw_prop2_b2 prop2_b2 vss {4*cwire*wire_scale*cscale}
 
-Nppropg3 prop_gate3 prop3 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: 16 fins of switch gate, settles well within a reference cycle
-Nnpropg3 prop_gate3 prop3 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: as Nppropg3
-Nsprop3a2 prop3_a2 prop_gate3 vss vss nmos_rvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=8.64e-07 pdej=8.64e-07 $ 8 fins: 8 units
-Cprop3a2 a2 prop3_a2 {1.6f*cscale}
+Nppropg3 prop_gate3 prop3 vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: 64 fins of switch gate, settles well within a reference cycle
+Nnpropg3 prop_gate3 prop3 vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: as Nppropg3
+Nsprop3a2 prop3_a2 prop_gate3 vss vss nmos_rvt l=20n nfin=32 asej=2.3328e-14 adej=2.3328e-14 psej=3.456e-06 pdej=3.456e-06 $ 32 fins: 8 units
+Cprop3a2 a2 prop3_a2 {1.32f*cscale}
 Cballast_prop3_a2 prop3_a2 vss {16f*cscale}
 Cw_prop3_a2 prop3_a2 vss {8*cwire*wire_scale*cscale}
-Nsprop3b2 prop3_b2 prop_gate3 vss vss nmos_rvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=8.64e-07 pdej=8.64e-07 $ 8 fins: matches a2
-Cprop3b2 b2 prop3_b2 {1.6f*cscale}
+Nsprop3b2 prop3_b2 prop_gate3 vss vss nmos_rvt l=20n nfin=32 asej=2.3328e-14 adej=2.3328e-14 psej=3.456e-06 pdej=3.456e-06 $ 32 fins: matches a2
+Cprop3b2 b2 prop3_b2 {1.32f*cscale}
 Cballast_prop3_b2 prop3_b2 vss {16f*cscale}
 Cw_prop3_b2 prop3_b2 vss {8*cwire*wire_scale*cscale}
 
-Nppropg4 prop_gate4 prop4 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: 32 fins of switch gate, settles well within a reference cycle
-Nnpropg4 prop_gate4 prop4 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: as Nppropg4
-Nsprop4a2 prop4_a2 prop_gate4 vss vss nmos_rvt l=20n nfin=16 asej=1.1664e-14 adej=1.1664e-14 psej=1.728e-06 pdej=1.728e-06 $ 16 fins: 16 units
-Cprop4a2 a2 prop4_a2 {3.2f*cscale}
+Nppropg4 prop_gate4 prop4 vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07 $ 4 fins: 128 fins of switch gate, settles well within a reference cycle
+Nnpropg4 prop_gate4 prop4 vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=4.32e-07 pdej=4.32e-07 $ 4 fins: as Nppropg4
+Nsprop4a2 prop4_a2 prop_gate4 vss vss nmos_rvt l=20n nfin=64 asej=4.6656e-14 adej=4.6656e-14 psej=6.912e-06 pdej=6.912e-06 $ 64 fins: 16 units
+Cprop4a2 a2 prop4_a2 {2.64f*cscale}
 Cballast_prop4_a2 prop4_a2 vss {32f*cscale}
 Cw_prop4_a2 prop4_a2 vss {16*cwire*wire_scale*cscale}
-Nsprop4b2 prop4_b2 prop_gate4 vss vss nmos_rvt l=20n nfin=16 asej=1.1664e-14 adej=1.1664e-14 psej=1.728e-06 pdej=1.728e-06 $ 16 fins: matches a2
-Cprop4b2 b2 prop4_b2 {3.2f*cscale}
+Nsprop4b2 prop4_b2 prop_gate4 vss vss nmos_rvt l=20n nfin=64 asej=4.6656e-14 adej=4.6656e-14 psej=6.912e-06 pdej=6.912e-06 $ 64 fins: matches a2
+Cprop4b2 b2 prop4_b2 {2.64f*cscale}
 Cballast_prop4_b2 prop4_b2 vss {32f*cscale}
 Cw_prop4_b2 prop4_b2 vss {16*cwire*wire_scale*cscale}
 
-Nppropg5 prop_gate5 prop5 vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: 64 fins of switch gate, settles well within a reference cycle
-Nnpropg5 prop_gate5 prop5 vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-07 pdej=2.16e-07 $ 2 fins: as Nppropg5
-Nsprop5a2 prop5_a2 prop_gate5 vss vss nmos_rvt l=20n nfin=32 asej=2.3328e-14 adej=2.3328e-14 psej=3.456e-06 pdej=3.456e-06 $ 32 fins: 32 units
-Cprop5a2 a2 prop5_a2 {6.4f*cscale}
+Nppropg5 prop_gate5 prop5 vdd vdd pmos_rvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=8.64e-07 pdej=8.64e-07 $ 8 fins: 256 fins of switch gate, settles well within a reference cycle
+Nnpropg5 prop_gate5 prop5 vss vss nmos_rvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=8.64e-07 pdej=8.64e-07 $ 8 fins: as Nppropg5
+Nsprop5a2 prop5_a2 prop_gate5 vss vss nmos_rvt l=20n nfin=128 asej=9.3312e-14 adej=9.3312e-14 psej=1.3824e-05 pdej=1.3824e-05 $ 128 fins: 32 units
+Cprop5a2 a2 prop5_a2 {5.28f*cscale}
 Cballast_prop5_a2 prop5_a2 vss {64f*cscale}
 Cw_prop5_a2 prop5_a2 vss {32*cwire*wire_scale*cscale}
-Nsprop5b2 prop5_b2 prop_gate5 vss vss nmos_rvt l=20n nfin=32 asej=2.3328e-14 adej=2.3328e-14 psej=3.456e-06 pdej=3.456e-06 $ 32 fins: matches a2
-Cprop5b2 b2 prop5_b2 {6.4f*cscale}
+Nsprop5b2 prop5_b2 prop_gate5 vss vss nmos_rvt l=20n nfin=128 asej=9.3312e-14 adej=9.3312e-14 psej=1.3824e-05 pdej=1.3824e-05 $ 128 fins: matches a2
+Cprop5b2 b2 prop5_b2 {5.28f*cscale}
 Cballast_prop5_b2 prop5_b2 vss {64f*cscale}
 Cw_prop5_b2 prop5_b2 vss {32*cwire*wire_scale*cscale}
 
