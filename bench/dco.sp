@@ -45,7 +45,9 @@ let supply = vector(64)*0
 * node off balance for several nanoseconds, and the start puts every open node at ground with its
 * ring node
 * fine 0 is timed from the fourth to the sixth rise, then the fine code goes to 255 in the same run
-* (those nodes settle within a period) and is timed from the second to the fourth rise after it
+* and is timed from the second to the fourth rise after it
+* units opened while the ring runs read slightly slow, as they do in the loop, so the top and the
+* overlap err low
 * periods are timed in pairs, because the prescaler in the load makes alternate periods differ by
 * about 0.1 %
 * the step is 1/52.25 of the period at the band's top, extrapolated from the two bands below,

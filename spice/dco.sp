@@ -122,7 +122,11 @@ Cw_band4_b2 band4_b2 vss {16*cwire*wire_scale*cscale}
 
 * fine bank
 * an open unit keeps about 0.13 fF of its 0.38 fF in circuit, because its switch node holds about half as much
-* again, so the step is near 0.25 fF; the unit is sized for 25 % band overlap at twice the wire load
+* again, so the step is near 0.25 fF
+* the unit keeps the band overlap near 40 % at twice the wire load, where 0.296 fF fell to 10 to 17 %
+* a unit that opens while its ring node is high leaves its switch node swinging down to about -0.3 V,
+* where the off switch conducts, so bit 7 opened while the ring runs reads 200 to 350 ppm slow at tt,
+* depending on the ring phase, and recovers at about 1 ppm a nanosecond
 Npfineg0 fine_gate0 fine0 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: drives 2 fins of switch gate
 Nnfineg0 fine_gate0 fine0 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: as Npfineg0
 Nsfine0a1 fine0_a1 fine_gate0 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 1 fin: smallest switch
