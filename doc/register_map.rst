@@ -247,7 +247,7 @@ TRIM (0x0C)
 
 Fine gear starts every acquisition with the pair (acq_kp, acq_ki / 8) and halves both at each
 reversal of bb. The proportional step moves to the prop bank once acq_kp × 2^-level falls to
-kp × 37 / 1024 fine LSB or below, which takes the prop unit as 37/1024 of a fine LSB (see Trim).
+kp × 41 / 1024 fine LSB or below, which takes the prop unit as 41/1024 of a fine LSB (see Trim).
 The integral step stops at 2^-ki. After a band step, band_code is replaced by the distance of I
 from the end it left, taken when the pair has shifted back down to the tracking pair, in automatic
 and override mode alike.
@@ -395,10 +395,10 @@ The trim computes, from the counts c0 and c255 at the fine ends and the target c
   bank removes capacitance in equal steps. A preset outside 32 to 223 moves the band once, within
   bands 0 to 31.
 * q = 16 c / (c255 − c0), the inverse of the fine bank's relative gain, which is 16 / (255 L) for
-  a fine LSB of L. kp = q × 437 / 4096 holds the tracking step near 0.96 ps a reference cycle
+  a fine LSB of L. kp = q × 394 / 4096 holds the tracking step near 0.96 ps a reference cycle
   (240 ppm), and acq_kp = acq_ki = q × 196 / 4096 gives an acquisition step near 12 ps a cycle
   (3000 ppm) with an integral step of one eighth of it. Both are rounded and clamped to 1..15.
-* ki, the smallest of 4..10 with kp × 2^ki ≥ 5004. With the prop unit at 37/1024 fine LSB this
+* ki, the smallest of 4..10 with kp × 2^ki ≥ 4514. With the prop unit at 41/1024 fine LSB this
   keeps the proportional step 179 or more times the integral step for kp of 5 or more, which holds
   the damping factor at 1.5 or more down to a 2 MHz bandwidth.
 * band_code, the code in this band at the frequency of band + 1 at fine 0 (or, in band 31, 255
@@ -407,8 +407,8 @@ The trim computes, from the counts c0 and c255 at the fine ends and the target c
 The acquisition step is counted in fine LSB, which q measures, so its scale depends on the step
 alone. The prop unit is a ballasted cell that does not follow the fine LSB, so the loop filter's
 prop unit, the kp scale and the ki product hold the ratio of the fine LSB L to the prop unit u at
-tt. They are parameters of ``gista_ctrl``, set from the estimates L = 530 ppm and u = 19 ppm until
-the DCO's measured values replace them.
+tt. They are parameters of ``gista_ctrl``, set from L = 507 ppm and u = 20.2 ppm, measured at tt at
+the band and code nearest 5.0 GHz in settled runs of the DCO with the loop's clock fanout.
 
 .. list-table::
    :header-rows: 1
@@ -418,16 +418,16 @@ the DCO's measured values replace them.
      - Value
      - Rule
    * - PROP_UNIT
-     - 37
+     - 41
      - 1024 u / L, the prop unit in 2^-10 fine LSB
    * - KP_SCALE
-     - 437
+     - 394
      - 65280 × 2.4e-4 × L / u, where 65280 = 4096 × 255 / 16 and 2.4e-4 is 0.96 ps in 4 ns
    * - ACQ_SCALE
      - 196
      - 65280 × 3.0e-3, for 12 ps in 4 ns
    * - KI_PRODUCT
-     - 5004
+     - 4514
      - 179.4 L / u, rounded up
 
 At other corners and wire loads L and u move by different factors, so the tracking step departs

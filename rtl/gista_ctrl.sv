@@ -1,13 +1,13 @@
 module gista_ctrl #(
   parameter int LOCK_TIMEOUT = 750,
   // prop unit in 2^-10 fine LSB, 1024 u / L for the prop unit u and the fine LSB L at tt
-  parameter int PROP_UNIT    = 37,
+  parameter int PROP_UNIT    = 41,
   // kp = q KP_SCALE / 4096 for a 0.96 ps step, 15.67 L / u, because q measures L and not u
-  parameter int KP_SCALE     = 437,
+  parameter int KP_SCALE     = 394,
   // acq_kp = q ACQ_SCALE / 4096 fine LSB for a 12 ps step, 65280 x 3e-3 at any L
   parameter int ACQ_SCALE    = 196,
   // least kp 2^ki, 179.4 L / u, which keeps the proportional step 179 times the integral step
-  parameter int KI_PRODUCT   = 5004
+  parameter int KI_PRODUCT   = 4514
 ) (
   input  logic        clk,
   input  logic        rst_n,

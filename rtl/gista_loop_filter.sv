@@ -1,6 +1,6 @@
 module gista_loop_filter #(
   // prop unit in 2^-10 fine LSB
-  parameter int PROP_UNIT = 37,
+  parameter int PROP_UNIT = 41,
   parameter int HOLD_LIMIT = 128
 ) (
   input  logic        clk,

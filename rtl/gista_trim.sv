@@ -1,7 +1,7 @@
 module gista_trim #(
-  parameter int KP_SCALE   = 437,
+  parameter int KP_SCALE   = 394,
   parameter int ACQ_SCALE  = 196,
-  parameter int KI_PRODUCT = 5004
+  parameter int KI_PRODUCT = 4514
 ) (
   input  logic        clk,
   input  logic        rst_n,

@@ -38,7 +38,7 @@ READINGS_SHOWN = 6
 # and the tracking KI the smallest that keeps KP << ki_shift at KI_PRODUCT or more
 ACQ_STEP_PS = 12.0
 TRACK_STEP_PS = 0.96
-KI_PRODUCT = 5004
+KI_PRODUCT = 4514
 PROP_PROBE = 24
 DCO_WAIT = 1
 

@@ -146,7 +146,7 @@ module tb_loop_filter;
 
   // phase model of the loop around the filter
   localparam real FINE_GAIN = 0.005;    // DCO cycles per reference period per fine LSB
-  localparam real PROP_GAIN = FINE_GAIN * 37.0 / 1024.0;   // the filter's PROP_UNIT
+  localparam real PROP_GAIN = FINE_GAIN * 41.0 / 1024.0;   // the filter's PROP_UNIT
   localparam real RATIO = 20.0;
 
   int   trace_reading [$];
