@@ -57,6 +57,15 @@ RESET_BAND = 15
 RESET_FINE = 128
 WRITTEN_AT = 5.06e-9
 ENABLED_AT = 9.06e-9
+
+# the same runs take their codes through the co-simulation bridges of bench/controller.sp, because
+# with any XSPICE bridge in a deck ngspice cuts some 30 % of the steps below the largest, and the
+# ring then runs up to 1.6e-3 faster (ff, band 12) than in a deck without one
+BRIDGES = [
+    ".model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
+    ".model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=10p t_fall=10p)",
+]
+CODE_BUSES = (("band", 5), ("fine", FINE_BITS), ("prop", PROP_BITS))
 START_ALLOWANCE = 0.4e-9
 CHANGE_MARGIN = 1.2
 SLACK = 0.93
@@ -318,7 +327,7 @@ def dco_deck(header, netlist, band, changes, step, stop, vdd, cwire=None, writte
     prop) of `changes`, and every local net at `cwire` (F) where given.
 
     The ring is enabled at EN_AT with every code from the start, or, where `written`, at ENABLED_AT
-    with the codes at their reset values until WRITTEN_AT.
+    with the codes at their reset values until WRITTEN_AT and every code through the loop's bridges.
     """
     wire = [f"alterparam cwire = {cwire:.6g}", "reset"] if cwire is not None else []
     en_at = ENABLED_AT if written else EN_AT
@@ -327,6 +336,13 @@ def dco_deck(header, netlist, band, changes, step, stop, vdd, cwire=None, writte
     else:
         first = [(0.0, band, changes[0][1], changes[0][2])]
     steps = first + [(at, band, fine, prop) for at, fine, prop in changes[1:]]
+    codes = [line for index, (name, width) in enumerate(CODE_BUSES)
+             for line in code_wave(name, width, [(step[0], step[1 + index]) for step in steps], vdd, CODE_EDGE)]
+    if written:
+        bits = [f"{name}{bit}" for name, width in CODE_BUSES for bit in range(width)]
+        codes = [line.replace(f"v{bit} {bit} 0 ", f"v{bit} {bit}_source 0 ", 1) for line, bit in zip(codes, bits)]
+        codes += [f"Acodes_in [{' '.join(f'{bit}_source' for bit in bits)}] [{' '.join(f'd{bit}' for bit in bits)}] bridge_in",
+                  f"Acodes_out [{' '.join(f'd{bit}' for bit in bits)}] [{' '.join(bits)}] bridge_out", *BRIDGES]
     return "\n".join([
         f"dco band {band} from rest through {len(changes)} settings",
         f'.include "{header}"',
@@ -334,9 +350,7 @@ def dco_deck(header, netlist, band, changes, step, stop, vdd, cwire=None, writte
         f'.include "{LOADS}"',
         "vdd vdd 0 {vdd}",
         f"ven en 0 pwl(0 0 {en_at:.6e} 0 {en_at + EN_EDGE:.6e} {{vdd}})",
-        *code_wave("band", 5, [(at, code) for at, code, _, _ in steps], vdd, CODE_EDGE),
-        *code_wave("fine", FINE_BITS, [(at, code) for at, _, code, _ in steps], vdd, CODE_EDGE),
-        *code_wave("prop", PROP_BITS, [(at, code) for at, _, _, code in steps], vdd, CODE_EDGE),
+        *codes,
         f"xdco en {tuning.dco_ports()} ck ckb vdd 0 dco",
         "xload ck ckb vdd 0 ck_load",
         "cw_ck ck 0 {cwire*wire_scale*cscale}",

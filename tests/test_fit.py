@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -370,20 +371,24 @@ def test_a_drifting_ring_is_taken_back_to_the_first_code():
 def test_a_settled_run_starts_as_the_loop_writes_its_codes():
     deck = fit.dco_deck("h.spice", "n.spice", 22, [(fit.ENABLED_AT, 124, 32), (20e-9, 0, 40)], fit.LOOP_STEP, 30e-9,
                         0.7, written=True)
-    lines = {line.split()[0]: line for line in deck.splitlines() if line[:1] == "v"}
+    lines = {line.split()[0]: line for line in deck.splitlines() if line[:1] in "vA"}
     written = f"{fit.WRITTEN_AT:.6e}"
-    # band 15 (01111) becomes 22 (10110) at the write, fine 128 becomes 124, prop holds 32
-    assert lines["vband0"].startswith("vband0 band0 0 pwl(0 0.7 " + written)
-    assert lines["vband4"].startswith("vband4 band4 0 pwl(0 0 " + written)
-    assert lines["vband1"] == "vband1 band1 0 pwl(0 0.7)"
-    assert lines["vfine7"].startswith("vfine7 fine7 0 pwl(0 0.7 " + written)
-    assert lines["vfine2"].startswith("vfine2 fine2 0 pwl(0 0 " + written)
-    assert lines["vprop5"] == "vprop5 prop5 0 pwl(0 0.7)"
-    assert lines["vprop3"].startswith("vprop3 prop3 0 pwl(0 0 2.000000e-08 0")
+    # band 15 (01111) becomes 22 (10110) at the write, fine 128 becomes 124, prop holds 32, every bit
+    # through the loop's bridges
+    assert lines["vband0"].startswith("vband0 band0_source 0 pwl(0 0.7 " + written)
+    assert lines["vband4"].startswith("vband4 band4_source 0 pwl(0 0 " + written)
+    assert lines["vband1"] == "vband1 band1_source 0 pwl(0 0.7)"
+    assert lines["vfine7"].startswith("vfine7 fine7_source 0 pwl(0 0.7 " + written)
+    assert lines["vfine2"].startswith("vfine2 fine2_source 0 pwl(0 0 " + written)
+    assert lines["vprop5"] == "vprop5 prop5_source 0 pwl(0 0.7)"
+    assert lines["vprop3"].startswith("vprop3 prop3_source 0 pwl(0 0 2.000000e-08 0")
     assert lines["ven"] == f"ven en 0 pwl(0 0 {fit.ENABLED_AT:.6e} 0 {fit.ENABLED_AT + fit.EN_EDGE:.6e} {{vdd}})"
+    outputs = re.search(r"\] \[([^]]*)\] bridge_out$", lines["Acodes_out"]).group(1).split()
+    assert outputs[0] == "band0" and outputs[-1] == "prop5" and len(outputs) == 19
+    assert all(model in deck for model in fit.BRIDGES)
     assert fit.WRITTEN_AT < fit.ENABLED_AT
     plain = fit.dco_deck("h.spice", "n.spice", 22, [(fit.EN_AT, 124, 32)], fit.LOOP_STEP, 3e-9, 0.7)
-    assert "vband1 band1 0 pwl(0 0.7)" in plain and "vband0 band0 0 pwl(0 0)" in plain
+    assert "vband1 band1 0 pwl(0 0.7)" in plain and "vband0 band0 0 pwl(0 0)" in plain and "bridge" not in plain
 
 
 def test_the_period_guess_is_straight_in_the_period():
