@@ -484,3 +484,63 @@ Each entry gives the failure as it was seen, its cause and the fix.
        band is measured in one settled run at the loop's step (10 ns of running, then 40 periods a
        code). Scratch runs of the tuning deck from rest for 30 ns at steps of 1, 2, 3.8, 3.83, 4,
        4.2 and 4.4 ps at tt, ss and ff.
+   * - dco, prop bank
+     - The ballasted prop unit of 0.15 fF onto a 2 fF ballast with a 1-fin switch read 11.6 ppm at tt
+       against about 19 ppm by hand. At 0.2 fF it read 19.7 ppm at tt but fell 12.4 % at ss with the
+       wire load doubled. The 1-fin switch (5.8 kohm at tt, 8.4 kohm at ss) left the ballast partly
+       floating while on, so the unit followed the switch resistance and the wire.
+     - Four fins a unit in every switch and a 0.165 fF series capacitor: 20.2 ppm at tt, moving by
+       6.0 to 7.3 % at twice cwire at each corner's own band (scratch settled runs).
+   * - dco, fine bank
+     - The fine bits measured one at a time add up to some 3 % less than the whole bank (tt, band
+       22), so a model that adds the bits' weights put the preset code 690 ppm fast against a settled
+       run of that code.
+     - The model's fine curve carries a bow, (x + bow x^2) / (1 + bow) of the span for bits adding
+       to x, which brought it to 204 ppm slow, and a tent through the code at which the ring settled,
+       which takes the rest.
+   * - dco, ss and 110 °C
+     - At a fixed code the ring slows by 1.3 to 2.9 ppm a nanosecond for hundreds of nanoseconds,
+       because its open switch nodes leak, so a weight run that held each prop code 8.7 ns moved the
+       prop bits by some 11 ppm a code and bit 1 read negative.
+     - Not mended in the circuit. A settled run times its first code again at its end and takes
+       every code back along the straight line between the two.
+   * - dco, switches opened while the ring runs
+     - Fine bit 7 opened during a run read 200 to 350 ppm slow at tt and recovered at about 1 ppm a
+       nanosecond. The switch node whose ring node is high at the moment of opening is left swinging
+       down to -0.31 V, where the off switch conducts.
+     - Not mended. The loop's carries and band_code see this error.
+   * - loop and model fit
+     - The transistor loop's ring ran 1600 ppm faster at ff (band 12) than the settled block run of
+       the same codes. With any XSPICE bridge in a deck, even one static bit, ngspice cut 30 % of the
+       steps below 3.83 ps (mean 3.63 ps), and the ring ran 1620 ppm faster in the tuning deck alone.
+     - The settled runs take their codes through the loop's adc and dac bridges.
+   * - loop and model fit
+     - The loop writes its preset codes over the reset codes (band 15, fine 128) while the ring is
+       stopped, and a band switch that opens then keeps its node's charge. A block run with the codes
+       from the start read the loop's ring some 400 ppm fast at tt.
+     - The settled runs start as the loop does, the codes written at 5.06 ns and the ring enabled at
+       9.06 ns, and the loop bench checks its own enable time against that.
+   * - dco, tried
+     - Two circuit changes aimed at the start-up charge were tried in scratch runs at ff and not
+       taken: a gated diode-connected PMOS clamping each open band switch node, and band, fine and
+       prop switches held closed while the DCO is disabled, with the ring supply discharged and the
+       header enabled after the switches open. The second made the block runs independent of the code
+       history (4.99317 and 4.99323 GHz), but the loop still read 1520 ppm faster, which was the
+       bridges' step cut above.
+     - None needed once the bridges were in the block runs.
+   * - loop bench
+     - Over part of a reference period the ring's period moves by about 0.15 % with fb's level,
+       which loads ck through the window and the divider, so the landing run's frequency read 286
+       to 436 ppm apart in different windows.
+     - The landing run is timed over whole fb periods.
+   * - co-simulation
+     - The prop bank's sixth bit would make the co-simulated top's output vector 33 bits. The Icarus
+       shim of ngspice keeps a port in one 32-bit word, and a 33-bit scratch port moved bit 0 to the
+       top of the vector.
+     - locked, which the controller log records, left the vector to make room for prop5.
+   * - window bench
+     - Bisection started at each tap's crossing less the receiver delay missed s0 by 33 ps at tt
+       (the capture stage's 29 ps and 4 ps more), and after uic the receiver takes about 1 ns to
+       settle (98.4 ps at 0.39 ns, 94.2 to 94.7 ps from 1.0 ns at ss and 0 °C).
+     - Each boundary starts from the sweep's tap crossing, capture delay and receiver delay, and
+       each bit's first run measures the receiver delay at its own edge.

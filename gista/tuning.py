@@ -163,10 +163,11 @@ def frequency_at(folder, header, netlist, band, fine, vdd, prop=PROP_REST, cwire
     return even_frequency(wave["time"], wave["ck"], vdd / 2, SEARCH_SETTLE)
 
 
-def _settings(folder, header, netlist, vdd, found):
+def _settings(folder, header, netlist, vdd, found, cwire=None):
     def frequency(band, fine):
         if (band, fine) not in found:
-            found[band, fine] = frequency_at(Path(folder) / f"tune_b{band:02d}_f{fine:03d}", header, netlist, band, fine, vdd)
+            found[band, fine] = frequency_at(Path(folder) / f"tune_b{band:02d}_f{fine:03d}", header, netlist, band, fine, vdd,
+                                             cwire=cwire)
         return found[band, fine]
 
     return frequency
@@ -183,6 +184,7 @@ def search(folder, header, netlist, vdd, target, found=None):
     return band, fine, low, high, frequency(band, fine)
 
 
-def search_band(folder, header, netlist, vdd, target):
-    """The band of `search`, from its runs without those that refine the fine code."""
-    return preset_band(_settings(folder, header, netlist, vdd, {}), target)[0]
+def search_band(folder, header, netlist, vdd, target, cwire=None):
+    """The band of `search` and its frequencies at fine 0 and 255, from its runs without those that
+    refine the fine code, with every local net at `cwire` (F) where given."""
+    return preset_band(_settings(folder, header, netlist, vdd, {}, cwire), target)

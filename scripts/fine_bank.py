@@ -74,16 +74,16 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     cwire = float(os.environ["SIGNOFF_CWIRE"])
 
-    # the loop's band, then one settled run of every setting at each wire load
-    band, _, low, high, _ = tuning.search(folder, header, netlist, vdd, TARGET_HZ)
+    # at each wire load the band the loop would use there, then one settled run of every setting
     codes = settings()
-    guesses = [fit.period_guess(low, high, fine) for fine, _ in codes]
-    print(f"band = {band}")
-
     found = {}
     for factor in WIRE_FACTORS:
+        load = None if factor == 1 else factor * cwire
+        band, low, high = tuning.search_band(folder / f"w{factor}_search", header, netlist, vdd, TARGET_HZ, load)
+        print(f"band_w{factor} = {band}")
+        guesses = [fit.period_guess(low, high, fine) for fine, _ in codes]
         frequencies, drift, _ = fit.settled_run(folder / f"w{factor}_b{band:02d}", header, netlist, vdd, band, codes,
-                                                guesses, None if factor == 1 else factor * cwire)
+                                                guesses, load)
         found[factor] = figures(codes, frequencies, factor)
         found[factor][f"drift_ppm_per_ns_w{factor}"] = drift * 1e-3
         for name, value in found[factor].items():

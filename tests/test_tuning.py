@@ -45,22 +45,31 @@ def test_the_band_alone_needs_no_fine_refinement(monkeypatch, tmp_path):
     for target in (4.0e9, 5.0e9, 6.0e9):
         runs = []
 
-        def simulated(folder, header, netlist, band, fine, vdd):
-            runs.append((band, fine))
+        def simulated(folder, header, netlist, band, fine, vdd, cwire=None):
+            runs.append((band, fine, cwire))
             return bowed(band, fine)
 
         monkeypatch.setattr(tuning, "frequency_at", simulated)
-        band = tuning.search_band(tmp_path, "header", "netlist", 0.7, target)
+        band, low, high = tuning.search_band(tmp_path, "header", "netlist", 0.7, target)
         assert band == tuning.preset_code(bowed, target)[0]
+        assert (low, high) == (bowed(band, 0), bowed(band, tuning.FINE_TOP))
+        assert all(cwire is None for _, _, cwire in runs)
+        runs = [(band, fine) for band, fine, _ in runs]
         assert len(runs) == len(set(runs))
         assert all(fine in (0, tuning.FINE_MID, tuning.FINE_TOP) for _, fine in runs)
 
         searched = []
-        monkeypatch.setattr(tuning, "frequency_at", lambda *args: searched.append(args[3:5]) or bowed(*args[3:5]))
+        monkeypatch.setattr(tuning, "frequency_at", lambda *args, **keys: searched.append(args[3:5]) or bowed(*args[3:5]))
         assert tuning.search(tmp_path, "header", "netlist", 0.7, target)[0] == band
         assert set(runs) < set(searched)
     with pytest.raises(MeasureError):
         tuning.search_band(tmp_path, "header", "netlist", 0.7, 20e9)
+
+    # the wire load reaches every run of the search
+    loads = []
+    monkeypatch.setattr(tuning, "frequency_at", lambda *args, cwire=None: loads.append(cwire) or bowed(*args[3:5]))
+    tuning.search_band(tmp_path, "header", "netlist", 0.7, 5.0e9, cwire=0.3e-15)
+    assert loads and all(cwire == 0.3e-15 for cwire in loads)
 
 
 def capacitive(band, fine):

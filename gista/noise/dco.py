@@ -123,7 +123,7 @@ def estimate(folder, header, netlist, vdd):
     between the kick-free steady run and the kick run.
     """
     folder = Path(folder)
-    band = tuning.search_band(folder, header, netlist, vdd, TARGET_HZ)
+    band, _, _ = tuning.search_band(folder, header, netlist, vdd, TARGET_HZ)
     steady = isf.steady_run(folder / "steady", header, netlist, band, FINE, vdd, PROP)
 
     # white and flicker are split up to the carrier, above which the noise at a1 is no longer white
