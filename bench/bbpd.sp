@@ -38,10 +38,10 @@ rgrid grid 0 1k
 set num_threads=1
 save v(vdd) v(fb) v(fbc) v(ref) v(bb) i(vpd)
 
-* pin timing of fbc and ref in a run like the first sign case
+* pin timing of fbc and ref in a run like the first sign case, up to the second ref rise
 * every run starts from uic because the dynamic latches of the window leave the operating point without a unique solution
 * 5 ps steps, because at 10 ps the kit's gate tunnelling model now and then stalls a run at ck
-tran 5p 7.2n 0 5p uic
+tran 5p 4.9n 0 5p uic
 setplot const
 let vd = tran1.vdd[0]
 let half = vd/2
@@ -53,7 +53,7 @@ let decision = 0
 let skew_now = 0
 let seconds = vector(2)*0
 let tlast = tran1.time[length(tran1.time) - 1]
-if tlast lt 7.19n
+if tlast lt 4.89n
   echo "error: the path run stopped at $&tlast s"
   quit 1
 end
@@ -123,12 +123,14 @@ end
 * offset by bisection, positive when fbc may trail ref and still read 1
 * each run is the first sign case at the trial skew, so the latch held 0 before the decision, and the
 * bracket follows the second readings of the sign cases alone
+* six halvings of the 10 ps bracket leave 0.16 ps, so the figure lies within 0.08 ps of the change,
+* less than the detector's own timing noise (76 to 193 fs rms in the noise bench)
 if seconds[0] gt 0.5 and seconds[1] lt 0.5
   let lo = -5p
   let hi = 5p
   let skew_lo = skews[0]*1e-12
   let skew_hi = skews[1]*1e-12
-  let iterations = 7
+  let iterations = 6
 else
   if seconds[0] lt 0.5
     let lo = -40p
@@ -139,7 +141,7 @@ else
   end
   let skew_lo = lo
   let skew_hi = hi
-  let iterations = 9
+  let iterations = 8
 end
 let ups = 0
 let downs = 0
@@ -185,7 +187,7 @@ while iteration lt iterations
   end
   let iteration = iteration + 1
 end
-if iterations gt 8 and (ups lt 0.5 or downs lt 0.5)
+if iterations gt 7 and (ups lt 0.5 or downs lt 0.5)
   echo "error: the offset lies outside 40 ps"
   quit 1
 end
