@@ -52,8 +52,9 @@ cw_c10 c10 0 {cwire*wire_scale*cscale}
 
 .control
 save vdd vdd#branch c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10
-* 6 ps is 53 steps a period, and 15 to 20 ps steps stopped runs early on a step too small
-tran 1p 428n 0 6p uic
+* 10 ps is 32 steps a period, which reads the same counts as 6 ps, and 15 to 20 ps steps stopped runs
+* early on a step too small
+tran 1p 428n 0 10p uic
 let half = v(vdd)[0]/2
 let stop = time[length(time)-1]
 if stop lt 427.99e-9
