@@ -125,8 +125,8 @@ setplot const
 * every run starts from the same uic state, so the prescaler, which has no reset, takes the same
 * phase in each run of one N, and the eight releases step through a whole pin period against it
 * the controller's rst lags ref by 20 to 40 ps, so each release is judged at both ends of that range
-* the largest step is 6 ps at every N, because the gates' edges set it and not the cycle, and 50
-* steps a cycle (3.3 to 5 ps) moved no first edge by 0.01 T
+* every run, the ratio sequence's too, steps at most 6 ps, because the gates' edges set the step and
+* not the cycle, and 50 steps a cycle (3.3 to 5 ps) moved no first edge by 0.01 T
 let index = 0
 while index lt 4
   let const.n = ratios[index]
