@@ -48,24 +48,13 @@ PERIODS = 2
 SETTLE = 10e-9
 HOLD_PERIODS = 40
 
-# a settled run starts as the loop bench's transistor loop does: the codes at their reset values
-# (CODES reads band 15 and fine 128 after reset, prop rests at 32), the run's first codes written
-# with the ring stopped, and the ring enabled four reference edges later, because a band switch
-# that opens on a stopped ring keeps its node's charge, and a run that started at its codes read
-# the loop's ring some 400 ppm fast at tt
-RESET_BAND = 15
-RESET_FINE = 128
-WRITTEN_AT = 5.06e-9
-ENABLED_AT = 9.06e-9
-
-# the same runs take their codes through the co-simulation bridges of bench/controller.sp, because
-# with any XSPICE bridge in a deck ngspice cuts some 30 % of the steps below the largest, and the
-# ring then runs up to 1.6e-3 faster (ff, band 12) than in a deck without one
-BRIDGES = [
-    ".model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
-    ".model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=10p t_fall=10p)",
-]
-CODE_BUSES = (("band", 5), ("fine", FINE_BITS), ("prop", PROP_BITS))
+# a settled run starts as the loop bench's transistor loop does (tuning.RESET_BAND)
+RESET_BAND = tuning.RESET_BAND
+RESET_FINE = tuning.RESET_FINE
+WRITTEN_AT = tuning.WRITTEN_AT
+ENABLED_AT = tuning.ENABLED_AT
+BRIDGES = tuning.BRIDGES
+CODE_BUSES = tuning.CODE_BUSES
 START_ALLOWANCE = 0.4e-9
 CHANGE_MARGIN = 1.2
 SLACK = 0.93
@@ -307,21 +296,6 @@ def prop_unit(weights):
 
 # dco runs
 
-def code_wave(name, width, changes, vdd, edge):
-    """PWL sources of a code bus, bit 0 first, stepping at each (time, code) of `changes`."""
-    lines = []
-    for bit in range(width):
-        level = vdd if changes[0][1] >> bit & 1 else 0
-        points = [f"0 {level:g}"]
-        for at, code in changes[1:]:
-            new = vdd if code >> bit & 1 else 0
-            if new != level:
-                points += [f"{at:.6e} {level:g}", f"{at + edge:.6e} {new:g}"]
-                level = new
-        lines.append(f"v{name}{bit} {name}{bit} 0 pwl({' '.join(points)})")
-    return lines
-
-
 def dco_deck(header, netlist, band, changes, step, stop, vdd, cwire=None, written=False):
     """The DCO with the loop's clock fanout, its fine and prop codes stepping at each (time, fine,
     prop) of `changes`, and every local net at `cwire` (F) where given.
@@ -337,12 +311,9 @@ def dco_deck(header, netlist, band, changes, step, stop, vdd, cwire=None, writte
         first = [(0.0, band, changes[0][1], changes[0][2])]
     steps = first + [(at, band, fine, prop) for at, fine, prop in changes[1:]]
     codes = [line for index, (name, width) in enumerate(CODE_BUSES)
-             for line in code_wave(name, width, [(step[0], step[1 + index]) for step in steps], vdd, CODE_EDGE)]
+             for line in tuning.code_wave(name, width, [(step[0], step[1 + index]) for step in steps], vdd, CODE_EDGE)]
     if written:
-        bits = [f"{name}{bit}" for name, width in CODE_BUSES for bit in range(width)]
-        codes = [line.replace(f"v{bit} {bit} 0 ", f"v{bit} {bit}_source 0 ", 1) for line, bit in zip(codes, bits)]
-        codes += [f"Acodes_in [{' '.join(f'{bit}_source' for bit in bits)}] [{' '.join(f'd{bit}' for bit in bits)}] bridge_in",
-                  f"Acodes_out [{' '.join(f'd{bit}' for bit in bits)}] [{' '.join(bits)}] bridge_out", *BRIDGES]
+        codes = tuning.bridged(codes)
     return "\n".join([
         f"dco band {band} from rest through {len(changes)} settings",
         f'.include "{header}"',

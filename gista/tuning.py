@@ -26,6 +26,23 @@ STEP = "3.83p"
 SEARCH_STOP = 2.2e-9
 SEARCH_SETTLE = 1.0e-9
 
+# the loop's own start: the codes at their reset values (CODES reads band 15 and fine 128 after
+# reset, prop rests at 32), the preset written with the ring stopped and the ring enabled four
+# reference edges later, all through the co-simulation bridges of bench/controller.sp. A band
+# switch that opens on a stopped ring keeps its node's charge, and with any XSPICE bridge in a deck
+# ngspice cuts some 30 % of the steps below the largest, so the ring runs some 400 ppm apart (tt)
+# and up to 1.6e-3 apart (ff) from a run with its codes from the start and no bridge
+RESET_BAND = 15
+RESET_FINE = 128
+WRITTEN_AT = 5.06e-9
+ENABLED_AT = 9.06e-9
+BRIDGES = [
+    ".model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
+    ".model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=10p t_fall=10p)",
+]
+CODE_BUSES = (("band", 5), ("fine", 8), ("prop", PROP_BITS))
+CODE_EDGE = 20e-12
+
 
 def preset_band(frequency, target):
     """Band whose fine range holds `target`, with its frequencies at fine 0 and 255.
@@ -100,24 +117,65 @@ def dco_ports():
     return " ".join([f"band{bit}" for bit in range(5)] + [f"fine{bit}" for bit in range(8)] + [f"prop{bit}" for bit in range(PROP_BITS)])
 
 
+def code_wave(name, width, changes, vdd, edge=CODE_EDGE):
+    """PWL sources of a code bus, bit 0 first, stepping at each (time, code) of `changes`."""
+    lines = []
+    for bit in range(width):
+        level = vdd if changes[0][1] >> bit & 1 else 0
+        points = [f"0 {level:g}"]
+        for at, code in changes[1:]:
+            new = vdd if code >> bit & 1 else 0
+            if new != level:
+                points += [f"{at:.6e} {level:g}", f"{at + edge:.6e} {new:g}"]
+                level = new
+        lines.append(f"v{name}{bit} {name}{bit} 0 pwl({' '.join(points)})")
+    return lines
+
+
+def bridged(lines):
+    """Code sources of code_wave turned into sources of the co-simulation bridges' inputs, with the
+    bridges that drive the DCO's code nets from them."""
+    bits = [f"{name}{bit}" for name, width in CODE_BUSES for bit in range(width)]
+    if len(lines) != len(bits):
+        raise MeasureError(f"{len(lines)} code sources for {len(bits)} bits")
+    lines = [line.replace(f"v{bit} {bit} 0 ", f"v{bit} {bit}_source 0 ", 1) for line, bit in zip(lines, bits)]
+    return lines + [f"Acodes_in [{' '.join(f'{bit}_source' for bit in bits)}] [{' '.join(f'd{bit}' for bit in bits)}] bridge_in",
+                    f"Acodes_out [{' '.join(f'd{bit}' for bit in bits)}] [{' '.join(bits)}] bridge_out", *BRIDGES]
+
+
+def loop_start_codes(band, fine, prop, vdd):
+    """The DCO's code nets as the loop sets them (RESET_BAND), through the bridges."""
+    steps = [(0.0, RESET_BAND, RESET_FINE, PROP_REST), (WRITTEN_AT, band, fine, prop)]
+    return bridged([line for index, (name, width) in enumerate(CODE_BUSES)
+                    for line in code_wave(name, width, [(step[0], step[1 + index]) for step in steps], vdd)])
+
+
 def tuning_deck(header, netlist, band, fine, vdd, stop, probes=("ck",), prop=PROP_REST, cwire=None, step=STEP,
-                sources=()):
+                sources=(), loop_start=False):
     """The DCO at fixed codes, loaded by the loop's clock fanout, from rest to `stop` seconds.
 
     `probes` are the nets written to wave.txt, such as ck or the driver's output xload.out.
     `cwire`, when given, replaces the corner's wire load on every local net (F). `sources` are
-    extra element lines, such as a stimulus on a ring node, and `step` is the time step.
+    extra element lines, such as a stimulus on a ring node, and `step` is the time step. With
+    `loop_start` the run starts as the loop does (RESET_BAND), and otherwise the ring is enabled at
+    100 ps with its codes from the start.
     """
     nets = " ".join(f"v({probe})" for probe in probes)
     wire = [f"alterparam cwire = {cwire:.6g}", "reset"] if cwire is not None else []
+    if loop_start:
+        enable = f"ven en 0 pwl(0 0 {ENABLED_AT:.6e} 0 {ENABLED_AT + 20e-12:.6e} {{vdd}})"
+        codes = loop_start_codes(band, fine, prop, vdd)
+    else:
+        enable = "ven en 0 pwl(0 0 100p 0 120p {vdd})"
+        codes = dco_codes(band, fine, vdd, prop)
     return "\n".join([
         f"dco at band {band} fine {fine} prop {prop} with the loop's clock fanout",
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{LOADS}"',
         "vdd vdd 0 {vdd}",
-        "ven en 0 pwl(0 0 100p 0 120p {vdd})",
-        *dco_codes(band, fine, vdd, prop),
+        enable,
+        *codes,
         f"xdco en {dco_ports()} ck ckb vdd 0 dco",
         "xload ck ckb vdd 0 ck_load",
         "cw_ck ck 0 {cwire*wire_scale*cscale}",
@@ -150,17 +208,19 @@ def even_frequency(time, value, level, start):
 
 
 def simulate(folder, header, netlist, band, fine, vdd, stop, probes=("ck",), prop=PROP_REST, cwire=None, step=STEP,
-             sources=()):
+             sources=(), loop_start=False):
     """Run the tuning deck in `folder` and return its waveforms."""
-    sim.run_ngspice(tuning_deck(header, netlist, band, fine, vdd, stop, probes, prop, cwire, step, sources), folder)
+    sim.run_ngspice(tuning_deck(header, netlist, band, fine, vdd, stop, probes, prop, cwire, step, sources, loop_start),
+                    folder)
     names = [probe.split(".")[-1] for probe in probes]
     return sim.read_wrdata(Path(folder) / "wave.txt", names, stop=stop)
 
 
 def frequency_at(folder, header, netlist, band, fine, vdd, prop=PROP_REST, cwire=None, stop=SEARCH_STOP):
-    """Frequency of ck (Hz) at one setting, from a run of its own in `folder` to `stop` seconds."""
-    wave = simulate(folder, header, netlist, band, fine, vdd, stop, ("ck",), prop, cwire)
-    return even_frequency(wave["time"], wave["ck"], vdd / 2, SEARCH_SETTLE)
+    """Frequency of ck (Hz) at one setting, from a run of its own in `folder` that starts as the loop
+    does and runs `stop` seconds past the enable."""
+    wave = simulate(folder, header, netlist, band, fine, vdd, ENABLED_AT + stop, ("ck",), prop, cwire, loop_start=True)
+    return even_frequency(wave["time"], wave["ck"], vdd / 2, ENABLED_AT + SEARCH_SETTLE)
 
 
 def _settings(folder, header, netlist, vdd, found, cwire=None):

@@ -134,3 +134,30 @@ def test_tuning_deck_loads_ck_and_writes_the_probes():
     assert "wrdata wave.txt v(ck) v(xload.out)" in deck
     assert "vband0 band0 0 0.7" in deck and "vband2 band2 0 0" in deck
     assert "tran 3.83p 2e-09 0 3.83p uic" in deck
+
+
+def test_the_search_deck_starts_as_the_loop_does():
+    deck = tuning.tuning_deck("h.spice", "n.spice", 22, 124, 0.7, 12e-9, loop_start=True)
+    lines = {line.split()[0]: line for line in deck.splitlines() if line[:1] in "vA"}
+    written = f"{tuning.WRITTEN_AT:.6e}"
+    assert lines["vband4"].startswith(f"vband4 band4_source 0 pwl(0 0 {written}")
+    assert lines["vfine7"].startswith(f"vfine7 fine7_source 0 pwl(0 0.7 {written}")
+    assert lines["vprop5"] == "vprop5 prop5_source 0 pwl(0 0.7)"
+    assert lines["ven"].startswith(f"ven en 0 pwl(0 0 {tuning.ENABLED_AT:.6e}")
+    assert "Acodes_out" in lines and all(model in deck for model in tuning.BRIDGES)
+    plain = tuning.tuning_deck("h.spice", "n.spice", 22, 124, 0.7, 2e-9)
+    assert "bridge" not in plain and "vband4 band4 0 0.7" in plain
+
+
+def test_a_search_run_is_timed_after_the_loop_s_enable(monkeypatch, tmp_path):
+    # a ring at 4.9 GHz until SEARCH_SETTLE after the enable and at 5.0 GHz after it
+    def simulated(folder, header, netlist, band, fine, vdd, stop, probes, prop, cwire, loop_start=False):
+        assert loop_start and stop == pytest.approx(tuning.ENABLED_AT + tuning.SEARCH_STOP)
+        change = tuning.ENABLED_AT + tuning.SEARCH_SETTLE
+        time = np.arange(0, stop, 0.5e-12)
+        phase = np.where(time < change, time * 4.9e9, change * 4.9e9 + (time - change) * 5.0e9)
+        return {"time": time, "ck": 0.35 + 0.35 * np.sin(2 * np.pi * phase - np.pi / 2)}
+
+    monkeypatch.setattr(tuning, "simulate", simulated)
+    found = tuning.frequency_at(tmp_path, "h", "n", 22, 124, 0.7)
+    assert found == pytest.approx(5.0e9, rel=2e-4)
