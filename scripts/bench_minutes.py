@@ -19,10 +19,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "gista.toml"
 
-# CPU minutes summed over every run of a bench
+# CPU minutes summed over every run of a bench: each is the bench's CPU minutes in the CI run of
+# 496f2d3 (49.8 minutes wall for the sign-off on 8 cores, 376 CPU minutes) with about 15 % added
+# and rounded up, so that a bench that grows shows here before the run outgrows its hour
 BUDGETS = {
-    "loop": 120, "model": 60, "noise": 12, "window": 25, "mmd": 75, "dco": 55, "fine": 45, "bbpd": 40,
-    "fcnt": 20, "fcnt_hold": 5, "fcnt_rating": 6, "presc23": 6, "driver": 20, "refrx": 5, "drv": 2, "logic": 5,
+    "loop": 120, "model": 70, "noise": 22, "window": 25, "mmd": 30, "dco": 47, "fine": 42, "bbpd": 20,
+    "fcnt": 13, "fcnt_hold": 5, "fcnt_rating": 10, "presc23": 4, "driver": 23, "refrx": 4, "drv": 1, "logic": 3,
 }
 CORES = 8
 RUN_MINUTES = 60
