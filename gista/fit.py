@@ -32,7 +32,10 @@ FINE_TOP = 255
 PROP_REST = tuning.PROP_REST
 LOOP_TARGET = 5.0e9
 FINE_WEIGHT_CODES = (0, *(1 << k for k in range(FINE_BITS)), FINE_TOP)
-PROP_WEIGHT_CODES = (PROP_REST, *(PROP_REST ^ (1 << k) for k in range(PROP_BITS)))
+# the rest code is timed again after each toggled bit, because at tt and ff the ring wanders by some
+# 10 ppm from one code to the next and at ss it slows by 4 ppm a nanosecond, and a straight line
+# through the whole run's drift read bit 3 at 220 ppm where its neighbours put 151
+PROP_WEIGHT_CODES = (PROP_REST, *(code for k in range(PROP_BITS) for code in (PROP_REST ^ (1 << k), PROP_REST)))
 
 # the loop's own step is 52.2 a cycle at 5 GHz, and runs of other bands take as many; a whole number
 # is avoided, because there the ring pulls towards the time grid and its frequency beats by up to 4e-4
@@ -276,13 +279,15 @@ def tent(anchor, code):
     return code / anchor if code <= anchor else (FINE_TOP - code) / (FINE_TOP - anchor)
 
 
-def prop_weights(frequency):
-    """Relative frequency step of each prop bit about the rest code, bit 0 first, from {prop: Hz} at
-    the rest code and at the rest code with each bit toggled."""
-    rest = frequency[PROP_REST]
+def prop_weights(frequencies):
+    """Relative frequency step of each prop bit about the rest code, bit 0 first, from the frequencies
+    of PROP_WEIGHT_CODES in order, each toggled bit against the mean of the rest codes beside it."""
+    if len(frequencies) != len(PROP_WEIGHT_CODES):
+        raise MeasureError(f"{len(frequencies)} frequencies for {len(PROP_WEIGHT_CODES)} prop codes")
     weights = []
     for bit in range(PROP_BITS):
-        toggled = frequency[PROP_REST ^ (1 << bit)]
+        before, toggled, after = frequencies[2 * bit:2 * bit + 3]
+        rest = (before + after) / 2
         weights.append((toggled - rest) / rest if not PROP_REST >> bit & 1 else (rest - toggled) / rest)
     if not all(weight > 0 for weight in weights):
         raise MeasureError(f"a prop bit does not raise the frequency: weights {weights}")
@@ -482,8 +487,8 @@ def dco_table(folder, header, netlist, vdd, codes):
 
 
 def weight_codes(fine):
-    """(fine, prop) of a weight run: prop at rest and with each bit toggled at `fine`, then the fine
-    ends and every fine bit alone at prop rest. The ring settles at the first."""
+    """(fine, prop) of a weight run: prop at rest and each bit toggled between rests at `fine`, then
+    the fine ends and every fine bit alone at prop rest. The ring settles at the first."""
     return [(fine, prop) for prop in PROP_WEIGHT_CODES] + [(code, PROP_REST) for code in FINE_WEIGHT_CODES]
 
 
@@ -497,7 +502,7 @@ def dco_weights(codes, frequencies):
     if len(codes) != len(frequencies) or len(codes) != len(weight_codes(codes[0][0])):
         raise MeasureError(f"{len(frequencies)} frequencies for {len(codes)} codes of a weight run")
     count = len(PROP_WEIGHT_CODES)
-    prop = prop_weights({code: value for (_, code), value in zip(codes[:count], frequencies[:count])})
+    prop = prop_weights(frequencies[:count])
     found = dict(zip(codes[count:], frequencies[count:]))
     bits, bow = fine_weights({code: found[code, PROP_REST] for code in FINE_WEIGHT_CODES})
     values = {f"dco_fine_weight{bit}": weight for bit, weight in enumerate(bits)}

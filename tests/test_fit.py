@@ -183,7 +183,7 @@ def binary_bank(rest=5.0e9, unit=1.9e-5, lsb=5.4e-4, errors=None, bow=0.0):
 def test_bit_weights_of_a_binary_bank():
     found = binary_bank()
     codes = fit.weight_codes(128)
-    assert codes[0] == (128, fit.PROP_REST) and len(codes) == 7 + 10
+    assert codes[0] == (128, fit.PROP_REST) and len(codes) == 13 + 10
     bottom, top, values = fit.dco_weights(codes, found)
     assert [values[f"dco_fine_weight{bit}"] for bit in range(8)] == pytest.approx([2 ** bit / 255 for bit in range(8)])
     assert [values[f"dco_prop_weight{bit}"] for bit in range(6)] == pytest.approx([1.9e-5 * 2 ** bit for bit in range(6)],
@@ -191,7 +191,7 @@ def test_bit_weights_of_a_binary_bank():
     assert values["dco_prop_unit"] == pytest.approx(1.9e-5, rel=1e-9)
     assert values["dco_fine_bow"] == pytest.approx(0.0, abs=1e-12)
     assert values["dco_fine_anchor"] == 128 and values["dco_fine_anchor_offset"] == pytest.approx(0.0, abs=1e-12)
-    assert bottom == found[7] and top == found[-1]
+    assert bottom == found[13] and top == found[-1]
 
     # a bank bowed so that its single bits add up to 3 % short gives the bow back and binary weights
     bowed = binary_bank(bow=0.043)
@@ -204,9 +204,9 @@ def test_bit_weights_of_a_binary_bank():
     # a first code 2e-3 of the span off the bits and the bow is carried as the anchor's offset
     shifted = list(bowed)
     share = (128 / 255 + 0.043 * (128 / 255) ** 2) / 1.043 + 2e-3
-    low, high = 1 / shifted[7], 1 / shifted[-1]
+    low, high = 1 / shifted[13], 1 / shifted[-1]
     factor = 1 / (low - share * (low - high)) / shifted[0]
-    shifted[:7] = [value * factor for value in shifted[:7]]
+    shifted[:13] = [value * factor for value in shifted[:13]]
     _, _, values = fit.dco_weights(codes, shifted)
     assert values["dco_fine_anchor_offset"] == pytest.approx(2e-3, rel=1e-6)
     bent = binary_bank(bow=-0.03)
@@ -218,6 +218,29 @@ def test_bit_weights_of_a_binary_bank():
     _, _, values = fit.dco_weights(codes, skewed)
     assert values["dco_prop_weight2"] == pytest.approx(4 * 1.9e-5 + 4e-6, rel=1e-9)
     assert values["dco_prop_weight1"] == pytest.approx(2 * 1.9e-5, rel=1e-9)
+
+
+def test_prop_weights_take_each_bit_against_the_rests_beside_it():
+    codes = fit.weight_codes(128)
+    assert [prop for _, prop in codes[:13:2]] == [fit.PROP_REST] * 7
+    assert [prop for _, prop in codes[1:13:2]] == [33, 34, 36, 40, 48, 0]
+
+    # a ring slowing by 2e-5 a code, as at ss, leaves every weight as it is
+    found = binary_bank()
+    drifting = [value * (1 - 2e-5 * index) for index, value in enumerate(found)]
+    _, _, values = fit.dco_weights(codes, drifting)
+    assert [values[f"dco_prop_weight{bit}"] for bit in range(6)] == pytest.approx([1.9e-5 * 2 ** bit for bit in range(6)],
+                                                                                  rel=1e-6)
+
+    # one rest code read 10 ppm fast moves only the two bits beside it, each by half
+    bumped = list(found)
+    bumped[4] *= 1 + 1e-5
+    weights = fit.prop_weights(bumped[:13])
+    assert weights[1] == pytest.approx(2 * 1.9e-5 - 0.5e-5, rel=1e-3)
+    assert weights[2] == pytest.approx(4 * 1.9e-5 - 0.5e-5, rel=1e-3)
+    assert weights[0] == pytest.approx(1.9e-5, rel=1e-6) and weights[5] == pytest.approx(32 * 1.9e-5, rel=1e-6)
+    with pytest.raises(MeasureError, match="13 prop codes"):
+        fit.prop_weights(found[:12])
 
 
 def test_a_bank_that_falls_or_a_short_list_fails():
