@@ -544,3 +544,14 @@ Each entry gives the failure as it was seen, its cause and the fix.
        settle (98.4 ps at 0.39 ns, 94.2 to 94.7 ps from 1.0 ns at ss and 0 °C).
      - Each boundary starts from the sweep's tap crossing, capture delay and receiver delay, and
        each bit's first run measures the receiver delay at its own edge.
+   * - model fit, prop weights
+     - The weight run timed the prop codes one after another and took each back along the straight
+       line from the run's first code to its repeat at the end, after the fine bank's full-span
+       steps. At tt this read the prop bits at 47, 63, 129, 220, 383 and 578 ppm (CI run of
+       de54752), where a scratch run of the same band and codes that timed the rest code again after
+       every toggled bit read 35, 48, 90, 151, 320 and 649 ppm. At ss the ring slows by 4.2 ppm a
+       nanosecond at a fixed code, and the rest codes between the bits read 40.0 to 42.4 ppm a unit
+       for every bit.
+     - Each prop bit is taken against the mean of the rest codes timed just before and after it.
+       At tt and ff the rest code still wanders by about 10 ppm from one 40-period hold to the next,
+       so bit 0 reads 24 to 35 ppm at tt against a unit near 20.

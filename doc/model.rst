@@ -21,11 +21,14 @@ Blocks
      - ref follows refp after the receiver delay
      - ``refrx_delay_s``
    * - dco
-     - ck and ckb toggle on absolute edge times, so rounding never accumulates. The period comes
-       from the band's frequencies at fine 0 and 255 and the shape of the fine bank, interpolated
-       on the period, and prop moves the frequency by its unit times prop - 32. The prop unit is
-       scaled with the band's fine span. Codes are taken at every half period.
-     - ``dco_hz_bBB_fFFF``, ``dco_prop_unit``, ``dco_prop_band``, ``dco_start_s``
+     - ck and ckb toggle on absolute edge times, so rounding never accumulates. A fine code takes
+       a share of the band's span off the period at fine 0, from the weights of its bits, the
+       bank's bow and a tent that passes the curve through the code at which the ring settled.
+       Each prop bit away from rest (32) moves the frequency by its own weight, scaled with the
+       band's fine span against that of the weight band. Codes are taken at every half period.
+     - ``dco_hz_bBB_fFFF``, ``dco_fine_weight0`` .. ``dco_fine_weight7``, ``dco_fine_bow``,
+       ``dco_fine_anchor``, ``dco_fine_anchor_offset``, ``dco_prop_weight0`` ..
+       ``dco_prop_weight5``, ``dco_prop_band``, ``dco_start_s``
    * - presc23
      - Divides ck by 2, or by 3 for one output period when mc is high at the rise that starts it
      - ``presc_delay_s``
@@ -55,8 +58,8 @@ shift is made while fine-locked. An assertion stops the run and fails its bench.
 
 Seeded jitter can be added at two places: a normal deviate on every DCO period (``+dco_jitter=``,
 seconds rms) and on the detector's sampling instant (``+fbc_jitter=``). Each block draws from its own
-stream, seeded by ``+seed=``. The benches run without jitter until the noise budget gives the
-corner's figures, so bandwidth and peaking are not measured yet.
+stream, seeded by ``+seed=``. The noise and model benches set them from the corner's noise budget
+(``doc/noise.rst``), and the other benches run without jitter.
 
 Parameters
 ----------
@@ -90,12 +93,21 @@ fails the read. Every edge is taken at vdd/2, and every block is driven and load
      - Meaning
    * - ``dco_hz_bBB_fFFF``
      - ck frequency (Hz) at band BB and fine FFF, prop 32
+   * - ``dco_fine_weight0`` .. ``dco_fine_weight7``
+     - share of the fine span of each fine bit alone, summing to 1
+   * - ``dco_fine_bow``
+     - bow of the fine bank, so that bits adding to x take (x + bow x^2) / (1 + bow) of the span
+   * - ``dco_fine_anchor``, ``dco_fine_anchor_offset``
+     - fine code at which the ring settled, and the share of the span by which the bits and the
+       bow miss it there
+   * - ``dco_prop_weight0`` .. ``dco_prop_weight5``
+     - relative frequency step of each prop bit about prop 32
    * - ``dco_prop_unit``
-     - relative frequency change for one prop code, from prop 20 and prop 44
+     - mean relative step of one prop code over the bank, printed and not used by the model
    * - ``dco_prop_band``
-     - band at which ``dco_prop_unit`` was taken
+     - band of the weight run
    * - ``dco_start_s``
-     - rise of en to the first ck rise, band 15, fine 128
+     - rise of en to the first ck rise in the weight run
    * - ``presc_delay_s``
      - ck rise to the presc23 output rise, dividing by 2 at 5 GHz
    * - ``mmd_delay_s``
@@ -114,17 +126,25 @@ fails the read. Every edge is taken at vdd/2, and every block is driven and load
      - period of the DCO clock with which the boundaries were taken
 
 
-The model bench's table holds every band at fine 0 and 255, and bands 0, 15 and 31 also at fine 32
-to 224 in steps of 32. The loop bench's holds the preset band at fine 0, 32 to 224 and 255, with
-the prop unit and the start delay at the preset code, and the divider and receiver delays.
+The model bench's table holds every band at fine 0 and 255. Every band starts from rest in a run of
+its own, as the loop's tuning runs do, and is timed over two periods, which reads it to about 1e-3.
+That serves the band search and the trim. The band nearest 5.0 GHz, which the loop uses, is then
+measured settled in one weight run, and its settled ends replace the table's. The loop bench
+measures only the preset band, in one weight run at the preset fine code, with the divider and
+receiver delays.
 
-Every band starts from rest, as the loop's tuning runs do, and a band with two codes takes its
-second after a change in the same run. These runs take 50 steps a cycle, which reads the bands
-below about 3 GHz to about 1e-3. The codes of bands 0, 15 and 31 give the shape of the fine bank,
-so each of them runs from rest with a step of 6 ps or less, which reads them to about 1e-4. The
-prop unit and the start delay come from one run at the loop's 4 ps step, with 12 periods at each
-probe code. The loop bench times its band in one run at 4 ps, from rest at the preset code, then at
-prop 20 and prop 44, then at each fine code in turn.
+A weight run starts as the transistor loop does. The reset codes (band 15, fine 128, prop 32) are
+overwritten at 5.06 ns with the ring stopped, the ring is enabled at 9.06 ns, and every code passes
+through the co-simulation's bridges, because any XSPICE bridge in a deck changes ngspice's steps and
+the ring's frequency. The run takes the loop's 3.83 ps step. The ring runs 10 ns at the first code
+before it is timed, and each code is held for 40 periods after two are skipped, timed over that even
+count by a fit of a period and an alternating offset to the rises, because the prescaler loads
+alternate periods differently. The codes are the preset fine code at prop 32, each prop bit toggled
+with prop 32 timed again after it, then fine 0, every fine bit alone and fine 255 at prop 32, and
+the first code once more. Each prop bit is taken against the mean of the two prop 32 readings beside
+it, which cancels the ring's drift, and the fine codes are taken back along the straight line from
+the first code to its repeat. At ss and 110 °C the ring slows by up to 4 ppm a nanosecond at a fixed
+code, and at tt and ff a 40-period reading wanders by about 10 ppm from one hold to the next.
 
 The divider and receiver delays come from one run of presc23, mmd, fcnt (idle), the window and
 the detector, wired as in ``spice/gista.sp``, on the DCO's output buffers at 5 GHz. Note that fb
@@ -196,16 +216,15 @@ Each run continues 200 reference cycles after the bring-up returns and must stil
 Agreement with the transistors
 ------------------------------
 
-After the transistor run, the loop bench runs ``gista_model_loop`` with the parameters it measured at
-the preset band, the same presets and gains, and the same reference edges and reset. The band's
-frequencies are first scaled by one factor so that the preset code gives the DCO's frequency in the
-transistor landing run (from 2 ns after the DCO is enabled to the first decision), because the ring
-in the loop runs up to some 2000 ppm away from the same codes in its own runs, which moved the edge
-across a slice boundary before the second shift at ss. The factor is printed as
-``model_dco_scale_ppm``. A first model
+After the transistor run, the loop bench runs ``gista_model_loop`` with the parameters it measured
+at the preset band, the same presets and gains, and the same reference edges and reset. Nothing in
+the model is scaled to the transistor run. The bench prints the model's DCO frequency at the preset
+codes (``model_dco_preset_ghz``), the weight run's (``bench_dco_preset_ghz``, which the anchor makes
+equal) and the transistor loop's in its landing run, over whole fb periods from 2 ns after the
+enable to the first decision (``loop_dco_preset_ghz``), with their differences in ppm. A first model
 run finds where the model's first divider edge lands, and the reference is then stepped so that the
 model's capture phase at the first decision equals the transistor run's (300 ps). Both runs give the
-capture phase (fbc rise minus ref rise) of each of the 40 readings. ``model_error_pct`` is the largest
-difference between the two over those readings, as a share of the 300 ps step. The loop bench prints
-it again with every slice boundary of the model moved 0.1 T later and earlier, and prints both
-runs' readings of edges 0 to 5.
+capture phase (fbc rise minus ref rise) of each of the 40 readings. ``model_error_pct`` is the
+largest difference between the two over those readings, as a share of the 300 ps step. The loop
+bench prints it again with every slice boundary of the model moved 0.1 T later and earlier, and
+prints both runs' readings of edges 0 to 5.
