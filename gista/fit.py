@@ -36,6 +36,10 @@ FINE_WEIGHT_CODES = (0, *(1 << k for k in range(FINE_BITS)), FINE_TOP)
 # 10 ppm from one code to the next and at ss it slows by 4 ppm a nanosecond, and a straight line
 # through the whole run's drift read bit 3 at 220 ppm where its neighbours put 151
 PROP_WEIGHT_CODES = (PROP_REST, *(code for k in range(PROP_BITS) for code in (PROP_REST ^ (1 << k), PROP_REST)))
+# the prop bits are timed at two steps either side of the loop's, because at the loop's own step the
+# ring can pull to the time grid: at ff, band 12, fine 124 bits 0 to 2 read 0.4, 1.7 and 13.5 ppm
+# there, and 19.5, 19.0, 38.2 at 3.70 ps and 11.1, 22.0, 40.3 at 3.95 ps
+PROP_STEPS = (3.70e-12, 3.95e-12)
 
 # the loop's own step is 52.2 a cycle at 5 GHz, and runs of other bands take as many; a whole number
 # is avoided, because there the ring pulls towards the time grid and its frequency beats by up to 4e-4
@@ -279,16 +283,26 @@ def tent(anchor, code):
     return code / anchor if code <= anchor else (FINE_TOP - code) / (FINE_TOP - anchor)
 
 
-def prop_weights(frequencies):
+def bit_steps(frequencies):
     """Relative frequency step of each prop bit about the rest code, bit 0 first, from the frequencies
     of PROP_WEIGHT_CODES in order, each toggled bit against the mean of the rest codes beside it."""
     if len(frequencies) != len(PROP_WEIGHT_CODES):
         raise MeasureError(f"{len(frequencies)} frequencies for {len(PROP_WEIGHT_CODES)} prop codes")
-    weights = []
+    steps = []
     for bit in range(PROP_BITS):
         before, toggled, after = frequencies[2 * bit:2 * bit + 3]
         rest = (before + after) / 2
-        weights.append((toggled - rest) / rest if not PROP_REST >> bit & 1 else (rest - toggled) / rest)
+        steps.append((toggled - rest) / rest if not PROP_REST >> bit & 1 else (rest - toggled) / rest)
+    return steps
+
+
+def prop_weights(runs):
+    """Weight of each prop bit, bit 0 first: the mean of its step over `runs`, each a list of the
+    frequencies of PROP_WEIGHT_CODES."""
+    if not runs:
+        raise MeasureError("no prop runs")
+    steps = [bit_steps(frequencies) for frequencies in runs]
+    weights = [sum(run[bit] for run in steps) / len(steps) for bit in range(PROP_BITS)]
     if not all(weight > 0 for weight in weights):
         raise MeasureError(f"a prop bit does not raise the frequency: weights {weights}")
     return weights
@@ -487,23 +501,23 @@ def dco_table(folder, header, netlist, vdd, codes):
 
 
 def weight_codes(fine):
-    """(fine, prop) of a weight run: prop at rest and each bit toggled between rests at `fine`, then
-    the fine ends and every fine bit alone at prop rest. The ring settles at the first."""
-    return [(fine, prop) for prop in PROP_WEIGHT_CODES] + [(code, PROP_REST) for code in FINE_WEIGHT_CODES]
+    """(fine, prop) of a weight run: `fine` at prop rest, where the ring settles, then fine 0, every
+    fine bit alone and fine 255 at prop rest."""
+    return [(fine, PROP_REST)] + [(code, PROP_REST) for code in FINE_WEIGHT_CODES]
 
 
 def weight_guesses(codes, low, high):
     return [period_guess(low, high, fine) for fine, _ in codes]
 
 
-def dco_weights(codes, frequencies):
-    """The band's ends, the fine and prop bits' weights and the prop unit from a weight run's
-    frequencies, as model parameters less the band's table names."""
+def dco_weights(codes, frequencies, prop):
+    """The band's ends and the model parameters of the fine and prop banks, less the band's table
+    names, from a weight run's frequencies and the prop bits' weights."""
     if len(codes) != len(frequencies) or len(codes) != len(weight_codes(codes[0][0])):
         raise MeasureError(f"{len(frequencies)} frequencies for {len(codes)} codes of a weight run")
-    count = len(PROP_WEIGHT_CODES)
-    prop = prop_weights(frequencies[:count])
-    found = dict(zip(codes[count:], frequencies[count:]))
+    if len(prop) != PROP_BITS:
+        raise MeasureError(f"{len(prop)} prop weights for {PROP_BITS} bits")
+    found = dict(zip(codes[1:], frequencies[1:]))
     bits, bow = fine_weights({code: found[code, PROP_REST] for code in FINE_WEIGHT_CODES})
     values = {f"dco_fine_weight{bit}": weight for bit, weight in enumerate(bits)}
 
@@ -519,14 +533,27 @@ def dco_weights(codes, frequencies):
     return found[0, PROP_REST], found[FINE_TOP, PROP_REST], values
 
 
+def prop_runs(folder, header, netlist, vdd, band, fine, guess):
+    """Frequencies of PROP_WEIGHT_CODES at `fine`, one settled run at each of PROP_STEPS, started as
+    the loop starts."""
+    segments = [(fine, prop, HOLD_PERIODS) for prop in PROP_WEIGHT_CODES]
+    runs = []
+    for step in PROP_STEPS:
+        found, _, _ = dco_run(Path(folder) / f"dco_prop_b{band:02d}_s{step * 1e12:.2f}", header, netlist, vdd, band,
+                              segments, [guess] * len(segments), step, START_ALLOWANCE, SETTLE, written=True)
+        runs.append(found)
+    return runs
+
+
 def band_weights(folder, header, netlist, vdd, band, fine, low, high):
-    """Model parameters of `band` from one weight run at `fine` (its table at fine 0 and 255, the
-    bits' weights, the prop unit and band, the start delay), the frequency at `fine` (Hz) and the
-    ring's drift (relative change a second)."""
+    """Model parameters of `band` from one weight run at `fine` and the prop runs (its table at fine
+    0 and 255, the bits' weights, the prop unit and band, the start delay), the frequency at `fine`
+    (Hz) and the ring's drift (relative change a second)."""
     codes = weight_codes(fine)
     found, drift, start = settled_run(Path(folder) / f"dco_weights_b{band:02d}", header, netlist, vdd, band, codes,
                                       weight_guesses(codes, low, high))
-    bottom, top, values = dco_weights(codes, found)
+    prop = prop_weights(prop_runs(folder, header, netlist, vdd, band, fine, found[0]))
+    bottom, top, values = dco_weights(codes, found, prop)
     values.update({table_name(band, 0): bottom, table_name(band, FINE_TOP): top, "dco_prop_band": band,
                    "dco_start_s": start})
     return values, found[0], drift

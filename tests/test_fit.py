@@ -165,37 +165,38 @@ def test_settled_frequency_skips_the_start_and_evens_out_alternate_periods():
 
 
 def binary_bank(rest=5.0e9, unit=1.9e-5, lsb=5.4e-4, errors=None, bow=0.0):
-    """Frequencies of a weight run's codes for a bank with binary weights and a bow, prop bit 2 off by
-    `errors`."""
+    """Frequencies of a weight run's codes and of a prop run's, for a bank with binary weights and a
+    bow, prop bit 2 off by `errors`."""
     fine = {}
     period_zero = 1 / (rest * (1 - 128 * lsb))
     for code in fit.FINE_WEIGHT_CODES:
         share = (code / 255 + bow * (code / 255) ** 2) / (1 + bow)
         fine[code] = 1 / (period_zero * (1 - 255 * lsb * share))
     prop = {}
-    for code in fit.PROP_WEIGHT_CODES:
+    for code in set(fit.PROP_WEIGHT_CODES):
         steps = sum(((code >> bit & 1) - (fit.PROP_REST >> bit & 1)) * 2 ** bit for bit in range(6))
         extra = (errors or 0.0) * ((code >> 2 & 1) - (fit.PROP_REST >> 2 & 1))
         prop[code] = fine[128] * (1 + unit * steps + extra)
-    return [prop[code] for code in fit.PROP_WEIGHT_CODES] + [fine[code] for code in fit.FINE_WEIGHT_CODES]
+    return [fine[128]] + [fine[code] for code in fit.FINE_WEIGHT_CODES], [prop[code] for code in fit.PROP_WEIGHT_CODES]
 
 
 def test_bit_weights_of_a_binary_bank():
-    found = binary_bank()
+    found, prop = binary_bank()
     codes = fit.weight_codes(128)
-    assert codes[0] == (128, fit.PROP_REST) and len(codes) == 13 + 10
-    bottom, top, values = fit.dco_weights(codes, found)
+    assert codes[0] == (128, fit.PROP_REST) and len(codes) == 1 + 10
+    bottom, top, values = fit.dco_weights(codes, found, fit.prop_weights([prop]))
     assert [values[f"dco_fine_weight{bit}"] for bit in range(8)] == pytest.approx([2 ** bit / 255 for bit in range(8)])
     assert [values[f"dco_prop_weight{bit}"] for bit in range(6)] == pytest.approx([1.9e-5 * 2 ** bit for bit in range(6)],
                                                                                   rel=1e-9)
     assert values["dco_prop_unit"] == pytest.approx(1.9e-5, rel=1e-9)
     assert values["dco_fine_bow"] == pytest.approx(0.0, abs=1e-12)
     assert values["dco_fine_anchor"] == 128 and values["dco_fine_anchor_offset"] == pytest.approx(0.0, abs=1e-12)
-    assert bottom == found[13] and top == found[-1]
+    assert bottom == found[1] and top == found[-1]
+    weights = fit.prop_weights([prop])
 
     # a bank bowed so that its single bits add up to 3 % short gives the bow back and binary weights
-    bowed = binary_bank(bow=0.043)
-    _, _, values = fit.dco_weights(codes, bowed)
+    bowed, _ = binary_bank(bow=0.043)
+    _, _, values = fit.dco_weights(codes, bowed, weights)
     assert values["dco_fine_bow"] == pytest.approx(0.043, rel=1e-6)
     assert [values[f"dco_fine_weight{bit}"] for bit in range(8)] == pytest.approx([2 ** bit / 255 for bit in range(8)],
                                                                                   rel=1e-6)
@@ -204,55 +205,72 @@ def test_bit_weights_of_a_binary_bank():
     # a first code 2e-3 of the span off the bits and the bow is carried as the anchor's offset
     shifted = list(bowed)
     share = (128 / 255 + 0.043 * (128 / 255) ** 2) / 1.043 + 2e-3
-    low, high = 1 / shifted[13], 1 / shifted[-1]
-    factor = 1 / (low - share * (low - high)) / shifted[0]
-    shifted[:13] = [value * factor for value in shifted[:13]]
-    _, _, values = fit.dco_weights(codes, shifted)
+    low, high = 1 / shifted[1], 1 / shifted[-1]
+    shifted[0] = 1 / (low - share * (low - high))
+    _, _, values = fit.dco_weights(codes, shifted, weights)
     assert values["dco_fine_anchor_offset"] == pytest.approx(2e-3, rel=1e-6)
-    bent = binary_bank(bow=-0.03)
-    _, _, values = fit.dco_weights(codes, bent)
+    bent, _ = binary_bank(bow=-0.03)
+    _, _, values = fit.dco_weights(codes, bent, weights)
     assert values["dco_fine_bow"] == pytest.approx(-0.03, rel=1e-6)
 
     # bit 2 of the prop bank 4 ppm strong shows in its own weight alone
-    skewed = binary_bank(errors=4e-6)
-    _, _, values = fit.dco_weights(codes, skewed)
-    assert values["dco_prop_weight2"] == pytest.approx(4 * 1.9e-5 + 4e-6, rel=1e-9)
-    assert values["dco_prop_weight1"] == pytest.approx(2 * 1.9e-5, rel=1e-9)
+    _, skewed = binary_bank(errors=4e-6)
+    skewed_weights = fit.prop_weights([skewed])
+    assert skewed_weights[2] == pytest.approx(4 * 1.9e-5 + 4e-6, rel=1e-9)
+    assert skewed_weights[1] == pytest.approx(2 * 1.9e-5, rel=1e-9)
 
 
 def test_prop_weights_take_each_bit_against_the_rests_beside_it():
-    codes = fit.weight_codes(128)
-    assert [prop for _, prop in codes[:13:2]] == [fit.PROP_REST] * 7
-    assert [prop for _, prop in codes[1:13:2]] == [33, 34, 36, 40, 48, 0]
+    assert list(fit.PROP_WEIGHT_CODES[::2]) == [fit.PROP_REST] * 7
+    assert list(fit.PROP_WEIGHT_CODES[1::2]) == [33, 34, 36, 40, 48, 0]
 
     # a ring slowing by 2e-5 a code, as at ss, leaves every weight as it is
-    found = binary_bank()
-    drifting = [value * (1 - 2e-5 * index) for index, value in enumerate(found)]
-    _, _, values = fit.dco_weights(codes, drifting)
-    assert [values[f"dco_prop_weight{bit}"] for bit in range(6)] == pytest.approx([1.9e-5 * 2 ** bit for bit in range(6)],
-                                                                                  rel=1e-6)
+    _, prop = binary_bank()
+    drifting = [value * (1 - 2e-5 * index) for index, value in enumerate(prop)]
+    assert fit.prop_weights([drifting]) == pytest.approx([1.9e-5 * 2 ** bit for bit in range(6)], rel=1e-6)
 
     # one rest code read 10 ppm fast moves only the two bits beside it, each by half
-    bumped = list(found)
+    bumped = list(prop)
     bumped[4] *= 1 + 1e-5
-    weights = fit.prop_weights(bumped[:13])
+    weights = fit.prop_weights([bumped])
     assert weights[1] == pytest.approx(2 * 1.9e-5 - 0.5e-5, rel=1e-3)
     assert weights[2] == pytest.approx(4 * 1.9e-5 - 0.5e-5, rel=1e-3)
     assert weights[0] == pytest.approx(1.9e-5, rel=1e-6) and weights[5] == pytest.approx(32 * 1.9e-5, rel=1e-6)
     with pytest.raises(MeasureError, match="13 prop codes"):
-        fit.prop_weights(found[:12])
+        fit.prop_weights([prop[:12]])
+
+
+def test_prop_weights_are_the_mean_of_the_runs():
+    # bit 0 held by the time grid in one run (no step) and twice as strong in the other
+    _, prop = binary_bank()
+    held = list(prop)
+    held[1] = (held[0] + held[2]) / 2
+    strong = list(prop)
+    strong[1] = prop[1] * (1 + 1.9e-5)
+    weights = fit.prop_weights([held, strong])
+    assert weights[0] == pytest.approx(1.9e-5, rel=1e-3)
+    assert weights[3] == pytest.approx(8 * 1.9e-5, rel=1e-6)
+    assert fit.prop_weights([strong, held]) == pytest.approx(weights, rel=1e-12)
+    with pytest.raises(MeasureError, match="prop bit"):
+        fit.prop_weights([held])
+    with pytest.raises(MeasureError, match="no prop runs"):
+        fit.prop_weights([])
 
 
 def test_a_bank_that_falls_or_a_short_list_fails():
-    found = binary_bank(unit=-1.9e-5)
-    codes = fit.weight_codes(128)
+    _, falling_prop = binary_bank(unit=-1.9e-5)
     with pytest.raises(MeasureError, match="prop bit"):
-        fit.dco_weights(codes, found)
-    falling = binary_bank(lsb=-5.4e-4)
+        fit.prop_weights([falling_prop])
+    codes = fit.weight_codes(128)
+    falling, prop = binary_bank(lsb=-5.4e-4)
+    weights = fit.prop_weights([prop])
     with pytest.raises(MeasureError, match="fine bank"):
-        fit.dco_weights(codes, falling)
+        fit.dco_weights(codes, falling, weights)
     with pytest.raises(MeasureError):
-        fit.dco_weights(codes, [1e9] * 3)
+        fit.dco_weights(codes, [1e9] * 3, weights)
+    found, _ = binary_bank()
+    with pytest.raises(MeasureError, match="prop weights"):
+        fit.dco_weights(codes, found, weights[:5])
 
 
 def test_segments_are_planned_from_their_guesses():

@@ -178,12 +178,13 @@ and `scripts/plot_lock.py` (`make plots`).
 
 ## Running
 
-The closed loop on transistors at the typical corner, with `gista_ctrl` co-simulated (about 20 CPU
-minutes on one thread):
+The closed loop on transistors at the typical corner, with `gista_ctrl` co-simulated, and the model
+fitted beside it and compared with it (13 minutes wall and 20 CPU minutes on two cores, measured in
+a fresh clone of de54752 with an empty HOME, with other runs on the machine's other cores):
 
     make loop
 
-The tests, ending in the sign-off of every row (about 90 minutes on 8 cores):
+The tests, ending in the sign-off of every row (about 40 minutes on 8 cores):
 
     make test
 
