@@ -492,7 +492,9 @@ the plan's order of work names that step in its last column.
      - One settled run a band (10 ns of running, 40 periods a code, even counts, the loop's loads
        and step), every fine and prop bit's weight in the model, and no scaling. The loop's step
        moved from 4 ps to 3.83 ps, because at exactly 50 steps a cycle the ring pulls towards the
-       time grid (doc/failures.rst).
+       time grid, and the prop bits are timed at 3.70 and 3.95 ps with the rest code between them,
+       because at 3.83 ps the ring can still pull at ff and hold a one-unit step at zero
+       (doc/failures.rst).
      - Loop bench (row model_agreement, and the model's, the block run's and the loop's DCO
        frequency at the preset codes side by side); tests/test_fit.py (a settled waveform with a
        code step reads both periods and the step to 1 ppm, and a run too short fails).

@@ -555,3 +555,13 @@ Each entry gives the failure as it was seen, its cause and the fix.
      - Each prop bit is taken against the mean of the rest codes timed just before and after it.
        At tt and ff the rest code still wanders by about 10 ppm from one 40-period hold to the next,
        so bit 0 reads 24 to 35 ppm at tt against a unit near 20.
+   * - model fit, prop weights at ff
+     - With the rest codes between the bits, the model bench at ff (band 12, fine 124) read prop
+       bits 0 and 1 at -3.1 and -2.2 ppm and failed its fit (CI run of 663fe3a). In scratch runs of
+       the same codes at the loop's 3.83 ps step the bits read 0.4, 1.7, 13.5, 45.8, 120.5 and
+       294 ppm, and at 3.70, 3.95 and 2.5 ps about 10 ppm a unit for every bit (19.5, 19.0, 38.2,
+       75.6, 153 and 306 ppm at 3.70 ps). At that frequency the ring pulls to the 3.83 ps time grid
+       and holds small steps at zero.
+     - The prop bits are timed in two runs at 3.70 and 3.95 ps and their steps averaged. The band's
+       ends, the fine bits and the anchor are still timed at the loop's own step, because the
+       ring's frequency moves by up to 1e-3 with the step.

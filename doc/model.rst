@@ -139,12 +139,18 @@ through the co-simulation's bridges, because any XSPICE bridge in a deck changes
 the ring's frequency. The run takes the loop's 3.83 ps step. The ring runs 10 ns at the first code
 before it is timed, and each code is held for 40 periods after two are skipped, timed over that even
 count by a fit of a period and an alternating offset to the rises, because the prescaler loads
-alternate periods differently. The codes are the preset fine code at prop 32, each prop bit toggled
-with prop 32 timed again after it, then fine 0, every fine bit alone and fine 255 at prop 32, and
-the first code once more. Each prop bit is taken against the mean of the two prop 32 readings beside
-it, which cancels the ring's drift, and the fine codes are taken back along the straight line from
-the first code to its repeat. At ss and 110 °C the ring slows by up to 4 ppm a nanosecond at a fixed
-code, and at tt and ff a 40-period reading wanders by about 10 ppm from one hold to the next.
+alternate periods differently. The codes are the preset fine code, fine 0, every fine bit alone and
+fine 255, all at prop 32, and the first code once more. Each code is taken back along the straight
+line from the first code to its repeat, because at ss and 110 °C the ring slows by up to 4 ppm a
+nanosecond at a fixed code.
+
+The prop bits are timed in two more runs started the same way at the preset fine code, one at a
+3.70 ps step and one at 3.95 ps. Each toggles one bit at a time with prop 32 timed again after it,
+and takes the bit against the mean of the two prop 32 readings beside it, which cancels the drift.
+The weight of a bit is the mean of its two runs. At the loop's own step the ring can pull to the
+time grid, and at ff (band 12, fine 124) bits 0 and 1 read under 2 ppm there against about 10 and
+20 ppm at the steps either side. A 40-period reading still wanders by about 10 ppm from one hold to
+the next at tt and ff, which is the uncertainty of a single bit's weight.
 
 The divider and receiver delays come from one run of presc23, mmd, fcnt (idle), the window and
 the detector, wired as in ``spice/gista.sp``, on the DCO's output buffers at 5 GHz. Note that fb
