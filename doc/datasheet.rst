@@ -8,7 +8,7 @@ drives 20 fF. It is designed on the ASAP7 predictive FinFET models for a 0.7 V s
 drawn yet, so every electrical figure below comes from the schematic, from the real-number model
 fitted to it, or from the noise budget, and says which.
 
-The loop is a ring DCO with 32 bands, an 8-bit fine bank and a 5-bit proportional bank, a 2/3
+The loop is a ring DCO with 32 bands, an 8-bit fine bank and a 6-bit proportional bank, a 2/3
 prescaler and pulse-swallow divider, a window of five slices one DCO cycle wide around the feedback
 edge, and a sense-amplifier bang-bang detector. The controller ``gista_ctrl`` searches the band,
 trims the gains from calibration counts, releases the divider on a reference edge and runs the
@@ -125,9 +125,10 @@ Electrical characteristics
 
 The slow corner (ss) is at 0.665 V and 110 °C with capacitors 15 % high, the fast corner (ff) at
 0.735 V and 0 °C with capacitors 15 % low, and rows with temperature ends are also run at the other
-end. Schematic figures are from ``.ci/run`` on a clean clone of commit c095edf (the circuits are
-unchanged since), model figures from the model bench of the same run, and noise figures are
-estimates on BSIM-CMG's default noise coefficients.
+end, given after a slash. Every figure is from ``.ci/run`` on a clean clone of commit ee09868
+(41.9 minutes on 8 cores). Schematic figures come from the transistor netlists with 0.15 fF of
+wire on every local net (twice cwire is 0.3 fF), model figures from the real-number model fitted at
+each corner by its bench, and noise figures are estimates on BSIM-CMG's default noise coefficients.
 
 .. list-table::
    :header-rows: 1
@@ -141,22 +142,52 @@ estimates on BSIM-CMG's default noise coefficients.
      - Source
    * - DCO lowest frequency, both ends (GHz)
      - 3.8 or less
-     - 2.14 / 2.10
-     - 1.30 / 1.30
-     - 3.48 / 3.36
+     - 2.09 / 2.05
+     - 1.26 / 1.27
+     - 3.40 / 3.28
      - schematic, dco
    * - DCO highest frequency, both ends (GHz)
      - 6.3 or more
-     - 11.9 / 10.8
-     - 7.79 / 8.44
-     - 16.2 / 14.7
+     - 11.27 / 10.30
+     - 7.32 / 7.94
+     - 15.50 / 14.03
      - schematic, dco
    * - Least band overlap, both ends (% of the fine span)
      - 25 or more
-     - 34.0 / 38.9
-     - 40.0 / 34.2
-     - 32.2 / 36.3
+     - 54.2 / 57.6
+     - 58.0 / 54.4
+     - 53.0 / 55.9
      - schematic, dco
+   * - The same at twice cwire (%)
+     - 25 or more
+     - 40.0 / 43.9
+     - 44.2 / 39.8
+     - 39.1 / 42.0
+     - schematic, dco
+   * - Fine LSB at the loop's band (ppm)
+     -
+     - 508
+     - 824
+     - 298
+     - schematic, fine
+   * - Prop unit at the loop's band (ppm)
+     -
+     - 19.9
+     - 40.4
+     - 9.4
+     - schematic, fine
+   * - Prop unit change at twice cwire (%)
+     - 10 or less
+     - 8.1
+     - 6.6
+     - 6.5
+     - schematic, fine
+   * - Fine-bank DNL, cwire / twice cwire (LSB)
+     - 0.5 or less
+     - 0.13 / 0.12
+     - 0.22 / 0.17
+     - 0.13 / 0.14
+     - schematic, fine
    * - Closed loop reaches and holds fine gear
      - 1
      - 1
@@ -165,139 +196,140 @@ estimates on BSIM-CMG's default noise coefficients.
      - schematic, loop
    * - Reference cycle from which fine gear holds
      - 20 or less
-     - 6
-     - 6
      - 3
+     - 6
+     - 6
      - schematic, loop
    * - Reference spur, last 16 cycles (dBc)
      - -35 or less
-     - -45.2
-     - -41.2
-     - -45.6
+     - -43.3
+     - -41.7
+     - -46.1
      - schematic, loop
    * - Power in the closed loop, driver included (mW)
      - 32 or less at tt
      - 2.59
      - 1.57
-     - 4.11
+     - 4.12
      - schematic, loop
    * - Output duty over 20 mismatch seeds (%)
      - 47 to 53
-     - 49.2 to 51.0
-     - 48.4 to 51.6
-     - 49.5 to 50.7
+     - 48.9 to 51.4
+     - 48.1 to 52.0
+     - 49.3 to 51.0
      - schematic, driver
    * - Lock time from reset release, worst start (us)
      - 3 or less
-     - 2.683
-     - 2.631
-     - 2.707
+     - 2.563
+     - 2.587
+     - 2.535
      - model, model
    * - Model against transistors on a 300 ps step (%)
      - 20 or less
-     - 4.18
-     - 8.26
-     - 2.06
+     - 8.20
+     - 5.18
+     - 5.02
      - model and schematic, loop
-   * - Fine-gear bandwidth after gain trim (MHz)
+   * - Model's DCO against the transistor loop's at the preset codes (ppm)
+     -
+     - +1.7
+     - -24.4
+     - +21.9
+     - model and schematic, loop
+   * - Fine-gear bandwidth (MHz)
      - 2 to 8
-     - 48.2
-     - 31.0
-     - 49.8
+     - 56.0
+     - 49.3
+     - 53.8
      - model with noise, estimate
    * - Fine-gear jitter peaking (dB)
      - 1 or less
-     - 2.5
-     - 0.6
-     - 3.0
+     - 4.54
+     - 2.73
+     - 4.16
      - model with noise, estimate
    * - Integrated jitter, 10 kHz to 125 MHz (ps rms)
      - 5 or less at ss
-     - 0.96
-     - 1.21
-     - 0.65
+     -
+     - 1.72
+     -
      - model with noise, estimate
    * - Jitter-power figure of merit (dB)
      - -214 or less (stretch)
      -
-     - -236.4
+     - -233.4
      -
      - estimate, noise
 
-The bandwidth and peaking rows miss their limits, and the cause and the changes tried are given in
-``doc/failures.rst``. The jitter and bandwidth figures at tt and ff come from the model bench's
-closed-loop code run on the CI run's parameters with the noise that the noise bench gives at each
-corner (``gista/noise/loop.py``, records of 262144 cycles), the ss jitter and the figure of merit from
-``signoff sim signoff/gista.toml noise --corner ss`` of commit dccc457 (records of 65536 cycles). The
-integrated jitter includes the loop's own dither, which a noiseless run of the same loop puts at
-0.89 ps at ss.
+The bandwidth and peaking rows miss their limits. The tracking step of 165 to 248 ppm a reference
+cycle is as large as the detector's rms error, so the bang-bang gain closes the loop within a few
+cycles. The tracking pair on the prop bank and the bandwidth trim are not built yet, and the
+changes tried are given in ``doc/failures.rst``. The integrated jitter includes the loop's own
+dither, which a noiseless run of the same loop puts at 1.56 ps at ss (``make phase-noise CORNER=ss``
+at ee09868), and the figure of merit takes the DCO's power at ss (1.55 mW).
 
 Noise
 -----
 
 The DCO's phase noise at the tracking code comes from 20 charge kicks on a ring node and 6 on the
 ring supply in one transient, and from ``.noise`` at 20 bias points of the cycle (``doc/noise.rst``).
+The sources below are those that the model bench hands to the model at each corner.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Estimate (noise bench)
+   * - Estimate (model bench)
      - tt
      - ss
      - ff
-   * - DCO phase noise at 1 MHz, open loop (dBc/Hz)
-     - -90.9
-     - -87.6
-     - -93.1
-   * - of which ring thermal / ring flicker (dBc/Hz)
-     - -92.5 / -106.6
-     - -89.2 / -102.3
-     - -94.6 / -110.1
-   * - of which ring supply thermal / flicker (dBc/Hz)
-     - -98.9 / -99.9
-     - -95.0 / -98.4
-     - -101.8 / -101.8
-   * - White-FM period jitter (fs rms)
-     - 76.6
-     - 111.8
-     - 58.5
+   * - DCO white-FM period jitter (fs rms)
+     - 74.7
+     - 104.9
+     - 57.7
+   * - DCO flicker-FM level (Hz^2)
+     - 2.51e+08
+     - 3.67e+08
+     - 1.54e+08
    * - Detector timing noise (fs rms)
-     - 103
+     - 104
      - 193
-     - 76
+     - 77
    * - Reference edge jitter (fs rms)
      - 159
      - 230
      - 123
 
-The tt and ff rows of the DCO come from its noise code run through ``signoff sim`` at commit 4b953ae,
-and those of the edges from their code at commit 7a4ffc7 (ff at 0 °C), the ss column from the noise
-bench of dccc457. ``doc/plots/phase_noise_ss.png`` shows the phase noise by source at ss with the
-model's closed-loop total (``scripts/plot_noise.py``).
+At ss (noise bench, band 28, fine 128, 5.037 GHz) the open-loop phase noise at 1 MHz is
+-88.0 dBc/Hz, of which the ring's thermal noise gives -89.5, its flicker noise
+-102.8, and the ring supply's thermal and flicker noise -95.4 and -98.8 dBc/Hz.
+``doc/plots/phase_noise_ss.png`` shows the phase noise by source at ss with the model's closed-loop
+total (``make phase-noise CORNER=ss``).
 
 Wire loads doubled
 ------------------
 
-Nothing analog is drawn yet, so the design is also judged with every wire load doubled. ``make
-wire-loads`` runs the whole sign-off with ``-D wires=double`` and writes ``doc/wire_loads.csv``
-with each row at both loads, the doubled value's margin to its limit, and the oscillator's gain and
-the noise figures beside them. In the run of commit f71c023 the loop at every corner and the window
-at tt and at ss and 0 °C ran past their minutes on a machine shared with other runs, and were run
-again by ``signoff sim`` with the same variable.
+Nothing analog is drawn yet, so the design is also judged with every wire load doubled. Two rows
+hold the DCO's banks at twice cwire in every CI run: the least band overlap (dco bench, both
+temperature ends) and the change of the prop unit (fine bench, each corner's band for 5.0 GHz at
+each load), both in the table above. The fine unit (0.38 fF) is large enough that each band's fine
+span still overlaps the next band at twice cwire. Each prop unit is a 0.165 fF capacitor onto a
+switch node that carries a 2 fF ballast to vss and a 4-fin switch, so the node is mostly ballast
+and the wire moves the unit's step little.
+
+``make wire-loads`` runs the whole sign-off with ``-D wires=double`` and writes
+``doc/wire_loads.csv`` with each row at both loads. Its last run, at commit f71c023, came before the
+DCO's banks were rebuilt, when the band overlap fell to 9.7 % and the prop unit by 33 to 47 % at
+twice cwire, and it has not been run again since. Its other misses stand until it is.
 
 .. list-table::
    :header-rows: 1
    :widths: 30 22 22 26
 
-   * - Figure, worst case
+   * - Figure, worst case (f71c023)
      - At cwire
      - At twice cwire
      - Cause
-   * - Least band overlap (% of the fine span)
-     - 32.2 (ff, 0 °C)
-     - 9.7 (ff, 0 °C)
-     - Fine unit's switch node
    * - Detector offset, 7-fin trim (ps)
      - -0.56 (ss, 0 °C)
      - -5.76 (ss, 110 °C)
@@ -310,48 +342,38 @@ again by ``signoff sim`` with the same variable.
      - 1.21
      - 2.39
      - Modulus control late
-   * - Prop unit at tt (ppm)
-     - 22.1
-     - 11.6
-     - Prop bank's switch node
-   * - Fine LSB at tt (ppm)
-     - 377
-     - 290
-     - Fine bank's switch node
    * - Closed loop settled at ff
      - 1
      - 0
-     - Tracking step short
+     - Tracking step short (old prop bank)
    * - Lock time at tt, model (us)
      - 2.683
      - 3.679
-     - Prop unit small
-   * - Integrated jitter at ss, estimate (ps)
-     - see ``doc/wire_loads.csv``
-     - 1.13
-     -
+     - Prop unit small (old prop bank)
 
-Every other row holds at twice the wire load, among them the DCO range, the fine-bank DNL, the
-duty, the spur, the power, the window boundaries, the counter and the model's agreement. The misses
-are listed in ``signoff/pending`` and their causes and the fixes tried in ``doc/failures.rst``.
+The DCO's top at ss and 110 °C is 7.32 GHz at cwire in this run and 6.63 GHz at twice cwire in a
+scratch run of the dco bench's deck, above the 6.3 GHz row with no margin for an extracted ring. The
+misses are listed in ``signoff/pending`` and their causes and the fixes tried in
+``doc/failures.rst``.
 
 Crossings
 ---------
 
 ``make crossings`` runs each leaf's shortest bench once at ss and 0 °C, at ff with 110 °C and
 0.665 V, and with the capacitors crossed against the process (ss with cscale 0.85, ff with 1.15),
-and writes ``doc/crossings.csv``. Every row holds there except the driver's slew, 26.0 ps at ss and
-0 °C against the 25 ps that the specification sets at the typical corner. The detector's offset
-followed the capacitor spread (1.28 ps at ss with cscale 0.85 with a 7-fin trim), so the trim became
-8 fins, which gives -0.27 ps at tt, -0.88 ps at ss, 0.07 to 0.39 ps at ff and 0.83, -0.70 and 0.73 ps
-at the three crossings (bbpd bench of ba4a42a), and those three crossings are rows of the
-configuration.
+and writes ``doc/crossings.csv``. Its last run (commits 039cafc and ba4a42a) came before the DCO's
+banks were rebuilt, so its DCO lines describe the former banks. Every row held there except the
+driver's slew, 26.0 ps at ss and 0 °C against the 25 ps that the specification sets at the typical
+corner. The detector's offset followed the capacitor spread (1.28 ps at ss with cscale 0.85 with a
+7-fin trim), so the trim became 8 fins and the three crossings became rows of the configuration. In
+the CI run of ee09868 the offset is -0.23 ps at tt, -0.91 and -0.84 ps at ss, 0.08 and
+0.34 ps at ff, and 0.87, -0.74 and 0.69 ps at the three crossings.
 
 Area
 ----
 
 The logic has not been through the OpenROAD flow yet, so no area is given. Yosys maps
-``gista_ctrl`` to about 7,200 generic cells.
+``gista_ctrl`` to 7,311 generic cells.
 
 Plots
 -----

@@ -515,7 +515,8 @@ the plan's order of work names that step in its last column.
        only, rating benches in 30 % steps to 4 %, the driver's temperature ends not run twice, the
        noise bench measuring only what its rows use.
      - scripts/bench_minutes.py (each bench's CPU minutes against its budget, and the total against
-       60 minutes on 8 cores, printed by CI).
+       60 minutes on 8 cores, printed by CI). The .ci/run of ee09868 on a clean clone took 41.9
+       minutes on 8 cores and 303 CPU minutes.
    * - RV3-10
      - The logic bench fails two listed cases, dr1_late and preset_slow.
      - Blocks a binding row

@@ -23,7 +23,7 @@ def main():
         if done.returncode != 0:
             print(done.stdout + done.stderr, file=sys.stderr)
             return 1
-    logs = sorted(RUNS.glob("tt*/post.log"))
+    logs = sorted(RUNS.glob("tt_temp_*/post.log"))
     if not logs:
         print(f"no dco runs under {RUNS}", file=sys.stderr)
         return 1

@@ -66,121 +66,113 @@ figure rests on BSIM-CMG's default coefficients.
 
 ## Results
 
-Every figure below is from the schematic (the transistor netlists of `spice/` with ideal capacitors
-scaled by the corner's `cscale` and 0.15 fF of wire load on every local net, no extracted layout).
-Unless a row says otherwise, it comes from the bench named in the last column as run by
-`.ci/run` on a clean clone of commit 32aa9e0. The fine-bank rows come from `signoff sim
-signoff/gista.toml fine` at each corner after the fine bench's timing window was lengthened (commit
-e651168). The slow corner is at 110 C and the fast corner at 0 C, and the other temperature end
-of each is given after a slash. No figure here is a random-jitter estimate.
+Every figure below comes from `.ci/run` on a clean clone of commit ee09868 with an empty HOME, which
+ended `SIGNOFF OPEN` in 41.9 minutes on 8 cores (303 CPU minutes of benches). The first table is
+from the schematic (the transistor netlists of `spice/` with ideal capacitors scaled by the corner's
+`cscale` and 0.15 fF of wire load on every local net, no extracted layout). The slow corner is at
+110 C and the fast corner at 0 C, and the other temperature end of each is given after a slash.
+Twice cwire means 0.3 fF on every local net. No figure in it is a random-jitter estimate.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | Closed loop reaches fine gear and holds it | 1 | 1 | 1 | 1 | loop |
-| Reference cycle from which fine gear holds | 20 or less | 6 | 6 | 3 | loop |
-| Reference cycles of divider shifts | 1 or more | 2 | 2 | 1 | loop |
-| Readings of edges 0 to 5 | | 2 1 1 2 2 2 | 2 2 1 2 2 2 | 1 2 2 3 3 3 | loop |
-| Edge 0 distance to the nearest nominal slice boundary (ps) | | 0.15 | 0.03 | 0.00 | loop |
+| Reference cycle from which fine gear holds | 20 or less | 3 | 6 | 6 | loop |
+| Reference cycles of divider shifts | 1 or more | 1 | 2 | 2 | loop |
+| Readings of edges 0 to 5 |  | 2 2 2 3 3 3 | 2 2 2 2 2 2 | 1 1 1 2 2 2 | loop |
 | Settled over the last 16 cycles | 1 | 1 | 1 | 1 | loop |
-| Frequency error, last 16 cycles (ppm) | | -2 | -35 | -34 | loop |
-| Tracking proportional step (ppm) | | 243 | 220 | 225 | loop |
-| Reference spur, last 16 cycles (dBc) | -35 or less | -45.2 | -41.2 | -45.6 | loop |
-| Power in the closed loop, driver included (mW) | 32 or less at tt | 2.59 | 1.57 | 4.11 | loop |
-| Preset band and fine code for 5.0 GHz, loop and driver bench | | 21, 179 | 27, 140 | 11, 180 | loop, driver |
-| DCO lowest frequency, corner / other end (GHz) | 3.8 or less | 2.14 (0 C) / 2.10 (110 C) | 1.30 / 1.30 | 3.48 / 3.36 | dco |
-| DCO highest frequency, corner / other end (GHz) | 6.3 or more | 11.9 (0 C) / 10.8 (110 C) | 7.79 / 8.44 | 16.2 / 14.7 | dco |
-| Least band overlap, corner / other end (% of fine span) | 25 or more | 34.0 (0 C) / 38.9 (110 C) | 40.0 / 34.2 | 32.2 / 36.3 | dco |
-| DCO power near 6 GHz, 0 / 110 C (mW) | 12 or less | 2.56 / 2.34 | | | dco |
-| Fine-bank DNL at cwire / twice cwire (LSB) | 0.5 or less | 0.18 / 0.16 | 0.20 / 0.17 | 0.25 / 0.55 | fine |
-| Output duty over 20 mismatch seeds, corner / other end (%) | 47 to 53 | 49.2 to 51.0 | 48.4 to 51.6 / 48.5 to 51.4 | 49.5 to 50.7 / 49.5 to 50.8 | driver |
-| Driver slew into 20 fF (ps) / power (uW) | 25 or less / 4000 or less | 17.7 / 74 | | | drv |
-| Largest slice boundary error, corner / other end (T) | 0.1 or less | 0.010 | 0.018 / 0.045 | 0.008 / 0.016 | window |
+| Frequency error, last 16 cycles (ppm) |  | 55 | 46 | 39 | loop |
+| Tracking proportional step (ppm) |  | 248 | 227 | 165 | loop |
+| Reference spur, last 16 cycles (dBc) | -35 or less | -43.3 | -41.7 | -46.1 | loop |
+| Power in the closed loop, driver included (mW) | 32 or less at tt | 2.59 | 1.57 | 4.12 | loop |
+| Preset band and fine code for 5.0 GHz |  | 22, 129 | 28, 121 | 12, 120 | loop |
+| DCO lowest frequency, corner / other end (GHz) | 3.8 or less | 2.09 / 2.05 | 1.26 / 1.27 | 3.40 / 3.28 | dco |
+| DCO highest frequency, corner / other end (GHz) | 6.3 or more | 11.27 / 10.30 | 7.32 / 7.94 | 15.50 / 14.03 | dco |
+| Least band overlap, corner / other end (% of fine span) | 25 or more | 54.2 / 57.6 | 58.0 / 54.4 | 53.0 / 55.9 | dco |
+| The same at twice cwire (%) | 25 or more | 40.0 / 43.9 | 44.2 / 39.8 | 39.1 / 42.0 | dco |
+| DCO power near 6 GHz, 0 / 110 C (mW) | 12 or less | 2.55 / 2.34 |  |  | dco |
+| Fine LSB at the loop's band, cwire / twice cwire (ppm) |  | 508 / 383 | 824 / 612 | 298 / 231 | fine |
+| Prop unit at the loop's band, cwire / twice cwire (ppm) |  | 19.9 / 18.3 | 40.4 / 37.8 | 9.4 / 8.8 | fine |
+| Prop unit change at twice cwire (%) | 10 or less | 8.1 | 6.6 | 6.5 | fine |
+| Fine-bank DNL, cwire / twice cwire (LSB) | 0.5 or less | 0.13 / 0.12 | 0.22 / 0.17 | 0.13 / 0.14 | fine |
+| Output duty over 20 mismatch seeds, corner / other end (%) | 47 to 53 | 48.9 to 51.4 | 48.1 to 52.0 / 48.2 to 51.9 | 49.3 to 51.0 / 49.3 to 51.2 | driver |
+| Driver slew into 20 fF (ps) / power (uW) | 25 or less / 4000 or less | 17.7 / 74 |  |  | drv |
+| Largest slice boundary error, corner / other end (T) | 0.1 or less | 0.014 | 0.022 / 0.050 | 0.010 / 0.018 | window |
 | Reading with ref 12.5 cycles after the fb rise | 0 | 0 | 0 / 0 | 0 / 0 | window |
-| Detector offset, corner / other end (ps), 8-fin trim of ba4a42a | -1 to 1 | -0.27 | -0.87 / -0.88 | 0.07 / 0.39 | bbpd |
+| Detector offset, corner / other end (ps) | -1 to 1 | -0.23 | -0.91 / -0.84 | 0.08 / 0.34 | bbpd |
+| Detector offset at the crossings: ss with cscale 0.85 / ff with cscale 1.15 / ff at 110 C and 0.665 V (ps) | -1 to 1 |  | 0.87 | -0.74 / 0.69 | bbpd |
 | Reference receiver duty, 0 / 110 C (%) | 45 to 55 | 50.13 / 50.11 | 50.08 / 50.14 | 50.12 / 50.06 | refrx |
-| Reference receiver delay, 0 / 110 C (ps) | | 58.9 / 49.3 | 96.1 / 70.4 | 40.6 / 37.6 | refrx |
+| Reference receiver delay, 0 / 110 C (ps) |  | 58.9 / 49.3 | 96.1 / 70.4 | 40.6 / 37.6 | refrx |
 | Divide-ratio error, N = 15 to 25, corner / other end (cycles) | 0 | 0 | 0 / 0 | 0 / 0 | mmd |
 | First fbc after release from the ref edge, worst (T) | 1.5 or less | 1.03 | 1.21 / 1.18 | 0.92 / 0.94 | mmd |
 | Counter miss over its counts, one past 1023 | 0 | 0 | 0 / 0 | 0 / 0 | fcnt |
-| Counter miss 1 us after its gate closes, at 110 C | 0 | | | 0 | fcnt_hold |
-| Prescaler highest input frequency, 0 / 110 C (GHz) | 7.5 or more | 16.2 / 15.1 | 11.6 / 10.8 | 22.0 / 20.3 | presc23 |
-| Counter highest frequency at the DCO, 0 / 110 C (GHz) | 7.5 or more | 18.4 / 17.7 | 13.3 / 12.9 | 23.6 / 22.5 | fcnt_rating |
-| Outputs of gista_ctrl unknown after reset | 0 | 0 | | | logic |
+| Counter miss 1 us after its gate closes, at 110 C | 0 |  |  | 0 | fcnt_hold |
+| Prescaler highest input frequency, 0 / 110 C (GHz) | 7.5 or more | 15.9 / 14.9 | 11.5 / 10.8 | 21.4 / 20.1 | presc23 |
+| Counter highest frequency at the DCO, 0 / 110 C (GHz) | 7.5 or more | 18.2 / 17.6 | 13.1 / 12.7 | 23.6 / 22.1 | fcnt_rating |
+| Outputs of gista_ctrl unknown after reset | 0 | 0 |  |  | logic |
 
-The figures below come from the real-number model, with its parameters measured on the schematic
-at each corner by the bench itself. The model bench rows are from `signoff sim
-signoff/gista.toml model` at each corner of commit b71ab4a, the logic bench rows from `signoff sim
-signoff/gista.toml logic` of commit 8519753 (its plants are synthetic, so it has no corner), and the
-agreement rows from the loop bench at each corner, whose transistor runs are those of commit
-8781261 and whose model stage, with the preset band scaled to the DCO's frequency in the landing
-run (commit 8519753), was run on their results with the same code. No figure here is a jitter or
-noise figure: the model runs without jitter.
+The loop starts from the preset codes nearest 5.0 GHz with the reference 300 ps early, which lies on
+the boundary of slices 1 and 2, so its first reading can be either. The loop bench took 25.1, 24.9
+and 28.5 CPU minutes at tt, ss and ff in that run, of which 11.7, 11.4 and 13.4 were the model's
+parameter process, which runs on a core of its own beside the transistor loop.
+
+The figures below come from the real-number model, with its parameters measured on the schematic at
+each corner by the bench itself (`gista/fit.py`), and from the logic bench, whose plants are
+synthetic, so it has no corner. Nothing in the model is scaled to the transistor run. A boundary
+moved 0.1 T later at tt, or earlier at ss and ff, sends the model along the other branch at the
+first shift, so the moved-boundary figures show that branch and are not bound.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Lock time from reset release, worst of the cold starts and the preset sweep (us) | 3 or less | 2.683 | 2.631 | 2.707 | model |
-| Lock time with no preset error, worst of 64 cold starts (us) | | 2.219 | 2.311 | 2.103 | model |
-| Cold starts run, and those that failed to lock or hold lock 200 cycles | | 864, 0 | 768, 0 | 864, 0 | model |
+| Lock time from reset release, worst of the cold starts and the preset sweep (us) | 3 or less | 2.563 | 2.587 | 2.535 | model |
+| Lock time with no preset error, worst of 64 cold starts (us) |  | 2.123 | 2.327 | 2.183 | model |
+| Cold starts run, and those that failed to lock or hold lock 200 cycles |  | 672, 0 | 608, 0 | 672, 0 | model |
 | The C bring-up locks at N = 16, 20, 21 and 24 from 16 phases | 1 | 1 | 1 | 1 | model |
 | The C bring-up returns ERR_RANGE for 1.0 GHz | 1 | 1 | 1 | 1 | model |
-| Highest search probe for 6.5 GHz, n = 26 (GHz) | below 7.5 | 7.03 | 7.10 | 6.61 | model |
-| Model against transistors, 300 ps step (% of the step) | 20 or less | 4.18 | 8.26 | 2.06 | loop |
-| The same with the boundaries 0.1 T later / earlier (%) | | 4.18 / 58.18 | 8.26 / 58.42 | 62.13 / 2.06 | loop |
-| Model's DCO scaled to the landing run (ppm) | | -95 | -602 | +2051 | loop |
-| Failed checks in the logic bench, cases run | 0, 6 or more | 2, 35 | | | logic |
-
-The transistor loop was run again at every corner with the logic of this landing (commits 844028b
-and 8781261) and gave every figure of the table above unchanged. The loop starts from the preset
-codes nearest 5.0 GHz with the reference 300 ps early, which lies on the boundary of slices 1 and 2,
-so its first reading can be either. The boundary distances printed
-by the loop bench are to the nominal boundaries (k - 2.5 DCO periods from fbc); the window bench
-gives their measured offsets. The transistor loop took 23.6, 24.0 and 30.4 CPU minutes at tt, ss
-and ff in that CI run, with eight simulations sharing the machine, and 20.1, 20.4 and 24.2 minutes
-in single runs on a lightly loaded machine. With the model's parameters measured beside it, the loop
-bench took 30.3, 32.0 and 39.0 CPU minutes at tt, ss and ff in single runs sharing the machine,
-of which 6.2, 6.1 and 8.4 were the parameter process, which runs on a core of its own. A boundary moved 0.1 T earlier at tt and ss, or later at ff, sends the
-model along the other branch at the first shift, as the review of the plan foresaw, so the moved-
-boundary figures show that branch and are not bound. The logic bench's two misses are listed in
-`signoff/pending` with their cause. The flow is not built yet and is listed there too. The fine-bank
-DNL at ff and twice cwire (0.55 LSB, at the step from fine 15 to 16) misses its row and is listed
-there too, as are the loop's CPU minutes at ff and the CI run's 75.6 minutes on 8 cores, over the
-60 minutes allowed and the 30 aimed at.
+| Highest search probe for 6.5 GHz, n = 26 (GHz) | below 7.5 | 6.61 | 6.50 | 6.71 | model |
+| Model against transistors, 300 ps step (% of the step) | 20 or less | 8.20 | 5.18 | 5.02 | loop |
+| The same with the boundaries 0.1 T later / earlier (%) |  | 58.52 / 8.20 | 5.18 / 60.51 | 7.47 / 59.20 | loop |
+| Readings of edges 0 to 5 in the model |  | 2 2 2 3 3 3 | 2 2 1 2 2 2 | 1 2 2 2 2 3 | loop |
+| DCO at the preset codes, model / transistor loop (GHz) |  | 4.999961 / 4.999953 | 4.998518 / 4.998640 | 5.000194 / 5.000084 | loop |
+| Model's DCO against the transistor loop's at the preset codes (ppm) |  | +1.7 | -24.4 | +21.9 | loop |
+| Prop unit, model fit / loop's tuning runs (ppm) |  | 20.2 / 20.7 | 40.1 / 37.8 | 9.7 / 11.0 | loop |
+| Failed checks in the logic bench, cases run | 0, 6 or more | 2, 35 |  |  | logic |
 
 The figures below are estimates from the noise budget and the model with its noise, at the DCO's
-tracking code near 5.0 GHz. The ss column of the noise bench comes from `signoff sim
-signoff/gista.toml noise --corner ss` of commit dccc457, and the tt and ff noise figures from the
-same code run at those corners (commits 4b953ae and 7a4ffc7). The bandwidth, peaking and jitter at
-tt and ff come from the model bench's closed-loop code (records of 262144 reference cycles) on the
-parameters of the CI run of c095edf with each corner's noise. The integrated jitter includes the
-loop's own dither, which the same loop with no noise puts at 0.89 ps at ss.
+tracking code near 5.0 GHz, on BSIM-CMG's default noise coefficients. The integrated jitter and the
+figure of merit come from the noise bench at ss, the bandwidth and peaking from the model bench's
+closed loop with each corner's noise, and the noise of each source from the budget code that the
+model bench runs at its corner. The integrated jitter includes the loop's own dither, which the same
+loop with no noise puts at 1.56 ps at ss (`make phase-noise CORNER=ss` at ee09868).
 
 | Figure (estimate) | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Integrated jitter, 10 kHz to 125 MHz (ps rms) | 5 or less at ss | 0.96 | 1.21 | 0.65 | noise, model |
-| Jitter-power figure of merit, DCO power (dB) | -214 or less (stretch) | | -236.4 | | noise |
-| Fine-gear bandwidth after gain trim (MHz) | 2 to 8 | 48.2 | 31.0 | 49.8 | model |
-| Fine-gear jitter peaking (dB) | 1 or less | 2.5 | 0.6 | 3.0 | model |
-| DCO phase noise at 1 MHz, no loop (dBc/Hz) | | -90.9 | -87.6 | -93.1 | noise |
-| DCO white-FM jitter a period (fs rms) | | 76.6 | 111.8 | 58.5 | noise |
-| Detector timing noise (fs rms) | | 103 | 193 | 76 | noise |
-| Reference edge jitter (fs rms) | | 159 | 230 | 123 | noise |
+| Integrated jitter, 10 kHz to 125 MHz (ps rms) | 5 or less at ss |  | 1.72 |  | noise |
+| Jitter-power figure of merit, DCO power (dB) | -214 or less (stretch) |  | -233.4 |  | noise |
+| Fine-gear bandwidth (MHz) | 2 to 8 | 56.0 | 49.3 | 53.8 | model |
+| Fine-gear jitter peaking (dB) | 1 or less | 4.54 | 2.73 | 4.16 | model |
+| DCO white-FM jitter a period (fs rms) |  | 74.7 | 104.9 | 57.7 | model |
+| Detector timing noise (fs rms) |  | 104 | 193 | 77 | model |
+| Reference edge jitter (fs rms) |  | 159 | 230 | 123 | model |
+| DCO phase noise at 1 MHz, no loop (dBc/Hz) |  |  | -88.0 |  | noise |
 
-The bandwidth and peaking miss their rows: the tracking step of about 0.96 ps a reference cycle is
-as large as the detector's rms error, so the bang-bang gain closes the loop within a few cycles.
-Three changes to the tracking pair were tried on the model and none meets both rows at every
-corner (`doc/failures.rst`). `doc/plots/phase_noise_ss.png` shows the phase noise by source at ss
-and the model's closed-loop total (`scripts/plot_noise.py`).
+The bandwidth and peaking miss their rows. The tracking step of 165 to 248 ppm a reference cycle
+(about 1 ps of phase) is as large as the detector's rms error, so the bang-bang gain closes the loop
+within a few cycles. The tracking pair of the plan, which runs on the 6-bit prop bank with a
+modulator, and the bandwidth trim are not built yet (`signoff/pending`). The logic bench's two
+misses and the flow, which is not built yet, are listed there too.
 
-`doc/plots/dco_tuning_tt.png` shows the DCO's bands at tt (dco bench) and `doc/plots/lock_tt.png`
-the lock transient of the transistor loop at tt (loop bench, `signoff sim` at tt of commit
-32aa9e0's loop filter), both from the schematic. They are generated by `scripts/plot_tuning.py`
-and `scripts/plot_lock.py` (`make plots`).
+`doc/plots/dco_tuning_tt.png` shows the DCO's bands at tt (dco bench), `doc/plots/lock_tt.png` the
+lock transient of the transistor loop at tt (loop bench) and `doc/plots/phase_noise_ss.png` the
+phase noise by source at ss with the model's closed-loop total (`make phase-noise CORNER=ss`). The
+first two come from the schematic runs of the CI run of ee09868 and are generated by
+`scripts/plot_tuning.py` and `scripts/plot_lock.py` (`make plots`), and the third is an estimate
+made by `scripts/phase_noise.py` and `scripts/plot_noise.py` from a noise bench run of ee09868.
 
 ## Running
 
 The closed loop on transistors at the typical corner, with `gista_ctrl` co-simulated, and the model
-fitted beside it and compared with it (13 minutes wall and 20 CPU minutes on two cores, measured in
-a fresh clone of de54752 with an empty HOME, with other runs on the machine's other cores):
+fitted beside it and compared with it (13 minutes wall and 24 CPU minutes on two cores, measured in
+a fresh clone of ee09868 with an empty HOME, with other runs on the machine's other cores):
 
     make loop
 
