@@ -21,7 +21,7 @@ CONFIG = ROOT / "signoff" / "gista.toml"
 
 # CPU minutes summed over every run of a bench: the larger of each bench's CPU minutes in two whole
 # runs on 8 cores (376 and 271 CPU minutes in all, 49.8 and 36.7 minutes wall for the sign-off),
-# with about 15 % added and rounded up
+# with about 15 % added and rounded to a whole minute
 BUDGETS = {
     "loop": 120, "model": 70, "noise": 22, "window": 25, "mmd": 30, "dco": 47, "fine": 42, "bbpd": 20,
     "fcnt": 13, "fcnt_hold": 5, "fcnt_rating": 10, "presc23": 4, "driver": 23, "refrx": 4, "drv": 1, "logic": 3,

@@ -183,8 +183,9 @@ def binary_bank(rest=5.0e9, unit=1.9e-5, lsb=5.4e-4, errors=None, bow=0.0):
 def test_bit_weights_of_a_binary_bank():
     found, prop = binary_bank()
     codes = fit.weight_codes(128)
+    weights = fit.prop_weights([prop])
     assert codes[0] == (128, fit.PROP_REST) and len(codes) == 1 + 10
-    bottom, top, values = fit.dco_weights(codes, found, fit.prop_weights([prop]))
+    bottom, top, values = fit.dco_weights(codes, found, weights)
     assert [values[f"dco_fine_weight{bit}"] for bit in range(8)] == pytest.approx([2 ** bit / 255 for bit in range(8)])
     assert [values[f"dco_prop_weight{bit}"] for bit in range(6)] == pytest.approx([1.9e-5 * 2 ** bit for bit in range(6)],
                                                                                   rel=1e-9)
@@ -192,7 +193,6 @@ def test_bit_weights_of_a_binary_bank():
     assert values["dco_fine_bow"] == pytest.approx(0.0, abs=1e-12)
     assert values["dco_fine_anchor"] == 128 and values["dco_fine_anchor_offset"] == pytest.approx(0.0, abs=1e-12)
     assert bottom == found[1] and top == found[-1]
-    weights = fit.prop_weights([prop])
 
     # a bank bowed so that its single bits add up to 3 % short gives the bow back and binary weights
     bowed, _ = binary_bank(bow=0.043)
