@@ -56,7 +56,7 @@ The analog macro (``spice/gista.sp``) and the controller meet at the codes and t
      - Received reference, the controller's clock
    * - vdd, vss
      - supply
-     - 0.7 V and ground
+     - 0.7 V and ground, ideal in every figure
 
 The controller is an APB slave clocked by ref (PSEL, PENABLE, PWRITE, PADDR[7:0], PWDATA[31:0],
 PRDATA[31:0], PREADY, PSLVERR) with an active-low reset.
@@ -125,10 +125,12 @@ Electrical characteristics
 
 The slow corner (ss) is at 0.665 V and 110 °C with capacitors 15 % high, the fast corner (ff) at
 0.735 V and 0 °C with capacitors 15 % low, and rows with temperature ends are also run at the other
-end, given after a slash. Every figure is from ``.ci/run`` on a clean clone of commit ee09868
-(41.9 minutes on 8 cores). Schematic figures come from the transistor netlists with 0.15 fF of
-wire on every local net (twice cwire is 0.3 fF), model figures from the real-number model fitted at
-each corner by its bench, and noise figures are estimates on BSIM-CMG's default noise coefficients.
+end, given after a slash. Every figure is from ``.ci/run`` on a clean clone of commit ee09868 (41.9
+minutes on 8 cores). Every figure is taken on an ideal, ripple-free supply. The ring runs from vdd
+with no regulator, so ripple on vdd at the reference frequency adds to the reference spur. Schematic
+figures come from the transistor netlists with 0.15 fF of wire on every local net (twice cwire is
+0.3 fF), model figures from the real-number model fitted at each corner by its bench, and noise
+figures are estimates on BSIM-CMG's default noise coefficients.
 
 .. list-table::
    :header-rows: 1

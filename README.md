@@ -67,11 +67,13 @@ figure rests on BSIM-CMG's default coefficients.
 ## Results
 
 Every figure below comes from `.ci/run` on a clean clone of commit ee09868 with an empty HOME, which
-ended `SIGNOFF OPEN` in 41.9 minutes on 8 cores (303 CPU minutes of benches). The first table is
-from the schematic (the transistor netlists of `spice/` with ideal capacitors scaled by the corner's
-`cscale` and 0.15 fF of wire load on every local net, no extracted layout). The slow corner is at
-110 C and the fast corner at 0 C, and the other temperature end of each is given after a slash.
-Twice cwire means 0.3 fF on every local net. No figure in it is a random-jitter estimate.
+ended `SIGNOFF OPEN` in 41.9 minutes on 8 cores (303 CPU minutes of benches). Every figure is taken
+on an ideal, ripple-free supply. The ring runs from vdd with no regulator, so ripple on vdd at the
+reference frequency adds to the reference spur. The first table is from the schematic (the
+transistor netlists of `spice/` with ideal capacitors scaled by the corner's `cscale` and 0.15 fF of
+wire load on every local net, no extracted layout). The slow corner is at 110 C and the fast corner
+at 0 C, and the other temperature end of each is given after a slash. Twice cwire means 0.3 fF on
+every local net. No figure in it is a random-jitter estimate.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
